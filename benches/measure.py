@@ -1,0 +1,323 @@
+"""Waveform measurements"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or edge train that cannot be measured."""
+
+
+class Waveforms(dict):
+    """Signals by header name, also found by the lower-case name."""
+
+    def _lookup(self, name):
+        for key in self.keys():
+            if key.lower() == str(name).lower():
+                return key
+        return None
+
+    def __missing__(self, name):
+        key = self._lookup(name)
+        if key is None:
+            raise MeasureError(f"no signal {name!r}; the file holds {list(self.keys())}")
+        return dict.__getitem__(self, key)
+
+    def __contains__(self, name):
+        return self._lookup(name) is not None
+
+    def get(self, name, default=None):
+        return self[name] if name in self else default
+
+
+def _finite_array(values, name, minimum=1):
+    """A 1-D float array of finite values with at least minimum entries."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} holds {array.size} values, needs at least {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _increasing(values, name, minimum):
+    """A finite, strictly increasing array such as a time axis or an edge train."""
+    array = _finite_array(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return array
+
+
+def _waveform(t, v, name):
+    """Check a time axis and one signal sampled on it."""
+    time = _increasing(t, "time", 2)
+    signal = _finite_array(v, name, 2)
+    if signal.size != time.size:
+        raise MeasureError(f"{name} has {signal.size} samples but time has {time.size}")
+    return time, signal
+
+
+def _number(value, name):
+    """A finite real number."""
+    real = isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool)
+    if not real or not math.isfinite(value):
+        raise MeasureError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _positive(value, name):
+    if _number(value, name) <= 0:
+        raise MeasureError(f"{name} must be positive, got {value!r}")
+    return float(value)
+
+
+def _whole_count(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+        raise MeasureError(f"{name} must be a positive whole number, got {value!r}")
+    return int(value)
+
+
+def read_wrdata(path) -> dict[str, np.ndarray]:
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no wrdata file at {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    # header
+    names = lines[0]
+    if names[0].lower() != "time":
+        raise MeasureError(f"{path}: first line must be a header starting with 'time', got {names[0]!r}")
+    if len({name.lower() for name in names}) != len(names):
+        raise MeasureError(f"{path}: header repeats a name: {names}")
+
+    # rows
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} columns, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: non-numeric text {' '.join(fields)!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} data rows, needs at least 2")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time is not strictly increasing")
+
+    return Waveforms((name, table[:, column].copy()) for column, name in enumerate(names))
+
+
+def crossing_times(t, v, level, edge="rise") -> np.ndarray:
+    """Times where v crosses level in the given direction, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    time, signal = _waveform(t, v, "signal")
+    level = _number(level, "level")
+
+    # side of the level at each sample off the level
+    # Samples exactly at the level take no side, so a signal that rests on the level
+    # counts once when it leaves on the other side and not at all when it turns back.
+    off = np.flatnonzero(signal != level)
+    side = np.sign(signal[off] - level)
+    change = np.flatnonzero(side[1:] != side[:-1])
+    wanted = side[change] < 0 if edge == "rise" else side[change] > 0
+    before = off[change[wanted]]
+
+    # interpolate between the last sample off the level and the next one
+    after = before + 1
+    fraction = (level - signal[before]) / (signal[after] - signal[before])
+    return time[before] + fraction * (time[after] - time[before])
+
+
+def mean_frequency(edges, start=None, stop=None) -> float:
+    """Mean frequency (count - 1) / (last - first) of the edges within [start, stop]."""
+    edges = _increasing(edges, "edges", 0)
+    low = -np.inf if start is None else _number(start, "start")
+    high = np.inf if stop is None else _number(stop, "stop")
+    if low >= high:
+        raise MeasureError(f"window start {start} is not before stop {stop}")
+    inside = edges[(edges >= low) & (edges <= high)]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} edges within [{start}, {stop}], need at least 2")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def timing_error(edges) -> tuple[float, np.ndarray]:
+    """Fit t_i = t0 + i*T; return T and the residuals."""
+    edges = _increasing(edges, "edges", 3)
+    index = np.arange(edges.size, dtype=float)
+
+    # centred least squares
+    index_offset = index - index.mean()
+    time_offset = edges - edges.mean()
+    period = np.sum(index_offset * time_offset) / np.sum(index_offset**2)
+    errors = time_offset - period * index_offset
+    return float(period), errors
+
+
+def spur_dbc(edges, f_ref, cycles=None) -> tuple[float, int]:
+    """Largest reference spur of a clock from its edge times: (dBc per sideband, harmonic)."""
+    edges = _increasing(edges, "edges", 3)
+    f_ref = _positive(f_ref, "f_ref")
+
+    # whole reference cycles at the end of the record
+    clock_per_ref = mean_frequency(edges) / f_ref
+    if clock_per_ref <= 2:
+        raise MeasureError(f"clock is {clock_per_ref:.3g} times f_ref; no harmonic lies below half the clock")
+    available = math.floor(edges.size / clock_per_ref + 1e-6)
+    cycles = available if cycles is None else _whole_count(cycles, "cycles")
+    if cycles < 10:
+        raise MeasureError(f"spur needs at least 10 reference cycles, got {cycles}")
+    if cycles > available:
+        raise MeasureError(f"spur asks for {cycles} reference cycles, the edges hold {available}")
+    window = edges[-round(cycles * clock_per_ref):]
+
+    # phase error
+    period, errors = timing_error(window)
+    phase = 2 * np.pi * errors / period
+    index = np.arange(window.size, dtype=float)
+    ideal = index * period
+
+    # harmonics below half the clock frequency
+    # Fit all harmonics together with the line the period fit took out, so that the
+    # line does not hide part of a slow sine over a short record.
+    harmonics = np.arange(1, math.floor(clock_per_ref / 2) + 1)
+    harmonics = harmonics[harmonics < clock_per_ref / 2]
+    columns = [np.ones_like(index), index - index.mean()]
+    for k in harmonics:
+        angle = 2 * np.pi * k * f_ref * ideal
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), phase, rcond=None)[0]
+
+    # narrowband sideband level
+    cosine = coefficients[2::2]
+    sine = coefficients[3::2]
+    beta = np.maximum(np.hypot(cosine, sine), 1e-12)
+    levels = 20 * np.log10(beta / 2)
+    worst = int(np.argmax(levels))
+    return float(levels[worst]), int(harmonics[worst])
+
+
+def average_power(t, current, volts, start, stop) -> float:
+    """Mean of volts*current over [start, stop] in watts, by trapezoid integration."""
+    time, current = _waveform(t, current, "current")
+    if np.ndim(volts) == 0:
+        volts = np.full(time.size, volts, dtype=float)
+    time, volts = _waveform(time, volts, "volts")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if start >= stop:
+        raise MeasureError(f"window start {start} is not before stop {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window [{start}, {stop}] lies outside the data [{time[0]}, {time[-1]}]")
+
+    # samples inside the window plus both ends
+    inside = (time > start) & (time < stop)
+    count = np.count_nonzero(inside)
+    if count < 2:
+        raise MeasureError(f"window [{start}, {stop}] holds {count} samples, needs at least 2")
+    power = volts * current
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    end_power = np.interp([start, stop], time, power)
+    window_power = np.concatenate(([end_power[0]], power[inside], [end_power[1]]))
+
+    # trapezoid mean
+    energy = np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time))
+    mean_power = energy / (stop - start)
+    if mean_power <= 0:
+        raise MeasureError(f"mean power {mean_power:.4g} W is not positive; check the supply current sign")
+    return float(mean_power)
+
+
+def phase_errors(ref_edges, clock_edges) -> np.ndarray:
+    """Signed time from each reference edge to the nearest clock edge (clock minus reference)."""
+    ref_edges = _increasing(ref_edges, "reference edges", 1)
+    clock_edges = _increasing(clock_edges, "clock edges", 2)
+    period = (clock_edges[-1] - clock_edges[0]) / (clock_edges.size - 1)
+
+    # nearest clock edge on either side
+    later = np.clip(np.searchsorted(clock_edges, ref_edges), 0, clock_edges.size - 1)
+    earlier = np.clip(later - 1, 0, clock_edges.size - 1)
+    late_error = clock_edges[later] - ref_edges
+    early_error = clock_edges[earlier] - ref_edges
+    errors = np.where(np.abs(late_error) <= np.abs(early_error), late_error, early_error)
+
+    # reference edges with no clock edge near
+    far = np.flatnonzero(np.abs(errors) > period / 2)
+    if far.size:
+        where = ref_edges[far[0]]
+        raise MeasureError(f"reference edge at {where:.6g} s has no clock edge within half a clock period")
+    return errors
+
+
+def lock_decision(clock_edges, ref_edges, n, errors, ppm=100.0, settle_ps=3.0, cycles=10) -> dict:
+    """Lock from the clock frequency and the phase error spread over the last reference cycles."""
+    cycles = _whole_count(cycles, "cycles")
+    ref_edges = _increasing(ref_edges, "reference edges", cycles + 1)
+    clock_edges = _increasing(clock_edges, "clock edges", 2)
+    errors = _finite_array(errors, "errors", cycles)
+    n = _positive(n, "n")
+    ppm = _positive(ppm, "ppm")
+    settle_ps = _positive(settle_ps, "settle_ps")
+
+    # frequency over the last reference cycles
+    start, stop = ref_edges[-cycles - 1], ref_edges[-1]
+    f_ref = cycles / (stop - start)
+    f_clock = mean_frequency(clock_edges, start, stop)
+    freq_error_ppm = (f_clock / (n * f_ref) - 1) * 1e6
+
+    # settling of the phase error
+    recent = errors[-cycles:]
+    error_spread_ps = (recent.max() - recent.min()) * 1e12
+
+    locked = abs(freq_error_ppm) <= ppm and error_spread_ps <= settle_ps
+    return {
+        "locked": int(locked),
+        "freq_error_ppm": float(freq_error_ppm),
+        "error_spread_ps": float(error_spread_ps),
+        "final_error_ps": float(recent[-1] * 1e12),
+    }
+
+
+def pulse_count(levels, threshold) -> int:
+    """Pulses in a ring at one instant: runs of taps above threshold, counted around the loop."""
+    levels = _finite_array(levels, "tap levels", 3)
+    high = levels > _number(threshold, "threshold")
+    if high.all():
+        raise MeasureError("every tap is high, so the pulses cannot be told apart")
+    return int(np.count_nonzero(high & ~np.roll(high, 1)))
+
+
+def band_overlaps(low_ends, high_ends) -> np.ndarray:
+    """Overlap of each band with the next, slower one, in percent of the faster band's low end.
+
+    low_ends and high_ends hold each band's frequency at the low and high end of the fine-tune range,
+    band 0 first and fastest.
+    """
+    low = _finite_array(low_ends, "band low ends", 2)
+    high = _finite_array(high_ends, "band high ends", 2)
+    if low.size != high.size:
+        raise MeasureError(f"{low.size} low ends against {high.size} high ends")
+    if np.any(low <= 0) or np.any(high <= low):
+        raise MeasureError("each band's high end must lie above its positive low end")
+    return 100 * (high[1:] - low[:-1]) / low[:-1]
+
+
+def least_overlap(low_ends, high_ends) -> tuple[int, float]:
+    """The band whose overlap with the next band is smallest, and that overlap in percent."""
+    overlaps = band_overlaps(low_ends, high_ends)
+    band = int(np.argmin(overlaps))
+    return band, float(overlaps[band])

@@ -1,0 +1,118 @@
+* Dead-zone charge pump
+
+.subckt charge_pump up dn en dz_en ibias vtune vdd vss
+
+* up difference gate, up and not dn when dz_en is high
+* allow = not (dz_en and dn), diff_b = not (up and allow), diff = up and allow
+XUAP1 up_allow dz_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUAP2 up_allow dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUAN1 up_allow dz_en up_allow_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUAN2 up_allow_n dn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUDP1 up_diff_b up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUDP2 up_diff_b up_allow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUDN1 up_diff_b up up_diff_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUDN2 up_diff_n up_allow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUIP up_diff up_diff_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUIN up_diff up_diff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* up dead-zone delay, about 4 ns at tt
+* The ramp charges through the resistor and is reset by a direct pull-down, so a difference pulse shorter
+* than the delay leaves nothing behind and the next one starts from zero. t_dz is res_high_po times
+* cap_mim_m3_1 (both high at ss, low at ff, about 1.8:1 between the two corners) plus 0.3 to 0.6 ns of gates.
+* The sense inverter is skewed to trip near a third of vdd, where its threshold tracks vdd within 2 % at
+* every corner and the ramp is steep.
+XURP up_ramp_top up_diff_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XURR up_ramp_top up_ramp vss sky130_fd_pr__res_high_po w=0.69 l=171
+XURN up_ramp up_diff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ramp capacitor, 72 fF
+XURC up_ramp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* threshold detector
+XULP up_late_b up_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XULN up_late_b up_ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pass gate, high when dz_en is low or the ramp has tripped
+XUPP1 up_pass dz_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUPP2 up_pass up_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUPN1 up_pass dz_en up_pass_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUPN2 up_pass_n up_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* up enable gate
+XUEP1 up_on_b up_diff vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUEP2 up_on_b up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUEP3 up_on_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUEN1 up_on_b up_diff up_on_n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XUEN2 up_on_n1 up_pass up_on_n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XUEN3 up_on_n2 en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+
+* up switch driver, two inverters to match the dn path
+XUBP1 up_on up_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XUBN1 up_on up_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUBP2 up_switch_b up_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XUBN2 up_switch_b up_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* dn difference gate, dn and not up when dz_en is high
+XDAP1 dn_allow dz_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDAP2 dn_allow up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDAN1 dn_allow dz_en dn_allow_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDAN2 dn_allow_n up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDDP1 dn_diff_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDDP2 dn_diff_b dn_allow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDDN1 dn_diff_b dn dn_diff_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDDN2 dn_diff_n dn_allow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDIP dn_diff dn_diff_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDIN dn_diff dn_diff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dn dead-zone delay, same as up
+XDRP dn_ramp_top dn_diff_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRR dn_ramp_top dn_ramp vss sky130_fd_pr__res_high_po w=0.69 l=171
+XDRN dn_ramp dn_diff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDRC dn_ramp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XDLP dn_late_b dn_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDLN dn_late_b dn_ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pass gate
+XDPP1 dn_pass dz_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDPP2 dn_pass dn_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDPN1 dn_pass dz_en dn_pass_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDPN2 dn_pass_n dn_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* dn enable gate
+XDEP1 dn_on_b dn_diff vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDEP2 dn_on_b dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDEP3 dn_on_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDEN1 dn_on_b dn_diff dn_on_n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XDEN2 dn_on_n1 dn_pass dn_on_n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XDEN3 dn_on_n2 en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+
+* dn switch driver, inverter and a pass gate matching the up path
+XDBP1 dn_on dn_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XDBN1 dn_on dn_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDTP dn_switch vss dn_on vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XDTN dn_switch vdd dn_on vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* input diode with a replica of the dn switch
+* Every mirror device carries 10 uA behind its own always-on copy of the switch, so the output pair (m=2) sees
+* the same source drop as the reference. L = 0.5 um keeps Cgs, and with it the charge each source edge
+* dumps into vtune, small. The PMOS is 6/0.5 to stay saturated with 0.4 V across it at vtune 1.3 V, ss_hot.
+XMNDIO ibias ibias n_rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDSW n_rep vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* feed of the PMOS diode, 10 uA
+XMNFD p_diode ibias n_feed vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNFSW n_feed vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPDIO p_diode p_diode p_rep vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPDSW p_rep vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias gate reservoirs
+* The source of each switched current device jumps by 0.2 to 0.3 V at every switch edge and kicks its gate
+* through Cgs. One picofarad on each gate holds the kick near 5 mV, because the diode alone would take
+* several nanoseconds to pull the gate back.
+XCPBIAS vdd p_diode sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCNBIAS ibias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* up current source, switched at its source
+XMPSW p_source up_switch_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPCS vtune p_diode p_source vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* dn current sink, switched at its source
+XMNCS vtune ibias n_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNSW n_source dn_switch vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends

@@ -1,0 +1,23 @@
+* Loop filter
+
+.subckt loop_filter vtune preset vpreset vdd vss
+* series resistor, 40 kohm; same width as the transconductor's degeneration so Gm R is a ratio
+XR1 vtune n1 vss sky130_fd_pr__res_high_po w=0.35 l=39.15
+
+* C1, 13 pF in four units
+XC1A n1 vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
+XC1B n1 vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
+XC1C n1 vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
+XC1D n1 vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
+
+* C2, 0.65 pF
+XC2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+
+* preset complement
+XMNI preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPI preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* preset switch, a few kohm against R; L=0.3 keeps the off leakage in the fA to pA range
+XMNS vtune preset vpreset vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPS vtune preset_b vpreset vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends

@@ -1,0 +1,7 @@
+"""Test setup"""
+
+import sys
+from pathlib import Path
+
+# bench modules
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))

@@ -1,0 +1,82 @@
+# padpulsering
+
+padpulsering is a 400 to 650 MHz integer-N sub-sampling PLL for SKY130 at 1.8 V ± 5% from -40 to 85 °C. It clocks the
+four-path passive mixer of a mixer-first receiver with four non-overlapping 25% LO phases. Its oscillator is a ring of
+twelve self-resetting pulse gates that carries one pulse, after the pulse rotary traveling-wave VCO (Mukim et al.,
+"Distributed Pulse Rotary Traveling Wave VCO: Architecture and Design", section III). Taps 0, 3, 6 and 9 drive the LO
+buffers. The 50 MHz reference samples the rising edge of tap 0 directly, so the phase detector gain does not depend on N
+and the divider stays out of the locked loop. A frequency-locked helper (TSPC divider, PFD and a charge pump with a dead
+zone) brings the ring into range.
+
+```
+ ref_in ─ ref_buffer ─┬─ sample_clk ─► sspd ◄── sample_out ◄─ tap 0
+ (50 Ω)               │                 │ pulsed Gm
+                      │                 ▼
+                      │  charge_pump ─► vtune ── loop_filter (R, C1, C2, preset switch)
+                      │      ▲          │
+                      ├─► pfd┘          ▼
+                      │   ▲     pulse_ring (12 pulse gates, band bank, trim, fire, feedback, idle)
+                      │   └ div_clk ◄─ tspc_divider ◄─ div_out ◄─ tap 6
+                      │              taps 0 3 6 9 ─► tap_buffers ─► lo_buffers ─► lo0..lo3 (100 fF each)
+                      │                                             lo0..lo3 ─► gap_detector ─► gap_short
+                      └─► ref_clk (to the controller)
+ bias (res_high_po mirror) ─► sspd, charge_pump
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure comes from a schematic simulation in ngspice with the kit's devices, junction areas and estimated wire
+loads. Nothing is drawn or extracted yet. The controller is not built yet, so the loop bench holds the control inputs
+(band, trim, N, feedback, idle, fire, preset, helper and sampler enables) at preset levels from the testbench, each
+through 200 Ω. Items not met or not built are listed in `signoff/pending`, which CI prints.
+
+## Commands
+
+You need ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and the
+`signoff` command, which is the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is signed off. Until
+every item of the specification is built, the run ends in `SIGNOFF OPEN`, with each open item in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make lock` | Runs the closed transistor loop at tt (bench `loop`) and writes `doc/plots/lock.png` |
+| `make test` | Runs the tests of the measurement code, then `signoff run signoff/padpulsering.toml` whole, and prints `signoff/pending` |
+
+`bash .ci/run` installs the Python packages and runs `make test`. A whole run takes about CI_MINUTES minutes on 8 cores,
+because the three corners of the loop run in parallel.
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`. `pulse_ring` and `padpulsering` (the top level) only
+instantiate the leaf blocks.
+
+| Block | Ports | Function |
+|---|---|---|
+| pulse_gate | in out crit fire fb fb_b idle vtune band_b[5:0] trim[5:0] | Self-resetting gate: evaluate stack with a foot cut by the reset, regenerative pull-down, fine-tune path, reset chain with trim capacitors, feedback transmission gate, PMOS-switched MIM bank slice |
+| pulse_ring | tap[11:0] vtune band[5:0] trim[5:0] fb fb_b idle_b fire | Twelve gates in a loop, fire one-shot into gate 0, band and idle drivers |
+| tap_buffers | tap[11:0] → lo_tap[3:0] sample_out div_out | Equal tap inverter on every stage, sampler, divider and dummy buffers on taps 0, 6, 3 and 9 |
+| lo_buffers | lo_tap[3:0] → lo[3:0] | Tapered inverter chains for 100 fF each |
+| gap_detector | lo[3:0] → gap_short | Four arbiters on the adjacent phase pairs, ORed |
+| ref_buffer | ref_in → ref_clk sample_clk | Squares the reference, separate output branches |
+| sspd | sample_out sample_clk en ibias → icp | Sampler with dummy, degenerated transconductor switched on for τ |
+| loop_filter | vtune preset vpreset | res_high_po and MIM filter with the preset switch |
+| tspc_divider | div_out n[3:0] en → div_clk | TSPC divider, N from 8 to 13, held in reset while en is low |
+| pfd | ref_clk div_clk → up dn | Two sky130_fd_sc_hd flip-flops with a delayed reset |
+| charge_pump | up dn en dz_en ibias → vtune | 20 µA pump, dead zone on the difference pulses |
+| bias | en → ib_cp ib_gm | res_high_po reference mirrored to 10 µA lines |
+
+The ring is started in this order: feedback mode (fb high), idle (idle_b low), feedback off, idle off, then fire. The
+idle input holds every gate's reset on, so crit parks at the rail and the evaluate foot is cut, and no gate can fire by
+itself when feedback mode ends.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | One SPICE subcircuit per block |
+| benches | Command benches (`tuning.py`, `startup.py`, `loop.py`), their decks in `benches/decks`, the measurement code `measure.py`, and block decks used during design |
+| model | Behavioural blocks with the transistor blocks' ports, and the behavioural loop deck |
+| signoff | The configuration, the locked limits and the pending list |
+| doc | Design review, failure notes and plots |
+| tests | Tests of the measurement code |
