@@ -15,10 +15,11 @@ F_TARGET = N * F_REF
 TRIM = 28
 START_ERROR = 25e-12
 T_REF = 2e-9
-SIM_TIME = 0.6e-6
+SIM_TIME = 1e-6
 FIRST_COUNT = 8
 DIVIDER_DELAY = 0.24e-9
-NODES = ["v(lo0)", "v(xpll.sample_out)", "v(xpll.sample_clk)", "v(ref_clk)", "v(div_clk)",
+DIVIDER_LEAD = 0.5e-9
+NODES = ["v(lo0)", "v(xpll.tap0)", "v(xpll.sample_out)", "v(xpll.sample_clk)", "v(ref_clk)", "v(div_clk)",
          "v(xpll.div_out)", "v(vtune)", "i(vdd)"]
 
 
@@ -26,7 +27,7 @@ def ring_frequency(env, code, vtune, steps=50):
     """Free-running frequency of the ring with its buffers."""
     folder = env["dir"] / f"ring_{code:02d}_{vtune:.4f}"
     guess = 300e6 + 9e6 * (63 - code)
-    stop = 3e-9 + 12 / guess
+    stop = 3e-9 + 12 / (0.55 * guess)
     text = spice.deck(
         f"Preset search, band {code}, vtune {vtune:.4f}",
         "\n".join([
@@ -122,11 +123,13 @@ def main():
     print(f"preset band {code}, vtune {vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
 
     # open-loop run of the whole IP for the edge timing
-    times = {"t_ref": 0.0, "t_release": 0.5e-9, "t_fire": 3e-9, "t_close": 39e-9, "t_count": 1e-9}
-    wave, _ = top_run(env, "open", code, vtune, times, closed=False, stop=70e-9, step=1e-11)
+    times = {"t_ref": 0.0, "t_release": 0.5e-9, "t_fire": 5e-9, "t_close": 39e-9, "t_count": 80e-9}
+    wave, _ = top_run(env, "open", code, vtune, times, closed=False, stop=45e-9, step=1e-11)
     samples = edges(wave, "v(xpll.sample_clk)", vdd)
     ring = edges(wave, "v(xpll.sample_out)", vdd)
-    f_open = measure.mean_frequency(ring[3:])
+
+    # The sampler loads sample_out while it tracks, so take the frequency from LO0.
+    f_open = measure.mean_frequency(edges(wave, "v(lo0)", vdd), start=times["t_fire"] + 8e-9)
     vtune += (F_TARGET - f_open) / slope
     print(f"whole IP open loop runs at {f_open / 1e6:.3f} MHz, vtune set to {vtune:.4f} V", flush=True)
 
@@ -135,39 +138,36 @@ def main():
     period = 1 / f_open
     nearest = ring[np.argmin(np.abs(ring - first))]
     shift = (first + START_ERROR - nearest) % period
-    if shift > period / 2:
-        shift -= period
+    times["t_fire"] += shift
 
-    # pick the pulse that the divider count lands next to the reference edge
-    divided = edges(wave, "v(xpll.div_out)", vdd)
+    # enable the helper so that its first divider edge follows the reference edge of that sample
+    divided = edges(wave, "v(xpll.div_out)", vdd) + shift
     clocks = edges(wave, "v(ref_clk)", vdd)
-    best = None
-    for turns in range(-2, 12):
-        fire = times["t_fire"] + shift + turns * period
-        if fire < 1.5e-9:
-            continue
-        counted = divided + shift + turns * period
-        counted = counted[counted > times["t_count"] + 0.2e-9]
-        if len(counted) < 2 * N:
-            continue
-        predicted = counted[FIRST_COUNT - 1::N] + DIVIDER_DELAY
-        reference = clocks[np.argmin(np.abs(clocks[:, None] - predicted[None, :]), axis=0)]
-        offset = float(np.median(predicted - reference))
-        if best is None or abs(offset) < abs(best[1]):
-            best = (fire, offset)
-    if best is None:
-        raise measure.MeasureError("the open-loop run is too short to place the divider edge")
-    times["t_fire"], offset = best
-    print(f"fire at {times['t_fire'] * 1e9:.3f} ns, divider edge expected {offset * 1e9:.2f} ns from the reference", flush=True)
+    reference = clocks[np.argmin(np.abs(clocks - first))]
+    target = np.argmin(np.abs(divided + DIVIDER_DELAY - reference - DIVIDER_LEAD))
+    if target < FIRST_COUNT:
+        raise measure.MeasureError("the open-loop run has too few divider input edges before the first sample")
+    times["t_count"] = (divided[target - FIRST_COUNT] + divided[target - FIRST_COUNT + 1]) / 2
+    offset = divided[target] + DIVIDER_DELAY - reference
+    print(f"fire at {times['t_fire'] * 1e9:.3f} ns, helper on at {times['t_count'] * 1e9:.3f} ns, "
+          f"divider edge expected {offset * 1e9:.2f} ns after the reference", flush=True)
 
     # trim the fire time on the closed loop's own first sample
-    for attempt in range(2):
+    # The crossing at the sampler moves less than the ring does, because the sampler loads the edge,
+    # so the fire time follows a secant rather than the raw difference.
+    tried = []
+    for attempt in range(4):
         wave, _ = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=2e-11)
         error = measure.phase_errors(edges(wave, "v(xpll.sample_clk)", vdd)[-1:], edges(wave, "v(xpll.sample_out)", vdd))[0]
         print(f"first sample {error * 1e12:.1f} ps from the reference edge", flush=True)
-        if abs(error - START_ERROR) < 1e-12:
+        tried.append((times["t_fire"], error))
+        if abs(error - START_ERROR) < 2e-12:
             break
-        times["t_fire"] += START_ERROR - error
+        gain = 1.0
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            gain = float(np.clip((tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0]), 0.2, 2.0))
+        times["t_fire"] += (START_ERROR - error) / gain
+    times["t_fire"] = min(tried, key=lambda pair: abs(pair[1] - START_ERROR))[0]
 
     # closed loop
     wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=SIM_TIME, step=2e-11)
@@ -175,6 +175,9 @@ def main():
     samples = samples[samples > times["t_close"]]
     ring = edges(wave, "v(xpll.sample_out)", vdd)
     errors = measure.phase_errors(samples, ring)
+
+    # tap 0 itself, which the sampler does not load, for comparison
+    taps = measure.phase_errors(samples, edges(wave, "v(xpll.tap0)", vdd))
     lo = edges(wave, "v(lo0)", vdd)
     decision = measure.lock_decision(lo, samples, N, errors)
     spur, harmonic = measure.spur_dbc(lo, F_REF, cycles=10)
@@ -183,13 +186,14 @@ def main():
     ref = edges(wave, "v(ref_clk)", vdd)
     div = edges(wave, "v(div_clk)", vdd)
     div_offset = measure.phase_errors(ref[-10:], div) if len(div) > 10 else None
-    np.savetxt(env["dir"] / "phase_error.txt", np.column_stack([samples, errors]), header="time error")
+    np.savetxt(env["dir"] / "phase_error.txt", np.column_stack([samples, errors, taps]), header="time sampler_error tap0_error")
 
     print(f"first sampled error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps", flush=True)
     print(f"locked = {decision['locked']}")
     print(f"freq_error_ppm = {decision['freq_error_ppm']:.2f}")
     print(f"error_spread_ps = {decision['error_spread_ps']:.3f}")
-    print(f"final_error_ps = {decision['final_error_ps']:.3f}")
+    print(f"final_error_ps = {errors[-1] * 1e12:.3f}")
+    print(f"tap0_spread_ps = {float(np.ptp(taps[-10:])) * 1e12:.3f}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"spur_harmonic = {harmonic}")

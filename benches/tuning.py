@@ -8,7 +8,7 @@ import spice
 
 VTUNE_ENDS = (0.5, 1.3)
 TRIM = 16
-CYCLES = 10
+CYCLES = 6
 WORKERS = 3
 
 
@@ -17,7 +17,9 @@ def frequency(code, vtune, env):
     folder = env["dir"] / f"band{code:02d}_{vtune:.1f}"
     guess = 300e6 + 9e6 * (63 - code)
     step = 1 / guess / 50
-    stop = 3e-9 + (CYCLES + 3) / guess
+
+    # long enough for the slow corner, which runs at about 0.6 of the guess
+    stop = 3e-9 + (CYCLES + 3) / (0.55 * guess)
     text = spice.deck(
         f"Tuning, band {code}, vtune {vtune}",
         "\n".join([

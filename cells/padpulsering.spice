@@ -19,7 +19,7 @@ Xfilter vtune preset vpreset vdd vss loop_filter
 
 * frequency helper
 Xdiv div_out n0 n1 n2 n3 fll_en div_clk vdd vss tspc_divider
-Xpfd ref_clk div_clk up dn vdd vss pfd
+Xpfd ref_clk div_clk fll_en up dn vdd vss pfd
 Xpump up dn fll_en dz_en ib_cp vtune vdd vss charge_pump
 
 * bias

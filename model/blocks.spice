@@ -257,19 +257,23 @@ Aout [pulse] [div_clk] to_analog
 
 * Phase-frequency detector
 
-.subckt pfd_bhv ref_clk div_clk up dn vdd vss
+.subckt pfd_bhv ref_clk div_clk en up dn vdd vss
 .model reset_delay d_and(rise_delay=200p fall_delay=5p input_load=1e-15)
+.model disable d_inverter(rise_delay=5p fall_delay=5p input_load=1e-15)
+.model either d_or(rise_delay=5p fall_delay=5p input_load=1e-15)
 
 * inputs to logic
-Ain [ref_clk div_clk] [reference divided] to_logic
+Ain [ref_clk div_clk en] [reference divided enable] to_logic
 
 * tri-state flip-flops
 Aone one logic_one
 Aup one reference NULL clear up_state up_b flop
 Adn one divided NULL clear dn_state dn_b flop
 
-* reset of both, 200 ps after both are high
-Aclear [up_state dn_state] clear reset_delay
+* reset of both, 200 ps after both are high, and held while en is low
+Aboth [up_state dn_state] both reset_delay
+Aoff enable disabled disable
+Aclear [both disabled] clear either
 
 * outputs
 Aout [up_state dn_state] [up dn] to_analog

@@ -69,7 +69,7 @@ Xfilter vtune preset vpreset vdd 0 loop_filter_bhv
 
 * helper loop
 Xdivider div_out n_low n_high n_low n_high divider_enable div_clk vdd 0 tspc_divider_bhv
-Xpfd ref_clk div_clk up dn vdd 0 pfd_bhv
+Xpfd ref_clk div_clk divider_enable up dn vdd 0 pfd_bhv
 Xpump up dn pump_enable dead_zone ib_cp pump_out vdd 0 charge_pump_bhv
 Vhelper_sense pump_out vtune 0
 Xbias bias_enable ib_cp ib_gm vdd 0 bias_bhv

@@ -16,15 +16,17 @@ import measure  # noqa: E402
 def main(run_folder, output):
     run_folder = Path(run_folder)
     errors = np.loadtxt(run_folder / "phase_error.txt")
-    if errors.ndim != 2 or errors.shape[1] != 2 or len(errors) < 10:
+    if errors.ndim != 2 or errors.shape[1] != 3 or len(errors) < 10:
         raise SystemExit(f"{run_folder}/phase_error.txt holds no phase-error record")
     wave = measure.read_wrdata(run_folder / "closed" / "loop.dat")
     print(f"plotting {len(errors)} sampled errors from {run_folder}")
 
     # phase error and vtune against time
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", markersize=3)
-    top.set_ylabel("sampled error (ps)")
+    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", markersize=3, label="at the sampler")
+    top.plot(errors[:, 0] * 1e6, (errors[:, 2] - errors[-1, 2]) * 1e12, ".-", markersize=3, label="tap 0, from its final value")
+    top.set_ylabel("error (ps)")
+    top.legend(fontsize=7)
     top.grid(True, alpha=0.3)
     keep = slice(None, None, max(1, len(wave["time"]) // 4000))
     bottom.plot(wave["time"][keep] * 1e6, wave["v(vtune)"][keep] * 1e3)
