@@ -3,13 +3,19 @@
 SHELL := bash
 CONFIG := signoff/padpulsering.toml
 LOOP_RUN := build/signoff/padpulsering.sim.loop/spec/loop/tt
+TUNING_RUN := build/signoff/padpulsering.sim.tuning/spec/tuning/tt
 
-.PHONY: lock test unit signoff clean
+.PHONY: lock tuning test unit signoff clean
 
 # main job: the closed transistor loop at tt, and its plot
 lock:
 	signoff sim $(CONFIG) loop --corner tt
 	python3 scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock.png
+
+# band tuning curves at tt
+tuning:
+	signoff sim $(CONFIG) tuning --corner tt
+	python3 scripts/plot_tuning.py $(TUNING_RUN) doc/plots/tuning.png
 
 # the tests: measurement code, then the whole sign-off and the open items
 test: unit signoff

@@ -32,42 +32,42 @@ XMPT11 tap_bar11 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=
 
 * dummy loads on the other taps
 * Each is as wide as an LO buffer input plus an auxiliary buffer input, so every tap inverter drives the same load.
-XMND1 dummy_out1 tap_bar1 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMPD1 dummy_out1 tap_bar1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.655 as=0.655 pd=5.1 ps=5.1
-XMND2 dummy_out2 tap_bar2 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMPD2 dummy_out2 tap_bar2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.655 as=0.655 pd=5.1 ps=5.1
-XMND4 dummy_out4 tap_bar4 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMPD4 dummy_out4 tap_bar4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.655 as=0.655 pd=5.1 ps=5.1
-XMND5 dummy_out5 tap_bar5 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMPD5 dummy_out5 tap_bar5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.655 as=0.655 pd=5.1 ps=5.1
-XMND7 dummy_out7 tap_bar7 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMPD7 dummy_out7 tap_bar7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.655 as=0.655 pd=5.1 ps=5.1
-XMND8 dummy_out8 tap_bar8 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMPD8 dummy_out8 tap_bar8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.655 as=0.655 pd=5.1 ps=5.1
-XMND10 dummy_out10 tap_bar10 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMPD10 dummy_out10 tap_bar10 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.655 as=0.655 pd=5.1 ps=5.1
-XMND11 dummy_out11 tap_bar11 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMPD11 dummy_out11 tap_bar11 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.655 as=0.655 pd=5.1 ps=5.1
+XMND1 dummy_out1 tap_bar1 vss vss sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34
+XMPD1 dummy_out1 tap_bar1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 ad=1.317 as=1.317 pd=9.66 ps=9.66
+XMND2 dummy_out2 tap_bar2 vss vss sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34
+XMPD2 dummy_out2 tap_bar2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 ad=1.317 as=1.317 pd=9.66 ps=9.66
+XMND4 dummy_out4 tap_bar4 vss vss sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34
+XMPD4 dummy_out4 tap_bar4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 ad=1.317 as=1.317 pd=9.66 ps=9.66
+XMND5 dummy_out5 tap_bar5 vss vss sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34
+XMPD5 dummy_out5 tap_bar5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 ad=1.317 as=1.317 pd=9.66 ps=9.66
+XMND7 dummy_out7 tap_bar7 vss vss sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34
+XMPD7 dummy_out7 tap_bar7 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 ad=1.317 as=1.317 pd=9.66 ps=9.66
+XMND8 dummy_out8 tap_bar8 vss vss sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34
+XMPD8 dummy_out8 tap_bar8 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 ad=1.317 as=1.317 pd=9.66 ps=9.66
+XMND10 dummy_out10 tap_bar10 vss vss sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34
+XMPD10 dummy_out10 tap_bar10 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 ad=1.317 as=1.317 pd=9.66 ps=9.66
+XMND11 dummy_out11 tap_bar11 vss vss sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34
+XMPD11 dummy_out11 tap_bar11 vdd vdd sky130_fd_pr__pfet_01v8 w=4.54 l=0.15 ad=1.317 as=1.317 pd=9.66 ps=9.66
 
 * auxiliary buffers on the LO taps
 * All four are the sampler gate, so the LO taps carry equal loads.
-* Weak on purpose, so the sampled edge rises at about 8 V/ns at mid-rail.
-XMNS0 sample_out lo_tap0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPS0 sample_out lo_tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1
-XMNS1 aux_out1 lo_tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPS1 aux_out1 lo_tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1
-XMNS2 divider_in lo_tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPS2 divider_in lo_tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1
-XMNS3 aux_out3 lo_tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPS3 aux_out3 lo_tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1
+* Sized for the sampler's 45 fF while it tracks, so the sampled edge rises at about 8 V/ns at mid-rail.
+XMNS0 sample_out lo_tap0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPS0 sample_out lo_tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.04 l=0.15 ad=0.882 as=0.882 pd=6.66 ps=6.66
+XMNS1 aux_out1 lo_tap1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPS1 aux_out1 lo_tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.04 l=0.15 ad=0.882 as=0.882 pd=6.66 ps=6.66
+XMNS2 divider_in lo_tap2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPS2 divider_in lo_tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.04 l=0.15 ad=0.882 as=0.882 pd=6.66 ps=6.66
+XMNS3 aux_out3 lo_tap3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPS3 aux_out3 lo_tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.04 l=0.15 ad=0.882 as=0.882 pd=6.66 ps=6.66
 
-* dummy buffer loads, 13 fF like the sampler input and its wire
-XC1 aux_out1 vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XC3 aux_out3 vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+* dummy buffer loads, 45 fF like the tracking sampler and its wire
+XC1 aux_out1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XC3 aux_out3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * divider buffer
-* The cap makes up the 13 fF that the sampler gate drives on tap 0, and two inverters restore fast edges for the divider.
-XC2 divider_in vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* The cap makes up the 45 fF that the sampler buffer drives on tap 0, and two inverters restore fast edges for the divider.
+XC2 divider_in vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XMNV1 divider_mid divider_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPV1 divider_mid divider_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNV2 div_out divider_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

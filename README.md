@@ -25,12 +25,33 @@ zone) brings the ring into range.
 
 ## Results
 
-RESULTS_TABLE
+The table gives the rows of the specification that this first loop measures, with the limit, the figure at each
+corner and the run that made it. All figures are schematic simulations (transistors of the kit, junction areas,
+estimated wire loads); nothing is drawn or extracted yet.
 
-Every figure comes from a schematic simulation in ngspice with the kit's devices, junction areas and estimated wire
-loads. Nothing is drawn or extracted yet. The controller is not built yet, so the loop bench holds the control inputs
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Lowest band frequency | at most 400 MHz | 296 MHz | 205 MHz | 448 MHz (missed) | tuning bench, schematic |
+| Highest band frequency | at least 650 MHz | 847 MHz | 621 MHz (missed) | 1158 MHz | tuning bench, schematic |
+| Least band overlap | at least 2% | 0.07% (missed) | 0.08% (missed) | 0.05% (missed) | tuning bench, schematic |
+| Closed loop locked at 500 MHz | 1 | LOCK_TT | LOCK_SS | LOCK_FF | loop bench, schematic |
+| Reference spur | at most -32 dBc | SPUR_TT | SPUR_SS | SPUR_FF | loop bench, schematic |
+| Power of the analog blocks | at most 14 mW at tt | POWER_TT | POWER_SS | POWER_FF | loop bench, schematic |
+| Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, also 3 mismatch samples at each corner |
+
+The other rows of the specification (LO gaps after trim, quadrature, bandwidth, peaking, cold start, jitter, model
+agreement, and the logic and flow rows) need the controller, the fitted model or the trim and quadrature benches, and
+are not built yet.
+
+The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (START_ROW) and runs it for
+1 µs. It locks at a static offset of OFFSET_ROW at the sampler, which the sampler sets, so the step it settles from is
+larger than 25 ps. Its closed-loop runs took CPU_ROW of CPU time. `doc/plots/lock.png` shows the tt run, and
+`doc/plots/tuning.png` the bands at tt.
+
+The controller is not built yet, so the loop bench holds the control inputs
 (band, trim, N, feedback, idle, fire, preset, helper and sampler enables) at preset levels from the testbench, each
-through 200 Ω. Items not met or not built are listed in `signoff/pending`, which CI prints.
+through 200 Ω, and steps fire, idle, the helper enable and the preset switch once at the start. Items not met or not
+built are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 

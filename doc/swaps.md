@@ -86,7 +86,7 @@ nothing before the first sample. The sspd row turned its kit sampler on 1 ns bef
   and the sampled error fell from 25 ps to -102 ps and was still recovering at 0.6 us (row "pfd, cell before its
   `en` port"). The pfd has since gained an `en` port that holds both flip-flops in reset while the helper is off;
   `swap.py` ties it to the one helper enable of the divider, pfd and pump, as the top level does, and the pfd row
-  locks. The behavioural pfd has no `en` port and was left as it is.
+  locks. The behavioural pfd has since gained the same `en` port; none of the runs above used that version.
 - **tap_buffers, lo_buffers and gap_detector: no start.** The kit's tap buffers delay div_out by about 0.3 ns more
   than the behavioural ones, so the div_out edge that the helper enable is placed from fell after the end of the
   start runs at 41 ns. The start runs now end at 43 ns.
@@ -100,7 +100,8 @@ nothing before the first sample. The sspd row turned its kit sampler on 1 ns bef
   deck keeps it on; that alone changed nothing here, and turning it on in the operating point stopped the time step
   at the very start ("Timestep too small" on the behavioural ring's tap 11).
 
-The behavioural blocks in `model/blocks.spice` needed no change for any of these.
+The behavioural blocks in `model/blocks.spice` needed no change for any of these. The `en` port of the behavioural
+pfd was added afterwards, to keep its ports equal to the transistor pfd's.
 
 ## What was not run
 

@@ -5,7 +5,8 @@ of a ring running at 500 MHz. Every tenth period of sample_out came out 280 ps l
 sampler's transmission gate and 30 fF hold capacitor load sample_out while it tracks, and the sampler buffer in
 tap_buffers was sized for about 13 fF, so the edges near each reference edge cross mid-rail late.
 
-The bench now takes the ring frequency from LO0, which the sampler does not load. The loading itself is not fixed. It
-lowers the slope that the sampler sees and so the loop gain, and it sets part of the sampler's static offset. The
-sampler buffer and its three matching buffers should be sized for the sampler's real input, and this is listed in
-signoff/pending.
+The bench now takes the ring frequency from LO0, which the sampler does not load. The loading also cut the slope at
+the sampling instant to about 2 V/ns, a quarter of the plan, and left the sampled value near 0.5 to 0.7 V. With that
+little gain the 1 us loop runs at tt and ss_hot drifted by about 135 ppm after first settling, and neither was
+declared locked. The sampler buffer and its three matching buffers are now four times wider and the dummy loads
+45 fF, sized for the sampler while it tracks.
