@@ -33,7 +33,7 @@ def main(run_folder, output):
     bottom.set_ylabel("vtune (mV)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Lock from a 25 ps error, 500 MHz, tt (schematic)", fontsize=10)
+    figure.suptitle("Closed loop from a 25 ps error, 500 MHz, tt (schematic)", fontsize=10)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=80)
