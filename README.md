@@ -34,9 +34,9 @@ estimated wire loads); nothing is drawn or extracted yet.
 | Lowest band frequency | at most 400 MHz | 296 MHz | 205 MHz | 448 MHz (missed) | tuning bench, schematic |
 | Highest band frequency | at least 650 MHz | 847 MHz | 621 MHz (missed) | 1158 MHz | tuning bench, schematic |
 | Least band overlap | at least 2% | 0.07% (missed) | 0.08% (missed) | 0.05% (missed) | tuning bench, schematic |
-| Closed loop locked at 500 MHz in 1 µs | 1 | 0 (missed: 7.7 ps ring, 69 ppm) | 0 (missed: 5.2 ps ring, -2 ppm) | not recorded | loop bench, schematic |
-| Reference spur | at most -32 dBc | -56.9 dBc | -54.3 dBc | not recorded | loop bench, schematic |
-| Power of the analog blocks | at most 14 mW at tt | 7.31 mW | 6.17 mW | not recorded | loop bench, schematic |
+| Closed loop locked at 500 MHz in 1 µs | 1 | 0 (missed: 7.7 ps ring, 69 ppm) | 0 (missed: 5.2 ps ring, -2 ppm) | 0 (missed: 4.5 ps ring, 68 ppm) | loop bench, schematic |
+| Reference spur | at most -32 dBc | -56.9 dBc | -54.3 dBc | -57.9 dBc | loop bench, schematic |
+| Power of the analog blocks | at most 14 mW at tt | 7.31 mW | 6.17 mW | 8.86 mW | loop bench, schematic |
 | Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, also 3 mismatch samples at each corner |
 
 The other rows of the specification (LO gaps after trim, quadrature, bandwidth, peaking, cold start, jitter, model
@@ -44,10 +44,9 @@ agreement, and the logic and flow rows) need the controller, the fitted model or
 are not built yet.
 
 The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.5 ps at tt, 25.7 ps at
-ss_hot) and runs it for 1 µs. The loop pulls in but still rings at the end of the run, so the lock rows are missed
-and listed. Each closed-loop run took about 20 to 23 minutes of CPU time. The loop and spur figures are from the loop
-bench run after the sampler buffer was widened; the tuning figures are from the run before it, and the ff_cold loop
-run was not finished when these figures were written. `doc/plots/lock.png` shows the tt run, and
+ss_hot, 26.2 ps at ff_cold) and runs it for 1 µs. The loop pulls in but still rings at the end of the run, so the lock rows are missed
+and listed. Each closed-loop run took 19 to 26 minutes of CPU time. The loop and spur figures are from the loop
+bench run after the sampler buffer was widened; the tuning figures are from the run before it. `doc/plots/lock.png` shows the tt run, and
 `doc/plots/tuning.png` the bands at tt.
 
 The controller is not built yet, so the loop bench holds the control inputs
