@@ -44,9 +44,10 @@ agreement, and the logic and flow rows) need the controller, the fitted model or
 are not built yet.
 
 The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.5 ps at tt, 25.7 ps at
-ss_hot, 26.2 ps at ff_cold) and runs it for 1 µs. The loop pulls in but still rings at the end of the run, so the lock rows are missed
-and listed. Each closed-loop run took 19 to 26 minutes of CPU time. The loop and spur figures are from the loop
-bench run after the sampler buffer was widened; the tuning figures are from the run before it. `doc/plots/lock.png` shows the tt run, and
+ss_hot, 26.2 ps at ff_cold) and runs it for 1 µs. The loop pulls in but still rings at the end of the run, so the
+lock rows are missed and listed. Each closed-loop run took 19 to 26 minutes of CPU time. The loop, spur and power
+figures are from the loop bench run after the sampler buffer was widened. The tuning and start-up figures are from
+the run before it, and only the start-up at tt was run again after it. `doc/plots/lock.png` shows the tt run, and
 `doc/plots/tuning.png` the bands at tt.
 
 The controller is not built yet, so the loop bench holds the control inputs
