@@ -16,6 +16,7 @@ TRIM = 28
 START_ERROR = 25e-12
 T_REF = 2e-9
 SIM_TIME = 1e-6
+STEP = 2e-11
 FIRST_COUNT = 8
 DIVIDER_DELAY = 0.24e-9
 DIVIDER_LEAD = 0.5e-9
@@ -122,9 +123,10 @@ def main():
     vtune, slope = find_vtune(env, code)
     print(f"preset band {code}, vtune {vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
 
-    # open-loop run of the whole IP for the edge timing
+    # open-loop run of the whole IP for the edge timing, on the closed run's time step,
+    # since the step alone moves the ring period by about 0.1%
     times = {"t_ref": 0.0, "t_release": 0.5e-9, "t_fire": 5e-9, "t_close": 39e-9, "t_count": 80e-9}
-    wave, _ = top_run(env, "open", code, vtune, times, closed=False, stop=45e-9, step=1e-11)
+    wave, _ = top_run(env, "open", code, vtune, times, closed=False, stop=45e-9, step=STEP)
     samples = edges(wave, "v(xpll.sample_clk)", vdd)
     ring = edges(wave, "v(xpll.sample_out)", vdd)
 
@@ -157,7 +159,7 @@ def main():
     # so the fire time follows a secant rather than the raw difference.
     tried = []
     for attempt in range(4):
-        wave, _ = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=2e-11)
+        wave, _ = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=STEP)
         error = measure.phase_errors(edges(wave, "v(xpll.sample_clk)", vdd)[-1:], edges(wave, "v(xpll.sample_out)", vdd))[0]
         print(f"first sample {error * 1e12:.1f} ps from the reference edge", flush=True)
         tried.append((times["t_fire"], error))
@@ -170,7 +172,7 @@ def main():
     times["t_fire"] = min(tried, key=lambda pair: abs(pair[1] - START_ERROR))[0]
 
     # closed loop
-    wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=SIM_TIME, step=2e-11)
+    wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=SIM_TIME, step=STEP)
     samples = edges(wave, "v(xpll.sample_clk)", vdd)
     samples = samples[samples > times["t_close"]]
     ring = edges(wave, "v(xpll.sample_out)", vdd)

@@ -191,22 +191,29 @@ def spur_dbc(edges, f_ref, cycles=None) -> tuple[float, int]:
     index = np.arange(window.size, dtype=float)
     ideal = index * period
 
-    # harmonics below half the clock frequency
+    # harmonics up to half the clock frequency
     # Fit all harmonics together with the line the period fit took out, so that the
-    # line does not hide part of a slow sine over a short record.
-    harmonics = np.arange(1, math.floor(clock_per_ref / 2) + 1)
-    harmonics = harmonics[harmonics < clock_per_ref / 2]
+    # line does not hide part of a slow sine over a short record. Edge times can't tell
+    # the sine from the cosine at half the clock, so the harmonic there, within a quarter
+    # of f_ref, gets the alternating column alone; a sine column would be nearly zero
+    # and turn timing noise into a false spur.
+    half = clock_per_ref / 2
+    harmonics = np.arange(1, math.floor(half + 0.25) + 1)
     columns = [np.ones_like(index), index - index.mean()]
+    spans = []
     for k in harmonics:
-        angle = 2 * np.pi * k * f_ref * ideal
-        columns += [np.cos(angle), np.sin(angle)]
+        start = len(columns)
+        if abs(k - half) < 0.25:
+            columns.append((-1.0) ** index)
+        else:
+            angle = 2 * np.pi * k * f_ref * ideal
+            columns += [np.cos(angle), np.sin(angle)]
+        spans.append(slice(start, len(columns)))
     coefficients = np.linalg.lstsq(np.column_stack(columns), phase, rcond=None)[0]
 
     # narrowband sideband level
-    cosine = coefficients[2::2]
-    sine = coefficients[3::2]
-    beta = np.maximum(np.hypot(cosine, sine), 1e-12)
-    levels = 20 * np.log10(beta / 2)
+    beta = np.array([np.linalg.norm(coefficients[span]) for span in spans])
+    levels = 20 * np.log10(np.maximum(beta, 1e-12) / 2)
     worst = int(np.argmax(levels))
     return float(levels[worst]), int(harmonics[worst])
 

@@ -162,6 +162,25 @@ def test_spur_picks_largest_harmonic(first, second, expected):
     assert harmonic == expected
 
 
+def test_spur_clock_slightly_fast():
+    # a clock 10 ppm fast with 0.2 ps of timing noise: the harmonic at half the clock must stay well posed
+    edges = phase_modulated_edges({1: 0.006})
+    edges = edges[0] + (edges - edges[0]) * (1 - 10e-6)
+    edges = edges + np.random.default_rng(1).normal(0, 0.2e-12, edges.size)
+    level, harmonic = spur_dbc(edges, F_REF, cycles=10)
+    assert level == pytest.approx(20 * np.log10(0.003), abs=0.5)
+    assert harmonic == 1
+
+
+def test_spur_alternation_at_half_clock():
+    # every other edge 1% of a radian late: both sidebands at half the clock, -40 dBc each
+    edges = phase_modulated_edges({})
+    edges = edges + 0.02 * T_CLOCK / (2 * np.pi) * (-1.0) ** np.arange(edges.size)
+    level, harmonic = spur_dbc(edges, F_REF, cycles=10)
+    assert level == pytest.approx(-40.0, abs=0.1)
+    assert harmonic == N // 2
+
+
 def test_spur_clean_clock():
     level, _ = spur_dbc(phase_modulated_edges({}), F_REF)
     assert level < -150

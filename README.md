@@ -31,24 +31,28 @@ estimated wire loads); nothing is drawn or extracted yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 400 MHz | 296 MHz | 205 MHz | 448 MHz (missed) | tuning bench, schematic |
+| Lowest band frequency | at most 400 MHz | 296 MHz | 205 MHz | 447 MHz (missed) | tuning bench, schematic |
 | Highest band frequency | at least 650 MHz | 847 MHz | 621 MHz (missed) | 1158 MHz | tuning bench, schematic |
-| Least band overlap | at least 2% | 0.07% (missed) | 0.08% (missed) | 0.05% (missed) | tuning bench, schematic |
-| Closed loop locked at 500 MHz in 1 µs | 1 | 0 (missed: 7.7 ps ring, 69 ppm) | 0 (missed: 5.2 ps ring, -2 ppm) | 0 (missed: 4.5 ps ring, 68 ppm) | loop bench, schematic |
-| Reference spur | at most -32 dBc | -56.9 dBc | -54.3 dBc | -57.9 dBc | loop bench, schematic |
-| Power of the analog blocks | at most 14 mW at tt | 7.31 mW | 6.17 mW | 8.86 mW | loop bench, schematic |
+| Least band overlap | at least 2% | 0.07% (missed) | 0.07% (missed) | 0.18% (missed) | tuning bench, schematic |
+| Closed loop locked at 500 MHz in 1 µs | 1 | 1 (2.6 ps spread, -8.7 ppm) | 1 (1.5 ps, 8.9 ppm) | 1 (1.7 ps, 1.7 ppm) | loop bench, schematic |
+| Reference spur | at most -32 dBc | -58.2 dBc | -53.3 dBc | -61.8 dBc | loop bench, schematic |
+| Power of the analog blocks | at most 14 mW at tt | 7.32 mW | 6.18 mW | 8.86 mW | loop bench, schematic |
 | Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, also 3 mismatch samples at each corner |
 
 The other rows of the specification (LO gaps after trim, quadrature, bandwidth, peaking, cold start, jitter, model
 agreement, and the logic and flow rows) need the controller, the fitted model or the trim and quadrature benches, and
 are not built yet.
 
-The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.5 ps at tt, 25.7 ps at
-ss_hot, 26.2 ps at ff_cold) and runs it for 1 µs. The loop pulls in but still rings at the end of the run, so the
-lock rows are missed and listed. Each closed-loop run took 19 to 26 minutes of CPU time. The loop, spur and power
-figures are from the loop bench run after the sampler buffer was widened. The tuning and start-up figures are from
-the run before it, and only the start-up at tt was run again after it. `doc/plots/lock.png` shows the tt run, and
-`doc/plots/tuning.png` the bands at tt.
+The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.9 ps at tt, 23.8 ps at
+ss_hot, 23.1 ps at ff_cold) and runs it for 1 µs. It is declared locked when the LO0 frequency over the last ten
+reference cycles is within 100 ppm of 500 MHz and the last ten sampled errors lie within 3 ps of each other. The
+sampled error settles at -9 ps (tt), 11 ps (ss_hot) and 3 ps (ff_cold) from the mid-rail crossing, the offset of the
+sampler at each corner. Each closed-loop run took 18 to 25 minutes of CPU time (1243 s at tt, 1051 s at ss_hot,
+1508 s at ff_cold). The loop, spur and power figures are from the loop bench run with the filter at 50 kΩ, 13 pF and
+0.52 pF; the spur figures were computed again from those runs' waveforms after the spur fit was corrected at half the
+LO frequency. The tuning figures at ss_hot and ff_cold and the start-up figures are from runs after the last change
+to the ring and its buffers; the tuning figures at tt are from the run before the sampler buffer was widened.
+`doc/plots/lock.png` shows the tt run, and `doc/plots/tuning.png` the bands at tt.
 
 The controller is not built yet, so the loop bench holds the control inputs
 (band, trim, N, feedback, idle, fire, preset, helper and sampler enables) at preset levels from the testbench, each
@@ -83,7 +87,7 @@ instantiate the leaf blocks.
 | gap_detector | lo[3:0] → gap_short | Four arbiters on the adjacent phase pairs, ORed |
 | ref_buffer | ref_in → ref_clk sample_clk | Squares the reference, separate output branches |
 | sspd | sample_out sample_clk en ibias → icp | Sampler with dummy, degenerated transconductor switched on for τ |
-| loop_filter | vtune preset vpreset | res_high_po and MIM filter with the preset switch |
+| loop_filter | vtune preset vpreset | 50 kΩ (res_high_po) in series with 13 pF, 0.52 pF across (MIM), and the preset switch |
 | tspc_divider | div_out n[3:0] en → div_clk | TSPC divider, N from 8 to 13, held in reset while en is low |
 | pfd | ref_clk div_clk → up dn | Two sky130_fd_sc_hd flip-flops with a delayed reset |
 | charge_pump | up dn en dz_en ibias → vtune | 20 µA pump, dead zone on the difference pulses |

@@ -53,10 +53,20 @@ waveforms (`closed/loop.dat`), `phase_error.txt` and `summary.txt`.
 | helper side: ref_buffer, pfd, tspc_divider, charge_pump, bias | 25.36 | -4.84 | 0.70 | 3.3 | yes | 565 | 72 | final |
 | helper side, sspd, loop_filter | 25.46 | -17.50 | 2.44 | -13.5 | yes | 760 | 121 | final |
 
-All rows are schematic simulations at tt with 0.6 us of simulated time, the ring and everything not listed behavioural.
-The first error is the sampled error at the first reference edge, the final error the one at the last (580 ns), the
-spread that of the last ten errors, and the frequency error that of LO0 over the last ten reference cycles against
-500 MHz. CPU seconds are user plus system time of ngspice on a shared machine, so they compare only roughly.
+All rows are schematic simulations at tt with 0.6 us of simulated time, the ring and everything not listed behavioural,
+and the loop filter at 40 kohm and 0.65 pF.
+
+After the filter moved to 50 kohm and 0.52 pF, two rows were run again with the final version and 1 us of
+simulated time; the other rows were not rerun.
+
+| Blocks on transistors | First error (ps) | Final error (ps) | Spread, last 10 (ps) | Frequency error (ppm) | Locked | CPU s, closed loop | CPU s, start runs |
+|---|---|---|---|---|---|---|---|
+| none (all behavioural) | 25.04 | -1.39 | 0.52 | -3.1 | yes | 174 | 7 |
+| loop_filter | 25.49 | -1.51 | 0.56 | -3.3 | yes | 197 | 8 |
+
+The first error is the sampled error at the first reference edge, the final error the one at the last (580 ns;
+980 ns in the second table), the spread that of the last ten errors, and the frequency error that of LO0 over the
+last ten reference cycles against 500 MHz. CPU seconds are user plus system time of ngspice on a shared machine, so they compare only roughly.
 
 The script changed while these runs were made, as the failures below were found. The last column says which version
 ran:
