@@ -27,7 +27,7 @@ signoff:
 	@mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$$?; \
 	echo; echo "Open items, signoff/pending:"; cat signoff/pending; \
-	test $$status -eq 0 && tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	test $$status -eq 0 && tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 clean:
 	rm -rf build

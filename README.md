@@ -31,9 +31,9 @@ estimated wire loads); nothing is drawn or extracted yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 400 MHz | 296 MHz | 205 MHz | 447 MHz (missed) | tuning bench, schematic |
-| Highest band frequency | at least 650 MHz | 847 MHz | 621 MHz (missed) | 1158 MHz | tuning bench, schematic |
-| Least band overlap | at least 2% | 0.07% (missed) | 0.07% (missed) | 0.18% (missed) | tuning bench, schematic |
+| Lowest band frequency | at most 400 MHz | 295.6 MHz | 205 MHz | 447 MHz (missed) | tuning bench, schematic |
+| Highest band frequency | at least 650 MHz | 846.5 MHz | 621 MHz (missed) | 1158 MHz | tuning bench, schematic |
+| Least band overlap | at least 2% | 0.03% (missed) | 0.07% (missed) | 0.18% (missed) | tuning bench, schematic |
 | Closed loop locked at 500 MHz in 1 µs | 1 | 1 (2.6 ps spread, -8.7 ppm) | 1 (1.5 ps, 8.9 ppm) | 1 (1.7 ps, 1.7 ppm) | loop bench, schematic |
 | Reference spur | at most -32 dBc | -58.2 dBc | -53.3 dBc | -61.8 dBc | loop bench, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 7.32 mW | 6.18 mW | 8.86 mW | loop bench, schematic |
@@ -50,8 +50,9 @@ sampled error settles at -9 ps (tt), 11 ps (ss_hot) and 3 ps (ff_cold) from the 
 sampler at each corner. Each closed-loop run took 18 to 25 minutes of CPU time (1243 s at tt, 1051 s at ss_hot,
 1508 s at ff_cold). The loop, spur and power figures are from the loop bench run with the filter at 50 kΩ, 13 pF and
 0.52 pF; the spur figures were computed again from those runs' waveforms after the spur fit was corrected at half the
-LO frequency. The tuning figures at ss_hot and ff_cold and the start-up figures are from runs after the last change
-to the ring and its buffers; the tuning figures at tt are from the run before the sampler buffer was widened.
+LO frequency. The tuning figures at tt come from the last rehearsal of `.ci/run` (the committed design),
+those at ss_hot and ff_cold and the start-up figures from bench runs after the last change to the ring and its
+buffers.
 `doc/plots/lock.png` shows the tt run, and `doc/plots/tuning.png` the bands at tt.
 
 The controller is not built yet, so the loop bench holds the control inputs
@@ -70,7 +71,7 @@ every item of the specification is built, the run ends in `SIGNOFF OPEN`, with e
 | `make lock` | Runs the closed transistor loop at tt (bench `loop`) and writes `doc/plots/lock.png` |
 | `make test` | Runs the tests of the measurement code, then `signoff run signoff/padpulsering.toml` whole, and prints `signoff/pending` |
 
-`bash .ci/run` installs the Python packages and runs `make test`. A whole run takes about 80 minutes on 8 cores, with
+`bash .ci/run` installs the Python packages and runs `make test`. A whole run takes about 53 minutes on 8 cores, with
 every bench and corner running in parallel.
 
 ## Blocks
