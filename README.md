@@ -71,8 +71,8 @@ every item of the specification is built, the run ends in `SIGNOFF OPEN`, with e
 | `make lock` | Runs the closed transistor loop at tt (bench `loop`) and writes `doc/plots/lock.png` |
 | `make test` | Runs the tests of the measurement code, then `signoff run signoff/padpulsering.toml` whole, and prints `signoff/pending` |
 
-`bash .ci/run` installs the Python packages and runs `make test`. A whole run took 53 and 61 minutes on 8 cores in the last two rehearsals, with
-every bench and corner running in parallel.
+`bash .ci/run` installs the Python packages and runs `make test`. A whole run took 53 and 61 minutes on 8 cores in
+the last two rehearsals, with every bench and corner running in parallel.
 
 ## Blocks
 
