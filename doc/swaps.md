@@ -57,7 +57,7 @@ All rows are schematic simulations at tt with 0.6 us of simulated time, the ring
 and the loop filter at 40 kohm and 0.65 pF.
 
 After the filter moved to 50 kohm and 0.52 pF, two rows were run again with the final version and 1 us of
-simulated time; the other rows were not rerun.
+simulated time, also schematic simulations at tt; the other rows were not rerun.
 
 | Blocks on transistors | First error (ps) | Final error (ps) | Spread, last 10 (ps) | Frequency error (ppm) | Locked | CPU s, closed loop | CPU s, start runs |
 |---|---|---|---|---|---|---|---|
