@@ -328,3 +328,29 @@ def least_overlap(low_ends, high_ends) -> tuple[int, float]:
     overlaps = band_overlaps(low_ends, high_ends)
     band = int(np.argmin(overlaps))
     return band, float(overlaps[band])
+
+
+def window_period(tap_edges, start, stop) -> float:
+    """Ring period inside a window, from the first tap to rise after start to that tap's next rise.
+
+    tap_edges holds one array of rising-edge times for each tap of the ring. The next rise must come
+    before stop, so a setting that the window does not hold for a whole cycle gives no figure.
+    """
+    start, stop = _number(start, "window start"), _number(stop, "window end")
+    if stop <= start:
+        raise MeasureError(f"window ends at {stop} before it starts at {start}")
+    if len(tap_edges) < 2:
+        raise MeasureError(f"{len(tap_edges)} taps given, a ring needs several")
+    first, tap = math.inf, None
+    for index, edges in enumerate(tap_edges):
+        edges = np.asarray(edges, dtype=float)
+        later = edges[edges >= start]
+        if later.size and later[0] < first:
+            first, tap = float(later[0]), index
+    if tap is None:
+        raise MeasureError(f"no tap rises after {start:.4g} s")
+    edges = np.asarray(tap_edges[tap], dtype=float)
+    following = edges[edges > first]
+    if not following.size or following[0] > stop:
+        raise MeasureError(f"tap {tap} does not rise again between {first:.4g} s and {stop:.4g} s")
+    return float(following[0] - first)

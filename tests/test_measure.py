@@ -5,6 +5,8 @@ import math
 import numpy as np
 import pytest
 
+import measure
+
 from measure import (
     band_overlaps,
     least_overlap,
@@ -317,3 +319,36 @@ def test_band_overlaps_refuses_bad_bands():
         band_overlaps([100.0, 90.0], [120.0])
     with pytest.raises(MeasureError):
         band_overlaps([100.0, 90.0], [90.0, 105.0])
+
+
+def ring_edges(period, stages=12, start=0.0, cycles=6):
+    """Rising edges of every tap of an ideal ring."""
+    return [start + period * (k / stages + np.arange(cycles)) for k in range(stages)]
+
+
+def test_window_period_known_ring():
+    edges = ring_edges(2e-9, start=0.3e-9)
+    assert measure.window_period(edges, 3.1e-9, 6e-9) == pytest.approx(2e-9, rel=1e-9)
+
+
+def test_window_period_takes_the_settled_cycle():
+    slow = ring_edges(3e-9, cycles=2)
+    fast = ring_edges(1.5e-9, start=6e-9, cycles=4)
+    edges = [np.concatenate([a, b]) for a, b in zip(slow, fast)]
+    assert measure.window_period(edges, 0.1e-9, 6e-9) == pytest.approx(3e-9, rel=1e-9)
+    assert measure.window_period(edges, 6.05e-9, 9e-9) == pytest.approx(1.5e-9, rel=1e-9)
+
+
+def test_window_period_short_window_fails():
+    edges = ring_edges(2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_period(edges, 1e-9, 2.5e-9)
+
+
+def test_window_period_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.window_period([[1e-9, 3e-9]], 0, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_period(ring_edges(2e-9), 5e-9, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_period(ring_edges(2e-9), 20e-9, 30e-9)
