@@ -5,25 +5,29 @@ CONFIG := signoff/padpulsering.toml
 LOOP_RUN := build/signoff/padpulsering.sim.loop/spec/loop/tt
 TUNING_RUN := build/signoff/padpulsering.sim.tuning/spec/tuning/tt
 
-.PHONY: lock tuning test unit signoff clean
+.PHONY: deps lock tuning test unit signoff clean
+
+# Python packages that the benches, tests and plots import
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: the closed transistor loop at tt, and its plot
-lock:
+lock: deps
 	signoff sim $(CONFIG) loop --corner tt
 	python3 scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock.png
 
 # band tuning curves at tt
-tuning:
+tuning: deps
 	signoff sim $(CONFIG) tuning --corner tt
 	python3 scripts/plot_tuning.py $(TUNING_RUN) doc/plots/tuning.png
 
 # the tests: measurement code, then the whole sign-off and the open items
-test: unit signoff
+test: deps unit signoff
 
-unit:
+unit: deps
 	python3 -m pytest -q tests
 
-signoff:
+signoff: deps
 	@mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$$?; \
 	echo; echo "Open items, signoff/pending:"; cat signoff/pending; \

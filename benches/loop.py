@@ -207,8 +207,9 @@ def main():
     print(f"band_code = {code}")
     print(f"vtune_v = {float(np.mean(wave['v(vtune)'][-200:])):.4f}")
     print(f"sim_time_us = {SIM_TIME * 1e6:.2f}")
-    print(f"cpu_time_s = {cpu:.0f}")
+    print(f"closed_cpu_s = {cpu:.0f}")
     print(f"bench_wall_s = {time.time() - wall:.0f}")
+    spice.record_cpu()
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -78,3 +79,16 @@ def run(text, folder, name="run"):
 def body(deck_name):
     """Text of a bench deck under benches/decks."""
     return (ROOT / "benches" / "decks" / deck_name).read_text()
+
+
+def record_cpu():
+    """Print the bench's CPU time, own and ngspice's, and leave it in the run folder."""
+    seconds = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        seconds += usage.ru_utime + usage.ru_stime
+    print(f"cpu_time_s = {seconds:.0f}", flush=True)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        (Path(folder) / "cpu_time_s.txt").write_text(f"{seconds:.1f}\n")
+    return seconds
