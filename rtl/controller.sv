@@ -1,0 +1,206 @@
+// padpulsering controller
+
+module controller (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+
+  // from the IP
+  input  logic       div_clk,
+  input  logic       gap_short,
+  input  logic [3:0] lo,
+  input  logic       pump_pulse,
+
+  // bus
+  input  logic [2:0] bus_address,
+  input  logic [7:0] bus_write_data,
+  input  logic       bus_write,
+  output logic [7:0] bus_read_data,
+
+  // to the IP
+  output logic [5:0] band,
+  output logic [5:0] trim,
+  output logic [3:0] n,
+  output logic       fb,
+  output logic       fb_b,
+  output logic       idle_b,
+  output logic       fire,
+  output logic       preset,
+  output logic       fll_en,
+  output logic       dz_en,
+  output logic       sspd_en,
+  output logic       bias_en,
+
+  // flags
+  output logic       locked,
+  output logic       no_band
+);
+
+  logic rst_sync_n;
+  logic ref_clk_n;
+
+  reset_synchroniser u_reset (
+    .clk       (ref_clk),
+    .rst_n     (rst_n),
+    .rst_sync_n(rst_sync_n)
+  );
+
+  // divided count, sampled on the falling reference edge
+  logic [7:0] divided_gray;
+  logic [7:0] divided_gray_sync;
+  logic [7:0] divided_count;
+
+  assign ref_clk_n = !ref_clk;
+
+  divided_counter #(.Width(8)) u_divided (
+    .clk       (div_clk),
+    .rst_n     (rst_n),
+    .count_gray(divided_gray)
+  );
+
+  synchroniser #(.Width(8)) u_divided_sync (
+    .clk       (ref_clk_n),
+    .rst_n     (rst_sync_n),
+    .data_async(divided_gray),
+    .data_sync (divided_gray_sync)
+  );
+
+  gray_decoder #(.Width(8)) u_divided_decode (
+    .gray  (divided_gray_sync),
+    .binary(divided_count)
+  );
+
+  // pump pulses, counted in their own domain so that none is lost between reference edges
+  logic [2:0] pump_gray;
+  logic [2:0] pump_gray_sync;
+  logic [2:0] pump_gray_previous;
+  logic       pump_event;
+
+  divided_counter #(.Width(3)) u_pump (
+    .clk       (pump_pulse),
+    .rst_n     (rst_n),
+    .count_gray(pump_gray)
+  );
+
+  synchroniser #(.Width(3)) u_pump_sync (
+    .clk       (ref_clk),
+    .rst_n     (rst_sync_n),
+    .data_async(pump_gray),
+    .data_sync (pump_gray_sync)
+  );
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      pump_gray_previous <= '0;
+    end else begin
+      pump_gray_previous <= pump_gray_sync;
+    end
+  end
+
+  assign pump_event = pump_gray_sync != pump_gray_previous;
+
+  // LO phases and gap detector
+  logic [3:0] lo_sync;
+  logic       gap_sync;
+
+  synchroniser #(.Width(5)) u_phase_sync (
+    .clk       (ref_clk),
+    .rst_n     (rst_sync_n),
+    .data_async({gap_short, lo}),
+    .data_sync ({gap_sync, lo_sync})
+  );
+
+  // registers
+  logic       enable;
+  logic       restart;
+  logic       manual;
+  logic       divide_changed;
+  logic [5:0] manual_band;
+  logic [5:0] manual_trim;
+  logic       lost_event;
+  logic       pulses_wrong_event;
+  logic [7:0] state_code;
+  logic [7:0] last_count;
+
+  register_block u_registers (
+    .clk               (ref_clk),
+    .rst_n             (rst_sync_n),
+    .address           (bus_address),
+    .write_data        (bus_write_data),
+    .write             (bus_write),
+    .read_data         (bus_read_data),
+    .enable            (enable),
+    .restart           (restart),
+    .manual            (manual),
+    .divide            (n),
+    .divide_changed    (divide_changed),
+    .manual_band       (manual_band),
+    .manual_trim       (manual_trim),
+    .locked            (locked),
+    .lost_event        (lost_event),
+    .no_band           (no_band),
+    .pulses_wrong_event(pulses_wrong_event),
+    .state             (state_code),
+    .last_count        (last_count),
+    .band_in_use       (band),
+    .trim_in_use       (trim)
+  );
+
+  // sequencer and trim
+  logic [5:0] search_band;
+  logic [5:0] trim_code;
+  logic       trim_start;
+  logic       trim_track;
+  logic       trim_done;
+
+  sequencer u_sequencer (
+    .clk               (ref_clk),
+    .rst_n             (rst_sync_n),
+    .enable            (enable),
+    .restart           (restart),
+    .manual            (manual),
+    .divide_changed    (divide_changed),
+    .manual_band       (manual_band),
+    .divided_count     (divided_count),
+    .pump_event        (pump_event),
+    .lo_sync           (lo_sync),
+    .trim_done         (trim_done || manual),
+    .band              (search_band),
+    .fb                (fb),
+    .fb_b              (fb_b),
+    .idle_b            (idle_b),
+    .fire              (fire),
+    .preset            (preset),
+    .fll_en            (fll_en),
+    .dz_en             (dz_en),
+    .sspd_en           (sspd_en),
+    .bias_en           (bias_en),
+    .trim_start        (trim_start),
+    .trim_track        (trim_track),
+    .locked            (locked),
+    .lost_event        (lost_event),
+    .no_band           (no_band),
+    .pulses_wrong_event(pulses_wrong_event),
+    .state_code        (state_code),
+    .last_count        (last_count)
+  );
+
+  /* verilator lint_off PINCONNECTEMPTY */
+  trim_search u_trim (
+    .clk          (ref_clk),
+    .rst_n        (rst_sync_n),
+    .start        (trim_start),
+    .track        (trim_track),
+    .gap_sync     (gap_sync),
+    .code         (trim_code),
+    .done         (trim_done),
+    .decision     (),
+    .decision_code(),
+    .decision_keep()
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  // manual mode takes band and trim from the registers
+  assign band = manual ? manual_band : search_band;
+  assign trim = manual ? manual_trim : trim_code;
+
+endmodule
