@@ -1,0 +1,64 @@
+// Logic bench top
+
+module bench_top (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       div_clk,
+  input  logic       gap_short,
+  input  logic [3:0] lo,
+  input  logic       pump_pulse,
+  input  logic [2:0] bus_address,
+  input  logic [7:0] bus_write_data,
+  input  logic       bus_write,
+  output logic [7:0] bus_read_data,
+  output logic [5:0] band,
+  output logic [5:0] trim,
+  output logic [3:0] n,
+  output logic       fb,
+  output logic       fb_b,
+  output logic       idle_b,
+  output logic       fire,
+  output logic       preset,
+  output logic       fll_en,
+  output logic       dz_en,
+  output logic       sspd_en,
+  output logic       bias_en,
+  output logic       locked,
+  output logic       no_band,
+
+  // the trim rule alone, fed a recorded gap_short sequence
+  input  logic       trim_start,
+  input  logic       trim_track,
+  input  logic       trim_gap,
+  output logic [5:0] trim_code,
+  output logic       trim_done,
+  output logic       trim_decision,
+  output logic [5:0] trim_decision_code,
+  output logic       trim_decision_keep
+);
+
+  controller u_controller (.*);
+
+  logic trim_gap_sync;
+
+  synchroniser #(.Width(1)) u_trim_sync (
+    .clk       (ref_clk),
+    .rst_n     (rst_n),
+    .data_async(trim_gap),
+    .data_sync (trim_gap_sync)
+  );
+
+  trim_search u_trim_rule (
+    .clk          (ref_clk),
+    .rst_n        (rst_n),
+    .start        (trim_start),
+    .track        (trim_track),
+    .gap_sync     (trim_gap_sync),
+    .code         (trim_code),
+    .done         (trim_done),
+    .decision     (trim_decision),
+    .decision_code(trim_decision_code),
+    .decision_keep(trim_decision_keep)
+  );
+
+endmodule

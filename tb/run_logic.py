@@ -1,0 +1,38 @@
+"""Logic bench: builds the controller and its loop bench with Verilator and runs it."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+
+    print("building the logic bench with Verilator", flush=True)
+    build = subprocess.run(
+        ["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wall", "--top-module", "bench_top",
+         "--Mdir", str(folder / "obj"), "-o", "logic_bench",
+         str(ROOT / "tb" / "bench_top.sv"), *sources, str(ROOT / "tb" / "logic_bench.cpp")],
+        capture_output=True, text=True,
+    )
+    if build.returncode != 0:
+        sys.stdout.write(build.stdout[-4000:] + build.stderr[-4000:])
+        print(f"verilator failed with status {build.returncode}", file=sys.stderr)
+        return 1
+    print("built", flush=True)
+
+    print("running the logic bench", flush=True)
+    run = subprocess.run([str(folder / "obj" / "logic_bench"), str(ROOT / "tests" / "cases" / "trim_gap_sequence.txt")])
+    if run.returncode != 0:
+        print(f"the logic bench stopped with status {run.returncode}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
