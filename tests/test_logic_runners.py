@@ -1,0 +1,46 @@
+"""Tests of the logic bench runners"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def copy_project(folder):
+    """Copy the RTL, the benches and the cases into a scratch project."""
+    for name in ("rtl", "tb", "tests/cases"):
+        shutil.copytree(ROOT / name, folder / name)
+    return folder
+
+
+def run(folder, script):
+    return subprocess.run([sys.executable, str(folder / "tb" / script)], capture_output=True, text=True,
+                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(folder / "run")})
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+def test_reset_clean_copy_reports_no_unknown(tmp_path):
+    result = run(copy_project(tmp_path), "run_reset.py")
+    assert result.returncode == 0
+    assert "unknown_outputs = 0" in result.stdout
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+def test_reset_garbled_rtl_fails(tmp_path):
+    folder = copy_project(tmp_path)
+    (folder / "rtl" / "sequencer.sv").write_text("module sequencer (\n")
+    result = run(folder, "run_reset.py")
+    assert result.returncode != 0
+
+
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs verilator")
+def test_logic_garbled_bench_fails(tmp_path):
+    folder = copy_project(tmp_path)
+    (folder / "tb" / "logic_bench.cpp").write_text("int main( {\n")
+    result = run(folder, "run_logic.py")
+    assert result.returncode != 0
+    assert "failures = " not in result.stdout

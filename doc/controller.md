@@ -1,0 +1,122 @@
+# Controller
+
+The controller is synthesisable SystemVerilog in `rtl/`, with `controller` as its top module. It starts the pulse ring, finds the band, hands the loop from the frequency helper to the sampler, trims the pulse width and watches the lock. Everything runs on the rising edge of the 50 MHz reference except the divided-cycle counter, which runs on div_clk and is read in the reference domain in Gray code. All times below are in reference cycles of 20 ns.
+
+## Modules
+
+| Module | Function |
+|---|---|
+| controller | Top level: synchronisers, register block, sequencer and trim |
+| sequencer | Start-up, band search, helper, handover, lock and no_band |
+| trim_search | The trim rule: search during the lock declaration, tracking while locked |
+| register_block | Bus registers and flags |
+| divided_counter | Gray counter in its own clock domain, used for div_clk and for pump pulses |
+| synchroniser | Two-flop synchroniser |
+| reset_synchroniser | Asserts at once and releases on the second reference edge |
+| gray_decoder | Gray to binary |
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ref_clk | input | 1 | 50 MHz reference from ref_buffer |
+| rst_n | input | 1 | Asynchronous reset, active low |
+| div_clk | input | 1 | Divided ring clock from tspc_divider |
+| gap_short | input | 1 | Gap detector output, synchronised inside |
+| lo | input | 4 | The four LO phases, synchronised inside |
+| pump_pulse | input | 1 | The charge pump's difference pulse after its dead zone (see Lock) |
+| bus_address, bus_write_data, bus_write | input | 3, 8, 1 | Register writes on the rising reference edge |
+| bus_read_data | output | 8 | Register read, combinational from bus_address |
+| band, trim, n | output | 6, 6, 4 | Band, trim and divide codes |
+| fb, fb_b, idle_b, fire | output | 1 each | Ring start-up controls |
+| preset, fll_en, dz_en, sspd_en, bias_en | output | 1 each | Loop controls |
+| locked, no_band | output | 1 each | Flags, also in the status register |
+
+Every control output comes from a flip-flop, one cycle after the state that sets it. band and trim come from flip-flops too, through a multiplexer that manual mode switches.
+
+## States
+
+The state register (address 5) holds the state in bits 3 to 0.
+
+| Code | State | fb | idle_b | fire | preset | fll_en | dz_en, sspd_en | Duration |
+|---|---|---|---|---|---|---|---|---|
+| 0 | off | 1 | 1 | 0 | 1 | 0 | 0 | while enable is low |
+| 1 | feedback | 1 | 1 | 0 | 1 | 0 | 0 | 4 |
+| 2 | idle | 1 | 0 | 0 | 1 | 0 | 0 | 2 |
+| 3 | release | 0 | 0 | 0 | 1 | 0 | 0 | 8 |
+| 4 | arm | 0 | 1 | 0 | 1 | 0 | 0 | 1 |
+| 5 | fire | 0 | 1 | 1 | 1 | 1 | 0 | 1 |
+| 6 | search | 0 | 1 | 1 | 1 | 1 | 0 | 18 or 66 a bit |
+| 7 | neighbour | 0 | 1 | 1 | 1 | 1 | 0 | 18 or 66 |
+| 8 | preset | 0 | 1 | 1 | 1 | 1 | 0 | 4 |
+| 9 | helper | 0 | 1 | 1 | 0 | 1 | 0 | windows of 32 |
+| 10 | declare | 0 | 1 | 1 | 0 | 1 | 1 | two windows of 32 |
+| 11 | locked | 0 | 1 | 1 | 0 | 1 | 1 | until a wrong count |
+| 12 | no band | 1 | 1 | 0 | 1 | 0 | 0 | until restart, a new N or disable |
+
+fb_b is always the inverse of fb, and bias_en is high in every state but off and no band. fire is a level held from the fire state on, because the ring's one-shot launches the pulse. fll_en rises with fire because it also enables the divider that the search counts, and the preset switch holds vtune at v_preset until the helper state.
+
+### Start-up
+
+You start the controller by writing enable. It holds feedback mode, adds idle, releases feedback, releases idle and fires. From the search state to the locked state it watches two things. When opposite LO phases (lo0 with lo2, or lo1 with lo3) are high together at a reference edge, it sets pulses_wrong and returns to the feedback state. When the divided count does not change for 16 cycles, it returns to the feedback state too.
+
+### Band search
+
+The search is a successive approximation over the six band bits from bit 5 down, with vtune held at v_preset. A higher band code is a slower ring. For each bit it waits 2 cycles and counts divided cycles over 16 cycles. When the count lies within 3 of 16, the same window grows to 64 cycles and is judged against 64. A count above the target means the ring is too fast, so the bit is kept. The controller then counts one more window on the code beside the last trial, on the side of the target, and keeps whichever of the two counts lies nearer its target. On a tie it keeps the successive approximation's result. The divided count is Gray code in the div_clk domain, sampled on the falling reference edge through a two-flop synchroniser.
+
+### Helper and handover
+
+After 4 cycles of preset the helper runs, and the controller counts windows of 32 cycles from that moment. Two successive windows with a count of exactly 32 switch dz_en and sspd_en on. After four windows in a row without a count of exactly 32, the band is out of reach. The controller then moves one code towards the target (up when the last count was above 32) and presets again. It raises no_band and stops instead when that move would leave the bank (slower than code 63 or faster than code 0), when it would move back to the code it came from, or in manual mode.
+
+### Lock
+
+After the handover two windows of 32 with a count of exactly 32, with the trim search finished, declare locked. In the declare and locked states a window with any other count, or any pump pulse, is a wrong count. It clears locked, switches dz_en and sspd_en off and returns to the helper state, which reacquires without a preset.
+
+The controller can't see the pump current, so the charge pump must bring out its difference pulse after the dead zone as pump_pulse. The controller counts these pulses in a 3-bit Gray counter clocked by the pulse itself and reads the count through a synchroniser, so a pulse shorter than a reference cycle is never missed. Pulses in the first 4 cycles after the handover are ignored, since they may belong to the helper's last cycles with the dead zone off. The current `charge_pump` and `padpulsering` netlists do not have this port yet.
+
+Every wrong count after the handover counts as a failed reacquisition. The third restarts the band search, or raises no_band at code 0 or 63 or in manual mode. A second band search ended this way raises no_band. Both counts clear after 4096 cycles (82 µs) in the locked state. A new valid N restarts the band search at once, and a restart write or a new N clears no_band.
+
+### Trim
+
+The trim rule sits in `trim_search` alone. The search starts at the handover from code 0. For bit 5 down to 0 it applies code | (1 << bit), and keeps the bit unless the synchronised gap_short was high in the 8 cycles that follow. Since the synchroniser delays gap_short by two cycles, each step lasts 10 cycles, and the two samples at the start of a step, which still show the previous code, are not read. The search takes 60 cycles, inside the 64 of the lock declaration.
+
+While locked, the rule looks at gap_short over windows of 64 cycles (the first two samples again unread). After a window with gap_short seen it moves the trim down one code. After a window without it, it tries one code up for one window and goes back if gap_short is seen there. The trim therefore alternates between the last code without a short gap and the one above it.
+
+## Registers
+
+The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
+
+| Address | Name | Bits | Reset | Description |
+|---|---|---|---|---|
+| 0 | ctrl | 0 enable, 1 restart, 2 manual | 0 | restart is a one-cycle pulse and reads 0; manual takes band and trim from addresses 2 and 3 and skips the search |
+| 1 | divide | 3 to 0 | 10 | N. A write outside 8 to 13 changes nothing and sets bad_n |
+| 2 | band | 5 to 0 | 0 | Writes the manual band; reads the band in use |
+| 3 | trim | 5 to 0 | 0 | Writes the manual trim; reads the trim in use |
+| 4 | status | 0 locked, 1 lost, 2 no_band, 3 pulses_wrong, 4 bad_n | 0 | lost, pulses_wrong and bad_n stay set until you write a one to their bit; a valid N also clears bad_n |
+| 5 | state | 3 to 0 state, 5 to 4 failed reacquisitions, 7 to 6 band searches ended by failures | 0 | The state has its own register |
+| 6 | count | 7 to 0 | 0 | The last divided count of a finished window |
+| 7 | | | 0 | Reads 0 |
+
+## Timing
+
+| Step | Reference cycles |
+|---|---|
+| Feedback, idle, release, arm, fire | 16 |
+| Search, each bit | 18, or 66 near the target |
+| Neighbouring code | 18, or 66 |
+| Preset before the helper | 4 |
+| Helper, to two windows of exactly 32 | at least 64 |
+| Lock declaration with the trim search | 64 |
+| Trim tracking window | 64 |
+| No divided cycle before a restart | 16 |
+| Hold that clears the failure counts | 4096 |
+
+## Benches
+
+`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and `tb/logic_bench.cpp` with Verilator into the run folder. The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case and `failures`. The trim case reads the gap_short sequence in `tests/cases/trim_gap_sequence.txt`, so that the decisions of the transistor trim bench can be compared with the same rule.
+
+| Figure | Value | Run |
+|---|---|---|
+| Failed cases of the logic bench | 0 of 24 | logic bench at tt, RTL with the behavioural loop |
+| Unknown outputs after reset | 0 | reset bench at tt, RTL in Icarus |
+| Cold start to locked, N = 8 to 13 | 563 to 675 cycles (11.3 to 13.5 µs) | logic bench, behavioural loop |
