@@ -1,4 +1,4 @@
-"""Logic bench: builds the controller and its loop bench with Verilator and runs it."""
+"""Logic bench runner"""
 
 import os
 import subprocess

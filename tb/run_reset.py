@@ -1,4 +1,4 @@
-"""Reset test: builds the controller with Icarus and runs it."""
+"""Reset test runner"""
 
 import os
 import subprocess
