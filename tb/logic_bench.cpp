@@ -352,7 +352,8 @@ bool BankEnd(const std::string& name, double corner, int n, bool reachable, int 
   long lock_time = StartAndLock(loop, n, reachable ? 3000 : 6000);
   bool no_band = loop.RunUntil([&] { return loop.top()->no_band; }, reachable ? 500 : 6000);
   int state = loop.Read(kState) & 15;
-  test.Note(Format("band %.0f, locked after %.0f cycles, no_band %.0f", loop.top()->band, lock_time, no_band));
+  test.Note(Format("band %.0f, cycles to lock %.0f (-1 for never), no_band %.0f", loop.top()->band, lock_time,
+                   no_band));
   test.Check(loop.top()->band == end, "search did not end at the end of the bank");
   if (reachable) {
     test.Check(lock_time >= 0 && loop.top()->locked, "not locked at the end of the bank");
