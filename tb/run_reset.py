@@ -6,6 +6,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from spice import record_cpu  # noqa: E402
 
 
 def main():
@@ -31,6 +34,7 @@ def main():
     if run.returncode != 0 or "unknown_outputs = " not in run.stdout:
         print(f"vvp failed with status {run.returncode}", file=sys.stderr)
         return 1
+    record_cpu()
     return 0
 
 
