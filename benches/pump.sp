@@ -23,7 +23,8 @@ XMGM gm_load gm_load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 
 * detector and pump
 Xpfd ref_clk div_clk up dn vdd 0 pfd
-Xpump up dn en dz_en ibias vtune vdd 0 charge_pump
+Xpump up dn en dz_en ibias vtune pump_pulse vdd 0 charge_pump
+Cpump_pulse pump_pulse 0 2f
 
 .tran 20p 80n
 .options method=trap

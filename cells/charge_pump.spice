@@ -1,6 +1,6 @@
 * Dead-zone charge pump
 
-.subckt charge_pump up dn en dz_en ibias vtune vdd vss
+.subckt charge_pump up dn en dz_en ibias vtune pump_pulse vdd vss
 
 * up difference gate, up and not dn when dz_en is high
 * allow = not (dz_en and dn), diff_b = not (up and allow), diff = up and allow
@@ -115,4 +115,10 @@ XMPCS vtune p_diode p_source vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 a
 * dn current sink, switched at its source
 XMNCS vtune ibias n_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNSW n_source dn_switch vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pump activity for the controller, either switch on
+* A small nand on the enable gates' outputs, so the switch drivers see only its gate load.
+XPAP1 pump_pulse up_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPAP2 pump_pulse dn_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPAN1 pump_pulse up_on_b pump_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPAN2 pump_n dn_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends

@@ -1,6 +1,6 @@
 * padpulsering top level
 
-.subckt padpulsering ref_in lo0 lo1 lo2 lo3 ref_clk div_clk gap_short vtune
+.subckt padpulsering ref_in lo0 lo1 lo2 lo3 ref_clk div_clk gap_short pump_pulse vtune
 + band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 n0 n1 n2 n3
 + fb fb_b idle_b fire preset vpreset fll_en dz_en sspd_en bias_en vdd vss
 
@@ -20,7 +20,7 @@ Xfilter vtune preset vpreset vdd vss loop_filter
 * frequency helper
 Xdiv div_out n0 n1 n2 n3 fll_en div_clk vdd vss tspc_divider
 Xpfd ref_clk div_clk fll_en up dn vdd vss pfd
-Xpump up dn fll_en dz_en ib_cp vtune vdd vss charge_pump
+Xpump up dn fll_en dz_en ib_cp vtune pump_pulse vdd vss charge_pump
 
 * bias
 Xbias bias_en ib_cp ib_gm vdd vss bias
@@ -33,4 +33,5 @@ Cw_ref_clk ref_clk vss 8f
 Cw_div_clk div_clk vss 5f
 Cw_sample sample_out vss 5f
 Cw_div div_out vss 5f
+Cw_pump pump_pulse vss 5f
 .ends

@@ -78,7 +78,7 @@ NETS = ({f"tap{k}" for k in range(12)} | {f"lo_tap{k}" for k in range(4)} | {f"l
         | {f"band{k}" for k in range(6)} | {f"trim{k}" for k in range(6)} | {f"n{k}" for k in range(4)}
         | {"sample_out", "div_out", "gap_short", "ref_in", "ref_clk", "sample_clk", "vtune", "preset", "vpreset",
            "fb", "fb_b", "idle_b", "fire", "div_clk", "up", "dn", "ib_cp", "ib_gm", "vdd", "sspd_enable",
-           "sspd_out", "helper_enable", "dead_zone", "pump_out", "bias_enable"})
+           "sspd_out", "helper_enable", "dead_zone", "pump_out", "pump_pulse", "bias_enable"})
 
 SAVED = ["v(lo0)", "v(sample_out)", "v(sample_clk)", "v(ref_clk)", "v(div_clk)", "v(div_out)", "v(vtune)",
          "i(vsspd_sense)", "i(vhelper_sense)"]

@@ -31,7 +31,7 @@ Vbias bias_src 0 {vdd}
 Rbias bias_src bias_en 200
 
 * the IP
-Xpll ref_in lo0 lo1 lo2 lo3 ref_clk div_clk gap_short vtune
+Xpll ref_in lo0 lo1 lo2 lo3 ref_clk div_clk gap_short pump_pulse vtune
 + band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 n0 n1 n2 n3
 + fb fb_b idle_b fire preset vpreset fll_en dz_en sspd_en bias_en vdd 0 padpulsering
 
@@ -45,3 +45,4 @@ XCl3 lo3 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Cref_clk ref_clk 0 2f
 Cdiv_clk div_clk 0 2f
 Cgap gap_short 0 2f
+Cpump pump_pulse 0 2f
