@@ -22,7 +22,7 @@ Vgm_sense ib_gm gm_load 0
 XMGM gm_load gm_load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * detector and pump
-Xpfd ref_clk div_clk up dn vdd 0 pfd
+Xpfd ref_clk div_clk en up dn vdd 0 pfd
 Xpump up dn en dz_en ibias vtune pump_pulse vdd 0 charge_pump
 Cpump_pulse pump_pulse 0 2f
 
