@@ -354,3 +354,31 @@ def window_period(tap_edges, start, stop) -> float:
     if not following.size or following[0] > stop:
         raise MeasureError(f"tap {tap} does not rise again between {first:.4g} s and {stop:.4g} s")
     return float(following[0] - first)
+
+
+def rises_between(tap_edges, start, stop) -> int:
+    """Rising edges of all taps together within [start, stop); one pulse in a ring of n taps gives n a period."""
+    start, stop = _number(start, "window start"), _number(stop, "window end")
+    if stop <= start:
+        raise MeasureError(f"window ends at {stop} before it starts at {start}")
+    if len(tap_edges) < 2:
+        raise MeasureError(f"{len(tap_edges)} taps given, a ring needs several")
+    count = 0
+    for edges in tap_edges:
+        edges = _finite_array(edges, "tap edges", 0)
+        count += int(np.count_nonzero((edges >= start) & (edges < stop)))
+    return count
+
+
+def high_time(rise_edges, fall_edges, start) -> float:
+    """Time from the first rise at or after start to the next fall."""
+    rises = _finite_array(rise_edges, "rising edges", 0)
+    falls = _finite_array(fall_edges, "falling edges", 0)
+    start = _number(start, "start")
+    later = rises[rises >= start]
+    if not later.size:
+        raise MeasureError(f"no rise after {start:.4g} s")
+    following = falls[falls > later[0]]
+    if not following.size:
+        raise MeasureError(f"no fall after the rise at {later[0]:.4g} s")
+    return float(following[0] - later[0])

@@ -1,4 +1,4 @@
-"""Tuning bench: every band at both ends of the fine-tune range."""
+"""Tuning bench: the bands that can serve the range at both ends of the fine-tune range, and the pulse width."""
 
 import resource
 import sys
@@ -13,128 +13,207 @@ VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.5, 0.9, 1.3
 TRIM = 32
 BANDS = 64
 WORKERS = 4
-T_FIRE = 2e-9
-T_FIRST = 3.5e-9
 EDGE = 0.1e-9
 F_LOW, F_HIGH = 400e6, 650e6
+F_WIDTH = (400e6, 500e6, 650e6)
+SERVE_LOW, SERVE_HIGH = 0.8 * F_LOW, 1.2 * F_HIGH
 TAPS = [f"v(tap{k})" for k in range(12)]
+SIGNALS = TAPS + ["v(lo0)"]
+IDLE_LINE = "Vidle idle_src 0 pwl(0 0 {t_release} 0 {t_release+0.1n} {vdd})"
+FIRE_LINE = "Vfire fire_src 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})"
 VTUNE_LINE = "Vtune vtune_src 0 {vtune_v}"
 
-# Windows are sized from a predicted period. A slower ring than predicted only costs a rerun.
+# Each band starts from an idle hold: the band bits change while every gate is held in reset, then the ring is
+# released and fired again, so a bank unit switched mid-cycle can never launch a second pulse.
+HOLD = 0.5e-9
+FIRE_AFTER = 0.2e-9
+FIRST = 0.3e-9
+# The vtune line (1 kohm source, about 100 fF) settles within 1 mV in this time after a step.
+SETTLE = 0.8e-9
 MARGIN = 1.15
-SLOW_AT = {VTUNE_LOW: 1.2, VTUNE_MID: 1.05, VTUNE_HIGH: 1.0}
 
 
-def pwl(times, levels):
-    """Piecewise-linear source text that steps to each level at each time."""
-    points = [f"0 {levels[0]}"]
-    for time, before, after in zip(times[1:], levels[:-1], levels[1:]):
-        if after != before:
-            points += [f"{time:.5g} {before}", f"{time + EDGE:.5g} {after}"]
-    return "pwl(" + " ".join(points) + ")"
+def pwl(points):
+    """Piecewise-linear source text from (time, level) steps."""
+    text, level = ["0 " + str(points[0][1])], points[0][1]
+    for time, after in points[1:]:
+        if after != level:
+            text += [f"{time:.5g} {level}", f"{time + EDGE:.5g} {after}"]
+            level = after
+    return "pwl(" + " ".join(text) + ")"
 
 
-def schedule_deck(settings, windows, name, vdd):
-    """One ring run that steps band and vtune through the settings."""
-    starts = [window[0] for window in windows]
-    starts[0] = 0.0
-    lines = [spice.body("ring.cir").replace(VTUNE_LINE, "Vtune vtune_src 0 " + pwl(starts, [v for _, v in settings]))]
-    if VTUNE_LINE not in spice.body("ring.cir"):
-        raise measure.MeasureError("ring.cir no longer holds the vtune source that this bench steps")
-    for bit in range(6):
-        levels = ["{vdd}" if (code >> bit) & 1 else "0" for code, _ in settings]
-        lines.append(f"Vb{bit} band{bit}_src 0 {pwl(starts, levels)}")
-        lines.append(f"Rb{bit} band{bit}_src band{bit} 200")
-    lines.append(spice.code_sources("t", "trim", TRIM))
-    stop = windows[-1][1]
+def plan(settings, periods):
+    """Time plan of one run: settings are (code, trim, [vtune, ...]) with one predicted period per vtune."""
+    time, steps, windows = 0.0, [], []
+    for (code, trim, vtunes), predicted in zip(settings, periods):
+        hold = time
+        fire = hold + HOLD + FIRE_AFTER
+        time = fire + FIRST
+        steps.append({"hold": hold, "release": hold + HOLD, "fire": fire, "code": code, "trim": trim,
+                      "vtune": [(hold, vtunes[0])]})
+        for index, (vtune, period) in enumerate(zip(vtunes, predicted)):
+            if index:
+                steps[-1]["vtune"].append((time, vtune))
+                time += SETTLE
+            windows.append(((code, trim, vtune), time, time + MARGIN * period + 0.1e-9))
+            time = windows[-1][2]
+    return steps, windows, time
+
+
+def schedule_deck(steps, stop, name):
+    """One ring run that restarts the ring for each band and steps vtune within it."""
+    body = spice.body("ring.cir")
+    for line in (IDLE_LINE, FIRE_LINE, VTUNE_LINE):
+        if line not in body:
+            raise measure.MeasureError(f"ring.cir no longer holds the source this bench steps: {line}")
+    idle = [(0.0, "0")]
+    fire = [(0.0, "0")]
+    for step in steps:
+        idle += [(step["hold"], "0"), (step["release"], "{vdd}")]
+        fire += [(step["hold"], "0"), (step["fire"], "{vdd}")]
+    vtune = [point for step in steps for point in step["vtune"]]
+    body = body.replace(IDLE_LINE, "Vidle idle_src 0 " + pwl(idle))
+    body = body.replace(FIRE_LINE, "Vfire fire_src 0 " + pwl(fire))
+    body = body.replace(VTUNE_LINE, "Vtune vtune_src 0 " + pwl(vtune))
+    lines = [body]
+    # band and trim bits change a little after the hold begins
+    for name_bits, key in (("band", "code"), ("trim", "trim")):
+        for bit in range(6):
+            levels = [(0.0, "{vdd}" if (steps[0][key] >> bit) & 1 else "0")]
+            levels += [(step["hold"] + 0.05e-9, "{vdd}" if (step[key] >> bit) & 1 else "0") for step in steps]
+            lines.append(f"V{name_bits[0]}{bit} {name_bits}{bit}_src 0 {pwl(levels)}")
+            lines.append(f"R{name_bits[0]}{bit} {name_bits}{bit}_src {name_bits}{bit} 200")
     lines += [
-        f".save {' '.join(TAPS)}",
+        f".save {' '.join(SIGNALS)}",
         ".options klu",
         f".tran 20p {stop:.5g}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata taps.dat " + " ".join(TAPS), "quit", ".endc",
+        "wrdata taps.dat " + " ".join(SIGNALS), "quit", ".endc",
     ]
-    return spice.deck(f"Tuning, {name}", "\n".join(lines), {"vtune_v": 0.9, "t_release": "1n", "t_fire": f"{T_FIRE:.3g}"})
+    return spice.deck(f"Tuning, {name}", "\n".join(lines), {"vtune_v": 0.9, "t_release": "1n", "t_fire": "2n"})
 
 
 def run_settings(env, name, settings, periods):
-    """Step through settings in one run, each for a settle and one whole cycle; return periods found."""
-    windows, time, previous = [], T_FIRST, None
-    for (code, vtune), period in zip(settings, periods):
-        settle = 1.1 * period if previous is None or previous[0] != code else 0.3 * period + 0.2e-9
-        length = settle + 1.1 * period + 0.1e-9
-        windows.append((time, time + length, settle))
-        time += length
-        previous = (code, vtune)
+    """Run the settings in one deck; return the period, pulse count and LO0 high time of each window."""
+    steps, windows, stop = plan(settings, periods)
     folder = env["dir"] / name
-    spice.run(schedule_deck(settings, windows, name, env["vdd"]), folder)
+    spice.run(schedule_deck(steps, stop, name), folder)
     wave = measure.read_wrdata(folder / "taps.dat")
-    edges = [measure.crossing_times(wave["time"], wave[tap], env["vdd"] / 2, "rise") for tap in TAPS]
+    vdd = env["vdd"]
+    edges = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "rise") for tap in TAPS]
+    lo_rise = measure.crossing_times(wave["time"], wave["v(lo0)"], vdd / 2, "rise")
+    lo_fall = measure.crossing_times(wave["time"], wave["v(lo0)"], vdd / 2, "fall")
     found = {}
-    for setting, (start, stop, settle) in zip(settings, windows):
+    for key, start, end in windows:
         try:
-            found[setting] = measure.window_period(edges, start + settle, stop)
+            period = measure.window_period(edges, start, end)
+            first = min(tap[tap >= start][0] for tap in edges if np.any(tap >= start))
+            pulses = measure.rises_between(edges, first, first + period - 1e-13) / len(TAPS)
+            inside = lo_rise[(lo_rise >= start) & (lo_rise < end)]
+            width = measure.high_time(lo_rise, lo_fall, start) if inside.size else None
+            found[key] = (period, pulses, width if width and width < period else None)
         except measure.MeasureError:
-            found[setting] = None
+            found[key] = None
     return found
 
 
-def predict(probe):
-    """Period as a straight line in band code between the probed ends, at vtune 0.9 V."""
-    low, high = probe[(0, VTUNE_MID)], probe[(BANDS - 1, VTUNE_MID)]
-    return lambda code, vtune: MARGIN * SLOW_AT[vtune] * (low + (high - low) * code / (BANDS - 1))
+def run_groups(env, prefix, settings, periods):
+    """Split settings over the workers, run them, and rerun every missed window with twice the time."""
+    groups = [list(range(worker, len(settings), WORKERS)) for worker in range(WORKERS)]
+    groups = [group for group in groups if group]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        parts = pool.map(lambda pair: run_settings(env, f"{prefix}{pair[0]}", [settings[i] for i in pair[1]],
+                                                   [periods[i] for i in pair[1]]), enumerate(groups))
+        results = {key: value for part in parts for key, value in part.items()}
+    missed = [index for index, (code, trim, vtunes) in enumerate(settings)
+              if any(results.get((code, trim, v)) is None for v in vtunes)]
+    if missed:
+        print(f"{len(missed)} bands missed a window, rerunning them with windows twice as long", flush=True)
+        again = run_settings(env, f"{prefix}_rerun", [settings[i] for i in missed],
+                             [[2 * p for p in periods[i]] for i in missed])
+        results.update({key: value for key, value in again.items() if value is not None or key not in results})
+    return results
 
 
 def main():
     env = spice.corner()
-    print(f"tuning at {env['name']}: probing bands 0 and {BANDS - 1}", flush=True)
+    print(f"tuning at {env['name']}: probing bands 0 and {BANDS - 1} at vtune {VTUNE_MID} V", flush=True)
 
-    # probe both ends of the bank with long windows
-    probe = run_settings(env, "probe", [(0, VTUNE_MID), (BANDS - 1, VTUNE_MID)], [4e-9, 10e-9])
-    if None in probe.values():
+    # probe both ends of the bank
+    probe = run_settings(env, "probe", [(0, TRIM, [VTUNE_MID]), (BANDS - 1, TRIM, [VTUNE_MID])], [[4e-9], [12e-9]])
+    ends = [probe.get((code, TRIM, VTUNE_MID)) for code in (0, BANDS - 1)]
+    if None in ends:
         raise measure.MeasureError(f"the ring does not run at both ends of the bank: {probe}")
-    period = predict(probe)
-    print(f"band 0 runs at {1e-6 / probe[(0, VTUNE_MID)]:.1f} MHz, band {BANDS - 1} at "
-          f"{1e-6 / probe[(BANDS - 1, VTUNE_MID)]:.1f} MHz", flush=True)
+    fast, slow = ends[0][0], ends[1][0]
+    print(f"band 0 runs at {1e-6 / fast:.1f} MHz, band {BANDS - 1} at {1e-6 / slow:.1f} MHz", flush=True)
 
-    # every band at both vtune ends, and at 0.9 V where it may serve 400 to 650 MHz
-    groups = []
-    for worker in range(WORKERS):
-        settings = []
-        for code in range(worker, BANDS, WORKERS):
-            settings += [(code, VTUNE_LOW), (code, VTUNE_HIGH)]
-            if 0.7 * F_LOW < 1 / period(code, VTUNE_MID) * MARGIN and 1 / period(code, VTUNE_MID) < 1.4 * F_HIGH:
-                settings.append((code, VTUNE_MID))
-        groups.append(settings)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        parts = pool.map(lambda pair: run_settings(env, f"bands{pair[0]}", pair[1], [period(*s) for s in pair[1]]),
-                         enumerate(groups))
-        results = {key: value for part in parts for key, value in part.items()}
+    # Only the bands whose predicted range can meet 0.8 x 400 to 1.2 x 650 MHz are measured, with both end bands.
+    # The prediction is a straight line in period; generous margins cover its error, and the edges are checked below.
+    def predicted(code):
+        return fast + (slow - fast) * code / (BANDS - 1)
 
-    # rerun what a window missed, with windows twice as long
-    missed = [setting for setting, value in results.items() if value is None]
-    if missed:
-        print(f"{len(missed)} settings missed their window, rerunning them", flush=True)
-        results.update(run_settings(env, "rerun", missed, [2 * period(*s) for s in missed]))
-    frequency = {setting: 1 / value for setting, value in results.items() if value}
-    dead = sorted(setting for setting, value in results.items() if not value)
-    for code, vtune in dead:
+    chosen = [code for code in range(BANDS)
+              if 0.75 * SERVE_LOW <= 1 / predicted(code) <= 1.3 * SERVE_HIGH or code in (0, BANDS - 1)]
+    inner = [code for code in chosen if 0 < code < BANDS - 1]
+    print(f"measuring bands {inner[0]} to {inner[-1]} and both end bands, {len(chosen)} in all; the others are "
+          f"predicted not to serve {SERVE_LOW / 1e6:.0f} to {SERVE_HIGH / 1e6:.0f} MHz at this corner", flush=True)
+
+    def vtunes(code):
+        """Both ends and 0.9 V, stepped inside one restart."""
+        return [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
+
+    def periods_of(code):
+        return [1.25 * predicted(code), 1.05 * predicted(code), 1.0 * predicted(code)]
+
+    settings = [(code, TRIM, vtunes(code)) for code in chosen]
+    results = run_groups(env, "bands", settings, [periods_of(code) for code in chosen])
+
+    # extend the measured set while an edge band still serves the range
+    while True:
+        measured = sorted({code for code, _, _ in results})
+        inner = [code for code in measured if 0 < code < BANDS - 1]
+        extra = []
+        for edge_code, neighbour in ((min(inner), min(inner) - 1), (max(inner), max(inner) + 1)):
+            low, high = results.get((edge_code, TRIM, VTUNE_LOW)), results.get((edge_code, TRIM, VTUNE_HIGH))
+            serves = low and high and 1 / low[0] <= SERVE_HIGH and 1 / high[0] >= SERVE_LOW
+            if serves and 0 < neighbour < BANDS - 1 and neighbour not in measured:
+                extra.append(neighbour)
+        if not extra:
+            break
+        print(f"bands {extra} border the measured set and may serve the range, measuring them", flush=True)
+        results.update(run_groups(env, f"extend{min(extra)}_", [(code, TRIM, vtunes(code)) for code in extra],
+                                  [periods_of(code) for code in extra]))
+
+    # every window must hold one whole cycle of exactly one pulse
+    dead = sorted(key for key, value in results.items() if value is None)
+    for code, trim, vtune in dead:
         print(f"band {code} at vtune {vtune} V gave no whole cycle", flush=True)
+    wrong = sorted((key, value[1]) for key, value in results.items() if value and value[1] != 1)
+    for (code, trim, vtune), pulses in wrong:
+        print(f"band {code} at vtune {vtune} V ran {pulses:g} pulses", flush=True)
+    frequency = {(code, vtune): 1 / value[0] for (code, trim, vtune), value in results.items() if value}
     if not frequency:
         raise measure.MeasureError("no band oscillates")
 
-    # overlap of each band with the next, slower one
-    ends = [(frequency.get((code, VTUNE_LOW)), frequency.get((code, VTUNE_HIGH))) for code in range(BANDS)]
-    if any(low is None or high is None for low, high in ends):
+    # overlap of each measured band with the next, slower one
+    measured = sorted({code for code, _ in frequency})
+    inner = [code for code in measured if 0 < code < BANDS - 1]
+    span = list(range(min(inner), max(inner) + 1))
+    lows = [frequency.get((code, VTUNE_LOW)) for code in span]
+    highs = [frequency.get((code, VTUNE_HIGH)) for code in span]
+    if any(value is None for value in lows + highs):
         worst, least = -1, -100.0
         print("a band end without a figure leaves a hole in the range", flush=True)
     else:
-        worst, least = measure.least_overlap([low for low, _ in ends], [high for _, high in ends])
-        print(f"least overlap between bands {worst} and {worst + 1}", flush=True)
+        worst, least = measure.least_overlap(lows, highs)
+        worst = span[worst]
+        print(f"least overlap between bands {worst} and {worst + 1} (bands {span[0]} to {span[-1]} measured)",
+              flush=True)
 
     # fine-tune reach around 0.9 V on every band that can serve the range
     reaches = {}
-    for code in range(BANDS):
+    for code in measured:
         low, mid, high = (frequency.get((code, v)) for v in (VTUNE_LOW, VTUNE_MID, VTUNE_HIGH))
         if low and high and high >= F_LOW and low <= F_HIGH:
             if not mid:
@@ -145,20 +224,56 @@ def main():
               f"reach {reach:.1f}%", flush=True)
     np.savetxt(env["dir"] / "bands.txt",
                [[code, frequency.get((code, VTUNE_LOW), 0), frequency.get((code, VTUNE_MID), 0),
-                 frequency.get((code, VTUNE_HIGH), 0)] for code in range(BANDS)],
+                 frequency.get((code, VTUNE_HIGH), 0)] for code in measured],
                header="band f_0.5V f_0.9V f_1.3V")
 
+    # LO0 high time at trim 0 and 63 on the bands nearest 400, 500 and 650 MHz at 0.9 V
+    nearest = {}
+    for target in F_WIDTH:
+        candidates = [code for code in measured if frequency.get((code, VTUNE_MID))]
+        nearest[target] = min(candidates, key=lambda code: abs(frequency[(code, VTUNE_MID)] - target))
+    width_settings = [(nearest[target], trim, [VTUNE_MID]) for target in F_WIDTH for trim in (0, 63)]
+    print("pulse width at bands " + ", ".join(f"{nearest[t]} (near {t / 1e6:.0f} MHz)" for t in F_WIDTH)
+          + ", trim 0 and 63, from LO0's high time", flush=True)
+    widths = run_groups(env, "width", width_settings,
+                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings])
+    width_missing = [key for key in widths if widths[key] is None or widths[key][2] is None]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
     print(f"f_low_mhz = {min(frequency.values()) / 1e6:.2f}")
     print(f"f_high_mhz = {max(frequency.values()) / 1e6:.2f}")
     print(f"overlap_min_pct = {least:.2f}")
     print(f"dead_band_ends = {len(dead)}")
+    print(f"wrong_pulse_windows = {len(wrong)}")
+    print(f"bands_measured = {len(measured)}")
     if reaches:
         print(f"reach_min_pct = {min(reaches.values()):.2f}")
-    for code in (0, 31, 63):
+    for code in (0, BANDS - 1):
         low, high = frequency.get((code, VTUNE_LOW)), frequency.get((code, VTUNE_HIGH))
         if low and high:
             print(f"kv_per_volt_band{code} = {(high - low) / ((low + high) / 2) / (VTUNE_HIGH - VTUNE_LOW):.3f}")
+    windows = {400e6: (575e-12, 615e-12), 650e6: (335e-12, 375e-12)}
+    for target in F_WIDTH:
+        code = nearest[target]
+        label = f"{target / 1e6:.0f}"
+        result = [widths.get((code, trim, VTUNE_MID)) for trim in (0, 63)]
+        if any(value is None or value[2] is None for value in result):
+            print(f"width_{label}_missing = 1")
+            continue
+        period = result[0][0]
+        w0, w63 = result[0][2], result[1][2]
+        print(f"width_{label}_band = {code}")
+        print(f"width_{label}_f_mhz = {1e-6 / period:.1f}")
+        print(f"width_{label}_trim0_ps = {w0 * 1e12:.1f}")
+        print(f"width_{label}_trim63_ps = {w63 * 1e12:.1f}")
+        print(f"width_{label}_step_ps = {abs(w63 - w0) / 63 * 1e12:.2f}")
+        print(f"gap_{label}_trim0_ps = {(period / 4 - w0) * 1e12:.1f}")
+        print(f"gap_{label}_trim63_ps = {(period / 4 - w63) * 1e12:.1f}")
+        if target in windows:
+            low, high = windows[target]
+            inside = min(w0, w63) <= low and high <= max(w0, w63)
+            print(f"width_{label}_window_reached = {int(inside)}")
+    print(f"width_windows_missing = {len(width_missing)}")
     print(f"cpu_time_s = {cpu:.0f}")
 
 

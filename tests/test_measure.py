@@ -352,3 +352,39 @@ def test_window_period_garbled_input_fails():
         measure.window_period(ring_edges(2e-9), 5e-9, 4e-9)
     with pytest.raises(measure.MeasureError):
         measure.window_period(ring_edges(2e-9), 20e-9, 30e-9)
+
+
+def test_rises_between_counts_one_pulse_a_period():
+    period = 1e-9
+    taps = [np.arange(20) * period + k * period / 12 for k in range(12)]
+    assert measure.rises_between(taps, 5e-9, 6e-9) == 12
+    # a second pulse half a period later doubles the count
+    doubled = [np.sort(np.concatenate((edges, edges + period / 2))) for edges in taps]
+    assert measure.rises_between(doubled, 5e-9, 6e-9) == 24
+
+
+def test_rises_between_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        measure.rises_between([np.arange(3)], 0, 1)
+    with pytest.raises(MeasureError):
+        measure.rises_between([np.arange(3), np.arange(3)], 2, 1)
+    with pytest.raises(MeasureError):
+        measure.rises_between([np.array([0.0, np.nan]), np.arange(3)], 0, 1)
+
+
+def test_high_time_known_width_and_order():
+    rises = np.array([1.0, 3.0, 5.0]) * 1e-9
+    falls = np.array([1.4, 3.6, 5.4]) * 1e-9
+    assert measure.high_time(rises, falls, 2e-9) == pytest.approx(0.6e-9)
+    assert measure.high_time(rises, falls, 0.0) == pytest.approx(0.4e-9)
+    # swapped edges measure the low time instead, which differs
+    assert measure.high_time(falls, rises, 2e-9) == pytest.approx(1.4e-9)
+
+
+def test_high_time_missing_edges_fail():
+    with pytest.raises(MeasureError):
+        measure.high_time(np.array([1.0]), np.array([0.5]), 0.0)
+    with pytest.raises(MeasureError):
+        measure.high_time(np.array([1.0]), np.array([2.0]), 1.5)
+    with pytest.raises(MeasureError):
+        measure.high_time("garbled", np.array([2.0]), 0.0)
