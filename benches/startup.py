@@ -12,7 +12,7 @@ TRIM = 16
 TAPS = [f"v(tap{k})" for k in range(12)]
 
 
-def run_sequence(env, name, times):
+def run_sequence(env, name, times, band=BAND):
     """Run one start-up sequence and count the pulses near its end."""
     folder = env["dir"] / name
     stop = times["t_arm"] + 40e-9
@@ -20,7 +20,7 @@ def run_sequence(env, name, times):
         f"Start-up, {name}",
         "\n".join([
             spice.body("startup.cir"),
-            spice.code_sources("b", "band", BAND),
+            spice.code_sources("b", "band", band),
             spice.code_sources("t", "trim", TRIM),
             f".tran 20p {stop:.4g}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -57,8 +57,18 @@ def main():
     env = spice.corner()
     held = {"t_fb_off": 8e-9, "t_idle_on": 5e-9, "t_idle_off": 10e-9, "t_arm": 11e-9}
     pulses, period = run_sequence(env, "sequence", held)
-    print(f"pulses = {pulses}")
+    print(f"pulses_band{BAND} = {pulses}")
     print(f"period_ps = {period:.3f}")
+
+    # a fire held for the rest of the run at the fastest and slowest bands
+    counts = {BAND: pulses}
+    for band in (0, 63):
+        counts[band], band_period = run_sequence(env, f"held_fire_band{band}", held, band)
+        print(f"pulses_band{band} = {counts[band]}")
+        print(f"period_band{band}_ps = {band_period:.3f}")
+
+    # the row takes the band furthest from one pulse
+    print(f"pulses = {max(counts.values(), key=lambda count: (abs(count - 1), count))}")
 
     # feedback released with no idle hold, the hazard the hold removes
     plain = {"t_fb_off": 8e-9, "t_idle_on": 60e-9, "t_idle_off": 70e-9, "t_arm": 11e-9}

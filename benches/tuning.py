@@ -25,11 +25,13 @@ VTUNE_LINE = "Vtune vtune_src 0 {vtune_v}"
 
 # Each band starts from an idle hold: the band bits change while every gate is held in reset, then the ring is
 # released and fired again, so a bank unit switched mid-cycle can never launch a second pulse.
-HOLD = 0.5e-9
+HOLD = 0.8e-9
 FIRE_AFTER = 0.2e-9
+# The first revolution after a start is skipped, so every window sees the reset nodes as they run.
 FIRST = 0.3e-9
-# The vtune line (1 kohm source, about 100 fF) settles within 1 mV in this time after a step.
-SETTLE = 0.8e-9
+# The vtune line (200 ohm source, about 100 fF) settles within 1 mV in this time after a step.
+SETTLE = 0.25e-9
+VTUNE_SOURCE = ("Rtune vtune_src vtune 1k", "Rtune vtune_src vtune 200")
 MARGIN = 1.15
 
 
@@ -49,7 +51,7 @@ def plan(settings, periods):
     for (code, trim, vtunes), predicted in zip(settings, periods):
         hold = time
         fire = hold + HOLD + FIRE_AFTER
-        time = fire + FIRST
+        time = fire + FIRST + predicted[0]
         steps.append({"hold": hold, "release": hold + HOLD, "fire": fire, "code": code, "trim": trim,
                       "vtune": [(hold, vtunes[0])]})
         for index, (vtune, period) in enumerate(zip(vtunes, predicted)):
@@ -64,7 +66,7 @@ def plan(settings, periods):
 def schedule_deck(steps, stop, name):
     """One ring run that restarts the ring for each band and steps vtune within it."""
     body = spice.body("ring.cir")
-    for line in (IDLE_LINE, FIRE_LINE, VTUNE_LINE):
+    for line in (IDLE_LINE, FIRE_LINE, VTUNE_LINE, VTUNE_SOURCE[0]):
         if line not in body:
             raise measure.MeasureError(f"ring.cir no longer holds the source this bench steps: {line}")
     idle = [(0.0, "0")]
@@ -75,7 +77,7 @@ def schedule_deck(steps, stop, name):
     vtune = [point for step in steps for point in step["vtune"]]
     body = body.replace(IDLE_LINE, "Vidle idle_src 0 " + pwl(idle))
     body = body.replace(FIRE_LINE, "Vfire fire_src 0 " + pwl(fire))
-    body = body.replace(VTUNE_LINE, "Vtune vtune_src 0 " + pwl(vtune))
+    body = body.replace(VTUNE_LINE, "Vtune vtune_src 0 " + pwl(vtune)).replace(*VTUNE_SOURCE)
     lines = [body]
     # band and trim bits change a little after the hold begins
     for name_bits, key in (("band", "code"), ("trim", "trim")):
@@ -154,7 +156,7 @@ def main():
         return fast + (slow - fast) * code / (BANDS - 1)
 
     chosen = [code for code in range(BANDS)
-              if 0.75 * SERVE_LOW <= 1 / predicted(code) <= 1.3 * SERVE_HIGH or code in (0, BANDS - 1)]
+              if 0.9 * SERVE_LOW <= 1 / predicted(code) <= 1.1 * SERVE_HIGH or code in (0, BANDS - 1)]
     inner = [code for code in chosen if 0 < code < BANDS - 1]
     print(f"measuring bands {inner[0]} to {inner[-1]} and both end bands, {len(chosen)} in all; the others are "
           f"predicted not to serve {SERVE_LOW / 1e6:.0f} to {SERVE_HIGH / 1e6:.0f} MHz at this corner", flush=True)

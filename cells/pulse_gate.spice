@@ -18,57 +18,57 @@ XMkn crit out foot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 XMtin crit in tune vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XMtune tune vtune foot vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
-* precharge, strong so crit and the bank recharge within the reset
-XMrst crit rst vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* precharge, wide enough to restore the whole bank within the reset
+XMrst crit rst vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* keeper, weak so evaluate wins
-XMkeep crit out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* keeper, finishes the bank's recharge between pulses, weak against the evaluate stack
+XMkeep crit out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output inverter, trip near 1 V
-XMon out crit vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMon out crit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * crit wire and bank line, about 20 um of met1
 Ccrit crit vss 5f
 
 * reset, a NOR of the next gate's output and idle
 * The next gate's rising output starts the reset, so the width is one stage delay plus the reset path and
-* follows the band, vtune and the corner. The reset ends when the next gate's pulse ends, long after crit is
-* back at the rail.
-XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMrnb rst idle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* follows the band, vtune and the corner. The reset ends when the next gate's pulse ends.
+XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrnb rst idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* idle device wide, so the reset recovers before the next pulse on the fastest band
+XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * trim, gate capacitors on the reset node switched to ground at source and drain
 XSt0 t0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCt0 t0 rst t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCt0 t0 rst t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSt1 t1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
-XCt1 t1 rst t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
+XCt1 t1 rst t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
 XSt2 t2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
-XCt2 t2 rst t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
+XCt2 t2 rst t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
 XSt3 t3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
-XCt3 t3 rst t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
+XCt3 t3 rst t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 XSt4 t4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
-XCt4 t4 rst t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+XCt4 t4 rst t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
 XSt5 t5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
-XCt5 t5 rst t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
+XCt5 t5 rst t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
 
 * feedback gate, minimum size for a few kohm
 XMfn out fb crit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMfp out fb_b crit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* band bank slice, about 8 fF unit
+* band bank slice, about 12 fF unit
 * PMOS switches pass the swing above the output trip, which sets the delay
-XSb0 crit band_b0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCb0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=1
-XSb1 crit band_b1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2
-XCb1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=2
-XSb2 crit band_b2 x2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4
-XCb2 x2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=4
-XSb3 crit band_b3 x3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=8
-XCb3 x3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=8
-XSb4 crit band_b4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16
-XCb4 x4 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=16
-XSb5 crit band_b5 x5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=32
-XCb5 x5 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=32
+XSb0 crit band_b0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCb0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=1
+XSb1 crit band_b1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
+XCb1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2
+XSb2 crit band_b2 x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
+XCb2 x2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4
+XSb3 crit band_b3 x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
+XCb3 x3 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8
+XSb4 crit band_b4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+XCb4 x4 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16
+XSb5 crit band_b5 x5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
+XCb5 x5 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=32
 .ends
