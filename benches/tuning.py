@@ -25,14 +25,14 @@ VTUNE_LINE = "Vtune vtune_src 0 {vtune_v}"
 
 # Each band starts from an idle hold: the band bits change while every gate is held in reset, then the ring is
 # released and fired again, so a bank unit switched mid-cycle can never launch a second pulse.
-HOLD = 0.8e-9
+HOLD = 0.5e-9
 FIRE_AFTER = 0.2e-9
 # The first revolution after a start is skipped, so every window sees the reset nodes as they run.
 FIRST = 0.3e-9
 # The vtune line (200 ohm source, about 100 fF) settles within 1 mV in this time after a step.
 SETTLE = 0.25e-9
 VTUNE_SOURCE = ("Rtune vtune_src vtune 1k", "Rtune vtune_src vtune 200")
-MARGIN = 1.15
+MARGIN = 1.08
 
 
 def pwl(points):
@@ -156,17 +156,20 @@ def main():
         return fast + (slow - fast) * code / (BANDS - 1)
 
     chosen = [code for code in range(BANDS)
-              if 0.9 * SERVE_LOW <= 1 / predicted(code) <= 1.1 * SERVE_HIGH or code in (0, BANDS - 1)]
+              if 0.8 * SERVE_LOW <= 1 / predicted(code) <= 1.1 * SERVE_HIGH or code in (0, BANDS - 1)]
     inner = [code for code in chosen if 0 < code < BANDS - 1]
     print(f"measuring bands {inner[0]} to {inner[-1]} and both end bands, {len(chosen)} in all; the others are "
           f"predicted not to serve {SERVE_LOW / 1e6:.0f} to {SERVE_HIGH / 1e6:.0f} MHz at this corner", flush=True)
 
     def vtunes(code):
-        """Both ends and 0.9 V, stepped inside one restart."""
-        return [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
+        """Both ends, and 0.9 V where the band may serve 400 to 650 MHz, stepped inside one restart."""
+        if F_LOW / 1.3 <= 1 / predicted(code) <= F_HIGH / 0.8:
+            return [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
+        return [VTUNE_LOW, VTUNE_HIGH]
 
     def periods_of(code):
-        return [1.25 * predicted(code), 1.05 * predicted(code), 1.0 * predicted(code)]
+        factor = {VTUNE_LOW: 1.1, VTUNE_MID: 1.0, VTUNE_HIGH: 0.9}
+        return [factor[vtune] * predicted(code) for vtune in vtunes(code)]
 
     settings = [(code, TRIM, vtunes(code)) for code in chosen]
     results = run_groups(env, "bands", settings, [periods_of(code) for code in chosen])
@@ -176,16 +179,29 @@ def main():
         measured = sorted({code for code, _, _ in results})
         inner = [code for code in measured if 0 < code < BANDS - 1]
         extra = []
-        for edge_code, neighbour in ((min(inner), min(inner) - 1), (max(inner), max(inner) + 1)):
+        for edge_code, step in ((min(inner), -1), (max(inner), 1)):
             low, high = results.get((edge_code, TRIM, VTUNE_LOW)), results.get((edge_code, TRIM, VTUNE_HIGH))
             serves = low and high and 1 / low[0] <= SERVE_HIGH and 1 / high[0] >= SERVE_LOW
-            if serves and 0 < neighbour < BANDS - 1 and neighbour not in measured:
-                extra.append(neighbour)
+            neighbours = [edge_code + step * k for k in range(1, WORKERS + 1)]
+            if serves:
+                extra += [code for code in neighbours if 0 < code < BANDS - 1 and code not in measured]
         if not extra:
             break
         print(f"bands {extra} border the measured set and may serve the range, measuring them", flush=True)
-        results.update(run_groups(env, f"extend{min(extra)}_", [(code, TRIM, vtunes(code)) for code in extra],
-                                  [periods_of(code) for code in extra]))
+        results.update(run_groups(env, f"extend{min(extra)}_", [(code, TRIM, vtunes(code)) for code in sorted(extra)],
+                                  [periods_of(code) for code in sorted(extra)]))
+
+    # 0.9 V on every band that turned out to serve 400 to 650 MHz without a figure there
+    def serves_range(code):
+        low, high = results.get((code, TRIM, VTUNE_LOW)), results.get((code, TRIM, VTUNE_HIGH))
+        return low and high and 1 / high[0] >= F_LOW and 1 / low[0] <= F_HIGH
+
+    lacking = sorted(code for code in {key[0] for key in results}
+                     if serves_range(code) and (code, TRIM, VTUNE_MID) not in results)
+    if lacking:
+        print(f"bands {lacking} serve the range but were predicted not to, measuring them at 0.9 V", flush=True)
+        results.update(run_groups(env, "middle", [(code, TRIM, [VTUNE_MID]) for code in lacking],
+                                  [[predicted(code)] for code in lacking]))
 
     # every window must hold one whole cycle of exactly one pulse
     dead = sorted(key for key, value in results.items() if value is None)

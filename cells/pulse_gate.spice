@@ -14,9 +14,11 @@ XMfire crit fire foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015
 XMkn crit out foot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * fine tune, a second evaluate path through vtune
-* two thirds of the input width
-XMtin crit in tune vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMtune tune vtune foot vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+* low threshold, so the path is half on at 0.9 V and vtune acts on both sides of it
+XMtin crit in tune vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtune tune vtune foot vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* opposing pull-up, strongest at low vtune, so the reach below 0.9 V matches the reach above
+XMtp crit vtune vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * precharge, wide enough to restore the whole bank within the reset
 XMrst crit rst vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58

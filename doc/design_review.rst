@@ -120,3 +120,95 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - serious
      - Run the trim bench with fixed-seed mismatch at 400 and 650 MHz and report the worst gaps.
      - Not built yet (``trim`` bench).
+
+Review of the first loop and of the changed pulse gate
+------------------------------------------------------
+
+The first transistor loop showed two faults in the pulse gate's reset path (F1, F2). A changed gate was then planned
+and reviewed by hand (G1 to G11). The gate that was built departs from that plan where the schematic runs showed a
+better cure: its reset starts from the next gate's rising output instead of a timer on its own output, so the width
+is one stage delay plus the reset path and follows the band, vtune and the corner without a width bank. The table
+says where each finding stands in the built gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A fixed reset hold set the period of the fast bands, so ss_hot stopped at 621 MHz and vtune moved band 0 by
+       0.4%.
+     - serious
+     - The reset lasts as long as the next gate's pulse, which scales with the band, and a wide precharge with a
+       keeper restores the bank within it.
+     - ``tuning`` bench at every corner, which prints the fine-tune reach of every band that serves the range.
+   * - F2
+     - The width was the same at every band, so the trim could not reach the gap window at both 400 and 650 MHz.
+     - serious
+     - The width follows the stage delay. The trim is six binary gate capacitors on the reset node.
+     - ``tuning`` bench prints the LO0 high time at trim 0 and 63 at the bands nearest 400, 500 and 650 MHz. The
+       trim span is still short of the window at some corners (README, pulse ring row).
+   * - G1
+     - An extracted ring may run at 0.45 of its schematic, so the schematic's top at ss_hot may not be enough.
+     - serious
+     - Later work on the drawn ring: extract one gate with its bank line, measure the factor and size the top from
+       it.
+     - Not built yet (layout).
+   * - G2
+     - A crit detector cannot trip near the rail, so the reset could release with crit at 1.0 to 1.3 V.
+     - serious
+     - No detector: the reset lasts the next gate's whole pulse, and a keeper gated by out finishes the bank's
+       recharge between pulses.
+     - ``tuning`` bench (a stranded crit shows as a fast band that breaks the line of the bank).
+   * - G3
+     - A width-bank switch in series with r1 acts over only 0.1 V.
+     - serious
+     - No width bank. The trim capacitors have their gate on the reset node and their source and drain switched to
+       ground.
+     - ``tuning`` bench widths at trim 0 and 63.
+   * - G4
+     - Layout slows crit but not r1, so the width no longer follows the band.
+     - moderate
+     - The width is taken from the next gate's own delay, so it follows any slowing of crit by construction.
+     - Extracted trim bench, later work.
+   * - G5
+     - A held fire relaunches gate 0 once its reset ends.
+     - serious
+     - Fire passes through a latch that gate 0's own output closes, so a held fire launches one pulse at any band.
+     - ``startup`` bench with a held fire at bands 0, 31 and 63, nominal and three mismatch samples.
+   * - G6
+     - A band bit changed while the ring runs can launch a second pulse.
+     - moderate
+     - Band changes only under the idle hold, then fire again. The tuning bench does so for every band, and the
+       controller must do the same.
+     - ``tuning`` bench counts the pulses in every window (``wrong_pulse_windows``).
+   * - G7
+     - One gap sensed at threshold leaves another overlapping.
+     - serious
+     - Gap detector and controller, outside the ring.
+     - Not built yet (``trim`` bench).
+   * - G8
+     - Mismatch of a small set device spreads the width.
+     - moderate
+     - No set device: the reset starts at the NOR's input, a 2 um device on a fast edge.
+     - Not built yet (``trim`` bench with mismatch).
+   * - G9
+     - A trim step of 6 ps at tt becomes 8.6 ps at ss_hot.
+     - minor
+     - The trim step is about 1 ps at tt.
+     - ``tuning`` bench prints the step at each corner.
+   * - G10
+     - Idle on r2 fights the clear pair.
+     - minor
+     - Idle is an input of the reset NOR, in series with the pull-up, so nothing fights.
+     - ``startup`` bench.
+   * - G11
+     - A sweep of every band costs 30 to 70 minutes a corner.
+     - moderate
+     - The bench measures only the bands that can serve 0.8 x 400 to 1.2 x 650 MHz at its corner, plus both end
+       bands, with both vtune ends and 0.9 V inside one restart.
+     - ``tuning`` bench prints its CPU time.
