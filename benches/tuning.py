@@ -220,9 +220,15 @@ def main():
     span = list(range(min(inner), max(inner) + 1))
     lows = [frequency.get((code, VTUNE_LOW)) for code in span]
     highs = [frequency.get((code, VTUNE_HIGH)) for code in span]
-    if any(value is None for value in lows + highs):
+    for code in measured:
+        figures = [frequency.get((code, vtune)) for vtune in (VTUNE_LOW, VTUNE_MID, VTUNE_HIGH)]
+        print(f"band {code}: " + ", ".join(f"{value / 1e6:.1f}" if value else "none" for value in figures)
+              + " MHz at vtune 0.5, 0.9 and 1.3 V", flush=True)
+    inverted = [code for code, low, high in zip(span, lows, highs) if low and high and high <= low]
+    if any(value is None for value in lows + highs) or inverted:
         worst, least = -1, -100.0
-        print("a band end without a figure leaves a hole in the range", flush=True)
+        print(f"a band end without a figure, or a band slower at 1.3 V than at 0.5 V ({inverted}), leaves a hole "
+              f"in the range", flush=True)
     else:
         worst, least = measure.least_overlap(lows, highs)
         worst = span[worst]
