@@ -142,37 +142,38 @@ def main():
     env = spice.corner()
     print(f"tuning at {env['name']}: probing bands 0 and {BANDS - 1} at vtune {VTUNE_MID} V", flush=True)
 
-    # probe both ends of the bank
-    probe = run_settings(env, "probe", [(0, TRIM, [VTUNE_MID]), (BANDS - 1, TRIM, [VTUNE_MID])], [[4e-9], [12e-9]])
-    ends = [probe.get((code, TRIM, VTUNE_MID)) for code in (0, BANDS - 1)]
-    if None in ends:
+    # probe both end bands at all three vtune levels
+    levels = [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
+    probe = run_settings(env, "probe", [(0, TRIM, levels), (BANDS - 1, TRIM, levels)], [[4e-9] * 3, [12e-9] * 3])
+    if any(probe.get((code, TRIM, vtune)) is None for code in (0, BANDS - 1) for vtune in levels):
         raise measure.MeasureError(f"the ring does not run at both ends of the bank: {probe}")
-    fast, slow = ends[0][0], ends[1][0]
-    print(f"band 0 runs at {1e-6 / fast:.1f} MHz, band {BANDS - 1} at {1e-6 / slow:.1f} MHz", flush=True)
+    ends = {vtune: (probe[(0, TRIM, vtune)][0], probe[(BANDS - 1, TRIM, vtune)][0]) for vtune in levels}
+    print(f"band 0 runs at {1e-6 / ends[VTUNE_MID][0]:.1f} MHz, band {BANDS - 1} at {1e-6 / ends[VTUNE_MID][1]:.1f} MHz",
+          flush=True)
 
     # Only the bands whose predicted range can meet 0.8 x 400 to 1.2 x 650 MHz are measured, with both end bands.
-    # The prediction is a straight line in period; generous margins cover its error, and the edges are checked below.
-    def predicted(code):
+    # The prediction is a straight line in period at each vtune; the edges of the set are checked below.
+    def predicted(code, vtune=VTUNE_MID):
+        fast, slow = ends[vtune]
         return fast + (slow - fast) * code / (BANDS - 1)
 
-    chosen = [code for code in range(BANDS)
-              if 0.8 * SERVE_LOW <= 1 / predicted(code) <= 1.1 * SERVE_HIGH or code in (0, BANDS - 1)]
-    inner = [code for code in chosen if 0 < code < BANDS - 1]
-    print(f"measuring bands {inner[0]} to {inner[-1]} and both end bands, {len(chosen)} in all; the others are "
-          f"predicted not to serve {SERVE_LOW / 1e6:.0f} to {SERVE_HIGH / 1e6:.0f} MHz at this corner", flush=True)
+    def may_serve(code, low, high):
+        return 1 / predicted(code, VTUNE_HIGH) >= 0.95 * low and 1 / predicted(code, VTUNE_LOW) <= 1.05 * high
+
+    chosen = [code for code in range(1, BANDS - 1) if may_serve(code, SERVE_LOW, SERVE_HIGH)]
+    print(f"measuring bands {chosen[0]} to {chosen[-1]} and both end bands; the others are predicted not to serve "
+          f"{SERVE_LOW / 1e6:.0f} to {SERVE_HIGH / 1e6:.0f} MHz at this corner", flush=True)
 
     def vtunes(code):
         """Both ends, and 0.9 V where the band may serve 400 to 650 MHz, stepped inside one restart."""
-        if F_LOW / 1.3 <= 1 / predicted(code) <= F_HIGH / 0.8:
-            return [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
-        return [VTUNE_LOW, VTUNE_HIGH]
+        return levels if may_serve(code, F_LOW, F_HIGH) else [VTUNE_LOW, VTUNE_HIGH]
 
     def periods_of(code):
-        factor = {VTUNE_LOW: 1.1, VTUNE_MID: 1.0, VTUNE_HIGH: 0.9}
-        return [factor[vtune] * predicted(code) for vtune in vtunes(code)]
+        return [predicted(code, vtune) for vtune in vtunes(code)]
 
     settings = [(code, TRIM, vtunes(code)) for code in chosen]
-    results = run_groups(env, "bands", settings, [periods_of(code) for code in chosen])
+    results = dict(probe)
+    results.update(run_groups(env, "bands", settings, [periods_of(code) for code in chosen]))
 
     # extend the measured set while an edge band still serves the range
     while True:

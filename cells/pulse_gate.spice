@@ -38,39 +38,39 @@ Ccrit crit vss 5f
 XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrnb rst idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * idle device wide, so the reset recovers before the next pulse on the fastest band
-XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * trim, gate capacitors on the reset node switched to ground at source and drain
 XSt0 t0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCt0 t0 rst t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCt0 t0 rst t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSt1 t1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
-XCt1 t1 rst t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
+XCt1 t1 rst t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
 XSt2 t2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
-XCt2 t2 rst t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
+XCt2 t2 rst t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
 XSt3 t3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
-XCt3 t3 rst t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
+XCt3 t3 rst t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
 XSt4 t4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
-XCt4 t4 rst t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+XCt4 t4 rst t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
 XSt5 t5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
-XCt5 t5 rst t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
+XCt5 t5 rst t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
 
 * feedback gate, minimum size for a few kohm
 XMfn out fb crit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMfp out fb_b crit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* band bank slice, about 12 fF unit
+* band bank slice, about 9 fF unit
 * PMOS switches pass the swing above the output trip, which sets the delay
 XSb0 crit band_b0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=1
+XCb0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=1
 XSb1 crit band_b1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
-XCb1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2
+XCb1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=2
 XSb2 crit band_b2 x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
-XCb2 x2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4
+XCb2 x2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=4
 XSb3 crit band_b3 x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
-XCb3 x3 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8
+XCb3 x3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=8
 XSb4 crit band_b4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
-XCb4 x4 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16
+XCb4 x4 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=16
 XSb5 crit band_b5 x5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
-XCb5 x5 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=32
+XCb5 x5 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=32
 .ends
