@@ -47,6 +47,8 @@ def pwl(points):
 
 def plan(settings, periods):
     """Time plan of one run: settings are (code, trim, [vtune, ...]) with one predicted period per vtune."""
+    if len(settings) != len(periods) or any(len(s[2]) != len(p) for s, p in zip(settings, periods)):
+        raise measure.MeasureError("each vtune level of each setting needs one predicted period")
     time, steps, windows = 0.0, [], []
     for (code, trim, vtunes), predicted in zip(settings, periods):
         hold = time
@@ -140,7 +142,7 @@ def run_groups(env, prefix, settings, periods):
 
 def main():
     env = spice.corner()
-    print(f"tuning at {env['name']}: probing bands 0 and {BANDS - 1} at vtune {VTUNE_MID} V", flush=True)
+    print(f"tuning at {env['name']}: probing bands 0 and {BANDS - 1} at vtune 0.5, 0.9 and 1.3 V", flush=True)
 
     # probe both end bands at all three vtune levels
     levels = [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]

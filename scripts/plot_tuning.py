@@ -1,32 +1,29 @@
 """Plot the band tuning curves of a tuning bench run."""
 
-import re
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure  # noqa: E402
 
-
-def main(run_folder, output, vdd=1.8):
+def main(run_folder, output):
     run_folder = Path(run_folder)
-    ends = {}
-    for folder in sorted(run_folder.glob("band*_*")):
-        match = re.fullmatch(r"band(\d+)_([\d.]+)", folder.name)
-        if not match:
-            continue
-        wave = measure.read_wrdata(folder / "lo.dat")
-        edges = measure.crossing_times(wave["time"], wave["v(lo0)"], vdd / 2, "rise")
-        ends[(int(match.group(1)), float(match.group(2)))] = measure.mean_frequency(edges[3:]) / 1e6
-    codes = sorted({code for code, _ in ends})
-    if len(codes) != 64 or len(ends) != 128:
-        raise SystemExit(f"{run_folder} holds {len(ends)} band runs, expected 128")
-    print(f"plotting 64 bands from {run_folder}")
+    table = run_folder / "bands.txt"
+    if not table.is_file():
+        raise SystemExit(f"{run_folder} holds no bands.txt from a tuning bench run")
+    rows = np.loadtxt(table, ndmin=2)
+    if rows.shape[1] != 4 or not len(rows):
+        raise SystemExit(f"{table} must hold band, f at 0.5 V, 0.9 V and 1.3 V on each row")
+    ends = {(int(row[0]), vtune): value / 1e6 for row in rows for vtune, value in zip((0.5, 0.9, 1.3), row[1:])
+            if value > 0}
+    codes = sorted({code for code, vtune in ends if (code, 0.5) in ends and (code, 1.3) in ends})
+    if not codes:
+        raise SystemExit(f"{table} holds no band with both vtune ends")
+    print(f"plotting {len(codes)} bands from {table}")
 
     # each band as a bar from its low to its high end
     figure, axes = plt.subplots(figsize=(6, 3.5))
@@ -35,7 +32,7 @@ def main(run_folder, output, vdd=1.8):
     axes.axhspan(400, 650, color="tab:green", alpha=0.12, label="400 to 650 MHz")
     axes.set_xlabel("band code")
     axes.set_ylabel("LO frequency (MHz)")
-    axes.set_title("Bands at vtune 0.5 to 1.3 V, tt (schematic)", fontsize=10)
+    axes.set_title("Measured bands at vtune 0.5 to 1.3 V, tt (schematic)", fontsize=10)
     axes.legend(fontsize=7)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -1,0 +1,35 @@
+"""Tuning bench schedule tests"""
+
+import pytest
+
+import tuning
+
+
+def test_pwl_steps_only_on_change():
+    text = tuning.pwl([(0.0, "0"), (1e-9, "0"), (2e-9, "1.8"), (3e-9, "0")])
+    assert text == "pwl(0 0 2e-09 0 2.1e-09 1.8 3e-09 1.8 3.1e-09 0)"
+
+
+def test_plan_skips_one_revolution_and_keeps_windows_in_order():
+    settings = [(5, 32, [0.5, 0.9, 1.3]), (9, 32, [0.5, 1.3])]
+    periods = [[2.2e-9, 2.0e-9, 1.8e-9], [3.3e-9, 2.7e-9]]
+    steps, windows, stop = tuning.plan(settings, periods)
+    assert [step["code"] for step in steps] == [5, 9]
+    assert len(windows) == 5
+    # the first window of a band opens one predicted period after its fire
+    assert windows[0][1] == pytest.approx(steps[0]["fire"] + tuning.FIRST + 2.2e-9)
+    assert windows[3][1] == pytest.approx(steps[1]["fire"] + tuning.FIRST + 3.3e-9)
+    # each window is long enough for its predicted period, and none overlaps the next
+    for (key, start, end), period in zip(windows, [2.2e-9, 2.0e-9, 1.8e-9, 3.3e-9, 2.7e-9]):
+        assert end - start >= period
+    assert all(a[2] <= b[1] for a, b in zip(windows, windows[1:]))
+    # the next band's hold starts after the last window of the one before
+    assert steps[1]["hold"] >= windows[2][2]
+    assert stop == windows[-1][2]
+    # vtune steps to each level before its window
+    assert [level for _, level in steps[0]["vtune"]] == [0.5, 0.9, 1.3]
+
+
+def test_plan_rejects_nothing_silently():
+    with pytest.raises(ValueError):
+        tuning.plan([(5, 32, [0.5, 1.3])], [[2e-9]])
