@@ -199,7 +199,7 @@ says where each finding stands in the built gate.
    * - G9
      - A trim step of 6 ps at tt becomes 8.6 ps at ss_hot.
      - minor
-     - The trim step is about 1 ps at tt.
+     - The trim step is 2.2 to 2.3 ps at tt and at most 2.8 ps at ss_hot.
      - ``tuning`` bench prints the step at each corner.
    * - G10
      - Idle on r2 fights the clear pair.

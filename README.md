@@ -31,9 +31,9 @@ estimated wire loads); nothing is drawn or extracted yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 400 MHz | 295.6 MHz | 205 MHz | 447 MHz (missed) | tuning bench, schematic |
-| Highest band frequency | at least 650 MHz | 846.5 MHz | 621 MHz (missed) | 1158 MHz | tuning bench, schematic |
-| Least band overlap | at least 2% | 0.03% (missed) | 0.07% (missed) | 0.18% (missed) | tuning bench, schematic |
+| Lowest band frequency | at most 400 MHz | 176.3 MHz | 118.5 MHz | 285.0 MHz | tuning bench, schematic |
+| Highest band frequency | at least 650 MHz | 871.6 MHz | 662.3 MHz | 1209.8 MHz | tuning bench, schematic |
+| Least band overlap | at least 2% | 15.6% | 15.8% | 18.7% | tuning bench, schematic |
 | Closed loop locked at 500 MHz in 1 µs | 1 | 1 (2.6 ps spread, -8.7 ppm) | 1 (1.5 ps, 8.9 ppm) | 1 (1.7 ps, 1.7 ppm) | loop bench, schematic |
 | Reference spur | at most -32 dBc | -58.2 dBc | -53.3 dBc | -61.8 dBc | loop bench, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 7.32 mW | 6.18 mW | 8.86 mW | loop bench, schematic |
@@ -50,15 +50,57 @@ sampled error settles at -9 ps (tt), 11 ps (ss_hot) and 3 ps (ff_cold) from the 
 sampler at each corner. Each closed-loop run took 18 to 25 minutes of CPU time (1243 s at tt, 1051 s at ss_hot,
 1508 s at ff_cold). The loop, spur and power figures are from the loop bench run with the filter at 50 kΩ, 13 pF and
 0.52 pF; the spur figures were computed again from those runs' waveforms after the spur fit was corrected at half the
-LO frequency. The tuning figures at tt come from the last rehearsal of `.ci/run` (the committed design),
-those at ss_hot and ff_cold and the start-up figures from bench runs after the last change to the ring and its
-buffers.
-`doc/plots/lock.png` shows the tt run, and `doc/plots/tuning.png` the bands at tt.
+LO frequency. The loop, spur and power figures were made on the first pulse gate, before its reset was changed
+(section Pulse ring), and must be made again on this ring. The tuning and start-up figures come from
+`signoff sim` runs of those benches at each corner on the present ring.
+`doc/plots/lock.png` shows the tt loop run, and `doc/plots/tuning.png` the measured bands at tt.
 
 The controller is not built yet, so the loop bench holds the control inputs
 (band, trim, N, feedback, idle, fire, preset, helper and sampler enables) at preset levels from the testbench, each
 through 200 Ω, and steps fire, idle, the helper enable and the preset switch once at the start. Items not met or not
 built are listed in `signoff/pending`, which CI prints.
+
+## Pulse ring
+
+Each pulse gate evaluates when its input rises, and resets when the next gate's output rises. The reset lasts until
+that output falls, so it scales with the band and ends long after a wide precharge and a keeper have restored crit
+and the bank. The pulse width is one stage delay plus the reset path, and so it follows the band, vtune and the
+corner, but with a slope of one stage delay where a quarter period would need three. This departs from the changed
+plan's timer on the gate's own output with a width bank, which the schematic runs could not make fast enough (failure
+notes "Width timer and reset latch too slow for the fast bands" and "Reset taken two gates downstream was too
+wide"). The fine tune is a low-threshold
+evaluate path through vtune and a PMOS on vtune that opposes the evaluation, so vtune acts on both sides of 0.9 V.
+
+The tuning bench restarts the ring for every band under the idle hold, skips the first revolution, and measures
+one period at vtune 0.5 V, 0.9 V (where the band may serve 400 to 650 MHz) and 1.3 V inside that restart. It
+measures only the bands that can serve 320 to 780 MHz at its corner, and both end bands, and says which. A window
+that misses its cycle is rerun with twice the time, and every window must hold exactly one pulse. The width is
+LO0's high time at vtune 0.9 V on the bands nearest 400, 500 and 650 MHz, and the gap is a quarter period minus that
+width. All figures below are schematic, from `signoff sim signoff/padpulsering.toml tuning --corner X`.
+
+| Figure | Target | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Top of the range, band 0 at 1.3 V | at least 800 MHz at ss_hot | 871.6 MHz | 662.3 MHz (missed) | 1209.8 MHz |
+| Bottom of the range, band 63 at 0.5 V | at most 380 MHz at ff_cold | 176.3 MHz | 118.5 MHz | 285.0 MHz |
+| Least overlap of adjacent measured bands | at least 2% | 15.6% | 15.8% | 18.7% |
+| Least fine-tune reach, bands that serve 400 to 650 MHz | at least 6% each way | 8.8% | 7.8% | 11.4% |
+| Kv/f of band 0 and band 63 | | 0.19 and 0.40 per volt | 0.20 and 0.41 per volt | 0.19 and 0.43 per volt |
+| Windows with other than one pulse | 0 | 0 | 0 | 0 |
+| Bands measured | | 51 | 34 | 58 |
+| CPU time of the bench | about 480 s | 624 s (missed) | 442 s | 913 s (missed) |
+
+| LO0 high time at trim 0 to 63 | Window | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Band nearest 400 MHz | 575 to 615 ps | 464 to 608 ps, band 27 at 402 MHz (missed by 7 ps) | 537 to 713 ps, band 15 at 406 MHz | 407 to 526 ps, band 49 at 409 MHz (missed by 89 ps) |
+| Band nearest 500 MHz | | 424 to 568 ps, band 19 at 496 MHz | 499 to 670 ps, band 8 at 498 MHz | 364 to 483 ps, band 37 at 507 MHz |
+| Band nearest 650 MHz | 335 to 375 ps | 382 to 519 ps, band 9 at 650 MHz (missed by 47 ps) | 468 to 594 ps, band 0 at 615 MHz (missed by 133 ps) | 325 to 443 ps, band 25 at 651 MHz |
+| Mean trim step | at most 8 ps (5.5 ps at tt) | 2.2 to 2.3 ps | 2.0 to 2.8 ps | 1.9 ps |
+
+At ss_hot the LO phases near 650 MHz overlap at every trim code, by 62 ps at trim 0 on band 0 at 615 MHz, because the
+reset path alone takes about 310 ps there. The width's slope of one stage delay also leaves the 400 MHz window out of
+reach at ff_cold. Both need a reset path that is shorter at the top of the range and a width that grows faster with
+the band, which is the next step for this block. The schematic's top at ss_hot (662 MHz) leaves no headroom for the
+layout, which the architecture puts at 0.45 to 0.8 of the schematic.
 
 ## Commands
 
@@ -81,8 +123,8 @@ instantiate the leaf blocks.
 
 | Block | Ports | Function |
 |---|---|---|
-| pulse_gate | in out crit fire fb fb_b idle vtune band_b[5:0] trim[5:0] | Self-resetting gate: evaluate stack with a foot cut by the reset, regenerative pull-down, fine-tune path, reset chain with trim capacitors, feedback transmission gate, PMOS-switched MIM bank slice |
-| pulse_ring | tap[11:0] vtune band[5:0] trim[5:0] fb fb_b idle_b fire | Twelve gates in a loop, fire one-shot into gate 0, band and idle drivers |
+| pulse_gate | in out crit reset fire fb fb_b idle vtune band_b[5:0] trim[5:0] | Self-resetting gate: evaluate stack with a foot cut by the reset, regenerative pull-down, fine tune by a low-threshold path and an opposing PMOS on vtune, wide precharge and keeper, reset NOR of the next gate's output and idle, trim gate capacitors on the reset node, feedback transmission gate, PMOS-switched MIM bank slice |
+| pulse_ring | tap[11:0] vtune band[5:0] trim[5:0] fb fb_b idle_b fire | Twelve gates in a loop, each reset by the next one's output. A fire latch closed by tap 0 lets a held fire launch one pulse. Band drivers sized with each bit's weight, and the idle driver |
 | tap_buffers | tap[11:0] → lo_tap[3:0] sample_out div_out | Equal tap inverter on every stage, sampler, divider and dummy buffers on taps 0, 6, 3 and 9 |
 | lo_buffers | lo_tap[3:0] → lo[3:0] | Tapered inverter chains for 100 fF each |
 | gap_detector | lo[3:0] → gap_short | Four arbiters on the adjacent phase pairs, ORed |
@@ -96,7 +138,15 @@ instantiate the leaf blocks.
 
 The ring is started in this order: feedback mode (fb high), idle (idle_b low), feedback off, idle off, then fire. The
 idle input holds every gate's reset on, so crit parks at the rail and the evaluate foot is cut, and no gate can fire by
-itself when feedback mode ends.
+itself when feedback mode ends. Fire reaches gate 0 through a latch that tap 0 closes, so fire may stay high for as
+long as you like and launches exactly one pulse. It must go low before the next launch. Change the band bits only
+while idle holds the ring, then release idle and fire again: a bank unit switched while the pulse runs can launch a
+second pulse.
+
+Each gate starts its reset when the next gate's output rises and ends it when that output falls. The pulse width is
+therefore one stage delay plus the reset path (a NOR, the precharge and the output's fall), and it follows the band,
+vtune and the corner by itself. The trim adds up to about 140 ps at tt (six binary gate capacitors on the reset
+node).
 
 ## Layout of the repository
 
