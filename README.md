@@ -37,7 +37,7 @@ estimated wire loads); nothing is drawn or extracted yet.
 | Closed loop locked at 500 MHz in 1 µs | 1 | 1 (2.6 ps spread, -8.7 ppm) | 1 (1.5 ps, 8.9 ppm) | 1 (1.7 ps, 1.7 ppm) | loop bench, schematic |
 | Reference spur | at most -32 dBc | -58.2 dBc | -53.3 dBc | -61.8 dBc | loop bench, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 7.32 mW | 6.18 mW | 8.86 mW | loop bench, schematic |
-| Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, also 3 mismatch samples at each corner |
+| Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, held fire at bands 0, 31 and 63, also 3 mismatch samples at each corner |
 
 The other rows of the specification (LO gaps after trim, quadrature, bandwidth, peaking, cold start, jitter, model
 agreement, and the logic and flow rows) need the controller, the fitted model or the trim and quadrature benches, and
@@ -101,6 +101,13 @@ reset path alone takes about 310 ps there. The width's slope of one stage delay 
 reach at ff_cold. Both need a reset path that is shorter at the top of the range and a width that grows faster with
 the band, which is the next step for this block. The schematic's top at ss_hot (662 MHz) leaves no headroom for the
 layout, which the architecture puts at 0.45 to 0.8 of the schematic.
+
+The startup bench holds fire high from a flip-flop edge to the end of the run at bands 31, 0 and 63, and its row
+takes the band furthest from one pulse. Every case gave exactly one pulse at tt, ss_hot and ff_cold, nominal and with
+three mismatch samples (schematic, `signoff sim signoff/padpulsering.toml startup --corner X`). The periods were
+2748 ps (band 31), 1233 ps (band 0) and 4966 ps (band 63) at tt, 3904, 1630 and 7348 ps at ss_hot, and 1750, 890
+and 3017 ps at ff_cold. Released from feedback mode without the idle hold, the ring runs two pulses at every corner,
+which is the hazard the hold removes.
 
 ## Commands
 
