@@ -85,6 +85,7 @@ width. All figures below are schematic, from `signoff sim signoff/padpulsering.t
 | Least overlap of adjacent measured bands | at least 2% | 15.6% | 15.8% | 18.7% |
 | Least fine-tune reach, bands that serve 400 to 650 MHz | at least 6% each way | 8.8% | 7.8% | 11.4% |
 | Kv/f of band 0 and band 63 | | 0.19 and 0.40 per volt | 0.20 and 0.41 per volt | 0.19 and 0.43 per volt |
+| Kv/f over 0.5 to 1.3 V at the bands nearest 650 and 400 MHz | 0.15 to 0.27 per volt (architecture) | 0.27 and 0.41 per volt (missed) | 0.20 and 0.35 per volt (missed) | 0.38 and 0.44 per volt (missed) |
 | Windows with other than one pulse | 0 | 0 | 0 | 0 |
 | Bands measured | | 51 | 34 | 58 |
 | CPU time of the bench | about 480 s | 624 s (missed) | 442 s | 913 s (missed) |
@@ -101,6 +102,10 @@ reset path alone takes about 310 ps there. The width's slope of one stage delay 
 reach at ff_cold. Both need a reset path that is shorter at the top of the range and a width that grows faster with
 the band, which is the next step for this block. The schematic's top at ss_hot (662 MHz) leaves no headroom for the
 layout, which the architecture puts at 0.45 to 0.8 of the schematic.
+
+The fine tune is steeper than the loop's budget on the slower bands, up to 0.44 per volt at 400 MHz at ff_cold
+against the 0.15 to 0.27 that the loop's bandwidth and peaking allocation assumes, so the loop gain near 400 MHz is
+up to about 1.6 times the plan's highest. The loop runs on this ring should check bandwidth and peaking there.
 
 The startup bench holds fire high from a flip-flop edge to the end of the run at bands 31, 0 and 63, and its row
 takes the band furthest from one pulse. Every case gave exactly one pulse at tt, ss_hot and ff_cold, nominal and with
