@@ -151,7 +151,7 @@ says where each finding stands in the built gate.
      - serious
      - The width follows the stage delay. The trim is six binary gate capacitors on the reset node.
      - ``tuning`` bench prints the LO0 high time at trim 0 and 63 at the bands nearest 400, 500 and 650 MHz. The
-       trim span is still short of the window at some corners (README, pulse ring row).
+       trim span is still short of the window at some corners (padpulsering guide, section Pulse ring).
    * - G1
      - An extracted ring may run at 0.45 of its schematic, so the schematic's top at ss_hot may not be enough.
      - serious

@@ -7,4 +7,5 @@ moved the frequency.
 
 The reset now starts with the next gate's rising output and ends when that gate's pulse ends, so it scales with the
 band instead of a fixed hold, and a wide precharge with a keeper restores the bank within it. The tuning bench figures
-for this gate, with the overlap and reach of every band that serves the range, are in the README.
+for this gate, with the overlap and reach of every band that serves the range, are in the padpulsering guide,
+section Pulse ring.

@@ -6,4 +6,4 @@ ss_hot rose from 565 to 694 and 843 MHz (schematic ring runs), but band 63 at ff
 the bank no longer set the delay. Wider switches (0.63 to 1 um a unit) brought the bottom back down only by loading
 crit with their junctions, which cost the top again (580 to 720 MHz at ss_hot for 433 to 792 MHz at ff_cold).
 
-The sizing kept is the compromise listed in the pulse ring's row of the README, with its misses.
+The sizing kept is the compromise given in the padpulsering guide, section Pulse ring, with its misses.
