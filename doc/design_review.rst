@@ -22,10 +22,10 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - The controller holds fire high for a whole reference cycle, which is 8 to 13 ring periods. Gate 0 fires again
        after every reset, so several pulses run, opposite LO phases are high together and start-up repeats forever.
      - serious
-     - Fire reaches gate 0 through a one-shot in ``pulse_ring``. The fire device sits on the gate's foot, which the
-       reset cuts, so a level held high cannot fire the gate twice.
-     - ``startup`` bench at every corner, with fire from a flip-flop edge and then held high. The row
-       ``startup_one_pulse`` requires exactly one pulse.
+     - Fire reaches gate 0 through a latch in ``pulse_ring`` that gate 0's own output closes (see G5), so a level
+       held high launches one pulse at any band.
+     - ``startup`` bench at every corner, with fire from a flip-flop edge and then held high at bands 0, 31 and 63.
+       The row ``startup_one_pulse`` requires exactly one pulse.
    * - R2
      - The sampler reads a buffer whose slope does not follow the ring frequency, while an on-time of T/4 does. The
        loop-gain product then spans 0.45 to 2.09 and the bandwidth leaves 1 to 4 MHz.
