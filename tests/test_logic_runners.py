@@ -5,14 +5,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def copy_project(folder):
     """Copy the RTL, the benches and the cases into a scratch project."""
-    for name in ("rtl", "tb", "tests/cases"):
+    for name in ("rtl", "tb", "benches", "tests/cases"):
         shutil.copytree(ROOT / name, folder / name)
     return folder
 
@@ -22,14 +20,12 @@ def run(folder, script):
                           env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(folder / "run")})
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_reset_clean_copy_reports_no_unknown(tmp_path):
     result = run(copy_project(tmp_path), "run_reset.py")
     assert result.returncode == 0
     assert "unknown_outputs = 0" in result.stdout
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_reset_garbled_rtl_fails(tmp_path):
     folder = copy_project(tmp_path)
     (folder / "rtl" / "sequencer.sv").write_text("module sequencer (\n")
@@ -37,7 +33,6 @@ def test_reset_garbled_rtl_fails(tmp_path):
     assert result.returncode != 0
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs verilator")
 def test_logic_garbled_bench_fails(tmp_path):
     folder = copy_project(tmp_path)
     (folder / "tb" / "logic_bench.cpp").write_text("int main( {\n")
