@@ -8,11 +8,14 @@ import numpy as np
 
 import measure
 import spice
+import tuning
 
 F_REF = 50e6
 N = 10
 F_TARGET = N * F_REF
-TRIM = 28
+TRIM = 20
+BANDS = 64
+PRESET_VTUNES = (0.7, 0.9, 1.1)
 START_ERROR = 25e-12
 T_REF = 2e-9
 SIM_TIME = 1e-6
@@ -24,58 +27,68 @@ NODES = ["v(lo0)", "v(xpll.tap0)", "v(xpll.sample_out)", "v(xpll.sample_clk)", "
          "v(xpll.div_out)", "v(vtune)", "i(vdd)"]
 
 
-def ring_frequency(env, code, vtune, steps=50):
-    """Free-running frequency of the ring with its buffers."""
-    folder = env["dir"] / f"ring_{code:02d}_{vtune:.4f}"
-    guess = 300e6 + 9e6 * (63 - code)
-    stop = 3e-9 + 12 / (0.55 * guess)
-    text = spice.deck(
-        f"Preset search, band {code}, vtune {vtune:.4f}",
-        "\n".join([
-            spice.body("ring.cir"),
-            spice.code_sources("b", "band", code),
-            spice.code_sources("t", "trim", TRIM),
-            ".save v(lo0)",
-            f".tran {1 / guess / steps:.3g} {stop:.4g}",
-            ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            "wrdata lo.dat v(lo0)", "quit", ".endc",
-        ]),
-        {"vtune_v": f"{vtune:.5f}", "t_release": "1n", "t_fire": "2n"},
-    )
-    spice.run(text, folder)
-    wave = measure.read_wrdata(folder / "lo.dat")
-    edges = measure.crossing_times(wave["time"], wave["v(lo0)"], env["vdd"] / 2, "rise")
-    if len(edges) < 8:
-        raise measure.MeasureError(f"band {code} at vtune {vtune:.3f} V gave {len(edges)} LO edges")
-    return measure.mean_frequency(edges[3:])
+def presets(env):
+    """Band and vtune for the target from stepped ring runs: four probe bands, then bands near the guess."""
+    probes = [0, 21, 42, BANDS - 1]
+    probe = tuning.run_settings(env, "probe", [(code, TRIM, [0.9]) for code in probes],
+                                [[4e-9], [6e-9], [8e-9], [12e-9]])
+    if any(probe.get((code, TRIM, 0.9)) is None for code in probes):
+        raise measure.MeasureError(f"the ring does not run at every probed band: {probe}")
+    periods = np.array([probe[(code, TRIM, 0.9)][0] for code in probes])
+    print("probe bands " + ", ".join(f"{code} at {1e-6 / p:.1f} MHz" for code, p in zip(probes, periods)), flush=True)
 
+    # period against code between the probes, then rounds of five bands until one brackets the target
+    def predicted(code):
+        return float(np.interp(code, probes, periods))
 
-def find_band(env):
-    """Highest band code whose mid-range frequency is still above the target."""
-    low, high = 0, 63
-    while high - low > 1:
-        code = (low + high) // 2
-        f = ring_frequency(env, code, 0.9)
-        print(f"band {code} at 0.9 V runs at {f / 1e6:.1f} MHz", flush=True)
-        if f > F_TARGET:
-            low = code
-        else:
-            high = code
-    return high if ring_frequency(env, high, 0.9) > F_TARGET * 0.97 else low
-
-
-def find_vtune(env, code):
-    """Secant search on vtune for the target frequency."""
-    points = [(v, ring_frequency(env, code, v, steps=200)) for v in (0.8, 1.0)]
-    for _ in range(3):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        v2 = float(np.clip(v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0), 0.4, 1.4))
-        points.append((v2, ring_frequency(env, code, v2, steps=200)))
-        print(f"vtune {v2:.4f} V gives {points[-1][1] / 1e6:.3f} MHz", flush=True)
-        if abs(points[-1][1] / F_TARGET - 1) < 2e-4:
+    guess = int(np.clip(round(np.interp(1 / F_TARGET, periods, probes)), 2, BANDS - 3))
+    fits, seen = {}, {}
+    for attempt in range(3):
+        codes = [code for code in range(guess - 2, guess + 3) if code not in seen]
+        settings = [(code, TRIM, list(PRESET_VTUNES)) for code in codes]
+        found = tuning.run_groups(env, f"preset{attempt}_", settings,
+                                  [[1.25 * predicted(c), 1.1 * predicted(c), predicted(c)] for c in codes])
+        for code in codes:
+            points = [(v, found.get((code, TRIM, v))) for v in PRESET_VTUNES]
+            if any(value is None or value[1] != 1 for _, value in points):
+                print(f"band {code} gave no clean cycle at some vtune level", flush=True)
+                continue
+            volts = np.array([v for v, _ in points])
+            hertz = np.array([1 / value[0] for _, value in points])
+            seen[code] = hertz
+            print(f"band {code}: " + ", ".join(f"{f / 1e6:.2f}" for f in hertz) + " MHz at "
+                  + ", ".join(f"{v:.1f}" for v in volts) + " V", flush=True)
+            if hertz[0] <= F_TARGET <= hertz[-1]:
+                fits[code] = np.polyfit(volts, hertz, 2)
+        if fits or len(seen) < 2:
             break
-    (v0, f0), (v1, f1) = points[-2], points[-1]
-    return points[-1][0], (f1 - f0) / (v1 - v0)
+        known = sorted(seen)
+        middle = np.array([seen[code][1] for code in known])
+        guess = int(np.clip(round(np.interp(-F_TARGET, -middle, known, left=known[0] - 3, right=known[-1] + 3)),
+                            2, BANDS - 3))
+        print(f"no band brackets the target yet, trying near band {guess}", flush=True)
+    if not fits:
+        raise measure.MeasureError(f"no band reaches {F_TARGET / 1e6:.0f} MHz between "
+                                   f"{PRESET_VTUNES[0]} and {PRESET_VTUNES[-1]} V")
+
+    # the band whose vtune lands nearest the middle of the range
+    def vtune_of(fit):
+        roots = np.roots(fit - np.array([0, 0, F_TARGET]))
+        roots = [r.real for r in roots if abs(r.imag) < 1e-9 and PRESET_VTUNES[0] - 0.05 <= r.real <= PRESET_VTUNES[-1] + 0.05]
+        return min(roots, key=lambda r: abs(r - 0.9))
+
+    code = min(fits, key=lambda c: abs(vtune_of(fits[c]) - 0.9))
+    vtune = float(vtune_of(fits[code]))
+    slope = float(np.polyval(np.polyder(fits[code]), vtune))
+
+    # one check at the chosen point, then a secant step
+    check = tuning.run_settings(env, "preset_check", [(code, TRIM, [vtune])], [[1.2 / F_TARGET]])
+    value = check.get((code, TRIM, vtune))
+    if value is None:
+        raise measure.MeasureError(f"band {code} at {vtune:.4f} V gave no clean cycle")
+    vtune += (F_TARGET - 1 / value[0]) / slope
+    print(f"band {code} at {vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
+    return code, vtune, slope
 
 
 def top_run(env, name, code, vtune, times, closed, stop, step):
@@ -121,8 +134,7 @@ def main():
     wall = time.time()
 
     # presets from short ring runs
-    code = find_band(env)
-    vtune, slope = find_vtune(env, code)
+    code, vtune, slope = presets(env)
     print(f"preset band {code}, vtune {vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
 
     # open-loop run of the whole IP for the edge timing, on the closed run's time step,
