@@ -5,7 +5,7 @@ CONFIG := signoff/padpulsering.toml
 LOOP_RUN := build/signoff/padpulsering.sim.loop/spec/loop/tt
 TUNING_RUN := build/signoff/padpulsering.sim.tuning/spec/tuning/tt
 
-.PHONY: deps lock tuning test unit signoff clean
+.PHONY: deps lock tuning startup-hazard test unit signoff clean
 
 # Python packages that the benches, tests and plots import
 deps:
@@ -20,6 +20,10 @@ lock: deps
 tuning: deps
 	signoff sim $(CONFIG) tuning --corner tt
 	python3 scripts/plot_tuning.py $(TUNING_RUN) doc/plots/tuning.png
+
+# start-up at tt also without the idle hold, the hazard that the hold removes
+startup-hazard: deps
+	STARTUP_WITHOUT_HOLD=1 signoff sim $(CONFIG) startup --corner tt
 
 # the tests: measurement code, then the whole sign-off and the open items
 test: deps unit signoff

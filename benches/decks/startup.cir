@@ -5,18 +5,16 @@ Vdd vdd 0 {vdd}
 Vtune vtune_src 0 0.9
 Rtune vtune_src vtune 1k
 
-* feedback mode, idle hold, release
+* feedback mode, then the idle hold before each start
 Vfb fb_src 0 pwl(0 {vdd} {t_fb_off} {vdd} {t_fb_off+0.2n} 0)
 Rfb fb_src fb 200
 Vfbb fb_b_src 0 pwl(0 0 {t_fb_off} 0 {t_fb_off+0.2n} {vdd})
 Rfbb fb_b_src fb_b 200
-Vidle idle_src 0 pwl(0 {vdd} {t_idle_on} {vdd} {t_idle_on+0.2n} 0 {t_idle_off} 0 {t_idle_off+0.2n} {vdd})
 Ridle idle_src idle_b 200
 
-* fire from a flip-flop on the reference edge, then held
+* fire from a flip-flop on the reference edge, then held until the next hold
 Vref ref_src 0 pulse(0 {vdd} 0 0.3n 0.3n 9.7n 20n)
 Rref ref_src ref 50
-Vfire_rst rst_src 0 pwl(0 0 {t_arm} 0 {t_arm+0.2n} {vdd})
 Rfire_rst rst_src fire_rst_b 200
 Xff ref vdd fire_rst_b 0 0 vdd vdd fire sky130_fd_sc_hd__dfrtp_1
 
