@@ -146,7 +146,6 @@ module controller (
   );
 
   // sequencer and trim
-  logic [5:0] search_band;
   logic [5:0] trim_code;
   logic       trim_start;
   logic       trim_track;
@@ -164,7 +163,7 @@ module controller (
     .pump_event        (pump_event),
     .lo_sync           (lo_sync),
     .trim_done         (trim_done || manual),
-    .band              (search_band),
+    .band              (band),
     .fb                (fb),
     .fb_b              (fb_b),
     .idle_b            (idle_b),
@@ -199,8 +198,7 @@ module controller (
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
-  // manual mode takes band and trim from the registers
-  assign band = manual ? manual_band : search_band;
+  // Manual mode takes the trim from its register. The sequencer applies the manual band, under the idle hold.
   assign trim = manual ? manual_trim : trim_code;
 
 endmodule

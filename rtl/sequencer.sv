@@ -53,14 +53,16 @@ module sequencer (
     Helper    = 4'd9,
     Declare   = 4'd10,
     Locked    = 4'd11,
-    NoBand    = 4'd12
+    NoBand    = 4'd12,
+    Hold      = 4'd13
   } state_t;
 
   // durations in reference cycles
   localparam logic [6:0] FeedbackCycles = 7'd4;
   localparam logic [6:0] IdleCycles     = 7'd2;
   localparam logic [6:0] ReleaseCycles  = 7'd8;
-  localparam logic [6:0] SettleCycles   = 7'd2;
+  localparam logic [6:0] HoldCycles     = 7'd3;
+  localparam logic [6:0] SettleCycles   = 7'd4;
   localparam logic [6:0] ShortWindow    = 7'd16;
   localparam logic [6:0] LongWindow     = 7'd64;
   localparam logic [6:0] PresetCycles   = 7'd4;
@@ -74,11 +76,13 @@ module sequencer (
   localparam logic [11:0] LongHold      = 12'd4095;
 
   state_t      state;
+  state_t      resume;
   logic [6:0]  tick;
   logic [7:0]  window_base;
   logic        window_long;
   logic [2:0]  bit_index;
   logic [5:0]  search_code;
+  logic [5:0]  next_band;
   logic [5:0]  trial_code;
   logic [9:0]  trial_error;
   logic        trial_fast;
@@ -141,11 +145,13 @@ module sequencer (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state              <= Off;
+      resume             <= Off;
       tick               <= '0;
       window_base        <= '0;
       window_long        <= 1'b0;
       bit_index          <= '0;
       search_code        <= '0;
+      next_band          <= '0;
       trial_code         <= '0;
       trial_error        <= '0;
       trial_fast         <= 1'b0;
@@ -200,17 +206,30 @@ module sequencer (
         locked             <= 1'b0;
         pulses_wrong_event <= pulses_wrong;
       end else if (running && divide_changed) begin
-        // a new N searches again
-        state       <= Search;
+        // a new N searches again, or presets again at the manual band
+        if (manual) begin
+          state <= Preset;
+        end else begin
+          state <= Hold;
+        end
+        resume      <= Search;
         tick        <= '0;
         bit_index   <= 3'd5;
         search_code <= 6'b100000;
-        band        <= 6'b100000;
+        next_band   <= 6'b100000;
         window_long <= 1'b0;
         moved       <= 1'b0;
         locked      <= 1'b0;
         failures    <= '0;
         searches    <= '0;
+      end else if (running && manual && manual_band != band) begin
+        // a manual band write restarts the ring at the new band
+        state       <= Hold;
+        resume      <= Preset;
+        tick        <= '0;
+        next_band   <= manual_band;
+        moved       <= 1'b0;
+        locked      <= 1'b0;
       end else begin
         unique case (state)
           Off: begin
@@ -232,6 +251,19 @@ module sequencer (
             end
           end
           Release: begin
+            // The first band is set under the idle hold, one cycle after feedback mode ends.
+            if (tick == 7'd1) begin
+              window_long <= 1'b0;
+              moved       <= 1'b0;
+              bit_index   <= 3'd5;
+              search_code <= 6'b100000;
+              band        <= manual ? manual_band : 6'b100000;
+              if (manual) begin
+                resume <= Preset;
+              end else begin
+                resume <= Search;
+              end
+            end
             if (tick == ReleaseCycles - 1'b1) begin
               state <= Arm;
               tick  <= '0;
@@ -242,17 +274,19 @@ module sequencer (
             tick  <= '0;
           end
           Fire: begin
+            state       <= resume;
             tick        <= '0;
             window_long <= 1'b0;
-            moved       <= 1'b0;
-            if (manual) begin
-              band  <= manual_band;
-              state <= Preset;
-            end else begin
-              state       <= Search;
-              bit_index   <= 3'd5;
-              search_code <= 6'b100000;
-              band        <= 6'b100000;
+          end
+
+          // band change: idle hold, new band one cycle into the hold, then idle off and fire again
+          Hold: begin
+            if (tick == 7'd1) begin
+              band <= next_band;
+            end
+            if (tick == HoldCycles - 1'b1) begin
+              state <= Arm;
+              tick  <= '0;
             end
           end
 
@@ -275,12 +309,15 @@ module sequencer (
               if (bit_index != 3'd0) begin
                 bit_index   <= bit_index - 1'b1;
                 search_code <= kept_code | (bit_mask >> 1);
-                band        <= kept_code | (bit_mask >> 1);
+                next_band   <= kept_code | (bit_mask >> 1);
+                state       <= Hold;
+                resume      <= Search;
               end else if (neighbour_code == band) begin
                 state <= Preset;
               end else begin
-                state <= Neighbour;
-                band  <= neighbour_code;
+                next_band <= neighbour_code;
+                state     <= Hold;
+                resume    <= Neighbour;
               end
             end
           end
@@ -299,7 +336,9 @@ module sequencer (
               tick       <= '0;
               state      <= Preset;
               if (!keep_neighbour) begin
-                band <= trial_code;
+                next_band <= trial_code;
+                state     <= Hold;
+                resume    <= Preset;
               end
             end
           end
@@ -338,10 +377,11 @@ module sequencer (
                     state   <= NoBand;
                     no_band <= 1'b1;
                   end else begin
-                    state        <= Preset;
+                    state        <= Hold;
+                    resume       <= Preset;
                     moved        <= 1'b1;
                     moved_slower <= move_slower;
-                    band         <= move_slower ? band + 1'b1 : band - 1'b1;
+                    next_band    <= move_slower ? band + 1'b1 : band - 1'b1;
                   end
                 end
               end
@@ -380,10 +420,11 @@ module sequencer (
               end else begin
                 failures    <= '0;
                 searches    <= searches + 1'b1;
-                state       <= Search;
+                state       <= Hold;
+                resume      <= Search;
                 bit_index   <= 3'd5;
                 search_code <= 6'b100000;
-                band        <= 6'b100000;
+                next_band   <= 6'b100000;
                 window_long <= 1'b0;
                 moved       <= 1'b0;
               end
@@ -427,7 +468,7 @@ module sequencer (
     end else begin
       fb         <= state <= Idle || state == NoBand;
       fb_b       <= !(state <= Idle || state == NoBand);
-      idle_b     <= !(state == Idle || state == Release);
+      idle_b     <= !(state == Idle || state == Release || state == Hold);
       fire       <= state >= Fire && state <= Locked;
       preset     <= !(state >= Helper && state <= Locked);
       fll_en     <= state >= Fire && state <= Locked;

@@ -6,6 +6,7 @@
 #include <fstream>
 #include <functional>
 #include <memory>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -38,9 +39,15 @@ constexpr int kStatus = 4;
 constexpr int kState = 5;
 constexpr int kCount = 6;
 constexpr int kStateFeedback = 1;
+constexpr int kStateRelease = 3;
+constexpr int kStateArm = 4;
+constexpr int kStateFire = 5;
 constexpr int kStateSearch = 6;
+constexpr int kStateNeighbour = 7;
+constexpr int kStateHelper = 9;
 constexpr int kStateLocked = 11;
 constexpr int kStateNoBand = 12;
+constexpr int kStateHold = 13;
 
 // Settings of one case
 struct Scenario {
@@ -80,6 +87,8 @@ class Loop {
   Vbench_top* top() { return top_.get(); }
   long cycles() const { return cycles_; }
   int pulses() const { return pulses_; }
+  int stale_launches() const { return stale_launches_; }
+  int fires() const { return fires_; }
   double gap_threshold = 40.0;
   double supply_step = 0.0;
   double phase_hit = 0.0;
@@ -178,6 +187,9 @@ class Loop {
     // controls for the next cycle
     bool fire = top_->fire;
     if (top_->fb) pulses_ = 0;
+
+    // the idle hold resets every gate
+    if (!top_->idle_b) pulses_ = 0;
     if (fire && !fire_before_ && !top_->fb && top_->idle_b) {
       pulses_ = fires_ == 0 ? scenario_.first_pulses : 1;
       fires_++;
@@ -185,6 +197,12 @@ class Loop {
       sampler_phase_ = 0.0;
     }
     fire_before_ = fire;
+
+    // A bank unit switched onto crit outside the idle hold keeps a stale voltage and launches one more pulse.
+    if (top_->band != band_ && top_->idle_b && !top_->fb) {
+      pulses_++;
+      stale_launches_++;
+    }
     if (!top_->fll_en) {
       divided_ = 0.0;
       detector_ = 0.0;
@@ -233,6 +251,7 @@ class Loop {
   long cycles_ = 0;
   int pulses_ = 0;
   int fires_ = 0;
+  int stale_launches_ = 0;
   bool fire_before_ = false;
   bool divider_on_ = false;
   bool preset_ = true;
@@ -524,8 +543,8 @@ bool NewDivide() {
   int band_before = loop.top()->band;
   loop.Write(kDivide, 12);
   test.Check(loop.top()->n == 12, "n output not 12");
-  loop.Run(3);
-  test.Check((loop.Read(kState) & 15) == kStateSearch, "band search not restarted");
+  bool searching = loop.RunUntil([&] { return (loop.Read(kState) & 15) == kStateSearch; }, 10);
+  test.Check(searching, "band search not restarted within 10 cycles");
   long start = loop.cycles();
   bool locked = loop.RunUntil([&] { return loop.top()->locked; }, 1500);
   loop.Run(200);
@@ -599,10 +618,13 @@ bool Registers() {
   loop.Write(kCtrl, 5);
   test.Check(loop.Read(kCtrl) == 5, "ctrl does not read back enable and manual");
   test.Check(loop.Read(kDivide) == 11, "divide does not read back 11");
-  test.Check(loop.Read(kBand) == best && loop.top()->band == best, "manual band not read back or not applied");
   test.Check(loop.Read(kTrim) == 33 && loop.top()->trim == 33, "manual trim not read back or not applied");
   loop.Run(3);
   test.Check((loop.Read(kState) & 15) == kStateFeedback, "state does not read feedback mode after enable");
+
+  // The manual band reaches the ring only under the start-up's idle hold.
+  loop.RunUntil([&] { return loop.top()->fire; }, 40);
+  test.Check(loop.Read(kBand) == best && loop.top()->band == best, "manual band not read back or not applied");
   bool locked = loop.RunUntil([&] { return loop.top()->locked; }, 1500);
   loop.Run(100);
   test.Check(locked, "not locked in manual mode");
@@ -707,6 +729,114 @@ bool TrimDecisions(const std::string& path) {
   return test.Finish();
 }
 
+// Band changes of one run, each named by the state that asked for it
+struct BandWatch {
+  std::set<int> origins;
+  int changes = 0;
+  int unguarded = 0;
+  int most_pulses = 0;
+  int asked = -1;
+};
+
+// Run until a condition holds, checking that every band change falls inside an idle hold with fire low.
+bool RunWatched(Loop& loop, BandWatch& watch, const std::function<bool()>& done, long limit) {
+  for (long i = 0; i < limit; i++) {
+    if (done()) return true;
+    int state = loop.Read(kState) & 15;
+    if (state != kStateHold && state != kStateArm && state != kStateFire) watch.asked = state;
+    int band = loop.top()->band;
+    bool held_before = !loop.top()->idle_b;
+    loop.Cycle();
+    if (loop.top()->band != band) {
+      watch.changes++;
+      watch.origins.insert(watch.asked);
+      if (!held_before || loop.top()->idle_b || loop.top()->fire) watch.unguarded++;
+    }
+    watch.most_pulses = std::max(watch.most_pulses, loop.pulses());
+  }
+  return done();
+}
+
+// G6: band changes only under the idle hold, with fire low, then the ring fires again.
+bool BandChangeUnderHold() {
+  Case test("g6_band_change_under_idle_hold");
+  BandWatch watch;
+  int stale = 0;
+  int fires = 0;
+
+  // search steps, the neighbouring code and the return to the last trial, from a cold start at N = 10
+  {
+    Loop loop(Scenario{});
+    loop.Write(kDivide, 10);
+    loop.Write(kCtrl, 1);
+    bool locked = RunWatched(loop, watch, [&] { return loop.top()->locked; }, 2000);
+    test.Note(Format("cold start: %.0f band changes, locked %.0f, launches %.0f", watch.changes, locked,
+                     loop.fires()));
+    test.Check(locked && loop.pulses() == 1, "cold start not locked with one pulse");
+    stale += loop.stale_launches();
+    fires += loop.fires();
+  }
+
+  // A count 11% high ends the search on band 4, 10% slow, and the helper moves to band 3.
+  {
+    Scenario scenario;
+    scenario.corner = 400.0 * (1.0 + kBankSlope * 1.1) / kFastestMhz;
+    scenario.count_error = 0.11;
+    Loop loop(scenario);
+    loop.Write(kDivide, 8);
+    loop.Write(kCtrl, 1);
+    int before = watch.changes;
+    bool locked = RunWatched(loop, watch, [&] { return loop.top()->locked; }, 4000);
+    test.Note(Format("search misled by 11%%: %.0f band changes, locked %.0f at band %.0f", watch.changes - before,
+                     locked, loop.top()->band));
+    test.Check(locked && loop.pulses() == 1, "not locked with one pulse after the helper's moves");
+    stale += loop.stale_launches();
+    fires += loop.fires();
+  }
+
+  // manual band writes while locked
+  {
+    Loop loop(Scenario{});
+    loop.Write(kDivide, 11);
+    int best = 0;
+    for (int code = 0; code < 64; code++) {
+      if (std::fabs(loop.BandMhz(code) / 550.0 - 1.0) < std::fabs(loop.BandMhz(best) / 550.0 - 1.0)) best = code;
+    }
+    loop.Write(kBand, best);
+    loop.Write(kCtrl, 5);
+    bool locked = RunWatched(loop, watch, [&] { return loop.top()->locked; }, 1500);
+    test.Check(locked, "not locked in manual mode");
+    loop.Run(100);
+    int before = watch.changes;
+    loop.Write(kBand, best + 1);
+    bool dropped = RunWatched(loop, watch, [&] { return !loop.top()->locked; }, 10);
+    test.Check(dropped, "lock not cleared by the manual band write");
+    bool again = RunWatched(loop, watch, [&] { return loop.top()->locked; }, 1500);
+    test.Note(Format("manual write to band %.0f while locked: %.0f band changes, locked again %.0f", best + 1,
+                     watch.changes - before, again));
+    test.Check(again && loop.top()->band == best + 1 && loop.pulses() == 1,
+               "not locked with one pulse at the written band");
+    stale += loop.stale_launches();
+    fires += loop.fires();
+  }
+
+  test.Note(Format("%.0f band changes, %.0f outside an idle hold or with fire high, %.0f launches", watch.changes,
+                   watch.unguarded, fires));
+  test.Note(Format("most pulses in the ring %.0f, pulses launched by a stale bank unit %.0f", watch.most_pulses,
+                   stale));
+  std::string origins;
+  for (int origin : watch.origins) origins += " " + std::to_string(origin);
+  test.Note("states that asked for a band change:" + origins);
+  test.Check(watch.unguarded == 0, "a band change outside the idle hold or with fire high");
+  test.Check(stale == 0 && watch.most_pulses <= 1, "a band change launched a second pulse");
+  test.Check(fires >= watch.changes, "fewer launches than band changes");
+  test.Check(watch.origins.count(kStateRelease) && watch.origins.count(kStateSearch) &&
+                 watch.origins.count(kStateNeighbour) && watch.origins.count(kStateHelper) &&
+                 watch.origins.count(kStateLocked),
+             "the run lacked a band change from start-up, search, neighbour, helper or a manual write");
+  return test.Finish();
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -741,6 +871,7 @@ int main(int argc, char** argv) {
   count(BadDivide());
   count(TwoPulses());
   count(Registers());
+  count(BandChangeUnderHold());
   count(TrimDecisions(cases));
 
   std::printf("failures = %d\n", failures);
