@@ -184,8 +184,10 @@ says where each finding stands in the built gate.
      - A band bit changed while the ring runs can launch a second pulse.
      - moderate
      - Band changes only under the idle hold, then fire again. The tuning bench does so for every band, and the
-       controller must do the same.
-     - ``tuning`` bench counts the pulses in every window (``wrong_pulse_windows``).
+       controller does the same for every band change.
+     - ``tuning`` bench counts the pulses in every window (``wrong_pulse_windows``). ``logic`` bench case
+       ``g6_band_change_under_idle_hold``, whose behavioural ring launches a second pulse on a band change outside
+       the hold.
    * - G7
      - One gap sensed at threshold leaves another overlapping.
      - serious

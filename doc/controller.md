@@ -32,7 +32,7 @@ The controller is synthesisable SystemVerilog in `rtl/`, with `controller` as it
 | preset, fll_en, dz_en, sspd_en, bias_en | output | 1 each | Loop controls |
 | locked, no_band | output | 1 each | Flags, also in the status register |
 
-Every control output comes from a flip-flop, one cycle after the state that sets it. band and trim come from flip-flops too, through a multiplexer that manual mode switches.
+Every control output comes from a flip-flop, one cycle after the state that sets it. band comes from a flip-flop of the sequencer in both modes, and trim from a flip-flop through a multiplexer that manual mode switches.
 
 ## States
 
@@ -46,27 +46,42 @@ The state register (address 5) holds the state in bits 3 to 0.
 | 3 | release | 0 | 0 | 0 | 1 | 0 | 0 | 8 |
 | 4 | arm | 0 | 1 | 0 | 1 | 0 | 0 | 1 |
 | 5 | fire | 0 | 1 | 1 | 1 | 1 | 0 | 1 |
-| 6 | search | 0 | 1 | 1 | 1 | 1 | 0 | 18 or 66 a bit |
-| 7 | neighbour | 0 | 1 | 1 | 1 | 1 | 0 | 18 or 66 |
+| 6 | search | 0 | 1 | 1 | 1 | 1 | 0 | 20 or 68 a bit |
+| 7 | neighbour | 0 | 1 | 1 | 1 | 1 | 0 | 20 or 68 |
 | 8 | preset | 0 | 1 | 1 | 1 | 1 | 0 | 4 |
 | 9 | helper | 0 | 1 | 1 | 0 | 1 | 0 | windows of 32 |
 | 10 | declare | 0 | 1 | 1 | 0 | 1 | 1 | two windows of 32 |
 | 11 | locked | 0 | 1 | 1 | 0 | 1 | 1 | until a wrong count |
 | 12 | no band | 1 | 1 | 0 | 1 | 0 | 0 | until restart, a new N or disable |
+| 13 | hold | 0 | 0 | 0 | 1 | 0 | 0 | 3 |
 
-fb_b is always the inverse of fb, and bias_en is high in every state but off and no band. fire is a level held from the fire state on, because the ring's one-shot launches the pulse. fll_en rises with fire because it also enables the divider that the search counts, and the preset switch holds vtune at v_preset until the helper state.
+fb_b is always the inverse of fb, and bias_en is high in every state but off and no band. fire is a level held from the fire state on, because the ring's fire latch launches one pulse on each rising edge of fire. fll_en rises with fire because it also enables the divider that the search counts, and the preset switch holds vtune at v_preset until the helper state. The hold state and the arm and fire states after it restart the ring at a new band, as the next section describes.
 
 ### Start-up
 
-You start the controller by writing enable. It holds feedback mode, adds idle, releases feedback, releases idle and fires. From the search state to the locked state it watches two things. When opposite LO phases (lo0 with lo2, or lo1 with lo3) are high together at a reference edge, it sets pulses_wrong and returns to the feedback state. When the divided count does not change for 16 cycles, it returns to the feedback state too.
+You start the controller by writing enable. It holds feedback mode, adds idle, releases feedback, releases idle and fires. The first band (code 32, or the manual band) is set in the second cycle of the release state, while idle still holds the ring. From the search state to the locked state it watches two things. When opposite LO phases (lo0 with lo2, or lo1 with lo3) are high together at a reference edge, it sets pulses_wrong and returns to the feedback state. When the divided count does not change for 16 cycles, it returns to the feedback state too.
+
+### Band changes
+
+A bank unit that is switched onto crit while the ring runs keeps a stale voltage and can launch a second pulse. The controller therefore changes the band bits only under the idle hold, which holds every gate's reset on so that crit and the whole bank are precharged, and then fires the ring again. Every band change after the start-up (a step of the band search, the neighbouring window and the return from it, a one-code move of the helper, a new search, and a manual band write) runs the same sequence.
+
+| Step | State | idle_b | fire | fll_en | Reference cycles |
+|---|---|---|---|---|---|
+| Idle hold on, fire low | hold | 0 | 0 | 0 | 1 |
+| Band bits change | hold | 0 | 0 | 0 | 2 |
+| Idle released, fire still low | arm | 1 | 0 | 0 | 1 |
+| Fire, the latch launches one pulse | fire | 1 | 1 | 1 | 1 |
+| Ring and divider restart before the count window | search, neighbour or preset | 1 | 1 | 1 | 4 |
+
+The table gives the outputs, which follow the state by one cycle. The band bits thus change one cycle after idle_b falls and two cycles before it rises, and fire stays low through the whole hold. The restart takes 5 cycles from the decision to the rising edge of fire. A count window opens 4 cycles after that edge, so the divided count that the window starts from already includes edges of the running ring after the two-flop synchroniser. The helper's windows open after the 4 cycles of preset in the same way. fll_en falls during the hold because the divider has nothing to count while the ring is held.
 
 ### Band search
 
-The search is a successive approximation over the six band bits from bit 5 down, with vtune held at v_preset. A higher band code is a slower ring. For each bit it waits 2 cycles and counts divided cycles over 16 cycles. When the count lies within 3 of 16, the same window grows to 64 cycles and is judged against 64. A count above the target means the ring is too fast, so the bit is kept. The controller then counts one more window on the code beside the last trial, on the side of the target, and keeps whichever of the two counts lies nearer its target. On a tie it keeps the successive approximation's result. The divided count is Gray code in the div_clk domain, sampled on the falling reference edge through a two-flop synchroniser.
+The search is a successive approximation over the six band bits from bit 5 down, with vtune held at v_preset. A higher band code is a slower ring. Each trial code after the first is set by a band change. For each bit the controller then waits 4 cycles and counts divided cycles over 16 cycles. When the count lies within 3 of 16, the same window grows to 64 cycles and is judged against 64. A count above the target means the ring is too fast, so the bit is kept. The controller then changes to the code beside the last trial, on the side of the target, counts one more window there, and keeps whichever of the two counts lies nearer its target. Keeping the last trial takes one more band change. On a tie it keeps the successive approximation's result. The divided count is Gray code in the div_clk domain, sampled on the falling reference edge through a two-flop synchroniser.
 
 ### Helper and handover
 
-After 4 cycles of preset the helper runs, and the controller counts windows of 32 cycles from that moment. Two successive windows with a count of exactly 32 switch dz_en and sspd_en on. After four windows in a row without a count of exactly 32, the band is out of reach. The controller then moves one code towards the target (up when the last count was above 32) and presets again. It raises no_band and stops instead when that move would leave the bank (slower than code 63 or faster than code 0), when it would move back to the code it came from, or in manual mode.
+After 4 cycles of preset the helper runs, and the controller counts windows of 32 cycles from that moment. Two successive windows with a count of exactly 32 switch dz_en and sspd_en on. After four windows in a row without a count of exactly 32, the band is out of reach. The controller then moves one code towards the target (up when the last count was above 32) through a band change, and presets again. It raises no_band and stops instead when that move would leave the bank (slower than code 63 or faster than code 0), when it would move back to the code it came from, or in manual mode.
 
 ### Lock
 
@@ -90,7 +105,7 @@ The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
 |---|---|---|---|---|
 | 0 | ctrl | 0 enable, 1 restart, 2 manual | 0 | restart is a one-cycle pulse and reads 0; manual takes band and trim from addresses 2 and 3 and skips the search |
 | 1 | divide | 3 to 0 | 10 | N. A write outside 8 to 13 changes nothing and sets bad_n |
-| 2 | band | 5 to 0 | 0 | Writes the manual band; reads the band in use |
+| 2 | band | 5 to 0 | 0 | Writes the manual band; reads the band in use. In manual mode the ring takes a new band through a band change, at the next start-up or at once while it runs |
 | 3 | trim | 5 to 0 | 0 | Writes the manual trim; reads the trim in use |
 | 4 | status | 0 locked, 1 lost, 2 no_band, 3 pulses_wrong, 4 bad_n | 0 | lost, pulses_wrong and bad_n stay set until you write a one to their bit; a valid N also clears bad_n |
 | 5 | state | 3 to 0 state, 5 to 4 failed reacquisitions, 7 to 6 band searches ended by failures | 0 | The state has its own register |
@@ -102,9 +117,12 @@ The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
 | Step | Reference cycles |
 |---|---|
 | Feedback, idle, release, arm, fire | 16 |
-| Search, each bit | 18, or 66 near the target |
-| Neighbouring code | 18, or 66 |
+| Band change: hold, arm, fire | 5 |
+| Search, each bit | 20, or 68 near the target, after a band change for every bit but the first |
+| Neighbouring code | 5 + 20, or 5 + 68 |
+| Return to the last trial after the neighbouring code | 5 |
 | Preset before the helper | 4 |
+| Helper's one-code move | 5, then the preset |
 | Helper, to two windows of exactly 32 | at least 64 |
 | Lock declaration with the trim search | 64 |
 | Trim tracking window | 64 |
@@ -113,10 +131,11 @@ The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
 
 ## Benches
 
-`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and `tb/logic_bench.cpp` with Verilator into the run folder. The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case and `failures`. The trim case reads the gap_short sequence in `tests/cases/trim_gap_sequence.txt`, so that the decisions of the transistor trim bench can be compared with the same rule.
+`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and `tb/logic_bench.cpp` with Verilator into the run folder. The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case and `failures`. The behavioural ring loses its pulse under the idle hold, launches one pulse on a rising edge of fire, and launches one more pulse whenever the band changes while idle_b is high and fb is low, as a stale bank unit would. The case `g6_band_change_under_idle_hold` runs a cold start at N = 10 (search, neighbouring code and the return from it), a search misled by an 11% count error that the helper corrects by a one-code move, and a manual band write while locked. It checks that every band change falls where idle_b was low before and after the edge with fire low, that the ring never holds more than one pulse, and that there are at least as many launches as band changes. The trim case reads the gap_short sequence in `tests/cases/trim_gap_sequence.txt`, so that the decisions of the transistor trim bench can be compared with the same rule.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed cases of the logic bench | 0 of 24 | logic bench at tt, RTL with the behavioural loop |
+| Failed cases of the logic bench | 0 of 25 | logic bench at tt, RTL with the behavioural loop |
+| Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt, RTL with the behavioural loop |
 | Unknown outputs after reset | 0 | reset bench at tt, RTL in Icarus |
-| Cold start to locked, N = 8 to 13 | 563 to 675 cycles (11.3 to 13.5 µs) | logic bench, behavioural loop |
+| Cold start to locked, N = 8 to 13 | 607 to 687 cycles (12.1 to 13.7 µs) | logic bench at tt, behavioural loop |
