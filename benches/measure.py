@@ -328,3 +328,114 @@ def least_overlap(low_ends, high_ends) -> tuple[int, float]:
     overlaps = band_overlaps(low_ends, high_ends)
     band = int(np.argmin(overlaps))
     return band, float(overlaps[band])
+
+
+def _edge_sets(edge_sets, name, count=4):
+    """count strictly increasing edge trains, one for each LO phase."""
+    if isinstance(edge_sets, (str, bytes)) or not hasattr(edge_sets, "__len__") or len(edge_sets) != count:
+        raise MeasureError(f"{name} must hold {count} edge trains, one for each LO phase")
+    return [_increasing(edges, f"{name} of LO{k}", 1) for k, edges in enumerate(edge_sets)]
+
+
+def lo_gaps(rises, falls, start, stop) -> np.ndarray:
+    """Gaps from each LO phase's fall to the next phase's rise, for the pulses that rise within [start, stop).
+
+    rises and falls hold the edge times of LO0 to LO3. Row i, column k is the gap from the fall that ends LOk's
+    i-th pulse in the window to the rise of LO(k+1) nearest it (LO3 pairs with LO0). A gap is negative where the
+    phases overlap. Pulses are chosen by their rising edge, so that an overlap moves no pulse out of the window.
+    """
+    rises = _edge_sets(rises, "rises")
+    falls = _edge_sets(falls, "falls")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if start >= stop:
+        raise MeasureError(f"window start {start} is not before stop {stop}")
+    if rises[0].size < 2:
+        raise MeasureError("LO0 needs at least 2 rising edges for its period")
+    period = (rises[0][-1] - rises[0][0]) / (rises[0].size - 1)
+
+    # the fall that ends each pulse rising in the window
+    columns = []
+    for k in range(4):
+        begun = rises[k][(rises[k] >= start) & (rises[k] < stop)]
+        after = np.searchsorted(falls[k], begun, side="right")
+        if begun.size and after[-1] >= falls[k].size:
+            raise MeasureError(f"the last LO{k} pulse in the window has no fall")
+        ended = falls[k][after] if begun.size else begun
+        if np.any(ended - begun >= period):
+            raise MeasureError(f"an LO{k} pulse lasts a whole period or more")
+
+        # each fall against the nearest rise of the next phase
+        following = rises[(k + 1) % 4]
+        later = np.clip(np.searchsorted(following, ended), 0, following.size - 1)
+        earlier = np.clip(later - 1, 0, following.size - 1)
+        gap = np.where(np.abs(following[later] - ended) <= np.abs(following[earlier] - ended),
+                       following[later] - ended, following[earlier] - ended)
+
+        # A gap as long as a quarter period means the pairing or the edges are wrong.
+        if np.any(np.abs(gap) >= period / 4):
+            raise MeasureError(f"a fall of LO{k} has no rise of LO{(k + 1) % 4} within a quarter period")
+        columns.append(gap)
+    counts = [column.size for column in columns]
+    if min(counts) == 0 or len(set(counts)) != 1:
+        raise MeasureError(f"the window holds unequal or no pulses of the four phases: {counts}")
+    return np.column_stack(columns)
+
+
+def quadrature_errors(rises, start, stop) -> np.ndarray:
+    """Phase errors in degrees of the LO1, LO2 and LO3 rises against 90, 180 and 270 degrees after LO0.
+
+    Each LO0 rise within [start, stop) that has a next LO0 rise gives one row. The phase of LOk's only rise in
+    that cycle is taken against the cycle's own period; an error is positive where LOk rises late.
+    """
+    rises = _edge_sets(rises, "rises")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if start >= stop:
+        raise MeasureError(f"window start {start} is not before stop {stop}")
+    reference = rises[0]
+    cycles = np.flatnonzero((reference[:-1] >= start) & (reference[:-1] < stop))
+    if cycles.size == 0:
+        raise MeasureError(f"no whole LO0 cycle starts within [{start}, {stop})")
+
+    # each phase's rise in each LO0 cycle
+    rows = []
+    for i in cycles:
+        begin, end = reference[i], reference[i + 1]
+        row = []
+        for k in (1, 2, 3):
+            found = rises[k][(rises[k] > begin) & (rises[k] <= end)]
+            if found.size != 1:
+                raise MeasureError(f"LO{k} rises {found.size} times in the LO0 cycle at {begin:.6g} s, expected once")
+            row.append(360 * (found[0] - begin) / (end - begin) - 90 * k)
+        rows.append(row)
+    return np.array(rows)
+
+
+def seen_high(t, v, level, start, stop) -> bool:
+    """Whether v lies above level at any point within [start, stop]."""
+    time, signal = _waveform(t, v, "signal")
+    level = _number(level, "level")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if start >= stop:
+        raise MeasureError(f"window start {start} is not before stop {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window [{start}, {stop}] lies outside the data [{time[0]}, {time[-1]}]")
+    inside = signal[(time >= start) & (time <= stop)]
+    ends = np.interp([start, stop], time, signal)
+    return bool(max(inside.max(initial=-np.inf), ends.max()) > level)
+
+
+def gap_extremes(gap_sets) -> tuple[float, float]:
+    """Least and largest gap over several gap tables, such as one for each frequency."""
+    if isinstance(gap_sets, np.ndarray) or not gap_sets:
+        raise MeasureError("gap_extremes needs a list of gap tables")
+    values = np.concatenate([_finite_array(np.ravel(gaps), "gaps", 1) for gaps in gap_sets])
+    return float(values.min()), float(values.max())
+
+
+def worst_abs(values) -> float:
+    """Largest magnitude among signed errors."""
+    values = _finite_array(np.ravel(values), "errors", 1)
+    return float(np.abs(values).max())

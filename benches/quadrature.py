@@ -1,0 +1,46 @@
+"""Quadrature bench: untrimmed LO phases with mismatch at 500 MHz"""
+
+import resource
+import sys
+
+import measure
+import ring_runs
+import spice
+
+TARGET = 500e6
+
+# the trim code that the controller holds before its trim search
+TRIM = 0
+
+
+def main():
+    env = spice.corner()
+    print(f"quadrature at {env['name']}, seed {env['seed']}, trim {TRIM}", flush=True)
+
+    def log(text):
+        print(text, flush=True)
+
+    # The band search's last run is the band nearest 500 MHz, so its cycles give the phases.
+    band, run, cpu = ring_runs.find_band(env, env["dir"], TARGET, TRIM, log)
+    period = run.period()
+    lo0 = run.rises[0]
+    if lo0.size < 4:
+        raise measure.MeasureError(f"LO0 rose {lo0.size} times in band {band}, the phases need 4")
+    errors = measure.quadrature_errors(run.rises, lo0[1] - period / 8, lo0[2] + period / 8)
+    for row in errors:
+        log("cycle errors " + ", ".join(f"LO{k + 1} {value:+.3f}" for k, value in enumerate(row)) + " degrees")
+
+    print(f"band = {band}")
+    print(f"f_mhz = {1e-6 / period:.2f}")
+    for k in range(3):
+        print(f"lo{k + 1}_error_deg = {errors[:, k][abs(errors[:, k]).argmax()]:.3f}")
+    print(f"error_deg = {measure.worst_abs(errors):.3f}")
+    print(f"cpu_time_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

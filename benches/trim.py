@@ -1,0 +1,128 @@
+"""Trim bench: the controller's trim search at 400 and 650 MHz, then all four LO gaps"""
+
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import measure
+import ring_runs
+import spice
+import trim_rules
+
+TARGETS = (400e6, 650e6)
+WORKERS = 2
+
+# LO0 rises before the gap_short window, and LO0 cycles in it
+SETTLE_RISES = 3
+OBSERVE_CYCLES = 1
+
+
+def logger(prefix):
+    def log(text):
+        print(f"{prefix}: {text}", flush=True)
+    return log
+
+
+def window(env, folder, band, code, vtune, period, temp=None):
+    """One trim window: a short run at one code, gap_short seen or not, and the gaps of its last cycles.
+
+    The gap_short window opens half a period after LO0's third rise, when every arbiter has decided on a cycle
+    after the first, and closes at the run's end, LO2's rise a whole cycle later. The gaps are those of the
+    cycles that these decisions judged.
+    """
+    run = ring_runs.lo_run(env, folder, band, code, vtune, period, SETTLE_RISES + OBSERVE_CYCLES, gap=True,
+                           temp=temp, lo2_rises=SETTLE_RISES + OBSERVE_CYCLES)
+    lo0 = run.rises[0]
+    if lo0.size < SETTLE_RISES + OBSERVE_CYCLES:
+        raise measure.MeasureError(f"{folder.name}: LO0 rose {lo0.size} times, the window needs "
+                                   f"{SETTLE_RISES + OBSERVE_CYCLES}")
+    period = run.period()
+    time = run.wave["time"]
+    start = lo0[SETTLE_RISES - 1] + period / 2
+    short = measure.seen_high(time, run.wave["v(gap_short)"], env["vdd"] / 2, start, time[-1])
+    gaps = measure.lo_gaps(run.rises, run.falls, lo0[1] - period / 8,
+                           lo0[SETTLE_RISES + OBSERVE_CYCLES - 1] - period / 8)
+    return {"short": short, "gaps": gaps, "period": period, "cpu": run.cpu}
+
+
+def gap_text(gaps):
+    worst = gaps.min(axis=0) * 1e12
+    return ", ".join(f"LO{k}-LO{(k + 1) % 4} {worst[k]:.1f}" for k in range(4)) + " ps"
+
+
+def place(env, folder, target, log, temp=None):
+    """Band nearest the target at mid vtune, then vtune for the target, at trim 0 as during the band search."""
+    band, run, cpu_band = ring_runs.find_band(env, folder, target, 0, log, temp=temp)
+    period = run.period()
+    vtune, period, cpu_vtune = ring_runs.set_vtune(env, folder, band, 0, target, period, log, temp=temp)
+    log(f"band {band}, vtune {vtune:.4f} V, {1e-6 / period:.2f} MHz at trim 0")
+    return band, vtune, period, cpu_band + cpu_vtune
+
+
+def search(env, folder, band, vtune, period, log, temp=None):
+    """The controller's successive trim search, one short run a step; the final code's window."""
+    windows = {}
+
+    def short_at(code):
+        windows[code] = window(env, folder / f"trim{code:02d}", band, code, vtune, period, temp=temp)
+        result = windows[code]
+        log(f"trim {code}: gap_short {'seen' if result['short'] else 'not seen'}, {gap_text(result['gaps'])}")
+        return result["short"]
+
+    code, steps = trim_rules.successive_trim(short_at)
+    if code not in windows:
+        short_at(code)
+    return code, steps, windows
+
+
+def trim_at(env, target):
+    """Place the ring at one frequency and run the trim search there."""
+    name = f"{target / 1e6:.0f}"
+    log = logger(f"{name} MHz")
+    folder = env["dir"] / f"f{name}"
+    band, vtune, period, cpu = place(env, folder, target, log)
+    code, steps, windows = search(env, folder, band, vtune, period, log)
+    cpu += sum(result["cpu"] for result in windows.values())
+    final = windows[code]
+    title = (f"Trim search at {env['name']}, seed {env['seed']}, band {band}, {1e-6 / final['period']:.2f} MHz, "
+             f"final code {code}, transistors (trim bench)")
+    trim_rules.write_sequence(env["dir"] / f"trim_sequence_{name}.txt", title, steps)
+    log(f"final trim {code}: {gap_text(final['gaps'])}, {cpu:.0f} CPU seconds")
+    return {"name": name, "band": band, "vtune": vtune, "code": code, "final": final, "steps": steps}
+
+
+def main():
+    env = spice.corner()
+    print(f"trim at {env['name']}, seed {env['seed']}: search at {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz",
+          flush=True)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda target: trim_at(env, target), TARGETS))
+
+    # every gap of every pair, both frequencies
+    for result in results:
+        gaps = result["final"]["gaps"] * 1e12
+        name = result["name"]
+        print(f"band_{name} = {result['band']}")
+        print(f"vtune_{name}_v = {result['vtune']:.4f}")
+        print(f"f_{name}_mhz = {1e-6 / result['final']['period']:.2f}")
+        print(f"trim_code_{name} = {result['code']}")
+        print(f"gap_short_final_{name} = {int(result['final']['short'])}")
+        for k in range(4):
+            print(f"gap{k}{(k + 1) % 4}_{name}_min_ps = {gaps[:, k].min():.2f}")
+            print(f"gap{k}{(k + 1) % 4}_{name}_max_ps = {gaps[:, k].max():.2f}")
+        print(f"gap_min_{name}_ps = {gaps.min():.2f}")
+        print(f"gap_max_{name}_ps = {gaps.max():.2f}")
+    every = np.concatenate([result["final"]["gaps"].ravel() for result in results]) * 1e12
+    print(f"gap_min_ps = {every.min():.2f}")
+    print(f"gap_max_ps = {every.max():.2f}")
+    print(f"cpu_time_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

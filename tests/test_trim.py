@@ -1,0 +1,185 @@
+"""Gap, quadrature and trim rule tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, gap_extremes, lo_gaps, quadrature_errors, seen_high, worst_abs
+from trim_rules import successive_trim, tracking
+
+PERIOD = 2.5e-9
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def four_phases(offsets, widths, cycles=4, period=PERIOD):
+    """Rise and fall times of LO0 to LO3, each LOk offset from k quarter periods and given its own width."""
+    index = np.arange(cycles)[:, None]
+    rises = index * period + np.arange(4) * period / 4 + np.asarray(offsets)
+    falls = rises + np.asarray(widths)
+    return [rises[:, k] for k in range(4)], [falls[:, k] for k in range(4)]
+
+
+# gaps
+
+def test_lo_gaps_known_answer():
+    # gap k = rise of LO(k+1) minus fall of LOk: 628 - 600, 1248 - 1238, 1876 - 1838, 2500 - 2481 ps
+    rises, falls = four_phases([0, 3e-12, -2e-12, 1e-12], [600e-12, 610e-12, 590e-12, 605e-12])
+    gaps = lo_gaps(rises, falls, -PERIOD / 8, 3 * PERIOD - PERIOD / 8)
+    assert gaps.shape == (3, 4)
+    assert np.allclose(gaps, [[28e-12, 10e-12, 38e-12, 19e-12]] * 3, atol=1e-15)
+
+
+@pytest.mark.parametrize("width", [640e-12, 950e-12])
+def test_lo_gaps_overlap_is_negative(width):
+    rises, falls = four_phases([0, 0, 0, 0], [width, 625e-12, 625e-12, 625e-12])
+    gaps = lo_gaps(rises, falls, -PERIOD / 8, 3 * PERIOD - PERIOD / 8)
+    assert gaps.shape == (3, 4)
+    assert np.allclose(gaps[:, 0], 625e-12 - width, atol=1e-15)
+    assert np.allclose(gaps[:, 1:], 0, atol=1e-15)
+
+
+def test_lo_gaps_swapped_edges_differ():
+    rises, falls = four_phases([0, 0, 0, 0], [600e-12] * 4)
+    with pytest.raises(MeasureError):
+        lo_gaps(falls, rises, -PERIOD / 8, 3 * PERIOD - PERIOD / 8)
+
+
+@pytest.mark.parametrize("case", ["three", "missing_rise", "empty_window", "reversed_window", "nan"])
+def test_lo_gaps_bad_input(case):
+    rises, falls = four_phases([0, 0, 0, 0], [600e-12] * 4)
+    start, stop = -PERIOD / 8, 3 * PERIOD - PERIOD / 8
+    if case == "three":
+        rises, falls = rises[:3], falls[:3]
+    elif case == "missing_rise":
+        rises[2] = np.delete(rises[2], 1)
+    elif case == "empty_window":
+        start, stop = 10 * PERIOD, 11 * PERIOD
+    elif case == "reversed_window":
+        start, stop = stop, start
+    else:
+        falls[1] = falls[1].copy()
+        falls[1][0] = np.nan
+    with pytest.raises(MeasureError):
+        lo_gaps(rises, falls, start, stop)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_gap_extremes_both_orders(order):
+    low = np.array([[12e-12, 30e-12]])
+    high = np.array([[25e-12, 61e-12]])
+    tables = [low, high] if order == 0 else [high, low]
+    assert gap_extremes(tables) == (12e-12, 61e-12)
+
+
+def test_gap_extremes_bad_input():
+    with pytest.raises(MeasureError):
+        gap_extremes([])
+    with pytest.raises(MeasureError):
+        gap_extremes([np.array([1e-12, np.nan])])
+
+
+# quadrature
+
+def test_quadrature_known_answer():
+    # LO1 2 degrees late, LO2 on time, LO3 1.5 degrees early
+    offsets = np.array([0, 2, 0, -1.5]) / 360 * PERIOD
+    rises, _ = four_phases(offsets, [600e-12] * 4)
+    errors = quadrature_errors(rises, 0, 3 * PERIOD)
+    assert errors.shape == (3, 3)
+    assert np.allclose(errors, [[2, 0, -1.5]] * 3, atol=1e-9)
+    assert worst_abs(errors) == pytest.approx(2)
+
+
+def test_quadrature_swapped_phases():
+    rises, _ = four_phases([0, 0, 0, 0], [600e-12] * 4)
+    swapped = [rises[0], rises[3], rises[2], rises[1]]
+    errors = quadrature_errors(swapped, 0, 3 * PERIOD)
+    assert np.allclose(errors, [[180, 0, -180]] * 3, atol=1e-9)
+
+
+@pytest.mark.parametrize("case", ["missing", "extra", "three", "no_cycle"])
+def test_quadrature_bad_input(case):
+    rises, _ = four_phases([0, 0, 0, 0], [600e-12] * 4)
+    start, stop = 0, 3 * PERIOD
+    if case == "missing":
+        rises[2] = np.delete(rises[2], 1)
+    elif case == "extra":
+        rises[1] = np.sort(np.append(rises[1], PERIOD * 1.9))
+    elif case == "three":
+        rises = rises[:3]
+    else:
+        start, stop = 5 * PERIOD, 6 * PERIOD
+    with pytest.raises(MeasureError):
+        quadrature_errors(rises, start, stop)
+
+
+@pytest.mark.parametrize("values, worst", [([1.0, -3.0], 3.0), ([-3.0, 1.0], 3.0), ([2.5, -0.5], 2.5), ([-0.5, 2.5], 2.5)])
+def test_worst_abs_both_orders(values, worst):
+    assert worst_abs(values) == worst
+
+
+def test_worst_abs_bad_input():
+    with pytest.raises(MeasureError):
+        worst_abs([])
+    with pytest.raises(MeasureError):
+        worst_abs([1.0, np.inf])
+
+
+# gap_short window
+
+def test_seen_high():
+    time = np.linspace(0, 10e-9, 101)
+    pulse = np.where((time > 4e-9) & (time < 5e-9), 1.8, 0.0)
+    assert seen_high(time, pulse, 0.9, 3e-9, 6e-9)
+    assert not seen_high(time, pulse, 0.9, 6e-9, 9e-9)
+    assert not seen_high(time, pulse, 0.9, 1e-9, 3.9e-9)
+    with pytest.raises(MeasureError):
+        seen_high(time, pulse, 0.9, 6e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        seen_high(time, pulse[:-1], 0.9, 1e-9, 2e-9)
+
+
+# controller trim rules
+
+def test_successive_trim_threshold():
+    code, steps = successive_trim(lambda trial: trial > 27)
+    assert code == 27
+    assert [step["trial"] for step in steps] == [32, 16, 24, 28, 26, 27]
+    assert [step["kept"] for step in steps] == [0, 1, 1, 0, 1, 1]
+
+
+@pytest.mark.parametrize("short, final", [(lambda trial: True, 0), (lambda trial: False, 63)])
+def test_successive_trim_ends(short, final):
+    assert successive_trim(short)[0] == final
+
+
+@pytest.mark.parametrize("start", [31, 22])
+def test_tracking_settles_below_the_short_code(start):
+    code, ending, steps = tracking(start, lambda trial: trial > 27, windows=20)
+    assert ending == "settled" and code == 27
+    assert steps[-1]["code"] == 28 and steps[-1]["gap_short"] == 1
+
+
+def test_tracking_stops_at_window_count():
+    code, ending, steps = tracking(10, lambda trial: trial > 40, windows=5)
+    assert ending == "windows" and code == 15 and len(steps) == 5
+
+
+@pytest.mark.parametrize("start, short, final", [(2, lambda trial: True, 0), (61, lambda trial: False, 63)])
+def test_tracking_pins_at_the_ends(start, short, final):
+    code, ending, steps = tracking(start, short, windows=20)
+    assert ending == "pinned" and code == final and len(steps) == 3
+
+
+def test_recorded_sequences_replay():
+    files = sorted(CASES.glob("trim_sequence_*.txt"))
+    assert files, "no recorded trim sequence in tests/cases"
+    for path in files:
+        rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+        names = path.read_text().splitlines()[1][2:].split()
+        records = [dict(zip(names, map(int, row))) for row in rows]
+        shorts = {record["trial"]: record["gap_short"] for record in records}
+        code, steps = successive_trim(lambda trial: shorts[trial])
+        assert steps == records
+        assert code == records[-1]["code"]
