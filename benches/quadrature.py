@@ -20,13 +20,14 @@ def main():
     def log(text):
         print(text, flush=True)
 
-    # The band search's last run is the band nearest 500 MHz, so its cycles give the phases.
-    band, run, cpu = ring_runs.find_band(env, env["dir"], TARGET, TRIM, log)
+    # The band search's run of the band nearest 500 MHz gives the phases, from its second LO0 cycle,
+    # since the first runs a few percent slow from the idle state.
+    band, run = ring_runs.find_band(env, env["dir"], TARGET, TRIM, log)
     period = run.period()
     lo0 = run.rises[0]
-    if lo0.size < 4:
-        raise measure.MeasureError(f"LO0 rose {lo0.size} times in band {band}, the phases need 4")
-    errors = measure.quadrature_errors(run.rises, lo0[1] - period / 8, lo0[2] + period / 8)
+    if lo0.size < 3:
+        raise measure.MeasureError(f"LO0 rose {lo0.size} times in band {band}, the phases need 3")
+    errors = measure.quadrature_errors(run.rises, lo0[1] - period / 8, lo0[1] + period / 8)
     for row in errors:
         log("cycle errors " + ", ".join(f"LO{k + 1} {value:+.3f}" for k, value in enumerate(row)) + " degrees")
 

@@ -1,13 +1,16 @@
 """Short ring runs for the trim and quadrature benches"""
 
-import resource
-
 import numpy as np
 
 import measure
 import spice
 
-STEPS_PER_CYCLE = 50
+# At 50 steps a cycle the ring ran 1% slow and the gaps moved by up to 6 ps against 400 steps;
+# at 100 steps both came within 0.3% and 1 ps.
+STEPS_PER_CYCLE = 100
+VTUNE_LOW, VTUNE_HIGH = 0.5, 1.3
+VTUNE_STEP = 0.2
+TOP_CODE = 63
 T_RELEASE = 1e-9
 T_FIRE = 2e-9
 VTUNE_MID = 0.9
@@ -21,10 +24,9 @@ GUESS_PERIOD_PER_CODE = 42e-12
 class Run:
     """Edges of one short ring run."""
 
-    def __init__(self, wave, vdd, cpu):
+    def __init__(self, wave, vdd):
         self.wave = wave
         self.vdd = vdd
-        self.cpu = cpu
         time = wave["time"]
         self.rises = [measure.crossing_times(time, wave[node], vdd / 2, "rise") for node in LO_NODES]
         self.falls = [measure.crossing_times(time, wave[node], vdd / 2, "fall") for node in LO_NODES]
@@ -66,14 +68,12 @@ def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None,
         "\n".join(lines),
         {"vtune_v": f"{vtune:.5f}", "t_release": f"{T_RELEASE:.3g}", "t_fire": f"{T_FIRE:.3g}"},
     )
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, folder)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # The .temp line in the body must win over the header's.
     if temp is not None and f"TEMP = {temp:f}" not in (folder / "run.log").read_text():
         raise spice.SimulationError(f"{folder}: the run did not take the temperature {temp:g} C")
-    return Run(measure.read_wrdata(folder / "lo.dat"), env["vdd"], cpu)
+    return Run(measure.read_wrdata(folder / "lo.dat"), env["vdd"])
 
 
 def guess_period(code):
@@ -83,18 +83,14 @@ def guess_period(code):
 def find_band(env, folder, target, trim, log, temp=None):
     """Band code whose period at mid vtune lies nearest the target frequency, by a secant on the period.
 
-    The period of a binary-weighted bank grows about linearly with the code. Returns the code, its run and the
-    CPU seconds spent.
+    The period of a binary-weighted bank grows about linearly with the code. Returns the code and its run.
     """
     measured = {}
     runs = {}
-    cpu = 0.0
 
     def period_at(code):
-        nonlocal cpu
         if code not in measured:
-            run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code), 3, temp=temp)
-            cpu += run.cpu
+            run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code), 2, temp=temp)
             runs[code] = run
             measured[code] = run.period()
             log(f"band {code} at {VTUNE_MID} V runs at {1e-6 / measured[code]:.1f} MHz")
@@ -121,34 +117,37 @@ def find_band(env, folder, target, trim, log, temp=None):
 
     # the nearest of the codes run, judged by frequency
     best = min(measured, key=lambda c: abs(1 / measured[c] - target))
-    return best, runs[best], cpu
+    return best, runs[best]
 
 
-def set_vtune(env, folder, band, trim, target, period, log, temp=None, gain=0.2):
-    """vtune that puts the band on the target frequency: one step from an assumed gain, then a secant.
+class Tuning:
+    """Frequency of one band, log-linear in vtune and in the trim code, to hold it as a locked loop would."""
 
-    gain is the relative tuning gain per volt assumed for the first step. Returns vtune, the period there and the
-    CPU seconds spent.
-    """
-    points = [(VTUNE_MID, period)]
-    cpu = 0.0
-    for attempt in range(3):
-        vtune, period = points[-1]
-        error = period * target - 1
-        if abs(error) < 1e-3:
-            break
-        if len(points) > 1 and points[-1][1] != points[-2][1]:
-            (v0, p0), (v1, p1) = points[-2], points[-1]
-            vtune = v1 + (1 / target - p1) * (v1 - v0) / (p1 - p0)
-        else:
-            vtune = vtune + error / gain
-        vtune = float(np.clip(vtune, 0.5, 1.3))
-        if any(abs(vtune - v) < 1e-4 for v, _ in points):
-            log(f"vtune stops at the end of its range, {vtune:.3f} V")
-            break
-        run = lo_run(env, folder / f"vtune{attempt}", band, trim, vtune, period, 3, temp=temp)
-        cpu += run.cpu
-        points.append((vtune, run.period()))
-        log(f"band {band} at vtune {vtune:.4f} V runs at {1e-6 / points[-1][1]:.2f} MHz")
-    vtune, period = min(points, key=lambda point: abs(point[1] * target - 1))
-    return vtune, period, cpu
+    def __init__(self, log_f0, gain, trim_slope):
+        self.log_f0 = log_f0
+        self.gain = gain
+        self.trim_slope = trim_slope
+
+    def predict(self, code, vtune):
+        return self.log_f0 + self.gain * (vtune - VTUNE_MID) + self.trim_slope * code
+
+    def vtune(self, target, code):
+        """vtune for the target at a trim code, within the fine-tune range."""
+        wanted = VTUNE_MID + (np.log(target) - self.log_f0 - self.trim_slope * code) / self.gain
+        return float(np.clip(wanted, VTUNE_LOW, VTUNE_HIGH))
+
+    def correct(self, code, vtune, period):
+        """Take the error of a run into the offset, as the loop's integrator would."""
+        self.log_f0 += -np.log(period) - self.predict(code, vtune)
+
+
+def fit_tuning(env, folder, band, period, log, temp=None):
+    """Tuning model of a band from its run at trim 0 and mid vtune, one run up in vtune and one at the top code."""
+    high = lo_run(env, folder / "tune_vtune", band, 0, VTUNE_MID + VTUNE_STEP, period, 2, temp=temp)
+    wide = lo_run(env, folder / "tune_trim", band, TOP_CODE, VTUNE_MID, period, 2, temp=temp)
+    gain = np.log(period / high.period()) / VTUNE_STEP
+    trim_slope = np.log(period / wide.period()) / TOP_CODE
+    if gain <= 0:
+        raise measure.MeasureError(f"band {band} does not speed up with vtune")
+    log(f"band {band}: {gain:.3f} per volt of vtune, {trim_slope * 100:.3f}% per trim code")
+    return Tuning(-np.log(period), gain, trim_slope)

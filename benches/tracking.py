@@ -23,22 +23,24 @@ def track_at(env, target):
     folder = env["dir"] / f"f{name}"
 
     # trim search at the corner's own temperature
-    band, vtune, period, _ = trim.place(env, folder / "trimmed", target, log)
-    code, steps, _ = trim.search(env, folder / "trimmed", band, vtune, period, log)
+    band, tuning = trim.place(env, folder / "trimmed", target, log)
+    code, steps, _ = trim.search(env, folder / "trimmed", band, tuning, target, log)
     log(f"trimmed to code {code} at {env['temp']:g} C")
 
     # The loop holds the frequency, so the ring is placed again at 85 C.
     log(f"heated to {HOT} C, trim held at {code}")
-    hot_band, hot_vtune, hot_period, _ = trim.place(env, folder / "hot", target, log, temp=HOT)
+    hot_band, hot_tuning = trim.place(env, folder / "hot", target, log, temp=HOT)
     windows = {}
 
     def short_at(trial):
         if trial not in windows:
-            windows[trial] = trim.window(env, folder / "hot" / f"trim{trial:02d}", hot_band, trial, hot_vtune,
-                                         hot_period, temp=HOT)
+            vtune = hot_tuning.vtune(target, trial)
+            windows[trial] = trim.window(env, folder / "hot" / f"trim{trial:02d}", hot_band, trial, vtune,
+                                         1 / target, temp=HOT)
+            hot_tuning.correct(trial, vtune, windows[trial]["period"])
         result = windows[trial]
-        log(f"{HOT} C, trim {trial}: gap_short {'seen' if result['short'] else 'not seen'}, "
-            f"{trim.gap_text(result['gaps'])}")
+        log(f"{HOT} C, trim {trial} at {1e-6 / result['period']:.2f} MHz: gap_short "
+            f"{'seen' if result['short'] else 'not seen'}, {trim.gap_text(result['gaps'])}")
         return result["short"]
 
     tracked, ending, track_steps = trim_rules.tracking(code, short_at, WINDOWS)
@@ -54,7 +56,7 @@ def track_at(env, target):
     trim_rules.write_sequence(env["dir"] / f"trim_sequence_{name}.txt",
                               f"Trim search at {env['temp']:g} C, {env['name']}, band {band} (tracking bench)", steps)
     return {
-        "name": name, "code": code, "band": band, "hot_band": hot_band, "hot_vtune": hot_vtune,
+        "name": name, "code": code, "band": band, "hot_band": hot_band, "hot_vtune": windows[code]["vtune"],
         "held": windows[code]["gaps"], "tracked": tracked, "settled": int(ending == "settled"),
         "tracked_gaps": [windows[trial]["gaps"] for trial in visited],
         "hot_f": 1 / windows[code]["period"],

@@ -44,7 +44,7 @@ def window(env, folder, band, code, vtune, period, temp=None):
     short = measure.seen_high(time, run.wave["v(gap_short)"], env["vdd"] / 2, start, time[-1])
     gaps = measure.lo_gaps(run.rises, run.falls, lo0[1] - period / 8,
                            lo0[SETTLE_RISES + OBSERVE_CYCLES - 1] - period / 8)
-    return {"short": short, "gaps": gaps, "period": period, "cpu": run.cpu}
+    return {"short": short, "gaps": gaps, "period": period, "vtune": vtune}
 
 
 def gap_text(gaps):
@@ -53,22 +53,23 @@ def gap_text(gaps):
 
 
 def place(env, folder, target, log, temp=None):
-    """Band nearest the target at mid vtune, then vtune for the target, at trim 0 as during the band search."""
-    band, run, cpu_band = ring_runs.find_band(env, folder, target, 0, log, temp=temp)
-    period = run.period()
-    vtune, period, cpu_vtune = ring_runs.set_vtune(env, folder, band, 0, target, period, log, temp=temp)
-    log(f"band {band}, vtune {vtune:.4f} V, {1e-6 / period:.2f} MHz at trim 0")
-    return band, vtune, period, cpu_band + cpu_vtune
+    """Band nearest the target at mid vtune and trim 0, as in the band search, and that band's tuning model."""
+    band, run = ring_runs.find_band(env, folder, target, 0, log, temp=temp)
+    tuning = ring_runs.fit_tuning(env, folder, band, run.period(), log, temp=temp)
+    return band, tuning
 
 
-def search(env, folder, band, vtune, period, log, temp=None):
-    """The controller's successive trim search, one short run a step; the final code's window."""
+def search(env, folder, band, tuning, target, log, temp=None):
+    """The controller's successive trim search, one short run a step, with vtune holding the target frequency."""
     windows = {}
 
     def short_at(code):
-        windows[code] = window(env, folder / f"trim{code:02d}", band, code, vtune, period, temp=temp)
-        result = windows[code]
-        log(f"trim {code}: gap_short {'seen' if result['short'] else 'not seen'}, {gap_text(result['gaps'])}")
+        vtune = tuning.vtune(target, code)
+        result = window(env, folder / f"trim{code:02d}", band, code, vtune, 1 / target, temp=temp)
+        tuning.correct(code, vtune, result["period"])
+        windows[code] = result
+        log(f"trim {code} at {1e-6 / result['period']:.2f} MHz (vtune {vtune:.3f} V): gap_short "
+            f"{'seen' if result['short'] else 'not seen'}, {gap_text(result['gaps'])}")
         return result["short"]
 
     code, steps = trim_rules.successive_trim(short_at)
@@ -82,15 +83,14 @@ def trim_at(env, target):
     name = f"{target / 1e6:.0f}"
     log = logger(f"{name} MHz")
     folder = env["dir"] / f"f{name}"
-    band, vtune, period, cpu = place(env, folder, target, log)
-    code, steps, windows = search(env, folder, band, vtune, period, log)
-    cpu += sum(result["cpu"] for result in windows.values())
+    band, tuning = place(env, folder, target, log)
+    code, steps, windows = search(env, folder, band, tuning, target, log)
     final = windows[code]
     title = (f"Trim search at {env['name']}, seed {env['seed']}, band {band}, {1e-6 / final['period']:.2f} MHz, "
              f"final code {code}, transistors (trim bench)")
     trim_rules.write_sequence(env["dir"] / f"trim_sequence_{name}.txt", title, steps)
-    log(f"final trim {code}: {gap_text(final['gaps'])}, {cpu:.0f} CPU seconds")
-    return {"name": name, "band": band, "vtune": vtune, "code": code, "final": final, "steps": steps}
+    log(f"final trim {code}: {gap_text(final['gaps'])}")
+    return {"name": name, "band": band, "code": code, "final": final, "steps": steps}
 
 
 def main():
@@ -105,7 +105,7 @@ def main():
         gaps = result["final"]["gaps"] * 1e12
         name = result["name"]
         print(f"band_{name} = {result['band']}")
-        print(f"vtune_{name}_v = {result['vtune']:.4f}")
+        print(f"vtune_{name}_v = {result['final']['vtune']:.4f}")
         print(f"f_{name}_mhz = {1e-6 / result['final']['period']:.2f}")
         print(f"trim_code_{name} = {result['code']}")
         print(f"gap_short_final_{name} = {int(result['final']['short'])}")
