@@ -6,6 +6,7 @@ import sys
 import measure
 import ring_runs
 import spice
+import trim
 
 TARGET = 500e6
 
@@ -15,7 +16,7 @@ TRIM = 0
 
 def main():
     env = spice.corner()
-    print(f"quadrature at {env['name']}, seed {env['seed']}, trim {TRIM}", flush=True)
+    print(f"quadrature at {env['name']}, {trim.sample(env)}, trim {TRIM}", flush=True)
 
     def log(text):
         print(text, flush=True)

@@ -50,7 +50,7 @@ def track_at(env, target):
     visited = [tracked] + ([tracked + 1] if ending == "settled" else [])
     for trial in visited:
         short_at(trial)
-    title = (f"Trim tracking at {HOT} C from code {code}, {env['name']}, seed {env['seed']}, band {hot_band}, "
+    title = (f"Trim tracking at {HOT} C from code {code}, {env['name']}, {trim.sample(env)}, band {hot_band}, "
              f"transistors (tracking bench)")
     trim_rules.write_sequence(env["dir"] / f"tracking_sequence_{name}.txt", title, track_steps)
     trim_rules.write_sequence(env["dir"] / f"trim_sequence_{name}.txt",

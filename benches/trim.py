@@ -3,6 +3,7 @@
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +18,12 @@ WORKERS = 2
 # LO0 rises before the gap_short window, and LO0 cycles in it
 SETTLE_RISES = 3
 OBSERVE_CYCLES = 1
+
+
+def sample(env):
+    """Which chip a run simulates: the nominal one, or a mismatch sample by its seed."""
+    mismatch = "MC_MM_SWITCH=1" in Path(env["header"]).read_text().replace(" ", "")
+    return f"mismatch seed {env['seed']}" if mismatch else "nominal"
 
 
 def logger(prefix):
@@ -86,7 +93,7 @@ def trim_at(env, target):
     band, tuning = place(env, folder, target, log)
     code, steps, windows = search(env, folder, band, tuning, target, log)
     final = windows[code]
-    title = (f"Trim search at {env['name']}, seed {env['seed']}, band {band}, {1e-6 / final['period']:.2f} MHz, "
+    title = (f"Trim search at {env['name']}, {sample(env)}, band {band}, {1e-6 / final['period']:.2f} MHz, "
              f"final code {code}, transistors (trim bench)")
     trim_rules.write_sequence(env["dir"] / f"trim_sequence_{name}.txt", title, steps)
     log(f"final trim {code}: {gap_text(final['gaps'])}")
@@ -95,7 +102,7 @@ def trim_at(env, target):
 
 def main():
     env = spice.corner()
-    print(f"trim at {env['name']}, seed {env['seed']}: search at {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz",
+    print(f"trim at {env['name']}, {sample(env)}: search at {', '.join(f'{t / 1e6:.0f}' for t in TARGETS)} MHz",
           flush=True)
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda target: trim_at(env, target), TARGETS))
