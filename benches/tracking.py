@@ -13,7 +13,7 @@ import trim
 import trim_rules
 
 HOT = 85
-WINDOWS = 12
+WINDOWS = 20
 
 
 def track_at(env, target):
