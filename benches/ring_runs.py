@@ -10,7 +10,7 @@ import spice
 STEPS_PER_CYCLE = 100
 VTUNE_LOW, VTUNE_HIGH = 0.5, 1.3
 VTUNE_STEP = 0.2
-TOP_CODE = 63
+MID_CODE = 32
 T_RELEASE = 1e-9
 T_FIRE = 2e-9
 VTUNE_MID = 0.9
@@ -142,11 +142,15 @@ class Tuning:
 
 
 def fit_tuning(env, folder, band, period, log, temp=None):
-    """Tuning model of a band from its run at trim 0 and mid vtune, one run up in vtune and one at the top code."""
+    """Tuning model of a band from its run at trim 0 and mid vtune, one run up in vtune and one at the mid code.
+
+    The frequency does not fall evenly with the trim code, so the slope is taken at the code that the trim search
+    tries first, and each later run corrects the offset.
+    """
     high = lo_run(env, folder / "tune_vtune", band, 0, VTUNE_MID + VTUNE_STEP, period, 2, temp=temp)
-    wide = lo_run(env, folder / "tune_trim", band, TOP_CODE, VTUNE_MID, period, 2, temp=temp)
+    wide = lo_run(env, folder / "tune_trim", band, MID_CODE, VTUNE_MID, period, 2, temp=temp)
     gain = np.log(period / high.period()) / VTUNE_STEP
-    trim_slope = np.log(period / wide.period()) / TOP_CODE
+    trim_slope = np.log(period / wide.period()) / MID_CODE
     if gain <= 0:
         raise measure.MeasureError(f"band {band} does not speed up with vtune")
     log(f"band {band}: {gain:.3f} per volt of vtune, {trim_slope * 100:.3f}% per trim code")

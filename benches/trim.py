@@ -19,6 +19,9 @@ WORKERS = 2
 SETTLE_RISES = 3
 OBSERVE_CYCLES = 1
 
+# largest frequency error of the final code's run; a run further off is repeated on the corrected vtune
+FINAL_TOLERANCE = 3e-3
+
 
 def sample(env):
     """Which chip a run simulates: the nominal one, or a mismatch sample by its seed."""
@@ -70,9 +73,9 @@ def search(env, folder, band, tuning, target, log, temp=None):
     """The controller's successive trim search, one short run a step, with vtune holding the target frequency."""
     windows = {}
 
-    def short_at(code):
+    def short_at(code, name=""):
         vtune = tuning.vtune(target, code)
-        result = window(env, folder / f"trim{code:02d}", band, code, vtune, 1 / target, temp=temp)
+        result = window(env, folder / f"trim{code:02d}{name}", band, code, vtune, 1 / target, temp=temp)
         tuning.correct(code, vtune, result["period"])
         windows[code] = result
         log(f"trim {code} at {1e-6 / result['period']:.2f} MHz (vtune {vtune:.3f} V): gap_short "
@@ -82,6 +85,9 @@ def search(env, folder, band, tuning, target, log, temp=None):
     code, steps = trim_rules.successive_trim(short_at)
     if code not in windows:
         short_at(code)
+    elif abs(windows[code]["period"] * target - 1) > FINAL_TOLERANCE:
+        log(f"trim {code} ran {(1 / windows[code]['period'] / target - 1) * 100:+.2f}% off, so it runs again")
+        short_at(code, "_again")
     return code, steps, windows
 
 
