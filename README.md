@@ -38,10 +38,30 @@ estimated wire loads); nothing is drawn or extracted yet.
 | Reference spur | at most -32 dBc | -58.2 dBc | -53.3 dBc | -61.8 dBc | loop bench, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 7.32 mW | 6.18 mW | 8.86 mW | loop bench, schematic |
 | Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, also 3 mismatch samples at each corner |
+| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | -74.4 ps (missed) | not run | not run | trim bench, schematic |
+| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 29.0 ps | not run | not run | trim bench, schematic |
+| Least and largest LO gap, 3 mismatch samples (own rows) | 10 to 50 ps | -116.5 and 115.3 ps (missed) | not run | not run | trim bench, schematic |
+| Untrimmed quadrature error, 20 mismatch samples at 500 MHz | at most 2° | 3.17° (missed in 8 of 20) | not run | not run | quadrature bench, schematic |
+| Least and largest LO gap at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | -78.2 ps (missed) and 26.0 ps | | | tracking bench, schematic, tt only |
 
-The other rows of the specification (LO gaps after trim, quadrature, bandwidth, peaking, cold start, jitter, model
-agreement, and the logic and flow rows) need the controller, the fitted model or the trim and quadrature benches, and
-are not built yet.
+The other rows of the specification (bandwidth, peaking, cold start, jitter, model agreement, and the logic and flow
+rows) need the controller or the fitted model, and are not built yet.
+
+The trim bench places the ring, its tap and LO buffers and the gap detector in the band nearest 400 MHz and the band
+nearest 650 MHz, and holds each frequency through vtune as the locked loop would. It then runs the controller's trim
+search, one short run a step: from code 0 it tries each bit from the top and keeps it unless gap_short was seen high
+in the cycle after the ring has settled. At the final code it measures the four gaps, from each LO phase's fall to
+the next phase's rise at mid-rail, over two cycles. At 400 MHz the nominal chip ends at code 50 with gaps of 23.4 to
+29.0 ps. At 650 MHz every code overlaps the phases, by 69.5 to 74.4 ps at code 0, because the pulse width does not
+follow the band. Under mismatch the four pulse widths of one chip differ by up to 121 ps, which the common trim
+cannot remove. The bench writes the gap_short sequence and the decisions of each search to its run folder, and
+`tests/cases` holds the ones from the tt runs for the controller's logic bench. The tracking bench trims the same
+way at 27 °C, heats the chip to 85 °C with the trim held, where the loop needs a new band, and applies the
+controller's tracking rule: at 400 MHz the held code 50 leaves gaps of 35.0 to 41.1 ps, and tracking settles at code
+58 in 10 windows with 17.7 to 26.0 ps, counting code 59, which the rule tries every other window. The quadrature
+bench runs the untrimmed ring at code 0, the code that the controller holds before its trim search, in the band
+nearest 500 MHz. Each run takes 355 to 480 CPU seconds for the trim bench, 570 for the tracking bench and 13 to 25
+for a quadrature sample.
 
 The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.9 ps at tt, 23.8 ps at
 ss_hot, 23.1 ps at ff_cold) and runs it for 1 µs. It is declared locked when the LO0 frequency over the last ten
