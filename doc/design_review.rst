@@ -58,7 +58,8 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - The trim step was too coarse and only one of the four gaps was sensed.
      - serious
      - Four arbiters on the adjacent pairs, ORed, six trim bits, equal loads on every LO output.
-     - ``gap_detector`` is in the loop. The ``trim`` bench is not built yet.
+     - ``trim`` bench, which runs the controller's trim search at 400 and 650 MHz and measures all four gaps, with
+       the rows ``lo_gap_min`` and ``lo_gap_max``. Both frequencies are not yet in the window (pending).
    * - R7
      - The ring's noise was cut off at the crossover. Through 1/(1 + G) the total reaches 12 ps.
      - serious
@@ -109,7 +110,8 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - The pulse width is trimmed once. A later temperature rise closes the gap and the LO phases overlap.
      - serious
      - While locked, the controller reads gap_short at intervals and moves the trim one code at a time.
-     - Not built yet (controller and ``trim`` bench).
+     - ``tracking`` bench at tt, which trims at 27 C and applies the tracking rule at 85 C, with the rows
+       ``trim_tracking_gap_min`` and ``trim_tracking_gap_max``. The controller's RTL of the rule is not built yet.
    * - C5
      - A target just beyond the last band gives repeated false locks and never raises no_band.
      - serious
@@ -119,4 +121,5 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - Gap rows are measured without mismatch while the quadrature allowance alone exceeds the gap budget.
      - serious
      - Run the trim bench with fixed-seed mismatch at 400 and 650 MHz and report the worst gaps.
-     - Not built yet (``trim`` bench).
+     - ``trim`` bench with three mismatch samples at every corner, rows ``lo_gap_min_mismatch`` and
+       ``lo_gap_max_mismatch``. The gaps spread beyond the window under mismatch (pending).
