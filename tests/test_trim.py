@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, gap_extremes, lo_gaps, quadrature_errors, seen_high, worst_abs
+from ring_runs import Tuning
 from trim_rules import successive_trim, tracking
 
 PERIOD = 2.5e-9
@@ -183,3 +184,19 @@ def test_recorded_sequences_replay():
         code, steps = successive_trim(lambda trial: shorts[trial])
         assert steps == records
         assert code == records[-1]["code"]
+
+
+# vtune model that holds the frequency
+
+def test_tuning_known_answer():
+    tuning = Tuning(np.log(400e6), 0.25, -4e-4)
+    assert tuning.vtune(400e6 * np.exp(0.025), 0) == pytest.approx(1.0)
+    assert tuning.vtune(400e6, 50) == pytest.approx(0.9 + 50 * 4e-4 / 0.25)
+    assert tuning.vtune(400e6 * 2, 0) == 1.3
+    assert tuning.vtune(400e6 / 2, 0) == 0.5
+
+
+def test_tuning_correction_follows_the_run():
+    tuning = Tuning(np.log(400e6), 0.25, -4e-4)
+    tuning.correct(10, 0.95, 1 / (1.01 * np.exp(tuning.predict(10, 0.95))))
+    assert tuning.log_f0 == pytest.approx(np.log(400e6) + np.log(1.01))
