@@ -38,8 +38,8 @@ estimated wire loads); nothing is drawn or extracted yet.
 | Reference spur | at most -32 dBc | -58.2 dBc | -53.3 dBc | -61.8 dBc | loop bench, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 7.32 mW | 6.18 mW | 8.86 mW | loop bench, schematic |
 | Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, also 3 mismatch samples at each corner |
-| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | -74.4 ps (missed) | not run | not run | trim bench, schematic |
-| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 29.0 ps | not run | not run | trim bench, schematic |
+| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | -74.4 ps (missed) | -258.5 ps (missed) | 24.4 ps | trim bench, schematic |
+| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 29.0 ps | -15.8 ps (an overlap) | 101.5 ps at 430 MHz (missed) | trim bench, schematic |
 | Least and largest LO gap, 3 mismatch samples (own rows) | 10 to 50 ps | -116.5 and 115.3 ps (missed) | not run | not run | trim bench, schematic |
 | Untrimmed quadrature error, 20 mismatch samples at 500 MHz | at most 2° | 3.17° (missed in 8 of 20) | not run | not run | quadrature bench, schematic |
 | Least and largest LO gap at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | -78.2 ps (missed) and 26.0 ps | | | tracking bench, schematic, tt only |
