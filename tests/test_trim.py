@@ -200,3 +200,16 @@ def test_tuning_correction_follows_the_run():
     tuning = Tuning(np.log(400e6), 0.25, -4e-4)
     tuning.correct(10, 0.95, 1 / (1.01 * np.exp(tuning.predict(10, 0.95))))
     assert tuning.log_f0 == pytest.approx(np.log(400e6) + np.log(1.01))
+
+
+def test_recorded_tracking_replays():
+    files = sorted(CASES.glob("tracking_sequence_*.txt"))
+    assert files, "no recorded tracking sequence in tests/cases"
+    for path in files:
+        lines = path.read_text().splitlines()
+        names = lines[1][2:].split()
+        records = [dict(zip(names, map(int, line.split()))) for line in lines[2:]]
+        shorts = {record["code"]: record["gap_short"] for record in records}
+        code, ending, steps = tracking(records[0]["code"], lambda trial: shorts[trial], windows=len(records))
+        assert steps == records
+        assert code == records[-1]["next"]
