@@ -341,8 +341,9 @@ def lo_gaps(rises, falls, start, stop) -> np.ndarray:
     """Gaps from each LO phase's fall to the next phase's rise, for the pulses that rise within [start, stop).
 
     rises and falls hold the edge times of LO0 to LO3. Row i, column k is the gap from the fall that ends LOk's
-    i-th pulse in the window to the rise of LO(k+1) nearest it (LO3 pairs with LO0). A gap is negative where the
-    phases overlap. Pulses are chosen by their rising edge, so that an overlap moves no pulse out of the window.
+    i-th pulse in the window to the first rise of LO(k+1) after that pulse began (LO3 pairs with LO0). A gap is
+    negative where the phases overlap. Pulses are chosen by their rising edge, so that an overlap moves no pulse
+    out of the window.
     """
     rises = _edge_sets(rises, "rises")
     falls = _edge_sets(falls, "falls")
@@ -365,16 +366,19 @@ def lo_gaps(rises, falls, start, stop) -> np.ndarray:
         if np.any(ended - begun >= period):
             raise MeasureError(f"an LO{k} pulse lasts a whole period or more")
 
-        # each fall against the nearest rise of the next phase
+        # the next phase's rise in the same cycle
         following = rises[(k + 1) % 4]
-        later = np.clip(np.searchsorted(following, ended), 0, following.size - 1)
-        earlier = np.clip(later - 1, 0, following.size - 1)
-        gap = np.where(np.abs(following[later] - ended) <= np.abs(following[earlier] - ended),
-                       following[later] - ended, following[earlier] - ended)
+        index = np.searchsorted(following, begun, side="right")
+        if begun.size and index[-1] >= following.size:
+            raise MeasureError(f"the last LO{k} pulse in the window has no LO{(k + 1) % 4} rise after it")
+        next_rise = following[index] if begun.size else begun
+        if np.any(next_rise - begun >= period):
+            raise MeasureError(f"LO{(k + 1) % 4} does not rise within a period after LO{k}")
+        gap = next_rise - ended
 
-        # A gap as long as a quarter period means the pairing or the edges are wrong.
-        if np.any(np.abs(gap) >= period / 4):
-            raise MeasureError(f"a fall of LO{k} has no rise of LO{(k + 1) % 4} within a quarter period")
+        # Beyond these bounds the pairing or the edges are wrong.
+        if np.any(gap <= -period / 2) or np.any(gap >= period / 4):
+            raise MeasureError(f"a gap after LO{k} lies outside minus half to plus a quarter period")
         columns.append(gap)
     counts = [column.size for column in columns]
     if min(counts) == 0 or len(set(counts)) != 1:

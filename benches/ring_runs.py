@@ -10,6 +10,7 @@ import spice
 STEPS_PER_CYCLE = 100
 VTUNE_LOW, VTUNE_HIGH = 0.5, 1.3
 VTUNE_STEP = 0.2
+GAIN_FLOOR = 0.01
 MID_CODE = 32
 T_RELEASE = 1e-9
 T_FIRE = 2e-9
@@ -151,7 +152,10 @@ def fit_tuning(env, folder, band, period, log, temp=None):
     wide = lo_run(env, folder / "tune_trim", band, MID_CODE, VTUNE_MID, period, 2, temp=temp)
     gain = np.log(period / high.period()) / VTUNE_STEP
     trim_slope = np.log(period / wide.period()) / MID_CODE
-    if gain <= 0:
-        raise measure.MeasureError(f"band {band} does not speed up with vtune")
+
+    # A band that vtune cannot move leaves vtune at the end of its range, as in the loop.
+    if gain < GAIN_FLOOR:
+        log(f"band {band} moves {gain:.3f} per volt of vtune, taken as {GAIN_FLOOR}")
+        gain = GAIN_FLOOR
     log(f"band {band}: {gain:.3f} per volt of vtune, {trim_slope * 100:.3f}% per trim code")
     return Tuning(-np.log(period), gain, trim_slope)

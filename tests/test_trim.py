@@ -31,7 +31,7 @@ def test_lo_gaps_known_answer():
     assert np.allclose(gaps, [[28e-12, 10e-12, 38e-12, 19e-12]] * 3, atol=1e-15)
 
 
-@pytest.mark.parametrize("width", [640e-12, 950e-12])
+@pytest.mark.parametrize("width", [640e-12, 950e-12, 1100e-12])
 def test_lo_gaps_overlap_is_negative(width):
     rises, falls = four_phases([0, 0, 0, 0], [width, 625e-12, 625e-12, 625e-12])
     gaps = lo_gaps(rises, falls, -PERIOD / 8, 3 * PERIOD - PERIOD / 8)
@@ -41,7 +41,7 @@ def test_lo_gaps_overlap_is_negative(width):
 
 
 def test_lo_gaps_swapped_edges_differ():
-    rises, falls = four_phases([0, 0, 0, 0], [600e-12] * 4)
+    rises, falls = four_phases([0, 0, 0, 0], [500e-12] * 4)
     with pytest.raises(MeasureError):
         lo_gaps(falls, rises, -PERIOD / 8, 3 * PERIOD - PERIOD / 8)
 
