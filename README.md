@@ -40,7 +40,7 @@ estimated wire loads); nothing is drawn or extracted yet.
 | Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, also 3 mismatch samples at each corner |
 | Least LO gap after trim, 400 and 650 MHz | at least 10 ps | -74.4 ps (missed) | -258.5 ps (missed) | 24.4 ps | trim bench, schematic |
 | Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 29.0 ps | -15.8 ps (an overlap) | 101.5 ps at 430 MHz (missed) | trim bench, schematic |
-| Least and largest LO gap, 3 mismatch samples (own rows) | 10 to 50 ps | -116.5 and 115.3 ps (missed) | not run | not run | trim bench, schematic |
+| Least and largest LO gap, 3 mismatch samples (own rows) | 10 to 50 ps | -116.5 and 115.3 ps (missed) | -353.8 (missed) and 10.3 ps | 21.4 and 126.6 ps (missed) | trim bench, schematic |
 | Untrimmed quadrature error, 20 mismatch samples at 500 MHz | at most 2° | 3.17° (missed in 8 of 20) | 3.75° (missed in 10 of 20) | 2.47° (missed in 2 of 20) | quadrature bench, schematic |
 | Least and largest LO gap at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | -78.2 ps (missed) and 26.0 ps | | | tracking bench, schematic, tt only |
 
@@ -60,7 +60,7 @@ way at 27 °C, heats the chip to 85 °C with the trim held, where the loop needs
 controller's tracking rule: at 400 MHz the held code 50 leaves gaps of 35.0 to 41.1 ps, and tracking settles at code
 58 in 10 windows with 17.7 to 26.0 ps, counting code 59, which the rule tries every other window. The quadrature
 bench runs the untrimmed ring at code 0, the code that the controller holds before its trim search, in the band
-nearest 500 MHz. Each run takes 338 to 480 CPU seconds for the trim bench, 570 for the tracking bench and 13 to 61
+nearest 500 MHz. Each run takes 233 to 480 CPU seconds for the trim bench, 570 for the tracking bench and 13 to 61
 for a quadrature sample (13 to 25 at tt), on a machine shared with other runs.
 
 The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.9 ps at tt, 23.8 ps at
