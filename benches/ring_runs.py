@@ -1,0 +1,161 @@
+"""Short ring runs for the trim and quadrature benches"""
+
+import numpy as np
+
+import measure
+import spice
+
+# At 50 steps a cycle the ring ran 1% slow and the gaps moved by up to 6 ps against 400 steps;
+# at 100 steps both came within 0.3% and 1 ps.
+STEPS_PER_CYCLE = 100
+VTUNE_LOW, VTUNE_HIGH = 0.5, 1.3
+VTUNE_STEP = 0.2
+GAIN_FLOOR = 0.01
+MID_CODE = 32
+T_RELEASE = 1e-9
+T_FIRE = 2e-9
+VTUNE_MID = 0.9
+LO_NODES = [f"v(lo{k})" for k in range(4)]
+
+# band guess from the tuning bench at tt, only to place the first run
+GUESS_PERIOD_CODE0 = 1.0e-9
+GUESS_PERIOD_PER_CODE = 42e-12
+
+
+class Run:
+    """Edges of one short ring run."""
+
+    def __init__(self, wave, vdd):
+        self.wave = wave
+        self.vdd = vdd
+        time = wave["time"]
+        self.rises = [measure.crossing_times(time, wave[node], vdd / 2, "rise") for node in LO_NODES]
+        self.falls = [measure.crossing_times(time, wave[node], vdd / 2, "fall") for node in LO_NODES]
+
+    def period(self, skip=1):
+        """Mean LO0 period after the first skip rising edges."""
+        return 1 / measure.mean_frequency(self.rises[0][skip:])
+
+
+def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None, lo2_rises=None):
+    """Run the ring with its buffers until LO2 has risen a given number of times.
+
+    period is the expected ring period, which sets the time step and the longest run; cycles is the number of LO0
+    cycles after the first rising edge. The run stops at LO2's rising edge number lo2_rises (default cycles + 1).
+    """
+    step = period / STEPS_PER_CYCLE
+    lo2_rises = lo2_rises or cycles + 1
+
+    # a slow guess must not cut the run short, so the stop time allows twice the period
+    stop = T_FIRE + 1e-9 + 2 * (cycles + 1) * period
+    nodes = LO_NODES + (["v(gap_short)"] if gap else [])
+    lines = [spice.body("ring.cir")]
+    if gap:
+        lines.append("Xgap lo0 lo1 lo2 lo3 gap_short vdd 0 gap_detector")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [
+        spice.code_sources("b", "band", band),
+        spice.code_sources("t", "trim", trim),
+        ".options method=trap autostop",
+        f".meas tran lo2_last when v(lo2)={env['vdd'] / 2:.4g} rise={lo2_rises}",
+        f".tran {step:.4g} {stop:.4g}",
+        ".save " + " ".join(nodes),
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata lo.dat " + " ".join(nodes), "quit", ".endc",
+    ]
+    text = spice.deck(
+        f"Ring run, band {band}, trim {trim}, vtune {vtune:.4f}",
+        "\n".join(lines),
+        {"vtune_v": f"{vtune:.5f}", "t_release": f"{T_RELEASE:.3g}", "t_fire": f"{T_FIRE:.3g}"},
+    )
+    spice.run(text, folder)
+
+    # The .temp line in the body must win over the header's.
+    if temp is not None and f"TEMP = {temp:f}" not in (folder / "run.log").read_text():
+        raise spice.SimulationError(f"{folder}: the run did not take the temperature {temp:g} C")
+    return Run(measure.read_wrdata(folder / "lo.dat"), env["vdd"])
+
+
+def guess_period(code):
+    return GUESS_PERIOD_CODE0 + GUESS_PERIOD_PER_CODE * code
+
+
+def find_band(env, folder, target, trim, log, temp=None):
+    """Band code whose period at mid vtune lies nearest the target frequency, by a secant on the period.
+
+    The period of a binary-weighted bank grows about linearly with the code. Returns the code and its run.
+    """
+    measured = {}
+    runs = {}
+
+    def period_at(code):
+        if code not in measured:
+            run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code), 2, temp=temp)
+            runs[code] = run
+            measured[code] = run.period()
+            log(f"band {code} at {VTUNE_MID} V runs at {1e-6 / measured[code]:.1f} MHz")
+        return measured[code]
+
+    target_period = 1 / target
+    code = int(np.clip(round((target_period - GUESS_PERIOD_CODE0) / GUESS_PERIOD_PER_CODE), 0, 63))
+    period_at(code)
+    for _ in range(4):
+        # secant through the two measured codes nearest the target
+        codes = sorted(measured, key=lambda c: abs(measured[c] - target_period))
+        if len(codes) == 1:
+            slope = GUESS_PERIOD_PER_CODE * measured[codes[0]] / guess_period(codes[0])
+            near = codes[0]
+        else:
+            near, other = codes[0], codes[1]
+            slope = (measured[near] - measured[other]) / (near - other)
+            if slope <= 0:
+                raise measure.MeasureError(f"the period falls from band {other} to band {near}; the bank is not monotonic")
+        code = int(np.clip(round(near + (target_period - measured[near]) / slope), 0, 63))
+        if code in measured:
+            break
+        period_at(code)
+
+    # the nearest of the codes run, judged by frequency
+    best = min(measured, key=lambda c: abs(1 / measured[c] - target))
+    return best, runs[best]
+
+
+class Tuning:
+    """Frequency of one band, log-linear in vtune and in the trim code, to hold it as a locked loop would."""
+
+    def __init__(self, log_f0, gain, trim_slope):
+        self.log_f0 = log_f0
+        self.gain = gain
+        self.trim_slope = trim_slope
+
+    def predict(self, code, vtune):
+        return self.log_f0 + self.gain * (vtune - VTUNE_MID) + self.trim_slope * code
+
+    def vtune(self, target, code):
+        """vtune for the target at a trim code, within the fine-tune range."""
+        wanted = VTUNE_MID + (np.log(target) - self.log_f0 - self.trim_slope * code) / self.gain
+        return float(np.clip(wanted, VTUNE_LOW, VTUNE_HIGH))
+
+    def correct(self, code, vtune, period):
+        """Take the error of a run into the offset, as the loop's integrator would."""
+        self.log_f0 += -np.log(period) - self.predict(code, vtune)
+
+
+def fit_tuning(env, folder, band, period, log, temp=None):
+    """Tuning model of a band from its run at trim 0 and mid vtune, one run up in vtune and one at the mid code.
+
+    The frequency does not fall evenly with the trim code, so the slope is taken at the code that the trim search
+    tries first, and each later run corrects the offset.
+    """
+    high = lo_run(env, folder / "tune_vtune", band, 0, VTUNE_MID + VTUNE_STEP, period, 2, temp=temp)
+    wide = lo_run(env, folder / "tune_trim", band, MID_CODE, VTUNE_MID, period, 2, temp=temp)
+    gain = np.log(period / high.period()) / VTUNE_STEP
+    trim_slope = np.log(period / wide.period()) / MID_CODE
+
+    # A band that vtune cannot move leaves vtune at the end of its range, as in the loop.
+    if gain < GAIN_FLOOR:
+        log(f"band {band} moves {gain:.3f} per volt of vtune, taken as {GAIN_FLOOR}")
+        gain = GAIN_FLOOR
+    log(f"band {band}: {gain:.3f} per volt of vtune, {trim_slope * 100:.3f}% per trim code")
+    return Tuning(-np.log(period), gain, trim_slope)
