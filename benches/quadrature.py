@@ -1,6 +1,5 @@
 """Quadrature bench: untrimmed LO phases with mismatch at 500 MHz"""
 
-import resource
 import sys
 
 import measure
@@ -37,7 +36,7 @@ def main():
     for k in range(3):
         print(f"lo{k + 1}_error_deg = {errors[:, k][abs(errors[:, k]).argmax()]:.3f}")
     print(f"error_deg = {measure.worst_abs(errors):.3f}")
-    print(f"cpu_time_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    spice.record_cpu()
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """Trim tracking bench: trimmed at the corner's temperature, then held and tracked at 85 C"""
 
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
 
 import measure
 import spice
@@ -93,7 +91,7 @@ def main():
     print(f"held_gap_max_ps = {held_high * 1e12:.2f}")
     print(f"gap_min_ps = {low * 1e12:.2f}")
     print(f"gap_max_ps = {high * 1e12:.2f}")
-    print(f"cpu_time_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    spice.record_cpu()
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Tuning bench: the bands that can serve the range at both ends of the fine-tune range, and the pulse width."""
 
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -265,7 +264,6 @@ def main():
     widths = run_groups(env, "width", width_settings,
                         [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings])
     width_missing = [key for key in widths if widths[key] is None or widths[key][2] is None]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     print(f"f_low_mhz = {min(frequency.values()) / 1e6:.2f}")
     print(f"f_high_mhz = {max(frequency.values()) / 1e6:.2f}")
@@ -301,7 +299,7 @@ def main():
             inside = min(w0, w63) <= low and high <= max(w0, w63)
             print(f"width_{label}_window_reached = {int(inside)}")
     print(f"width_windows_missing = {len(width_missing)}")
-    print(f"cpu_time_s = {cpu:.0f}")
+    spice.record_cpu()
 
 
 if __name__ == "__main__":
