@@ -1,0 +1,488 @@
+"""Blocks bench: block runs, loop fit and model runs"""
+
+import math
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spice
+import fits
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import loop_linear  # noqa: E402
+import behavioural  # noqa: E402
+
+F_REF = 50e6
+TARGETS = (400e6, 500e6, 650e6)
+TRIM = 28
+WORKERS = 2
+V_CENTER = 0.9
+V_STEP = 0.1
+V_RANGE = (0.5, 1.3)
+TRANSISTOR_CPU_PER_US = 21 * 60
+
+# first guess of the ring at tt, only to size the survey segments
+GUESS_TOP = 870e6
+GUESS_BOTTOM = 300e6
+SLOWEST_SCALE = 0.6
+SURVEY_CODES = (0, 21, 42, 63)
+
+# sampler sweep: reference cycles, offset step per cycle, first offset
+SAMPLER_CYCLES = 21
+SAMPLER_STEP = 10e-12
+SAMPLER_START = 100e-12
+
+# pump sweep: divider offsets against the reference edge
+# The offsets rise by one step a cycle, so that consecutive divider edges stay a cycle apart.
+PUMP_OFFSETS = [k * 1e-9 for k in range(-9, 10)]
+PUMP_HIGH = 5e-9
+PUMP_VTUNE = 0.9
+DEAD_ZONE_FLOOR = 2.0e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    """CPU time of finished child processes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def guess(code):
+    """Rough tt frequency of a band, for segment lengths only."""
+    return GUESS_BOTTOM + (GUESS_TOP - GUESS_BOTTOM) * (63 - code) / 63
+
+
+def pwl(points):
+    """PWL text from (time, value) pairs."""
+    return "pwl(" + " ".join(f"{t:.7g} {v}" for t, v in points) + ")"
+
+
+def stepped(levels, starts, ramp=50e-12):
+    """PWL points of a level held from each start time, ramping over ramp at each change."""
+    points = [(0.0, levels[0])]
+    for level, start in zip(levels[1:], starts[1:]):
+        points += [(start, points[-1][1]), (start + ramp, level)]
+    return points
+
+
+def ring_sources(settings, starts):
+    """Band bits and vtune stepped at the segment starts, through 200 ohm and 1 kohm."""
+    lines = []
+    for bit in range(6):
+        levels = ["{vdd}" if (code >> bit) & 1 else "0" for code, _ in settings]
+        lines.append(f"Vb{bit} band{bit}_src 0 {pwl(stepped(levels, starts))}")
+        lines.append(f"Rb{bit} band{bit}_src band{bit} 200")
+    levels = [f"{vtune:.5f}" for _, vtune in settings]
+    lines.append(f"Vtune vtune_src 0 {pwl(stepped(levels, starts))}")
+    lines.append("Rtune vtune_src vtune 1k")
+    return "\n".join(lines)
+
+
+# ring
+
+def ring_run(env, name, settings, frequencies, settle, cycles, steps):
+    """One ring run through (code, vtune) settings; LO0 frequency of each and the waveforms."""
+    t_fire = 2e-9
+    t = t_fire + 3 / frequencies[0]
+    starts, windows = [], []
+    for f in frequencies:
+        starts.append(t)
+        windows.append((t + settle / f, t + (settle + cycles) / f))
+        t += (settle + cycles) / f
+    step = 1 / max(frequencies) / steps
+    text = spice.deck(
+        f"Ring steps, {name}",
+        "\n".join([
+            spice.body("ring_steps.cir"),
+            ring_sources(settings, starts),
+            spice.code_sources("t", "trim", TRIM),
+            f".tran {step:.3g} {t:.5g} 0 {step:.3g}",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            "wrdata ring.dat v(lo0) v(tap0) v(sample_out)", "quit", ".endc",
+        ]),
+        {"t_release": "1n", "t_fire": f"{t_fire:.4g}"},
+    )
+    folder = env["dir"] / name
+    spice.run(text, folder)
+    wave = measure.read_wrdata(folder / "ring.dat")
+    edges = measure.crossing_times(wave["time"], wave["v(lo0)"], env["vdd"] / 2, "rise")
+    found = []
+    for (low, high), (code, vtune) in zip(windows, settings):
+        inside = edges[(edges >= low) & (edges <= high + 1e-12)]
+        if inside.size < 3:
+            raise BenchError(f"{name}: band {code} at {vtune:.3f} V gave {inside.size} LO0 edges")
+        found.append(measure.mean_frequency(inside))
+    return found, wave, windows
+
+
+def survey(env):
+    """Frequency of a few bands at the centre vtune."""
+    settings = [(code, V_CENTER) for code in SURVEY_CODES]
+    plan = [SLOWEST_SCALE * guess(code) for code in SURVEY_CODES]
+    found, _, _ = ring_run(env, "survey", settings, plan, 1, 2, 20)
+    for code, f in zip(SURVEY_CODES, found):
+        print(f"survey: band {code} at {V_CENTER} V runs at {f / 1e6:.1f} MHz", flush=True)
+    return dict(zip(SURVEY_CODES, found))
+
+
+def tuning_gain(env, target, code, predicted):
+    """Band code, lock vtune and Kv/f near one target, from three vtune steps of one band."""
+    centre = float(np.clip(V_CENTER + (target / predicted - 1) / 0.2, V_RANGE[0] + 1.5 * V_STEP,
+                           V_RANGE[1] - 1.5 * V_STEP))
+    for attempt in range(3):
+        volts = [centre + V_STEP * k for k in (-1.5, -0.5, 0.5, 1.5)]
+        settings = [(code, v) for v in volts]
+        name = f"gain_{target / 1e6:.0f}_{code:02d}"
+        found, wave, windows = ring_run(env, name, settings, [predicted] * len(volts), 1.5, 3, 50)
+        print(f"{target / 1e6:.0f} MHz: band {code} gives "
+              + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for f, v in zip(found, volts)), flush=True)
+        fit = fits.tuning_point(volts, found, target)
+        if fit is not None and V_RANGE[0] <= fit["vtune"] <= V_RANGE[1]:
+            break
+
+        # out of reach of this band: move to the code that the survey slope suggests
+        step = -1 if found[1] < target else 1
+        code = int(np.clip(code + step, 0, 63))
+        predicted = found[1] * (1 - 0.03 * step)
+        centre = V_CENTER
+        print(f"{target / 1e6:.0f} MHz lies outside band {code - step} between {V_RANGE[0]} and "
+              f"{V_RANGE[1]} V; trying band {code}", flush=True)
+    else:
+        raise BenchError(f"no band found for {target / 1e6:.0f} MHz in three tries")
+
+    # one period of tap 0 at the setting nearest the lock, for the sampler run
+    low, high = windows[int(np.argmin(np.abs(np.array(volts) - fit["vtune"])))]
+    tap = fits.one_period(wave["time"], wave["v(tap0)"], env["vdd"], low, high)
+    fit.update({"code": code, "tap": tap})
+    print(f"{target / 1e6:.0f} MHz: band {code}, vtune {fit['vtune']:.4f} V, Kv/f {fit['kv_rel']:.4f} /V "
+          f"({fit['kv_rel'] * target / 1e6:.1f} MHz/V)", flush=True)
+    return fit
+
+
+# sampler
+
+def sspd_names(netlist):
+    """Input devices and degeneration resistors of the sampler's transconductor, read from the netlist."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    match = re.search(r"^\.subckt\s+sspd\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise BenchError("the netlist holds no sspd subcircuit")
+    devices, resistors = {}, []
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = next((f for f in fields if f.lower().startswith("sky130_fd_pr__")), "")
+        if "fet" in model and fields[2].lower() in ("held", "mid"):
+            devices[fields[2].lower()] = (fields[0].lower(), fields[3].lower(), model.lower())
+        if "res_high_po" in model:
+            sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+            resistors.append((fields[0].lower(), fields[1].lower(), fields[2].lower(),
+                              float(sizes["w"]), float(sizes["l"])))
+    if set(devices) != {"held", "mid"}:
+        raise BenchError("the sampler's input pair (gates on held and mid) was not found in the netlist")
+
+    # degeneration: resistors on the path between the two sources
+    source_a, source_b = devices["held"][1], devices["mid"][1]
+    path = fits.resistor_path(resistors, source_a, source_b)
+    if not path:
+        raise BenchError(f"no res_high_po path joins the pair's sources {source_a} and {source_b}")
+    return devices, path
+
+
+def sampler_deck(env, tap, offset_shift, cycles, devices, resistors, stop=None):
+    """Tap 0 train into the tap buffers, reference through its buffer, sampler into a held vtune."""
+    period = tap["period"]
+    multiple = round((1 / F_REF) / period)
+    t_reference = multiple * period - SAMPLER_STEP
+    # linear ramps with the ring's 10-90% edges and mid-rail width
+    rise, fall = tap["rise"] / 0.8, tap["fall"] / 0.8
+    high = tap["width"] - (rise + fall) / 2
+    first = 10e-9 + offset_shift
+    stop = stop if stop is not None else first + cycles * t_reference + 2e-9
+    step = period / 50
+    device = devices["held"]
+    gm_vector = f"@m.xsspd.{device[0]}.m{device[2]}[gm]"
+    copies = []
+    for k, (_, _, _, w, l) in enumerate(resistors):
+        copies += [f"Xcopy{k} rcopy{k} 0 0 sky130_fd_pr__res_high_po w={w} l={l}",
+                   f"Icopy{k} 0 rcopy{k} 1u"]
+    body = f"""
+* supply and bias
+Vdd vdd 0 {{vdd}}
+Vbias_en bias_en 0 {{vdd}}
+Xbias bias_en ib_cp ib_gm vdd 0 bias
+* the helper pump's bias input, a diode like the sampler's
+XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tap 0 with the ring's edges and width, through 100 ohm of gate output
+Vtap tap_src 0 PULSE(0 {{vdd}} 1n {rise:.4g} {fall:.4g} {high:.4g} {period:.6g})
+Rtap tap_src tap0 100
+Xtaps tap0 0 0 0 0 0 0 0 0 0 0 0 lo_tap0 lo_tap1 lo_tap2 lo_tap3 sample_out div_out vdd 0 tap_buffers
+Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 lo0 lo1 lo2 lo3 vdd 0 lo_buffers
+XCl0 lo0 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCl1 lo1 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCl2 lo2 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCl3 lo3 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+Cdivide div_out 0 5f
+
+* reference, 50 ohm source with 0.5 ns edges, one tap offset step later each cycle
+Vref ref_source 0 PULSE(0 {{vdd}} {first - 0.25e-9:.6g} 0.5n 0.5n {t_reference / 2 - 0.5e-9:.6g} {t_reference:.6g})
+Rref ref_source ref_in 50
+Xref ref_in ref_clk sample_clk vdd 0 ref_buffer
+Cref ref_clk 0 5f
+
+* sampler into vtune held at the centre
+Vsspd_en sspd_en 0 {{vdd}}
+Xsspd sample_out sample_clk sspd_en ib_gm icp vdd 0 sspd
+Vsense icp vtune 0
+Vtune vtune 0 {V_CENTER}
+
+* copies of the degeneration resistors at 1 uA
+{chr(10).join(copies)}
+
+.save v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.win) {gm_vector} {' '.join(f'v(rcopy{k})' for k in range(len(resistors)))}
+.tran {step:.3g} {stop:.6g} 0 {step:.3g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata sampler.dat v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.win) {gm_vector} {' '.join(f'v(rcopy{k})' for k in range(len(resistors)))}
+quit
+.endc
+"""
+    sources = (first, t_reference, 1e-9 + rise / 2, period)
+    return spice.deck("Sampler sweep", body), sources, gm_vector
+
+
+def sampler(env, tap, label):
+    """Charge per sample against the edge offset; S, tau, Gm, its large-signal curve and 2/gm."""
+    devices, resistors = sspd_names(env["netlist"])
+    vdd = env["vdd"]
+
+    # short run for the buffer delays, then the sweep placed around the zero offset
+    text, _, _ = sampler_deck(env, tap, 0.0, 1, devices, resistors, stop=12e-9 + 1e-9)
+    spice.run(text, env["dir"] / f"sampler_{label}_delay")
+    wave = measure.read_wrdata(env["dir"] / f"sampler_{label}_delay" / "sampler.dat")
+    samples = measure.crossing_times(wave["time"], wave["v(sample_clk)"], vdd / 2, "rise")
+    taps = measure.crossing_times(wave["time"], wave["v(tap0)"], vdd / 2, "rise")
+    outputs = measure.crossing_times(wave["time"], wave["v(sample_out)"], vdd / 2, "rise")
+    offset = float(measure.phase_errors(samples[:1], taps)[0])
+    delay = float(np.median(measure.phase_errors(taps[2:-1], outputs)))
+    wanted = -delay - SAMPLER_START
+    shift = float((offset - wanted + tap["period"] / 2) % tap["period"] - tap["period"] / 2)
+
+    text, sources, gm_vector = sampler_deck(env, tap, shift, SAMPLER_CYCLES, devices, resistors)
+    folder = env["dir"] / f"sampler_{label}"
+    spice.run(text, folder)
+    wave = measure.read_wrdata(folder / "sampler.dat")
+    result = fits.sampler_sweep(wave, vdd, gm_vector, sources)
+    result["r_deg"] = sum(float(np.median(wave[f"v(rcopy{k})"])) / 1e-6 for k in range(len(resistors)))
+    result["two_over_gm_pct"] = 100 * 2 / result["gm_pair"] / result["r_deg"]
+    print(f"sampler at {label}: S {result['slope'] / 1e9:.2f} V/ns, tau {result['tau'] * 1e9:.3f} ns, "
+          f"Gm {result['gm'] * 1e6:.3f} uS, charge slope {result['charge_slope'] * 1e3:.3f} fC/ps, "
+          f"zero at {result['zero_offset'] * 1e12:.1f} ps, R_deg {result['r_deg'] / 1e3:.1f} kohm, "
+          f"2/gm {result['two_over_gm_pct']:.2f}% of R_deg", flush=True)
+    return result
+
+
+# pump
+
+def pump(env):
+    """Helper pump charge per reference cycle against the divider offset, dead zone on."""
+    period = 1 / F_REF
+    ramp = 60e-12
+    reference, divided = [(0.0, "0")], [(0.0, "0")]
+    t0 = 12e-9
+    for k, offset in enumerate(PUMP_OFFSETS):
+        edge = t0 + k * period
+        for points, t in ((reference, edge), (divided, edge + offset)):
+            points += [(t, "0"), (t + ramp, "{vdd}"), (t + PUMP_HIGH, "{vdd}"), (t + PUMP_HIGH + ramp, "0")]
+    stop = t0 + len(PUMP_OFFSETS) * period
+    body = f"""
+* supply and bias
+Vdd vdd 0 {{vdd}}
+Vbias_en bias_en 0 {{vdd}}
+Xbias bias_en ib_cp ib_gm vdd 0 bias
+* the sampler's bias input, a diode like its own
+XMgm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference and divided clocks, 200 ohm sources with 60 ps edges
+Vref ref_src 0 {pwl(reference)}
+Rref ref_src ref_clk 200
+Vdiv div_src 0 {pwl(divided)}
+Rdiv div_src div_clk 200
+
+* detector and pump into vtune held at {PUMP_VTUNE} V
+Ven en 0 {{vdd}}
+Vdz dz_en 0 {{vdd}}
+Xpfd ref_clk div_clk en up dn vdd 0 pfd
+Xpump up dn en dz_en ib_cp pump_out vdd 0 charge_pump
+Vsense pump_out vtune 0
+Vtune vtune 0 {PUMP_VTUNE}
+
+.save i(vsense) v(ref_clk) v(div_clk)
+.tran 20p {stop:.6g} 0 50p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pump.dat i(vsense) v(ref_clk) v(div_clk)
+quit
+.endc
+"""
+    folder = env["dir"] / "pump"
+    spice.run(spice.deck("Pump sweep", body, kit_cells=True), folder)
+    wave = measure.read_wrdata(folder / "pump.dat")
+    starts = [t0 + k * period - period / 2 for k in range(len(PUMP_OFFSETS))]
+    charges = fits.charges(wave["time"], wave["i(vsense)"], starts + [starts[-1] + period])
+    result = fits.dead_zone(np.array(PUMP_OFFSETS), charges, DEAD_ZONE_FLOOR)
+    for offset, charge in sorted(zip(PUMP_OFFSETS, charges)):
+        print(f"pump: divider {offset * 1e9:+.1f} ns gives {charge * 1e15:+.2f} fC", flush=True)
+    print(f"pump: up {result['current_up'] * 1e6:.2f} uA after {result['dead_zone_up'] * 1e9:.3f} ns, "
+          f"down {result['current_down'] * 1e6:.2f} uA after {result['dead_zone_down'] * 1e9:.3f} ns, "
+          f"largest charge below {DEAD_ZONE_FLOOR * 1e9:.1f} ns {result['leak'] * 1e15:.3f} fC", flush=True)
+    return result
+
+
+# filter
+
+def loop_filter(env):
+    """R, C1 and C2 of the filter at this corner from its impedance."""
+    body = f"""
+* supply and controls, preset open
+Vdd vdd 0 {{vdd}}
+Vpreset preset 0 0
+Vlevel vpreset 0 {V_CENTER}
+Xfilter vtune preset vpreset vdd 0 loop_filter
+Iin 0 vtune DC 0 AC 1
+.ac dec 20 1k 1g
+.control
+run
+let zr = real(v(vtune))
+let zi = imag(v(vtune))
+set wr_singlescale
+set wr_vecnames
+wrdata filter.dat zr zi
+quit
+.endc
+"""
+    folder = env["dir"] / "filter"
+    spice.run(spice.deck("Filter impedance", body), folder)
+    table = np.loadtxt(folder / "filter.dat", skiprows=1)
+    if table.ndim != 2 or table.shape[1] < 3:
+        raise BenchError("the filter run wrote no impedance table")
+    result = fits.filter_values(table[:, 0], table[:, 1] + 1j * table[:, 2])
+    print(f"filter: R {result['r'] / 1e3:.2f} kohm, C1 {result['c1'] * 1e12:.3f} pF, C2 {result['c2'] * 1e12:.4f} pF, "
+          f"fit residual {result['residual'] * 100:.2f}%", flush=True)
+    return result
+
+
+# loop
+
+def loop_params(gain, sampled, filtered):
+    """Linear loop parameters at one target."""
+    return {
+        "slope_v_per_s": sampled["slope"], "gm_s": sampled["gm"], "tau_s": sampled["tau"],
+        "f_ref_hz": F_REF, "r_ohm": filtered["r"], "c1_f": filtered["c1"], "c2_f": filtered["c2"],
+        "kv_rel_per_v": gain["kv_rel"],
+    }
+
+
+def main():
+    env = spice.corner()
+    wall = time.time()
+    rows = {}
+    print(f"blocks bench at {env['name']}", flush=True)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        # bands, with the pump and filter beside them
+        started = [pool.submit(survey, env), pool.submit(pump, env), pool.submit(loop_filter, env)]
+        bands = started[0].result()
+        pumped, filtered = started[1].result(), started[2].result()
+
+        # the band nearest each target at the centre vtune, by log interpolation of the survey
+        codes = np.array(sorted(bands))
+        logs = np.log([bands[c] for c in codes])
+        if np.any(np.diff(logs) >= 0):
+            raise BenchError("the surveyed bands do not slow down with the code")
+        plans = {}
+        for target in TARGETS:
+            position = float(np.interp(-math.log(target), -logs, codes))
+            code = int(np.clip(round(position), 0, 63))
+            predicted = math.exp(float(np.interp(code, codes, logs)))
+            plans[target] = (code, predicted)
+
+        # tuning gain at each target, the 500 MHz run first for the sampler's tap edge
+        order = [500e6, 400e6, 650e6]
+        gains_future = {target: pool.submit(tuning_gain, env, target, *plans[target]) for target in order}
+        gains = {target: gains_future[target].result() for target in order}
+        sampled = sampler(env, gains[500e6]["tap"], "500")
+
+    # loop figures at each target
+    for target in TARGETS:
+        params = loop_params(gains[target], sampled, filtered)
+        figures = loop_linear.loop_figures(params)
+        tag = f"{target / 1e6:.0f}"
+        print(f"loop at {tag} MHz: crossover {figures['crossover_hz'] / 1e6:.3f} MHz, phase margin "
+              f"{figures['phase_margin_deg']:.1f} deg, bandwidth {figures['bandwidth_hz'] / 1e6:.3f} MHz, "
+              f"peaking {figures['peaking_db']:.2f} dB", flush=True)
+        rows[f"band_{tag}"] = gains[target]["code"]
+        rows[f"vtune_{tag}_v"] = f"{gains[target]['vtune']:.4f}"
+        rows[f"kv_rel_{tag}"] = f"{gains[target]['kv_rel']:.4f}"
+        rows[f"crossover_{tag}_mhz"] = f"{figures['crossover_hz'] / 1e6:.4f}"
+        rows[f"phase_margin_{tag}_deg"] = f"{figures['phase_margin_deg']:.2f}"
+        rows[f"bw_{tag}_mhz"] = f"{figures['bandwidth_hz'] / 1e6:.4f}"
+        rows[f"peaking_{tag}_db"] = f"{figures['peaking_db']:.3f}"
+
+    # behavioural model: oscillator check and the step response against the linear loop
+    params = loop_params(gains[500e6], sampled, filtered)
+    model = behavioural.check(env, gains[500e6], sampled, filtered, params, 500e6, F_REF)
+
+    rows.update({
+        "slope_v_per_ns": f"{sampled['slope'] / 1e9:.3f}",
+        "tau_ns": f"{sampled['tau'] * 1e9:.4f}",
+        "gm_us": f"{sampled['gm'] * 1e6:.4f}",
+        "gm_r_deg": f"{sampled['gm'] * sampled['r_deg']:.4f}",
+        "gm_swing_low_pct": f"{sampled['gm_low_pct']:.2f}",
+        "gm_swing_high_pct": f"{sampled['gm_high_pct']:.2f}",
+        "gm_near_low_pct": f"{sampled['gm_near_low_pct']:.2f}",
+        "gm_near_high_pct": f"{sampled['gm_near_high_pct']:.2f}",
+        "held_swing_low_v": f"{sampled['swing_low']:.3f}",
+        "held_swing_high_v": f"{sampled['swing_high']:.3f}",
+        "two_over_gm_pct": f"{sampled['two_over_gm_pct']:.3f}",
+        "sampler_zero_ps": f"{sampled['zero_offset'] * 1e12:.2f}",
+        "pump_up_ua": f"{pumped['current_up'] * 1e6:.3f}",
+        "pump_down_ua": f"{pumped['current_down'] * 1e6:.3f}",
+        "t_dz_ns": f"{min(pumped['dead_zone_up'], pumped['dead_zone_down']) * 1e9:.3f}",
+        "t_dz_max_ns": f"{max(pumped['dead_zone_up'], pumped['dead_zone_down']) * 1e9:.3f}",
+        "dz_leak_fc": f"{pumped['leak'] * 1e15:.3f}",
+        "filter_r_kohm": f"{filtered['r'] / 1e3:.3f}",
+        "filter_c1_pf": f"{filtered['c1'] * 1e12:.4f}",
+        "filter_c2_pf": f"{filtered['c2'] * 1e12:.4f}",
+    })
+    rows.update(model)
+    cpu = cpu_seconds()
+    rows["cpu_s"] = f"{cpu:.0f}"
+    rows["wall_s"] = f"{time.time() - wall:.0f}"
+    for key, value in rows.items():
+        print(f"{key} = {value}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError, loop_linear.LoopError, fits.FitError,
+            BenchError, behavioural.ModelError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

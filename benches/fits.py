@@ -1,0 +1,308 @@
+"""Fits of block runs for the loop model"""
+
+import math
+from collections import deque
+
+import numpy as np
+
+import measure
+
+
+class FitError(ValueError):
+    """Block data that cannot be fitted."""
+
+
+def _array(values, name, minimum=2):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < minimum or not np.all(np.isfinite(array)):
+        raise FitError(f"{name} needs at least {minimum} finite values in one dimension")
+    return array
+
+
+def tuning_point(volts, frequencies, target):
+    """Vtune where the tuning curve meets target, and Kv/f there; None when a quadratic never meets it.
+
+    The quadratic goes through the three points nearest the crossing of a straight-line interpolation.
+    """
+    volts = _array(volts, "vtune points", 3)
+    frequencies = _array(frequencies, "frequencies", 3)
+    if volts.size != frequencies.size or np.any(np.diff(volts) <= 0) or np.any(frequencies <= 0):
+        raise FitError("tuning points need rising vtune and positive frequencies of the same count")
+    if isinstance(target, bool) or not isinstance(target, (int, float)) or not target > 0:
+        raise FitError(f"target must be a positive frequency, got {target!r}")
+
+    # first estimate from the nearest pair
+    nearest = int(np.argmin(np.abs(frequencies - target)))
+    other = nearest + 1 if nearest + 1 < volts.size else nearest - 1
+    if frequencies[other] == frequencies[nearest]:
+        return None
+    estimate = volts[nearest] + (target - frequencies[nearest]) * (volts[other] - volts[nearest]) / (
+        frequencies[other] - frequencies[nearest])
+    chosen = np.sort(np.argsort(np.abs(volts - estimate))[:3])
+
+    # quadratic about the middle chosen point
+    centre = float(volts[chosen[1]])
+    a, b, c = np.polyfit(volts[chosen] - centre, frequencies[chosen], 2)
+    roots = np.roots([a, b, c - target]) if a != 0 else np.array([(target - c) / b])
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        return None
+    root = float(roots[np.argmin(np.abs(roots + centre - estimate))])
+    gain = 2 * a * root + b
+    return {"vtune": root + centre, "kv": gain, "kv_rel": gain / target}
+
+
+def one_period(time, volts, vdd, low, high):
+    """One period of a pulse train within [low, high], from mid-low to mid-low, on 200 even points."""
+    time = _array(time, "time")
+    volts = _array(volts, "volts")
+    rises = measure.crossing_times(time, volts, vdd / 2, "rise")
+    rises = rises[(rises >= low) & (rises <= high)]
+    if rises.size < 3:
+        raise FitError(f"{rises.size} rising edges within the window, need 3")
+    period = float(np.mean(np.diff(rises)))
+    start = rises[-2] - period / 2
+    grid = np.linspace(0.0, period, 200)
+    shape = np.interp(start + grid, time, volts)
+    shape[-1] = shape[0]
+
+    # 10-90% edges and the mid-rail width of the pulse
+    window = (time >= start) & (time <= start + period)
+    t, v = time[window], volts[window]
+    marks = {}
+    for name, level in (("low", 0.1 * vdd), ("mid", 0.5 * vdd), ("high", 0.9 * vdd)):
+        ups = measure.crossing_times(t, v, level, "rise")
+        downs = measure.crossing_times(t, v, level, "fall")
+        if ups.size != 1 or downs.size != 1:
+            raise FitError(f"the pulse crosses {level:.3g} V more than once each way in one period")
+        marks[name] = (ups[0], downs[0])
+    return {
+        "period": period, "time": grid, "volts": shape,
+        "rise": marks["high"][0] - marks["low"][0], "fall": marks["low"][1] - marks["high"][1],
+        "width": marks["mid"][1] - marks["mid"][0],
+    }
+
+
+def resistor_path(resistors, start, stop):
+    """Resistors (name, node, node, ...) on a path from start to stop, found breadth first."""
+    links = {}
+    for resistor in resistors:
+        for here, there in ((resistor[1], resistor[2]), (resistor[2], resistor[1])):
+            links.setdefault(here, []).append((there, resistor))
+    previous = {start: None}
+    queue = deque([start])
+    while queue:
+        node = queue.popleft()
+        if node == stop:
+            break
+        for neighbour, resistor in links.get(node, []):
+            if neighbour not in previous:
+                previous[neighbour] = (node, resistor)
+                queue.append(neighbour)
+    if stop not in previous:
+        return []
+    path, node = [], stop
+    while previous[node] is not None:
+        node, resistor = previous[node]
+        path.append(resistor)
+    return path[::-1]
+
+
+def charges(time, current, boundaries):
+    """Charge of a current between consecutive boundary times, by trapezoids."""
+    time = _array(time, "time")
+    current = _array(current, "current")
+    boundaries = _array(boundaries, "boundaries", 2)
+    if time.size != current.size:
+        raise FitError("current and time differ in length")
+    if np.any(np.diff(boundaries) <= 0) or boundaries[0] < time[0] or boundaries[-1] > time[-1]:
+        raise FitError("boundaries must rise and lie within the record")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    return np.diff(np.interp(boundaries, time, cumulative))
+
+
+def _window_mean(time, values, low, high):
+    """Time average of values over [low, high]."""
+    inside = (time > low) & (time < high)
+    t = np.concatenate(([low], time[inside], [high]))
+    v = np.concatenate(([np.interp(low, time, values)], values[inside], [np.interp(high, time, values)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (high - low))
+
+
+def source_offsets(samples, edges, reference_first, reference_period, tap_first, tap_period):
+    """Offsets of tap 0 against each sample from the ideal sources, shifted onto the measured crossings.
+
+    Crossings interpolated on a coarse time grid scatter by a few picoseconds, while the sources step the
+    offset exactly, so the sweep takes its offsets from the sources and its mean delay from the crossings.
+    """
+    samples = _array(samples, "samples", 1)
+    cycle = np.round((samples - reference_first) / reference_period)
+    ideal = reference_first + cycle * reference_period
+    nearest = np.round((ideal - tap_first) / tap_period)
+    offsets = tap_first + nearest * tap_period - ideal
+    measured = measure.phase_errors(samples, edges)
+    return offsets + float(np.median(measured - offsets))
+
+
+def sampler_sweep(wave, vdd, gm_vector, sources, near=30e-12):
+    """Charge, held voltage and window per sample against the edge offset; the loop's sampler figures."""
+    time = wave["time"]
+    samples = measure.crossing_times(time, wave["v(sample_clk)"], vdd / 2, "rise")
+    # The sampler unloads sample_out as it opens, so time the ring by tap 0.
+    edges = measure.crossing_times(time, wave["v(tap0)"], vdd / 2, "rise")
+    if samples.size < 6:
+        raise FitError(f"the sampler sweep holds {samples.size} samples, needs 6")
+    period = float(np.median(np.diff(samples)))
+
+    # per sample: offset, charge over the cycle, window and held voltage
+    offsets = source_offsets(samples, edges, *sources)
+    bounds = np.concatenate((samples - 2e-9, [min(samples[-1] + period - 2e-9, time[-1])]))
+    charge = charges(time, wave["i(vsense)"], bounds)
+    rises = measure.crossing_times(time, wave["v(xsspd.win)"], vdd / 2, "rise")
+    falls = measure.crossing_times(time, wave["v(xsspd.win)"], vdd / 2, "fall")
+    tau, held, gm_pair = [], [], []
+    for sample in samples:
+        rise = rises[(rises > sample) & (rises < sample + period / 2)]
+        if rise.size == 0:
+            raise FitError(f"no transconductor window after the sample at {sample:.4g} s")
+        fall = falls[falls > rise[0]]
+        if fall.size == 0:
+            raise FitError(f"the window after {sample:.4g} s never closes")
+        tau.append(fall[0] - rise[0])
+        held.append(_window_mean(time, wave["v(xsspd.held)"], rise[0], fall[0]))
+        gm_pair.append(_window_mean(time, wave[gm_vector], rise[0], fall[0]))
+    tau, held, gm_pair = np.array(tau), np.array(held), np.array(gm_pair)
+
+    # the first two samples start from an unknown hold state
+    offsets, charge, tau, held, gm_pair = offsets[2:], charge[2:], tau[2:], held[2:], gm_pair[2:]
+    return sampler_figures(offsets, charge, tau, held, gm_pair, near)
+
+
+def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12):
+    """Zero offset, slopes near it and the large-signal Gm curve from per-sample values."""
+    offsets = _array(offsets, "offsets", 4)
+    charge, tau, held, gm_pair = (_array(values, name, 4) for values, name in
+                                  ((charge, "charges"), (tau, "windows"), (held, "held voltages"),
+                                   (gm_pair, "pair gm")))
+    if len({offsets.size, charge.size, tau.size, held.size, gm_pair.size}) != 1:
+        raise FitError("per-sample arrays differ in length")
+    order = np.argsort(offsets)
+    offsets, charge, tau, held, gm_pair = (a[order] for a in (offsets, charge, tau, held, gm_pair))
+
+    # zero of the charge
+    change = np.flatnonzero(np.sign(charge[1:]) != np.sign(charge[:-1]))
+    if change.size != 1:
+        raise FitError(f"the charge changes sign {change.size} times over the sweep, expected once")
+    k = change[0]
+    zero = offsets[k] - charge[k] * (offsets[k + 1] - offsets[k]) / (charge[k + 1] - charge[k])
+
+    # slopes near the zero: held voltage against offset, charge against held voltage
+    close = np.abs(offsets - zero) <= near
+    if np.count_nonzero(close) < 3:
+        raise FitError(f"{np.count_nonzero(close)} samples within {near * 1e12:.0f} ps of the zero, need 3")
+    held_slope, held_zero = np.polyfit(offsets[close] - zero, held[close], 1)
+    slope = -held_slope
+    if slope <= 0:
+        raise FitError(f"the held voltage rises with a later edge ({held_slope:.3g} V/s); the sampler reads a falling edge")
+    window = float(np.mean(tau[close]))
+    charge_per_volt = np.polyfit(held[close] - held_zero, charge[close], 1)[0]
+    gm = -charge_per_volt / window
+    if gm <= 0:
+        raise FitError(f"the charge rises with the held voltage ({charge_per_volt:.3g} C/V); the loop would push away")
+
+    # large-signal Gm over the held swing, and within 0.2 V of the zero
+    swing = held_zero - held
+    wide = np.abs(swing) > 0.05
+    if np.count_nonzero(wide) < 2:
+        raise FitError("the sweep reaches no held swing beyond 50 mV")
+    ratio = charge / (tau * np.where(wide, swing, 1.0)) / gm
+    small = wide & (np.abs(swing) <= 0.2)
+    if not np.any(small):
+        raise FitError("no sample lies between 50 mV and 0.2 V of the zero")
+    return {
+        "zero_offset": float(zero), "charge_slope": float(slope * gm * window), "slope": float(slope),
+        "tau": window, "gm": float(gm), "held_zero": float(held_zero),
+        "gm_pair": float(np.mean(gm_pair[close])),
+        "gm_low_pct": float(100 * ratio[wide].min()), "gm_high_pct": float(100 * ratio[wide].max()),
+        "gm_near_low_pct": float(100 * ratio[small].min()), "gm_near_high_pct": float(100 * ratio[small].max()),
+        "swing_low": float(swing.min()), "swing_high": float(swing.max()),
+    }
+
+
+def dead_zone(offsets, charge, floor, share=0.1):
+    """Pump current and dead zone on each side from charge against divider offset."""
+    offsets = _array(offsets, "offsets", 4)
+    charge = _array(charge, "charges", 4)
+    if offsets.size != charge.size:
+        raise FitError("offsets and charges differ in length")
+    result = {}
+    for side, sign in (("up", 1), ("down", -1)):
+        on_side = sign * offsets > 0
+        largest = np.max(sign * charge[on_side]) if np.any(on_side) else 0.0
+        if largest <= 0:
+            raise FitError(f"the pump gives no {side} charge on its side of the sweep")
+        used = on_side & (sign * charge > share * largest)
+        if np.count_nonzero(used) < 2:
+            raise FitError(f"fewer than two {side} points above {share:.0%} of the largest charge")
+        current, intercept = np.polyfit(sign * offsets[used], sign * charge[used], 1)
+        if current <= 0:
+            raise FitError(f"the {side} charge falls with a larger offset")
+        result[f"current_{side}"] = float(current)
+        result[f"dead_zone_{side}"] = float(-intercept / current)
+    below = np.abs(offsets) <= floor
+    if not np.any(below):
+        raise FitError(f"no offset within {floor:.3g} s to check the dead zone")
+    result["leak"] = float(np.max(np.abs(charge[below])))
+    return result
+
+
+def filter_impedance(frequencies, r, c1, c2):
+    """Impedance of R in series with C1, with C2 across."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1))
+
+
+def filter_values(frequencies, impedance, low=1e3, high=100e6, iterations=30):
+    """R, C1 and C2 from an impedance sweep, by Gauss-Newton on the log of the impedance."""
+    frequencies = _array(frequencies, "frequencies", 10)
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != frequencies.shape or not np.all(np.isfinite(impedance)):
+        raise FitError("the impedance must be finite and match the frequencies")
+    used = (frequencies >= low) & (frequencies <= high)
+    if np.count_nonzero(used) < 10:
+        raise FitError(f"fewer than ten points between {low:.3g} and {high:.3g} Hz")
+    f, z = frequencies[used], impedance[used]
+
+    # start: total capacitance at the lowest frequency, R and C2 at the highest
+    total = -1 / (2 * np.pi * f[0] * z[0].imag)
+    admittance = 1 / z[-1]
+    r = 1 / admittance.real if admittance.real > 0 else 1 / abs(admittance)
+    c2 = min(max(admittance.imag / (2 * np.pi * f[-1]), total * 1e-3), total / 2)
+    if not (total > 0 and r > 0):
+        raise FitError("the impedance is not a capacitive filter")
+    x = np.log([r, total - c2, c2])
+
+    def residual(values):
+        model = filter_impedance(f, *np.exp(values))
+        difference = np.log(model) - np.log(z)
+        return np.concatenate((difference.real, difference.imag))
+
+    for _ in range(iterations):
+        error = residual(x)
+        jacobian = np.empty((error.size, 3))
+        for column in range(3):
+            nudged = x.copy()
+            nudged[column] += 1e-6
+            jacobian[:, column] = (residual(nudged) - error) / 1e-6
+        step = np.linalg.lstsq(jacobian, -error, rcond=None)[0]
+        x = x + np.clip(step, -1, 1)
+        if np.max(np.abs(step)) < 1e-9:
+            break
+    r, c1, c2 = np.exp(x)
+    misfit = float(np.sqrt(np.mean(np.abs(filter_impedance(f, r, c1, c2) / z - 1) ** 2)))
+    if misfit > 0.05:
+        raise FitError(f"the filter model misses the impedance by {misfit:.1%} rms")
+    return {"r": float(r), "c1": float(c1), "c2": float(c2), "residual": misfit}

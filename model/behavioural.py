@@ -1,0 +1,230 @@
+"""Behavioural loop runs on the fitted Verilog-A blocks"""
+
+import math
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import spice  # noqa: E402
+import loop_linear  # noqa: E402
+
+SOURCES = ("pulse_ring", "loop_filter")
+CHECK_STEPS = (40e-12, 10e-12)
+CHECK_VTUNE_STEP = 0.05
+LOOP_STEP = 10e-12
+LOOP_TIME = 2.0e-6
+STEP_CYCLE = 10
+REFERENCE_STEP = 20e-12
+FIRE_LAG = 30e-12
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def compile_models(folder):
+    """Compile the Verilog-A blocks with OpenVAF into folder; return their OSDI paths."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for name in SOURCES:
+        target = folder / f"{name}.osdi"
+        result = subprocess.run(["openvaf", str(ROOT / "model" / f"{name}.va"), "-o", str(target)],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not target.is_file():
+            raise ModelError(f"openvaf failed on {name}.va:\n{result.stdout[-600:]}{result.stderr[-600:]}")
+        paths[name] = target
+    return paths
+
+
+def run(text, folder, name):
+    """One model run; its CPU seconds."""
+    before = cpu_seconds()
+    spice.run(text, folder, name)
+    return cpu_seconds() - before
+
+
+def oscillator_check(env, osdi, f_target, kv_rel, slope):
+    """Frequency and phase of the oscillator against its own law, at two time steps."""
+    vdd = env["vdd"]
+    t_fire, t_step, stop = 2e-9, 30e-9, 60e-9
+    f_after = f_target * (1 + kv_rel * CHECK_VTUNE_STEP)
+    results = []
+    for step in CHECK_STEPS:
+        folder = env["dir"] / f"model_oscillator_{step * 1e12:.0f}ps"
+        text = f"""* Oscillator check
+.param vdd={vdd}
+.control
+pre_osdi {osdi['pulse_ring']}
+.endc
+.model ring pulse_ring_va f_top={f_target:.6g} band_step=0 kv_rel={kv_rel:.6g} v_center=0.9 f_nominal={f_target:.6g} edge_slope={slope:.6g}
+Vdd vdd 0 {vdd}
+Vtune vtune 0 pwl(0 0.9 {t_step:.6g} 0.9 {t_step + 0.1e-9:.6g} {0.9 + CHECK_VTUNE_STEP})
+Vfire fire 0 pwl(0 0 {t_fire:.6g} 0 {t_fire + 50e-12:.6g} {vdd})
+Nring vtune fire 0 0 0 0 0 0 0 tap0 tap3 tap6 tap9 sample_out vdd 0 ring
+.options method=trap
+.tran {step:.3g} {stop:.6g} 0 {step:.3g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata oscillator.dat v(sample_out) v(tap0)
+quit
+.endc
+.end
+"""
+        run(text, folder, "oscillator")
+        wave = measure.read_wrdata(folder / "oscillator.dat")
+        edges = measure.crossing_times(wave["time"], wave["v(sample_out)"], vdd / 2, "rise")
+        before = edges[(edges > t_fire + 5e-9) & (edges < t_step)]
+        after = edges[edges > t_step + 5e-9]
+        if before.size < 5 or after.size < 5:
+            raise ModelError("the oscillator check run gave too few edges")
+
+        # last edge predicted from the first edge after fire and the frequency law, the ramp at its mean
+        first = before[0]
+        cycles = f_target * (t_step - first) + 0.5 * (f_target + f_after) * 0.1e-9
+        remaining = round(cycles + f_after * (after[-1] - t_step - 0.1e-9)) - cycles
+        predicted = t_step + 0.1e-9 + remaining / f_after
+        results.append({
+            "before_ppm": (measure.mean_frequency(before) / f_target - 1) * 1e6,
+            "after_ppm": (measure.mean_frequency(after) / f_after - 1) * 1e6,
+            "phase_ps": (after[-1] - predicted) * 1e12,
+            "last": after[-1],
+        })
+    worst = max(max(abs(r["before_ppm"]), abs(r["after_ppm"])) for r in results)
+    phase = max(abs(r["phase_ps"]) for r in results)
+    print(f"oscillator check: frequency within {worst:.1f} ppm of its law at {CHECK_STEPS[0] * 1e12:.0f} and "
+          f"{CHECK_STEPS[1] * 1e12:.0f} ps steps, last edge {phase:.2f} ps from the predicted phase", flush=True)
+    return worst, phase
+
+
+def linear_response(params, times, initial, step, step_time, dt=0.25e-9):
+    """Time response of the linear loop: ring excess time minus reference excess time."""
+    p = loop_linear.check(params)
+    gain = p["slope_v_per_s"] * p["gm_s"] * p["tau_s"] * p["f_ref_hz"]
+    delay = p["delay_s"]
+    r, c1, c2, kv = p["r_ohm"], p["c1_f"], p["c2_f"], p["kv_rel_per_v"]
+    count = int(math.ceil(times[-1] / dt)) + 2
+    grid = np.arange(count) * dt
+    reference = np.where(grid >= step_time, step, 0.0)
+    error = np.zeros(count)
+    state = np.array([0.0, 0.0, initial])
+
+    def derivative(state, delayed_error):
+        v, v1, x = state
+        current = gain * delayed_error
+        return np.array([(current - (v - v1) / r) / c2, (v - v1) / r / c1, -kv * v])
+
+    # RK4 with the delayed error held over each step
+    lag = delay / dt
+    for n in range(count - 1):
+        error[n] = state[2] - reference[n]
+        back = n - lag
+        delayed = 0.0 if back < 0 else np.interp(back, np.arange(n + 1), error[:n + 1])
+        k1 = derivative(state, delayed)
+        k2 = derivative(state + dt / 2 * k1, delayed)
+        k3 = derivative(state + dt / 2 * k2, delayed)
+        k4 = derivative(state + dt * k3, delayed)
+        state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    error[-1] = state[2] - reference[-1]
+    return np.interp(times, grid, error)
+
+
+def loop_step(env, osdi, gain, sampled, filtered, params, f_target, f_ref):
+    """Behavioural loop: a reference step, the sampled error per cycle and the linear loop's answer."""
+    vdd = env["vdd"]
+    period = 1 / f_ref
+    first = 20e-9
+    cycles = int(LOOP_TIME / period)
+    edges = [first + k * period + (REFERENCE_STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles)]
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - 25e-12:.6g} 0", f"{edge + 25e-12:.6g} {vdd}",
+                   f"{edge + period / 2 - 25e-12:.6g} {vdd}", f"{edge + period / 2 + 25e-12:.6g} 0"]
+    v_lock = gain["vtune"]
+    n_cycles = 5 * round(f_target / f_ref)
+    t_fire = first - n_cycles / f_target - FIRE_LAG
+    stop = edges[-1] + period / 2
+    blocks = ROOT / "model" / "blocks.spice"
+    text = f"""* Behavioural loop step
+.param vdd={vdd}
+.control
+pre_osdi {osdi['pulse_ring']}
+pre_osdi {osdi['loop_filter']}
+.endc
+.include {blocks}
+.model ring pulse_ring_va f_top={f_target:.6g} band_step=0 kv_rel={gain['kv_rel']:.6g} v_center={v_lock:.6g}
++ f_nominal={f_target:.6g} edge_slope={sampled['slope']:.6g}
+.model filter loop_filter_va r={filtered['r']:.6g} c1={filtered['c1']:.6g} c2={filtered['c2']:.6g}
+
+* supply and controls
+Vdd vdd 0 {vdd}
+Vfire fire 0 pwl(0 0 {t_fire:.6g} 0 {t_fire + 50e-12:.6g} {vdd})
+Ven en 0 {vdd}
+Vpreset preset 0 0
+Vlevel vpreset 0 {v_lock:.6g}
+
+* sampling clock, 50 ps edges, one reference step at cycle {STEP_CYCLE}
+Vclock sample_clk 0 pwl({' '.join(points)})
+
+* ring, sampler and filter
+Nring vtune fire 0 0 0 0 0 0 0 tap0 tap3 tap6 tap9 sample_out vdd 0 ring
+Xsspd sample_out sample_clk en bias icp vdd 0 sspd_bhv gm={sampled['gm']:.6g} tau_ns={sampled['tau'] * 1e9:.6g}
+Vsense icp vtune 0
+Nfilter vtune preset vpreset vdd 0 filter
+
+.ic v(vtune)={v_lock:.6g}
+.options method=trap
+.save v(sample_out) v(sample_clk) v(vtune)
+.tran {LOOP_STEP:.3g} {stop:.6g} 0 {LOOP_STEP:.3g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(sample_out) v(sample_clk) v(vtune)
+quit
+.endc
+.end
+"""
+    folder = env["dir"] / "model_loop"
+    cpu = run(text, folder, "loop")
+    wave = measure.read_wrdata(folder / "loop.dat")
+    samples = measure.crossing_times(wave["time"], wave["v(sample_clk)"], vdd / 2, "rise")
+    ring = measure.crossing_times(wave["time"], wave["v(sample_out)"], vdd / 2, "rise")
+    errors = measure.phase_errors(samples, ring)
+
+    # linear loop from the same start error, the reference edges as its time axis
+    linear = linear_response(params, samples - first, errors[0], REFERENCE_STEP, samples[STEP_CYCLE] - first - 1e-12)
+    after = slice(STEP_CYCLE, None)
+    agreement = float(np.max(np.abs(errors[after] - linear[after]))) / REFERENCE_STEP
+    print(f"model loop: {stop * 1e6:.2f} us in {cpu:.1f} s CPU, start error {errors[0] * 1e12:.2f} ps, "
+          f"final error {errors[-1] * 1e12:.2f} ps", flush=True)
+    for k in range(STEP_CYCLE, errors.size, 10):
+        print(f"  cycle {k}: model {errors[k] * 1e12:7.2f} ps, linear {linear[k] * 1e12:7.2f} ps", flush=True)
+    return agreement, cpu / (stop * 1e6), errors
+
+
+def check(env, gain, sampled, filtered, params, f_target, f_ref):
+    """Model rows: oscillator law, step response against the linear loop, speed."""
+    osdi = compile_models(env["dir"] / "osdi")
+    worst_ppm, phase_ps = oscillator_check(env, osdi, f_target, gain["kv_rel"], sampled["slope"])
+    agreement, cpu_per_us, _ = loop_step(env, osdi, gain, sampled, filtered, params, f_target, f_ref)
+    return {
+        "model_freq_error_ppm": f"{worst_ppm:.2f}",
+        "model_phase_error_ps": f"{phase_ps:.3f}",
+        "model_linear_step_pct": f"{100 * agreement:.2f}",
+        "model_cpu_per_us_s": f"{cpu_per_us:.2f}",
+        "model_speedup": f"{21 * 60 / cpu_per_us:.0f}",
+    }
