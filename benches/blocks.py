@@ -35,9 +35,9 @@ SLOWEST_SCALE = 0.6
 SURVEY_CODES = (0, 21, 42, 63)
 
 # sampler sweep: reference cycles, offset step per cycle, first offset
-SAMPLER_CYCLES = 21
+SAMPLER_CYCLES = 19
 SAMPLER_STEP = 10e-12
-SAMPLER_START = 100e-12
+SAMPLER_START = 90e-12
 
 # pump sweep: divider offsets against the reference edge
 # The offsets rise by one step a cycle, so that consecutive divider edges stay a cycle apart.
@@ -135,8 +135,11 @@ def survey(env):
     return dict(zip(SURVEY_CODES, found))
 
 
-def tuning_gain(env, target, code, predicted):
-    """Band code, lock vtune and Kv/f near one target, from three vtune steps of one band."""
+def tuning_gain(env, target, code, predicted, per_code):
+    """Band code, lock vtune and Kv/f near one target, from four vtune steps of one band.
+
+    per_code is the mean fall of log frequency per code over the survey, used to pick another band.
+    """
     centre = float(np.clip(V_CENTER + (target / predicted - 1) / 0.2, V_RANGE[0] + 1.5 * V_STEP,
                            V_RANGE[1] - 1.5 * V_STEP))
     for attempt in range(3):
@@ -150,12 +153,16 @@ def tuning_gain(env, target, code, predicted):
         if fit is not None and V_RANGE[0] <= fit["vtune"] <= V_RANGE[1]:
             break
 
-        # out of reach of this band: move to the code that the survey slope suggests
-        step = -1 if found[1] < target else 1
-        code = int(np.clip(code + step, 0, 63))
-        predicted = found[1] * (1 - 0.03 * step)
+        # out of reach of this band: move by the codes that the survey's mean step per code suggests
+        near_centre = float(np.interp(V_CENTER, volts, found))
+        codes = max(1, round(abs(math.log(near_centre / target)) / per_code))
+        step = codes if near_centre > target else -codes
+        previous, code = code, int(np.clip(code + step, 0, 63))
+        if code == previous:
+            raise BenchError(f"{target / 1e6:.0f} MHz lies beyond the last band {code}")
+        predicted = near_centre * math.exp(-per_code * (code - previous))
         centre = V_CENTER
-        print(f"{target / 1e6:.0f} MHz lies outside band {code - step} between {V_RANGE[0]} and "
+        print(f"{target / 1e6:.0f} MHz lies outside band {previous} between {V_RANGE[0]} and "
               f"{V_RANGE[1]} V; trying band {code}", flush=True)
     else:
         raise BenchError(f"no band found for {target / 1e6:.0f} MHz in three tries")
@@ -416,12 +423,13 @@ def main():
         logs = np.log([bands[c] for c in codes])
         if np.any(np.diff(logs) >= 0):
             raise BenchError("the surveyed bands do not slow down with the code")
+        per_code = float((logs[0] - logs[-1]) / (codes[-1] - codes[0]))
         plans = {}
         for target in TARGETS:
             position = float(np.interp(-math.log(target), -logs, codes))
             code = int(np.clip(round(position), 0, 63))
             predicted = math.exp(float(np.interp(code, codes, logs)))
-            plans[target] = (code, predicted)
+            plans[target] = (code, predicted, per_code)
 
         # tuning gain at each target, the 500 MHz run first for the sampler's tap edge
         order = [500e6, 400e6, 650e6]

@@ -193,7 +193,8 @@ def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12):
     offsets, charge, tau, held, gm_pair = (a[order] for a in (offsets, charge, tau, held, gm_pair))
 
     # zero of the charge
-    change = np.flatnonzero(np.sign(charge[1:]) != np.sign(charge[:-1]))
+    positive = charge > 0
+    change = np.flatnonzero(positive[1:] != positive[:-1])
     if change.size != 1:
         raise FitError(f"the charge changes sign {change.size} times over the sweep, expected once")
     k = change[0]
@@ -277,6 +278,8 @@ def filter_values(frequencies, impedance, low=1e3, high=100e6, iterations=30):
     f, z = frequencies[used], impedance[used]
 
     # start: total capacitance at the lowest frequency, R and C2 at the highest
+    if not z[0].imag < 0:
+        raise FitError("the impedance at the lowest frequency is not capacitive")
     total = -1 / (2 * np.pi * f[0] * z[0].imag)
     admittance = 1 / z[-1]
     r = 1 / admittance.real if admittance.real > 0 else 1 / abs(admittance)

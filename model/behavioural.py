@@ -21,7 +21,7 @@ LOOP_STEP = 10e-12
 LOOP_TIME = 2.0e-6
 STEP_CYCLE = 10
 REFERENCE_STEP = 20e-12
-FIRE_LAG = 30e-12
+FIRE_LAG = 35e-12
 
 
 class ModelError(RuntimeError):
@@ -111,7 +111,7 @@ quit
 
 
 def linear_response(params, times, initial, step, step_time, dt=0.25e-9):
-    """Time response of the linear loop: ring excess time minus reference excess time."""
+    """Ring excess time of the linear loop after a reference step, at the given times."""
     p = loop_linear.check(params)
     gain = p["slope_v_per_s"] * p["gm_s"] * p["tau_s"] * p["f_ref_hz"]
     delay = p["delay_s"]
@@ -139,22 +139,22 @@ def linear_response(params, times, initial, step, step_time, dt=0.25e-9):
         k4 = derivative(state + dt * k3, delayed)
         state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
     error[-1] = state[2] - reference[-1]
-    return np.interp(times, grid, error)
+    return np.interp(times, grid, error + reference)
 
 
 def loop_step(env, osdi, gain, sampled, filtered, params, f_target, f_ref):
     """Behavioural loop: a reference step, the sampled error per cycle and the linear loop's answer."""
     vdd = env["vdd"]
     period = 1 / f_ref
-    first = 20e-9
+    first = 50e-9
     cycles = int(LOOP_TIME / period)
     edges = [first + k * period + (REFERENCE_STEP if k >= STEP_CYCLE else 0.0) for k in range(cycles)]
     points = ["0 0"]
     for edge in edges:
-        points += [f"{edge - 25e-12:.6g} 0", f"{edge + 25e-12:.6g} {vdd}",
-                   f"{edge + period / 2 - 25e-12:.6g} {vdd}", f"{edge + period / 2 + 25e-12:.6g} 0"]
+        points += [f"{edge - 25e-12:.12g} 0", f"{edge + 25e-12:.12g} {vdd}",
+                   f"{edge + period / 2 - 25e-12:.12g} {vdd}", f"{edge + period / 2 + 25e-12:.12g} 0"]
     v_lock = gain["vtune"]
-    n_cycles = 5 * round(f_target / f_ref)
+    n_cycles = 2 * round(f_target / f_ref)
     t_fire = first - n_cycles / f_target - FIRE_LAG
     stop = edges[-1] + period / 2
     blocks = ROOT / "model" / "blocks.spice"
@@ -206,25 +206,38 @@ quit
     errors = measure.phase_errors(samples, ring)
 
     # linear loop from the same start error, the reference edges as its time axis
-    linear = linear_response(params, samples - first, errors[0], REFERENCE_STEP, samples[STEP_CYCLE] - first - 1e-12)
+    # linear loop: the step alone, and a unit start error alone
+    # The reference steps half a cycle before the sample that first sees it, so that with the hold delay of
+    # T_ref/2 the linear loop starts to answer at that sample, as the sampled loop does.
+    times = samples - first
+    step_time = times[STEP_CYCLE] - 0.5 * period
+    reference = np.where(np.arange(samples.size) >= STEP_CYCLE, REFERENCE_STEP, 0.0)
+    step_alone = linear_response(params, times, 0.0, REFERENCE_STEP, step_time) - reference
+    unit = linear_response(params, times, 1e-12, 0.0, step_time) / 1e-12
+
+    # The behavioural sampler locks at a small static offset of its own, fitted by least squares.
+    rest = errors - step_alone - errors[0] * unit
+    offset = float(np.sum((1 - unit) * rest) / np.sum((1 - unit) ** 2))
+    linear = step_alone + (errors[0] - offset) * unit + offset
     after = slice(STEP_CYCLE, None)
     agreement = float(np.max(np.abs(errors[after] - linear[after]))) / REFERENCE_STEP
     print(f"model loop: {stop * 1e6:.2f} us in {cpu:.1f} s CPU, start error {errors[0] * 1e12:.2f} ps, "
-          f"final error {errors[-1] * 1e12:.2f} ps", flush=True)
+          f"final error {errors[-1] * 1e12:.2f} ps, sampler offset {offset * 1e12:.2f} ps", flush=True)
     for k in range(STEP_CYCLE, errors.size, 10):
         print(f"  cycle {k}: model {errors[k] * 1e12:7.2f} ps, linear {linear[k] * 1e12:7.2f} ps", flush=True)
-    return agreement, cpu / (stop * 1e6), errors
+    return agreement, cpu / (stop * 1e6), offset
 
 
 def check(env, gain, sampled, filtered, params, f_target, f_ref):
     """Model rows: oscillator law, step response against the linear loop, speed."""
     osdi = compile_models(env["dir"] / "osdi")
     worst_ppm, phase_ps = oscillator_check(env, osdi, f_target, gain["kv_rel"], sampled["slope"])
-    agreement, cpu_per_us, _ = loop_step(env, osdi, gain, sampled, filtered, params, f_target, f_ref)
+    agreement, cpu_per_us, offset = loop_step(env, osdi, gain, sampled, filtered, params, f_target, f_ref)
     return {
         "model_freq_error_ppm": f"{worst_ppm:.2f}",
         "model_phase_error_ps": f"{phase_ps:.3f}",
         "model_linear_step_pct": f"{100 * agreement:.2f}",
+        "model_sampler_offset_ps": f"{offset * 1e12:.2f}",
         "model_cpu_per_us_s": f"{cpu_per_us:.2f}",
         "model_speedup": f"{21 * 60 / cpu_per_us:.0f}",
     }

@@ -1,0 +1,177 @@
+"""Block fit tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+import fits
+from fits import FitError
+
+
+def trapezoid_train(period, rise, fall, width, vdd, cycles=6, step=1e-12, delay=0.3e-9):
+    """Pulse train with linear edges, width measured at mid-rail."""
+    time = np.arange(0, cycles * period, step)
+    phase = (time - delay) % period
+    top = width - (rise + fall) / 2
+    volts = np.where(phase < rise, phase / rise,
+                     np.where(phase < rise + top, 1.0,
+                              np.where(phase < rise + top + fall, 1 - (phase - rise - top) / fall, 0.0)))
+    return time, vdd * volts
+
+
+def test_tuning_point_of_a_known_quadratic():
+    volts = np.array([0.75, 0.85, 0.95, 1.05])
+    law = lambda v: 480e6 + 90e6 * (v - 0.9) + 150e6 * (v - 0.9) ** 2
+    fit = fits.tuning_point(volts, law(volts), 500e6)
+    root = 0.9 + (-90e6 + math.sqrt(90e6**2 + 4 * 150e6 * 20e6)) / (2 * 150e6)
+    assert fit["vtune"] == pytest.approx(root, abs=1e-6)
+    assert fit["kv"] == pytest.approx(90e6 + 2 * 150e6 * (root - 0.9), rel=1e-6)
+    assert fit["kv_rel"] == pytest.approx(fit["kv"] / 500e6, rel=1e-12)
+
+
+def test_tuning_point_of_a_falling_curve_has_negative_gain():
+    volts = np.array([0.8, 0.9, 1.0])
+    fit = fits.tuning_point(volts, 500e6 - 100e6 * (volts - 0.9), 505e6)
+    assert fit["kv"] == pytest.approx(-100e6, rel=1e-6)
+    assert fit["vtune"] == pytest.approx(0.85, abs=1e-6)
+
+
+def test_tuning_point_rejects_garbled_points():
+    with pytest.raises(FitError):
+        fits.tuning_point([0.9, 0.8, 1.0], [500e6, 490e6, 510e6], 500e6)
+    with pytest.raises(FitError):
+        fits.tuning_point([0.8, 0.9], [490e6, 500e6], 500e6)
+    with pytest.raises(FitError):
+        fits.tuning_point([0.8, 0.9, 1.0], [490e6, float("nan"), 510e6], 500e6)
+
+
+def test_one_period_edges_and_width():
+    time, volts = trapezoid_train(2e-9, 80e-12, 50e-12, 500e-12, 1.8)
+    tap = fits.one_period(time, volts, 1.8, 1e-9, 12e-9)
+    assert tap["period"] == pytest.approx(2e-9, rel=1e-6)
+    assert tap["rise"] == pytest.approx(0.8 * 80e-12, abs=0.5e-12)
+    assert tap["fall"] == pytest.approx(0.8 * 50e-12, abs=0.5e-12)
+    assert tap["width"] == pytest.approx(500e-12, abs=0.5e-12)
+    assert tap["volts"][0] == tap["volts"][-1] == 0
+
+
+def test_one_period_needs_edges():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(FitError):
+        fits.one_period(time, np.zeros(time.size), 1.8, 0, 10e-9)
+
+
+def test_resistor_path_finds_the_series_chain():
+    resistors = [("xra", "sa", "rm", 0.35, 100), ("xrb", "rm", "sb", 0.35, 100), ("xother", "sa", "vss", 1, 1)]
+    path = fits.resistor_path(resistors, "sa", "sb")
+    assert [r[0] for r in path] == ["xra", "xrb"]
+    assert fits.resistor_path(resistors, "sa", "nowhere") == []
+
+
+def test_charges_of_a_square_current():
+    time = np.linspace(0, 40e-9, 4001)
+    current = np.where((time % 20e-9) < 5e-9, 2e-6, -1e-6)
+    charge = fits.charges(time, current, [0, 20e-9, 40e-9])
+    expected = 2e-6 * 5e-9 - 1e-6 * 15e-9
+    assert charge == pytest.approx([expected, expected], rel=1e-3)
+    with pytest.raises(FitError):
+        fits.charges(time, current, [0, 50e-9])
+
+
+def test_source_offsets_follow_the_sources():
+    samples = 10e-9 + np.arange(8) * 19.99e-9 + 15e-12
+    edges = 1e-9 + np.arange(90) * 2e-9 + 40e-12
+    offsets = fits.source_offsets(samples, edges, 10e-9, 19.99e-9, 1e-9, 2e-9)
+    assert np.diff(offsets) == pytest.approx(np.full(7, 10e-12), abs=1e-15)
+
+
+def sampler_case(slope=8e9, gm=4.8e-6, tau=0.5e-9, zero=-150e-12, v0=0.9):
+    offsets = zero + np.arange(-10, 11) * 10e-12
+    held = v0 - slope * (offsets - zero)
+    charge = gm * tau * (v0 - held)
+    return offsets, charge, np.full(offsets.size, tau), held, np.full(offsets.size, 4e-4)
+
+
+def test_sampler_figures_of_a_linear_sampler():
+    result = fits.sampler_figures(*sampler_case())
+    assert result["slope"] == pytest.approx(8e9, rel=1e-6)
+    assert result["gm"] == pytest.approx(4.8e-6, rel=1e-6)
+    assert result["tau"] == pytest.approx(0.5e-9, rel=1e-9)
+    assert result["zero_offset"] == pytest.approx(-150e-12, abs=1e-15)
+    assert result["charge_slope"] == pytest.approx(8e9 * 4.8e-6 * 0.5e-9, rel=1e-6)
+    assert result["gm_low_pct"] == pytest.approx(100, abs=1e-6)
+    assert result["gm_high_pct"] == pytest.approx(100, abs=1e-6)
+
+
+def test_sampler_figures_see_a_compressed_side():
+    offsets, charge, tau, held, gm_pair = sampler_case()
+    charge = np.where(charge < 0, 0.5 * charge, charge)
+    result = fits.sampler_figures(offsets, charge, tau, held, gm_pair)
+    assert result["gm_low_pct"] < 80
+    assert result["gm_high_pct"] > 110
+
+
+def test_sampler_figures_are_order_free():
+    case = sampler_case()
+    reversed_case = [values[::-1] for values in case]
+    assert fits.sampler_figures(*reversed_case)["gm"] == pytest.approx(fits.sampler_figures(*case)["gm"])
+
+
+def test_sampler_with_the_wrong_sign_fails():
+    offsets, charge, tau, held, gm_pair = sampler_case()
+    with pytest.raises(FitError):
+        fits.sampler_figures(offsets, -charge, tau, held, gm_pair)
+    with pytest.raises(FitError):
+        fits.sampler_figures(offsets, charge, tau, held[::-1], gm_pair)
+
+
+def test_sampler_without_a_zero_fails():
+    offsets, charge, tau, held, gm_pair = sampler_case()
+    with pytest.raises(FitError):
+        fits.sampler_figures(offsets, np.abs(charge) + 1e-18, tau, held, gm_pair)
+
+
+def pump_case(up=20e-6, down=18e-6, zone_up=3.1e-9, zone_down=3.6e-9):
+    offsets = np.arange(-9, 10) * 1e-9
+    charge = np.where(offsets > zone_up, up * (offsets - zone_up), 0.0)
+    charge = np.where(-offsets > zone_down, -down * (-offsets - zone_down), charge)
+    return offsets, charge
+
+
+def test_dead_zone_of_a_known_pump():
+    result = fits.dead_zone(*pump_case(), floor=2e-9)
+    assert result["current_up"] == pytest.approx(20e-6, rel=1e-6)
+    assert result["current_down"] == pytest.approx(18e-6, rel=1e-6)
+    assert result["dead_zone_up"] == pytest.approx(3.1e-9, rel=1e-6)
+    assert result["dead_zone_down"] == pytest.approx(3.6e-9, rel=1e-6)
+    assert result["leak"] == 0
+
+
+def test_dead_zone_sees_leak_below_the_floor():
+    offsets, charge = pump_case()
+    charge = charge + np.where(np.abs(offsets) <= 1e-9, 0.5e-15, 0)
+    assert fits.dead_zone(offsets, charge, floor=2e-9)["leak"] == pytest.approx(0.5e-15)
+
+
+def test_dead_zone_with_a_swapped_pump_fails():
+    offsets, charge = pump_case()
+    with pytest.raises(FitError):
+        fits.dead_zone(offsets, -charge, floor=2e-9)
+    with pytest.raises(FitError):
+        fits.dead_zone(offsets[:3], charge[:3], floor=2e-9)
+
+
+def test_filter_values_of_a_known_filter():
+    frequencies = np.logspace(3, 9, 121)
+    impedance = fits.filter_impedance(frequencies, 50e3, 13e-12, 0.52e-12)
+    result = fits.filter_values(frequencies, impedance)
+    assert result["r"] == pytest.approx(50e3, rel=1e-4)
+    assert result["c1"] == pytest.approx(13e-12, rel=1e-4)
+    assert result["c2"] == pytest.approx(0.52e-12, rel=1e-4)
+
+
+def test_filter_values_of_a_resistor_fail():
+    frequencies = np.logspace(3, 9, 121)
+    with pytest.raises(FitError):
+        fits.filter_values(frequencies, np.full(frequencies.size, 50e3 + 0j))
