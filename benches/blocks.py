@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import loop_linear  # noqa: E402
 import behavioural  # noqa: E402
+import cold_start  # noqa: E402
+import cosim  # noqa: E402
 
 F_REF = 50e6
 TARGETS = (400e6, 500e6, 650e6)
@@ -95,10 +97,11 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps):
     t_fire = 2e-9
     t = t_fire + 3 / frequencies[0]
     starts, windows = [], []
+    # Each segment runs 10% longer than planned, since a band may run slower than its estimate.
     for f in frequencies:
         starts.append(t)
-        windows.append((t + settle / f, t + (settle + cycles) / f))
-        t += (settle + cycles) / f
+        windows.append((t + settle / f, t + 1.1 * (settle + cycles) / f))
+        t += 1.1 * (settle + cycles) / f
     step = 1 / max(frequencies) / steps
     text = spice.deck(
         f"Ring steps, {name}",
@@ -143,18 +146,25 @@ def tuning_gain(env, target, code, predicted, per_code):
     centre = float(np.clip(V_CENTER + (target / predicted - 1) / 0.2, V_RANGE[0] + 1.5 * V_STEP,
                            V_RANGE[1] - 1.5 * V_STEP))
     for attempt in range(3):
+        # four vtune steps, then the next band towards the target at the centre vtune
         volts = [centre + V_STEP * k for k in (-1.5, -0.5, 0.5, 1.5)]
-        settings = [(code, v) for v in volts]
+        neighbour = int(np.clip(code + (1 if predicted > target else -1), 0, 63))
+        settings = [(code, v) for v in volts] + [(neighbour, V_CENTER)]
         name = f"gain_{target / 1e6:.0f}_{code:02d}"
-        found, wave, windows = ring_run(env, name, settings, [predicted] * len(volts), 1.5, 3, 50)
+        plan = [predicted] * len(volts) + [predicted * math.exp(-per_code * (neighbour - code))]
+        found, wave, windows = ring_run(env, name, settings, plan, 1.5, 3, 50)
         print(f"{target / 1e6:.0f} MHz: band {code} gives "
-              + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for f, v in zip(found, volts)), flush=True)
+              + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for f, v in zip(found, volts))
+              + f"; band {neighbour} gives {found[-1] / 1e6:.2f} MHz at {V_CENTER} V", flush=True)
+        found, next_band = found[:len(volts)], found[-1]
         fit = fits.tuning_point(volts, found, target)
         if fit is not None and V_RANGE[0] <= fit["vtune"] <= V_RANGE[1]:
             break
 
-        # out of reach of this band: move by the codes that the survey's mean step per code suggests
+        # out of reach of this band: move by the codes that the local step per code suggests
         near_centre = float(np.interp(V_CENTER, volts, found))
+        if neighbour != code and next_band != near_centre:
+            per_code = abs(math.log(near_centre / next_band))
         codes = max(1, round(abs(math.log(near_centre / target)) / per_code))
         step = codes if near_centre > target else -codes
         previous, code = code, int(np.clip(code + step, 0, 63))
@@ -480,6 +490,19 @@ def main():
         "filter_c2_pf": f"{filtered['c2'] * 1e12:.4f}",
     })
     rows.update(model)
+
+    # cold start under the controller, when the controller is in the project
+    # A cold start that cannot run or does not lock leaves lock_time_us unprinted, so its row fails as unmeasured.
+    rtl = ROOT / "rtl"
+    if (rtl / "controller.sv").is_file():
+        try:
+            lock_us, _ = cold_start.run(env, rtl, bands, gains[500e6], sampled, filtered, pumped)
+            rows["lock_time_us"] = f"{lock_us:.3f}"
+        except (cosim.CosimError, spice.SimulationError, measure.MeasureError) as error:
+            print(f"cold start failed, lock_time_us not printed: {error}", file=sys.stderr, flush=True)
+    else:
+        print(f"cold start not run: no controller at {rtl / 'controller.sv'}; lock_time_us not printed",
+              file=sys.stderr, flush=True)
     cpu = cpu_seconds()
     rows["cpu_s"] = f"{cpu:.0f}"
     rows["wall_s"] = f"{time.time() - wall:.0f}"

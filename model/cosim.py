@@ -1,0 +1,94 @@
+"""Controller in ngspice through Verilator and d_cosim"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "controller"
+WRAPPER = "controller_cosim"
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+def ports(path, module=TOP):
+    """(direction, width, name) of each port of a SystemVerilog module, in order."""
+    text = Path(path).read_text()
+    text = re.sub(r"//[^\n]*", "", text)
+    match = re.search(rf"\bmodule\s+{module}\b[^(]*\((.*?)\);", text, re.S)
+    if not match:
+        raise CosimError(f"no module {module} in {path}")
+    found = []
+    for declaration in match.group(1).split(","):
+        fields = re.match(r"\s*(input|output)\s+(?:logic|wire|reg)?\s*(\[(\d+):(\d+)\])?\s*(\w+)\s*$",
+                          declaration)
+        if not fields:
+            raise CosimError(f"cannot read the port declaration {declaration.strip()!r} of {module}")
+        direction, _, high, low, name = fields.groups()
+        width = abs(int(high) - int(low)) + 1 if high is not None else 1
+        found.append((direction, width, name))
+    return found
+
+
+def wrapper(module_ports):
+    """A wrapper with one input vector and one output vector, since vlnggen reorders ports.
+
+    Returns the text and the bit names of each vector, bit 0 first.
+    """
+    bits = {"input": [], "output": []}
+    connections = []
+    for direction, width, name in module_ports:
+        start = len(bits[direction])
+        vector = "inputs" if direction == "input" else "outputs"
+        if width == 1:
+            bits[direction].append(name)
+            connections.append(f"    .{name}({vector}[{start}])")
+        else:
+            bits[direction] += [f"{name}{k}" for k in range(width)]
+            connections.append(f"    .{name}({vector}[{start + width - 1}:{start}])")
+    text = "\n".join([
+        "// Controller wrapper for d_cosim",
+        "",
+        "`timescale 1ps/1ps",
+        "",
+        f"module {WRAPPER} (",
+        f"  input  logic [{len(bits['input']) - 1}:0] inputs,",
+        f"  output logic [{len(bits['output']) - 1}:0] outputs",
+        ");",
+        "",
+        f"  {TOP} u_{TOP} (",
+        ",\n".join(connections),
+        "  );",
+        "",
+        "endmodule",
+        "",
+    ])
+    return text, bits["input"], bits["output"]
+
+
+def build(rtl, folder):
+    """Compile the controller with vlnggen in folder; the shared library and the vector bit names."""
+    rtl, folder = Path(rtl), Path(folder)
+    sources = sorted(rtl.glob("*.sv"))
+    top = rtl / f"{TOP}.sv"
+    if not top.is_file():
+        raise CosimError(f"no controller at {top}")
+    folder.mkdir(parents=True, exist_ok=True)
+    text, inputs, outputs = wrapper(ports(top))
+    (folder / f"{WRAPPER}.v").write_text(text)
+    for stale in (folder / f"{WRAPPER}_obj_dir", folder / f"{WRAPPER}.so"):
+        if stale.is_dir():
+            shutil.rmtree(stale)
+        elif stale.exists():
+            stale.unlink()
+    command = ["ngspice", "vlnggen", "--", "-sv", "--top-module", WRAPPER, "-Wno-fatal", "-Wno-lint",
+               f"{WRAPPER}.v"] + [str(source) for source in sources]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    library = folder / f"{WRAPPER}.so"
+    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not library.is_file():
+        raise CosimError(f"vlnggen failed in {folder}:\n{(result.stdout + result.stderr)[-1500:]}")
+    return library, inputs, outputs
