@@ -92,8 +92,8 @@ def ring_sources(settings, starts):
 
 # ring
 
-def ring_run(env, name, settings, frequencies, settle, cycles, steps):
-    """One ring run through (code, vtune) settings; LO0 frequency of each and the waveforms."""
+def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
+    """One ring run through (code, vtune) settings; LO0 frequency of each from at least least edges."""
     t_fire = 2e-9
     t = t_fire + 3 / frequencies[0]
     starts, windows = [], []
@@ -122,7 +122,7 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps):
     found = []
     for (low, high), (code, vtune) in zip(windows, settings):
         inside = edges[(edges >= low) & (edges <= high + 1e-12)]
-        if inside.size < 3:
+        if inside.size < least:
             raise BenchError(f"{name}: band {code} at {vtune:.3f} V gave {inside.size} LO0 edges")
         found.append(measure.mean_frequency(inside))
     return found, wave, windows
@@ -132,7 +132,7 @@ def survey(env):
     """Frequency of a few bands at the centre vtune."""
     settings = [(code, V_CENTER) for code in SURVEY_CODES]
     plan = [SLOWEST_SCALE * guess(code) for code in SURVEY_CODES]
-    found, _, _ = ring_run(env, "survey", settings, plan, 1, 2, 20)
+    found, _, _ = ring_run(env, "survey", settings, plan, 1, 2.5, 20, least=2)
     for code, f in zip(SURVEY_CODES, found):
         print(f"survey: band {code} at {V_CENTER} V runs at {f / 1e6:.1f} MHz", flush=True)
     return dict(zip(SURVEY_CODES, found))
