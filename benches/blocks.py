@@ -443,12 +443,20 @@ def main():
 
         # tuning gain at each target, the 500 MHz run first for the sampler's tap edge
         order = [500e6, 400e6, 650e6]
+        # A target that no band reaches leaves its rows unprinted, so they fail as unmeasured.
         gains_future = {target: pool.submit(tuning_gain, env, target, *plans[target]) for target in order}
-        gains = {target: gains_future[target].result() for target in order}
+        gains = {}
+        for target in order:
+            try:
+                gains[target] = gains_future[target].result()
+            except (BenchError, fits.FitError, measure.MeasureError) as error:
+                if target == 500e6:
+                    raise
+                print(f"no loop figures at {target / 1e6:.0f} MHz: {error}", file=sys.stderr, flush=True)
         sampled = sampler(env, gains[500e6]["tap"], "500")
 
     # loop figures at each target
-    for target in TARGETS:
+    for target in (target for target in TARGETS if target in gains):
         params = loop_params(gains[target], sampled, filtered)
         figures = loop_linear.loop_figures(params)
         tag = f"{target / 1e6:.0f}"
