@@ -38,10 +38,17 @@ estimated wire loads); nothing is drawn or extracted yet.
 | Reference spur | at most -32 dBc | -58.2 dBc | -53.3 dBc | -61.8 dBc | loop bench, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 7.32 mW | 6.18 mW | 8.86 mW | loop bench, schematic |
 | Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, also 3 mismatch samples at each corner |
+| Closed-loop bandwidth at 400 MHz | 1 to 4 MHz | 2.18 MHz | 3.43 MHz | not measured (no band reaches 400 MHz) | blocks bench, model fitted to schematic blocks |
+| Closed-loop bandwidth at 500 MHz | 1 to 4 MHz | 2.94 MHz | 1.64 MHz | 3.32 MHz | blocks bench, model fitted to schematic blocks |
+| Closed-loop bandwidth at 650 MHz | 1 to 4 MHz | 1.52 MHz | not measured (no band reaches 650 MHz) | 3.89 MHz | blocks bench, model fitted to schematic blocks |
+| Closed-loop peaking at 400 MHz | at most 3 dB | 1.22 dB | 0.92 dB | not measured | blocks bench, model fitted to schematic blocks |
+| Closed-loop peaking at 500 MHz | at most 3 dB | 1.05 dB | 1.22 dB | 1.19 dB | blocks bench, model fitted to schematic blocks |
+| Closed-loop peaking at 650 MHz | at most 3 dB | 1.51 dB | not measured | 1.11 dB | blocks bench, model fitted to schematic blocks |
 
-The other rows of the specification (LO gaps after trim, quadrature, bandwidth, peaking, cold start, jitter, model
-agreement, and the logic and flow rows) need the controller, the fitted model or the trim and quadrature benches, and
-are not built yet.
+The other rows of the specification (LO gaps after trim, quadrature, cold start, jitter, model agreement, and the
+logic and flow rows) need the controller, the noise budget or the trim and quadrature benches, and are not built yet.
+`doc/model.md` describes the blocks bench, which measures the blocks at each corner, fits the loop model and prints the
+bandwidth and peaking rows.
 
 The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.9 ps at tt, 23.8 ps at
 ss_hot, 23.1 ps at ff_cold) and runs it for 1 µs. It is declared locked when the LO0 frequency over the last ten
