@@ -47,7 +47,7 @@ estimated wire loads); nothing is drawn or extracted yet.
 
 The other rows of the specification (LO gaps after trim, quadrature, cold start, jitter, model agreement, and the
 logic and flow rows) need the controller, the noise budget or the trim and quadrature benches, and are not built yet.
-`doc/model.md` describes the blocks bench, which measures the blocks at each corner, fits the loop model and prints the
+The guide Loop model describes the blocks bench, which measures the blocks at each corner, fits the loop model and prints the
 bandwidth and peaking rows.
 
 The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.9 ps at tt, 23.8 ps at
