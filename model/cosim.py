@@ -33,14 +33,18 @@ def ports(path, module=TOP):
     return found
 
 
-def wrapper(module_ports):
+def wrapper(module_ports, unused=("bus_read_data",)):
     """A wrapper with one input vector and one output vector, since vlnggen reorders ports.
 
+    Outputs named in unused stay unconnected, because d_cosim misplaces the bits of a vector wider than 32.
     Returns the text and the bit names of each vector, bit 0 first.
     """
     bits = {"input": [], "output": []}
     connections = []
     for direction, width, name in module_ports:
+        if direction == "output" and name in unused:
+            connections.append(f"    .{name}()")
+            continue
         start = len(bits[direction])
         vector = "inputs" if direction == "input" else "outputs"
         if width == 1:
@@ -49,6 +53,9 @@ def wrapper(module_ports):
         else:
             bits[direction] += [f"{name}{k}" for k in range(width)]
             connections.append(f"    .{name}({vector}[{start + width - 1}:{start}])")
+    for direction, names in bits.items():
+        if len(names) > 32:
+            raise CosimError(f"the controller has {len(names)} {direction} bits; d_cosim takes at most 32 a vector")
     text = "\n".join([
         "// Controller wrapper for d_cosim",
         "",

@@ -30,6 +30,18 @@ def test_wrapper_packs_bits_lowest_first():
     assert "input  logic [5:0] inputs" in text
 
 
+def test_unused_outputs_stay_open():
+    text, _, outputs = cosim.wrapper(cosim.ports(CASES / "controller_ports.sv"), unused=("band",))
+    assert outputs == ["fire", "locked"]
+    assert ".band()" in text
+
+
+def test_wide_vectors_fail():
+    ports = [("input", 1, "clk"), ("output", 40, "wide")]
+    with pytest.raises(cosim.CosimError):
+        cosim.wrapper(ports)
+
+
 def test_node_list_is_most_significant_first():
     assert cold_start.digital(["a", "b", "c"]) == "d_c d_b d_a"
 
