@@ -504,8 +504,10 @@ def main():
     rtl = ROOT / "rtl"
     if (rtl / "controller.sv").is_file():
         try:
-            lock_us, _ = cold_start.run(env, rtl, bands, gains[500e6], sampled, filtered, pumped)
+            lock_us, per_us = cold_start.run(env, rtl, bands, gains[500e6], sampled, filtered, pumped)
             rows["lock_time_us"] = f"{lock_us:.3f}"
+            rows["cold_cpu_per_us_s"] = f"{per_us:.2f}"
+            rows["cold_speedup"] = f"{TRANSISTOR_CPU_PER_US / per_us:.0f}"
         except (cosim.CosimError, spice.SimulationError, measure.MeasureError) as error:
             print(f"cold start failed, lock_time_us not printed: {error}", file=sys.stderr, flush=True)
     else:

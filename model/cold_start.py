@@ -136,7 +136,7 @@ def events(path):
 
 
 def run(env, rtl, bands, gain, sampled, filtered, pumped):
-    """Lock time from the enable write, in microseconds, and the CPU seconds of the run."""
+    """Lock time from the enable write, in microseconds, and the run's CPU seconds per simulated microsecond."""
     library, inputs, outputs = cosim.build(rtl, env["dir"] / "cosim")
     needed = {"ref_clk", "rst_n", "div_clk", "gap_short", "locked", "no_band", "fire", "fb", "preset",
               "fll_en", "dz_en", "sspd_en"} | {f"band{k}" for k in range(6)} | {f"n{k}" for k in range(4)}
@@ -156,5 +156,7 @@ def run(env, rtl, bands, gain, sampled, filtered, pumped):
     if rises.size == 0:
         raise cosim.CosimError(f"the controller did not declare lock within {wave['time'][-1] * 1e6:.1f} us")
     lock_us = (rises[0] - T_WRITE) * 1e6
-    print(f"cold start: locked {lock_us:.2f} us after the enable write ({cpu:.0f} s CPU)", flush=True)
-    return lock_us, cpu
+    per_us = cpu / (wave["time"][-1] * 1e6)
+    print(f"cold start: locked {lock_us:.2f} us after the enable write, {wave['time'][-1] * 1e6:.2f} us simulated "
+          f"in {cpu:.0f} s CPU", flush=True)
+    return lock_us, per_us

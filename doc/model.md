@@ -40,6 +40,8 @@ where Z(s) is the filter impedance with its zero and third pole. The delay of T_
 | model/behavioural.py | Compiles the Verilog-A with OpenVAF into the run folder and runs the checks below |
 | model/cold_start.py, model/cosim.py | Cold start under the SystemVerilog controller through Verilator and d_cosim |
 
+The cold start runs the same behavioural blocks with the whole bank (the band table above), the divider, PFD, dead-zone pump and gap detector, and the controller from `rtl/` compiled by `ngspice vlnggen` into a d_cosim model. A wrapper packs the controller's ports into one input vector and one output vector and leaves the bus read data open, because d_cosim takes at most 32 bits a vector. The bench resets the controller, writes enable into ctrl, and stops the run when locked or no_band rises.
+
 The bench checks the oscillator twice, at 40 ps and 10 ps time steps, with a vtune step inside the run. It then runs the behavioural loop at 500 MHz (oscillator, filter and the behavioural sampler with the fitted S, Gm and τ) for 2 µs with a 20 ps reference step, and compares the sampled error at each reference edge with the linear loop's answer from the same start. The behavioural sampler locks at a small static offset of its own, which the comparison fits and prints.
 
 ## Rows printed
@@ -64,4 +66,5 @@ The bench checks the oscillator twice, at 40 ps and 10 ps time steps, with a vtu
 | model_sampler_offset_ps | Static offset of the behavioural sampler |
 | model_cpu_per_us_s, model_speedup | CPU seconds of the behavioural loop per simulated microsecond, and how many times faster that is than the transistor loop's 21 CPU-minutes |
 | lock_time_us | Cold start from the enable write to locked, printed only when the controller is in `rtl/` |
+| cold_cpu_per_us_s, cold_speedup | CPU seconds per simulated microsecond of the cold start with the controller, and its speed against the transistor loop |
 | cpu_s, wall_s | CPU and wall seconds of the whole bench |
