@@ -17,7 +17,7 @@ F_REF = 50e6
 T_RESET = 100e-9
 T_WRITE = 200e-9
 STOP = 25e-6
-STEP = 20e-12
+STEP = 40e-12
 V_PRESET = 0.9
 
 
