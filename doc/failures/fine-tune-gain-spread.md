@@ -5,4 +5,4 @@ and 0.225 at 500 MHz, against the budget's 0.15 to 0.27. The tuning curve is fla
 it: band 26 runs at 489.5, 491.0, 497.0 and 509.6 MHz at 0.74, 0.84, 0.94 and 1.04 V. The loop gain therefore depends on
 where the band search leaves vtune, and the 650 MHz bandwidth (1.52 MHz) sits near the low end of its row. At ss_hot the 500 MHz lock lands on the flat part (band 12,
 0.845 V, Kv/f 0.116), and at ff_cold Kv/f reaches 0.297 at 650 MHz, where the bandwidth comes to 3.89 MHz against the
-4 MHz row. The pulse gate's fine-tune path sets this curve; no change to it was made here.
+4 MHz row. The pulse gate's fine-tune path sets this curve, and no change to it was made here.
