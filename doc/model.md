@@ -8,7 +8,7 @@ Run it while you work with
 signoff sim signoff/padpulsering.toml blocks --corner tt
 ```
 
-The bench reads the corner's models from `$SIGNOFF_HEADER` and the blocks from `$SIGNOFF_NETLIST`, and writes its runs under `$SIGNOFF_DIR`. It uses two ngspice processes at a time and prints its CPU seconds as `cpu_s`.
+The bench reads the corner's models from `$SIGNOFF_HEADER` and the blocks from `$SIGNOFF_NETLIST`, and writes its runs under `$SIGNOFF_DIR`. It uses two ngspice processes at a time and prints its CPU seconds as `cpu_s`. Without the cold start it took 294 to 426 CPU seconds a corner, and the cold start with its Verilator build adds about 130 more. A band that misses its target costs one more ring run of about 50 seconds.
 
 ## What is fitted
 
