@@ -1,6 +1,5 @@
 """Fits of block runs for the loop model"""
 
-import math
 from collections import deque
 
 import numpy as np

@@ -1,6 +1,5 @@
 """Cold start of the behavioural loop under the controller"""
 
-import math
 import sys
 from pathlib import Path
 
@@ -9,7 +8,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-import spice  # noqa: E402
 import behavioural  # noqa: E402
 import cosim  # noqa: E402
 
