@@ -43,6 +43,12 @@ estimated wire loads); nothing is drawn or extracted yet.
 | Least and largest LO gap, 3 mismatch samples (own rows) | 10 to 50 ps | -116.5 and 115.3 ps (missed) | -353.8 (missed) and 10.3 ps | 21.4 and 126.6 ps (missed) | trim bench, schematic, first pulse gate |
 | Untrimmed quadrature error, 20 mismatch samples at 500 MHz | at most 2° | 3.17° (missed in 8 of 20) | 3.75° (missed in 10 of 20) | 2.47° (missed in 2 of 20) | quadrature bench, schematic, first pulse gate |
 | Least and largest LO gap at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | -78.2 ps (missed) and 26.0 ps | | | tracking bench, schematic, tt only, first pulse gate |
+| Closed-loop bandwidth at 400 MHz | 1 to 4 MHz | 2.18 MHz | 3.43 MHz | not measured (no band reaches 400 MHz) | blocks bench, model fitted to schematic blocks, first pulse gate |
+| Closed-loop bandwidth at 500 MHz | 1 to 4 MHz | 2.94 MHz | 1.64 MHz | 3.32 MHz | blocks bench, model fitted to schematic blocks, first pulse gate |
+| Closed-loop bandwidth at 650 MHz | 1 to 4 MHz | 1.52 MHz | not measured (no band reaches 650 MHz) | 3.89 MHz | blocks bench, model fitted to schematic blocks, first pulse gate |
+| Closed-loop peaking at 400 MHz | at most 3 dB | 1.22 dB | 0.92 dB | not measured | blocks bench, model fitted to schematic blocks, first pulse gate |
+| Closed-loop peaking at 500 MHz | at most 3 dB | 1.05 dB | 1.22 dB | 1.19 dB | blocks bench, model fitted to schematic blocks, first pulse gate |
+| Closed-loop peaking at 650 MHz | at most 3 dB | 1.51 dB | not measured | 1.11 dB | blocks bench, model fitted to schematic blocks, first pulse gate |
 
 The other rows of the specification (bandwidth, peaking, cold start, jitter, model agreement, and the logic and flow
 rows) need the controller or the fitted model, and are not built yet.
