@@ -1,0 +1,848 @@
+"""Phase-noise and jitter budget"""
+
+import math
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+ESTIMATE = "estimate from simulated sensitivities and device noise"
+
+# ring run
+F_TARGET = 500e6
+TRIM = 16
+VTUNE = 0.9
+GATE = 0
+PRELUDE = 6
+KICK_SPACING = 2
+CRIT_KICKS = 20
+OUT_KICKS = 10
+CRIT_CHARGE = 8e-15
+OUT_CHARGE = 2e-15
+KICK_WIDTH = 10e-12
+STEPS_PER_CYCLE = 100
+
+# band search: two codes in one run, each for a few cycles of its slowest corner period
+SEARCH_CODES = (20, 44)
+SEARCH_SLOWEST = (2.6e-9, 4.0e-9)
+SEARCH_CYCLES = 5
+
+# gate noise
+# One analysis per decade from 10 kHz; the white density is read at 1 GHz, near the ring's harmonics.
+NOISE_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
+FORCED_INSIDE = ["rst"]
+
+# integration
+BAND = (10e3, 25e6)
+
+
+class NoiseError(ValueError):
+    """An input or a simulation that the noise budget cannot use."""
+
+
+def _array(values, name, minimum=1):
+    """A finite 1-D float array of at least minimum values."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise NoiseError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise NoiseError(f"{name} must be 1-D with at least {minimum} values, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise NoiseError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _positive(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise NoiseError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise NoiseError(f"{name} must be finite and positive, got {value!r}")
+    return float(value)
+
+
+# Kick analysis and the impulse sensitivity function
+
+def kick_shifts(edges, kick_times, prelude=PRELUDE):
+    """Phase of each kick and the lasting edge shift it causes.
+
+    edges are the rising edges of the measured tap, kick_times the centres of the kicks, in seconds. The
+    period comes from the kick-free prelude edges. Each kick's shift is the deviation of the last edge before
+    the next kick (or the last edge) less that of the last edge before the kick. Returns a dict of arrays:
+    phase (rad, 0 at the edge before the kick), shift (s, positive when the edges come later), settle (s, the
+    first edge after the kick against the settled one, a check that one cycle suffices) and the period.
+    """
+    edges = _array(edges, "edges", prelude + 2)
+    kicks = _array(kick_times, "kick times", 1)
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("edges and kick times must be strictly increasing")
+    if kicks[0] <= edges[prelude - 1]:
+        raise NoiseError(f"the first kick at {kicks[0]:.4g} s falls inside the {prelude} prelude edges")
+
+    # period from the kick-free prelude
+    period, _ = measure.timing_error(edges[:prelude])
+    deviation = edges - (edges[0] + period * np.arange(edges.size))
+
+    phases, shifts, settles = [], [], []
+    for k, kick in enumerate(kicks):
+        before = np.flatnonzero(edges < kick)
+        following = kicks[k + 1] if k + 1 < kicks.size else np.inf
+        after = np.flatnonzero((edges > kick) & (edges < following))
+        if before.size == 0 or after.size < 1:
+            raise NoiseError(f"kick {k} at {kick:.4g} s needs an edge before it and one before the next kick")
+        last = before[-1]
+
+        # phase against the edge that the kick follows, one period at a time
+        phases.append(2 * np.pi * ((kick - edges[last]) / period % 1.0))
+        shifts.append(deviation[after[-1]] - deviation[last])
+        settles.append(deviation[after[-1]] - deviation[after[-2]] if after.size > 1 else np.nan)
+    return {"phase": np.array(phases), "shift": np.array(shifts), "settle": np.array(settles), "period": period}
+
+
+class Isf:
+    """A periodic impulse sensitivity, h(phase) in radians of output phase per coulomb.
+
+    The samples are joined by straight lines around the cycle; rms and dc are taken over one cycle.
+    """
+
+    def __init__(self, phases, sensitivity):
+        phases = _array(phases, "phases", 4)
+        sensitivity = _array(sensitivity, "sensitivity", 4)
+        if phases.size != sensitivity.size:
+            raise NoiseError(f"{phases.size} phases against {sensitivity.size} sensitivities")
+        if np.any(phases < 0) or np.any(phases >= 2 * np.pi):
+            raise NoiseError("phases must lie in [0, 2 pi)")
+        order = np.argsort(phases)
+        if np.any(np.diff(phases[order]) <= 0):
+            raise NoiseError("two kicks share one phase")
+        self.phases = phases[order]
+        self.values = sensitivity[order]
+
+    def __call__(self, phase):
+        return np.interp(np.mod(phase, 2 * np.pi), self.phases, self.values, period=2 * np.pi)
+
+    def grid(self, points=2048):
+        phase = np.arange(points) * 2 * np.pi / points
+        return phase, self(phase)
+
+    @property
+    def dc(self):
+        return float(np.mean(self.grid()[1]))
+
+    @property
+    def rms(self):
+        return float(np.sqrt(np.mean(self.grid()[1] ** 2)))
+
+
+def isf_from_kicks(shifts, charges, period):
+    """Sensitivity in rad/C from edge shifts: a later edge is a phase lag, so h = -2 pi shift / (T q)."""
+    shifts = _array(shifts, "shifts")
+    charges = _array(charges, "charges")
+    if shifts.size != charges.size or np.any(charges == 0):
+        raise NoiseError("each shift needs its own non-zero kick charge")
+    return -2 * np.pi * shifts / (_positive(period, "period") * charges)
+
+
+# Phase noise of the ring
+
+def ring_phase_noise(offsets, isf, phases, white, flicker, flicker_frequencies, stages):
+    """Single-sideband phase noise L(offset) of a ring of equal stages from one node, linear (1/Hz).
+
+    isf is the Isf of the node; phases the bias instants (rad); white[i] the one-sided white current density into
+    the node at phases[i] (A^2/Hz, all devices together); flicker maps each device to an array (phases by
+    flicker_frequencies) of its 1/f density into the node (A^2/Hz). Hajimiri's model: the white part folds with
+    the rms of h times the noise envelope, each device's flicker with the mean of h times its envelope, which is
+    read at each frequency and interpolated in log-log between them. Returns (white part, flicker part).
+    """
+    offsets = _array(offsets, "offsets")
+    if np.any(offsets <= 0):
+        raise NoiseError("offsets must be positive")
+    phases = _array(phases, "bias phases", 2)
+    white = _array(white, "white density", 2)
+    if white.size != phases.size or np.any(white < 0):
+        raise NoiseError("one non-negative white density per bias phase is needed")
+    frequencies = _array(flicker_frequencies, "flicker frequencies", 2)
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise NoiseError("flicker frequencies must be positive and increasing")
+    if int(stages) != stages or stages < 1:
+        raise NoiseError(f"a ring has a whole number of stages, got {stages!r}")
+
+    # white envelope on the grid of h
+    grid, h = isf.grid()
+    order = np.argsort(phases)
+    envelope = np.interp(grid, phases[order], white[order], period=2 * np.pi)
+    white_term = np.mean(h**2 * envelope)
+
+    # each device's flicker, one mean of h times its envelope per frequency
+    flicker_term = np.zeros(frequencies.size)
+    for device, density in flicker.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != (phases.size, frequencies.size) or not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise NoiseError(f"{device}: flicker densities must be non-negative, one row per phase and column per frequency")
+        for j in range(frequencies.size):
+            amplitude = np.interp(grid, phases[order], np.sqrt(density[order, j]), period=2 * np.pi)
+            flicker_term[j] += np.mean(h * amplitude) ** 2
+
+    # log-log interpolation across the offsets, the end slopes carried outward
+    omega = 2 * np.pi * offsets
+    white_part = stages * white_term / (2 * omega**2)
+    logs = np.log(np.maximum(flicker_term, 1e-300))
+    x = np.log(frequencies)
+    slope_low = (logs[1] - logs[0]) / (x[1] - x[0])
+    slope_high = (logs[-1] - logs[-2]) / (x[-1] - x[-2])
+    xo = np.log(offsets)
+    values = np.interp(xo, x, logs)
+    values = np.where(xo < x[0], logs[0] + slope_low * (xo - x[0]), values)
+    values = np.where(xo > x[-1], logs[-1] + slope_high * (xo - x[-1]), values)
+    flicker_part = stages * np.exp(values) / (2 * omega**2)
+    return white_part, flicker_part
+
+
+def dbc(level):
+    return 10 * np.log10(level)
+
+
+# Shaping and integration
+
+def integrate(frequencies, density, low=BAND[0], high=BAND[1]):
+    """Integral of a one-sided density over [low, high], trapezoids in log-log between the samples."""
+    f = _array(frequencies, "frequencies", 2)
+    s = _array(density, "density", 2)
+    if f.size != s.size:
+        raise NoiseError(f"{f.size} frequencies against {s.size} densities")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise NoiseError("frequencies must be positive and increasing")
+    if np.any(s < 0):
+        raise NoiseError("a density cannot be negative")
+    if low < f[0] * (1 - 1e-9) or high > f[-1] * (1 + 1e-9) or low >= high:
+        raise NoiseError(f"band [{low:.4g}, {high:.4g}] Hz is not inside the grid [{f[0]:.4g}, {f[-1]:.4g}] Hz")
+
+    # fine log grid, log-linear interpolation of the density
+    fine = np.logspace(math.log10(low), math.log10(high), 4001)
+    floor = np.maximum(s, 1e-300)
+    values = np.exp(np.interp(np.log(fine), np.log(f), np.log(floor)))
+    values[np.interp(np.log(fine), np.log(f), s) == 0] = 0.0
+    return float(np.trapezoid(values, fine))
+
+
+def jitter_from_density(frequencies, time_density, low=BAND[0], high=BAND[1]):
+    """Rms jitter in seconds from a one-sided edge-time density (s^2/Hz)."""
+    return math.sqrt(integrate(frequencies, time_density, low, high))
+
+
+# Ring runs
+
+def cpu_seconds():
+    """CPU time of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def band_sources(codes, switch_times):
+    """Band bits through 200 ohm, stepping through the codes at the given times."""
+    lines = []
+    for bit in range(6):
+        levels = ["{vdd}" if (int(code) >> bit) & 1 else "0" for code in codes]
+        points = [f"0 {levels[0]}"]
+        for before, after, moment in zip(levels, levels[1:], switch_times):
+            points += [f"{moment:.4e} {before}", f"{moment + 0.1e-9:.4e} {after}"]
+        lines.append(f"Vb{bit} band{bit}_src 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"Rb{bit} band{bit}_src band{bit} 200")
+    return "\n".join(lines)
+
+
+def ring_deck(title, bands, lines, stop, step, saves):
+    """The ring with its buffers, band sources, extra lines and the saved vectors."""
+    return spice.deck(
+        title,
+        "\n".join([
+            spice.body("ring.cir"),
+            bands,
+            spice.code_sources("t", "trim", TRIM),
+            *lines,
+            ".options klu",
+            f".tran {step:.3g} {stop:.4g} 0 {step:.3g}",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            "wrdata ring.dat " + " ".join(saves), "quit", ".endc",
+        ]),
+        {"vtune_v": VTUNE, "t_release": "1n", "t_fire": "2n"},
+    )
+
+
+def find_band(env, target=F_TARGET):
+    """Band code nearest the target, from one run that steps between two codes and a line through them."""
+    codes = [SEARCH_CODES[0], SEARCH_CODES[1]]
+    slowest = [SEARCH_SLOWEST[0], SEARCH_SLOWEST[1]]
+    switch = 3e-9 + SEARCH_CYCLES * slowest[0]
+    stop = switch + SEARCH_CYCLES * slowest[1]
+    folder = env["dir"] / "band_search"
+    text = ring_deck(f"Band search, codes {codes[0]} and {codes[1]}", band_sources(codes, [switch]), [],
+                     stop, min(slowest) / 120, ["v(tap0)"])
+    spice.run(text, folder)
+    wave = measure.read_wrdata(folder / "ring.dat")
+    edges = measure.crossing_times(wave["time"], wave["v(tap0)"], env["vdd"] / 2, "rise")
+
+    # two edges of settling in each window
+    periods = []
+    for low, high in ((3e-9, switch), (switch, stop)):
+        inside = edges[(edges > low) & (edges < high)][2:]
+        if inside.size < 3:
+            raise NoiseError(f"band search: {inside.size} settled edges between {low:.3g} and {high:.3g} s")
+        periods.append(1 / measure.mean_frequency(inside))
+    for code, period in zip(codes, periods):
+        print(f"band {code} runs at {1e-6 / period:.1f} MHz", flush=True)
+    slope = (periods[1] - periods[0]) / (codes[1] - codes[0])
+    if slope <= 0:
+        raise NoiseError("the period does not grow with the band code")
+    code = int(np.clip(round(codes[0] + (1 / target - periods[0]) / slope), 0, 63))
+    return code, periods[0] + slope * (code - codes[0])
+
+
+# Netlist names
+
+def _joined_lines(text):
+    """SPICE lines with their + continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit in a netlist text."""
+    for line in _joined_lines(text):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            return [field for field in fields[2:] if "=" not in field]
+    raise NoiseError(f"no subcircuit {name} in the netlist")
+
+
+def instance_nets(text, instance):
+    """Nets of one instance line, the subcircuit name last."""
+    for line in _joined_lines(text):
+        fields = line.split()
+        if fields[0].lower() == instance.lower():
+            return [field for field in fields[1:] if "=" not in field]
+    raise NoiseError(f"no instance {instance} in the netlist")
+
+
+def gate_vectors():
+    """For each port of the measured gate, the vector that holds its voltage in the ring deck."""
+    ring_text = (ROOT / "cells" / "pulse_ring.spice").read_text()
+    gate_ports = subckt_ports((ROOT / "cells" / "pulse_gate.spice").read_text(), "pulse_gate")
+    gate_nets = instance_nets(ring_text, f"Xg{GATE}")[:-1]
+    ring_ports = subckt_ports(ring_text, "pulse_ring")
+    top_nets = instance_nets(spice.body("ring.cir"), "Xring")[:-1]
+    if len(gate_nets) != len(gate_ports) or len(top_nets) != len(ring_ports):
+        raise NoiseError("the gate or ring instance does not match its subcircuit's ports")
+    vectors = {}
+    for port, net in zip(gate_ports, gate_nets):
+        if port in ("vdd", "vss"):
+            continue
+        if net in ring_ports:
+            top = top_nets[ring_ports.index(net)]
+            vectors[port] = "v(vdd)" if top == "vdd" else ("0" if top == "0" else f"v({top})")
+        else:
+            vectors[port] = f"v(xring.{net})"
+    for node in FORCED_INSIDE:
+        if not re.search(rf"\s{node}\s", (ROOT / "cells" / "pulse_gate.spice").read_text()):
+            raise NoiseError(f"the pulse gate has no node {node} to hold at its bias")
+        vectors["inside:" + node] = f"v(xring.xg{GATE}.{node})"
+    return vectors
+
+
+# Impulse sensitivity run
+
+def kick_phases(wave, node, start, period, count):
+    """Kick phases for one node, half of them spread over its transitions, from a planning run."""
+    t = wave["time"]
+    grid = np.arange(512) / 512
+    level = np.interp(start + grid * period, t, wave[node])
+    low, high = level.min(), level.max()
+    moving = (level > low + 0.05 * (high - low)) & (level < high - 0.05 * (high - low))
+    share = max(moving.mean(), 1 / 512)
+    weight = 1 + moving * (1 - share) / share
+    cumulative = np.concatenate(([0], np.cumsum(weight)))
+    cumulative /= cumulative[-1]
+    targets = (np.arange(count) + 0.5) / count
+    return 2 * np.pi * np.interp(targets, cumulative, np.arange(513) / 512)
+
+
+def strided_order(count):
+    """A visiting order of count phases that jumps around the cycle, so that kicks next in phase lie apart in time."""
+    stride = next(s for s in range(max(3, count // 3) | 1, count + 2, 2) if math.gcd(s, count) == 1)
+    return [(stride * j) % count for j in range(count)]
+
+
+def isf_run(env, code, period):
+    """One transient with small charge kicks into crit and out of one gate; returns kick table and bias waves."""
+    vdd = env["vdd"]
+    vectors = gate_vectors()
+    crit, out = vectors["crit"], vectors["out"]
+    saved = sorted({v for v in vectors.values() if v.startswith("v(")} | {"v(tap0)"})
+
+    # planning run at this band for the edge times and node shapes
+    folder = env["dir"] / "isf_plan"
+    stop = 3e-9 + 6.5 * period * 1.1
+    bands = spice.code_sources("b", "band", code)
+    spice.run(ring_deck(f"Kick planning, band {code}", bands, [], stop, period / STEPS_PER_CYCLE, saved), folder)
+    plan = measure.read_wrdata(folder / "ring.dat")
+    edges = measure.crossing_times(plan["time"], plan["v(tap0)"], vdd / 2, "rise")
+    if edges.size < 5:
+        raise NoiseError(f"the planning run gave {edges.size} tap 0 edges")
+    period = measure.mean_frequency(edges[2:]) ** -1
+    first = edges[2]
+
+    # kick schedule: crit and out interleaved, phase order strided, sign alternating with phase order
+    crit_phases = kick_phases(plan, crit, edges[3], period, CRIT_KICKS)
+    out_phases = kick_phases(plan, out, edges[3], period, OUT_KICKS)
+    crit_order = strided_order(CRIT_KICKS)
+    out_order = strided_order(OUT_KICKS)
+    kicks = []
+    crit_next, out_next = 0, 0
+    total = CRIT_KICKS + OUT_KICKS
+    for k in range(total):
+        use_out = out_next < OUT_KICKS and (k % 3 == 2 or crit_next == CRIT_KICKS)
+        if use_out:
+            index = out_order[out_next]
+            kicks.append(("out", out_phases[index], OUT_CHARGE * (-1) ** index))
+            out_next += 1
+        else:
+            index = crit_order[crit_next]
+            kicks.append(("crit", crit_phases[index], CRIT_CHARGE * (-1) ** index))
+            crit_next += 1
+    times = [first + (PRELUDE + KICK_SPACING * k) * period + phase / (2 * np.pi) * period
+             for k, (_, phase, _) in enumerate(kicks)]
+    stop = times[-1] + (KICK_SPACING + 0.5) * period
+
+    # kick sources
+    lines = []
+    for name, node in (("crit", crit), ("out", out)):
+        points = ["0 0"]
+        for (target, _, charge), centre in zip(kicks, times):
+            if target == name:
+                peak = charge / KICK_WIDTH
+                points += [f"{centre - KICK_WIDTH:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + KICK_WIDTH:.6e} 0"]
+        lines.append(f"Ikick_{name} 0 {node[2:-1]} pwl(" + " ".join(points) + ")")
+
+    print(f"kick run: {len(kicks)} kicks over {(stop - first) / period:.0f} cycles at band {code}", flush=True)
+    folder = env["dir"] / "isf"
+    text = ring_deck(f"Charge kicks, band {code}", bands, lines, stop, period / STEPS_PER_CYCLE, saved)
+    spice.run(text, folder)
+    wave = measure.read_wrdata(folder / "ring.dat")
+    edges = measure.crossing_times(wave["time"], wave["v(tap0)"], vdd / 2, "rise")
+    result = kick_shifts(edges[2:], times)
+    nodes = np.array([target for target, _, _ in kicks])
+    charges = np.array([charge for _, _, charge in kicks])
+    sensitivity = isf_from_kicks(result["shift"], charges, result["period"])
+
+    # bias waves over one kick-free cycle of the prelude
+    start = edges[2 + PRELUDE - 2]
+    return {"nodes": nodes, "charges": charges, "phase": result["phase"], "shift": result["shift"],
+            "settle": result["settle"], "sensitivity": sensitivity, "period": result["period"],
+            "wave": wave, "vectors": vectors, "bias_start": start}
+
+
+# Device noise at the bias points of the cycle
+
+def read_columns(path, first="frequency"):
+    """Read a wrdata file of one scale (written with wr_singlescale and wr_vecnames) into named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"no wrdata file at {path}")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise NoiseError(f"{path} holds no data rows")
+    names = rows[0]
+    if names[0].lower() != first:
+        raise NoiseError(f"{path}: the first column is {names[0]!r}, expected {first!r}")
+    try:
+        table = np.array([[float(field) for field in row] for row in rows[1:]])
+    except ValueError:
+        raise NoiseError(f"{path}: non-numeric text in the data") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise NoiseError(f"{path}: rows do not match the {len(names)} header names")
+    if not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path} holds NaN or infinite values")
+    return measure.Waveforms((name, table[:, column].copy()) for column, name in enumerate(names))
+
+
+def device_densities(wave, frequencies=NOISE_FREQUENCIES):
+    """Per-device noise from one ngspice noise1 plot written with wrdata.
+
+    Returns {device: (white, flicker)}: the white density at the highest frequency (its total less its 1/f part,
+    A^2/Hz) and the 1/f part at every frequency (array, A^2/Hz).
+    """
+    found = wave["frequency"]
+    if found.size != len(frequencies) or not np.allclose(found, frequencies, rtol=1e-6):
+        raise NoiseError(f"the noise plot's frequencies {list(found)} are not {list(frequencies)}")
+    names = [name for name in wave.keys() if name.lower().startswith("onoise.")]
+    if not names:
+        raise NoiseError("the noise plot holds no per-device densities")
+    devices = {}
+    for name in names:
+        if any(name.startswith(other + ".") for other in names):
+            continue
+        total = wave[name]
+        parts = [other for other in names if other.startswith(name + ".") and other.lower().endswith(".1overf")]
+        one_over_f = wave[parts[0]] if parts else np.zeros(found.size)
+        white = max(total[-1] ** 2 - one_over_f[-1] ** 2, 0.0)
+        devices[name[len("onoise."):]] = (float(white), one_over_f**2)
+
+    # the devices must make up the total
+    total_density = wave["onoise_spectrum"][-1] ** 2
+    summed = sum(white + flicker[-1] for white, flicker in devices.values())
+    if not math.isclose(summed, total_density, rel_tol=0.01):
+        raise NoiseError(f"device densities add to {summed:.4g}, the total is {total_density:.4g} A^2/Hz")
+    return devices
+
+
+def gate_noise(env, isf):
+    """Noise current into each kicked node of one gate, at the bias of each kick's phase."""
+    vectors = isf["vectors"]
+    wave = isf["wave"]
+    gate_text = (ROOT / "cells" / "pulse_gate.spice").read_text()
+    ports = subckt_ports(gate_text, "pulse_gate")
+    sensed = ("crit", "out")
+
+    # bias of every held node at each kick phase, from a kick-free cycle
+    instants = isf["bias_start"] + isf["phase"] / (2 * np.pi) * isf["period"]
+    bias = {}
+    for key, vector in vectors.items():
+        bias[key] = np.full(instants.size, 0.0) if vector == "0" else np.interp(instants, wave["time"], wave[vector])
+
+    # gate with every port and the listed inside nodes held by sources, crit and out through current sensors
+    lines = ["Vdd vdd 0 {vdd}"]
+    nodes = []
+    for port in ports:
+        if port == "vdd":
+            nodes.append("vdd")
+        elif port == "vss":
+            nodes.append("0")
+        elif port in sensed:
+            nodes.append(f"p_{port}")
+            lines += [f"Vf_{port} h_{port} 0 dc {bias[port][0]:.6f}", f"Vs_{port} p_{port} h_{port} 0",
+                      f"Hs_{port} s_{port} 0 Vs_{port} 1"]
+        else:
+            nodes.append(f"p_{port}")
+            extra = " ac 1" if port == "in" else ""
+            lines.append(f"Vf_{port} p_{port} 0 dc {bias[port][0]:.6f}{extra}")
+    for node in FORCED_INSIDE:
+        lines.append(f"Vf_inside_{node} xg.{node} 0 dc {bias['inside:' + node][0]:.6f}")
+    lines.append("Xg " + " ".join(nodes) + " pulse_gate")
+    if "in" not in ports:
+        raise NoiseError("the pulse gate has no port 'in' to serve as the noise input")
+
+    # one noise analysis per bias point, on the node that was kicked there
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for i in range(instants.size):
+        for key in bias:
+            if key.startswith("inside:"):
+                control.append(f"alter vf_inside_{key[7:]} dc = {bias[key][i]:.6f}")
+            elif key not in ("vdd", "vss"):
+                control.append(f"alter vf_{key} dc = {bias[key][i]:.6f}")
+        node = isf["nodes"][i]
+        control += [f"noise v(s_{node}) vf_in dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g} 1",
+                    "setplot previous", f"wrdata noise{i:02d}.dat all"]
+    control += ["quit", ".endc"]
+    folder = env["dir"] / "gate_noise"
+    spice.run(spice.deck("Pulse gate noise at the bias points of the cycle", "\n".join(lines + control)), folder)
+
+    densities = [device_densities(read_columns(folder / f"noise{i:02d}.dat"))
+                 for i in range(instants.size)]
+    return densities
+
+
+# Noise of the loop's other blocks
+
+BLOCK_FREQUENCIES = (1e4, 1e9, 10)
+VTUNE_BIAS = 0.9
+
+
+def block_deck(title, lines, output, points=BLOCK_FREQUENCIES, before=()):
+    """A small noise deck: the block's lines, a dummy input, and one noise analysis written to noise.dat."""
+    start, stop, per_decade = points
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *before,
+               f"noise {output} vdummy dec {per_decade} {start:g} {stop:g}",
+               "wrdata total.dat onoise_total", "setplot previous", "wrdata noise.dat onoise_spectrum",
+               "quit", ".endc"]
+    body = ["Vdd vdd 0 {vdd}", "* noise input, unconnected to the output", "Vdummy dummy 0 dc 0 ac 1",
+            "Rdummy dummy 0 1k", *lines, *control]
+    return spice.deck(title, "\n".join(body))
+
+
+def current_sensor(node, volts):
+    """Hold a node at a voltage through a current sensor whose output s_NODE reads the current, 1 V per A."""
+    return [f"Vf_{node} h_{node} 0 dc {volts}", f"Vs_{node} {node} h_{node} 0", f"Hs_{node} s_{node} 0 Vs_{node} 1"]
+
+
+def run_block_noise(env, name, title, lines, output, before=()):
+    """Run a block's noise deck; return frequencies and the one-sided density (unit^2/Hz), and the total."""
+    folder = env["dir"] / name
+    spice.run(block_deck(title, lines, output, before=before), folder)
+    spectrum = read_columns(folder / "noise.dat")
+    frequency, density = spectrum["frequency"], spectrum["onoise_spectrum"] ** 2
+    if np.any(density <= 0):
+        raise NoiseError(f"{name}: the noise density is not positive everywhere")
+    total = float(np.loadtxt(folder / "total.dat", skiprows=1, ndmin=2)[0, -1])
+    return frequency, density, total
+
+
+def filter_noise(env):
+    """Short-circuit noise current of the loop filter into vtune, preset switch open."""
+    lines = ["Vpreset preset 0 0", f"Vvpreset vpreset 0 {VTUNE_BIAS}", *current_sensor("vtune", VTUNE_BIAS),
+             "Xfilter vtune preset vpreset vdd 0 loop_filter"]
+    frequency, density, _ = run_block_noise(env, "filter_noise", "Loop filter noise into vtune", lines, "v(s_vtune)")
+    return frequency, density
+
+
+def pump_noise(env):
+    """Noise current of the charge pump into vtune in lock: enabled, dead zone on, no pulse, fed by the bias block."""
+    lines = ["Ven en 0 {vdd}", "Xbias en ib_cp ib_gm vdd 0 bias", "Rgm ib_gm 0 10k",
+             "Vup up 0 0", "Vdn dn 0 0", "Vpen pen 0 {vdd}", "Vdz dz_en 0 {vdd}", *current_sensor("vtune", VTUNE_BIAS),
+             "Xpump up dn pen dz_en ib_cp vtune vdd 0 charge_pump"]
+    frequency, density, _ = run_block_noise(env, "pump_noise", "Charge pump noise into vtune", lines, "v(s_vtune)")
+    return frequency, density
+
+
+def transconductor_noise(env):
+    """Noise current of the sampler's transconductor into vtune while its window is open, held input at the midpoint.
+
+    The window and the held input are inside nodes, held here by sources: in lock the held voltage sits at the
+    midpoint replica's level, which a first operating point finds.
+    """
+    lines = ["Ven en 0 {vdd}", "Xbias en ib_cp ib_gm vdd 0 bias", "Rcp ib_cp 0 10k",
+             "Vclk sample_clk 0 {vdd}", "Vsample sample_out 0 {vdd/2}",
+             "Vwin xsspd.win 0 {vdd}", "Vwin_b xsspd.win_b 0 0", f"Vheld xsspd.held 0 {VTUNE_BIAS}",
+             *current_sensor("icp", VTUNE_BIAS), "Xsspd sample_out sample_clk en ib_gm icp vdd 0 sspd"]
+    before = ["op", "let midpoint = v(xsspd.mid)", "alter vheld dc = midpoint"]
+    frequency, density, _ = run_block_noise(env, "transconductor_noise", "Transconductor noise into vtune", lines,
+                                            "v(s_icp)", before=before)
+    return frequency, density
+
+
+def hold_ktc(env):
+    """Rms noise voltage on the hold capacitor while the sampler tracks, integrated to 1 THz: its kT/C."""
+    lines = ["Ven en 0 {vdd}", "Xbias en ib_cp ib_gm vdd 0 bias", "Rcp ib_cp 0 10k",
+             "Vclk sample_clk 0 0", "Vsample sample_out 0 {vdd/2}", "Vicp icp 0 " + str(VTUNE_BIAS),
+             "Xsspd sample_out sample_clk en ib_gm icp vdd 0 sspd"]
+    folder = env["dir"] / "hold_ktc"
+    spice.run(block_deck("Hold capacitor kT/C while tracking", lines, "v(xsspd.hold)", points=(1e3, 1e12, 10)),
+              folder)
+    total = float(np.loadtxt(folder / "total.dat", skiprows=1, ndmin=2)[0, -1])
+    if not 0 < total < 0.1:
+        raise NoiseError(f"hold capacitor noise {total:.4g} V rms is not a plausible kT/C")
+    return total
+
+
+# Closed-loop shaping
+
+LOWEST_GAIN = 0.68
+GRID = (1e3, 25e6, 600)
+
+
+def loop_model():
+    """The linear loop model, imported by module name."""
+    try:
+        import loop_linear
+    except ImportError as error:
+        raise NoiseError(f"the linear loop model loop_linear cannot be imported: {error}") from None
+    return loop_linear
+
+
+def frequency_grid():
+    start, stop, points = GRID
+    return np.logspace(math.log10(start), math.log10(stop), points)
+
+
+def on_grid(frequencies, density, grid):
+    """A density sampled at a few frequencies, interpolated in log-log onto the grid."""
+    frequencies = _array(frequencies, "frequencies", 2)
+    density = _array(density, "density", 2)
+    if np.any(density <= 0) or frequencies[0] > grid[0] * (1 + 1e-9) or frequencies[-1] < grid[-1] * (1 - 1e-9):
+        raise NoiseError("a block density must be positive and cover the whole grid")
+    return np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(density)))
+
+
+def sampled_white(variance, f_ref, grid):
+    """One-sided density of independent samples of the given variance, taken at f_ref: flat to f_ref / 2."""
+    return np.full(grid.size, 2 * variance / f_ref)
+
+
+def gated(frequencies, density, duty, white_frequency=1e8):
+    """Density of a noise current passed for a duty share of each cycle: white part times duty, slow part times duty^2."""
+    white = np.interp(math.log(white_frequency), np.log(frequencies), density)
+    slow = np.maximum(density - white, 0.0)
+    return duty * white + duty**2 * slow
+
+
+def shaped_sources(sources, loop_params, grid):
+    """Edge-time density at the output of each source through its closed-loop transfer.
+
+    sources maps a name to (path, density on grid): path 'oscillator' for an edge-time density of the free ring,
+    'reference' for an edge-time density at the sampler, 'current' for a noise current into vtune (A^2/Hz).
+    """
+    transfers = loop_model().transfer(loop_params, grid)
+    for key in ("error", "closed", "current"):
+        if key not in transfers or np.shape(transfers[key]) != grid.shape:
+            raise NoiseError(f"the loop model returned no {key} transfer on the grid")
+    paths = {"oscillator": "error", "reference": "closed", "current": "current"}
+    shaped = {}
+    for name, (path, density) in sources.items():
+        if path not in paths:
+            raise NoiseError(f"{name}: unknown path {path!r}")
+        shaped[name] = np.asarray(density) * np.abs(transfers[paths[path]]) ** 2
+    return shaped
+
+
+def jitter_table(shaped, grid, low=BAND[0], high=BAND[1]):
+    """Rms jitter of each shaped source and the total, in seconds."""
+    table = {name: jitter_from_density(grid, density, low, high) for name, density in shaped.items()}
+    table["total"] = math.sqrt(sum(value**2 for value in table.values()))
+    return table
+
+
+# The budget
+
+def ring_noise(isf, densities, offsets, stages):
+    """Free-running phase noise of the ring, L(offset), white and flicker parts summed over crit and out."""
+    parts = {}
+    for node in ("crit", "out"):
+        chosen = np.flatnonzero(isf["nodes"] == node)
+        sensitivity = Isf(isf["phase"][chosen], isf["sensitivity"][chosen])
+        white = np.array([sum(density[0] for density in densities[i].values()) for i in chosen])
+        devices = sorted(set().union(*[densities[i].keys() for i in chosen]))
+        flicker = {device: np.array([densities[i][device][1] if device in densities[i]
+                                     else np.zeros(len(NOISE_FREQUENCIES)) for i in chosen]) for device in devices}
+        white_part, flicker_part = ring_phase_noise(offsets, sensitivity, isf["phase"][chosen], white, flicker,
+                                                    NOISE_FREQUENCIES, stages)
+
+        # the same from the kicks of each sign alone, a check of linearity
+        signs = {}
+        for sign in (1, -1):
+            mine = chosen[np.sign(isf["charges"][chosen]) == sign]
+            signs[sign] = Isf(isf["phase"][mine], isf["sensitivity"][mine]).rms if mine.size >= 4 else float("nan")
+        parts[node] = {"isf": sensitivity, "white": white_part, "flicker": flicker_part, "sign_rms": signs}
+    return parts
+
+
+def stage_count():
+    """Number of gates in the ring, from its netlist."""
+    text = (ROOT / "cells" / "pulse_ring.spice").read_text()
+    count = sum(1 for line in _joined_lines(text) if line.split()[-1].lower() == "pulse_gate")
+    if count < 3:
+        raise NoiseError(f"the ring holds {count} pulse gates")
+    return count
+
+
+def budget(env, loop_params, f_out=F_TARGET):
+    """Phase noise and jitter of the loop at one corner; figures in a dict, spectra under 'spectra'."""
+    start = cpu_seconds()
+    grid = frequency_grid()
+    stages = stage_count()
+
+    # ring: band, kicks, device noise at the kicks' bias points
+    code, period = find_band(env)
+    isf = isf_run(env, code, period)
+    f_ring = 1 / isf["period"]
+    print(f"ring at band {code}: {f_ring / 1e6:.1f} MHz, {np.count_nonzero(np.isfinite(isf['settle']))} settle checks, "
+          f"largest settle change {np.nanmax(np.abs(isf['settle'])) * 1e12:.3f} ps", flush=True)
+    densities = gate_noise(env, isf)
+    parts = ring_noise(isf, densities, grid, stages)
+    ring_l = sum(part["white"] + part["flicker"] for part in parts.values())
+    at_1mhz = {key: float(np.interp(np.log(1e6), np.log(grid), np.log(value)))
+               for key, value in (("total", ring_l),
+                                  ("white", sum(p["white"] for p in parts.values())),
+                                  ("flicker", sum(p["flicker"] for p in parts.values())))}
+
+    # other blocks
+    f_ref = loop_params["f_ref_hz"]
+    slope = loop_params["slope_v_per_s"]
+    duty = loop_params["tau_s"] * f_ref
+    ktc_volts = hold_ktc(env)
+    sources = {
+        "ring": ("oscillator", 2 * ring_l / (2 * np.pi * f_ring) ** 2),
+        "sampler_ktc": ("reference", sampled_white((ktc_volts / slope) ** 2, f_ref, grid)),
+    }
+    frequency, density = transconductor_noise(env)
+    sources["transconductor"] = ("current", on_grid(frequency, gated(frequency, density, duty), grid))
+    sources["filter"] = ("current", on_grid(*filter_noise(env), grid))
+    sources["pump_and_bias"] = ("current", on_grid(*pump_noise(env), grid))
+
+    # shaping at the given gain and at the lowest gain of the plan's spread
+    shaped = shaped_sources(sources, loop_params, grid)
+    table = jitter_table(shaped, grid)
+    lowest = dict(loop_params, kv_rel_per_v=loop_params["kv_rel_per_v"] * LOWEST_GAIN)
+    table_lowest = jitter_table(shaped_sources(sources, lowest, grid), grid)
+
+    figures = {
+        "band": code,
+        "ring_mhz": f_ring / 1e6,
+        "ring_pn_1mhz_dbc": 10 * math.log10(math.exp(at_1mhz["total"])),
+        "ring_pn_white_1mhz_dbc": 10 * math.log10(math.exp(at_1mhz["white"])),
+        "ring_pn_flicker_1mhz_dbc": 10 * math.log10(math.exp(at_1mhz["flicker"])),
+        "isf_crit_rms_rad_per_fc": parts["crit"]["isf"].rms * 1e-15,
+        "isf_crit_dc_rad_per_fc": parts["crit"]["isf"].dc * 1e-15,
+        "isf_out_rms_rad_per_fc": parts["out"]["isf"].rms * 1e-15,
+        "isf_out_dc_rad_per_fc": parts["out"]["isf"].dc * 1e-15,
+        "isf_crit_sign_ratio": parts["crit"]["sign_rms"][1] / parts["crit"]["sign_rms"][-1],
+        "hold_ktc_mv": ktc_volts * 1e3,
+        "jitter_ps": table["total"] * 1e12,
+        "jitter_lowest_gain_ps": table_lowest["total"] * 1e12,
+    }
+    for name in sources:
+        figures[f"jitter_{name}_ps"] = table[name] * 1e12
+        figures[f"jitter_{name}_lowest_gain_ps"] = table_lowest[name] * 1e12
+    figures["noise_cpu_s"] = cpu_seconds() - start
+
+    # output phase noise of each source at f_out, for the plot
+    to_dbc = (2 * np.pi * f_out) ** 2 / 2
+    spectra = {"frequency": grid, "ring_free": ring_l}
+    spectra.update({name: density * to_dbc for name, density in shaped.items()})
+    spectra["total"] = sum(density * to_dbc for density in shaped.values())
+    figures["spectra"] = spectra
+    return figures
+
+
+def write_spectra(path, spectra):
+    """Spectra as CSV, frequency first."""
+    names = ["frequency"] + [name for name in spectra if name != "frequency"]
+    table = np.column_stack([spectra[name] for name in names])
+    np.savetxt(path, table, delimiter=",", header=",".join(names), comments="")
+
+
+def main():
+    env = spice.corner()
+    loop_params = loop_model().nominal()
+    print(f"noise budget at {env['name']}, with the plan's nominal loop from the linear loop model", flush=True)
+    figures = budget(env, loop_params)
+    write_spectra(env["dir"] / "phase_noise.csv", figures.pop("spectra"))
+    print(f"Every figure below is an {ESTIMATE} (schematic, {env['name']}).")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (NoiseError, measure.MeasureError, spice.SimulationError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
