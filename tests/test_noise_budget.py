@@ -270,7 +270,7 @@ def test_missing_loop_model_fails(monkeypatch):
 # ngspice noise files
 
 def test_device_densities_from_a_noise_plot():
-    wave = nb.read_columns(CASES / "gate_noise.dat")
+    wave = nb.read_columns(CASES / "gate_noise_plot.txt")
     devices = nb.device_densities(wave)
     white, flicker = devices["m.xg.xmin.msky130_fd_pr__nfet_01v8"]
     assert white == pytest.approx(3e-12**2 - 1e-13**2, rel=1e-9)
@@ -279,14 +279,14 @@ def test_device_densities_from_a_noise_plot():
 
 
 def test_device_densities_refuse_a_short_total():
-    wave = nb.read_columns(CASES / "gate_noise.dat")
+    wave = nb.read_columns(CASES / "gate_noise_plot.txt")
     wave["onoise_spectrum"] = wave["onoise_spectrum"] * 2
     with pytest.raises(nb.NoiseError):
         nb.device_densities(wave)
 
 
 def test_device_densities_refuse_other_frequencies():
-    wave = nb.read_columns(CASES / "gate_noise.dat")
+    wave = nb.read_columns(CASES / "gate_noise_plot.txt")
     with pytest.raises(nb.NoiseError):
         nb.device_densities(wave, frequencies=(1e3, 1e4, 1e5, 1e6, 1e7, 1e8))
 
