@@ -29,7 +29,7 @@ KICK_SPACING = 2
 CRIT_KICKS = 20
 OUT_KICKS = 10
 CRIT_CHARGE = 8e-15
-OUT_CHARGE = 2e-15
+OUT_CHARGE = 4e-15
 KICK_WIDTH = 10e-12
 STEPS_PER_CYCLE = 100
 
@@ -78,10 +78,12 @@ def kick_shifts(edges, kick_times, prelude=PRELUDE):
     """Phase of each kick and the lasting edge shift it causes.
 
     edges are the rising edges of the measured tap, kick_times the centres of the kicks, in seconds. The
-    period comes from the kick-free prelude edges. Each kick's shift is the deviation of the last edge before
-    the next kick (or the last edge) less that of the last edge before the kick. Returns a dict of arrays:
-    phase (rad, 0 at the edge before the kick), shift (s, positive when the edges come later), settle (s, the
-    first edge after the kick against the settled one, a check that one cycle suffices) and the period.
+    period comes from the kick-free prelude edges. After the first kick every edge is fitted, by least squares,
+    as the prelude's line plus one step for each kick before it plus a slow drift of the period: a kick's corners
+    force time steps, which move the simulated period by a few parts in 1e5, the same for either sign of kick.
+    Returns a dict of arrays: phase (rad, 0 at the edge before the kick), shift (s, positive when the edges come
+    later), settle (s, the fit's residual on the first edge after the kick, nan when there is only one), the
+    period and the drift (s per cycle).
     """
     edges = _array(edges, "edges", prelude + 2)
     kicks = _array(kick_times, "kick times", 1)
@@ -94,20 +96,36 @@ def kick_shifts(edges, kick_times, prelude=PRELUDE):
     period, _ = measure.timing_error(edges[:prelude])
     deviation = edges - (edges[0] + period * np.arange(edges.size))
 
-    phases, shifts, settles = [], [], []
+    # edges between each kick and the next
+    last_before = []
     for k, kick in enumerate(kicks):
         before = np.flatnonzero(edges < kick)
         following = kicks[k + 1] if k + 1 < kicks.size else np.inf
         after = np.flatnonzero((edges > kick) & (edges < following))
         if before.size == 0 or after.size < 1:
             raise NoiseError(f"kick {k} at {kick:.4g} s needs an edge before it and one before the next kick")
-        last = before[-1]
+        last_before.append(before[-1])
+    start = last_before[0]
 
-        # phase against the edge that the kick follows, one period at a time
+    # joint fit of the steps and the drift from the last edge before the first kick on
+    rows = np.arange(start + 1, edges.size)
+    design = np.zeros((rows.size, kicks.size + 1))
+    design[:, 0] = rows - start
+    for k, kick in enumerate(kicks):
+        design[:, k + 1] = edges[rows] > kick
+    target = deviation[rows] - deviation[start]
+    solution, *_ = np.linalg.lstsq(design, target, rcond=None)
+    residual = target - design @ solution
+
+    phases, settles = [], []
+    for k, kick in enumerate(kicks):
+        last = last_before[k]
         phases.append(2 * np.pi * ((kick - edges[last]) / period % 1.0))
-        shifts.append(deviation[after[-1]] - deviation[last])
-        settles.append(deviation[after[-1]] - deviation[after[-2]] if after.size > 1 else np.nan)
-    return {"phase": np.array(phases), "shift": np.array(shifts), "settle": np.array(settles), "period": period}
+        following = kicks[k + 1] if k + 1 < kicks.size else np.inf
+        after = np.flatnonzero((edges[rows] > kick) & (edges[rows] < following))
+        settles.append(residual[after[0]] if after.size > 1 else np.nan)
+    return {"phase": np.array(phases), "shift": solution[1:], "settle": np.array(settles), "period": period,
+            "drift": float(solution[0])}
 
 
 class Isf:
@@ -457,6 +475,7 @@ def isf_run(env, code, period):
     # bias waves over one kick-free cycle of the prelude
     start = edges[2 + PRELUDE - 2]
     return {"nodes": nodes, "charges": charges, "phase": result["phase"], "shift": result["shift"],
+            "drift": result["drift"],
             "settle": result["settle"], "sensitivity": sensitivity, "period": result["period"],
             "wave": wave, "vectors": vectors, "bias_start": start}
 
@@ -494,17 +513,19 @@ def device_densities(wave, frequencies=NOISE_FREQUENCIES):
     found = wave["frequency"]
     if found.size != len(frequencies) or not np.allclose(found, frequencies, rtol=1e-6):
         raise NoiseError(f"the noise plot's frequencies {list(found)} are not {list(frequencies)}")
-    names = [name for name in wave.keys() if name.lower().startswith("onoise.")]
+    # MOSFETs write onoise.NAME and onoise.NAME.MECHANISM, resistors onoise_NAME and onoise_NAME_MECHANISM
+    names = [name for name in wave.keys() if name.lower().startswith(("onoise.", "onoise_"))
+             and name.lower() not in ("onoise_spectrum", "onoise_total")]
     if not names:
         raise NoiseError("the noise plot holds no per-device densities")
+    known = set(names)
     devices = {}
     for name in names:
-        if any(name.startswith(other + ".") for other in names):
+        if any(name[:i] in known for i in range(len("onoise_") + 1, len(name)) if name[i] in "._"):
             continue
-        total = wave[name]
-        parts = [other for other in names if other.startswith(name + ".") and other.lower().endswith(".1overf")]
-        one_over_f = wave[parts[0]] if parts else np.zeros(found.size)
-        white = max(total[-1] ** 2 - one_over_f[-1] ** 2, 0.0)
+        flicker = [name + ".1overf", name + "_1overf"]
+        one_over_f = next((wave[child] for child in flicker if child in known), np.zeros(found.size))
+        white = max(wave[name][-1] ** 2 - one_over_f[-1] ** 2, 0.0)
         devices[name[len("onoise."):]] = (float(white), one_over_f**2)
 
     # the devices must make up the total
@@ -573,7 +594,7 @@ def gate_noise(env, isf):
 
 # Noise of the loop's other blocks
 
-BLOCK_FREQUENCIES = (1e4, 1e9, 10)
+BLOCK_FREQUENCIES = (1e3, 1e9, 10)
 VTUNE_BIAS = 0.9
 
 
@@ -653,10 +674,213 @@ def hold_ktc(env):
     return total
 
 
+# Edge jitter of the reference buffer and the sampler buffer
+
+EDGE_PERIOD = 2.5e-9
+EDGE_WARMUP = 3
+EDGE_KICKS = 4
+EDGE_CHARGE = 1e-15
+EDGE_STEP = 10e-12
+
+# kicked nodes on the sampling edge: vector in the edge deck, edge direction, and the edge that they move
+EDGE_NODES = {
+    "in_b": ("xref.in_b", "fall", "sample_clk"),
+    "in_t": ("xref.in_t", "rise", "sample_clk"),
+    "smp_b": ("xref.smp_b", "fall", "sample_clk"),
+    "sample_clk": ("sample_clk", "rise", "sample_clk"),
+    "lo_tap0": ("lo_tap0", "fall", "sample_out"),
+    "sample_out": ("sample_out", "rise", "sample_out"),
+}
+EDGE_HELD = ["ref_in", "xref.in_b", "xref.in_t", "xref.ref_b", "ref_clk", "xref.smp_b", "sample_clk",
+             "tap0", "lo_tap0", "sample_out"]
+
+
+def edge_circuit(tap_delay):
+    """Reference buffer and tap buffers with their loads, both clocked at EDGE_PERIOD."""
+    period = EDGE_PERIOD
+    taps = " ".join(["tap0"] + [f"tap{k}" for k in range(1, 12)])
+    return [
+        "Vdd vdd 0 {vdd}",
+        "* reference through 50 ohm and the pad, 0.5 ns edges",
+        f"Vref ref_src 0 pulse(0 {{vdd}} 0.5n 0.5n 0.5n {period / 2 - 0.5e-9:.4g} {period:.4g})",
+        "Rref ref_src ref_in 50", "Cpad ref_in 0 1p",
+        "Xref ref_in ref_clk sample_clk vdd 0 ref_buffer",
+        "Cw_sample_clk sample_clk 0 8f", "Cw_ref_clk ref_clk 0 8f", "Cref_clk ref_clk 0 4f",
+        "* tap 0 from a pulse at the ring's edge rate, the other taps low",
+        f"Vtap tap_src 0 pulse(0 {{vdd}} {tap_delay:.4g} 30p 30p {period / 4:.4g} {period:.4g})",
+        "Rtap tap_src tap0 300",
+        *[f"Rlow{k} tap{k} 0 1k" for k in range(1, 12)],
+        f"Xtaps {taps} lo_tap0 lo_tap1 lo_tap2 lo_tap3 sample_out div_out vdd 0 tap_buffers",
+        "Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 lo0 lo1 lo2 lo3 vdd 0 lo_buffers",
+        *[f"XCl{k} lo{k} 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9" for k in range(4)],
+        "Cdivide div_out 0 5f",
+        "* sampler with its bias, transconductor on, icp held near the loop's vtune",
+        "Ven en 0 {vdd}", "Xbias en ib_cp ib_gm vdd 0 bias", "Rcp ib_cp 0 10k",
+        f"Vicp icp 0 {VTUNE_BIAS}",
+        "Xsspd sample_out sample_clk en ib_gm icp vdd 0 sspd",
+    ]
+
+
+def edge_deck(title, lines, stop, saves):
+    return spice.deck(title, "\n".join([
+        *lines, ".options klu", f".tran {EDGE_STEP:.3g} {stop:.4g} 0 {EDGE_STEP:.3g}",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata edge.dat " + " ".join(saves), "quit", ".endc"]))
+
+
+def paired_shifts(edges, positive_kicks, negative_kicks, period):
+    """Edge time in each positive kick's cycle less that in its negative twin's cycle, one period later or more.
+
+    The edges of a driven buffer keep no memory of a kick, so each kick moves the one edge of its cycle.
+    """
+    edges = _array(edges, "edges", 2)
+    positive = _array(positive_kicks, "positive kicks", 1)
+    negative = _array(negative_kicks, "negative kicks", 1)
+    if positive.size != negative.size:
+        raise NoiseError(f"{positive.size} positive kicks against {negative.size} negative ones")
+    if np.any(np.diff(edges) <= 0):
+        raise NoiseError("edges must be strictly increasing")
+
+    def edge_in_cycle(kick):
+        cycle = math.floor(kick / period)
+        inside = edges[(edges >= cycle * period) & (edges < (cycle + 1) * period)]
+        if inside.size != 1:
+            raise NoiseError(f"the cycle of the kick at {kick:.4g} s holds {inside.size} edges, expected one")
+        return inside[0] - cycle * period
+
+    return np.array([edge_in_cycle(p) - edge_in_cycle(n) for p, n in zip(positive, negative)])
+
+
+def edge_run(env):
+    """Kicks along the sampling edge of both buffers; returns each node's kick offsets and sensitivities (s/C)."""
+    vdd = env["vdd"]
+    saves = sorted({f"v({vector})" for vector, _, _ in EDGE_NODES.values()} | {f"v({node})" for node in EDGE_HELD})
+
+    # planning run: crossings and transition times of each node
+    folder = env["dir"] / "edge_plan"
+    spice.run(edge_deck("Edge planning", edge_circuit(0.6e-9), 3 * EDGE_PERIOD, saves), folder)
+    plan = measure.read_wrdata(folder / "edge.dat")
+    t = plan["time"]
+    sample = measure.crossing_times(t, plan["v(sample_clk)"], vdd / 2, "rise")
+    out = measure.crossing_times(t, plan["v(sample_out)"], vdd / 2, "rise")
+    if sample.size < 2 or out.size < 2:
+        raise NoiseError("the edge planning run shows no sampling edge")
+    tap_delay = 0.6e-9 + (sample[1] - out[1])
+
+    # the tap pulse moved so that sample_out crosses at the sampling edge, then crossings in the second cycle
+    spice.run(edge_deck("Edge planning, aligned", edge_circuit(tap_delay), 3 * EDGE_PERIOD, saves), folder)
+    plan = measure.read_wrdata(folder / "edge.dat")
+    t = plan["time"]
+    windows = {}
+    for name, (vector, edge, _) in EDGE_NODES.items():
+        wave = plan[f"v({vector})"]
+        crossing = measure.crossing_times(t, wave, vdd / 2, edge)
+        crossing = crossing[(crossing > EDGE_PERIOD) & (crossing < 2 * EDGE_PERIOD)]
+        early = measure.crossing_times(t, wave, vdd * (0.1 if edge == "rise" else 0.9), edge)
+        late = measure.crossing_times(t, wave, vdd * (0.9 if edge == "rise" else 0.1), edge)
+        early = early[(early > EDGE_PERIOD) & (early < 2 * EDGE_PERIOD)]
+        late = late[(late > EDGE_PERIOD) & (late < 2 * EDGE_PERIOD)]
+        if crossing.size != 1 or early.size != 1 or late.size != 1:
+            raise NoiseError(f"node {name} does not make one clean {edge} in the planning cycle")
+        span = late[0] - early[0]
+        windows[name] = crossing[0] - EDGE_PERIOD + span * np.linspace(-1.5, 0.5, EDGE_KICKS)
+
+    # one kick a cycle, node after node, each offset once with each sign
+    kicks = []
+    cycle = EDGE_WARMUP
+    for name, offsets in windows.items():
+        for offset in offsets:
+            for sign in (1, -1):
+                kicks.append((name, cycle * EDGE_PERIOD + offset, offset, sign * EDGE_CHARGE))
+                cycle += 1
+    stop = (cycle + 1) * EDGE_PERIOD
+    lines = edge_circuit(tap_delay)
+    for name, (vector, _, _) in EDGE_NODES.items():
+        points = ["0 0"]
+        for target, moment, _, charge in kicks:
+            if target == name:
+                peak = charge / KICK_WIDTH
+                points += [f"{moment - KICK_WIDTH:.6e} 0", f"{moment:.6e} {peak:.6e}", f"{moment + KICK_WIDTH:.6e} 0"]
+        lines.append(f"Ikick_{name} 0 {vector} pwl(" + " ".join(points) + ")")
+    print(f"edge run: {len(kicks)} kicks on {len(EDGE_NODES)} buffer nodes over {cycle + 1} cycles", flush=True)
+    folder = env["dir"] / "edge"
+    spice.run(edge_deck("Charge kicks along the sampling edge", lines, stop, saves), folder)
+    wave = measure.read_wrdata(folder / "edge.dat")
+
+    # shift of the edge each node drives: the difference of the two signs at each offset, so that the time
+    # steps that a kick's corners force, the same for both signs, drop out
+    result = {}
+    for name, (_, _, moved) in EDGE_NODES.items():
+        edges = measure.crossing_times(wave["time"], wave[f"v({moved})"], vdd / 2, "rise")
+        mine = [(moment, offset, charge) for target, moment, offset, charge in kicks if target == name]
+        positive = paired_shifts(edges, [m for m, _, c in mine if c > 0], [m for m, _, c in mine if c < 0],
+                                 EDGE_PERIOD)
+        result[name] = {"offset": np.array([o for _, o, c in mine if c > 0]),
+                        "times": np.array([m for m, _, c in mine if c > 0]),
+                        "sensitivity": positive / (2 * EDGE_CHARGE)}
+    return result, wave
+
+
+def edge_noise(env, kicks, wave):
+    """Noise current into each kicked buffer node at the bias of each kick, every listed node held."""
+    lines = [line for line in edge_circuit(0.6e-9) if not line.startswith(("Vref", "Vtap", "Rtap"))]
+    lines += ["Rtap tap_hold tap0 300", "Vtap_hold tap_hold 0 0"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    index = 0
+    order = []
+    for name, data in kicks.items():
+        for moment in data["times"]:
+            for node in EDGE_HELD:
+                value = float(np.interp(moment, wave["time"], wave[f"v({node})"]))
+                control.append(f"alter vh_{node.replace('.', '_')} dc = {value:.6f}")
+            control += [f"noise v(s_{name}) vdummy dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g} 1",
+                        "setplot previous", f"wrdata edge{index:02d}.dat all"]
+            order.append(name)
+            index += 1
+    control += ["quit", ".endc"]
+
+    # held nodes: the kicked ones through current sensors
+    held = []
+    sensed = {vector: name for name, (vector, _, _) in EDGE_NODES.items()}
+    for node in EDGE_HELD:
+        source = f"vh_{node.replace('.', '_')}"
+        if node in sensed:
+            name = sensed[node]
+            held += [f"{source} hh_{name} 0 dc 0", f"Vs_{name} {node} hh_{name} 0", f"Hs_{name} s_{name} 0 Vs_{name} 1"]
+        else:
+            held.append(f"{source} {node} 0 dc 0")
+    body = ["* noise input, unconnected to the outputs", "Vdummy dummy 0 dc 0 ac 1", "Rdummy dummy 0 1k",
+            "Vref_hold ref_src 0 0", *lines, *held, *control]
+    folder = env["dir"] / "edge_noise"
+    spice.run(spice.deck("Buffer noise at the bias points of the sampling edge", "\n".join(body)), folder)
+    densities = [device_densities(read_columns(folder / f"edge{i:02d}.dat")) for i in range(index)]
+    return densities
+
+
+def edge_jitter(kicks, densities):
+    """Edge-time density of the sampling instant from both buffers: (white s^2 per edge, flicker s^2/Hz array)."""
+    variance = {"ref_buffer": 0.0, "sampler_buffer": 0.0}
+    flicker = {"ref_buffer": np.zeros(len(NOISE_FREQUENCIES)), "sampler_buffer": np.zeros(len(NOISE_FREQUENCIES))}
+    position = 0
+    for name, data in kicks.items():
+        group = "ref_buffer" if EDGE_NODES[name][2] == "sample_clk" else "sampler_buffer"
+        count = data["times"].size
+        mine = densities[position:position + count]
+        position += count
+        offset, h = data["offset"], data["sensitivity"]
+        white = np.array([sum(w for w, _ in d.values()) for d in mine])
+        variance[group] += float(np.trapezoid(white / 2 * h**2, offset))
+        for device in set().union(*[d.keys() for d in mine]):
+            amplitude = np.array([np.sqrt(d[device][1]) if device in d else np.zeros(len(NOISE_FREQUENCIES))
+                                  for d in mine])
+            flicker[group] += np.trapezoid(h[:, None] * amplitude, offset, axis=0) ** 2
+    return variance, flicker
+
+
 # Closed-loop shaping
 
 LOWEST_GAIN = 0.68
-GRID = (1e3, 25e6, 600)
+GRID = (1e4, 25e6, 600)
 
 
 def loop_model():
@@ -765,6 +989,10 @@ def budget(env, loop_params, f_out=F_TARGET):
     f_ring = 1 / isf["period"]
     print(f"ring at band {code}: {f_ring / 1e6:.1f} MHz, {np.count_nonzero(np.isfinite(isf['settle']))} settle checks, "
           f"largest settle change {np.nanmax(np.abs(isf['settle'])) * 1e12:.3f} ps", flush=True)
+    table_path = env["dir"] / "kicks.txt"
+    np.savetxt(table_path, np.column_stack([isf["nodes"] == "out", isf["phase"], isf["charges"], isf["shift"],
+                                            isf["settle"], isf["sensitivity"]]),
+               header="on_out phase_rad charge_c shift_s settle_s sensitivity_rad_per_c")
     densities = gate_noise(env, isf)
     parts = ring_noise(isf, densities, grid, stages)
     ring_l = sum(part["white"] + part["flicker"] for part in parts.values())
@@ -787,6 +1015,13 @@ def budget(env, loop_params, f_out=F_TARGET):
     sources["filter"] = ("current", on_grid(*filter_noise(env), grid))
     sources["pump_and_bias"] = ("current", on_grid(*pump_noise(env), grid))
 
+    # reference and sampler buffers, each sampling edge's jitter from kicks and device noise
+    edge_kicks, edge_wave = edge_run(env)
+    variance, edge_flicker = edge_jitter(edge_kicks, edge_noise(env, edge_kicks, edge_wave))
+    for group in ("ref_buffer", "sampler_buffer"):
+        slow = on_grid(NOISE_FREQUENCIES, np.maximum(edge_flicker[group], 1e-60), grid)
+        sources[group] = ("reference", sampled_white(variance[group], f_ref, grid) + slow)
+
     # shaping at the given gain and at the lowest gain of the plan's spread
     shaped = shaped_sources(sources, loop_params, grid)
     table = jitter_table(shaped, grid)
@@ -805,6 +1040,9 @@ def budget(env, loop_params, f_out=F_TARGET):
         "isf_out_dc_rad_per_fc": parts["out"]["isf"].dc * 1e-15,
         "isf_crit_sign_ratio": parts["crit"]["sign_rms"][1] / parts["crit"]["sign_rms"][-1],
         "hold_ktc_mv": ktc_volts * 1e3,
+        "ref_buffer_edge_fs": math.sqrt(variance["ref_buffer"]) * 1e15,
+        "sampler_buffer_edge_fs": math.sqrt(variance["sampler_buffer"]) * 1e15,
+        "kick_drift_ps_per_cycle": isf["drift"] * 1e12,
         "jitter_ps": table["total"] * 1e12,
         "jitter_lowest_gain_ps": table_lowest["total"] * 1e12,
     }

@@ -46,14 +46,25 @@ def test_kick_shifts_doubles_with_the_step():
     assert double == pytest.approx(2 * single, rel=1e-6)
 
 
-def test_kick_shifts_sees_a_late_settling_step():
+def test_kick_shifts_flags_a_late_settling_step():
     period = 2e-9
-    kicks = [1e-9 + 8 * period + 0.5 * period]
-    # half the step on the first edge, the rest on the second
-    edges = edge_train(period, {9: 0.5e-12, 10: 0.5e-12})
+    kicks = [1e-9 + 8 * period + 0.5 * period, 1e-9 + 10 * period + 0.5 * period]
+    settled = nb.kick_shifts(edge_train(period, {9: 1e-12, 11: 1e-12}, count=13), kicks)
+    late = nb.kick_shifts(edge_train(period, {9: 0.5e-12, 10: 0.5e-12, 11: 1e-12}, count=13), kicks)
+    assert np.abs(settled["settle"][0]) < 1e-18
+    assert abs(late["settle"][0]) > 0.1e-12
+
+
+def test_kick_shifts_removes_a_period_drift():
+    period = 2e-9
+    kicks = [1e-9 + (8 + 2 * k) * period + (0.1 + 0.2 * k) * period for k in range(4)]
+    steps = {9: 1e-12, 11: -2e-12, 13: 3e-12, 15: 0.5e-12}
+    edges = edge_train(period, steps, count=17)
+    # the simulated period grows by 0.2 ps once the kicks start
+    edges[9:] += 0.2e-12 * np.arange(1, 9)
     result = nb.kick_shifts(edges, kicks)
-    assert result["shift"][0] == pytest.approx(1e-12, abs=1e-18)
-    assert result["settle"][-1] == pytest.approx(0.0, abs=1e-18)
+    assert result["shift"] == pytest.approx([1e-12, -2e-12, 3e-12, 0.5e-12], abs=1e-17)
+    assert result["drift"] == pytest.approx(0.2e-12, abs=1e-17)
 
 
 def test_kick_shifts_refuses_a_kick_in_the_prelude():
