@@ -4,8 +4,9 @@ SHELL := bash
 CONFIG := signoff/padpulsering.toml
 LOOP_RUN := build/signoff/padpulsering.sim.loop/spec/loop/tt
 TUNING_RUN := build/signoff/padpulsering.sim.tuning/spec/tuning/tt
+NOISE_RUN := build/signoff/padpulsering.sim.noise/spec/noise/tt
 
-.PHONY: lock tuning test unit signoff clean
+.PHONY: lock tuning noise test unit signoff clean
 
 # main job: the closed transistor loop at tt, and its plot
 lock:
@@ -16,6 +17,11 @@ lock:
 tuning:
 	signoff sim $(CONFIG) tuning --corner tt
 	python3 scripts/plot_tuning.py $(TUNING_RUN) doc/plots/tuning.png
+
+# noise budget at tt, and its plot
+noise:
+	signoff sim $(CONFIG) noise --corner tt
+	python3 scripts/plot_phase_noise.py $(NOISE_RUN) doc/plots/phase_noise.png
 
 # the tests: measurement code, then the whole sign-off and the open items
 test: unit signoff

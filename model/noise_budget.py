@@ -30,6 +30,7 @@ CRIT_KICKS = 20
 OUT_KICKS = 10
 CRIT_CHARGE = 8e-15
 OUT_CHARGE = 4e-15
+LINEARITY_FACTOR = 2
 KICK_WIDTH = 10e-12
 STEPS_PER_CYCLE = 100
 
@@ -447,6 +448,13 @@ def isf_run(env, code, period):
             index = crit_order[crit_next]
             kicks.append(("crit", crit_phases[index], CRIT_CHARGE * (-1) ** index))
             crit_next += 1
+
+    # two crit phases kicked again with twice the charge and the other sign, a check of linearity
+    crit_indices = [k for k, kick in enumerate(kicks) if kick[0] == "crit"]
+    latest = max(crit_indices, key=lambda k: kicks[k][1])
+    plateau = min(crit_indices, key=lambda k: abs(kicks[k][1] - 1.5 * np.pi))
+    repeat_of = [-1] * len(kicks) + [latest, plateau]
+    kicks += [("crit", kicks[k][1], -LINEARITY_FACTOR * kicks[k][2]) for k in (latest, plateau)]
     times = [first + (PRELUDE + KICK_SPACING * k) * period + phase / (2 * np.pi) * period
              for k, (_, phase, _) in enumerate(kicks)]
     stop = times[-1] + (KICK_SPACING + 0.5) * period
@@ -475,7 +483,7 @@ def isf_run(env, code, period):
     # bias waves over one kick-free cycle of the prelude
     start = edges[2 + PRELUDE - 2]
     return {"nodes": nodes, "charges": charges, "phase": result["phase"], "shift": result["shift"],
-            "drift": result["drift"],
+            "drift": result["drift"], "repeat_of": np.array(repeat_of),
             "settle": result["settle"], "sensitivity": sensitivity, "period": result["period"],
             "wave": wave, "vectors": vectors, "bias_start": start}
 
@@ -950,7 +958,7 @@ def ring_noise(isf, densities, offsets, stages):
     """Free-running phase noise of the ring, L(offset), white and flicker parts summed over crit and out."""
     parts = {}
     for node in ("crit", "out"):
-        chosen = np.flatnonzero(isf["nodes"] == node)
+        chosen = np.flatnonzero((isf["nodes"] == node) & (isf["repeat_of"] < 0))
         sensitivity = Isf(isf["phase"][chosen], isf["sensitivity"][chosen])
         white = np.array([sum(density[0] for density in densities[i].values()) for i in chosen])
         devices = sorted(set().union(*[densities[i].keys() for i in chosen]))
@@ -958,14 +966,16 @@ def ring_noise(isf, densities, offsets, stages):
                                      else np.zeros(len(NOISE_FREQUENCIES)) for i in chosen]) for device in devices}
         white_part, flicker_part = ring_phase_noise(offsets, sensitivity, isf["phase"][chosen], white, flicker,
                                                     NOISE_FREQUENCIES, stages)
-
-        # the same from the kicks of each sign alone, a check of linearity
-        signs = {}
-        for sign in (1, -1):
-            mine = chosen[np.sign(isf["charges"][chosen]) == sign]
-            signs[sign] = Isf(isf["phase"][mine], isf["sensitivity"][mine]).rms if mine.size >= 4 else float("nan")
-        parts[node] = {"isf": sensitivity, "white": white_part, "flicker": flicker_part, "sign_rms": signs}
+        parts[node] = {"isf": sensitivity, "white": white_part, "flicker": flicker_part}
     return parts
+
+
+def linearity(isf):
+    """Sensitivity from each repeated kick (twice the charge, other sign) over that of its original."""
+    repeats = np.flatnonzero(isf["repeat_of"] >= 0)
+    if repeats.size == 0:
+        raise NoiseError("the kick run holds no repeated kick to check linearity")
+    return isf["sensitivity"][repeats] / isf["sensitivity"][isf["repeat_of"][repeats]]
 
 
 def stage_count():
@@ -978,8 +988,19 @@ def stage_count():
 
 
 def budget(env, loop_params, f_out=F_TARGET):
-    """Phase noise and jitter of the loop at one corner; figures in a dict, spectra under 'spectra'."""
+    """Phase noise and jitter of the loop at one corner.
+
+    env is the corner from spice.corner(); loop_params the linear loop model's params dict for this corner.
+    Returns a dict of figures (names as printed, jitter in ps, phase noise in dBc/Hz) and, under 'spectra', the
+    output phase noise of each source on the frequency grid. Every figure is an estimate from simulated
+    sensitivities and device noise.
+    """
     start = cpu_seconds()
+    if not isinstance(loop_params, dict):
+        raise NoiseError(f"loop_params must be a dict, got {type(loop_params).__name__}")
+    for key in ("f_ref_hz", "slope_v_per_s", "tau_s", "kv_rel_per_v"):
+        _positive(loop_params.get(key), f"loop_params[{key!r}]")
+    loop_model().transfer(loop_params, np.array([1e6]))
     grid = frequency_grid()
     stages = stage_count()
 
@@ -991,8 +1012,8 @@ def budget(env, loop_params, f_out=F_TARGET):
           f"largest settle change {np.nanmax(np.abs(isf['settle'])) * 1e12:.3f} ps", flush=True)
     table_path = env["dir"] / "kicks.txt"
     np.savetxt(table_path, np.column_stack([isf["nodes"] == "out", isf["phase"], isf["charges"], isf["shift"],
-                                            isf["settle"], isf["sensitivity"]]),
-               header="on_out phase_rad charge_c shift_s settle_s sensitivity_rad_per_c")
+                                            isf["settle"], isf["sensitivity"], isf["repeat_of"]]),
+               header="on_out phase_rad charge_c shift_s settle_s sensitivity_rad_per_c repeat_of")
     densities = gate_noise(env, isf)
     parts = ring_noise(isf, densities, grid, stages)
     ring_l = sum(part["white"] + part["flicker"] for part in parts.values())
@@ -1038,7 +1059,8 @@ def budget(env, loop_params, f_out=F_TARGET):
         "isf_crit_dc_rad_per_fc": parts["crit"]["isf"].dc * 1e-15,
         "isf_out_rms_rad_per_fc": parts["out"]["isf"].rms * 1e-15,
         "isf_out_dc_rad_per_fc": parts["out"]["isf"].dc * 1e-15,
-        "isf_crit_sign_ratio": parts["crit"]["sign_rms"][1] / parts["crit"]["sign_rms"][-1],
+        "isf_linearity_min": float(np.min(linearity(isf))),
+        "isf_linearity_max": float(np.max(linearity(isf))),
         "hold_ktc_mv": ktc_volts * 1e3,
         "ref_buffer_edge_fs": math.sqrt(variance["ref_buffer"]) * 1e15,
         "sampler_buffer_edge_fs": math.sqrt(variance["sampler_buffer"]) * 1e15,

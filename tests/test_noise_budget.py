@@ -317,3 +317,54 @@ def test_read_columns_refuses_garbled_files(tmp_path):
     short.write_text("frequency onoise_spectrum\n1e4\n")
     with pytest.raises(nb.NoiseError):
         nb.read_columns(short)
+
+
+# driven buffer edges
+
+def test_paired_shifts_take_the_difference_of_the_signs():
+    period = 2.5e-9
+    # edges at 0.8 ns into each cycle, moved by +1 ps in cycle 3 and -1 ps in cycle 4, 0.3 ps in both by the grid
+    edges = 0.8e-9 + period * np.arange(8)
+    edges[3] += 1.3e-12
+    edges[4] += -0.7e-12
+    shifts = nb.paired_shifts(edges, [3 * period + 0.7e-9], [4 * period + 0.7e-9], period)
+    assert shifts == pytest.approx([2e-12], abs=1e-18)
+
+
+def test_paired_shifts_refuse_a_cycle_without_its_edge():
+    period = 2.5e-9
+    edges = 0.8e-9 + period * np.array([0, 1, 2, 4, 5])
+    with pytest.raises(nb.NoiseError):
+        nb.paired_shifts(edges, [3 * period + 0.7e-9], [4 * period + 0.7e-9], period)
+    with pytest.raises(nb.NoiseError):
+        nb.paired_shifts(edges, [1e-9, 2e-9], [4e-9], period)
+
+
+def test_edge_jitter_known_answer():
+    # a flat sensitivity of 2 ps/fC over 100 ps under 1e-23 A^2/Hz of white noise
+    offsets = np.linspace(0, 100e-12, 4)
+    kicks = {"in_b": {"offset": offsets, "times": offsets, "sensitivity": np.full(4, 2e-12 / 1e-15)},
+             "sample_out": {"offset": offsets, "times": offsets, "sensitivity": np.full(4, 1e-12 / 1e-15)}}
+    flicker = np.zeros(len(nb.NOISE_FREQUENCIES))
+    densities = [{"m1": (1e-23, flicker)}] * 8
+    variance, slow = nb.edge_jitter(kicks, densities)
+    assert variance["ref_buffer"] == pytest.approx(1e-23 / 2 * (2e3) ** 2 * 100e-12, rel=1e-9)
+    assert variance["sampler_buffer"] == pytest.approx(variance["ref_buffer"] / 4, rel=1e-9)
+    assert np.all(slow["ref_buffer"] == 0)
+
+
+def test_budget_refuses_garbled_loop_params(monkeypatch):
+    monkeypatch.setitem(sys.modules, "loop_linear", StandInLoop())
+    with pytest.raises(nb.NoiseError):
+        nb.budget({}, {"f_ref_hz": 50e6, "slope_v_per_s": 8e9, "tau_s": 0.5e-9})
+    with pytest.raises(nb.NoiseError):
+        nb.budget({}, {"f_ref_hz": 50e6, "slope_v_per_s": "fast", "tau_s": 0.5e-9, "kv_rel_per_v": 0.2})
+    with pytest.raises(nb.NoiseError):
+        nb.budget({}, [50e6])
+
+
+def test_linearity_compares_each_repeat_with_its_original():
+    isf = {"sensitivity": np.array([2.0, -1.0, 3.0, 1.8, -1.0]), "repeat_of": np.array([-1, -1, -1, 0, 1])}
+    assert nb.linearity(isf) == pytest.approx([0.9, 1.0])
+    with pytest.raises(nb.NoiseError):
+        nb.linearity({"sensitivity": np.ones(3), "repeat_of": np.array([-1, -1, -1])})

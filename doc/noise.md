@@ -1,0 +1,86 @@
+# Noise budget
+
+The noise budget in `model/noise_budget.py` estimates the phase noise of the free-running ring and the integrated
+jitter of the locked loop from 10 kHz to 25 MHz at 500 MHz. Every figure it gives is an estimate from simulated
+sensitivities and device noise. No transient here carries noise, so nothing in it is a measured random jitter.
+
+## Method
+
+You get the ring's phase noise in three steps, after Hajimiri and Lee ("A General Theory of Phase Noise in
+Electrical Oscillators").
+
+1. The script finds a band near 500 MHz from one short run that steps the ring between two band codes, and takes
+   the code on the straight line through them. It then runs one planning cycle at that code.
+2. One transient of the ring with its tap and LO buffers carries 32 small charge kicks, each a 20 ps triangle of
+   current into one gate. Twenty go into crit (8 fC, under 3% of its charge swing) and ten into the gate's output
+   (4 fC). Half of each node's kicks are spread over the cycle and half over that node's edges, and the sign
+   alternates from one phase to the next. Two crit phases are kicked again with twice the charge and the other
+   sign, which checks that the kicks are small enough to be linear. The kicks come two cycles apart, and a least-squares fit of the edges of
+   tap 0 gives the lasting shift of each kick together with a slow drift of the simulated period, which the kicks'
+   own time steps cause. The shift per charge, as a function of the kick's phase, is the impulse sensitivity
+   function h of that node in radians per coulomb.
+3. At the phase of each kick, a `.noise` analysis (default solver, since KLU breaks `.noise`) holds every port of
+   one pulse gate and its reset node at the voltages of a kick-free cycle and reads the noise current into the
+   kicked node through a current sensor, device by device and with the 1/f part apart. White noise folds with
+   the rms of h times the noise envelope, and each device's flicker noise with the mean of h times its own
+   envelope, so a node that holds its charge between edges turns flicker into close-in phase noise.
+
+The other sources come from `.noise` of their own blocks at the bias of lock.
+
+| Source | How it is found | Path to the output |
+|---|---|---|
+| Ring | impulse sensitivity and gate noise, twelve gates | oscillator, through 1/(1 + G) |
+| Reference buffer | paired kicks of both signs along the sampling edge, `.noise` at each kick's bias | reference, through the closed loop |
+| Sampler buffer | the same, on the tap inverter and the sampler gate | reference, through the closed loop |
+| Hold capacitor | `.noise` of the tracking sampler integrated to 1 THz (its kT/C), over the sampled slope S | reference, through the closed loop |
+| Transconductor | `.noise` with its window and held input set by sources, passed for τ of each reference period | current into vtune |
+| Filter resistor | short-circuit noise current of the loop filter into vtune | current into vtune |
+| Pump and bias | the pump in lock (dead zone on, no pulse) fed by the bias block | current into vtune |
+
+The closed-loop transfers come from the linear loop model (`loop_linear`), which the budget imports by its module
+name. The budget integrates each shaped source from 10 kHz to 25 MHz and adds them in power. It gives the figures
+at the gain of the loop parameters that it is handed and at 0.68 of that gain, the lowest product of the loop
+factors that the architecture allows.
+
+## Running it
+
+The blocks bench calls `budget(env, loop_params)` with the corner from `spice.corner()` and the loop model's
+parameters for that corner. It returns a dict of the figures below and, under `spectra`, the output phase noise of
+each source. On its own you run the budget as a command bench, which uses the nominal loop of the linear loop model.
+
+```
+signoff sim signoff/padpulsering.toml noise --corner tt
+python3 scripts/plot_phase_noise.py build/signoff/padpulsering.sim.noise/spec/noise/tt doc/plots/phase_noise.png
+```
+
+`make noise` does both at tt. The budget takes about 5 CPU-minutes a corner and prints its own CPU time.
+
+| Figure | Meaning |
+|---|---|
+| ring_pn_1mhz_dbc | Free-running ring phase noise at 1 MHz, flicker included, in dBc/Hz |
+| ring_pn_white_1mhz_dbc, ring_pn_flicker_1mhz_dbc | Its white and flicker parts |
+| isf_crit_rms_rad_per_fc, isf_crit_dc_rad_per_fc | Rms and mean of h on crit, in radians per fC |
+| isf_out_rms_rad_per_fc, isf_out_dc_rad_per_fc | The same on the gate's output |
+| isf_linearity_min, isf_linearity_max | h from two crit kicks repeated with twice the charge and the other sign, over h from the originals: 1 when the kicks are linear |
+| kick_drift_ps_per_cycle | Drift of the simulated period that the fit removed |
+| hold_ktc_mv | Rms noise on the hold capacitor |
+| ref_buffer_edge_fs, sampler_buffer_edge_fs | Rms white jitter of one sampling edge from each buffer |
+| jitter_ps, jitter_lowest_gain_ps | Integrated jitter, 10 kHz to 25 MHz, at the given gain and at 0.68 of it |
+| jitter_SOURCE_ps | Each source's share |
+| noise_cpu_s | CPU seconds of the whole budget |
+
+## Results
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Ring phase noise at 1 MHz | | | | noise bench, schematic, estimate |
+
+## What the estimate leaves out
+
+The gate's noise is read with its ports and reset node held, so noise that reaches crit through the reset chain
+or the previous gate's input is counted only as that gate's own output noise. The buffers' kick windows span one
+and a half transition times before each node's crossing and half of one after it, and sensitivity outside them is
+taken as zero. The transconductor's noise is that of the open window at the midpoint, passed for the share τ/T of
+each period, with its 1/f part passed as the square of that share. The LO buffers after the sampler tap, the
+divider and the helper's phase detector are outside the budget, because they are outside the locked loop or silent
+in lock.
