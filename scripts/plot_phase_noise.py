@@ -50,7 +50,7 @@ def main(run_folder, output):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise by source, {corner}: estimate from simulated\n"
                    "sensitivities and device noise (schematic, noise budget)", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
+    axes.legend(fontsize=6, ncol=2, loc="lower left")
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
