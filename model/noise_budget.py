@@ -28,7 +28,7 @@ PRELUDE = 6
 KICK_SPACING = 2
 CRIT_KICKS = 20
 OUT_KICKS = 10
-CRIT_CHARGE = 8e-15
+CRIT_CHARGE = 4e-15
 OUT_CHARGE = 4e-15
 LINEARITY_FACTOR = 2
 KICK_WIDTH = 10e-12
@@ -449,15 +449,25 @@ def isf_run(env, code, period):
             kicks.append(("crit", crit_phases[index], CRIT_CHARGE * (-1) ** index))
             crit_next += 1
 
-    # two crit phases kicked again with twice the charge and the other sign, a check of linearity
+    # two crit phases kicked again with twice the charge and the other sign, a check of linearity; they sit away
+    # from crit's fall and inside the sequence, so that each has the same settling as the others
     crit_indices = [k for k, kick in enumerate(kicks) if kick[0] == "crit"]
-    latest = max(crit_indices, key=lambda k: kicks[k][1])
-    plateau = min(crit_indices, key=lambda k: abs(kicks[k][1] - 1.5 * np.pi))
-    repeat_of = [-1] * len(kicks) + [latest, plateau]
-    kicks += [("crit", kicks[k][1], -LINEARITY_FACTOR * kicks[k][2]) for k in (latest, plateau)]
+    chosen = [min(crit_indices, key=lambda k: abs(kicks[k][1] - target)) for target in (1.5 * np.pi, 0.75 * np.pi)]
+    places = {len(kicks) // 3: chosen[0], 2 * len(kicks) // 3: chosen[1]}
+    sequence, repeat_of, position = [], [], {}
+    for k, kick in enumerate(kicks):
+        if k in places:
+            original = places[k]
+            sequence.append(("crit", kicks[original][1], -LINEARITY_FACTOR * kicks[original][2]))
+            repeat_of.append(original)
+        position[k] = len(sequence)
+        sequence.append(kick)
+        repeat_of.append(-1)
+    repeat_of = [position[r] if r >= 0 else -1 for r in repeat_of]
+    kicks = sequence
     times = [first + (PRELUDE + KICK_SPACING * k) * period + phase / (2 * np.pi) * period
              for k, (_, phase, _) in enumerate(kicks)]
-    stop = times[-1] + (KICK_SPACING + 0.5) * period
+    stop = times[-1] + (KICK_SPACING + 1.5) * period
 
     # kick sources
     lines = []
