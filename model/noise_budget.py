@@ -164,6 +164,36 @@ class Isf:
         return float(np.sqrt(np.mean(self.grid()[1] ** 2)))
 
 
+def kick_offset(phases, shifts, charges):
+    """The part of each kick's edge shift that does not follow its charge, from the smoothness of h.
+
+    A kick's corners force time steps that move the simulated edges by the same small amount whatever the
+    kick's sign. With the sign alternating from one phase to the next, that offset shows as a zigzag in
+    shift / charge; each kick's offset is what makes it agree with the line through its two neighbours in phase,
+    and the median over the kicks is returned (s).
+    """
+    phases = _array(phases, "phases", 3)
+    shifts = _array(shifts, "shifts", 3)
+    charges = _array(charges, "charges", 3)
+    if not phases.size == shifts.size == charges.size or np.any(charges == 0):
+        raise NoiseError("each kick needs a phase, a shift and a non-zero charge")
+    order = np.argsort(phases)
+    theta, per_charge, inverse = phases[order], shifts[order] / charges[order], 1 / charges[order]
+
+    # neighbours around the cycle, weighted by their distance in phase
+    before = np.roll(np.arange(theta.size), 1)
+    after = np.roll(np.arange(theta.size), -1)
+    gap_before = np.mod(theta - theta[before], 2 * np.pi)
+    gap_after = np.mod(theta[after] - theta, 2 * np.pi)
+    weight = gap_before / (gap_before + gap_after)
+    a = per_charge - ((1 - weight) * per_charge[before] + weight * per_charge[after])
+    b = inverse - ((1 - weight) * inverse[before] + weight * inverse[after])
+    usable = np.abs(b) > 0.5 * np.max(np.abs(b))
+    if np.count_nonzero(usable) < 3:
+        raise NoiseError("too few kicks have neighbours of the other sign to find the offset")
+    return float(np.median(a[usable] / b[usable]))
+
+
 def isf_from_kicks(shifts, charges, period):
     """Sensitivity in rad/C from edge shifts: a later edge is a phase lag, so h = -2 pi shift / (T q)."""
     shifts = _array(shifts, "shifts")
@@ -488,12 +518,19 @@ def isf_run(env, code, period):
     result = kick_shifts(edges[2:], times)
     nodes = np.array([target for target, _, _ in kicks])
     charges = np.array([charge for _, _, charge in kicks])
-    sensitivity = isf_from_kicks(result["shift"], charges, result["period"])
+    originals = np.array(repeat_of) < 0
+    shifts = result["shift"].copy()
+    offsets = {}
+    for name in ("crit", "out"):
+        mine = (nodes == name) & originals
+        offsets[name] = kick_offset(result["phase"][mine], shifts[mine], charges[mine])
+        shifts[nodes == name] -= offsets[name]
+    sensitivity = isf_from_kicks(shifts, charges, result["period"])
 
     # bias waves over one kick-free cycle of the prelude
     start = edges[2 + PRELUDE - 2]
     return {"nodes": nodes, "charges": charges, "phase": result["phase"], "shift": result["shift"],
-            "drift": result["drift"], "repeat_of": np.array(repeat_of),
+            "drift": result["drift"], "repeat_of": np.array(repeat_of), "offsets": offsets,
             "settle": result["settle"], "sensitivity": sensitivity, "period": result["period"],
             "wave": wave, "vectors": vectors, "bias_start": start}
 
@@ -1075,6 +1112,8 @@ def budget(env, loop_params, f_out=F_TARGET):
         "ref_buffer_edge_fs": math.sqrt(variance["ref_buffer"]) * 1e15,
         "sampler_buffer_edge_fs": math.sqrt(variance["sampler_buffer"]) * 1e15,
         "kick_drift_ps_per_cycle": isf["drift"] * 1e12,
+        "kick_offset_crit_ps": isf["offsets"]["crit"] * 1e12,
+        "kick_offset_out_ps": isf["offsets"]["out"] * 1e12,
         "jitter_ps": table["total"] * 1e12,
         "jitter_lowest_gain_ps": table_lowest["total"] * 1e12,
     }

@@ -368,3 +368,19 @@ def test_linearity_compares_each_repeat_with_its_original():
     assert nb.linearity(isf) == pytest.approx([0.9, 1.0])
     with pytest.raises(nb.NoiseError):
         nb.linearity({"sensitivity": np.ones(3), "repeat_of": np.array([-1, -1, -1])})
+
+
+def test_kick_offset_is_found_and_removed():
+    # a smooth h with alternating kick signs and an offset of 0.4 ps on every shift
+    phases = (np.arange(20) + 0.5) * 2 * np.pi / 20
+    charges = 4e-15 * (-1.0) ** np.arange(20)
+    true_shift = (1e-3 + 0.5e-3 * np.sin(phases)) * charges
+    found = nb.kick_offset(phases[::-1], (true_shift + 0.4e-12)[::-1], charges[::-1])
+    assert found == pytest.approx(0.4e-12, rel=0.05)
+    assert nb.kick_offset(phases, true_shift - 0.2e-12, charges) == pytest.approx(-0.2e-12, rel=0.05)
+
+
+def test_kick_offset_needs_both_signs():
+    phases = (np.arange(10) + 0.5) * 2 * np.pi / 10
+    with pytest.raises(nb.NoiseError):
+        nb.kick_offset(phases, np.full(10, 1e-12), np.full(10, 4e-15))
