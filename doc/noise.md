@@ -12,12 +12,15 @@ Electrical Oscillators").
 1. The script finds a band near 500 MHz from one short run that steps the ring between two band codes, and takes
    the code on the straight line through them. It then runs one planning cycle at that code.
 2. One transient of the ring with its tap and LO buffers carries 32 small charge kicks, each a 20 ps triangle of
-   current into one gate. Twenty go into crit (8 fC, under 3% of its charge swing) and ten into the gate's output
-   (4 fC). Half of each node's kicks are spread over the cycle and half over that node's edges, and the sign
-   alternates from one phase to the next. Two crit phases are kicked again with twice the charge and the other
-   sign, which checks that the kicks are small enough to be linear. The kicks come two cycles apart, and a least-squares fit of the edges of
+   current into one gate. Twenty go into crit (4 fC, under 2% of its charge swing at tt) and ten into the gate's
+   output (2 fC, about 4% of its swing). Half of each node's kicks are spread over the cycle and half over that node's edges, and the sign
+   alternates from one phase to the next. Two crit phases, one on the precharged plateau and one in the reset, are
+   kicked again within the sequence with twice the charge and the other sign, which checks that the kicks are small
+   enough to be linear. The kicks come two cycles apart, and a least-squares fit of the edges of
    tap 0 gives the lasting shift of each kick together with a slow drift of the simulated period, which the kicks'
-   own time steps cause. The shift per charge, as a function of the kick's phase, is the impulse sensitivity
+   own time steps cause. The same time steps move each kick's edges by a fraction of a picosecond whatever its
+   sign, which shows as a zigzag between neighbouring phases, and the script takes out the offset that makes each
+   kick agree with its two neighbours (the median over the kicks of each node). The shift per charge, as a function of the kick's phase, is the impulse sensitivity
    function h of that node in radians per coulomb.
 3. At the phase of each kick, a `.noise` analysis (default solver, since KLU breaks `.noise`) holds every port of
    one pulse gate and its reset node at the voltages of a kick-free cycle and reads the noise current into the
@@ -63,6 +66,7 @@ python3 scripts/plot_phase_noise.py build/signoff/padpulsering.sim.noise/spec/no
 | isf_out_rms_rad_per_fc, isf_out_dc_rad_per_fc | The same on the gate's output |
 | isf_linearity_min, isf_linearity_max | h from two crit kicks repeated with twice the charge and the other sign, over h from the originals: 1 when the kicks are linear |
 | kick_drift_ps_per_cycle | Drift of the simulated period that the fit removed |
+| kick_offset_crit_ps, kick_offset_out_ps | Sign-independent shift of each kick that was taken out |
 | hold_ktc_mv | Rms noise on the hold capacitor |
 | ref_buffer_edge_fs, sampler_buffer_edge_fs | Rms white jitter of one sampling edge from each buffer |
 | jitter_ps, jitter_lowest_gain_ps | Integrated jitter, 10 kHz to 25 MHz, at the given gain and at 0.68 of it |
