@@ -479,10 +479,11 @@ def isf_run(env, code, period):
             kicks.append(("crit", crit_phases[index], CRIT_CHARGE * (-1) ** index))
             crit_next += 1
 
-    # two crit phases kicked again with twice the charge and the other sign, a check of linearity; they sit away
-    # from crit's fall and inside the sequence, so that each has the same settling as the others
+    # two crit phases on the precharged plateau kicked again with twice the charge and the other sign, a check of
+    # linearity; they sit inside the sequence, so that each has the same settling as the others. The end of the
+    # reset is no place for them, since there h turns from zero to its plateau within a few degrees.
     crit_indices = [k for k, kick in enumerate(kicks) if kick[0] == "crit"]
-    chosen = [min(crit_indices, key=lambda k: abs(kicks[k][1] - target)) for target in (1.5 * np.pi, 0.75 * np.pi)]
+    chosen = [min(crit_indices, key=lambda k: abs(kicks[k][1] - target)) for target in (1.5 * np.pi, 1.2 * np.pi)]
     places = {len(kicks) // 3: chosen[0], 2 * len(kicks) // 3: chosen[1]}
     sequence, repeat_of, position = [], [], {}
     for k, kick in enumerate(kicks):

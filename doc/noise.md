@@ -14,7 +14,7 @@ Electrical Oscillators").
 2. One transient of the ring with its tap and LO buffers carries 32 small charge kicks, each a 20 ps triangle of
    current into one gate. Twenty go into crit (4 fC, under 2% of its charge swing at tt) and ten into the gate's
    output (2 fC, about 4% of its swing). Half of each node's kicks are spread over the cycle and half over that node's edges, and the sign
-   alternates from one phase to the next. Two crit phases, one on the precharged plateau and one in the reset, are
+   alternates from one phase to the next. Two crit phases on the precharged plateau are
    kicked again within the sequence with twice the charge and the other sign, which checks that the kicks are small
    enough to be linear. The kicks come two cycles apart, and a least-squares fit of the edges of
    tap 0 gives the lasting shift of each kick together with a slow drift of the simulated period, which the kicks'
