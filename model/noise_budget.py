@@ -435,6 +435,33 @@ def kick_phases(wave, node, start, period, count):
     return 2 * np.pi * np.interp(targets, cumulative, np.arange(513) / 512)
 
 
+def held_phases(wave, crit, reset, start, period, vdd):
+    """Phases at 30% and 70% through the longest stretch in which crit is precharged and its reset is off."""
+    t = wave["time"]
+    grid = np.arange(720) / 720
+    crit_level = np.interp(start + grid * period, t, wave[crit])
+    reset_level = np.interp(start + grid * period, t, wave[reset])
+    held = (crit_level > 0.9 * vdd) & (reset_level > 0.9 * vdd)
+    if held.all() or not held.any():
+        raise NoiseError("the planning cycle shows no stretch in which crit is held by its keeper alone")
+
+    # longest run of held samples around the cycle
+    begin = int(np.argmin(held))
+    rolled = np.roll(held, -begin)
+    best, length, run_start = (0, 0), 0, 0
+    for index, value in enumerate(rolled):
+        if value:
+            if length == 0:
+                run_start = index
+            length += 1
+            if length > best[1]:
+                best = (run_start, length)
+        else:
+            length = 0
+    first, length = best
+    return [2 * np.pi * (((begin + first + share * length) / 720) % 1.0) for share in (0.3, 0.7)]
+
+
 def strided_order(count):
     """A visiting order of count phases that jumps around the cycle, so that kicks next in phase lie apart in time."""
     stride = next(s for s in range(max(3, count // 3) | 1, count + 2, 2) if math.gcd(s, count) == 1)
@@ -479,11 +506,14 @@ def isf_run(env, code, period):
             kicks.append(("crit", crit_phases[index], CRIT_CHARGE * (-1) ** index))
             crit_next += 1
 
-    # two crit phases on the precharged plateau kicked again with twice the charge and the other sign, a check of
-    # linearity; they sit inside the sequence, so that each has the same settling as the others. The end of the
-    # reset is no place for them, since there h turns from zero to its plateau within a few degrees.
+    # two crit phases kicked again with twice the charge and the other sign, a check of linearity. They lie where the
+    # keeper alone holds crit, since at the end of the reset h turns from zero to its plateau within a few degrees,
+    # and they sit inside the sequence, so that each has the same settling as the others.
     crit_indices = [k for k, kick in enumerate(kicks) if kick[0] == "crit"]
-    chosen = [min(crit_indices, key=lambda k: abs(kicks[k][1] - target)) for target in (1.5 * np.pi, 1.2 * np.pi)]
+    targets = held_phases(plan, crit, vectors["inside:rst"], edges[3], period, vdd)
+    chosen = [min(crit_indices, key=lambda k: abs(np.angle(np.exp(1j * (kicks[k][1] - target))))) for target in targets]
+    if chosen[0] == chosen[1]:
+        raise NoiseError("both linearity repeats fall on the same kick")
     places = {len(kicks) // 3: chosen[0], 2 * len(kicks) // 3: chosen[1]}
     sequence, repeat_of, position = [], [], {}
     for k, kick in enumerate(kicks):

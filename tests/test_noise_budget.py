@@ -384,3 +384,32 @@ def test_kick_offset_needs_both_signs():
     phases = (np.arange(10) + 0.5) * 2 * np.pi / 10
     with pytest.raises(nb.NoiseError):
         nb.kick_offset(phases, np.full(10, 1e-12), np.full(10, 4e-15))
+
+
+def test_held_phases_lie_where_the_keeper_alone_holds_crit():
+    period = 2e-9
+    t = np.linspace(0, 2 * period, 4001)
+    fraction = (t / period) % 1.0
+    # crit high from 0.2 to 0.9 of the cycle, reset off from 0.4 to 0.95: held from 0.4 to 0.9
+    wave = {"time": t, "crit": np.where((fraction > 0.2) & (fraction < 0.9), 1.8, 0.0),
+            "rst": np.where((fraction > 0.4) & (fraction < 0.95), 1.8, 0.0)}
+    phases = nb.held_phases(wave, "crit", "rst", 0.0, period, 1.8)
+    assert np.array(phases) / (2 * np.pi) == pytest.approx([0.55, 0.75], abs=0.003)
+
+
+def test_held_phases_wrap_around_the_cycle():
+    period = 2e-9
+    t = np.linspace(0, 2 * period, 4001)
+    fraction = (t / period) % 1.0
+    # held from 0.8 through the cycle's end to 0.2
+    held = (fraction > 0.8) | (fraction < 0.2)
+    wave = {"time": t, "crit": np.where(held, 1.8, 0.0), "rst": np.full(t.size, 1.8)}
+    phases = nb.held_phases(wave, "crit", "rst", 0.0, period, 1.8)
+    assert np.array(phases) / (2 * np.pi) == pytest.approx([0.92, 0.08], abs=0.003)
+
+
+def test_held_phases_refuse_a_cycle_without_a_hold():
+    t = np.linspace(0, 4e-9, 2001)
+    wave = {"time": t, "crit": np.full(t.size, 1.8), "rst": np.zeros(t.size)}
+    with pytest.raises(nb.NoiseError):
+        nb.held_phases(wave, "crit", "rst", 0.0, 2e-9, 1.8)
