@@ -6,23 +6,25 @@ sensitivities and device noise. No transient here carries noise, so nothing in i
 
 ## Method
 
-You get the ring's phase noise in three steps, after Hajimiri and Lee ("A General Theory of Phase Noise in
+You get the ring's phase noise in four steps, after Hajimiri and Lee ("A General Theory of Phase Noise in
 Electrical Oscillators").
 
 1. The script finds a band near 500 MHz from one short run that steps the ring between two band codes, and takes
-   the code on the straight line through them. It then runs one planning cycle at that code.
+   the code on the straight line through them. A short planning run at that code gives the edge times and the
+   shape of each node's waveform.
 2. One transient of the ring with its tap and LO buffers carries 32 small charge kicks, each a 20 ps triangle of
    current into one gate. Twenty go into crit (4 fC, under 2% of its charge swing at tt) and ten into the gate's
-   output (2 fC, about 4% of its swing). Half of each node's kicks are spread over the cycle and half over that node's edges, and the sign
-   alternates from one phase to the next. Two crit phases on the precharged plateau are
-   kicked again within the sequence with twice the charge and the other sign, which checks that the kicks are small
-   enough to be linear. The kicks come two cycles apart, and a least-squares fit of the edges of
-   tap 0 gives the lasting shift of each kick together with a slow drift of the simulated period, which the kicks'
-   own time steps cause. The same time steps move each kick's edges by a fraction of a picosecond whatever its
-   sign, which shows as a zigzag between neighbouring phases, and the script takes out the offset that makes each
-   kick agree with its two neighbours (the median over the kicks of each node). The shift per charge, as a function of the kick's phase, is the impulse sensitivity
-   function h of that node in radians per coulomb.
-3. At the phase of each kick, a `.noise` analysis (default solver, since KLU breaks `.noise`) holds every port of
+   output (2 fC, about 4% of its swing). Half of each node's kicks are spread over the cycle and half over that
+   node's edges, and the sign alternates from one phase to the next. Two crit phases where the keeper alone holds
+   crit (precharged, reset off) are kicked again within the sequence with twice the charge and the other sign,
+   which checks that the kicks are small enough to be linear.
+3. The kicks come two cycles apart. A least-squares fit of the edges of tap 0 gives the lasting shift of each
+   kick together with a slow drift of the simulated period, which the kicks' own time steps cause. The same time
+   steps move each kick's edges by a fraction of a picosecond whatever its sign, which shows as a zigzag between
+   neighbouring phases, and the script takes out the offset that makes each kick agree with its two neighbours
+   (the median over the kicks of each node). The shift per charge, as a function of the kick's phase, is the
+   impulse sensitivity function h of that node in radians per coulomb.
+4. At the phase of each kick, a `.noise` analysis (default solver, since KLU breaks `.noise`) holds every port of
    one pulse gate and its reset node at the voltages of a kick-free cycle and reads the noise current into the
    kicked node through a current sensor, device by device and with the 1/f part apart. White noise folds with
    the rms of h times the noise envelope, and each device's flicker noise with the mean of h times its own
