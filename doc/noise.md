@@ -77,11 +77,41 @@ python3 scripts/plot_phase_noise.py build/signoff/padpulsering.sim.noise/spec/no
 
 ## Results
 
-| Figure | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|
-| Ring phase noise at 1 MHz | | | | noise bench, schematic, estimate |
+The figures below come from the noise bench at commit 1135f0e on the schematic, each an estimate from simulated
+sensitivities and device noise. The loop is the nominal one of the linear loop model (S 8 V/ns, Gm 4.8 µS, τ
+0.5 ns, R 40 kΩ, C1 13 pF, C2 0.65 pF, Kv/f 0.2 per volt) at every corner, not the corner's measured loop, which
+the blocks bench hands to the budget. The limit on the ring is the design review's -100 dBc/Hz at 1 MHz.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band and ring frequency | 26, 498.0 MHz | 13, 493.2 MHz | 52, 504.7 MHz |
+| Ring phase noise at 1 MHz, flicker included | -101.7 dBc/Hz | -100.5 dBc/Hz | -104.3 dBc/Hz |
+| White and flicker parts at 1 MHz | -108.0, -102.8 dBc/Hz | -106.8, -101.6 dBc/Hz | -109.3, -106.0 dBc/Hz |
+| h on crit, rms and mean | 1.82, -1.37 mrad/fC | 1.84, -1.08 mrad/fC | 1.43, -1.16 mrad/fC |
+| h on the gate output, rms and mean | 1.41, 0.88 mrad/fC | 1.66, 0.82 mrad/fC | 1.24, 0.47 mrad/fC |
+| Linearity repeats, h over h | 1.10, 1.11 | 0.86, 1.20 | 1.05, 1.60 |
+| Jitter, 10 kHz to 25 MHz, nominal gain | 5.09 ps | 5.83 ps | 3.83 ps |
+| Jitter at 0.68 of the gain | 6.42 ps | 7.39 ps | 4.71 ps |
+| Ring share, nominal and lowest gain | 4.90, 6.31 ps | 5.67, 7.30 ps | 3.57, 4.56 ps |
+| Transconductor | 1.06, 0.92 ps | 1.01, 0.87 ps | 1.11, 0.97 ps |
+| Filter resistor | 0.89, 0.73 ps | 0.93, 0.77 ps | 0.83, 0.67 ps |
+| Reference buffer (90, 116 and 70 fs an edge) | 0.050, 0.046 ps | 0.057, 0.053 ps | 0.044, 0.041 ps |
+| Sampler buffer (119, 147 and 116 fs an edge) | 0.043, 0.038 ps | 0.057, 0.051 ps | 0.039, 0.034 ps |
+| Hold capacitor kT/C (0.30, 0.30 and 0.28 mV) | 0.012, 0.010 ps | 0.012, 0.011 ps | 0.011, 0.010 ps |
+| Pump and bias | 0.001 ps | 0.002 ps | 0.001 ps |
+| CPU time of the budget | 284 s | 262 s | 274 s |
+
+The ring dominates, and its close-in noise is flicker: crit holds its charge on the keeper for most of the cycle,
+so h on crit has a large mean and the keeper's and input device's 1/f noise turns into phase noise. At ss_hot the
+ring is 0.5 dB inside the review's limit, which is less than the estimate's spread: earlier runs of the same ring
+with other kick schedules gave -101.4 to -101.7 dBc/Hz at ss_hot and -101.4 to -101.9 dBc/Hz at tt.
+`doc/plots/phase_noise.png` shows each source's output phase noise at tt from the same run.
 
 ## What the estimate leaves out
+
+At ff_cold the kicks on crit's plateau of the two signs disagree by up to 40% (4 fC kicks of one sign against
+the other, and the repeat at 1.60), so h there, and with it the ring's flicker part, is uncertain by about that
+much, about 3 dB in phase noise. At tt and ss_hot the repeats agree within 20%.
 
 The gate's noise is read with its ports and reset node held, so noise that reaches crit through the reset chain
 or the previous gate's input is counted only as that gate's own output noise. The buffers' kick windows span one
