@@ -58,7 +58,8 @@ signoff sim signoff/padpulsering.toml noise --corner tt
 python3 scripts/plot_phase_noise.py build/signoff/padpulsering.sim.noise/spec/noise/tt doc/plots/phase_noise.png
 ```
 
-`make noise` does both at tt. The budget takes about 5 CPU-minutes a corner and prints its own CPU time.
+`make noise` does both at tt. The budget takes 4.5 to 6.5 CPU-minutes a corner, depending on the load of the
+machine, and prints its own CPU time.
 
 | Figure | Meaning |
 |---|---|
@@ -119,4 +120,4 @@ and a half transition times before each node's crossing and half of one after it
 taken as zero. The transconductor's noise is that of the open window at the midpoint, passed for the share τ/T of
 each period, with its 1/f part passed as the square of that share. The LO buffers after the sampler tap, the
 divider and the helper's phase detector are outside the budget, because they are outside the locked loop or silent
-in lock.
+in lock. The reference source and its 50 Ω are outside it too.
