@@ -4,7 +4,6 @@ import math
 import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,6 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 
 # ring run
@@ -238,7 +236,7 @@ def ring_phase_noise(offsets, isf, phases, white, flicker, flicker_frequencies, 
     for device, density in flicker.items():
         density = np.asarray(density, dtype=float)
         if density.shape != (phases.size, frequencies.size) or not np.all(np.isfinite(density)) or np.any(density < 0):
-            raise NoiseError(f"{device}: flicker densities must be non-negative, one row per phase and column per frequency")
+            raise NoiseError(f"{device}: flicker densities must be non-negative, a row per phase and a column per frequency")
         for j in range(frequencies.size):
             amplitude = np.interp(grid, phases[order], np.sqrt(density[order, j]), period=2 * np.pi)
             flicker_term[j] += np.mean(h * amplitude) ** 2
@@ -256,10 +254,6 @@ def ring_phase_noise(offsets, isf, phases, white, flicker, flicker_frequencies, 
     values = np.where(xo > x[-1], logs[-1] + slope_high * (xo - x[-1]), values)
     flicker_part = stages * np.exp(values) / (2 * omega**2)
     return white_part, flicker_part
-
-
-def dbc(level):
-    return 10 * np.log10(level)
 
 
 # Shaping and integration
@@ -998,7 +992,10 @@ def sampled_white(variance, f_ref, grid):
 
 
 def gated(frequencies, density, duty, white_frequency=1e8):
-    """Density of a noise current passed for a duty share of each cycle: white part times duty, slow part times duty^2."""
+    """Density of a noise current passed for a duty share of each cycle.
+
+    The white part scales with the duty, the slow part with its square.
+    """
     white = np.interp(math.log(white_frequency), np.log(frequencies), density)
     slow = np.maximum(density - white, 0.0)
     return duty * white + duty**2 * slow
