@@ -236,7 +236,7 @@ def ring_phase_noise(offsets, isf, phases, white, flicker, flicker_frequencies, 
     for device, density in flicker.items():
         density = np.asarray(density, dtype=float)
         if density.shape != (phases.size, frequencies.size) or not np.all(np.isfinite(density)) or np.any(density < 0):
-            raise NoiseError(f"{device}: flicker densities must be non-negative, a row per phase and a column per frequency")
+            raise NoiseError(f"{device}: flicker densities must be non-negative, a row per phase by frequency")
         for j in range(frequencies.size):
             amplitude = np.interp(grid, phases[order], np.sqrt(density[order, j]), period=2 * np.pi)
             flicker_term[j] += np.mean(h * amplitude) ** 2
