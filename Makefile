@@ -4,8 +4,9 @@ SHELL := bash
 CONFIG := signoff/padpulsering.toml
 LOOP_RUN := build/signoff/padpulsering.sim.loop/spec/loop/tt
 TUNING_RUN := build/signoff/padpulsering.sim.tuning/spec/tuning/tt
+NOISE_RUN := build/signoff/padpulsering.sim.blocks/spec/blocks/tt
 
-.PHONY: deps lock tuning startup-hazard test unit signoff clean
+.PHONY: deps lock tuning startup-hazard noise test unit signoff clean
 
 # Python packages that the benches, tests and plots import
 deps:
@@ -24,6 +25,11 @@ tuning: deps
 # start-up at tt also without the idle hold, the hazard that the hold removes
 startup-hazard: deps
 	STARTUP_WITHOUT_HOLD=1 signoff sim $(CONFIG) startup --corner tt
+
+# noise budget at tt through the blocks bench, and its plot
+noise: deps
+	signoff sim $(CONFIG) blocks --corner tt
+	python3 scripts/plot_phase_noise.py $(NOISE_RUN) doc/plots/phase_noise.png
 
 # the tests: measurement code, then the whole sign-off and the open items
 test: deps unit signoff

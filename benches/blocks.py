@@ -20,6 +20,7 @@ import loop_linear  # noqa: E402
 import behavioural  # noqa: E402
 import cold_start  # noqa: E402
 import cosim  # noqa: E402
+import noise_budget  # noqa: E402
 
 F_REF = 50e6
 TARGETS = (400e6, 500e6, 650e6)
@@ -499,6 +500,12 @@ def main():
     })
     rows.update(model)
 
+    # noise budget through this corner's loop at 500 MHz
+    noise = noise_budget.budget(env, params)
+    noise_budget.write_spectra(env["dir"] / "phase_noise.csv", noise.pop("spectra"))
+    print(f"The noise figures below are an {noise_budget.ESTIMATE} (schematic, {env['name']}).", flush=True)
+    rows.update({name: f"{value:.4g}" for name, value in noise.items()})
+
     # cold start under the controller, when the controller is in the project
     # A cold start that cannot run or does not lock leaves lock_time_us unprinted, so its row fails as unmeasured.
     rtl = ROOT / "rtl"
@@ -518,12 +525,13 @@ def main():
     rows["wall_s"] = f"{time.time() - wall:.0f}"
     for key, value in rows.items():
         print(f"{key} = {value}", flush=True)
+    spice.record_cpu()
 
 
 if __name__ == "__main__":
     try:
         main()
     except (measure.MeasureError, spice.SimulationError, loop_linear.LoopError, fits.FitError,
-            BenchError, behavioural.ModelError) as error:
+            BenchError, behavioural.ModelError, noise_budget.NoiseError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
