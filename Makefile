@@ -6,7 +6,7 @@ LOOP_RUN := build/signoff/padpulsering.sim.loop/spec/loop/tt
 TUNING_RUN := build/signoff/padpulsering.sim.tuning/spec/tuning/tt
 NOISE_RUN := build/signoff/padpulsering.sim.blocks/spec/blocks/tt
 
-.PHONY: deps lock tuning startup-hazard noise test unit signoff clean
+.PHONY: deps lock tuning startup-hazard noise sweeps test unit signoff clean
 
 # Python packages that the benches, tests and plots import
 deps:
@@ -30,6 +30,12 @@ startup-hazard: deps
 noise: deps
 	signoff sim $(CONFIG) blocks --corner tt
 	python3 scripts/plot_phase_noise.py $(NOISE_RUN) doc/plots/phase_noise.png
+
+# trim with mismatch and trim tracking, too long for CI; the results are recorded whether they pass or not
+sweeps: deps
+	@mkdir -p build
+	signoff run sweeps/padpulsering_sweeps.toml 2>&1 | tee build/sweeps.log; true
+	python3 scripts/record_sweeps.py
 
 # the tests: measurement code, then the whole sign-off and the open items
 test: deps unit signoff
