@@ -44,7 +44,9 @@ constexpr int kStateArm = 4;
 constexpr int kStateFire = 5;
 constexpr int kStateSearch = 6;
 constexpr int kStateNeighbour = 7;
+constexpr int kStatePreset = 8;
 constexpr int kStateHelper = 9;
+constexpr int kStateDeclare = 10;
 constexpr int kStateLocked = 11;
 constexpr int kStateNoBand = 12;
 constexpr int kStateHold = 13;
@@ -837,6 +839,123 @@ bool BandChangeUnderHold() {
   return test.Finish();
 }
 
+// Helper windows from its enable to the handover, and the counts of the windows at the first band it runs on.
+struct HelperWatch {
+  long enabled = -1;
+  long handover = -1;
+  long left = -1;
+  int first_band = -1;
+  std::vector<int> counts;
+};
+
+// Run until a condition holds, recording the helper's first acquisition.
+bool RunHelperWatched(Loop& loop, HelperWatch& watch, const std::function<bool()>& done, long limit) {
+  int count_before = -1;
+  for (long i = 0; i < limit; i++) {
+    if (done()) return true;
+    int state = loop.Read(kState) & 15;
+    if (state == kStateHelper && watch.enabled < 0) {
+      watch.enabled = loop.cycles();
+      watch.first_band = loop.top()->band;
+    }
+    bool first_span = watch.enabled >= 0 && watch.left < 0 && watch.handover < 0;
+    if (first_span && state != kStateHelper) {
+      if (loop.top()->dz_en || state == kStateDeclare) {
+        watch.handover = loop.cycles();
+      } else {
+        watch.left = loop.cycles();
+      }
+    }
+    loop.Cycle();
+
+    // the count register takes each window's count as the window ends
+    int count = loop.Read(kCount);
+    if (first_span && (loop.Read(kState) & 15) != kStatePreset && (loop.cycles() - watch.enabled) % 32 == 0) {
+      watch.counts.push_back(count);
+    }
+    count_before = count;
+  }
+  (void)count_before;
+  return done();
+}
+
+std::string Counts(const std::vector<int>& counts) {
+  std::string text;
+  for (int count : counts) text += " " + std::to_string(count);
+  return text;
+}
+
+// Helper state, no_band or lock at a band just beyond the fine-tune reach, where the helper's windows alternate
+// between 32 and a count one off.
+bool BeyondReach() {
+  Case test("helper_beyond_reach_alternating");
+  struct Side {
+    const char* name;
+    int n;
+    int band;
+    double offset;
+    double count_error;
+    int moved_to;
+  };
+
+  // Band 25 ends 9.1% slow at N = 10 and band 5 10.65% fast at N = 8, each after a search misled by 10%.
+  const Side sides[] = {{"slow", 10, 25, -0.091, 0.10, 24}, {"fast", 8, 5, 0.1065, -0.10, 6}};
+  for (const Side& side : sides) {
+    Scenario scenario;
+    scenario.corner = kRefMhz * side.n * (1.0 + side.offset) * (1.0 + kBankSlope * side.band) / kFastestMhz;
+    scenario.count_error = side.count_error;
+    Loop loop(scenario);
+    loop.Write(kDivide, side.n);
+    loop.Write(kCtrl, 1);
+    long start = loop.cycles();
+    HelperWatch watch;
+    bool locked = RunHelperWatched(loop, watch, [&] { return loop.top()->locked || loop.top()->no_band; }, 4000);
+    long lock_time = loop.cycles() - start;
+    int alternations = 0;
+    for (size_t i = 1; i < watch.counts.size(); i++) {
+      if ((watch.counts[i] == 32) != (watch.counts[i - 1] == 32)) alternations++;
+    }
+    test.Note(std::string(side.name) + Format(" side: band %.0f at %.2f%% from the target at v_preset, windows:",
+                                              watch.first_band, BandOffset(loop, watch.first_band) * 100) +
+              Counts(watch.counts));
+    test.Note(Format("  left the band after %.0f windows (-1 for never), locked %.0f at band %.0f",
+                     watch.left < 0 ? -1.0 : (watch.left - watch.enabled) / 32.0, locked && loop.top()->locked,
+                     loop.top()->band) +
+              Format(" after %.0f cycles, no_band %.0f", lock_time, loop.top()->no_band));
+    std::string side_name = std::string(side.name) + " side: ";
+    test.Check(watch.first_band == side.band, side_name + "search did not end on the band beyond the reach");
+    test.Check(alternations >= 2, side_name + "the helper's windows did not alternate between 32 and a miss");
+    test.Check(watch.left >= 0 && watch.left - watch.enabled <= 8 * 32,
+               side_name + "the helper did not leave the band within 8 windows");
+    test.Check(locked && loop.top()->locked && loop.top()->band == side.moved_to && loop.pulses() == 1,
+               side_name + "not locked with one pulse at the band one code towards the target");
+    test.Check(!loop.top()->no_band, side_name + "no_band raised for a reachable neighbouring band");
+  }
+  return test.Finish();
+}
+
+// The helper's pull-in from the largest error that a search leaves, 5.2% either way, at a manual band.
+bool HelperPullIn() {
+  Case test("helper_pull_in_from_search_error");
+  for (double offset : {0.052, -0.052}) {
+    Scenario scenario;
+    scenario.corner = 500.0 * (1.0 + offset) * (1.0 + kBankSlope * 20) / kFastestMhz;
+    Loop loop(scenario);
+    loop.Write(kDivide, 10);
+    loop.Write(kBand, 20);
+    loop.Write(kCtrl, 5);
+    HelperWatch watch;
+    bool locked = RunHelperWatched(loop, watch, [&] { return loop.top()->locked || loop.top()->no_band; }, 2000);
+    double windows = watch.handover < 0 ? -1.0 : (watch.handover - watch.enabled) / 32.0;
+    test.Note(Format("band %.2f%% from the target: handover after %.0f helper windows (-1 for never), windows:",
+                     offset * 100, windows) +
+              Counts(watch.counts));
+    test.Check(locked && loop.top()->locked, Format("not locked from %.1f%%", offset * 100));
+    test.Check(windows > 0 && windows <= 6, Format("no handover within 6 windows from %.1f%%", offset * 100));
+  }
+  return test.Finish();
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -873,6 +992,8 @@ int main(int argc, char** argv) {
   count(Registers());
   count(BandChangeUnderHold());
   count(TrimDecisions(cases));
+  count(BeyondReach());
+  count(HelperPullIn());
 
   std::printf("failures = %d\n", failures);
   return 0;
