@@ -71,6 +71,7 @@ module sequencer (
   localparam logic [4:0] WatchdogCycles = 5'd16;
   localparam logic [7:0] NearCounts     = 8'd3;
   localparam logic [2:0] HelperWindows  = 3'd4;
+  localparam logic [2:0] HelperSpan     = 3'd7;
   localparam logic [1:0] FailureLimit   = 2'd3;
   localparam logic [1:0] SearchLimit    = 2'd2;
   localparam logic [11:0] LongHold      = 12'd4095;
@@ -88,6 +89,8 @@ module sequencer (
   logic        trial_fast;
   logic [1:0]  hits;
   logic [2:0]  misses;
+  logic [2:0]  helper_window;
+  logic        miss_slower;
   logic [1:0]  failures;
   logic [1:0]  searches;
   logic [11:0] hold;
@@ -133,11 +136,21 @@ module sequencer (
   assign neighbour_code = too_fast ? ((band == 6'd63) ? band : band + 1'b1) : band - 1'b1;
   assign keep_neighbour = (scaled_error < trial_error) || (scaled_error == trial_error && !trial_fast);
 
+  // The helper's span ends after the eighth window, which covers the plan's 150-cycle acquisition at the lowest
+  // loop gain with three windows to spare. A band whose windows alternate between 32 and a miss ends there.
+  logic       helper_exact;
+  logic       out_of_reach;
+
+  assign helper_exact = count_exact && hits == 2'd1;
+  assign out_of_reach = !helper_exact
+                        && ((!count_exact && misses == HelperWindows - 1'b1) || helper_window == HelperSpan);
+
   // A move that would leave the bank raises no_band, as does a move back to the previous code.
   logic       move_slower;
   logic       move_out;
 
-  assign move_slower = window_count > 8'd32;
+  // An exact last window keeps the side of the last miss.
+  assign move_slower = count_exact ? miss_slower : window_count > 8'd32;
   assign move_out    = (move_slower && band == 6'd63) || (!move_slower && band == 6'd0)
                        || (moved && moved_slower != move_slower) || manual;
   assign at_band_end = (band == 6'd0) || (band == 6'd63) || manual;
@@ -158,6 +171,8 @@ module sequencer (
       band               <= '0;
       hits               <= '0;
       misses             <= '0;
+      helper_window      <= '0;
+      miss_slower        <= 1'b0;
       failures           <= '0;
       searches           <= '0;
       hold               <= '0;
@@ -348,41 +363,45 @@ module sequencer (
             if (tick == PresetCycles - 1'b1) begin
               state       <= Helper;
               tick        <= '0;
-              window_base <= divided_count;
-              hits        <= '0;
-              misses      <= '0;
+              window_base   <= divided_count;
+              hits          <= '0;
+              misses        <= '0;
+              helper_window <= '0;
             end
           end
 
-          // helper windows of 32 cycles from helper enable
+          // helper windows of 32 cycles from helper enable, at most eight
           Helper: begin
             if (tick == LockWindow - 1'b1) begin
-              tick        <= '0;
-              window_base <= divided_count;
-              last_count  <= window_count;
+              tick          <= '0;
+              window_base   <= divided_count;
+              last_count    <= window_count;
+              helper_window <= helper_window + 1'b1;
               if (count_exact) begin
                 misses <= '0;
                 hits   <= hits + 1'b1;
-                if (hits == 2'd1) begin
-                  state      <= Declare;
-                  hits       <= '0;
-                  pump_armed <= 1'b0;
-                  trim_start <= 1'b1;
-                end
               end else begin
-                hits   <= '0;
-                misses <= misses + 1'b1;
-                if (misses == HelperWindows - 1'b1) begin
-                  if (move_out) begin
-                    state   <= NoBand;
-                    no_band <= 1'b1;
-                  end else begin
-                    state        <= Hold;
-                    resume       <= Preset;
-                    moved        <= 1'b1;
-                    moved_slower <= move_slower;
-                    next_band    <= move_slower ? band + 1'b1 : band - 1'b1;
-                  end
+                hits        <= '0;
+                misses      <= misses + 1'b1;
+                miss_slower <= window_count > 8'd32;
+              end
+
+              // two exact windows in a row hand over
+              if (helper_exact) begin
+                state      <= Declare;
+                hits       <= '0;
+                pump_armed <= 1'b0;
+                trim_start <= 1'b1;
+              end else if (out_of_reach) begin
+                if (move_out) begin
+                  state   <= NoBand;
+                  no_band <= 1'b1;
+                end else begin
+                  state        <= Hold;
+                  resume       <= Preset;
+                  moved        <= 1'b1;
+                  moved_slower <= move_slower;
+                  next_band    <= move_slower ? band + 1'b1 : band - 1'b1;
                 end
               end
             end
@@ -405,10 +424,11 @@ module sequencer (
               locked      <= 1'b0;
               lost_event  <= state == Locked;
               tick        <= '0;
-              window_base <= divided_count;
-              hits        <= '0;
-              misses      <= '0;
-              hold        <= '0;
+              window_base   <= divided_count;
+              hits          <= '0;
+              misses        <= '0;
+              helper_window <= '0;
+              hold          <= '0;
               if (tick == LockWindow - 1'b1) last_count <= window_count;
               if (failures != FailureLimit - 1'b1) begin
                 failures <= failures + 1'b1;

@@ -850,7 +850,6 @@ struct HelperWatch {
 
 // Run until a condition holds, recording the helper's first acquisition.
 bool RunHelperWatched(Loop& loop, HelperWatch& watch, const std::function<bool()>& done, long limit) {
-  int count_before = -1;
   for (long i = 0; i < limit; i++) {
     if (done()) return true;
     int state = loop.Read(kState) & 15;
@@ -869,13 +868,10 @@ bool RunHelperWatched(Loop& loop, HelperWatch& watch, const std::function<bool()
     loop.Cycle();
 
     // the count register takes each window's count as the window ends
-    int count = loop.Read(kCount);
     if (first_span && (loop.Read(kState) & 15) != kStatePreset && (loop.cycles() - watch.enabled) % 32 == 0) {
-      watch.counts.push_back(count);
+      watch.counts.push_back(loop.Read(kCount));
     }
-    count_before = count;
   }
-  (void)count_before;
   return done();
 }
 
@@ -898,8 +894,9 @@ bool BeyondReach() {
     int moved_to;
   };
 
-  // Band 25 ends 9.1% slow at N = 10 and band 5 10.65% fast at N = 8, each after a search misled by 10%.
-  const Side sides[] = {{"slow", 10, 25, -0.091, 0.10, 24}, {"fast", 8, 5, 0.1065, -0.10, 6}};
+  // Band 25 ends 9.1% slow at N = 10 and band 5 10.5% fast at N = 8, each after a search misled by 10%. The
+  // fast side's last window is exact, so the move must keep the side of the misses before it.
+  const Side sides[] = {{"slow", 10, 25, -0.091, 0.10, 24}, {"fast", 8, 5, 0.105, -0.10, 6}};
   for (const Side& side : sides) {
     Scenario scenario;
     scenario.corner = kRefMhz * side.n * (1.0 + side.offset) * (1.0 + kBankSlope * side.band) / kFastestMhz;
