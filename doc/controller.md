@@ -49,7 +49,7 @@ The state register (address 5) holds the state in bits 3 to 0.
 | 6 | search | 0 | 1 | 1 | 1 | 1 | 0 | 20 or 68 a bit |
 | 7 | neighbour | 0 | 1 | 1 | 1 | 1 | 0 | 20 or 68 |
 | 8 | preset | 0 | 1 | 1 | 1 | 1 | 0 | 4 |
-| 9 | helper | 0 | 1 | 1 | 0 | 1 | 0 | windows of 32 |
+| 9 | helper | 0 | 1 | 1 | 0 | 1 | 0 | windows of 32, at most eight |
 | 10 | declare | 0 | 1 | 1 | 0 | 1 | 1 | two windows of 32 |
 | 11 | locked | 0 | 1 | 1 | 0 | 1 | 1 | until a wrong count |
 | 12 | no band | 1 | 1 | 0 | 1 | 0 | 0 | until restart, a new N or disable |
@@ -81,7 +81,9 @@ The search is a successive approximation over the six band bits from bit 5 down,
 
 ### Helper and handover
 
-After 4 cycles of preset the helper runs, and the controller counts windows of 32 cycles from that moment. Two successive windows with a count of exactly 32 switch dz_en and sspd_en on. After four windows in a row without a count of exactly 32, the band is out of reach. The controller then moves one code towards the target (up when the last count was above 32) through a band change, and presets again. It raises no_band and stops instead when that move would leave the bank (slower than code 63 or faster than code 0), when it would move back to the code it came from, or in manual mode.
+After 4 cycles of preset the helper runs, and the controller counts windows of 32 cycles from that moment. Two successive windows with a count of exactly 32 switch dz_en and sspd_en on. The band is out of reach after four windows in a row without a count of exactly 32, or when the eighth window ends without a handover. The controller then moves one code towards the target through a band change, and presets again. The move goes up, to a slower code, when the last window that missed 32 counted above 32. It raises no_band and stops instead when that move would leave the bank (slower than code 63 or faster than code 0), when it would move back to the code it came from, or in manual mode.
+
+The limit of eight windows ends the case of a band just beyond the fine-tune reach. There the helper holds the ring about 2% from the target, and its windows alternate between 32 and a count one off, so that neither two exact windows nor four misses in a row ever come. Eight windows (256 cycles) cover the helper acquisition of 150 cycles, two exact windows included, that the plan's lock-time table gives at the lowest loop gain, with three windows to spare. The count of windows starts again at every preset and at every return from the declare or locked state, so a reacquisition has the same limit.
 
 ### Lock
 
@@ -124,6 +126,7 @@ The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
 | Preset before the helper | 4 |
 | Helper's one-code move | 5, then the preset |
 | Helper, to two windows of exactly 32 | at least 64 |
+| Helper, until a band is judged out of reach | 128 to 256 |
 | Lock declaration with the trim search | 64 |
 | Trim tracking window | 64 |
 | No divided cycle before a restart | 16 |
@@ -131,11 +134,13 @@ The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
 
 ## Benches
 
-`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and `tb/logic_bench.cpp` with Verilator into the run folder. The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case and `failures`. The behavioural ring loses its pulse under the idle hold, launches one pulse on a rising edge of fire, and launches one more pulse whenever the band changes while idle_b is high and fb is low, as a stale bank unit would. The case `g6_band_change_under_idle_hold` runs a cold start at N = 10 (search, neighbouring code and the return from it), a search misled by an 11% count error that the helper corrects by a one-code move, and a manual band write while locked. It checks that every band change falls where idle_b was low before and after the edge with fire low, that the ring never holds more than one pulse, and that there are at least as many launches as band changes. The trim case reads the gap_short sequence in `tests/cases/trim_gap_sequence.txt`, so that the decisions of the transistor trim bench can be compared with the same rule.
+`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and `tb/logic_bench.cpp` with Verilator into the run folder. The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case and `failures`. The behavioural ring loses its pulse under the idle hold, launches one pulse on a rising edge of fire, and launches one more pulse whenever the band changes while idle_b is high and fb is low, as a stale bank unit would. The case `g6_band_change_under_idle_hold` runs a cold start at N = 10 (search, neighbouring code and the return from it), a search misled by an 11% count error that the helper corrects by a one-code move, and a manual band write while locked. It checks that every band change falls where idle_b was low before and after the edge with fire low, that the ring never holds more than one pulse, and that there are at least as many launches as band changes. The case `helper_beyond_reach_alternating` starts two searches misled by a 10% count error. One ends on band 25, 9.1% slow at N = 10, and the other on band 5, 10.5% fast at N = 8, so that the helper's windows alternate between 32 and 31 or 33. The last of the eight windows on the fast side is exact. The case checks that the controller leaves the band within eight windows, moves one code towards the target and locks there with one pulse and without no_band. The case `helper_pull_in_from_search_error` sets a manual band 5.2% fast and then 5.2% slow, the largest error a search leaves, and checks that the helper hands over within six windows. The trim case reads the gap_short sequence in `tests/cases/trim_gap_sequence.txt`, so that the decisions of the transistor trim bench can be compared with the same rule.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed cases of the logic bench | 0 of 25 | logic bench at tt, RTL with the behavioural loop |
+| Failed cases of the logic bench | 0 of 27 | logic bench at tt, RTL with the behavioural loop |
 | Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt, RTL with the behavioural loop |
 | Unknown outputs after reset | 0 | reset bench at tt, RTL in Icarus |
 | Cold start to locked, N = 8 to 13 | 607 to 687 cycles (12.1 to 13.7 µs) | logic bench at tt, behavioural loop |
+| Helper windows from a 5.2% band error to the handover | 2 | logic bench at tt, behavioural loop |
+| Start to locked after a search misled onto a band beyond the reach, with one helper move | 829 (N = 8) and 925 (N = 10) cycles, 16.6 and 18.5 µs | logic bench at tt, behavioural loop |
