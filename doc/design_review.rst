@@ -52,8 +52,10 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - no_band was judged on the last window, which measured the previous code, with a threshold inside the count
        error.
      - serious
-     - no_band is decided from the helper: four windows without a count of exactly 32 at code 0 or 63.
-     - Not built yet (controller).
+     - no_band is decided from the helper: four windows without a count of exactly 32 at code 0 or 63, or eight
+       windows without a handover.
+     - ``logic`` bench cases ``band_unreachable_fast_end``, ``band_unreachable_slow_end`` and
+       ``helper_beyond_reach_alternating``.
    * - R6
      - The trim step was too coarse and only one of the four gaps was sensed.
      - serious
