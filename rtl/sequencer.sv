@@ -71,7 +71,7 @@ module sequencer (
   localparam logic [4:0] WatchdogCycles = 5'd16;
   localparam logic [7:0] NearCounts     = 8'd3;
   localparam logic [2:0] HelperWindows  = 3'd4;
-  localparam logic [2:0] HelperSpan     = 3'd7;
+  localparam logic [2:0] LastHelperWindow = 3'd7;
   localparam logic [1:0] FailureLimit   = 2'd3;
   localparam logic [1:0] SearchLimit    = 2'd2;
   localparam logic [11:0] LongHold      = 12'd4095;
@@ -143,7 +143,7 @@ module sequencer (
 
   assign helper_exact = count_exact && hits == 2'd1;
   assign out_of_reach = !helper_exact
-                        && ((!count_exact && misses == HelperWindows - 1'b1) || helper_window == HelperSpan);
+                        && ((!count_exact && misses == HelperWindows - 1'b1) || helper_window == LastHelperWindow);
 
   // A move that would leave the bank raises no_band, as does a move back to the previous code.
   logic       move_slower;
@@ -361,8 +361,8 @@ module sequencer (
           // vtune back to v_preset, then the helper from that point
           Preset: begin
             if (tick == PresetCycles - 1'b1) begin
-              state       <= Helper;
-              tick        <= '0;
+              state         <= Helper;
+              tick          <= '0;
               window_base   <= divided_count;
               hits          <= '0;
               misses        <= '0;
