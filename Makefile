@@ -34,7 +34,7 @@ noise: deps
 # trim with mismatch and trim tracking, too long for CI; the results are recorded whether they pass or not
 sweeps: deps
 	@mkdir -p build
-	signoff run sweeps/padpulsering_sweeps.toml 2>&1 | tee build/sweeps.log; true
+	signoff run -j 2 sweeps/padpulsering_sweeps.toml 2>&1 | tee build/sweeps.log; true
 	python3 scripts/record_sweeps.py
 
 # the tests: measurement code, then the whole sign-off and the open items
