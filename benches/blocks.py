@@ -345,7 +345,8 @@ Rdiv div_src div_clk 200
 Ven en 0 {{vdd}}
 Vdz dz_en 0 {{vdd}}
 Xpfd ref_clk div_clk en up dn vdd 0 pfd
-Xpump up dn en dz_en ib_cp pump_out vdd 0 charge_pump
+Xpump up dn en dz_en ib_cp pump_out pump_pulse vdd 0 charge_pump
+Cpump_pulse pump_pulse 0 2f
 Vsense pump_out vtune 0
 Vtune vtune 0 {PUMP_VTUNE}
 

@@ -719,7 +719,7 @@ def pump_noise(env):
     """Noise current of the charge pump into vtune in lock: enabled, dead zone on, no pulse, fed by the bias block."""
     lines = ["Ven en 0 {vdd}", "Xbias en ib_cp ib_gm vdd 0 bias", "Rgm ib_gm 0 10k",
              "Vup up 0 0", "Vdn dn 0 0", "Vpen pen 0 {vdd}", "Vdz dz_en 0 {vdd}", *current_sensor("vtune", VTUNE_BIAS),
-             "Xpump up dn pen dz_en ib_cp vtune vdd 0 charge_pump"]
+             "Xpump up dn pen dz_en ib_cp vtune pump_pulse vdd 0 charge_pump", "Cpump_pulse pump_pulse 0 2f"]
     frequency, density, _ = run_block_noise(env, "pump_noise", "Charge pump noise into vtune", lines, "v(s_vtune)")
     return frequency, density
 
