@@ -17,9 +17,11 @@ T_FIRE = 2e-9
 VTUNE_MID = 0.9
 LO_NODES = [f"v(lo{k})" for k in range(4)]
 
-# band guess from the tuning bench at tt, only to place the first run
-GUESS_PERIOD_CODE0 = 1.0e-9
-GUESS_PERIOD_PER_CODE = 42e-12
+# Band guess only to place the first run: the period at 0.9 V of four bands at tt (loop bench presets),
+# scaled for the other corners from the tuning bench's bands nearest 500 MHz.
+GUESS_CODES = (0, 21, 42, 63)
+GUESS_PERIODS = (1.233e-9, 2.124e-9, 3.475e-9, 4.960e-9)
+GUESS_SCALE = {"tt": 1.0, "ss_hot": 1.28, "ff_cold": 0.625}
 
 
 class Run:
@@ -77,8 +79,12 @@ def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None,
     return Run(measure.read_wrdata(folder / "lo.dat"), env["vdd"])
 
 
-def guess_period(code):
-    return GUESS_PERIOD_CODE0 + GUESS_PERIOD_PER_CODE * code
+def guess_period(code, corner="tt"):
+    return GUESS_SCALE.get(corner, 1.0) * float(np.interp(code, GUESS_CODES, GUESS_PERIODS))
+
+
+def guess_code(period, corner="tt"):
+    return float(np.interp(period / GUESS_SCALE.get(corner, 1.0), GUESS_PERIODS, GUESS_CODES))
 
 
 def find_band(env, folder, target, trim, log, temp=None):
@@ -91,20 +97,22 @@ def find_band(env, folder, target, trim, log, temp=None):
 
     def period_at(code):
         if code not in measured:
-            run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code), 2, temp=temp)
+            run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code, env["name"]), 2,
+                         temp=temp)
             runs[code] = run
             measured[code] = run.period()
             log(f"band {code} at {VTUNE_MID} V runs at {1e-6 / measured[code]:.1f} MHz")
         return measured[code]
 
     target_period = 1 / target
-    code = int(np.clip(round((target_period - GUESS_PERIOD_CODE0) / GUESS_PERIOD_PER_CODE), 0, 63))
+    code = int(np.clip(round(guess_code(target_period, env["name"])), 0, 63))
     period_at(code)
     for _ in range(4):
         # secant through the two measured codes nearest the target
         codes = sorted(measured, key=lambda c: abs(measured[c] - target_period))
         if len(codes) == 1:
-            slope = GUESS_PERIOD_PER_CODE * measured[codes[0]] / guess_period(codes[0])
+            near_guess = guess_period(codes[0], env["name"])
+            slope = (guess_period(codes[0] + 1, env["name"]) - near_guess) * measured[codes[0]] / near_guess
             near = codes[0]
         else:
             near, other = codes[0], codes[1]
