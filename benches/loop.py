@@ -23,7 +23,7 @@ STEP = 2e-11
 FIRST_COUNT = 8
 DIVIDER_DELAY = 0.24e-9
 DIVIDER_LEAD = 0.5e-9
-NODES = ["v(lo0)", "v(xpll.tap0)", "v(xpll.sample_out)", "v(xpll.sample_clk)", "v(ref_clk)", "v(div_clk)",
+NODES = ["v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(xpll.tap0)", "v(xpll.sample_out)", "v(xpll.sample_clk)", "v(ref_clk)", "v(div_clk)",
          "v(xpll.div_out)", "v(vtune)", "i(vdd)"]
 
 
@@ -216,6 +216,13 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
     if div_offset is not None:
         print(f"divider_offset_ns = {float(np.max(np.abs(div_offset))) * 1e9:.3f}")
+    # the four LO gaps over the last five reference cycles, at the trim this run holds
+    lo_rises = [edges(wave, f"v(lo{k})", vdd) for k in range(4)]
+    lo_falls = [edges(wave, f"v(lo{k})", vdd, "fall") for k in range(4)]
+    gaps = measure.lo_gaps(lo_rises, lo_falls, samples[-6], samples[-1])
+    print(f"trim_code = {TRIM}")
+    print(f"lo_gap_min_ps = {gaps.min() * 1e12:.2f}")
+    print(f"lo_gap_max_ps = {gaps.max() * 1e12:.2f}")
     print(f"band_code = {code}")
     print(f"vtune_v = {float(np.mean(wave['v(vtune)'][-200:])):.4f}")
     print(f"sim_time_us = {SIM_TIME * 1e6:.2f}")
