@@ -219,10 +219,13 @@ def main():
     # the four LO gaps over the last five reference cycles, at the trim this run holds
     lo_rises = [edges(wave, f"v(lo{k})", vdd) for k in range(4)]
     lo_falls = [edges(wave, f"v(lo{k})", vdd, "fall") for k in range(4)]
-    gaps = measure.lo_gaps(lo_rises, lo_falls, samples[-6], samples[-1])
     print(f"trim_code = {TRIM}")
-    print(f"lo_gap_min_ps = {gaps.min() * 1e12:.2f}")
-    print(f"lo_gap_max_ps = {gaps.max() * 1e12:.2f}")
+    try:
+        gaps = measure.lo_gaps(lo_rises, lo_falls, samples[-6], samples[-1])
+        print(f"lo_gap_min_ps = {gaps.min() * 1e12:.2f}")
+        print(f"lo_gap_max_ps = {gaps.max() * 1e12:.2f}")
+    except measure.MeasureError as error:
+        print(f"the LO gaps could not be measured, so none is printed: {error}", file=sys.stderr, flush=True)
     print(f"band_code = {code}")
     print(f"vtune_v = {float(np.mean(wave['v(vtune)'][-200:])):.4f}")
     print(f"sim_time_us = {SIM_TIME * 1e6:.2f}")
