@@ -157,6 +157,26 @@ says where each finding stands in the built gate.
      - The width follows the stage delay. The trim is six binary gate capacitors on the reset node.
      - ``tuning`` bench prints the LO0 high time at trim 0 and 63 at the bands nearest 400, 500 and 650 MHz. The
        trim span is still short of the window at some corners (padpulsering guide, section Pulse ring).
+   * - F3
+     - The loop bench ran at trim 28 on the first gate, 542 ps of width against a 500 ps quarter period, so the four
+       LO phases overlapped in every locked run.
+     - moderate
+     - The loop bench runs at trim 20 on the changed gate, which leaves gaps of 30 to 35 ps at tt (open-loop run of
+       the whole IP). The controller's own search does not run in the transistor loop yet.
+     - ``loop`` bench prints ``lo_gap_min_ps`` and ``lo_gap_max_ps`` over its last five reference cycles and its trim
+       code.
+   * - F4
+     - CI spent about 400 CPU-minutes, past what a 2-core machine finishes in 120 minutes.
+     - serious
+     - Stepped runs in the tuning, start-up and loop benches, saved vectors only, a 0.7 us closed loop, and the trim
+       with mismatch and the tracking moved to ``make sweeps``.
+     - ``.ci/run`` prints each bench's CPU time and the total (failure note "CI past its CPU budget").
+   * - F5
+     - The last ten sampled errors spread 2.58 ps of the 3 ps allowed at tt, a slow tail after the handover.
+     - moderate
+     - On the changed ring the loop gain is higher (Kv/f about 0.5 per volt at the lock point), and the 1 us run at
+       tt spread 1.46 ps. The loop bench now runs 0.7 us.
+     - ``loop`` bench at every corner, which prints ``error_spread_ps``.
    * - G1
      - An extracted ring may run at 0.45 of its schematic, so the schematic's top at ss_hot may not be enough.
      - serious
