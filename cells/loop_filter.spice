@@ -1,18 +1,18 @@
 * Loop filter
 
 .subckt loop_filter vtune preset vpreset vdd vss
-* series resistor, 50 kohm: damping for a 35 ps start within 1 us
+* series resistor, 25 kohm: the changed ring's Kv/f of 0.3 to 0.5 per volt keeps the bandwidth under 4 MHz
 * same width as the transconductor's degeneration, so Gm R is a ratio
-XR1 vtune n1 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+XR1 vtune n1 vss sky130_fd_pr__res_high_po w=0.35 l=24.17
 
-* C1, 13 pF in four units
-XC1A n1 vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
-XC1B n1 vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
-XC1C n1 vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
-XC1D n1 vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
+* C1, 20 pF in four units, zero at 0.32 MHz
+XC1A n1 vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
+XC1B n1 vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
+XC1C n1 vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
+XC1D n1 vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
 
-* C2, 0.52 pF: third pole stays at 6.1 MHz with R
-XC2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* C2, 0.8 pF: third pole at 8 MHz with R
+XC2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 
 * preset complement
 XMNI preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

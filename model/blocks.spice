@@ -200,11 +200,11 @@ Bicp vss icp I = gm * (v(vdd,vss)/2 - v(held,vss)) * is_high(v(en,vss), v(vdd,vs
 
 .subckt loop_filter_bhv vtune preset vpreset vdd vss
 * series zero
-R1 vtune n1 50k
-C1 n1 vss 13p
+R1 vtune n1 25k
+C1 n1 vss 20p
 
 * third pole
-C2 vtune vss 0.52p
+C2 vtune vss 0.8p
 
 * preset switch, about 2 kohm on
 Bpreset vpreset vtune I = 0.5m * is_high(v(preset,vss), v(vdd,vss)) * (v(vpreset,vss) - v(vtune,vss))
