@@ -526,13 +526,8 @@ def main():
     rows["wall_s"] = f"{time.time() - wall:.0f}"
     for key, value in rows.items():
         print(f"{key} = {value}", flush=True)
-    spice.record_cpu()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, loop_linear.LoopError, fits.FitError,
-            BenchError, behavioural.ModelError, noise_budget.NoiseError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, (loop_linear.LoopError, fits.FitError, BenchError, behavioural.ModelError,
+                           noise_budget.NoiseError))

@@ -231,12 +231,7 @@ def main():
     print(f"sim_time_us = {SIM_TIME * 1e6:.2f}")
     print(f"closed_cpu_s = {cpu:.0f}")
     print(f"bench_wall_s = {time.time() - wall:.0f}")
-    spice.record_cpu()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main)

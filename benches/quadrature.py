@@ -1,6 +1,5 @@
 """Quadrature bench: untrimmed LO phases with mismatch at 500 MHz"""
 
-import sys
 
 import measure
 import ring_runs
@@ -36,12 +35,7 @@ def main():
     for k in range(3):
         print(f"lo{k + 1}_error_deg = {errors[:, k][abs(errors[:, k]).argmax()]:.3f}")
     print(f"error_deg = {measure.worst_abs(errors):.3f}")
-    spice.record_cpu()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main)

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,3 +93,13 @@ def record_cpu():
     if folder:
         (Path(folder) / "cpu_time_s.txt").write_text(f"{seconds:.1f}\n")
     return seconds
+
+
+def run_bench(main, errors=()):
+    """Run a bench, print its CPU time, and exit non-zero when a simulation or a measurement fails."""
+    try:
+        main()
+    except (SimulationError, ValueError, *errors) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
+    record_cpu()

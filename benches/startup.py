@@ -1,7 +1,6 @@
 """Start-up bench: feedback mode, idle hold, release, then fire from a flip-flop, at three bands in one run."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -120,12 +119,7 @@ def main():
         (pulses, period), = run_starts(env, "without_hold", [31], hold=False)
         print(f"pulses_without_hold = {pulses}")
         print(f"period_without_hold_ps = {period:.3f}")
-    spice.record_cpu()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main)

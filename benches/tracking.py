@@ -1,7 +1,6 @@
 """Trim tracking bench: trimmed at the corner's temperature, then held and tracked at 85 C"""
 
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 
@@ -91,12 +90,7 @@ def main():
     print(f"held_gap_max_ps = {held_high * 1e12:.2f}")
     print(f"gap_min_ps = {low * 1e12:.2f}")
     print(f"gap_max_ps = {high * 1e12:.2f}")
-    spice.record_cpu()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main)

@@ -1,6 +1,5 @@
 """Trim bench: the controller's trim search at 400 and 650 MHz, then all four LO gaps"""
 
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -129,12 +128,7 @@ def main():
     every = np.concatenate([result["final"]["gaps"].ravel() for result in results]) * 1e12
     print(f"gap_min_ps = {every.min():.2f}")
     print(f"gap_max_ps = {every.max():.2f}")
-    spice.record_cpu()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main)

@@ -1,6 +1,5 @@
 """Tuning bench: the bands that can serve the range at both ends of the fine-tune range, and the pulse width."""
 
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -299,12 +298,7 @@ def main():
             inside = min(w0, w63) <= low and high <= max(w0, w63)
             print(f"width_{label}_window_reached = {int(inside)}")
     print(f"width_windows_missing = {len(width_missing)}")
-    spice.record_cpu()
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main)
