@@ -13,6 +13,7 @@ import numpy as np
 import measure
 import spice
 import fits
+import ring_runs
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -31,9 +32,7 @@ V_STEP = 0.1
 V_RANGE = (0.5, 1.3)
 TRANSISTOR_CPU_PER_US = 21 * 60
 
-# first guess of the ring at tt, only to size the survey segments
-GUESS_TOP = 870e6
-GUESS_BOTTOM = 300e6
+# the slowest corner against the ring's tt guess, only to size the survey segments
 SLOWEST_SCALE = 0.6
 SURVEY_CODES = (0, 21, 42, 63)
 
@@ -62,7 +61,7 @@ def cpu_seconds():
 
 def guess(code):
     """Rough tt frequency of a band, for segment lengths only."""
-    return GUESS_BOTTOM + (GUESS_TOP - GUESS_BOTTOM) * (63 - code) / 63
+    return 1 / ring_runs.guess_period(code)
 
 
 def pwl(points):
