@@ -501,10 +501,15 @@ def main():
     rows.update(model)
 
     # noise budget through this corner's loop at 500 MHz
-    noise = noise_budget.budget(env, params)
-    noise_budget.write_spectra(env["dir"] / "phase_noise.csv", noise.pop("spectra"))
-    print(f"The noise figures below are an {noise_budget.ESTIMATE} (schematic, {env['name']}).", flush=True)
-    rows.update({name: f"{value:.4g}" for name, value in noise.items()})
+    # A budget that cannot finish leaves its figures unprinted, so the jitter rows fail as unmeasured while the
+    # other rows of this bench still stand.
+    try:
+        noise = noise_budget.budget(env, params)
+        noise_budget.write_spectra(env["dir"] / "phase_noise.csv", noise.pop("spectra"))
+        print(f"The noise figures below are an {noise_budget.ESTIMATE} (schematic, {env['name']}).", flush=True)
+        rows.update({name: f"{value:.4g}" for name, value in noise.items()})
+    except (noise_budget.NoiseError, measure.MeasureError, spice.SimulationError) as error:
+        print(f"noise budget failed, jitter_ps not printed: {error}", file=sys.stderr, flush=True)
 
     # cold start under the controller, when the controller is in the project
     # A cold start that cannot run or does not lock leaves lock_time_us unprinted, so its row fails as unmeasured.

@@ -1,17 +1,17 @@
 * Loop filter
 
 .subckt loop_filter vtune preset vpreset vdd vss
-* series resistor, 25 kohm: the changed ring's Kv/f of 0.3 to 0.5 per volt keeps the bandwidth under 4 MHz
+* series resistor, 22 kohm: with the ring's Kv/f of 0.3 to 0.65 per volt the bandwidth stays under 4 MHz
 * same width as the transconductor's degeneration, so Gm R is a ratio
-XR1 vtune n1 vss sky130_fd_pr__res_high_po w=0.35 l=24.17
+XR1 vtune n1 vss sky130_fd_pr__res_high_po w=0.35 l=21.23
 
-* C1, 20 pF in four units, zero at 0.32 MHz
+* C1, 20 pF in four units, zero at 0.36 MHz
 XC1A n1 vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
 XC1B n1 vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
 XC1C n1 vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
 XC1D n1 vss sky130_fd_pr__cap_mim_m3_1 w=49.8 l=49.8
 
-* C2, 0.8 pF: third pole at 8 MHz with R
+* C2, 0.8 pF: third pole at 9.4 MHz with R
 XC2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 
 * preset complement

@@ -200,7 +200,7 @@ Bicp vss icp I = gm * (v(vdd,vss)/2 - v(held,vss)) * is_high(v(en,vss), v(vdd,vs
 
 .subckt loop_filter_bhv vtune preset vpreset vdd vss
 * series zero
-R1 vtune n1 25k
+R1 vtune n1 22k
 C1 n1 vss 20p
 
 * third pole
