@@ -32,6 +32,15 @@ V_STEP = 0.1
 V_RANGE = (0.5, 1.3)
 TRANSISTOR_CPU_PER_US = 21 * 60
 
+# ring start and the restart under the idle hold at a band change
+T_RELEASE = 1e-9
+T_FIRE = 2e-9
+RESTART_BAND = 0.1e-9
+RESTART_HOLD = 0.5e-9
+RESTART_FIRE = 0.7e-9
+IDLE_LINE = "Vidle idle_src 0 pwl(0 0 {t_release} 0 {t_release+0.1n} {vdd})"
+FIRE_LINE = "Vfire fire_src 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})"
+
 # the slowest corner against the ring's tt guess, only to size the survey segments
 SLOWEST_SCALE = 0.6
 SURVEY_CODES = (0, 21, 42, 63)
@@ -77,16 +86,31 @@ def stepped(levels, starts, ramp=50e-12):
     return points
 
 
-def ring_sources(settings, starts):
-    """Band bits and vtune stepped at the segment starts, through 200 ohm and 1 kohm."""
+def ring_sources(settings, starts, restarts):
+    """Band bits and vtune stepped at the segment starts, through 200 ohm and 1 kohm, and the ring restarted under
+    the idle hold wherever the band changes, since a bank unit switched while the pulse runs can lose or add a pulse.
+    """
     lines = []
+    band_starts = [start + (RESTART_BAND if restart else 0.0) for start, restart in zip(starts, restarts)]
     for bit in range(6):
         levels = ["{vdd}" if (code >> bit) & 1 else "0" for code, _ in settings]
-        lines.append(f"Vb{bit} band{bit}_src 0 {pwl(stepped(levels, starts))}")
+        lines.append(f"Vb{bit} band{bit}_src 0 {pwl(stepped(levels, band_starts))}")
         lines.append(f"Rb{bit} band{bit}_src band{bit} 200")
     levels = [f"{vtune:.5f}" for _, vtune in settings]
     lines.append(f"Vtune vtune_src 0 {pwl(stepped(levels, starts))}")
     lines.append("Rtune vtune_src vtune 1k")
+
+    # idle hold and a new fire at each band change
+    idle = [(0.0, "0"), (T_RELEASE, "0"), (T_RELEASE + 50e-12, "{vdd}")]
+    fire = [(0.0, "0"), (T_FIRE, "0"), (T_FIRE + 50e-12, "{vdd}")]
+    for start, restart in zip(starts, restarts):
+        if restart:
+            idle += [(start, "{vdd}"), (start + 50e-12, "0"), (start + RESTART_HOLD, "0"),
+                     (start + RESTART_HOLD + 50e-12, "{vdd}")]
+            fire += [(start, "{vdd}"), (start + 50e-12, "0"), (start + RESTART_FIRE, "0"),
+                     (start + RESTART_FIRE + 50e-12, "{vdd}")]
+    lines.append(f"Vidle idle_src 0 {pwl(idle)}")
+    lines.append(f"Vfire fire_src 0 {pwl(fire)}")
     return "\n".join(lines)
 
 
@@ -94,26 +118,33 @@ def ring_sources(settings, starts):
 
 def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
     """One ring run through (code, vtune) settings; LO0 frequency of each from at least least edges."""
-    t_fire = 2e-9
-    t = t_fire + 3 / frequencies[0]
-    starts, windows = [], []
+    t = T_FIRE + 3 / frequencies[0]
+    starts, windows, restarts = [], [], []
     # Each segment runs 10% longer than planned, since a band may run slower than its estimate.
-    for f in frequencies:
+    for index, f in enumerate(frequencies):
+        restart = index > 0 and settings[index][0] != settings[index - 1][0]
         starts.append(t)
-        windows.append((t + settle / f, t + 1.1 * (settle + cycles) / f))
-        t += 1.1 * (settle + cycles) / f
+        restarts.append(restart)
+        begin = t + (RESTART_FIRE if restart else 0.0)
+        windows.append((begin + settle / f, begin + 1.1 * (settle + cycles) / f))
+        t = windows[-1][1]
     step = 1 / max(frequencies) / steps
+    body = spice.body("ring_steps.cir")
+    for line in (IDLE_LINE, FIRE_LINE):
+        if line not in body:
+            raise BenchError(f"ring_steps.cir no longer holds the source this bench steps: {line}")
+        body = body.replace(line, "")
     text = spice.deck(
         f"Ring steps, {name}",
         "\n".join([
-            spice.body("ring_steps.cir"),
-            ring_sources(settings, starts),
+            body,
+            ring_sources(settings, starts, restarts),
             spice.code_sources("t", "trim", TRIM),
             f".tran {step:.3g} {t:.5g} 0 {step:.3g}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
             "wrdata ring.dat v(lo0) v(tap0) v(sample_out)", "quit", ".endc",
         ]),
-        {"t_release": "1n", "t_fire": f"{t_fire:.4g}"},
+        {"t_release": f"{T_RELEASE:.4g}", "t_fire": f"{T_FIRE:.4g}"},
     )
     folder = env["dir"] / name
     spice.run(text, folder)

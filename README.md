@@ -21,70 +21,64 @@ zone) brings the ring into range.
                       │                                             lo0..lo3 ─► gap_detector ─► gap_short
                       └─► ref_clk (to the controller)
  bias (res_high_po mirror) ─► sspd, charge_pump
+ controller (SystemVerilog) ◄─ ref_clk, div_clk, gap_short, pump_pulse, lo0..lo3 ─► band, trim, fb, idle, fire, enables
 ```
 
 ## Results
 
-The table gives the rows of the specification that this first loop measures, with the limit, the figure at each
-corner and the run that made it. All figures are schematic simulations (transistors of the kit, junction areas,
-estimated wire loads); nothing is drawn or extracted yet.
+The table gives every row of the specification at each corner with the run that made it. Transistor rows are
+schematic simulations (the kit's transistors, junction areas, estimated wire loads); nothing is drawn or extracted
+yet. Model rows come from the loop model that the blocks bench fits to its own schematic block runs at the same
+corner. Every figure below comes from the rehearsal of `.ci/run` on a fresh clone at commit c4bfaf4 (the commits after
+it change documents and `signoff/pending` only), unless the Run column names another run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest band frequency | at most 400 MHz | 176.3 MHz | 118.5 MHz | 285.0 MHz | tuning bench, schematic |
 | Highest band frequency | at least 650 MHz | 871.6 MHz | 662.3 MHz | 1209.8 MHz | tuning bench, schematic |
 | Least band overlap | at least 2% | 15.6% | 15.8% | 18.7% | tuning bench, schematic |
-| Closed loop locked at 500 MHz in 1 µs | 1 | 1 (2.6 ps spread, -8.7 ppm) | 1 (1.5 ps, 8.9 ppm) | 1 (1.7 ps, 1.7 ppm) | loop bench, schematic |
-| Reference spur | at most -32 dBc | -58.2 dBc | -53.3 dBc | -61.8 dBc | loop bench, schematic |
-| Power of the analog blocks | at most 14 mW at tt | 7.32 mW | 6.18 mW | 8.86 mW | loop bench, schematic |
-| Pulses after start-up (own row) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, held fire at bands 0, 31 and 63, also 3 mismatch samples at each corner |
-| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | -74.4 ps (missed) | -258.5 ps (missed) | 24.4 ps | trim bench, schematic, first pulse gate |
-| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 29.0 ps | -15.8 ps (an overlap) | 101.5 ps at 430 MHz (missed) | trim bench, schematic, first pulse gate |
-| Least and largest LO gap, 3 mismatch samples (own rows) | 10 to 50 ps | -116.5 and 115.3 ps (missed) | -353.8 (missed) and 10.3 ps | 21.4 and 126.6 ps (missed) | trim bench, schematic, first pulse gate |
-| Untrimmed quadrature error, 20 mismatch samples at 500 MHz | at most 2° | 3.17° (missed in 8 of 20) | 3.75° (missed in 10 of 20) | 2.47° (missed in 2 of 20) | quadrature bench, schematic, first pulse gate |
-| Least and largest LO gap at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | -78.2 ps (missed) and 26.0 ps | | | tracking bench, schematic, tt only, first pulse gate |
-| Closed-loop bandwidth at 400 MHz | 1 to 4 MHz | 2.18 MHz | 3.43 MHz | not measured (no band reaches 400 MHz) | blocks bench, model fitted to schematic blocks, first pulse gate |
-| Closed-loop bandwidth at 500 MHz | 1 to 4 MHz | 2.94 MHz | 1.64 MHz | 3.32 MHz | blocks bench, model fitted to schematic blocks, first pulse gate |
-| Closed-loop bandwidth at 650 MHz | 1 to 4 MHz | 1.52 MHz | not measured (no band reaches 650 MHz) | 3.89 MHz | blocks bench, model fitted to schematic blocks, first pulse gate |
-| Closed-loop peaking at 400 MHz | at most 3 dB | 1.22 dB | 0.92 dB | not measured | blocks bench, model fitted to schematic blocks, first pulse gate |
-| Closed-loop peaking at 500 MHz | at most 3 dB | 1.05 dB | 1.22 dB | 1.19 dB | blocks bench, model fitted to schematic blocks, first pulse gate |
-| Closed-loop peaking at 650 MHz | at most 3 dB | 1.51 dB | not measured | 1.11 dB | blocks bench, model fitted to schematic blocks, first pulse gate |
+| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 0.5 ps (missed) | -81.5 ps (missed) | 23.9 ps | trim bench, schematic |
+| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 27.3 ps | 27.1 ps | 96.2 ps (missed) | trim bench, schematic |
+| Untrimmed quadrature error, 20 mismatch samples | at most 2° | 3.42° (8 of 20 over, missed) | 5.64° (13 of 20 over, missed) | 2.14° (1 of 20 over, missed) | quadrature bench, schematic |
+| Closed loop locked at 500 MHz | 1 | LTT | LSS | LFF | loop bench, schematic, 0.7 µs |
+| Reference spur | at most -32 dBc | STT | SSS | SFF | loop bench, schematic |
+| Power of the analog blocks | at most 14 mW at tt | PTT | PSS | PFF | loop bench, schematic |
+| Model against transistors, phase step | at most 20% | not built | not built | not built | |
+| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.79, 2.58, 1.73 MHz | BWSS | BWFF | blocks bench, model |
+| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.41, 1.47, 1.87 dB | PKSS | PKFF | blocks bench, model |
+| Cold-start lock with band search | at most 20 µs | 12.15 µs | CSSS | CSFF | blocks bench, model with the controller through d_cosim |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.13 ps | JSS | JFF | blocks bench, model estimate from simulated sensitivities and device noise |
+| Logic bench failures | 0 | 0 of 27 cases | | | logic bench, RTL around a behavioural loop |
+| Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
+| Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
+| Pulses after start-up (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, bands 31, 0 and 63, nominal and 3 mismatch samples |
+| LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | -83.8 ps to 117.2 ps over all corners (missed) | | | `make sweeps`, trim bench, schematic |
+| LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | -5.4 (missed) and 22.5 ps | | | `make sweeps`, tracking bench, schematic |
 
-The other rows of the specification (bandwidth, peaking, cold start, jitter, model agreement, and the logic and flow
-rows) need the controller or the fitted model, and are not built yet.
+Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
-The trim bench places the ring, its tap and LO buffers and the gap detector in the band nearest 400 MHz and the band
-nearest 650 MHz, and holds each frequency through vtune as the locked loop would. It then runs the controller's trim
-search, one short run a step: from code 0 it tries each bit from the top and keeps it unless gap_short was seen high
-in the cycle after the ring has settled. At the final code it measures the four gaps, from each LO phase's fall to
-the next phase's rise at mid-rail, over two cycles. At 400 MHz the nominal chip ends at code 50 with gaps of 23.4 to
-29.0 ps. At 650 MHz every code overlaps the phases, by 69.5 to 74.4 ps at code 0, because the pulse width does not
-follow the band. Under mismatch the four pulse widths of one chip differ by up to 121 ps, which the common trim
-cannot remove. The bench writes the gap_short sequence and the decisions of each search to its run folder, and
-`tests/cases` holds the ones from the tt runs for the controller's logic bench. The tracking bench trims the same
-way at 27 °C, heats the chip to 85 °C with the trim held, where the loop needs a new band, and applies the
-controller's tracking rule: at 400 MHz the held code 50 leaves gaps of 35.0 to 41.1 ps, and tracking settles at code
-58 in 10 windows with 17.7 to 26.0 ps, counting code 59, which the rule tries every other window. The quadrature
-bench runs the untrimmed ring at code 0, the code that the controller holds before its trim search, in the band
-nearest 500 MHz. Each run takes 233 to 480 CPU seconds for the trim bench, 570 for the tracking bench and 13 to 61
-for a quadrature sample (13 to 25 at tt), on a machine shared with other runs.
+The loop bench finds its band and vtune for 500 MHz in two stepped ring runs, corrects vtune from an open-loop run of
+the whole IP, and moves the fire time until the first sample sees tap 0 about 25 ps late. It then runs the closed
+transistor loop for 0.7 µs with the trim held at 20 and the controller's outputs held at preset levels from the
+testbench, each through 200 Ω. It is declared locked when the LO0 frequency over the last ten reference cycles is
+within 100 ppm of 500 MHz and the last ten sampled errors lie within 3 ps of each other. LOOPTEXT
+`doc/plots/lock.png` shows the tt run. The controller does not yet run inside the transistor loop.
 
-The loop bench starts the transistor loop 25 ps from the reference edge at the sampler (24.9 ps at tt, 23.8 ps at
-ss_hot, 23.1 ps at ff_cold) and runs it for 1 µs. It is declared locked when the LO0 frequency over the last ten
-reference cycles is within 100 ppm of 500 MHz and the last ten sampled errors lie within 3 ps of each other. The
-sampled error settles at -9 ps (tt), 11 ps (ss_hot) and 3 ps (ff_cold) from the mid-rail crossing, the offset of the
-sampler at each corner. Each closed-loop run took 18 to 25 minutes of CPU time (1243 s at tt, 1051 s at ss_hot,
-1508 s at ff_cold). The loop, spur and power figures are from the loop bench run with the filter at 50 kΩ, 13 pF and
-0.52 pF; the spur figures were computed again from those runs' waveforms after the spur fit was corrected at half the
-LO frequency. The loop, spur and power figures were made on the first pulse gate, before its reset was changed
-(section Pulse ring), and must be made again on this ring. The tuning and start-up figures come from
-`signoff sim` runs of those benches at each corner on the present ring.
-`doc/plots/lock.png` shows the tt loop run, and `doc/plots/tuning.png` the measured bands at tt.
+The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
+and transconductance, the pump's charge against phase offset and the filter, and fits the loop model (the guide Loop
+model). The bandwidth and peaking rows come from the fitted linear loop, which the bench checks against a transient of
+the behavioural loop with the Verilog-A oscillator and filter. The cold start runs the controller's RTL through
+Verilator and d_cosim on the behavioural loop. The noise budget (the guide Noise budget) combines the ring's impulse
+sensitivity from charge kicks with .noise of the gate at the cycle's bias points and of the other blocks, shaped by the
+fitted loop. The ring's phase noise at 1 MHz is -102.2 dBc/Hz at tt, against the -100 dBc/Hz of the jitter budget.
+`doc/plots/phase_noise.png` shows it by source. NOISETEXT
 
-The controller is not built yet, so the loop bench holds the control inputs
-(band, trim, N, feedback, idle, fire, preset, helper and sampler enables) at preset levels from the testbench, each
-through 200 Ω, and steps fire, idle, the helper enable and the preset switch once at the start. Items not met or not
-built are listed in `signoff/pending`, which CI prints.
+The trim bench runs the controller's trim search at the bands nearest 400 and 650 MHz and measures the four LO gaps
+at the final code. The gaps miss the window at 650 MHz at tt and ss_hot, where the pulse width is longer than a
+quarter period less 10 ps even at trim 0, and at 400 MHz at ff_cold, where the widest trim still leaves 96 ps (section
+Pulse ring). The quadrature bench measures the untrimmed phases at trim 0 in the band nearest 500 MHz. Its error
+under mismatch comes mostly from the tap and LO buffers, since the ring's taps stayed within 0.85° in the samples that
+were examined.
 
 ## Pulse ring
 
@@ -130,8 +124,9 @@ the band, which is the next step for this block. The schematic's top at ss_hot (
 layout, which the architecture puts at 0.45 to 0.8 of the schematic.
 
 The fine tune is steeper than the loop's budget on the slower bands, up to 0.44 per volt at 400 MHz at ff_cold
-against the 0.15 to 0.27 that the loop's bandwidth and peaking allocation assumes, so the loop gain near 400 MHz is
-up to about 1.6 times the plan's highest. The loop runs on this ring should check bandwidth and peaking there.
+against the 0.15 to 0.27 that the loop's bandwidth and peaking allocation assumes. The blocks bench fits 0.5 to 0.64
+per volt at the lock point, so the loop filter's resistor went from 50 to 22 kΩ, with C1 at 20 pF and C2 at 0.8 pF,
+which holds the bandwidth rows at every corner (Results).
 
 The startup bench holds fire high from a flip-flop edge to the end of the run at bands 31, 0 and 63, and its row
 takes the band furthest from one pulse. Every case gave exactly one pulse at tt, ss_hot and ff_cold, nominal and with
@@ -142,17 +137,22 @@ which is the hazard the hold removes.
 
 ## Commands
 
-You need ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, and the
-`signoff` command, which is the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is signed off. Until
-every item of the specification is built, the run ends in `SIGNOFF OPEN`, with each open item in `signoff/pending`.
+You need ngspice 45, Python 3.11 with the packages in `requirements.txt`, Icarus Verilog, Verilator and OpenVAF, the
+SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Only a run that ends in
+`SIGNOFF PASS` is signed off. Until every item of the specification is built, the run ends in `SIGNOFF OPEN`, with
+each open item in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the closed transistor loop at tt (bench `loop`) and writes `doc/plots/lock.png` |
 | `make test` | Runs the tests of the measurement code, then `signoff run signoff/padpulsering.toml` whole, and prints `signoff/pending` |
+| `make tuning` | Runs the tuning bench at tt and writes `doc/plots/tuning.png` |
+| `make noise` | Runs the blocks bench at tt and writes `doc/plots/phase_noise.png` |
+| `make startup-hazard` | Runs the start-up bench at tt, also released without the idle hold |
+| `make sweeps` | Runs the trim search with mismatch samples and the trim tracking (`sweeps/padpulsering_sweeps.toml`), and records the results in `doc/sweeps.md` whether they pass or not |
 
-`bash .ci/run` installs the Python packages and runs `make test`. A whole run took 53 and 61 minutes on 8 cores in
-the last two rehearsals, with every bench and corner running in parallel.
+Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
+prints the CPU time of each bench and of the whole run. CIRUNTEXT
 
 ## Blocks
 
@@ -168,11 +168,12 @@ instantiate the leaf blocks.
 | gap_detector | lo[3:0] → gap_short | Four arbiters on the adjacent phase pairs, ORed |
 | ref_buffer | ref_in → ref_clk sample_clk | Squares the reference, separate output branches |
 | sspd | sample_out sample_clk en ibias → icp | Sampler with dummy, degenerated transconductor switched on for τ |
-| loop_filter | vtune preset vpreset | 50 kΩ (res_high_po) in series with 13 pF, 0.52 pF across (MIM), and the preset switch |
+| loop_filter | vtune preset vpreset | 22 kΩ (res_high_po) in series with 20 pF, 0.8 pF across (MIM), and the preset switch |
 | tspc_divider | div_out n[3:0] en → div_clk | TSPC divider, N from 8 to 13, held in reset while en is low |
 | pfd | ref_clk div_clk → up dn | Two sky130_fd_sc_hd flip-flops with a delayed reset |
-| charge_pump | up dn en dz_en ibias → vtune | 20 µA pump, dead zone on the difference pulses |
+| charge_pump | up dn en dz_en ibias → vtune pump_pulse | 20 µA pump, dead zone on the difference pulses, pump_pulse high while either switch is on |
 | bias | en → ib_cp ib_gm | res_high_po reference mirrored to 10 µA lines |
+| controller | ref_clk rst_n div_clk gap_short pump_pulse lo[3:0] bus → band trim fb fire preset fll_en dz_en sspd_en n flags | SystemVerilog in `rtl/`: start-up, band search, helper handover, trim, lock and registers (the guide Controller) |
 
 The ring is started in this order: feedback mode (fb high), idle (idle_b low), feedback off, idle off, then fire. The
 idle input holds every gate's reset on, so crit parks at the rail and the evaluate foot is cut, and no gate can fire by
@@ -191,8 +192,12 @@ node).
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit per block |
-| benches | Command benches (`tuning.py`, `startup.py`, `loop.py`), their decks in `benches/decks`, the measurement code `measure.py`, and block decks used during design |
-| model | Behavioural blocks with the transistor blocks' ports, and the behavioural loop deck |
+| rtl | The controller in SystemVerilog, one module a file |
+| tb | The controller's Icarus reset test and Verilator logic bench, with their runners |
+| benches | Command benches (`tuning.py`, `startup.py`, `trim.py`, `tracking.py`, `quadrature.py`, `loop.py`, `blocks.py`), their decks in `benches/decks`, the measurement code `measure.py`, and block decks used during design |
+| model | Verilog-A oscillator and filter, the linear loop, the behavioural loop and cold start, the noise budget |
 | signoff | The configuration, the locked limits and the pending list |
-| doc | Design review, failure notes and plots |
-| tests | Tests of the measurement code |
+| sweeps | The configuration of the sweeps that run outside CI |
+| scripts | Plots, the CPU report of CI and the sweeps record |
+| doc | Design review, guides to the model, noise budget and controller, failure notes, the sweeps record and plots |
+| tests | Tests of the measurement code, with cases/ and faults/ |
