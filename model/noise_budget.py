@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
 import spice  # noqa: E402
+import ring_runs  # noqa: E402
 
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 
@@ -33,9 +34,6 @@ KICK_WIDTH = 10e-12
 STEPS_PER_CYCLE = 100
 
 # band search: two codes in one run, each for a few cycles of its slowest corner period
-SEARCH_CODES = (20, 44)
-SEARCH_SLOWEST = (2.6e-9, 4.0e-9)
-SEARCH_CYCLES = 5
 
 # gate noise
 # One analysis per decade from 10 kHz; the white density is read at 1 GHz, near the ring's harmonics.
@@ -325,32 +323,9 @@ def ring_deck(title, bands, lines, stop, step, saves):
 
 
 def find_band(env, target=F_TARGET):
-    """Band code nearest the target, from one run that steps between two codes and a line through them."""
-    codes = [SEARCH_CODES[0], SEARCH_CODES[1]]
-    slowest = [SEARCH_SLOWEST[0], SEARCH_SLOWEST[1]]
-    switch = 3e-9 + SEARCH_CYCLES * slowest[0]
-    stop = switch + SEARCH_CYCLES * slowest[1]
-    folder = env["dir"] / "band_search"
-    text = ring_deck(f"Band search, codes {codes[0]} and {codes[1]}", band_sources(codes, [switch]), [],
-                     stop, min(slowest) / 120, ["v(tap0)"])
-    spice.run(text, folder)
-    wave = measure.read_wrdata(folder / "ring.dat")
-    edges = measure.crossing_times(wave["time"], wave["v(tap0)"], env["vdd"] / 2, "rise")
-
-    # two edges of settling in each window
-    periods = []
-    for low, high in ((3e-9, switch), (switch, stop)):
-        inside = edges[(edges > low) & (edges < high)][2:]
-        if inside.size < 3:
-            raise NoiseError(f"band search: {inside.size} settled edges between {low:.3g} and {high:.3g} s")
-        periods.append(1 / measure.mean_frequency(inside))
-    for code, period in zip(codes, periods):
-        print(f"band {code} runs at {1e-6 / period:.1f} MHz", flush=True)
-    slope = (periods[1] - periods[0]) / (codes[1] - codes[0])
-    if slope <= 0:
-        raise NoiseError("the period does not grow with the band code")
-    code = int(np.clip(round(codes[0] + (1 / target - periods[0]) / slope), 0, 63))
-    return code, periods[0] + slope * (code - codes[0])
+    """Band code nearest the target and its period, from the ring runs that restart the ring for each band."""
+    code, run = ring_runs.find_band(env, env["dir"] / "band_search", target, TRIM, lambda text: print(text, flush=True))
+    return code, run.period()
 
 
 # Netlist names
