@@ -32,22 +32,26 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - serious
      - The transconductor is on for a fixed time from a delay chain of the sampler buffer's own inverters, so slope
        times on-time holds over frequency and corners.
-     - Not built yet. The ``blocks`` bench and its bandwidth rows are pending.
+     - ``blocks`` bench at every corner, which measures S, τ and Kv/f near 400, 500 and 650 MHz and prints the
+       bandwidth and peaking rows from them (bandwidth at 650 MHz at ss_hot is 0.86 MHz and pending).
    * - R3
      - With the dead zone on the raw UP and DN pulses, the PFD's common reset pulse adds to the handover offset. At
        ss_hot and 400 MHz the helper then pumps more charge than the sampler and pulls the edge off its linear range.
      - serious
      - ``charge_pump`` acts only on the difference pulses (UP and not DN, DN and not UP), each passed only after a
        res_high_po and MIM delay of t_dz.
-     - ``loop`` bench, which runs with the dead zone on and prints the divider offset. The pump's charge against
-       phase offset at every corner is pending with the ``blocks`` bench.
+     - ``blocks`` bench at every corner, which measures the pump's charge against phase offset (largest charge below
+       2 ns printed as dz_leak_fc), and the ``loop`` bench, which runs with the dead zone on and prints the divider
+       offset.
    * - R4
      - A successive approximation can end a whole step from the target, plus the count error. At ss_hot and N = 13 the
        ring ends 7.2% fast against a fine-tune reach of 6%.
      - serious
      - The controller counts one more window on the neighbouring code and keeps the nearer one. The fine-tune reach
        must be at least 6% at every corner.
-     - Not built yet (controller and model). The ``tuning`` bench prints the fine-tune gain of three bands.
+     - ``tuning`` bench prints the fine-tune reach of every band that serves the range at every corner. ``logic``
+       bench cases ``r4_fast_end_counts_high``, ``r4_fast_end_counts_low``, ``r4_slow_end_counts_high``,
+       ``r4_slow_end_counts_low`` and ``r4_search_ends_a_step_fast``.
    * - R5
      - no_band was judged on the last window, which measured the previous code, with a threshold inside the count
        error.
@@ -66,12 +70,14 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - The ring's noise was cut off at the crossover. Through 1/(1 + G) the total reaches 12 ps.
      - serious
      - The ring must reach -100 dBc/Hz at 1 MHz at the worst corner.
-     - Not built yet (noise budget in the ``blocks`` bench).
+     - ``blocks`` bench noise budget at every corner, which prints the ring's phase noise at 1 MHz and the jitter
+       through the fitted loop (pending at ff_cold, where .noise gives NaN at one bias point).
    * - R8
      - The lock-time table was short by about 4 us.
      - moderate
      - 32-cycle helper windows from helper enable, adaptive search windows, trim during the lock declaration.
-     - Not built yet (model cold start).
+     - ``blocks`` bench cold start at every corner, the controller's RTL through Verilator and d_cosim on the fitted
+       behavioural loop.
    * - R9
      - The loop bench ran the blocks, the transistor loop and the model in series, past 30 minutes.
      - moderate
@@ -81,19 +87,21 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - The input pair's 2/gm adds 10 to 16 kohm to R_deg, which moves Gm times R.
      - minor
      - Bias the pair so that 2/gm stays under 2% of R_deg.
-     - Not built yet (``blocks`` bench).
+     - ``blocks`` bench prints 2/gm as a share of R_deg at every corner. It is 2.2% at tt and 2.8% at ss_hot, over
+       the 2% of the fix, and is carried in the fitted loop.
    * - R11
      - Five flags leave too few bits for the state.
      - minor
      - The state has its own register.
-     - Not built yet (controller).
+     - ``logic`` bench case ``register_reads``, which reads every register.
    * - C1
      - After a supply step the sampler and the helper can balance at the dead-zone edge. The LO wanders by 0.5 ns
        while every window still counts 32, so locked stays high.
      - serious
      - Any pump pulse delivered while the dead zone is on after handover counts as a wrong count: locked clears, the
        transconductor and the dead zone switch off, and the helper reacquires.
-     - Not built yet (controller).
+     - ``logic`` bench case ``c1_pump_pulse_after_handover``. ``charge_pump`` brings out ``pump_pulse`` for it. The
+       controller does not yet run inside the transistor loop (pending).
    * - C2
      - Released from feedback mode, every gate sits near mid-rail. A mismatched gate fires by itself and launches a
        travelling pulse, so a chip may never start.
@@ -107,7 +115,8 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - serious
      - Limit the held swing to the pair's linear range or use complementary pairs, and fit the model over the
        whole swing.
-     - Still open and listed. The transistor loop starts 25 ps from lock and does not show it.
+     - ``blocks`` bench prints the large-signal Gm over the held swing at every corner, which the fitted model
+       carries. The transistor handover from a held 0 V has not been run (pending).
    * - C4
      - The pulse width is trimmed once. A later temperature rise closes the gap and the LO phases overlap.
      - serious
@@ -118,7 +127,7 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - A target just beyond the last band gives repeated false locks and never raises no_band.
      - serious
      - Each loss of lock counts as a failed reacquisition, cleared only after a long hold.
-     - Not built yet (controller).
+     - ``logic`` bench case ``c5_false_locks_beyond_last_band``.
    * - C6
      - Gap rows are measured without mismatch while the quadrature allowance alone exceeds the gap budget.
      - serious
