@@ -40,13 +40,13 @@ it change documents and `signoff/pending` only), unless the Run column names ano
 | Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 0.5 ps (missed) | -81.5 ps (missed) | 23.9 ps | trim bench, schematic |
 | Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 27.3 ps | 27.1 ps | 96.2 ps (missed) | trim bench, schematic |
 | Untrimmed quadrature error, 20 mismatch samples | at most 2° | 3.42° (8 of 20 over, missed) | 5.64° (13 of 20 over, missed) | 2.14° (1 of 20 over, missed) | quadrature bench, schematic |
-| Closed loop locked at 500 MHz | 1 | LTT | LSS | LFF | loop bench, schematic, 0.7 µs |
-| Reference spur | at most -32 dBc | STT | SSS | SFF | loop bench, schematic |
-| Power of the analog blocks | at most 14 mW at tt | PTT | PSS | PFF | loop bench, schematic |
+| Closed loop locked at 500 MHz | 1 | 1 (0.31 ps spread, 1.5 ppm) | 1 (2.75 ps, 17.0 ppm) | 1 (0.50 ps, 5.3 ppm) | loop bench, schematic, 0.7 µs |
+| Reference spur | at most -32 dBc | -55.6 dBc | -53.5 dBc | -65.3 dBc | loop bench, schematic |
+| Power of the analog blocks | at most 14 mW at tt | 8.94 mW | 7.45 mW | 11.01 mW | loop bench, schematic |
 | Model against transistors, phase step | at most 20% | not built | not built | not built | |
-| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.79, 2.58, 1.73 MHz | BWSS | BWFF | blocks bench, model |
-| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.41, 1.47, 1.87 dB | PKSS | PKFF | blocks bench, model |
-| Cold-start lock with band search | at most 20 µs | 12.15 µs | CSSS | CSFF | blocks bench, model with the controller through d_cosim |
+| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.79, 2.58, 1.73 MHz | 1.94, 1.47, 0.86 MHz (650 MHz missed) | 3.71, 3.37, 3.16 MHz | blocks bench, model |
+| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.41, 1.47, 1.87 dB | 1.46, 1.73, 2.53 dB | 1.49, 1.56, 1.61 dB | blocks bench, model |
+| Cold-start lock with band search | at most 20 µs | 12.15 µs | 11.83 µs | 13.11 µs | blocks bench, model with the controller through d_cosim |
 | Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.13 ps | JSS | JFF | blocks bench, model estimate from simulated sensitivities and device noise |
 | Logic bench failures | 0 | 0 of 27 cases | | | logic bench, RTL around a behavioural loop |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
@@ -61,7 +61,11 @@ The loop bench finds its band and vtune for 500 MHz in two stepped ring runs, co
 the whole IP, and moves the fire time until the first sample sees tap 0 about 25 ps late. It then runs the closed
 transistor loop for 0.7 µs with the trim held at 20 and the controller's outputs held at preset levels from the
 testbench, each through 200 Ω. It is declared locked when the LO0 frequency over the last ten reference cycles is
-within 100 ppm of 500 MHz and the last ten sampled errors lie within 3 ps of each other. LOOPTEXT
+within 100 ppm of 500 MHz and the last ten sampled errors lie within 3 ps of each other. The spread of those errors
+is 0.31 ps at tt and 0.50 ps at ff_cold, within half of that allowance, but 2.75 ps at ss_hot, where the error is
+still settling at 0.7 µs. At trim 20 the four LO gaps of the last cycles are 29.9 to 34.7 ps at tt, overlaps of 52 to
+58 ps at ss_hot and 96 to 100 ps at ff_cold, since the trim that the controller's search would choose differs by
+corner. Each loop bench took 24 to 36 CPU-minutes, 19 to 26 of them in the closed run.
 `doc/plots/lock.png` shows the tt run. The controller does not yet run inside the transistor loop.
 
 The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
