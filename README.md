@@ -29,8 +29,8 @@ zone) brings the ring into range.
 The table gives every row of the specification at each corner with the run that made it. Transistor rows are
 schematic simulations (the kit's transistors, junction areas, estimated wire loads); nothing is drawn or extracted
 yet. Model rows come from the loop model that the blocks bench fits to its own schematic block runs at the same
-corner. Every figure below comes from the rehearsal of `.ci/run` on a fresh clone at commit c4bfaf4 (the commits after
-it change documents and `signoff/pending` only), unless the Run column names another run.
+corner. Every figure below comes from the rehearsal of `.ci/run` on a fresh clone at commit 55cb28a (the commits after it
+change documents and `signoff/pending` only), unless the Run column names another run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -44,10 +44,10 @@ it change documents and `signoff/pending` only), unless the Run column names ano
 | Reference spur | at most -32 dBc | -55.6 dBc | -53.5 dBc | -65.3 dBc | loop bench, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 8.94 mW | 7.45 mW | 11.01 mW | loop bench, schematic |
 | Model against transistors, phase step | at most 20% | not built | not built | not built | |
-| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.79, 2.58, 1.73 MHz | 1.94, 1.47, 0.86 MHz (650 MHz missed) | 3.71, 3.37, 3.16 MHz | blocks bench, model |
-| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.41, 1.47, 1.87 dB | 1.46, 1.73, 2.53 dB | 1.49, 1.56, 1.61 dB | blocks bench, model |
-| Cold-start lock with band search | at most 20 µs | 12.15 µs | 11.83 µs | 13.11 µs | blocks bench, model with the controller through d_cosim |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.13 ps | JSS | JFF | blocks bench, model estimate from simulated sensitivities and device noise |
+| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.45, 1.54 MHz | 1.94, 1.47, 0.86 MHz (650 MHz missed) | 3.70, 3.44, 3.11 MHz | blocks bench, model |
+| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.51, 2.02 dB | 1.46, 1.73, 2.53 dB | 1.49, 1.54, 1.63 dB | blocks bench, model |
+| Cold-start lock with band search | at most 20 µs | 12.25 µs | 11.83 µs | 13.11 µs | blocks bench, model with the controller through d_cosim |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.37 ps | 4.95 ps | not measured (NaN noise at one bias point, missed) | blocks bench, model estimate from simulated sensitivities and device noise |
 | Logic bench failures | 0 | 0 of 27 cases | | | logic bench, RTL around a behavioural loop |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
@@ -74,8 +74,10 @@ model). The bandwidth and peaking rows come from the fitted linear loop, which t
 the behavioural loop with the Verilog-A oscillator and filter. The cold start runs the controller's RTL through
 Verilator and d_cosim on the behavioural loop. The noise budget (the guide Noise budget) combines the ring's impulse
 sensitivity from charge kicks with .noise of the gate at the cycle's bias points and of the other blocks, shaped by the
-fitted loop. The ring's phase noise at 1 MHz is -102.2 dBc/Hz at tt, against the -100 dBc/Hz of the jitter budget.
-`doc/plots/phase_noise.png` shows it by source. NOISETEXT
+fitted loop. The ring's phase noise at 1 MHz is -101.9 dBc/Hz at tt and -103.4 dBc/Hz at ss_hot, against the -100 dBc/Hz
+of the jitter budget.
+`doc/plots/phase_noise.png` shows it by source at tt. At ff_cold, .noise of the gate gives NaN thermal noise for the evaluate foot device at one bias
+point of the cycle, so the budget stops there and the jitter row is not measured at that corner.
 
 The trim bench runs the controller's trim search at the bands nearest 400 and 650 MHz and measures the four LO gaps
 at the final code. The gaps miss the window at 650 MHz at tt and ss_hot, where the pulse width is longer than a
