@@ -158,7 +158,11 @@ each open item in `signoff/pending`.
 | `make sweeps` | Runs the trim search with mismatch samples and the trim tracking (`sweeps/padpulsering_sweeps.toml`), and records the results in `doc/sweeps.md` whether they pass or not |
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
-prints the CPU time of each bench and of the whole run. CIRUNTEXT
+prints the CPU time of each bench and of the whole run. The last rehearsal, on a fresh clone with an empty HOME, ended
+in `SIGNOFF OPEN` after 51 minutes on 8 cores and spent 230 CPU-minutes, 98 of them in the loop bench. It shared the
+machine with the rehearsal before it for its first 35 minutes, which alone spent 192 CPU-minutes with one corner of the
+blocks bench short. Both are over or near the 200 CPU-minutes that CI may spend, which stays open in
+`signoff/pending`.
 
 ## Blocks
 
