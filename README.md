@@ -139,7 +139,10 @@ takes the band furthest from one pulse. Every case gave exactly one pulse at tt,
 three mismatch samples (schematic, `signoff sim signoff/padpulsering.toml startup --corner X`). The periods were
 2748 ps (band 31), 1233 ps (band 0) and 4966 ps (band 63) at tt, 3904, 1630 and 7348 ps at ss_hot, and 1750, 890
 and 3017 ps at ff_cold. Released from feedback mode without the idle hold, the ring runs two pulses at every corner,
-which is the hazard the hold removes.
+which is the hazard the hold removes. The planted fault `tests/faults/fire_latch_wrong_tap.patch` sets the
+fire latch from tap 11, gate 0's input, in place of tap 0, so gate 0 launches again until the first pulse reaches
+tap 11. On a patched copy the bench gave 3 pulses at tt, ss_hot and ff_cold (bands 31, 0 and 63 gave 3, 2 and 3 at
+tt and ss_hot, 2, 2 and 3 at ff_cold, schematic, nominal), and the faults check expects the row to fail with it.
 
 ## Commands
 
