@@ -1,7 +1,19 @@
 """Controller trim rules"""
 
+from pathlib import Path
+
 BITS = 6
 TOP = (1 << BITS) - 1
+
+# columns of a recorded sequence, by kind
+COLUMNS = {
+    "search": ("bit", "trial", "gap_short", "kept", "code"),
+    "tracking": ("window", "code", "gap_short", "next"),
+}
+
+
+class SequenceError(ValueError):
+    """A recorded sequence file that cannot be read."""
 
 
 def successive_trim(short_at, bits=BITS):
@@ -49,3 +61,56 @@ def write_sequence(path, title, steps):
     lines = [f"# {title}", "# " + " ".join(names)]
     lines += [" ".join(str(step[name]) for name in names) for step in steps]
     path.write_text("\n".join(lines) + "\n")
+
+
+def read_sequence(path):
+    """Read a recorded search or tracking sequence: its kind, its title lines and one record a row.
+
+    Every line before the first row is a title that begins with "#", and the last of them names the columns.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SequenceError(f"{path}: no such file")
+    titles, rows = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.startswith("#"):
+            if rows:
+                raise SequenceError(f"{path}:{number}: a title after the first row")
+            titles.append(line[1:].strip())
+            continue
+        try:
+            rows.append((number, [int(word) for word in line.split()]))
+        except ValueError:
+            raise SequenceError(f"{path}:{number}: not a row of integers") from None
+
+    # kind from the column names
+    names = tuple(titles[-1].split()) if titles else ()
+    kinds = [kind for kind, columns in COLUMNS.items() if columns == names]
+    if not kinds:
+        raise SequenceError(f"{path}: the last title names no known columns")
+    if not rows:
+        raise SequenceError(f"{path}: no rows")
+
+    # each row in range
+    records = []
+    for index, (number, values) in enumerate(rows):
+        if len(values) != len(names):
+            raise SequenceError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
+        record = dict(zip(names, values))
+        codes = [record[name] for name in ("trial", "code", "next") if name in record]
+        flags = [record[name] for name in ("gap_short", "kept") if name in record]
+        if any(not 0 <= code <= TOP for code in codes) or any(flag not in (0, 1) for flag in flags):
+            raise SequenceError(f"{path}:{number}: a code outside 0 to {TOP} or a flag other than 0 or 1")
+        if record.get("bit", 0) not in range(BITS) or record.get("window", index) != index:
+            raise SequenceError(f"{path}:{number}: a bit outside 0 to {BITS - 1} or a window out of order")
+        records.append(record)
+
+    # The replay answers gap_short by the code applied, so a code must show it one way only.
+    seen = {}
+    for record in records:
+        code = record.get("trial", record["code"])
+        if seen.setdefault(code, record["gap_short"]) != record["gap_short"]:
+            raise SequenceError(f"{path}: code {code} shows gap_short both ways")
+    return kinds[0], titles[:-1], records
