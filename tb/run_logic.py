@@ -29,8 +29,11 @@ def main():
         return 1
     print("built", flush=True)
 
-    print("running the logic bench", flush=True)
-    run = subprocess.run([str(folder / "obj" / "logic_bench"), str(ROOT / "tests" / "cases" / "trim_gap_sequence.txt")])
+    # The bench fails a missing kind of recorded sequence itself.
+    cases = ROOT / "tests" / "cases"
+    recorded = sorted(str(path) for path in cases.glob("*_bench_*.txt"))
+    print(f"running the logic bench with {len(recorded)} recorded trim sequences", flush=True)
+    run = subprocess.run([str(folder / "obj" / "logic_bench"), str(cases / "trim_gap_sequence.txt"), *recorded])
     if run.returncode != 0:
         print(f"the logic bench stopped with status {run.returncode}", file=sys.stderr)
         return 1

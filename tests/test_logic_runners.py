@@ -39,3 +39,18 @@ def test_logic_garbled_bench_fails(tmp_path):
     result = run(folder, "run_logic.py")
     assert result.returncode != 0
     assert "failures = " not in result.stdout
+
+
+def test_logic_garbled_or_missing_recorded_sequence_fails(tmp_path):
+    folder = copy_project(tmp_path)
+    cases = folder / "tests" / "cases"
+    search = cases / "trim_bench_search_tt_400.txt"
+    search.write_text(search.read_text().replace("gap_short kept", "gap kept"))
+    for path in cases.glob("*_bench_tracking_*.txt"):
+        path.unlink()
+    result = run(folder, "run_logic.py")
+    print(result.stdout[-2000:])
+    assert result.returncode == 0
+    assert "case replay_trim_bench_search_tt_400: FAIL: the last title names no known columns" in result.stdout
+    assert "case replay_recorded_sequences: FAIL: no recorded search or no recorded tracking sequence" in result.stdout
+    assert "failures = 0" not in result.stdout
