@@ -134,11 +134,30 @@ The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
 
 ## Benches
 
-`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and `tb/logic_bench.cpp` with Verilator into the run folder. The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case and `failures`. The behavioural ring loses its pulse under the idle hold, launches one pulse on a rising edge of fire, and launches one more pulse whenever the band changes while idle_b is high and fb is low, as a stale bank unit would. The case `g6_band_change_under_idle_hold` runs a cold start at N = 10 (search, neighbouring code and the return from it), a search misled by an 11% count error that the helper corrects by a one-code move, and a manual band write while locked. It checks that every band change falls where idle_b was low before and after the edge with fire low, that the ring never holds more than one pulse, and that there are at least as many launches as band changes. The case `helper_beyond_reach_alternating` starts two searches misled by a 10% count error. One ends on band 25, 9.1% slow at N = 10, and the other on band 5, 10.5% fast at N = 8, so that the helper's windows alternate between 32 and 31 or 33. The last of the eight windows on the fast side is exact. The case checks that the controller leaves the band within eight windows, moves one code towards the target and locks there with one pulse and without no_band. The case `helper_pull_in_from_search_error` sets a manual band 5.2% fast and then 5.2% slow, the largest error a search leaves, and checks that the helper hands over within six windows. The trim case reads the gap_short sequence in `tests/cases/trim_gap_sequence.txt`, so that the decisions of the transistor trim bench can be compared with the same rule.
+`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and `tb/logic_bench.cpp` with Verilator into the run folder. The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case and `failures`. The behavioural ring loses its pulse under the idle hold, launches one pulse on a rising edge of fire, and launches one more pulse whenever the band changes while idle_b is high and fb is low, as a stale bank unit would. The case `g6_band_change_under_idle_hold` runs a cold start at N = 10 (search, neighbouring code and the return from it), a search misled by an 11% count error that the helper corrects by a one-code move, and a manual band write while locked. It checks that every band change falls where idle_b was low before and after the edge with fire low, that the ring never holds more than one pulse, and that there are at least as many launches as band changes. The case `helper_beyond_reach_alternating` starts two searches misled by a 10% count error. One ends on band 25, 9.1% slow at N = 10, and the other on band 5, 10.5% fast at N = 8, so that the helper's windows alternate between 32 and 31 or 33. The last of the eight windows on the fast side is exact. The case checks that the controller leaves the band within eight windows, moves one code towards the target and locks there with one pulse and without no_band. The case `helper_pull_in_from_search_error` sets a manual band 5.2% fast and then 5.2% slow, the largest error a search leaves, and checks that the helper hands over within six windows. The case `trim_decisions` reads the project-written gap_short sequence in `tests/cases/trim_gap_sequence.txt`.
+
+The replay cases run the gap_short sequences that the trim and tracking benches recorded on transistor runs through `trim_search`, one case for each file `tests/cases/*_bench_*.txt`. At every step the RTL gets the gap_short that the run saw at the code the RTL applies, and the case checks that the RTL tries the same codes and keeps or drops each of them as the benches' rule did, step for step in a search and window for window in tracking. A tracking replay first brings the RTL to the recorded start code with a search that sees gap_short above that code. After a difference the case runs on and notes when the RTL reaches the rule's last code. A code that the run never tried, a file that can't be read, or a missing kind of sequence fails a case. You record the sequences of a new trim or tracking run with `python3 scripts/record_sequences.py RUN_FOLDER`, which writes each file under a first line that names the bench, the corner and the run.
+
+| Case | Recorded by | Steps | Result |
+|---|---|---|---|
+| replay_trim_bench_search_tt_400 | trim bench at tt, 400 MHz | 6 search steps | pass |
+| replay_trim_bench_search_tt_650 | trim bench at tt, 650 MHz | 6 search steps | pass |
+| replay_tracking_bench_search_tt_400 | tracking bench at tt, search at 27 C, 400 MHz | 6 search steps | pass |
+| replay_tracking_bench_search_tt_650 | tracking bench at tt, search at 27 C, 650 MHz | 6 search steps | pass |
+| replay_tracking_bench_tracking_tt_400 | tracking bench at tt, tracking at 85 C from code 59, 400 MHz | 4 windows | pass |
+| replay_tracking_bench_tracking_tt_650 | tracking bench at tt, tracking at 85 C from code 0, 650 MHz | 1 window | pass |
+| replay_earlier_ring_trim_bench_search_tt_400 | trim bench at tt on the earlier ring, 400 MHz | 6 search steps | pass |
+| replay_earlier_ring_trim_bench_search_tt_650 | trim bench at tt on the earlier ring, 650 MHz | 6 search steps | pass |
+| replay_earlier_ring_trim_bench_search_tt_mismatch3_400 | trim bench at tt on the earlier ring, mismatch sample 3, 400 MHz | 6 search steps | pass |
+| replay_earlier_ring_tracking_bench_tracking_tt_400 | tracking bench at tt on the earlier ring, tracking at 85 C from code 50, 400 MHz | 10 windows | fails at window 2 |
+
+The first line of each file names the run that wrote it. The trim bench's files come from a `signoff sim` run of the trim bench at tt, the tracking bench's from its run at tt in `make sweeps`, and the earlier ring's from runs whose folders are not kept.
+
+The RTL and the benches' rule differ in one place. After a window without gap_short at the code tried up, the rule moves up again, while the RTL holds that code for one more window before it tries the next one. The RTL therefore climbs one code every two windows. On the earlier ring's tracking run, where the trim climbed from 50 to 59 and settled at 58, the RTL first reached code 58 after 15 windows, where the rule took 10. Both settle on the same pair of codes, and the present tracking runs never meet the case, because their trim falls from 59 and stays at 0.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed cases of the logic bench | 0 of 27 | logic bench at tt, RTL with the behavioural loop |
+| Failed cases of the logic bench | 1 of 37, replay_earlier_ring_tracking_bench_tracking_tt_400 | logic bench at tt, RTL with the behavioural loop and recorded transistor sequences |
 | Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt, RTL with the behavioural loop |
 | Unknown outputs after reset | 0 | reset bench at tt, RTL in Icarus |
 | Cold start to locked, N = 8 to 13 | 607 to 687 cycles (12.1 to 13.7 µs) | logic bench at tt, behavioural loop |
