@@ -124,9 +124,7 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - ``tracking`` bench at tt, which trims at 27 C and applies the tracking rule at 85 C, with the rows
        ``trim_tracking_gap_min`` and ``trim_tracking_gap_max``. ``logic`` bench cases
        ``replay_tracking_bench_tracking_tt_400`` and ``replay_trim_bench_search_tt_400``, with the other
-       ``replay_`` cases, run the recorded transistor sequences through ``trim_search``. The case
-       ``replay_earlier_ring_tracking_bench_tracking_tt_400`` fails, because the RTL climbs one code every two
-       windows where the rule climbs one a window.
+       ``replay_`` cases, run the recorded transistor sequences through ``trim_search``, all passing.
    * - C5
      - A target just beyond the last band gives repeated false locks and never raises no_band.
      - serious

@@ -20,8 +20,7 @@ module trim_search #(
   typedef enum logic [1:0] {
     Hold,
     Search,
-    Track,
-    TryUp
+    Track
   } mode_t;
 
   localparam int SearchLast = Latency + SearchWait - 1;
@@ -93,7 +92,7 @@ module trim_search #(
             end
           end
 
-          // down one code on a short gap, otherwise try one code up
+          // down one code on a short gap, otherwise up one code
           Track: begin
             if (!track) begin
               mode <= Hold;
@@ -107,24 +106,6 @@ module trim_search #(
                 code <= (code == 6'd0) ? code : code - 1'b1;
               end else if (code != 6'd63) begin
                 code <= code + 1'b1;
-                mode <= TryUp;
-              end
-            end
-          end
-
-          // go back if the code up shows a short gap
-          TryUp: begin
-            if (!track) begin
-              mode <= Hold;
-            end else if (tick == 7'(TrackLast)) begin
-              decision      <= 1'b1;
-              decision_code <= code;
-              decision_keep <= !seen_now;
-              tick          <= '0;
-              seen          <= 1'b0;
-              mode          <= Track;
-              if (seen_now) begin
-                code <= code - 1'b1;
               end
             end
           end

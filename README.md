@@ -48,7 +48,7 @@ change documents and `signoff/pending` only), unless the Run column names anothe
 | Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.51, 2.02 dB | 1.46, 1.73, 2.53 dB | 1.49, 1.54, 1.63 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 12.25 µs | 11.83 µs | 13.11 µs | blocks bench, model with the controller through d_cosim |
 | Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.37 ps | 4.95 ps | not measured (NaN noise at one bias point, missed) | blocks bench, model estimate from simulated sensitivities and device noise |
-| Logic bench failures | 0 | 1 of 37 cases (missed, replay_earlier_ring_tracking_bench_tracking_tt_400) | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences |
+| Logic bench failures | 0 | 0 of 37 cases | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
 | Pulses after start-up (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, bands 31, 0 and 63, nominal and 3 mismatch samples |

@@ -149,15 +149,15 @@ The replay cases run the gap_short sequences that the trim and tracking benches 
 | replay_earlier_ring_trim_bench_search_tt_400 | trim bench at tt on the earlier ring, 400 MHz | 6 search steps | pass |
 | replay_earlier_ring_trim_bench_search_tt_650 | trim bench at tt on the earlier ring, 650 MHz | 6 search steps | pass |
 | replay_earlier_ring_trim_bench_search_tt_mismatch3_400 | trim bench at tt on the earlier ring, mismatch sample 3, 400 MHz | 6 search steps | pass |
-| replay_earlier_ring_tracking_bench_tracking_tt_400 | tracking bench at tt on the earlier ring, tracking at 85 C from code 50, 400 MHz | 10 windows | fails at window 2 |
+| replay_earlier_ring_tracking_bench_tracking_tt_400 | tracking bench at tt on the earlier ring, tracking at 85 C from code 50, 400 MHz | 10 windows | pass |
 
 The first line of each file names the run that wrote it. The trim bench's files come from a `signoff sim` run of the trim bench at tt, the tracking bench's from its run at tt in `make sweeps`, and the earlier ring's from runs whose folders are not kept.
 
-The RTL and the benches' rule differ in one place. After a window without gap_short at the code tried up, the rule moves up again, while the RTL holds that code for one more window before it tries the next one. The RTL therefore climbs one code every two windows. On the earlier ring's tracking run, where the trim climbed from 50 to 59 and settled at 58, the RTL first reached code 58 after 15 windows, where the rule took 10. Both settle on the same pair of codes, and the present tracking runs never meet the case, because their trim falls from 59 and stays at 0.
+While locked, `trim_search` moves the trim one code down after every 64-cycle window in which gap_short was seen, and one code up after every window without it, so at a steady temperature the code alternates between the last clean code and the one above it. The RTL once held a code for a second window after a clean step up and climbed at half the benches' rate. The replay of the earlier ring's tracking run found the difference, and the RTL now follows the benches' rule.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed cases of the logic bench | 1 of 37, replay_earlier_ring_tracking_bench_tracking_tt_400 | logic bench at tt, RTL with the behavioural loop and recorded transistor sequences |
+| Failed cases of the logic bench | 0 of 37 | logic bench at tt, RTL with the behavioural loop and recorded transistor sequences |
 | Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt, RTL with the behavioural loop |
 | Unknown outputs after reset | 0 | reset bench at tt, RTL in Icarus |
 | Cold start to locked, N = 8 to 13 | 607 to 687 cycles (12.1 to 13.7 µs) | logic bench at tt, behavioural loop |
