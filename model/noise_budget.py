@@ -1,6 +1,7 @@
 """Phase-noise and jitter budget"""
 
 import math
+import os
 import re
 import resource
 import sys
@@ -39,6 +40,11 @@ STEPS_PER_CYCLE = 100
 # One analysis per decade from 10 kHz; the white density is read at 1 GHz, near the ring's harmonics.
 NOISE_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 FORCED_INSIDE = ["rst"]
+# The kit's thermal noise model (tnoimod 1) can give a closed switch at zero Vds a negative channel density, which
+# ngspice writes as NaN. Below this Vds the channel is a conductance in equilibrium, with 4kT gds of noise.
+ZERO_VDS = 1e-3
+BOLTZMANN = 1.380649e-23
+CHANNEL_COLUMN = re.compile(r"^onoise\.(m\..+)\.id$", re.IGNORECASE)
 
 # integration
 BAND = (10e3, 25e6)
@@ -537,8 +543,12 @@ def isf_run(env, code, period):
 
 # Device noise at the bias points of the cycle
 
-def read_columns(path, first="frequency"):
-    """Read a wrdata file of one scale (written with wr_singlescale and wr_vecnames) into named columns."""
+def read_columns(path, first="frequency", channel_gaps=False):
+    """Read a wrdata file of one scale (written with wr_singlescale and wr_vecnames) into named columns.
+
+    With channel_gaps, NaN may stand in MOSFET channel columns (onoise.m....id), for fill_channel to replace; NaN
+    anywhere else fails.
+    """
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"no wrdata file at {path}")
@@ -554,9 +564,77 @@ def read_columns(path, first="frequency"):
         raise NoiseError(f"{path}: non-numeric text in the data") from None
     if table.ndim != 2 or table.shape[1] != len(names):
         raise NoiseError(f"{path}: rows do not match the {len(names)} header names")
-    if not np.all(np.isfinite(table)):
-        raise NoiseError(f"{path} holds NaN or infinite values")
+    for column, name in enumerate(names):
+        if np.all(np.isfinite(table[:, column])):
+            continue
+        if not (channel_gaps and CHANNEL_COLUMN.match(name) and not np.any(np.isinf(table[:, column]))):
+            raise NoiseError(f"{path} holds NaN or infinite values")
     return measure.Waveforms((name, table[:, column].copy()) for column, name in enumerate(names))
+
+
+def channel_gaps(wave):
+    """Devices whose channel noise column holds NaN, the root of a negative density."""
+    gaps = []
+    for name in wave.keys():
+        match = CHANNEL_COLUMN.match(name)
+        if match and not np.all(np.isfinite(wave[name])):
+            gaps.append(match.group(1))
+    return gaps
+
+
+def fill_channel(wave, device, channel):
+    """Put a channel density (A^2/Hz at the output, one per frequency) in the place of a device's NaN column.
+
+    The device's total and the plot's total hold the negative density that ngspice computed, so both are rebuilt:
+    the device from its other mechanisms and the new channel, the plot with the device's old total replaced.
+    """
+    total_name = f"onoise.{device}"
+    column = f"{total_name}.id"
+    if column not in wave or total_name not in wave or "onoise_spectrum" not in wave:
+        raise NoiseError(f"the noise plot lacks {column}, its device total or onoise_spectrum")
+    channel = _array(channel, "channel density", wave[column].size)
+    if channel.size != wave[column].size or np.any(channel < 0):
+        raise NoiseError(f"the channel density of {device} must be {wave[column].size} values, none negative")
+    others = [name for name in wave.keys() if name.lower().startswith(total_name.lower() + ".")
+              and name.lower() != column.lower()]
+    other = sum((_array(wave[name], name) ** 2 for name in others), np.zeros(channel.size))
+    old = _array(wave[total_name], total_name) ** 2
+
+    # the NaN must come from a negative density, which leaves the device's total below its other mechanisms
+    if np.any(old - other > 1e-6 * other):
+        raise NoiseError(f"{column} is NaN, but the device's total implies a positive channel density")
+    device_total = other + channel
+    spectrum = _array(wave["onoise_spectrum"], "onoise_spectrum") ** 2 - old + device_total
+    if np.any(spectrum <= 0):
+        raise NoiseError(f"the plot's total is not positive once {device}'s channel is replaced")
+    mended = measure.Waveforms(wave)
+    mended[column] = np.sqrt(channel)
+    mended[total_name] = np.sqrt(device_total)
+    mended["onoise_spectrum"] = np.sqrt(spectrum)
+    return mended
+
+
+def kelvin(env):
+    """Corner temperature in kelvin, from the corner or from signoff's SIGNOFF_TEMP."""
+    value = env.get("temp", os.environ.get("SIGNOFF_TEMP"))
+    if value is None or value == "":
+        raise NoiseError("the corner's temperature is unknown (no temp in the corner, no SIGNOFF_TEMP)")
+    try:
+        celsius = float(value)
+    except (TypeError, ValueError):
+        raise NoiseError(f"the corner's temperature {value!r} is not a number") from None
+    if not -273.15 < celsius < 500:
+        raise NoiseError(f"the corner's temperature {celsius} C is out of range")
+    return celsius + 273.15
+
+
+def zero_vds_channel(gain, gds, vds, temperature):
+    """Channel noise at the output of a switch at zero Vds: 4kT gds through the transfer from its drain-source."""
+    gain = _array(gain, "transfer")
+    gds = _positive(gds, "gds")
+    if not math.isfinite(vds) or abs(vds) > ZERO_VDS:
+        raise NoiseError(f"Vds is {vds:.3g} V, beyond the {ZERO_VDS:g} V where the channel is a plain conductance")
+    return 4 * BOLTZMANN * _positive(temperature, "temperature") * gds * gain ** 2
 
 
 def device_densities(wave, frequencies=NOISE_FREQUENCIES):
@@ -568,6 +646,8 @@ def device_densities(wave, frequencies=NOISE_FREQUENCIES):
     found = wave["frequency"]
     if found.size != len(frequencies) or not np.allclose(found, frequencies, rtol=1e-6):
         raise NoiseError(f"the noise plot's frequencies {list(found)} are not {list(frequencies)}")
+    if channel_gaps(wave):
+        raise NoiseError(f"the noise plot holds NaN channel noise for {', '.join(channel_gaps(wave))}")
     # MOSFETs write onoise.NAME and onoise.NAME.MECHANISM, resistors onoise_NAME and onoise_NAME_MECHANISM
     names = [name for name in wave.keys() if name.lower().startswith(("onoise.", "onoise_"))
              and name.lower() not in ("onoise_spectrum", "onoise_total")]
@@ -629,22 +709,89 @@ def gate_noise(env, isf):
 
     # one noise analysis per bias point, on the node that was kicked there
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    alters = control_alters(bias, instants.size)
     for i in range(instants.size):
-        for key in bias:
-            if key.startswith("inside:"):
-                control.append(f"alter vf_inside_{key[7:]} dc = {bias[key][i]:.6f}")
-            elif key not in ("vdd", "vss"):
-                control.append(f"alter vf_{key} dc = {bias[key][i]:.6f}")
+        control += alters[i]
         node = isf["nodes"][i]
         control += [f"noise v(s_{node}) vf_in dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g} 1",
                     "setplot previous", f"wrdata noise{i:02d}.dat all"]
     control += ["quit", ".endc"]
     folder = env["dir"] / "gate_noise"
     spice.run(spice.deck("Pulse gate noise at the bias points of the cycle", "\n".join(lines + control)), folder)
+    waves = [read_columns(folder / f"noise{i:02d}.dat", channel_gaps=True) for i in range(instants.size)]
 
-    densities = [device_densities(read_columns(folder / f"noise{i:02d}.dat"))
-                 for i in range(instants.size)]
-    return densities
+    # switches at zero Vds whose channel density the kit's model gives negative
+    gaps = [(i, device) for i, wave in enumerate(waves) for device in channel_gaps(wave)]
+    if gaps:
+        channels = zero_vds_channels(env, gate_text, ports, nodes, lines, alters, isf["nodes"], gaps)
+        for (i, device), channel in zip(gaps, channels):
+            waves[i] = fill_channel(waves[i], device, channel)
+        points = ", ".join(str(i) for i, _ in gaps)
+        names = ", ".join(sorted({device for _, device in gaps}))
+        print(f"note: gate noise at bias points {points}: the kit's thermal noise model gives {names} a negative "
+              f"channel density at zero Vds, so its channel noise there is 4kT gds through its AC transfer to the "
+              f"kicked node at the same bias", flush=True)
+    densities = [device_densities(wave) for wave in waves]
+    return densities, len(gaps)
+
+
+def control_alters(bias, count):
+    """The alter lines that set every held source to the bias of each point."""
+    alters = []
+    for i in range(count):
+        point = []
+        for key in bias:
+            if key.startswith("inside:"):
+                point.append(f"alter vf_inside_{key[7:]} dc = {bias[key][i]:.6f}")
+            elif key not in ("vdd", "vss"):
+                point.append(f"alter vf_{key} dc = {bias[key][i]:.6f}")
+        alters.append(point)
+    return alters
+
+
+def zero_vds_channels(env, gate_text, ports, nodes, lines, alters, sensed, gaps):
+    """Channel density at the sensed node of each (point, device) gap, for a switch at zero Vds.
+
+    One AC run per gap drives a unit current between the device's drain and source at that point's bias, with the
+    gate's noise input silent, and reads the device's gds and Vds from the same operating point.
+    """
+    probes = {}
+    probe_lines = []
+    for _, device in gaps:
+        if device in probes:
+            continue
+        parts = device.lower().split(".")
+        if len(parts) != 4 or parts[1] != "xg":
+            raise NoiseError(f"cannot place a probe across {device}, which is not a device of the gate itself")
+        drain, _, source = instance_nets(gate_text, parts[2])[:3]
+        ends = [nodes[ports.index(net)] if net in ports else f"xg.{net}" for net in (drain, source)]
+        probes[device] = f"iprobe_{len(probes)}"
+        probe_lines.append(f"{probes[device]} {ends[0]} {ends[1]} dc 0 ac 0")
+
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "alter vf_in acmag = 0"]
+    for k, (i, device) in enumerate(gaps):
+        control += alters[i]
+        control += [f"alter {probes[device]} acmag = 1",
+                    f"ac dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}",
+                    f"let gain = mag(v(s_{sensed[i]}))", f"let gds = @{device}[gds]", f"let vds = @{device}[vds]",
+                    f"wrdata channel{k:02d}.dat gain gds vds", f"alter {probes[device]} acmag = 0"]
+    control += ["quit", ".endc"]
+    folder = env["dir"] / "gate_noise_channel"
+    spice.run(spice.deck("Pulse gate switches at zero Vds, transfer from the channel",
+                         "\n".join(lines + probe_lines + control)), folder)
+
+    temperature = kelvin(env)
+    channels = []
+    for k, (i, device) in enumerate(gaps):
+        wave = read_columns(folder / f"channel{k:02d}.dat")
+        if wave["frequency"].size != len(NOISE_FREQUENCIES) or not np.allclose(wave["frequency"], NOISE_FREQUENCIES,
+                                                                               rtol=1e-6):
+            raise NoiseError(f"the channel run's frequencies {list(wave['frequency'])} are not the noise runs'")
+        try:
+            channels.append(zero_vds_channel(wave["gain"], wave["gds"][0], wave["vds"][0], temperature))
+        except NoiseError as error:
+            raise NoiseError(f"{device} at bias point {i}: {error}") from None
+    return channels
 
 
 # Noise of the loop's other blocks
@@ -1064,7 +1211,7 @@ def budget(env, loop_params, f_out=F_TARGET):
     np.savetxt(table_path, np.column_stack([isf["nodes"] == "out", isf["phase"], isf["charges"], isf["shift"],
                                             isf["settle"], isf["sensitivity"], isf["repeat_of"]]),
                header="on_out phase_rad charge_c shift_s settle_s sensitivity_rad_per_c repeat_of")
-    densities = gate_noise(env, isf)
+    densities, zero_vds_points = gate_noise(env, isf)
     parts = ring_noise(isf, densities, grid, stages)
     ring_l = sum(part["white"] + part["flicker"] for part in parts.values())
     at_1mhz = {key: float(np.interp(np.log(1e6), np.log(grid), np.log(value)))
@@ -1117,6 +1264,7 @@ def budget(env, loop_params, f_out=F_TARGET):
         "kick_drift_ps_per_cycle": isf["drift"] * 1e12,
         "kick_offset_crit_ps": isf["offsets"]["crit"] * 1e12,
         "kick_offset_out_ps": isf["offsets"]["out"] * 1e12,
+        "gate_noise_zero_vds_points": zero_vds_points,
         "jitter_ps": table["total"] * 1e12,
         "jitter_lowest_gain_ps": table_lowest["total"] * 1e12,
     }

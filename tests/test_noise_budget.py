@@ -413,3 +413,106 @@ def test_held_phases_refuse_a_cycle_without_a_hold():
     wave = {"time": t, "crit": np.full(t.size, 1.8), "rst": np.zeros(t.size)}
     with pytest.raises(nb.NoiseError):
         nb.held_phases(wave, "crit", "rst", 0.0, 2e-9, 1.8)
+
+
+# switches at zero Vds
+
+DEVICE = "m.xg.xmfoot.msky130_fd_pr__nfet_01v8"
+
+
+def negative_channel_plot(path, channel=-2e-34, other_device=1e-30):
+    """A noise plot whose switch has a negative channel density: NaN in its .id column, its total below the rest."""
+    rd, flicker = 4e-34, 1e-35
+    device_total = rd + flicker + channel
+    names = ["frequency", "onoise_spectrum", f"onoise.{DEVICE}", f"onoise.{DEVICE}.1overf", f"onoise.{DEVICE}.id",
+             f"onoise.{DEVICE}.rd", "onoise.m.xg.xmin.msky130_fd_pr__nfet_01v8"]
+    rows = [" ".join(names)]
+    for frequency in nb.NOISE_FREQUENCIES:
+        values = [frequency, math.sqrt(device_total + other_device), math.sqrt(device_total), math.sqrt(flicker),
+                  float("nan"), math.sqrt(rd), math.sqrt(other_device)]
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_columns_keeps_a_channel_gap_only_when_asked(tmp_path):
+    plot = negative_channel_plot(tmp_path / "plot.dat")
+    with pytest.raises(nb.NoiseError):
+        nb.read_columns(plot)
+    wave = nb.read_columns(plot, channel_gaps=True)
+    assert nb.channel_gaps(wave) == [DEVICE]
+
+
+def test_read_columns_refuses_nan_outside_a_channel(tmp_path):
+    bad = tmp_path / "bad.dat"
+    bad.write_text(f"frequency onoise_spectrum onoise.{DEVICE}.rd\n1e4 1e-12 nan\n1e5 1e-12 1e-17\n")
+    with pytest.raises(nb.NoiseError):
+        nb.read_columns(bad, channel_gaps=True)
+    infinite = tmp_path / "infinite.dat"
+    infinite.write_text(f"frequency onoise_spectrum onoise.{DEVICE}.id\n1e4 1e-12 inf\n1e5 1e-12 1e-17\n")
+    with pytest.raises(nb.NoiseError):
+        nb.read_columns(infinite, channel_gaps=True)
+
+
+def test_fill_channel_known_answer(tmp_path):
+    wave = nb.read_columns(negative_channel_plot(tmp_path / "plot.dat"), channel_gaps=True)
+    channel = np.full(len(nb.NOISE_FREQUENCIES), 3e-34)
+    mended = nb.fill_channel(wave, DEVICE, channel)
+    assert mended[f"onoise.{DEVICE}.id"] == pytest.approx(np.sqrt(channel), rel=1e-9)
+    assert mended[f"onoise.{DEVICE}"] ** 2 == pytest.approx(np.full(channel.size, 4e-34 + 1e-35 + 3e-34), rel=1e-6)
+    assert mended["onoise_spectrum"] ** 2 == pytest.approx(np.full(channel.size, 1e-30 + 7.1e-34), rel=1e-6)
+    assert nb.channel_gaps(mended) == []
+    devices = nb.device_densities(mended)
+    assert devices[DEVICE][0] == pytest.approx(4e-34 + 3e-34, rel=1e-6)
+
+
+def test_fill_channel_refuses_a_gap_with_a_positive_density(tmp_path):
+    wave = nb.read_columns(negative_channel_plot(tmp_path / "plot.dat", channel=2e-34), channel_gaps=True)
+    with pytest.raises(nb.NoiseError):
+        nb.fill_channel(wave, DEVICE, np.full(len(nb.NOISE_FREQUENCIES), 3e-34))
+
+
+def test_fill_channel_refuses_garbled_channels(tmp_path):
+    wave = nb.read_columns(negative_channel_plot(tmp_path / "plot.dat"), channel_gaps=True)
+    size = len(nb.NOISE_FREQUENCIES)
+    for channel in (np.full(size, -1e-34), np.full(size - 1, 1e-34), np.full(size, np.nan)):
+        with pytest.raises(nb.NoiseError):
+            nb.fill_channel(wave, DEVICE, channel)
+    with pytest.raises(nb.NoiseError):
+        nb.fill_channel(wave, "m.xg.xmabsent.msky130_fd_pr__nfet_01v8", np.full(size, 1e-34))
+
+
+def test_unmended_gap_fails_the_device_densities(tmp_path):
+    wave = nb.read_columns(negative_channel_plot(tmp_path / "plot.dat"), channel_gaps=True)
+    with pytest.raises(nb.NoiseError):
+        nb.device_densities(wave)
+
+
+def test_zero_vds_channel_is_four_kt_gds():
+    gain = np.array([1e-6, 2e-6])
+    density = nb.zero_vds_channel(gain, 0.02, 6e-12, 300.0)
+    assert density == pytest.approx(4 * 1.380649e-23 * 300 * 0.02 * gain**2, rel=1e-12)
+    assert nb.zero_vds_channel(gain, 0.04, -6e-12, 300.0) == pytest.approx(2 * density, rel=1e-12)
+    assert nb.zero_vds_channel(gain, 0.02, 0.0, 150.0) == pytest.approx(density / 2, rel=1e-12)
+
+
+def test_zero_vds_channel_refuses_a_biased_or_garbled_switch():
+    gain = np.array([1e-6])
+    for gds, vds, temperature in ((0.02, 2e-3, 300.0), (0.02, -2e-3, 300.0), (0.0, 0.0, 300.0),
+                                  (float("nan"), 0.0, 300.0), (0.02, float("nan"), 300.0), (0.02, 0.0, -1.0)):
+        with pytest.raises(nb.NoiseError):
+            nb.zero_vds_channel(gain, gds, vds, temperature)
+    with pytest.raises(nb.NoiseError):
+        nb.zero_vds_channel(np.array([np.nan]), 0.02, 0.0, 300.0)
+
+
+def test_kelvin_from_the_corner_or_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert nb.kelvin({"temp": -40}) == pytest.approx(233.15)
+    with pytest.raises(nb.NoiseError):
+        nb.kelvin({})
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert nb.kelvin({}) == pytest.approx(358.15)
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(nb.NoiseError):
+        nb.kelvin({})
