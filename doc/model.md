@@ -44,6 +44,27 @@ The cold start runs the same behavioural blocks with the whole bank (the band ta
 
 The bench checks the oscillator twice, at 40 ps and 10 ps time steps, with a vtune step inside the run. It then runs the behavioural loop at 500 MHz (oscillator, filter and the behavioural sampler with the fitted S, Gm and τ) for 2 µs with a 20 ps reference step, and compares the sampled error at each reference edge with the linear loop's answer from the same start. The behavioural sampler locks at a small static offset of its own, which the comparison fits and prints.
 
+## Circuit fault
+
+A circuit fault shows that the fitted model answers to the circuit it is fitted from. The patch
+`tests/faults/filter_resistor_decade_short.patch` draws the loop filter's series resistor 2.123 µm long instead of
+21.23 µm, a slip of the decimal point. The bench fits R from the filter's AC impedance, so the short resistor reaches
+the linear loop. The faults check applies the patch to a copy, reruns the project's row model_peaking_typical
+(peaking at 500 MHz, at most 3 dB, typical corner) and expects it to fail. That row holds the same figure as
+peaking_500 at the typical corner alone, so that the fault's rerun costs one blocks run.
+
+| Figure at tt | Product | With the fault |
+|---|---|---|
+| Fitted R | 22.09 kΩ | 3.08 kΩ |
+| Phase margin at 500 MHz | 61.9° | 12.9° |
+| Bandwidth at 500 MHz | 2.45 MHz | 1.18 MHz |
+| Peaking at 400, 500 and 650 MHz | 1.46, 1.51, 2.02 dB | 12.95, 13.19, 15.01 dB |
+
+Both columns are model figures from the blocks bench at tt. The product's come from the second CI rehearsal, and the
+fault's from the patch applied to a copy of the project, whose blocks have not changed since that rehearsal (788 CPU
+seconds). The behavioural loop follows the ringing of the linear loop within 1.7 ps (8.4% of the step), and with the
+fault the cold start does not lock within 25 µs.
+
 ## Rows printed
 
 | Row | Meaning |
