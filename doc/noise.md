@@ -30,6 +30,16 @@ Electrical Oscillators").
    the rms of h times the noise envelope, and each device's flicker noise with the mean of h times its own
    envelope, so a node that holds its charge between edges turns flicker into close-in phase noise.
 
+A switch that is fully on at zero Vds needs care in step 4. For a closed switch with no current through it, the
+channel density of the kit's thermal noise model (tnoimod 1) can come out negative, which ngspice writes as NaN, and
+the device's total then lies below the sum of its other mechanisms. At such a bias point the budget replaces the device's
+channel noise by 4kT·gds, the noise of a conductance in equilibrium. A second run at the same bias drives a unit AC
+current between the device's drain and source, with the gate's noise input silent, and gives the transfer to the
+kicked node together with gds and Vds from the same operating point. The device's total and the node's total are
+rebuilt with the new channel density. The budget does this only where Vds is below 1 mV and only for a device of the
+gate itself, fails anywhere else, prints a note that names the points and the device, and counts them in
+gate_noise_zero_vds_points. Where the kit's density stays positive it is used as it comes.
+
 The other sources come from `.noise` of their own blocks at the bias of lock.
 
 | Source | How it is found | Path to the output |
@@ -70,6 +80,7 @@ machine, and prints its own CPU time.
 | isf_linearity_min, isf_linearity_max | h from two crit kicks repeated with twice the charge and the other sign, over h from the originals: 1 when the kicks are linear |
 | kick_drift_ps_per_cycle | Drift of the simulated period that the fit removed |
 | kick_offset_crit_ps, kick_offset_out_ps | Sign-independent shift of each kick that was taken out |
+| gate_noise_zero_vds_points | Bias points at which a switch at zero Vds got 4kT·gds in place of the kit's negative channel noise |
 | hold_ktc_mv | Rms noise on the hold capacitor |
 | ref_buffer_edge_fs, sampler_buffer_edge_fs | Rms white jitter of one sampling edge from each buffer |
 | jitter_ps, jitter_lowest_gain_ps | Integrated jitter, 10 kHz to 25 MHz, at the given gain and at 0.68 of it |
@@ -113,6 +124,11 @@ with other kick schedules gave -101.4 to -101.7 dBc/Hz at ss_hot and -101.4 to -
 At ff_cold the kicks on crit's plateau of the two signs disagree by up to 40% (4 fC kicks of one sign against
 the other, and the repeat at 1.60), so h there, and with it the ring's flicker part, is uncertain by about that
 much, about 3 dB in phase noise. At tt and ss_hot the repeats agree within 20%.
+
+The zero-Vds treatment of step 4 is taken only where the kit's density is negative. At tt the kit gives the evaluate
+foot, closed at zero Vds in the precharge, a positive channel density of 0.56 times 4kT·gds, which the budget keeps.
+Its share of crit's noise there is about 1e-8 in power (bias point 3 of the gate noise run of the blocks bench at tt
+in the second CI rehearsal, run again with the AC probe), so neither value moves the estimate.
 
 The gate's noise is read with its ports and reset node held, so noise that reaches crit through the reset chain
 or the previous gate's input is counted only as that gate's own output noise. The buffers' kick windows span one
