@@ -60,10 +60,10 @@ peaking_500 at the typical corner alone, so that the fault's rerun costs one blo
 | Bandwidth at 500 MHz | 2.45 MHz | 1.18 MHz |
 | Peaking at 400, 500 and 650 MHz | 1.46, 1.51, 2.02 dB | 12.95, 13.19, 15.01 dB |
 
-Both columns are model figures from the blocks bench at tt. The product's come from the second CI rehearsal, and the
-fault's from the patch applied to a copy of the project, whose blocks have not changed since that rehearsal (788 CPU
-seconds). The behavioural loop follows the ringing of the linear loop within 1.7 ps (8.4% of the step), and with the
-fault the cold start does not lock within 25 µs.
+Both columns are model figures from the blocks bench at tt, the product's from the project as it stands (519 CPU
+seconds) and the fault's from the patch applied to a copy of it (788 CPU seconds). The behavioural loop follows the
+ringing of the linear loop within 1.7 ps (8.4% of the step), and with the fault the cold start does not lock within
+25 µs.
 
 ## Rows printed
 
