@@ -32,10 +32,10 @@ Electrical Oscillators").
 
 A switch that is fully on at zero Vds needs care in step 4. For a closed switch with no current through it, the
 channel density of the kit's thermal noise model (tnoimod 1) can come out negative, which ngspice writes as NaN, and
-the device's total then lies below the sum of its other mechanisms. At such a bias point the budget replaces the device's
-channel noise by 4kT·gds, the noise of a conductance in equilibrium. A second run at the same bias drives a unit AC
-current between the device's drain and source, with the gate's noise input silent, and gives the transfer to the
-kicked node together with gds and Vds from the same operating point. The device's total and the node's total are
+the device's total then lies below the sum of its other mechanisms. At such a bias point the budget replaces the
+device's channel noise by 4kT·gds, the noise of a conductance in equilibrium. A second run at the same bias drives a
+unit AC current between the device's drain and source, with the gate's noise input silent, and gives the transfer to
+the kicked node together with gds and Vds from the same operating point. The device's total and the node's total are
 rebuilt with the new channel density. The budget does this only where Vds is below 1 mV and only for a device of the
 gate itself, fails anywhere else, prints a note that names the points and the device, and counts them in
 gate_noise_zero_vds_points. Where the kit's density stays positive it is used as it comes.
