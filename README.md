@@ -47,7 +47,7 @@ change documents and `signoff/pending` only), unless the Run column names anothe
 | Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.45, 1.54 MHz | 1.94, 1.47, 0.86 MHz (650 MHz missed) | 3.70, 3.44, 3.11 MHz | blocks bench, model |
 | Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.51, 2.02 dB | 1.46, 1.73, 2.53 dB | 1.49, 1.54, 1.63 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 12.25 µs | 11.83 µs | 13.11 µs | blocks bench, model with the controller through d_cosim |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.37 ps | 4.95 ps | not measured (NaN noise at one bias point, missed) | blocks bench, model estimate from simulated sensitivities and device noise |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.37 ps | 4.95 ps | 3.34 ps | blocks bench, model estimate from simulated sensitivities and device noise (ff_cold from a `signoff sim` run of the blocks bench) |
 | Logic bench failures | 0 | 0 of 37 cases | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
@@ -76,8 +76,10 @@ Verilator and d_cosim on the behavioural loop. The noise budget (the guide Noise
 sensitivity from charge kicks with .noise of the gate at the cycle's bias points and of the other blocks, shaped by the
 fitted loop. The ring's phase noise at 1 MHz is -101.9 dBc/Hz at tt and -103.4 dBc/Hz at ss_hot, against the -100 dBc/Hz
 of the jitter budget.
-`doc/plots/phase_noise.png` shows it by source at tt. At ff_cold, .noise of the gate gives NaN thermal noise for the evaluate foot device at one bias
-point of the cycle, so the budget stops there and the jitter row is not measured at that corner.
+`doc/plots/phase_noise.png` shows it by source at tt. At ff_cold the evaluate foot sits fully on with picovolts
+across it at five bias points of the cycle, where the kit's noise model gives its channel a negative density. The
+budget takes 4kT·gds for that device there from a second AC run at the same bias, prints a note naming the points, and
+gives 3.34 ps (blocks bench at ff_cold, `signoff sim`).
 
 The trim bench runs the controller's trim search at the bands nearest 400 and 650 MHz and measures the four LO gaps
 at the final code. The gaps miss the window at 650 MHz at tt and ss_hot, where the pulse width is longer than a
