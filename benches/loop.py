@@ -27,29 +27,29 @@ NODES = ["v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(xpll.tap0)", "v(xpll.sample_
          "v(xpll.div_out)", "v(vtune)", "i(vdd)"]
 
 
-def presets(env):
+def presets(env, target=F_TARGET, trim=TRIM):
     """Band and vtune for the target from stepped ring runs: four probe bands, then bands near the guess."""
     probes = [0, 21, 42, BANDS - 1]
-    probe = tuning.run_settings(env, "probe", [(code, TRIM, [0.9]) for code in probes],
+    probe = tuning.run_settings(env, "probe", [(code, trim, [0.9]) for code in probes],
                                 [[4e-9], [6e-9], [8e-9], [12e-9]])
-    if any(probe.get((code, TRIM, 0.9)) is None for code in probes):
+    if any(probe.get((code, trim, 0.9)) is None for code in probes):
         raise measure.MeasureError(f"the ring does not run at every probed band: {probe}")
-    periods = np.array([probe[(code, TRIM, 0.9)][0] for code in probes])
+    periods = np.array([probe[(code, trim, 0.9)][0] for code in probes])
     print("probe bands " + ", ".join(f"{code} at {1e-6 / p:.1f} MHz" for code, p in zip(probes, periods)), flush=True)
 
     # period against code between the probes, then rounds of five bands until one brackets the target
     def predicted(code):
         return float(np.interp(code, probes, periods))
 
-    guess = int(np.clip(round(np.interp(1 / F_TARGET, periods, probes)), 2, BANDS - 3))
+    guess = int(np.clip(round(np.interp(1 / target, periods, probes)), 2, BANDS - 3))
     fits, seen = {}, {}
     for attempt in range(3):
         codes = [code for code in range(guess - 2, guess + 3) if code not in seen]
-        settings = [(code, TRIM, list(PRESET_VTUNES)) for code in codes]
+        settings = [(code, trim, list(PRESET_VTUNES)) for code in codes]
         found = tuning.run_groups(env, f"preset{attempt}_", settings,
                                   [[1.25 * predicted(c), 1.1 * predicted(c), predicted(c)] for c in codes])
         for code in codes:
-            points = [(v, found.get((code, TRIM, v))) for v in PRESET_VTUNES]
+            points = [(v, found.get((code, trim, v))) for v in PRESET_VTUNES]
             if any(value is None or value[1] != 1 for _, value in points):
                 print(f"band {code} gave no clean cycle at some vtune level", flush=True)
                 continue
@@ -58,22 +58,22 @@ def presets(env):
             seen[code] = hertz
             print(f"band {code}: " + ", ".join(f"{f / 1e6:.2f}" for f in hertz) + " MHz at "
                   + ", ".join(f"{v:.1f}" for v in volts) + " V", flush=True)
-            if hertz[0] <= F_TARGET <= hertz[-1]:
+            if hertz[0] <= target <= hertz[-1]:
                 fits[code] = np.polyfit(volts, hertz, 2)
         if fits or len(seen) < 2:
             break
         known = sorted(seen)
         middle = np.array([seen[code][1] for code in known])
-        guess = int(np.clip(round(np.interp(-F_TARGET, -middle, known, left=known[0] - 3, right=known[-1] + 3)),
+        guess = int(np.clip(round(np.interp(-target, -middle, known, left=known[0] - 3, right=known[-1] + 3)),
                             2, BANDS - 3))
         print(f"no band brackets the target yet, trying near band {guess}", flush=True)
     if not fits:
-        raise measure.MeasureError(f"no band reaches {F_TARGET / 1e6:.0f} MHz between "
+        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz between "
                                    f"{PRESET_VTUNES[0]} and {PRESET_VTUNES[-1]} V")
 
     # the band whose vtune lands nearest the middle of the range
     def vtune_of(fit):
-        roots = np.roots(fit - np.array([0, 0, F_TARGET]))
+        roots = np.roots(fit - np.array([0, 0, target]))
         roots = [r.real for r in roots if abs(r.imag) < 1e-9 and PRESET_VTUNES[0] - 0.05 <= r.real <= PRESET_VTUNES[-1] + 0.05]
         return min(roots, key=lambda r: abs(r - 0.9))
 
@@ -82,16 +82,16 @@ def presets(env):
     slope = float(np.polyval(np.polyder(fits[code]), vtune))
 
     # one check at the chosen point, then a secant step
-    check = tuning.run_settings(env, "preset_check", [(code, TRIM, [vtune])], [[1.2 / F_TARGET]])
-    value = check.get((code, TRIM, vtune))
+    check = tuning.run_settings(env, "preset_check", [(code, trim, [vtune])], [[1.2 / target]])
+    value = check.get((code, trim, vtune))
     if value is None:
         raise measure.MeasureError(f"band {code} at {vtune:.4f} V gave no clean cycle")
-    vtune += (F_TARGET - 1 / value[0]) / slope
+    vtune += (target - 1 / value[0]) / slope
     print(f"band {code} at {vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
     return code, vtune, slope
 
 
-def top_run(env, name, code, vtune, times, closed, stop, step):
+def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, nodes=NODES, lines=()):
     """The whole IP, open (preset held, sampler and helper off) or closed."""
     folder = env["dir"] / name
     params = {
@@ -106,14 +106,15 @@ def top_run(env, name, code, vtune, times, closed, stop, step):
         "\n".join([
             spice.body("loop.cir"),
             spice.code_sources("b", "band", code),
-            spice.code_sources("t", "trim", TRIM),
-            spice.code_sources("n", "n", N, bits=4),
+            spice.code_sources("t", "trim", trim),
+            spice.code_sources("n", "n", n, bits=4),
             f".ic v(xpll.xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
-            ".save " + " ".join(NODES),
+            *lines,
+            ".save " + " ".join(nodes),
             ".options klu",
             f".tran {step:.3g} {stop:.4g}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            "wrdata loop.dat " + " ".join(NODES), "quit", ".endc",
+            "wrdata loop.dat " + " ".join(nodes), "quit", ".endc",
         ]),
         params,
         kit_cells=True,
