@@ -497,3 +497,68 @@ def worst_abs(values) -> float:
     """Largest magnitude among signed errors."""
     values = _finite_array(np.ravel(values), "errors", 1)
     return float(np.abs(values).max())
+
+
+def cycle_counts(ref_edges, clock_edges) -> tuple[np.ndarray, np.ndarray]:
+    """Signed time from each reference edge to the nearest clock edge, and the clock cycles between those edges.
+
+    Where the count differs from the ratio of the periods, the clock slipped against the reference.
+    """
+    ref_edges = _increasing(ref_edges, "reference edges", 2)
+    clock_edges = _increasing(clock_edges, "clock edges", 2)
+    if ref_edges[0] <= clock_edges[0] or ref_edges[-1] >= clock_edges[-1]:
+        raise MeasureError("the clock edges do not enclose the reference edges")
+
+    # nearest clock edge on either side, by its index
+    later = np.searchsorted(clock_edges, ref_edges)
+    earlier = later - 1
+    late_error = clock_edges[later] - ref_edges
+    early_error = clock_edges[earlier] - ref_edges
+    nearest = np.where(np.abs(late_error) <= np.abs(early_error), later, earlier)
+    return clock_edges[nearest] - ref_edges, np.diff(nearest)
+
+
+def slipped_cycles(counts, n) -> int:
+    """Reference cycles whose clock count is not n."""
+    counts = _finite_array(counts, "cycle counts", 1)
+    n = _whole_count(n, "n")
+    if np.any(counts != np.round(counts)):
+        raise MeasureError("cycle counts must be whole numbers")
+    return int(np.count_nonzero(counts != n))
+
+
+def ramp_window(t, v, low, high, edges) -> tuple[float, float]:
+    """Least time from the low level up to each rising edge, and from the edge on to the high level.
+
+    A sample taken less than the first time before such an edge, or less than the second after it, lies on the
+    ramp between the two levels.
+    """
+    time, signal = _waveform(t, v, "signal")
+    low, high = _number(low, "low level"), _number(high, "high level")
+    if low >= high:
+        raise MeasureError(f"low level {low} is not below high level {high}")
+    edges = _increasing(edges, "edges", 1)
+    lows = crossing_times(time, signal, low, "rise")
+    highs = crossing_times(time, signal, high, "rise")
+    before, after = [], []
+    for edge in edges:
+        earlier = lows[lows <= edge]
+        later = highs[highs >= edge]
+        if not earlier.size or not later.size:
+            raise MeasureError(f"the edge at {edge:.6g} s does not rise from {low} to {high} within the data")
+        before.append(edge - earlier[-1])
+        after.append(later[0] - edge)
+    return float(min(before)), float(min(after))
+
+
+def captured(errors, counts, n, before, after, keep) -> int:
+    """1 when no cycle slipped and the last keep errors all lie on the sampled rising ramp.
+
+    errors are clock edge minus sampling instant, so a positive error is sampled below the middle of the ramp.
+    """
+    keep = _whole_count(keep, "keep")
+    errors = _finite_array(errors, "errors", keep)
+    before, after = _positive(before, "time before the edge"), _positive(after, "time after the edge")
+    last = errors[-keep:]
+    inside = bool(np.all((last < before) & (last > -after)))
+    return int(slipped_cycles(counts, n) == 0 and inside)
