@@ -14,7 +14,9 @@ F_TARGET = N * loop.F_REF
 T_REF = 1 / loop.F_REF
 # the controller's trim search at 400 MHz at tt (trim bench)
 TRIM = 50
-CYCLES = 18
+# From the rail the edge needs about 13 cycles to reach the sampling edge and then overshoots, so 18 cycles
+# (400 ns) ended undecided at tt and ss_hot.
+CYCLES = 60
 # The helper's phase detector leaves the divided edge on the reference edge before the handover.
 DIVIDER_LEAD = 0.0
 RAIL = 0.1

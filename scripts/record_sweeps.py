@@ -18,8 +18,9 @@ def main():
     RECORD.write_text(
         "# Sweeps outside CI\n\n"
         "This file is written by `make sweeps` (scripts/record_sweeps.py) from `signoff run "
-        "sweeps/padpulsering_sweeps.toml`. It holds the trim search with mismatch samples at every corner and the "
-        "tracking of the trim from 27 °C to 85 °C, which cost too much CPU time for CI. All figures are schematic.\n\n"
+        "sweeps/padpulsering_sweeps.toml`. It holds the trim search with mismatch samples at every corner, the "
+        "tracking of the trim from 27 °C to 85 °C and the handover from a held 0 V on the whole transistor IP, which "
+        "cost too much CPU time for CI. All figures are schematic.\n\n"
         f"Commit {commit}, verdict: {verdict}\n\n" + table.read_text()
     )
     print(f"recorded {table} in {RECORD}")

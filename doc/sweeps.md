@@ -1,6 +1,6 @@
 # Sweeps outside CI
 
-This file is written by `make sweeps` (scripts/record_sweeps.py) from `signoff run sweeps/padpulsering_sweeps.toml`. It holds the trim search with mismatch samples at every corner and the tracking of the trim from 27 °C to 85 °C, which cost too much CPU time for CI. All figures are schematic.
+This file is written by `make sweeps` (scripts/record_sweeps.py) from `signoff run sweeps/padpulsering_sweeps.toml`. It holds the trim search with mismatch samples at every corner, the tracking of the trim from 27 °C to 85 °C and the handover from a held 0 V on the whole transistor IP, which cost too much CPU time for CI. All figures are schematic.
 
 Commit 4f96242, verdict: SIGNOFF OPEN padpulsering_sweeps (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
