@@ -299,6 +299,55 @@ def lock_decision(clock_edges, ref_edges, n, errors, ppm=100.0, settle_ps=3.0, c
     }
 
 
+def rise_time(t, v, low, high) -> float:
+    """Median 10-90 style rise time: from the last crossing of low to the next crossing of high, over each rise."""
+    low, high = _number(low, "low"), _number(high, "high")
+    if high <= low:
+        raise MeasureError(f"the high level {high} must lie above the low level {low}")
+    starts = crossing_times(t, v, low, "rise")
+    ends = crossing_times(t, v, high, "rise")
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size and not np.any((starts > start) & (starts < later[0])):
+            times.append(later[0] - start)
+    if not times:
+        raise MeasureError("no whole rising edge between the two levels")
+    return float(np.median(times))
+
+
+def corrects_toward(errors, target, control_change) -> bool:
+    """Whether a loop corrects with the right sign: its control moves the way the start error asks, and the sampled
+    error ends nearer target than it started.
+
+    A positive error asks for a positive control change (an edge late on the reference asks for a faster clock).
+    """
+    errors = _finite_array(errors, "errors", 2)
+    target = _number(target, "target")
+    control_change = _number(control_change, "control change")
+    start, end = errors[0] - target, errors[-1] - target
+    if start == 0:
+        raise MeasureError("the errors start at the target, so no correction can be seen")
+    return bool(abs(end) < abs(start) and np.sign(control_change) == np.sign(start))
+
+
+def step_error_pct(model_errors, transistor_errors, settled) -> float:
+    """Largest difference of two step responses, each from its own start, in percent of the model's step.
+
+    The step is the model's distance from its first sampled error to its settled error.
+    """
+    model_errors = _finite_array(model_errors, "model errors", 2)
+    transistor_errors = _finite_array(transistor_errors, "transistor errors", 2)
+    settled = _number(settled, "settled")
+    if model_errors.size != transistor_errors.size:
+        raise MeasureError(f"{model_errors.size} model errors against {transistor_errors.size} transistor errors")
+    step = model_errors[0] - settled
+    if step == 0:
+        raise MeasureError("the model starts at its settled error, so there is no step")
+    difference = (transistor_errors - transistor_errors[0]) - (model_errors - model_errors[0])
+    return float(100 * np.max(np.abs(difference)) / abs(step))
+
+
 def pulse_count(levels, threshold) -> int:
     """Pulses in a ring at one instant: runs of taps above threshold, counted around the loop."""
     levels = _finite_array(levels, "tap levels", 3)

@@ -81,8 +81,12 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
    * - R9
      - The loop bench ran the blocks, the transistor loop and the model in series, past 30 minutes.
      - moderate
-     - Presets come from a few short ring runs, then the transistor loop runs for 1 us.
-     - ``loop`` bench, which prints its simulated and CPU time.
+     - Presets come from a few short ring runs. The loop then runs in the two runs that the check allows where
+       the transistor loop would pass 30 minutes: a settling run with the ring and divider models fitted at the
+       corner and every other block on transistors, and ten reference cycles on transistors alone from the same
+       start error.
+     - ``loop`` bench, which prints the transistor run's simulated and CPU time, the settling run's length, the
+       model's speed against the transistors and ``step_error_pct``.
    * - R10
      - The input pair's 2/gm adds 10 to 16 kohm to R_deg, which moves Gm times R.
      - minor

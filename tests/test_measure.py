@@ -14,11 +14,14 @@ from measure import (
     MeasureError,
     average_power,
     crossing_times,
+    corrects_toward,
     lock_decision,
     mean_frequency,
     phase_errors,
     read_wrdata,
+    rise_time,
     spur_dbc,
+    step_error_pct,
     timing_error,
 )
 
@@ -388,3 +391,106 @@ def test_high_time_missing_edges_fail():
         measure.high_time(np.array([1.0]), np.array([2.0]), 1.5)
     with pytest.raises(MeasureError):
         measure.high_time("garbled", np.array([2.0]), 0.0)
+
+
+# correction towards lock
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_corrects_toward_either_side(sign):
+    errors = sign * 25e-12 * np.exp(-np.arange(11) / 3.0) + 2e-12
+    assert corrects_toward(errors, 2e-12, sign * 1e-3)
+
+
+def test_corrects_toward_wrong_control_sign():
+    errors = 25e-12 * np.exp(-np.arange(11) / 3.0)
+    assert not corrects_toward(errors, 0.0, -1e-3)
+
+
+def test_corrects_toward_error_growing():
+    errors = 25e-12 * (1 + 0.1 * np.arange(11))
+    assert not corrects_toward(errors, 0.0, 1e-3)
+
+
+def test_corrects_toward_overshoot_past_target():
+    errors = np.array([10e-12, 0.0, -12e-12])
+    assert not corrects_toward(errors, 0.0, 1e-3)
+    assert corrects_toward(errors[:2], 0.0, 1e-3)
+
+
+def test_corrects_toward_slow_but_right():
+    errors = 25e-12 * (1 - 0.04 * np.arange(11))
+    assert corrects_toward(errors, 0.0, 1e-3)
+
+
+def test_corrects_toward_garbled():
+    with pytest.raises(MeasureError):
+        corrects_toward([1e-12, float("nan")], 0.0, 1e-3)
+    with pytest.raises(MeasureError):
+        corrects_toward([0.0, 0.0], 0.0, 1e-3)
+    with pytest.raises(MeasureError):
+        corrects_toward([1e-12, 0.0], 0.0, float("nan"))
+
+
+# step error against the model
+
+def test_step_error_known_answer():
+    model = 25e-12 * np.exp(-np.arange(11) / 3.0)
+    transistor = model + 5e-12 * (np.arange(11) == 4)
+    assert step_error_pct(model, transistor, 0.0) == pytest.approx(20.0)
+
+
+def test_step_error_ignores_start_offset():
+    model = 25e-12 * np.exp(-np.arange(11) / 3.0)
+    assert step_error_pct(model, model + 3e-12, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_catches_double_gain_and_sign():
+    model = 25e-12 * np.exp(-np.arange(11) / 3.0)
+    faster = 25e-12 * np.exp(-np.arange(11) / 1.5)
+    assert step_error_pct(model, faster, 0.0) > 20
+    assert step_error_pct(model, -model, 0.0) > 150
+
+
+def test_step_error_step_from_settled_value():
+    model = 10e-12 + 20e-12 * np.exp(-np.arange(11) / 3.0)
+    transistor = model + 2e-12 * (np.arange(11) == 10)
+    assert step_error_pct(model, transistor, 10e-12) == pytest.approx(10.0)
+
+
+def test_step_error_garbled():
+    model = 25e-12 * np.exp(-np.arange(11) / 3.0)
+    with pytest.raises(MeasureError):
+        step_error_pct(model, model[:-1], 0.0)
+    with pytest.raises(MeasureError):
+        step_error_pct(model, np.where(np.arange(11) == 3, np.nan, model), 0.0)
+    with pytest.raises(MeasureError):
+        step_error_pct(model, model, model[0])
+
+
+# rise time
+
+def ramp_train(rise, period=2e-9, count=5, vdd=1.8):
+    t = np.arange(0, count * period, 1e-12)
+    phase = (t % period) / rise
+    v = vdd * np.clip(phase, 0, 1) * ((t % period) < period / 2)
+    return t, v
+
+
+@pytest.mark.parametrize("rise", [50e-12, 100e-12])
+def test_rise_time_of_ramps(rise):
+    t, v = ramp_train(rise)
+    assert rise_time(t, v, 0.18, 1.62) == pytest.approx(0.8 * rise, rel=0.03)
+
+
+def test_rise_time_ignores_falls():
+    t, v = ramp_train(80e-12)
+    assert rise_time(t, v, 0.18, 1.62) == pytest.approx(64e-12, rel=0.03)
+    assert rise_time(t, 1.8 - v, 0.18, 1.62) == pytest.approx(0.0, abs=2e-12)
+
+
+def test_rise_time_garbled():
+    t, v = ramp_train(80e-12)
+    with pytest.raises(MeasureError):
+        rise_time(t, v, 1.62, 0.18)
+    with pytest.raises(MeasureError):
+        rise_time(t, np.full_like(t, 0.5), 0.18, 1.62)

@@ -58,16 +58,19 @@ change documents and `signoff/pending` only), unless the Run column names anothe
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
-The loop bench finds its band and vtune for 500 MHz in two stepped ring runs, corrects vtune from an open-loop run of
-the whole IP, and moves the fire time until the first sample sees tap 0 about 25 ps late. It then runs the closed
-transistor loop for 0.7 µs with the trim held at 20 and the controller's outputs held at preset levels from the
-testbench, each through 200 Ω. It is declared locked when the LO0 frequency over the last ten reference cycles is
-within 100 ppm of 500 MHz and the last ten sampled errors lie within 3 ps of each other. The spread of those errors
-is 0.31 ps at tt and 0.50 ps at ff_cold, within half of that allowance, but 2.75 ps at ss_hot, where the error is
-still settling at 0.7 µs. At trim 20 the four LO gaps of the last cycles are 29.9 to 34.7 ps at tt, overlaps of 52 to
-58 ps at ss_hot and 96 to 100 ps at ff_cold, since the trim that the controller's search would choose differs by
-corner. Each loop bench took 24 to 36 CPU-minutes, 19 to 26 of them in the closed run.
-`doc/plots/lock.png` shows the tt run. The controller does not yet run inside the transistor loop.
+The loop bench finds its band and vtune for 500 MHz in stepped ring runs, corrects vtune from an open-loop run of
+the whole IP, and moves the fire time until the first sample sees tap 0 about 25 ps late. Because the closed transistor
+loop would need well over 30 minutes a corner to settle, the bench uses the two runs that the check allows in its
+place. Ten reference cycles run on transistors alone, started at the lock vtune with that phase error, with the trim
+held at 20 and the controller's outputs held at preset levels from the testbench, each through 200 Ω. The settling
+run starts from the same first error with the ring and the divider as models fitted at the corner (the ring's law and
+tap edge from the bench's own ring and open-loop runs) and every other block on transistors, for 60 reference cycles.
+The loop is declared locked when the settling run ends within 100 ppm of 500 MHz with its last ten sampled errors
+within 3 ps of each other, and the transistor cycles each count exactly N ring cycles and correct with the right sign
+(vtune moves the way the start error asks and the error ends nearer the settled error). Spur, power and the LO gaps
+come from the transistor cycles. At trim 20 the four LO gaps are about 30 to 35 ps at tt, overlaps of 52 to 58 ps at
+ss_hot and 96 to 100 ps at ff_cold, since the trim that the controller's search would choose differs by corner.
+`doc/plots/lock.png` shows both runs at tt. The controller does not yet run inside the transistor cycles.
 
 The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
 and transconductance, the pump's charge against phase offset and the filter, and fits the loop model (the guide Loop
@@ -156,7 +159,7 @@ each open item in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the closed transistor loop at tt (bench `loop`) and writes `doc/plots/lock.png` |
+| `make lock` | Runs the loop bench at tt (ten transistor cycles and the settling run on the ring model) and writes `doc/plots/lock.png` |
 | `make test` | Runs the tests of the measurement code, then `signoff run signoff/padpulsering.toml` whole, and prints `signoff/pending` |
 | `make tuning` | Runs the tuning bench at tt and writes `doc/plots/tuning.png` |
 | `make noise` | Runs the blocks bench at tt and writes `doc/plots/phase_noise.png` |

@@ -44,6 +44,22 @@ The cold start runs the same behavioural blocks with the whole bank (the band ta
 
 The bench checks the oscillator twice, at 40 ps and 10 ps time steps, with a vtune step inside the run. It then runs the behavioural loop at 500 MHz (oscillator, filter and the behavioural sampler with the fitted S, Gm and τ) for 2 µs with a 20 ps reference step, and compares the sampled error at each reference edge with the linear loop's answer from the same start. The behavioural sampler locks at a small static offset of its own, which the comparison fits and prints.
 
+## Settling run of the loop bench
+
+The loop bench runs the same Verilog-A oscillator in its settling run (`benches/decks/settle.cir`), where the ring and
+the divider are models and the tap buffers, reference buffer, sampler, filter, PFD, pump and bias are the schematic's
+transistors. The bench fits the ring model itself, since benches share no results. Its frequency is the whole IP's
+open-loop LO0 frequency over the last whole reference cycle of that run, its Kv/f and curvature come from a ring run at
+the chosen vtune and 25 mV either side, and its tap edge from tap 0's 10 to 90% rise in the open run (the model's tanh
+edge rises 10 to 90% in 2.2 edge times). The divider is `tspc_divider_bhv`, whose first output follows the N-th input
+edge after enable, so the bench places its enable N input edges ahead.
+
+The settling run starts from the transistor cycles' first sampled error and runs 60 reference cycles. The bench prints
+`step_error_pct`, the largest difference over the ten transistor cycles between the two runs' errors, each taken from
+its own start, in percent of the model's step from its first error to its settled error (the mean of its last ten).
+The model is not yet within the 20% that the specification asks, because the two runs settle about 6 to 11 ps apart
+(see the failure note on model agreement).
+
 ## Circuit fault
 
 A circuit fault shows that the fitted model answers to the circuit it is fitted from. The patch

@@ -1,0 +1,25 @@
+# Model and transistors part after a few cycles
+
+The loop bench compares the ten transistor cycles with the settling run on the ring model from the same first error,
+each as a change from its own start, against the model's step to its settled error (`loop.step_error_pct`, at most
+20%). Three attempts, all at 500 MHz, schematic, `signoff sim` runs of the loop bench:
+
+1. Ring model with the default 23 ps tap edge and the law from the three preset points 0.2 V apart, its frequency from
+   the open run 8 to 40 ns after fire: 53.1% at tt. The sampled edge of sample_out was 19.5 V/ns in the model against
+   13.4 V/ns on transistors, because the ring's tap 0 rises in 87.5 ps (10 to 90%), not 51 ps.
+2. Tap edge fitted from tap 0's rise in the open run (rerun of the model alone on the same transistor cycles): 34.2%.
+   The model's tap 0 then moved 40.5 ps in ten cycles where the transistors' moved 27.5 ps. A fit of each tap 0
+   record against the integral of its vtune gives Kv/f 0.51 per volt for the transistors and 0.435 for the model, and
+   a frequency offset that differs by about 230 ppm.
+3. Local law from the chosen point and 25 mV either side, the frequency from the open run's last whole reference
+   cycle (40 to 60 ns): 30.4% at tt, 72.6% at ss_hot. At tt the two agree within 1.2 ps for five cycles, then the
+   model runs on to its settled error of -8.95 ps while the transistors slow near -2 ps, close to the -3.3 ps at which
+   the 0.7 µs transistor run of the earlier loop bench settled. At ss_hot the transistor error first grows from 15.8
+   to 19.4 ps over three cycles, as if the ring ran about 150 ppm slow after the loop closes, and then falls at about
+   1 ps a cycle.
+
+A ring run alone at the same band and vtune (tt band 19, ss_hot band 8, vtune through 1 kΩ, 300 ns) holds its period
+within 0.01 ps from 20 ns on, so the difference does not come from the ring settling after fire. The lock points
+differ by about 6 ps at tt and 11 ps at ss_hot between the model and the earlier transistor runs, which points at the
+sampler's zero seen through the ring's own tap edge and its kickback into tap 0, neither of which the ideal tap
+sources of the ring model carry. The row stays in `signoff/pending` with these figures.
