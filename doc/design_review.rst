@@ -118,8 +118,9 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - ``blocks`` bench prints the large-signal Gm over the held swing at every corner, which the fitted model
        carries. ``handover`` bench in the sweeps outside CI, with the row ``handover_from_rail``, runs the whole IP
        on transistors at 400 MHz from a held 0 V for 60 reference cycles. It fails (pending). At tt the edge
-       overshoots past tap 0's pulse and slips one cycle, and at ss_hot it does not slip but still stands 204 ps
-       off after 1.24 us (schematic, handover bench at tt and ss_hot). The fix is not made yet.
+       overshoots past tap 0's pulse and slips one cycle, at ff_cold it slips and then stands 681 ps off against
+       the helper, and at ss_hot it does not slip but still stands 204 ps off after 1.24 us (schematic, handover
+       bench at every corner). The fix is not made yet.
    * - C4
      - The pulse width is trimmed once. A later temperature rise closes the gap and the LO phases overlap.
      - serious

@@ -54,7 +54,7 @@ change documents and `signoff/pending` only), unless the Run column names anothe
 | Pulses after start-up (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, bands 31, 0 and 63, nominal and 3 mismatch samples |
 | LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | -83.8 ps to 117.2 ps over all corners (missed) | | | `make sweeps`, trim bench, schematic |
 | LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | -5.4 (missed) and 22.5 ps | | | `make sweeps`, tracking bench, schematic |
-| Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0, one cycle slipped (missed) | 0, no slip, 204 ps off after 1.24 µs (missed) | not run | `signoff sim` of the sweeps' handover bench, schematic |
+| Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0, one cycle slipped (missed) | 0, no slip, 204 ps off after 1.24 µs (missed) | 0, one cycle slipped, then 681 ps off against the helper (missed) | `signoff sim` of the sweeps' handover bench, schematic |
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
