@@ -112,9 +112,8 @@ def presets(env, target=F_TARGET, trim=TRIM):
     return code, vtune, slope, local
 
 
-def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, nodes=NODES, lines=()):
-    """The whole IP, open (preset held, sampler and helper off) or closed."""
-    folder = env["dir"] / name
+def control_params(vtune, times, closed):
+    """Preset levels of the controller's outputs, open (preset held, sampler and helper off) or closed."""
     params = {
         "vtune_v": f"{vtune:.5f}",
         "preset_after": "{vdd}" if not closed else "0",
@@ -122,20 +121,19 @@ def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, n
         "fll_on": "{vdd}" if closed else "0",
     }
     params.update({key: f"{value:.6g}" for key, value in times.items()})
+    return params
+
+
+def run_deck(env, name, title, lines, params, nodes, data):
+    """Run one loop deck with its saved nodes; return the waveforms and the run's CPU seconds."""
+    folder = env["dir"] / name
     text = spice.deck(
-        f"Loop, {name}",
+        title,
         "\n".join([
-            spice.body("loop.cir"),
-            spice.code_sources("b", "band", code),
-            spice.code_sources("t", "trim", trim),
-            spice.code_sources("n", "n", n, bits=4),
-            f".ic v(xpll.xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
             *lines,
             ".save " + " ".join(nodes),
-            ".options klu",
-            f".tran {step:.3g} {stop:.4g}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            "wrdata loop.dat " + " ".join(nodes), "quit", ".endc",
+            f"wrdata {data} " + " ".join(nodes), "quit", ".endc",
         ]),
         params,
         kit_cells=True,
@@ -143,7 +141,21 @@ def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, n
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return measure.read_wrdata(folder / "loop.dat"), cpu
+    return measure.read_wrdata(folder / data), cpu
+
+
+def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, nodes=NODES, lines=()):
+    """The whole IP, open (preset held, sampler and helper off) or closed."""
+    return run_deck(env, name, f"Loop, {name}", [
+        spice.body("loop.cir"),
+        spice.code_sources("b", "band", code),
+        spice.code_sources("t", "trim", trim),
+        spice.code_sources("n", "n", n, bits=4),
+        f".ic v(xpll.xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
+        *lines,
+        ".options klu",
+        f".tran {step:.3g} {stop:.4g}",
+    ], control_params(vtune, times, closed), nodes, "loop.dat")
 
 
 def edges(wave, node, vdd, edge="rise"):
@@ -152,38 +164,18 @@ def edges(wave, node, vdd, edge="rise"):
 
 def model_run(env, osdi, name, law, vtune, times, closed, stop):
     """The settling run's circuit: the ring and divider models, every other block on transistors."""
-    folder = env["dir"] / name
-    params = {
-        "vtune_v": f"{vtune:.5f}",
-        "preset_after": "{vdd}" if not closed else "0",
-        "sspd_on": "{vdd}" if closed else "0",
-        "fll_on": "{vdd}" if closed else "0",
-    }
-    params.update({key: f"{value:.6g}" for key, value in times.items()})
-    text = spice.deck(
-        f"Loop model, {name}",
-        "\n".join([
-            ".control", f"pre_osdi {osdi['pulse_ring']}", ".endc",
-            f".include {ROOT / 'model' / 'blocks.spice'}",
-            f".model ring pulse_ring_va f_top={law['f']:.9g} band_step=0 kv_rel={law['slope'] / law['f']:.6g}"
-            f" kv_curve={law['curve'] / law['f']:.6g} v_center={law['vtune']:.6f} f_nominal={F_TARGET:.6g}"
-            f" edge_time={law['rise'] / TANH_RISE:.4g}",
-            spice.body("settle.cir"),
-            spice.code_sources("n", "n", N, bits=4),
-            f".ic v(xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
-            ".save " + " ".join(MODEL_NODES),
-            ".options method=trap",
-            f".tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
-            ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            "wrdata settle.dat " + " ".join(MODEL_NODES), "quit", ".endc",
-        ]),
-        params,
-        kit_cells=True,
-    )
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(text, folder)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return measure.read_wrdata(folder / "settle.dat"), cpu
+    return run_deck(env, name, f"Loop model, {name}", [
+        ".control", f"pre_osdi {osdi['pulse_ring']}", ".endc",
+        f".include {ROOT / 'model' / 'blocks.spice'}",
+        f".model ring pulse_ring_va f_top={law['f']:.9g} band_step=0 kv_rel={law['slope'] / law['f']:.6g}"
+        f" kv_curve={law['curve'] / law['f']:.6g} v_center={law['vtune']:.6f} f_nominal={F_TARGET:.6g}"
+        f" edge_time={law['rise'] / TANH_RISE:.4g}",
+        spice.body("settle.cir"),
+        spice.code_sources("n", "n", N, bits=4),
+        f".ic v(xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
+        ".options method=trap",
+        f".tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
+    ], control_params(vtune, times, closed), MODEL_NODES, "settle.dat")
 
 
 def first_error(wave, vdd, after):
