@@ -5,6 +5,8 @@ CONFIG := signoff/padpulsering.toml
 LOOP_RUN := build/signoff/padpulsering.sim.loop/spec/loop/tt
 TUNING_RUN := build/signoff/padpulsering.sim.tuning/spec/tuning/tt
 NOISE_RUN := build/signoff/padpulsering.sim.blocks/spec/blocks/tt
+# benches that signoff runs at a time in make test
+JOBS ?= 4
 
 .PHONY: deps lock tuning startup-hazard noise sweeps test unit signoff clean
 
@@ -45,7 +47,7 @@ unit: deps
 
 signoff: deps
 	@mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$$?; \
+	set -o pipefail; signoff run -j $(JOBS) $(CONFIG) 2>&1 | tee build/signoff.log; status=$$?; \
 	echo; echo "Open items, signoff/pending:"; cat signoff/pending; \
 	test $$status -eq 0 && tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 

@@ -28,8 +28,8 @@ TRANSISTOR_CYCLES = 10
 SETTLE_CYCLES = 60
 STEP = 2e-11
 START_TOLERANCE = 5e-12
-# The sampler loads sample_out, so its crossing moves about half as far as the fire time does.
-FIRST_GAIN = 0.5
+# The sampler loads sample_out, so its crossing moves about 0.6 as far as the fire time does.
+FIRST_GAIN = 0.6
 OPEN_TIME = 62e-9
 START_ATTEMPTS = 3
 MODEL_START_ATTEMPTS = 5
