@@ -29,8 +29,8 @@ zone) brings the ring into range.
 The table gives every row of the specification at each corner with the run that made it. Transistor rows are
 schematic simulations (the kit's transistors, junction areas, estimated wire loads); nothing is drawn or extracted
 yet. Model rows come from the loop model that the blocks bench fits to its own schematic block runs at the same
-corner. Every figure below comes from the rehearsal of `.ci/run` on a fresh clone at commit 55cb28a (the commits after it
-change documents and `signoff/pending` only), unless the Run column names another run.
+corner. Every figure below comes from the rehearsal of `.ci/run` on a fresh clone at commit 3c1d055, unless the Run column
+names another run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -40,14 +40,14 @@ change documents and `signoff/pending` only), unless the Run column names anothe
 | Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 0.5 ps (missed) | -81.5 ps (missed) | 23.9 ps | trim bench, schematic |
 | Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 27.3 ps | 27.1 ps | 96.2 ps (missed) | trim bench, schematic |
 | Untrimmed quadrature error, 20 mismatch samples | at most 2° | 3.42° (8 of 20 over, missed) | 5.64° (13 of 20 over, missed) | 2.14° (1 of 20 over, missed) | quadrature bench, schematic |
-| Closed loop locked at 500 MHz | 1 | 1 (0.31 ps spread, 1.5 ppm) | 1 (2.75 ps, 17.0 ppm) | 1 (0.50 ps, 5.3 ppm) | loop bench, schematic, 0.7 µs |
-| Reference spur | at most -32 dBc | -55.6 dBc | -53.5 dBc | -65.3 dBc | loop bench, schematic |
-| Power of the analog blocks | at most 14 mW at tt | 8.94 mW | 7.45 mW | 11.01 mW | loop bench, schematic |
-| Model against transistors, phase step | at most 20% | not built | not built | not built | |
+| Closed loop locked at 500 MHz | 1 | 1 (settling spread 0.29 ps, -2.5 ppm) | 1 (0.83 ps, -4.3 ppm) | 1 (0.16 ps, -0.2 ppm) | loop bench: ten transistor cycles (schematic) and the settling run on the ring model |
+| Reference spur | at most -32 dBc | -57.8 dBc | -53.3 dBc | -56.5 dBc | loop bench, ten transistor cycles, schematic |
+| Power of the analog blocks | at most 14 mW at tt | 8.94 mW | 7.45 mW | 11.01 mW | loop bench, ten transistor cycles, schematic |
+| Model against transistors, phase step | at most 20% | 21.8% (missed) | 47.3% (missed) | 30.5% (missed) | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
 | Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.45, 1.54 MHz | 1.94, 1.47, 0.86 MHz (650 MHz missed) | 3.70, 3.44, 3.11 MHz | blocks bench, model |
 | Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.51, 2.02 dB | 1.46, 1.73, 2.53 dB | 1.49, 1.54, 1.63 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 12.25 µs | 11.83 µs | 13.11 µs | blocks bench, model with the controller through d_cosim |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.37 ps | 4.95 ps | 3.34 ps | blocks bench, model estimate from simulated sensitivities and device noise (ff_cold from a `signoff sim` run of the blocks bench) |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.37 ps | 4.95 ps | 3.34 ps | blocks bench, model estimate from simulated sensitivities and device noise |
 | Logic bench failures | 0 | 0 of 37 cases | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
@@ -83,7 +83,7 @@ of the jitter budget.
 `doc/plots/phase_noise.png` shows it by source at tt. At ff_cold the evaluate foot sits fully on with picovolts
 across it at five bias points of the cycle, where the kit's noise model gives its channel a negative density. The
 budget takes 4kT·gds for that device there from a second AC run at the same bias, prints a note naming the points, and
-gives 3.34 ps (blocks bench at ff_cold, `signoff sim`).
+gives 3.34 ps at ff_cold (blocks bench, CI rehearsal).
 
 The trim bench runs the controller's trim search at the bands nearest 400 and 650 MHz and measures the four LO gaps
 at the final code. The gaps miss the window at 650 MHz at tt and ss_hot, where the pulse width is longer than a
@@ -167,11 +167,12 @@ each open item in `signoff/pending`.
 | `make sweeps` | Runs the trim search with mismatch samples, the trim tracking and the handover from a held 0 V (`sweeps/padpulsering_sweeps.toml`), and records the results in `doc/sweeps.md` whether they pass or not |
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
-prints the CPU time of each bench and of the whole run. The last rehearsal, on a fresh clone with an empty HOME, ended
-in `SIGNOFF OPEN` after 51 minutes on 8 cores and spent 230 CPU-minutes, 98 of them in the loop bench. It shared the
-machine with the rehearsal before it for its first 35 minutes, which alone spent 192 CPU-minutes with one corner of the
-blocks bench short. Both are over or near the 200 CPU-minutes that CI may spend, which stays open in
-`signoff/pending`.
+prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
+The last rehearsal, at 3c1d055 on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` after 50 minutes on
+8 cores and spent 184.3 CPU-minutes, inside the 200 that CI may spend: loop 64.1, blocks 38.7 (with the filter fault's
+rerun), tuning 31.1, start-up 19.0 (with the fire latch fault's rerun), trim 15.8, quadrature 14.3, logic and reset 0.5.
+The rehearsal before it, at 62c9868, spent 224.0 CPU-minutes. It differed in running signoff's default of eight
+benches at a time and in one more start run of the loop bench at tt and ss_hot.
 
 ## Blocks
 

@@ -8,3 +8,11 @@ make target `startup-hazard`. The loop bench finds its presets in two stepped ru
 and runs the closed loop for 0.7 us (the 1 us run on the changed ring took 2,183 CPU-seconds at tt). The trim search
 with mismatch samples and the trim tracking moved to `make sweeps`, whose results are recorded in the sweeps record.
 `.ci/run` prints the CPU time of each bench and of the whole run.
+
+The CI rehearsal at 55cb28a still spent 230.3 CPU-minutes, 98 of them in the loop bench. The loop bench now runs ten
+reference cycles on transistors and a settling run on the fitted ring model in place of the 0.7 us closed run, as the
+check allows where the transistor loop would pass 30 minutes (closed run 418 to 517 CPU-seconds a corner). With the two
+circuit faults added, the rehearsal at 62c9868 spent 224.0 CPU-minutes with eight benches at a time. With four benches
+at a time and one loop start run fewer at two corners, the rehearsal at 3c1d055 spent 184.3 CPU-minutes, and every
+bench that it shares with the one before took less CPU time (quadrature 14.3 against 18.7 minutes for the same 60
+runs).

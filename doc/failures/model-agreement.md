@@ -22,4 +22,8 @@ A ring run alone at the same band and vtune (tt band 19, ss_hot band 8, vtune th
 within 0.01 ps from 20 ns on, so the difference does not come from the ring settling after fire. The lock points
 differ by about 6 ps at tt and 11 ps at ss_hot between the model and the earlier transistor runs, which points at the
 sampler's zero seen through the ring's own tap edge and its kickback into tap 0, neither of which the ideal tap
-sources of the ring model carry. The row stays in `signoff/pending` with these figures.
+sources of the ring model carry. The transistor run's vtune also carries about 1 mV of ripple at the ring frequency
+(`doc/plots/lock.png`), drawn by the ring's own vtune devices, where the model's vtune input draws nothing. In the CI
+rehearsals the figure was 29.0%, 49.0% and 27.2% at 62c9868, and 21.8%, 47.3% and 30.5% at 3c1d055 (tt, ss_hot,
+ff_cold), where the start guesses changed the first errors by a few picoseconds. The row stays in
+`signoff/pending` with these figures.
