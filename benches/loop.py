@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+import controller_run
 import measure
 import spice
 import tuning
@@ -41,6 +42,7 @@ MODEL_DIVIDER_DELAY = 0.08e-9
 MODEL_NODES = ["v(tap0)", "v(sample_out)", "v(sample_clk)", "v(ref_clk)", "v(div_clk)", "v(div_out)", "v(vtune)"]
 # 10-90% rise time of the model's tanh edge in units of its edge_time
 TANH_RISE = 2 * np.arctanh(0.8)
+SETTLE_CONTROLS = ("fb", "fire", "preset", "fll_en", "dz_en", "sspd_en", "bias_en")
 NODES = ["v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(xpll.tap0)", "v(xpll.sample_out)", "v(xpll.sample_clk)", "v(ref_clk)", "v(div_clk)",
          "v(xpll.div_out)", "v(vtune)", "i(vdd)"]
 
@@ -124,7 +126,7 @@ def control_params(vtune, times, closed):
     return params
 
 
-def run_deck(env, name, title, lines, params, nodes, data):
+def run_deck(env, name, title, lines, params, nodes, data, settings=()):
     """Run one loop deck with its saved nodes; return the waveforms and the run's CPU seconds."""
     folder = env["dir"] / name
     text = spice.deck(
@@ -132,7 +134,7 @@ def run_deck(env, name, title, lines, params, nodes, data):
         "\n".join([
             *lines,
             ".save " + " ".join(nodes),
-            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            ".control", *settings, "run", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data} " + " ".join(nodes), "quit", ".endc",
         ]),
         params,
@@ -144,18 +146,31 @@ def run_deck(env, name, title, lines, params, nodes, data):
     return measure.read_wrdata(folder / data), cpu
 
 
-def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, nodes=NODES, lines=()):
-    """The whole IP, open (preset held, sampler and helper off) or closed."""
+def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, nodes=NODES, lines=(),
+            controller=None):
+    """The whole IP, open (preset held, sampler and helper off) or closed, with the controller's library if given."""
+    nodes, settings = list(nodes), ()
+    if controller is None:
+        controls = [controller_run.links(controller_run.CONTROLS), spice.code_sources("b", "band", code),
+                    spice.code_sources("t", "trim", trim), spice.code_sources("n", "n", n, bits=4)]
+    else:
+        folder = env["dir"] / name
+        folder.mkdir(parents=True, exist_ok=True)
+        stimulus = controller_run.stimulus(folder / "preroll.txt", code, trim, times)
+        controls = [controller_run.lines(controller, stimulus, {node: node for node in controller_run.FROM_LOOP},
+                                         code, trim, n)]
+        nodes += controller_run.saved()
+        # XSPICE lowers trtol from 7 to 1 for the whole circuit once a code model is in it, so the run with the
+        # controller keeps the default of the runs without it.
+        settings = ("set xtrtol=7",)
     return run_deck(env, name, f"Loop, {name}", [
         spice.body("loop.cir"),
-        spice.code_sources("b", "band", code),
-        spice.code_sources("t", "trim", trim),
-        spice.code_sources("n", "n", n, bits=4),
+        *controls,
         f".ic v(xpll.xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
         *lines,
         ".options klu",
         f".tran {step:.3g} {stop:.4g}",
-    ], control_params(vtune, times, closed), nodes, "loop.dat")
+    ], control_params(vtune, times, closed), nodes, "loop.dat", settings)
 
 
 def edges(wave, node, vdd, edge="rise"):
@@ -171,6 +186,7 @@ def model_run(env, osdi, name, law, vtune, times, closed, stop):
         f" kv_curve={law['curve'] / law['f']:.6g} v_center={law['vtune']:.6f} f_nominal={F_TARGET:.6g}"
         f" edge_time={law['rise'] / TANH_RISE:.4g}",
         spice.body("settle.cir"),
+        controller_run.links(SETTLE_CONTROLS),
         spice.code_sources("n", "n", N, bits=4),
         f".ic v(xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
         ".options method=trap",
@@ -306,9 +322,16 @@ def main():
         times["t_fire"] += (START_ERROR - error) / gain
     times["t_fire"] = min(tried, key=lambda pair: abs(pair[1] - START_ERROR))[0]
 
-    # ten reference cycles on transistors, started in lock with the phase error
+    # ten reference cycles on transistors, started in lock with the phase error, under the controller
+    controller = controller_run.build(env["dir"] / "cosim", code, TRIM, N)
+    print(f"controller built for d_cosim with band {code}, trim {TRIM} and N = {N}", flush=True)
     stop = first + (TRANSISTOR_CYCLES + 0.5) / F_REF
-    wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=stop, step=STEP)
+    wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=stop, step=STEP, controller=controller)
+    held = controller_run.verdict(wave, vdd, max(times["t_close"], times["t_count"]) + controller_run.SETTLED,
+                                  controller_run.expected(code, TRIM, N))
+    moved = ", ".join(f"{name} at {when * 1e9:.2f} ns" for name, when in held["moved"])
+    print(f"controller in the transistor run: {'held lock' if held['held'] else 'dropped lock'}, "
+          f"{held['windows']} count windows ended" + (f", moved {moved}" if moved else ""), flush=True)
     samples = edges(wave, "v(xpll.sample_clk)", vdd)
     samples = samples[samples > times["t_close"]]
     ring = edges(wave, "v(xpll.sample_out)", vdd)
@@ -340,9 +363,12 @@ def main():
     print(f"transistor cycle counts {counts.tolist()}, settled model error {settled * 1e12:.2f} ps, "
           f"vtune moved {control * 1e3:.3f} mV", flush=True)
 
-    # lock: the model settles, and the transistors count right and correct towards the settled error
-    locked = decision["locked"] and counts_right and right_sign
+    # lock: the model settles, the transistors count right and correct towards the settled error, and the
+    # controller holds lock through the transistor cycles
+    locked = decision["locked"] and counts_right and right_sign and held["held"]
     print(f"locked = {int(locked)}")
+    print(f"controller_held_lock = {int(held['held'])}")
+    print(f"controller_windows = {held['windows']}")
     print(f"model_locked = {decision['locked']}")
     print(f"counts_right = {int(counts_right)}")
     print(f"correction_right_sign = {int(right_sign)}")

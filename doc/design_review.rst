@@ -104,8 +104,9 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - serious
      - Any pump pulse delivered while the dead zone is on after handover counts as a wrong count: locked clears, the
        transconductor and the dead zone switch off, and the helper reacquires.
-     - ``logic`` bench case ``c1_pump_pulse_after_handover``. ``charge_pump`` brings out ``pump_pulse`` for it. The
-       controller does not yet run inside the transistor loop (pending).
+     - ``logic`` bench case ``c1_pump_pulse_after_handover``. ``charge_pump`` brings out ``pump_pulse`` for it,
+       and the ``loop`` bench runs the controller through d_cosim in its ten transistor cycles at every corner, where
+       the row ``loop_controller_holds_lock`` asks that no pump pulse and no wrong count clear locked.
    * - C2
      - Released from feedback mode, every gate sits near mid-rail. A mismatched gate fires by itself and launches a
        travelling pulse, so a chip may never start.

@@ -18,7 +18,7 @@ def ports(path, module=TOP):
     """(direction, width, name) of each port of a SystemVerilog module, in order."""
     text = Path(path).read_text()
     text = re.sub(r"//[^\n]*", "", text)
-    match = re.search(rf"\bmodule\s+{module}\b[^(]*\((.*?)\);", text, re.S)
+    match = re.search(rf"\bmodule\s+{module}\b\s*(?:#\s*\(.*?\)\s*)?\((.*?)\);", text, re.S)
     if not match:
         raise CosimError(f"no module {module} in {path}")
     found = []
@@ -33,7 +33,7 @@ def ports(path, module=TOP):
     return found
 
 
-def wrapper(module_ports, unused=("bus_read_data",)):
+def wrapper(module_ports, unused=("bus_read_data",), top=TOP, parameters=None):
     """A wrapper with one input vector and one output vector, since vlnggen reorders ports.
 
     Outputs named in unused stay unconnected, because d_cosim misplaces the bits of a vector wider than 32.
@@ -56,6 +56,9 @@ def wrapper(module_ports, unused=("bus_read_data",)):
     for direction, names in bits.items():
         if len(names) > 32:
             raise CosimError(f"the controller has {len(names)} {direction} bits; d_cosim takes at most 32 a vector")
+    overrides = ""
+    if parameters:
+        overrides = "#(" + ", ".join(f".{name}({value})" for name, value in parameters.items()) + ") "
     text = "\n".join([
         "// Controller wrapper for d_cosim",
         "",
@@ -66,7 +69,7 @@ def wrapper(module_ports, unused=("bus_read_data",)):
         f"  output logic [{len(bits['output']) - 1}:0] outputs",
         ");",
         "",
-        f"  {TOP} u_{TOP} (",
+        f"  {top} {overrides}u_{top} (",
         ",\n".join(connections),
         "  );",
         "",
@@ -76,15 +79,20 @@ def wrapper(module_ports, unused=("bus_read_data",)):
     return text, bits["input"], bits["output"]
 
 
-def build(rtl, folder):
-    """Compile the controller with vlnggen in folder; the shared library and the vector bit names."""
+def build(rtl, folder, top=None, parameters=None):
+    """Compile the controller with vlnggen in folder; the shared library and the vector bit names.
+
+    top, a SystemVerilog file whose module of the same name holds the controller, takes the controller's place
+    at the top, with its parameters set."""
     rtl, folder = Path(rtl), Path(folder)
     sources = sorted(rtl.glob("*.sv"))
-    top = rtl / f"{TOP}.sv"
+    top = Path(top) if top is not None else rtl / f"{TOP}.sv"
     if not top.is_file():
         raise CosimError(f"no controller at {top}")
+    if top not in sources:
+        sources.append(top)
     folder.mkdir(parents=True, exist_ok=True)
-    text, inputs, outputs = wrapper(ports(top))
+    text, inputs, outputs = wrapper(ports(top, top.stem), top=top.stem, parameters=parameters)
     (folder / f"{WRAPPER}.v").write_text(text)
     for stale in (folder / f"{WRAPPER}_obj_dir", folder / f"{WRAPPER}.so"):
         if stale.is_dir():

@@ -8,27 +8,27 @@ Vref ref_src 0 pulse(0 {vdd} {t_ref} 0.5n 0.5n 9.5n 20n)
 Rref ref_src ref_in 50
 Cpad ref_in 0 1p
 
-* controller outputs held at preset levels, each through 200 ohm
-Vfb fb_src 0 0
+* controller output levels until the controller takes the lines over, each through 200 ohm
+Vfb fb_preset 0 0
 Rfb fb_src fb 200
-Vfbb fb_b_src 0 {vdd}
+Vfbb fb_b_preset 0 {vdd}
 Rfbb fb_b_src fb_b 200
-Vidle idle_src 0 pwl(0 0 {t_release} 0 {t_release+0.1n} {vdd})
-Ridle idle_src idle_b 200
-Vfire fire_src 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})
+Vidle idle_b_preset 0 pwl(0 0 {t_release} 0 {t_release+0.1n} {vdd})
+Ridle idle_b_src idle_b 200
+Vfire fire_preset 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})
 Rfire fire_src fire 200
-Vpreset preset_src 0 pwl(0 {vdd} {t_close} {vdd} {t_close+0.1n} {preset_after})
+Vpreset preset_preset 0 pwl(0 {vdd} {t_close} {vdd} {t_close+0.1n} {preset_after})
 Rpreset preset_src preset 200
 Vvpreset vpreset_src 0 {vtune_v}
 Rvpreset vpreset_src vpreset 200
-Vfll fll_src 0 pwl(0 0 {t_count} 0 {t_count+0.1n} {fll_on})
-Rfll fll_src fll_en 200
-Vdz dz_src 0 {vdd}
-Rdz dz_src dz_en 200
-Vsspd sspd_src 0 pwl(0 0 {t_close} 0 {t_close+0.1n} {sspd_on})
-Rsspd sspd_src sspd_en 200
-Vbias bias_src 0 {vdd}
-Rbias bias_src bias_en 200
+Vfll fll_en_preset 0 pwl(0 0 {t_count} 0 {t_count+0.1n} {fll_on})
+Rfll fll_en_src fll_en 200
+Vdz dz_en_preset 0 {vdd}
+Rdz dz_en_src dz_en 200
+Vsspd sspd_en_preset 0 pwl(0 0 {t_close} 0 {t_close+0.1n} {sspd_on})
+Rsspd sspd_en_src sspd_en 200
+Vbias bias_en_preset 0 {vdd}
+Rbias bias_en_src bias_en 200
 
 * the IP
 Xpll ref_in lo0 lo1 lo2 lo3 ref_clk div_clk gap_short pump_pulse vtune

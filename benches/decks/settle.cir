@@ -8,23 +8,23 @@ Vref ref_src 0 pulse(0 {vdd} {t_ref} 0.5n 0.5n 9.5n 20n)
 Rref ref_src ref_in 50
 Cpad ref_in 0 1p
 
-* controller outputs held at preset levels, each through 200 ohm
-Vfb fb_src 0 0
+* controller output levels until the controller takes the lines over, each through 200 ohm
+Vfb fb_preset 0 0
 Rfb fb_src fb 200
-Vfire fire_src 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})
+Vfire fire_preset 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})
 Rfire fire_src fire 200
-Vpreset preset_src 0 pwl(0 {vdd} {t_close} {vdd} {t_close+0.1n} {preset_after})
+Vpreset preset_preset 0 pwl(0 {vdd} {t_close} {vdd} {t_close+0.1n} {preset_after})
 Rpreset preset_src preset 200
 Vvpreset vpreset_src 0 {vtune_v}
 Rvpreset vpreset_src vpreset 200
-Vfll fll_src 0 pwl(0 0 {t_count} 0 {t_count+0.1n} {fll_on})
-Rfll fll_src fll_en 200
-Vdz dz_src 0 {vdd}
-Rdz dz_src dz_en 200
-Vsspd sspd_src 0 pwl(0 0 {t_close} 0 {t_close+0.1n} {sspd_on})
-Rsspd sspd_src sspd_en 200
-Vbias bias_src 0 {vdd}
-Rbias bias_src bias_en 200
+Vfll fll_en_preset 0 pwl(0 0 {t_count} 0 {t_count+0.1n} {fll_on})
+Rfll fll_en_src fll_en 200
+Vdz dz_en_preset 0 {vdd}
+Rdz dz_en_src dz_en 200
+Vsspd sspd_en_preset 0 pwl(0 0 {t_close} 0 {t_close+0.1n} {sspd_on})
+Rsspd sspd_en_src sspd_en 200
+Vbias bias_en_preset 0 {vdd}
+Rbias bias_en_src bias_en 200
 
 * ring model, fitted to this corner's ring runs
 Nring vtune fire fb 0 0 0 0 0 0 tap0 tap3 tap6 tap9 model_sample vdd 0 ring

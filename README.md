@@ -58,19 +58,25 @@ names another run.
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
-The loop bench finds its band and vtune for 500 MHz in stepped ring runs, corrects vtune from an open-loop run of
-the whole IP, and moves the fire time until the first sample sees tap 0 about 25 ps late. Because the closed transistor
+The loop bench finds its band and vtune for 500 MHz in stepped ring runs, corrects vtune from an open-loop run of the
+whole IP, and moves the fire time until the first sample sees tap 0 about 25 ps late. Because the closed transistor
 loop would need well over 30 minutes a corner to settle, the bench uses the two runs that the check allows in its
-place. Ten reference cycles run on transistors alone, started at the lock vtune with that phase error, with the trim
-held at 20 and the controller's outputs held at preset levels from the testbench, each through 200 Ω. The settling
-run starts from the same first error with the ring and the divider as models fitted at the corner (the ring's law and
-tap edge from the bench's own ring and open-loop runs) and every other block on transistors, for 60 reference cycles.
-The loop is declared locked when the settling run ends within 100 ppm of 500 MHz with its last ten sampled errors
-within 3 ps of each other, and the transistor cycles each count exactly N ring cycles and correct with the right sign
-(vtune moves the way the start error asks and the error ends nearer the settled error). Spur, power and the LO gaps
-come from the transistor cycles. At trim 20 the four LO gaps are about 30 to 35 ps at tt, overlaps of 52 to 58 ps at
-ss_hot and 96 to 100 ps at ff_cold, since the trim that the controller's search would choose differs by corner.
-`doc/plots/lock.png` shows both runs at tt. The controller does not yet run inside the transistor cycles.
+place. Ten reference cycles run on transistors alone, started at the lock vtune with that phase error and the trim at
+20, under the controller's RTL through Verilator and d_cosim, which drives every control line through 200 Ω. Because
+that run starts in lock, the controller first goes through its whole sequence in manual mode (band and trim written
+over the bus, feedback mode, release, fire, preset, two helper windows and two declare windows) on a fast clock of its
+own, and switches to the loop's ref_clk, div_clk, LO phases, gap_short and pump_pulse 5 ns before the first sample.
+The lines hold the testbench's preset levels until the sampler starts and the controller's levels from then on. The
+settling run starts from the same first error with the ring and the divider as models fitted at the corner (the ring's
+law and tap edge from the bench's own ring and open-loop runs) and every other block on transistors, for 60 reference
+cycles. The loop is declared locked when the settling run ends within 100 ppm of 500 MHz with its last ten sampled
+errors within 3 ps of each other, and the transistor cycles each count exactly N ring cycles and correct with the
+right sign (vtune moves the way the start error asks and the error ends nearer the settled error), and the controller
+holds lock through the transistor cycles, with no pump pulse inside the dead zone and an exact count in the window
+that ends there. Spur, power and the LO gaps come from the transistor cycles. At trim 20 the four LO gaps are about 30
+to 35 ps at tt, overlaps of 52 to 58 ps at ss_hot and 96 to 100 ps at ff_cold, since the trim that the controller's
+search would choose differs by corner. `doc/plots/lock.png` shows both runs at tt. The settling run keeps the
+testbench's preset levels.
 
 The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
 and transconductance, the pump's charge against phase offset and the filter, and fits the loop model (the guide Loop
