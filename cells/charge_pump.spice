@@ -15,20 +15,24 @@ XUDN2 up_diff_n up_allow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 a
 XUIP up_diff up_diff_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XUIN up_diff up_diff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* up dead-zone delay, about 4 ns at tt
-* The ramp charges through the resistor and is reset by a direct pull-down, so a difference pulse shorter
-* than the delay leaves nothing behind and the next one starts from zero. t_dz is res_high_po times
-* cap_mim_m3_1 (both high at ss, low at ff, about 1.8:1 between the two corners) plus 0.3 to 0.6 ns of gates.
-* The sense inverter is skewed to trip near a third of vdd, where its threshold tracks vdd within 2 % at
-* every corner and the ramp is steep.
-XURP up_ramp_top up_diff_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XURR up_ramp_top up_ramp vss sky130_fd_pr__res_high_po w=0.69 l=171
-XURN up_ramp up_diff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ramp capacitor, 72 fF
-XURC up_ramp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* threshold detector
-XULP up_late_b up_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XULN up_late_b up_ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* up dead-zone delay, about 3.5 ns at tt
+* The ramp node rests at vdd and falls through the resistor while the difference pulse lasts, so a pulse shorter
+* than the delay leaves nothing behind. The detector trips near vdd less |Vtp|, 0.90 V below vdd at ff_cold and
+* 0.77 V at ss_hot, so the ramp falls furthest where the resistor is lowest and takes up part of its 1.38:1 spread.
+* precharge, back above the trip within 0.5 ns of the pulse's end
+XURP up_ramp up_diff vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ramp resistor, 81 kohm at tt
+XURR up_ramp up_ramp_bottom vss sky130_fd_pr__res_high_po w=0.69 l=171
+XURN up_ramp_bottom up_diff vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ramp capacitor, NMOS gate, about 65 fF
+* Inverted over the whole swing, it holds within 2 % over the corners, where a MIM capacitor spreads 1.33:1.
+XURC vss up_ramp vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=2.9 ad=0.84 as=0.84 pd=6.38 ps=6.38
+* threshold detector, strong pull-up so the trip sits near vdd less |Vtp|
+XULP up_late up_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XULN up_late up_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* detector output inverter
+XUSP up_late_b up_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XUSN up_late_b up_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pass gate, high when dz_en is low or the ramp has tripped
 XUPP1 up_pass dz_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XUPP2 up_pass up_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -61,13 +65,16 @@ XDDN2 dn_diff_n dn_allow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 a
 XDIP dn_diff dn_diff_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XDIN dn_diff dn_diff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* dn dead-zone delay, same as up
-XDRP dn_ramp_top dn_diff_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDRR dn_ramp_top dn_ramp vss sky130_fd_pr__res_high_po w=0.69 l=171
-XDRN dn_ramp dn_diff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDRC dn_ramp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XDLP dn_late_b dn_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDLN dn_late_b dn_ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dn dead-zone delay, as up
+* resistor 4 % shorter, which evens the two sides' dead zones
+XDRP dn_ramp dn_diff vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDRR dn_ramp dn_ramp_bottom vss sky130_fd_pr__res_high_po w=0.69 l=164
+XDRN dn_ramp_bottom dn_diff vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDRC vss dn_ramp vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=2.9 ad=0.84 as=0.84 pd=6.38 ps=6.38
+XDLP dn_late dn_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDLN dn_late dn_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDSP dn_late_b dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDSN dn_late_b dn_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pass gate
 XDPP1 dn_pass dz_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XDPP2 dn_pass dn_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
