@@ -25,7 +25,7 @@ XURP up_ramp up_diff vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 XURR up_ramp up_ramp_bottom vss sky130_fd_pr__res_high_po w=0.69 l=171
 XURN up_ramp_bottom up_diff vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * ramp capacitor, NMOS gate, about 65 fF
-* Inverted over the whole swing, it holds within 2 % over the corners, where a MIM capacitor spreads 1.33:1.
+* Inverted over the whole swing, it holds within about 2 % over the corners, where a MIM capacitor spreads 1.33:1.
 XURC vss up_ramp vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=2.9 ad=0.84 as=0.84 pd=6.38 ps=6.38
 * threshold detector, strong pull-up so the trip sits near vdd less |Vtp|
 XULP up_late up_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
