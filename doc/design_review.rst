@@ -39,10 +39,10 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
        ss_hot and 400 MHz the helper then pumps more charge than the sampler and pulls the edge off its linear range.
      - serious
      - ``charge_pump`` acts only on the difference pulses (UP and not DN, DN and not UP), each passed only after a
-       res_high_po and MIM delay of t_dz.
+       delay of t_dz, a res_high_po resistor discharging an NMOS gate capacitor.
      - ``blocks`` bench at every corner, which measures the pump's charge against phase offset (largest charge below
-       2 ns printed as dz_leak_fc), and the ``loop`` bench, which runs with the dead zone on and prints the divider
-       offset.
+       2 ns printed as dz_leak_fc), with the rows ``pump_dead_zone`` (t_dz above 2.5 ns) and ``pump_dead_zone_max``
+       (below 6 ns), and the ``loop`` bench, which runs with the dead zone on and prints the divider offset.
    * - R4
      - A successive approximation can end a whole step from the target, plus the count error. At ss_hot and N = 13 the
        ring ends 7.2% fast against a fine-tune reach of 6%.
