@@ -18,4 +18,8 @@ The fix turns the ramp over. The node rests at vdd, falls through the resistor o
 difference pulse lasts, and trips the detector near vdd less |Vtp|, 0.90 V below vdd at ff_cold and 0.77 V at ss_hot,
 so the ramp falls furthest where the resistor is lowest. The blocks bench (schematic) now measures 3.08 and 3.15 ns at
 ff_cold, 3.55 and 3.61 ns at tt and 4.08 and 4.12 ns at ss_hot, a spread of 1.33 to 1 (runs of 1253, 633 and 708 CPU
-seconds). The pump currents stay within 1.5 % of their old values and the charge below 2 ns is at most 0.22 fC.
+seconds). The pump currents stay within 1.5 % of their old values and the charge below 2 ns is at most 0.22 fC. A
+finer sweep of the same pump deck, run alone with ngspice, finds the first charge between 3.5 and 3.75 ns at ff_cold
+and between 4.75 and 5.0 ns at ss_hot on both sides, later than the straight-line fit, because the first nanosecond of
+a pulse carries more charge than the rest. The loop bench at tt (schematic, 1681 CPU seconds) still locks, with a spur
+of -57.86 dBc, 8.94 mW and 0.28 ps of error spread.
