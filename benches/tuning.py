@@ -5,12 +5,15 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import measure
+import ring_runs
 import spice
 
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.5, 0.9, 1.3
 TRIM = 32
 BANDS = 64
-WORKERS = 4
+WORKERS = 2
+# bands added at a time while an edge band of the measured set still serves the range
+EXTEND = 4
 EDGE = 0.1e-9
 F_LOW, F_HIGH = 400e6, 650e6
 F_WIDTH = (400e6, 500e6, 650e6)
@@ -32,6 +35,15 @@ SETTLE = 0.25e-9
 VTUNE_SOURCE = ("Rtune vtune_src vtune 1k", "Rtune vtune_src vtune 200")
 MARGIN = 1.08
 
+# The end bands ran at up to 1.33 times ring_runs' band guess (band 63 at 0.5 V at ss_hot), so the probe stretches
+# the guess by more than that; a short guess costs one rerun with twice the time.
+PROBE_STRETCH = {VTUNE_LOW: 1.45, VTUNE_MID: 1.3, VTUNE_HIGH: 1.15}
+# The straight line between the end bands overestimates the period by up to 18% in mid-bank. Every eighth chosen band
+# is measured on it first, and the others take their period from the measured bands around them.
+FIRST_ROUND_STEP = 8
+# Interpolation between measured bands is within 1% of the period; this allows for it.
+GUESS_SPARE = 1.03
+
 
 def pwl(points):
     """Piecewise-linear source text from (time, level) steps."""
@@ -41,6 +53,39 @@ def pwl(points):
             text += [f"{time:.5g} {level}", f"{time + EDGE:.5g} {after}"]
             level = after
     return "pwl(" + " ".join(text) + ")"
+
+
+def first_round(chosen):
+    """Every FIRST_ROUND_STEP-th chosen band and the last, measured before the others."""
+    if not chosen:
+        raise measure.MeasureError("no band chosen to measure")
+    first = list(chosen[::FIRST_ROUND_STEP])
+    if chosen[-1] not in first:
+        first.append(chosen[-1])
+    return first
+
+
+def interpolated_period(code, measured):
+    """Period of a band from measured {code: period} at the same vtune, linear in the code.
+
+    It takes the nearest measured bands on either side, or the two nearest on one side beyond the measured ones.
+    """
+    if code in measured:
+        return measured[code]
+    below = sorted(c for c in measured if c < code)
+    above = sorted(c for c in measured if c > code)
+    if below and above:
+        near, far = below[-1], above[0]
+    elif len(below) >= 2:
+        near, far = below[-1], below[-2]
+    elif len(above) >= 2:
+        near, far = above[0], above[1]
+    else:
+        raise measure.MeasureError(f"band {code} needs two measured bands to guess its period, got {sorted(measured)}")
+    period = measured[near] + (measured[far] - measured[near]) * (code - near) / (far - near)
+    if not period > 0:
+        raise measure.MeasureError(f"band {code}: the measured bands {near} and {far} give no positive period")
+    return period
 
 
 def plan(settings, periods):
@@ -120,11 +165,11 @@ def run_settings(env, name, settings, periods):
     return found
 
 
-def run_groups(env, prefix, settings, periods):
+def run_groups(env, prefix, settings, periods, workers=WORKERS):
     """Split settings over the workers, run them, and rerun every missed window with twice the time."""
-    groups = [list(range(worker, len(settings), WORKERS)) for worker in range(WORKERS)]
+    groups = [list(range(worker, len(settings), workers)) for worker in range(workers)]
     groups = [group for group in groups if group]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         parts = pool.map(lambda pair: run_settings(env, f"{prefix}{pair[0]}", [settings[i] for i in pair[1]],
                                                    [periods[i] for i in pair[1]]), enumerate(groups))
         results = {key: value for part in parts for key, value in part.items()}
@@ -144,7 +189,10 @@ def main():
 
     # probe both end bands at all three vtune levels
     levels = [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
-    probe = run_settings(env, "probe", [(0, TRIM, levels), (BANDS - 1, TRIM, levels)], [[4e-9] * 3, [12e-9] * 3])
+    probe_settings = [(code, TRIM, levels) for code in (0, BANDS - 1)]
+    guesses = [[PROBE_STRETCH[vtune] * ring_runs.guess_period(code, env["name"]) for vtune in levels]
+               for code in (0, BANDS - 1)]
+    probe = run_groups(env, "probe", probe_settings, guesses, workers=1)
     if any(probe.get((code, TRIM, vtune)) is None for code in (0, BANDS - 1) for vtune in levels):
         raise measure.MeasureError(f"the ring does not run at both ends of the bank: {probe}")
     ends = {vtune: (probe[(0, TRIM, vtune)][0], probe[(BANDS - 1, TRIM, vtune)][0]) for vtune in levels}
@@ -157,23 +205,39 @@ def main():
         fast, slow = ends[vtune]
         return fast + (slow - fast) * code / (BANDS - 1)
 
-    def may_serve(code, low, high):
-        return 1 / predicted(code, VTUNE_HIGH) >= 0.95 * low and 1 / predicted(code, VTUNE_LOW) <= 1.05 * high
+    def may_serve(code, low, high, period=predicted, slack=0.05):
+        return 1 / period(code, VTUNE_HIGH) >= (1 - slack) * low and 1 / period(code, VTUNE_LOW) <= (1 + slack) * high
 
     chosen = [code for code in range(1, BANDS - 1) if may_serve(code, SERVE_LOW, SERVE_HIGH)]
     print(f"measuring bands {chosen[0]} to {chosen[-1]} and both end bands; the others are predicted not to serve "
           f"{SERVE_LOW / 1e6:.0f} to {SERVE_HIGH / 1e6:.0f} MHz at this corner", flush=True)
-
-    def vtunes(code):
-        """Both ends, and 0.9 V where the band may serve 400 to 650 MHz, stepped inside one restart."""
-        return levels if may_serve(code, F_LOW, F_HIGH) else [VTUNE_LOW, VTUNE_HIGH]
-
-    def periods_of(code):
-        return [predicted(code, vtune) for vtune in vtunes(code)]
-
-    settings = [(code, TRIM, vtunes(code)) for code in chosen]
     results = dict(probe)
-    results.update(run_groups(env, "bands", settings, [periods_of(code) for code in chosen]))
+
+    def guessed(code, vtune):
+        """Period from the measured bands around the code, with room for the interpolation error."""
+        measured = {key[0]: value[0] for key, value in results.items() if key[2] == vtune and value}
+        return GUESS_SPARE * interpolated_period(code, measured)
+
+    def setting(code, period, slack=0.05):
+        """Both ends, and 0.9 V where the band may serve 400 to 650 MHz, stepped up inside one restart.
+
+        Stepped down instead, bands 25 and 44 gave periods up to 3% shorter at tt, so the order stays upward.
+        """
+        vtunes = levels if may_serve(code, F_LOW, F_HIGH, period, slack) else [VTUNE_LOW, VTUNE_HIGH]
+        return (code, TRIM, vtunes), [period(code, vtune) for vtune in vtunes]
+
+    def measure_bands(prefix, codes, period, slack=0.05):
+        pairs = [setting(code, period, slack) for code in codes]
+        results.update(run_groups(env, prefix, [pair[0] for pair in pairs], [pair[1] for pair in pairs]))
+
+    # every eighth chosen band on the straight line, whose error the 0.9 V choice allows for, then the rest between
+    first = first_round(chosen)
+    print(f"first round: bands {first} on the straight-line guess", flush=True)
+    measure_bands("bands", first, predicted, slack=0.2)
+    rest = [code for code in chosen if code not in first]
+    if rest:
+        print(f"second round: {len(rest)} bands guessed from the measured bands around them", flush=True)
+        measure_bands("fill", rest, guessed)
 
     # extend the measured set while an edge band still serves the range
     while True:
@@ -183,14 +247,13 @@ def main():
         for edge_code, step in ((min(inner), -1), (max(inner), 1)):
             low, high = results.get((edge_code, TRIM, VTUNE_LOW)), results.get((edge_code, TRIM, VTUNE_HIGH))
             serves = low and high and 1 / low[0] <= SERVE_HIGH and 1 / high[0] >= SERVE_LOW
-            neighbours = [edge_code + step * k for k in range(1, WORKERS + 1)]
+            neighbours = [edge_code + step * k for k in range(1, EXTEND + 1)]
             if serves:
                 extra += [code for code in neighbours if 0 < code < BANDS - 1 and code not in measured]
         if not extra:
             break
         print(f"bands {extra} border the measured set and may serve the range, measuring them", flush=True)
-        results.update(run_groups(env, f"extend{min(extra)}_", [(code, TRIM, vtunes(code)) for code in sorted(extra)],
-                                  [periods_of(code) for code in sorted(extra)]))
+        measure_bands(f"extend{min(extra)}_", sorted(extra), guessed)
 
     # 0.9 V on every band that turned out to serve 400 to 650 MHz without a figure there
     def serves_range(code):
@@ -202,7 +265,7 @@ def main():
     if lacking:
         print(f"bands {lacking} serve the range but were predicted not to, measuring them at 0.9 V", flush=True)
         results.update(run_groups(env, "middle", [(code, TRIM, [VTUNE_MID]) for code in lacking],
-                                  [[predicted(code)] for code in lacking]))
+                                  [[guessed(code, VTUNE_MID)] for code in lacking]))
 
     # every window must hold one whole cycle of exactly one pulse
     dead = sorted(key for key, value in results.items() if value is None)

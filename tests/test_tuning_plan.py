@@ -33,3 +33,33 @@ def test_plan_skips_one_revolution_and_keeps_windows_in_order():
 def test_plan_rejects_nothing_silently():
     with pytest.raises(ValueError):
         tuning.plan([(5, 32, [0.5, 1.3])], [[2e-9]])
+
+
+def test_first_round_takes_every_eighth_band_and_the_last():
+    assert tuning.first_round(list(range(1, 46))) == [1, 9, 17, 25, 33, 41, 45]
+    assert tuning.first_round(list(range(7, 63))) == [7, 15, 23, 31, 39, 47, 55, 62]
+    assert tuning.first_round([4]) == [4]
+    with pytest.raises(ValueError):
+        tuning.first_round([])
+
+
+def test_interpolated_period_between_and_beyond_measured_bands():
+    measured = {0: 1.0e-9, 8: 2.0e-9, 16: 4.0e-9}
+    # between neighbours, whichever side is listed first
+    assert tuning.interpolated_period(4, measured) == pytest.approx(1.5e-9)
+    assert tuning.interpolated_period(12, {16: 4.0e-9, 8: 2.0e-9}) == pytest.approx(3.0e-9)
+    # a measured band keeps its own period
+    assert tuning.interpolated_period(8, measured) == 2.0e-9
+    # beyond the set, along the two nearest bands, the slope of 8 to 16 and not of 0 to 8
+    assert tuning.interpolated_period(20, measured) == pytest.approx(5.0e-9)
+    assert tuning.interpolated_period(-4, {0: 1.0e-9, 8: 2.0e-9}) == pytest.approx(0.5e-9)
+
+
+def test_interpolated_period_refuses_too_few_or_falling_bands():
+    with pytest.raises(ValueError):
+        tuning.interpolated_period(5, {0: 1.0e-9})
+    with pytest.raises(ValueError):
+        tuning.interpolated_period(5, {})
+    # a line that falls through zero gives no period
+    with pytest.raises(ValueError):
+        tuning.interpolated_period(30, {0: 2.0e-9, 10: 1.0e-9})
