@@ -68,18 +68,24 @@ def first_round(chosen):
 def interpolated_period(code, measured):
     """Period of a band from measured {code: period} at the same vtune, linear in the code.
 
-    It takes the nearest measured bands on either side, or the two nearest on one side beyond the measured ones.
+    It takes the nearest measured bands on either side where they lie within two first-round steps of each other,
+    and otherwise the two nearest bands on the nearer side.
     """
     if code in measured:
         return measured[code]
     below = sorted(c for c in measured if c < code)
     above = sorted(c for c in measured if c > code)
-    if below and above:
+    sides = []
+    if len(below) >= 2:
+        sides.append((code - below[-1], below[-1], below[-2]))
+    if len(above) >= 2:
+        sides.append((above[0] - code, above[0], above[1]))
+    if below and above and above[0] - below[-1] <= 2 * FIRST_ROUND_STEP:
         near, far = below[-1], above[0]
-    elif len(below) >= 2:
-        near, far = below[-1], below[-2]
-    elif len(above) >= 2:
-        near, far = above[0], above[1]
+    elif sides:
+        _, near, far = min(sides)
+    elif below and above:
+        near, far = below[-1], above[0]
     else:
         raise measure.MeasureError(f"band {code} needs two measured bands to guess its period, got {sorted(measured)}")
     period = measured[near] + (measured[far] - measured[near]) * (code - near) / (far - near)
@@ -165,11 +171,11 @@ def run_settings(env, name, settings, periods):
     return found
 
 
-def run_groups(env, prefix, settings, periods, workers=WORKERS):
-    """Split settings over the workers, run them, and rerun every missed window with twice the time."""
-    groups = [list(range(worker, len(settings), workers)) for worker in range(workers)]
+def run_groups(env, prefix, settings, periods, runs=WORKERS):
+    """Split settings over a number of runs, WORKERS at a time, and rerun every missed window with twice the time."""
+    groups = [list(range(run, len(settings), runs)) for run in range(runs)]
     groups = [group for group in groups if group]
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(min(WORKERS, len(groups))) as pool:
         parts = pool.map(lambda pair: run_settings(env, f"{prefix}{pair[0]}", [settings[i] for i in pair[1]],
                                                    [periods[i] for i in pair[1]]), enumerate(groups))
         results = {key: value for part in parts for key, value in part.items()}
@@ -192,7 +198,7 @@ def main():
     probe_settings = [(code, TRIM, levels) for code in (0, BANDS - 1)]
     guesses = [[PROBE_STRETCH[vtune] * ring_runs.guess_period(code, env["name"]) for vtune in levels]
                for code in (0, BANDS - 1)]
-    probe = run_groups(env, "probe", probe_settings, guesses, workers=1)
+    probe = run_groups(env, "probe", probe_settings, guesses, runs=1)
     if any(probe.get((code, TRIM, vtune)) is None for code in (0, BANDS - 1) for vtune in levels):
         raise measure.MeasureError(f"the ring does not run at both ends of the bank: {probe}")
     ends = {vtune: (probe[(0, TRIM, vtune)][0], probe[(BANDS - 1, TRIM, vtune)][0]) for vtune in levels}
@@ -205,8 +211,8 @@ def main():
         fast, slow = ends[vtune]
         return fast + (slow - fast) * code / (BANDS - 1)
 
-    def may_serve(code, low, high, period=predicted, slack=0.05):
-        return 1 / period(code, VTUNE_HIGH) >= (1 - slack) * low and 1 / period(code, VTUNE_LOW) <= (1 + slack) * high
+    def may_serve(code, low, high):
+        return 1 / predicted(code, VTUNE_HIGH) >= 0.95 * low and 1 / predicted(code, VTUNE_LOW) <= 1.05 * high
 
     chosen = [code for code in range(1, BANDS - 1) if may_serve(code, SERVE_LOW, SERVE_HIGH)]
     print(f"measuring bands {chosen[0]} to {chosen[-1]} and both end bands; the others are predicted not to serve "
@@ -218,22 +224,24 @@ def main():
         measured = {key[0]: value[0] for key, value in results.items() if key[2] == vtune and value}
         return GUESS_SPARE * interpolated_period(code, measured)
 
-    def setting(code, period, slack=0.05):
-        """Both ends, and 0.9 V where the band may serve 400 to 650 MHz, stepped up inside one restart.
+    def setting(code, period):
+        """Both ends, and 0.9 V where the straight line says the band may serve 400 to 650 MHz, stepped up.
 
-        Stepped down instead, bands 25 and 44 gave periods up to 3% shorter at tt, so the order stays upward.
+        The first cycle after a vtune step still runs slow on the slower bands, up to 4% at band 49 at tt, and less
+        after the smaller step. A band moved between two and three levels moved its 1.3 V figure by up to 1.7%, so
+        the choice stays on the straight line however well the period is guessed.
         """
-        vtunes = levels if may_serve(code, F_LOW, F_HIGH, period, slack) else [VTUNE_LOW, VTUNE_HIGH]
+        vtunes = levels if may_serve(code, F_LOW, F_HIGH) else [VTUNE_LOW, VTUNE_HIGH]
         return (code, TRIM, vtunes), [period(code, vtune) for vtune in vtunes]
 
-    def measure_bands(prefix, codes, period, slack=0.05):
-        pairs = [setting(code, period, slack) for code in codes]
+    def measure_bands(prefix, codes, period):
+        pairs = [setting(code, period) for code in codes]
         results.update(run_groups(env, prefix, [pair[0] for pair in pairs], [pair[1] for pair in pairs]))
 
-    # every eighth chosen band on the straight line, whose error the 0.9 V choice allows for, then the rest between
+    # every eighth chosen band on the straight line, then the rest between them
     first = first_round(chosen)
     print(f"first round: bands {first} on the straight-line guess", flush=True)
-    measure_bands("bands", first, predicted, slack=0.2)
+    measure_bands("bands", first, predicted)
     rest = [code for code in chosen if code not in first]
     if rest:
         print(f"second round: {len(rest)} bands guessed from the measured bands around them", flush=True)
@@ -323,8 +331,10 @@ def main():
     width_settings = [(nearest[target], trim, [VTUNE_MID]) for target in F_WIDTH for trim in (0, 63)]
     print("pulse width at bands " + ", ".join(f"{nearest[t]} (near {t / 1e6:.0f} MHz)" for t in F_WIDTH)
           + ", trim 0 and 63, from LO0's high time", flush=True)
+    # The width after a band change depends on the band before it (up to 27 ps at ss_hot), so each run keeps one trim
+    # and the same bands as ever: four runs, WORKERS at a time.
     widths = run_groups(env, "width", width_settings,
-                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings])
+                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings], runs=4)
     width_missing = [key for key in widths if widths[key] is None or widths[key][2] is None]
 
     print(f"f_low_mhz = {min(frequency.values()) / 1e6:.2f}")

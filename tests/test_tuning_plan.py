@@ -55,6 +55,16 @@ def test_interpolated_period_between_and_beyond_measured_bands():
     assert tuning.interpolated_period(-4, {0: 1.0e-9, 8: 2.0e-9}) == pytest.approx(0.5e-9)
 
 
+def test_interpolated_period_leans_on_the_near_side_across_a_wide_gap():
+    # band 63 lies 18 codes away, so 46 follows the slope of 44 to 45
+    measured = {44: 4.0e-9, 45: 4.1e-9, 63: 5.0e-9}
+    assert tuning.interpolated_period(46, measured) == pytest.approx(4.2e-9)
+    # mirrored, band 0 far below and two bands just above
+    assert tuning.interpolated_period(17, {0: 1.0e-9, 18: 2.0e-9, 19: 2.1e-9}) == pytest.approx(1.9e-9)
+    # with one band on each side only, the gap is bridged
+    assert tuning.interpolated_period(30, {0: 1.0e-9, 60: 4.0e-9}) == pytest.approx(2.5e-9)
+
+
 def test_interpolated_period_refuses_too_few_or_falling_bands():
     with pytest.raises(ValueError):
         tuning.interpolated_period(5, {0: 1.0e-9})
