@@ -111,7 +111,9 @@ def plan(settings, periods):
                 time += SETTLE
             windows.append(((code, trim, vtune), time, time + MARGIN * period + 0.1e-9))
             time = windows[-1][2]
-    return steps, windows, time
+
+    # Run on for half a period, so that an LO0 pulse that rises late in the last window can end.
+    return steps, windows, time + periods[-1][-1] / 2
 
 
 def schedule_deck(steps, stop, name):
@@ -182,7 +184,8 @@ def run_groups(env, prefix, settings, periods, runs=WORKERS):
     missed = [index for index, (code, trim, vtunes) in enumerate(settings)
               if any(results.get((code, trim, v)) is None for v in vtunes)]
     if missed:
-        print(f"{len(missed)} bands missed a window, rerunning them with windows twice as long", flush=True)
+        print(f"bands {[settings[i][0] for i in missed]} missed a window, rerunning them with windows twice as long",
+              flush=True)
         again = run_settings(env, f"{prefix}_rerun", [settings[i] for i in missed],
                              [[2 * p for p in periods[i]] for i in missed])
         results.update({key: value for key, value in again.items() if value is not None or key not in results})

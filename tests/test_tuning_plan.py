@@ -25,7 +25,8 @@ def test_plan_skips_one_revolution_and_keeps_windows_in_order():
     assert all(a[2] <= b[1] for a, b in zip(windows, windows[1:]))
     # the next band's hold starts after the last window of the one before
     assert steps[1]["hold"] >= windows[2][2]
-    assert stop == windows[-1][2]
+    # the run goes on half a period after the last window, so that its LO0 pulse can end
+    assert stop == pytest.approx(windows[-1][2] + 2.7e-9 / 2)
     # vtune steps to each level before its window
     assert [level for _, level in steps[0]["vtune"]] == [0.5, 0.9, 1.3]
 
