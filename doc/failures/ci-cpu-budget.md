@@ -16,3 +16,12 @@ circuit faults added, the rehearsal at 62c9868 spent 224.0 CPU-minutes with eigh
 at a time and one loop start run fewer at two corners, the rehearsal at 3c1d055 spent 184.3 CPU-minutes, and every
 bench that it shares with the one before took less CPU time (quadrature 14.3 against 18.7 minutes for the same 60
 runs).
+
+Run alone with `signoff sim`, the tuning bench at ae10984 took 745, 577 and 881 CPU-seconds at tt, ss_hot and ff_cold.
+It now probes the end bands from the ring runs' band guesses, measures every eighth band on the straight-line guess
+and guesses the others from the measured bands around them, and runs two simulations at a time. Run alone at 43aa0e5
+it took 569, 402 and 700 CPU-seconds, but it simulates only 6 to 7% fewer time points (36,542 against 38,891 at tt),
+and most of the rest was the load of the machine. Run side by side on the same models and cells, the two benches took
+610 against 613 CPU-seconds at tt and 656 against 717 at ff_cold. What remains is one restart per band with its first
+cycle skipped and one cycle per vtune level, so tt and ff_cold stay above the 480 CPU-seconds of the plan unless fewer
+bands or levels are measured.
