@@ -41,7 +41,7 @@ PROBE_STRETCH = {VTUNE_LOW: 1.45, VTUNE_MID: 1.3, VTUNE_HIGH: 1.15}
 # The straight line between the end bands overestimates the period by up to 18% in mid-bank. Every eighth chosen band
 # is measured on it first, and the others take their period from the measured bands around them.
 FIRST_ROUND_STEP = 8
-# Interpolation between measured bands is within 1% of the period; this allows for it.
+# Interpolation between the first-round bands came within 1.5% of the measured period at every corner.
 GUESS_SPARE = 1.03
 
 
