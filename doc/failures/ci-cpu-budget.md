@@ -23,5 +23,5 @@ and guesses the others from the measured bands around them, and runs two simulat
 it took 569, 402 and 700 CPU-seconds, but it simulates only 6 to 7% fewer time points (36,542 against 38,891 at tt),
 and most of the rest was the load of the machine. Run side by side on the same models and cells, the two benches took
 610 against 613 CPU-seconds at tt, 438 against 486 at ss_hot and 656 against 717 at ff_cold. What remains is one
-restart per band with its first cycle skipped and one cycle per vtune level, so tt and ff_cold stay above the 480 CPU-
-seconds of the plan unless fewer bands or levels are measured.
+restart per band with its first cycle skipped and one cycle per vtune level, so tt and ff_cold stay above the 480
+CPU-seconds of the plan unless fewer bands or levels are measured.
