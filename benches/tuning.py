@@ -116,7 +116,7 @@ def plan(settings, periods):
     return steps, windows, time + periods[-1][-1] / 2
 
 
-def schedule_deck(steps, stop, name):
+def schedule_deck(steps, stop, name, bypass=True):
     """One ring run that restarts the ring for each band and steps vtune within it."""
     body = spice.body("ring.cir")
     for line in (IDLE_LINE, FIRE_LINE, VTUNE_LINE, VTUNE_SOURCE[0]):
@@ -139,9 +139,11 @@ def schedule_deck(steps, stop, name):
             levels += [(step["hold"] + 0.05e-9, "{vdd}" if (step[key] >> bit) & 1 else "0") for step in steps]
             lines.append(f"V{name_bits[0]}{bit} {name_bits}{bit}_src 0 {pwl(levels)}")
             lines.append(f"R{name_bits[0]}{bit} {name_bits}{bit}_src {name_bits}{bit} 200")
+    # Device bypass skips a device whose voltages moved less than the tolerances since its last evaluation. It took a
+    # third off the CPU time of a band run and moved its periods by 0.03% at most (bands 10 and 30 at tt).
     lines += [
         f".save {' '.join(SIGNALS)}",
-        ".options klu",
+        ".options klu" + (" bypass=1" if bypass else ""),
         f".tran 20p {stop:.5g}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata taps.dat " + " ".join(SIGNALS), "quit", ".endc",
@@ -149,11 +151,11 @@ def schedule_deck(steps, stop, name):
     return spice.deck(f"Tuning, {name}", "\n".join(lines), {"vtune_v": 0.9, "t_release": "1n", "t_fire": "2n"})
 
 
-def run_settings(env, name, settings, periods):
+def run_settings(env, name, settings, periods, bypass=True):
     """Run the settings in one deck; return the period, pulse count and LO0 high time of each window."""
     steps, windows, stop = plan(settings, periods)
     folder = env["dir"] / name
-    spice.run(schedule_deck(steps, stop, name), folder)
+    spice.run(schedule_deck(steps, stop, name, bypass), folder)
     wave = measure.read_wrdata(folder / "taps.dat")
     vdd = env["vdd"]
     edges = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "rise") for tap in TAPS]
@@ -173,13 +175,13 @@ def run_settings(env, name, settings, periods):
     return found
 
 
-def run_groups(env, prefix, settings, periods, runs=WORKERS):
+def run_groups(env, prefix, settings, periods, runs=WORKERS, bypass=True):
     """Split settings over a number of runs, WORKERS at a time, and rerun every missed window with twice the time."""
     groups = [list(range(run, len(settings), runs)) for run in range(runs)]
     groups = [group for group in groups if group]
     with ThreadPoolExecutor(min(WORKERS, len(groups))) as pool:
         parts = pool.map(lambda pair: run_settings(env, f"{prefix}{pair[0]}", [settings[i] for i in pair[1]],
-                                                   [periods[i] for i in pair[1]]), enumerate(groups))
+                                                   [periods[i] for i in pair[1]], bypass), enumerate(groups))
         results = {key: value for part in parts for key, value in part.items()}
     missed = [index for index, (code, trim, vtunes) in enumerate(settings)
               if any(results.get((code, trim, v)) is None for v in vtunes)]
@@ -187,7 +189,7 @@ def run_groups(env, prefix, settings, periods, runs=WORKERS):
         print(f"bands {[settings[i][0] for i in missed]} missed a window, rerunning them with windows twice as long",
               flush=True)
         again = run_settings(env, f"{prefix}_rerun", [settings[i] for i in missed],
-                             [[2 * p for p in periods[i]] for i in missed])
+                             [[2 * p for p in periods[i]] for i in missed], bypass)
         results.update({key: value for key, value in again.items() if value is not None or key not in results})
     return results
 
@@ -335,9 +337,10 @@ def main():
     print("pulse width at bands " + ", ".join(f"{nearest[t]} (near {t / 1e6:.0f} MHz)" for t in F_WIDTH)
           + ", trim 0 and 63, from LO0's high time", flush=True)
     # The width after a band change depends on the band before it (up to 27 ps at ss_hot), so each run keeps one trim
-    # and the same bands as ever: four runs, WORKERS at a time.
+    # and the same bands as ever: four runs, WORKERS at a time. Device bypass moved the width by up to 1.8 ps, so these
+    # runs go without it.
     widths = run_groups(env, "width", width_settings,
-                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings], runs=4)
+                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings], runs=4, bypass=False)
     width_missing = [key for key in widths if widths[key] is None or widths[key][2] is None]
 
     print(f"f_low_mhz = {min(frequency.values()) / 1e6:.2f}")

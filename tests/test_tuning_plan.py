@@ -74,3 +74,13 @@ def test_interpolated_period_refuses_too_few_or_falling_bands():
     # a line that falls through zero gives no period
     with pytest.raises(ValueError):
         tuning.interpolated_period(30, {0: 2.0e-9, 10: 1.0e-9})
+
+
+def test_schedule_deck_bypass_only_when_asked(monkeypatch):
+    monkeypatch.setattr(tuning.spice, "deck", lambda title, body, params=None: body)
+    steps, _, stop = tuning.plan([(5, 32, [0.5, 1.3])], [[2.0e-9, 1.6e-9]])
+    options = [line for line in tuning.schedule_deck(steps, stop, "test").splitlines() if line.startswith(".options")]
+    assert options == [".options klu bypass=1"]
+    options = [line for line in tuning.schedule_deck(steps, stop, "test", bypass=False).splitlines()
+               if line.startswith(".options")]
+    assert options == [".options klu"]
