@@ -139,8 +139,8 @@ def schedule_deck(steps, stop, name, bypass=True):
             levels += [(step["hold"] + 0.05e-9, "{vdd}" if (step[key] >> bit) & 1 else "0") for step in steps]
             lines.append(f"V{name_bits[0]}{bit} {name_bits}{bit}_src 0 {pwl(levels)}")
             lines.append(f"R{name_bits[0]}{bit} {name_bits}{bit}_src {name_bits}{bit} 200")
-    # Device bypass skips a device whose voltages moved less than the tolerances since its last evaluation. It took a
-    # third off the CPU time of a band run and moved its periods by 0.03% at most (bands 10 and 30 at tt).
+    # Device bypass skips a device whose voltages moved less than the tolerances since its last evaluation. It took 29%
+    # off the CPU time of a run of bands 10 and 30 at tt and moved their periods by 0.03% at most.
     lines += [
         f".save {' '.join(SIGNALS)}",
         ".options klu" + (" bypass=1" if bypass else ""),

@@ -19,9 +19,9 @@ runs).
 
 Run alone with `signoff sim`, the tuning bench at ae10984 took 745, 577 and 881 CPU-seconds at tt, ss_hot and ff_cold.
 It now probes the end bands from the ring runs' band guesses, measures every eighth band on the straight-line guess
-and guesses the others from the measured bands around them, and runs two simulations at a time. Run alone at 43aa0e5
-it took 569, 402 and 700 CPU-seconds, but it simulates only 6 to 7% fewer time points (36,542 against 38,891 at tt),
-and most of the rest was the load of the machine. Run side by side on the same models and cells, the two benches took
-610 against 613 CPU-seconds at tt, 438 against 486 at ss_hot and 656 against 717 at ff_cold. What remains is one
-restart per band with its first cycle skipped and one cycle per vtune level, so tt and ff_cold stay above the 480
-CPU-seconds of the plan unless fewer bands or levels are measured.
+and guesses the others from the measured bands around them, runs two simulations at a time, and lets ngspice bypass
+unchanged devices in the band runs. That simulates 6 to 7% fewer time points (36,570 against 38,891 at tt) and makes a
+time point about a fifth cheaper. At a431c50 it took 466, 298 and 370 CPU-seconds, while the bench before it, run
+beside it on the same models and cells, took 620, 410 and 482. The same run of the bench before it took from 482 to
+881 CPU-seconds at ff_cold with the load of the machine, so only runs side by side compare two benches, and at the
+load of the rehearsal at 3c1d055 (739 CPU-seconds at tt) the cut bench would take about 555 CPU-seconds at tt.
