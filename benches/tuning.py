@@ -11,7 +11,9 @@ import spice
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.5, 0.9, 1.3
 TRIM = 32
 BANDS = 64
-WORKERS = 2
+# runs at a time for the loop and handover benches, which share run_groups; this bench keeps to two
+WORKERS = 4
+BENCH_WORKERS = 2
 # bands added at a time while an edge band of the measured set still serves the range
 EXTEND = 4
 EDGE = 0.1e-9
@@ -43,6 +45,8 @@ PROBE_STRETCH = {VTUNE_LOW: 1.45, VTUNE_MID: 1.3, VTUNE_HIGH: 1.15}
 FIRST_ROUND_STEP = 8
 # Interpolation between the first-round bands came within 1.5% of the measured period at every corner.
 GUESS_SPARE = 1.03
+# This bench's band runs bypass unchanged devices and run on past their last window (schedule_deck, plan).
+BAND_RUNS = {"bypass": True, "tail": True}
 
 
 def pwl(points):
@@ -94,7 +98,7 @@ def interpolated_period(code, measured):
     return period
 
 
-def plan(settings, periods):
+def plan(settings, periods, tail=False):
     """Time plan of one run: settings are (code, trim, [vtune, ...]) with one predicted period per vtune."""
     if len(settings) != len(periods) or any(len(s[2]) != len(p) for s, p in zip(settings, periods)):
         raise measure.MeasureError("each vtune level of each setting needs one predicted period")
@@ -112,11 +116,11 @@ def plan(settings, periods):
             windows.append(((code, trim, vtune), time, time + MARGIN * period + 0.1e-9))
             time = windows[-1][2]
 
-    # Run on for half a period, so that an LO0 pulse that rises late in the last window can end.
-    return steps, windows, time + periods[-1][-1] / 2
+    # With tail, run on for half a period, so that an LO0 pulse that rises late in the last window can end.
+    return steps, windows, time + (periods[-1][-1] / 2 if tail else 0.0)
 
 
-def schedule_deck(steps, stop, name, bypass=True):
+def schedule_deck(steps, stop, name, bypass=False):
     """One ring run that restarts the ring for each band and steps vtune within it."""
     body = spice.body("ring.cir")
     for line in (IDLE_LINE, FIRE_LINE, VTUNE_LINE, VTUNE_SOURCE[0]):
@@ -151,9 +155,9 @@ def schedule_deck(steps, stop, name, bypass=True):
     return spice.deck(f"Tuning, {name}", "\n".join(lines), {"vtune_v": 0.9, "t_release": "1n", "t_fire": "2n"})
 
 
-def run_settings(env, name, settings, periods, bypass=True):
+def run_settings(env, name, settings, periods, bypass=False, tail=False):
     """Run the settings in one deck; return the period, pulse count and LO0 high time of each window."""
-    steps, windows, stop = plan(settings, periods)
+    steps, windows, stop = plan(settings, periods, tail)
     folder = env["dir"] / name
     spice.run(schedule_deck(steps, stop, name, bypass), folder)
     wave = measure.read_wrdata(folder / "taps.dat")
@@ -175,13 +179,17 @@ def run_settings(env, name, settings, periods, bypass=True):
     return found
 
 
-def run_groups(env, prefix, settings, periods, runs=WORKERS, bypass=True):
-    """Split settings over a number of runs, WORKERS at a time, and rerun every missed window with twice the time."""
+def run_groups(env, prefix, settings, periods, runs=None, workers=None, **options):
+    """Split settings over a number of runs, some at a time, and rerun every missed window with twice the time.
+
+    Runs and workers default to WORKERS; options (bypass, tail) go to run_settings.
+    """
+    runs, workers = runs or WORKERS, workers or WORKERS
     groups = [list(range(run, len(settings), runs)) for run in range(runs)]
     groups = [group for group in groups if group]
-    with ThreadPoolExecutor(min(WORKERS, len(groups))) as pool:
+    with ThreadPoolExecutor(min(workers, len(groups))) as pool:
         parts = pool.map(lambda pair: run_settings(env, f"{prefix}{pair[0]}", [settings[i] for i in pair[1]],
-                                                   [periods[i] for i in pair[1]], bypass), enumerate(groups))
+                                                   [periods[i] for i in pair[1]], **options), enumerate(groups))
         results = {key: value for part in parts for key, value in part.items()}
     missed = [index for index, (code, trim, vtunes) in enumerate(settings)
               if any(results.get((code, trim, v)) is None for v in vtunes)]
@@ -189,7 +197,7 @@ def run_groups(env, prefix, settings, periods, runs=WORKERS, bypass=True):
         print(f"bands {[settings[i][0] for i in missed]} missed a window, rerunning them with windows twice as long",
               flush=True)
         again = run_settings(env, f"{prefix}_rerun", [settings[i] for i in missed],
-                             [[2 * p for p in periods[i]] for i in missed], bypass)
+                             [[2 * p for p in periods[i]] for i in missed], **options)
         results.update({key: value for key, value in again.items() if value is not None or key not in results})
     return results
 
@@ -203,7 +211,7 @@ def main():
     probe_settings = [(code, TRIM, levels) for code in (0, BANDS - 1)]
     guesses = [[PROBE_STRETCH[vtune] * ring_runs.guess_period(code, env["name"]) for vtune in levels]
                for code in (0, BANDS - 1)]
-    probe = run_groups(env, "probe", probe_settings, guesses, runs=1)
+    probe = run_groups(env, "probe", probe_settings, guesses, runs=1, **BAND_RUNS)
     if any(probe.get((code, TRIM, vtune)) is None for code in (0, BANDS - 1) for vtune in levels):
         raise measure.MeasureError(f"the ring does not run at both ends of the bank: {probe}")
     ends = {vtune: (probe[(0, TRIM, vtune)][0], probe[(BANDS - 1, TRIM, vtune)][0]) for vtune in levels}
@@ -241,7 +249,8 @@ def main():
 
     def measure_bands(prefix, codes, period):
         pairs = [setting(code, period) for code in codes]
-        results.update(run_groups(env, prefix, [pair[0] for pair in pairs], [pair[1] for pair in pairs]))
+        results.update(run_groups(env, prefix, [pair[0] for pair in pairs], [pair[1] for pair in pairs],
+                                  runs=BENCH_WORKERS, workers=BENCH_WORKERS, **BAND_RUNS))
 
     # every eighth chosen band on the straight line, then the rest between them
     first = first_round(chosen)
@@ -278,7 +287,8 @@ def main():
     if lacking:
         print(f"bands {lacking} serve the range but were predicted not to, measuring them at 0.9 V", flush=True)
         results.update(run_groups(env, "middle", [(code, TRIM, [VTUNE_MID]) for code in lacking],
-                                  [[guessed(code, VTUNE_MID)] for code in lacking]))
+                                  [[guessed(code, VTUNE_MID)] for code in lacking],
+                                  runs=BENCH_WORKERS, workers=BENCH_WORKERS, **BAND_RUNS))
 
     # every window must hold one whole cycle of exactly one pulse
     dead = sorted(key for key, value in results.items() if value is None)
@@ -337,10 +347,11 @@ def main():
     print("pulse width at bands " + ", ".join(f"{nearest[t]} (near {t / 1e6:.0f} MHz)" for t in F_WIDTH)
           + ", trim 0 and 63, from LO0's high time", flush=True)
     # The width after a band change depends on the band before it (up to 27 ps at ss_hot), so each run keeps one trim
-    # and the same bands as ever: four runs, WORKERS at a time. Device bypass moved the width by up to 1.8 ps, so these
+    # and the same bands as ever: four runs, two at a time. Device bypass moved the width by up to 1.8 ps, so these
     # runs go without it.
     widths = run_groups(env, "width", width_settings,
-                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings], runs=4, bypass=False)
+                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings], runs=4,
+                        workers=BENCH_WORKERS, tail=True)
     width_missing = [key for key in widths if widths[key] is None or widths[key][2] is None]
 
     print(f"f_low_mhz = {min(frequency.values()) / 1e6:.2f}")

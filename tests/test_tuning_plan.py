@@ -13,7 +13,7 @@ def test_pwl_steps_only_on_change():
 def test_plan_skips_one_revolution_and_keeps_windows_in_order():
     settings = [(5, 32, [0.5, 0.9, 1.3]), (9, 32, [0.5, 1.3])]
     periods = [[2.2e-9, 2.0e-9, 1.8e-9], [3.3e-9, 2.7e-9]]
-    steps, windows, stop = tuning.plan(settings, periods)
+    steps, windows, stop = tuning.plan(settings, periods, tail=True)
     assert [step["code"] for step in steps] == [5, 9]
     assert len(windows) == 5
     # the first window of a band opens one predicted period after its fire
@@ -27,6 +27,8 @@ def test_plan_skips_one_revolution_and_keeps_windows_in_order():
     assert steps[1]["hold"] >= windows[2][2]
     # the run goes on half a period after the last window, so that its LO0 pulse can end
     assert stop == pytest.approx(windows[-1][2] + 2.7e-9 / 2)
+    # without tail, as the loop and handover benches call it, the run ends with the last window
+    assert tuning.plan(settings, periods)[2] == windows[-1][2]
     # vtune steps to each level before its window
     assert [level for _, level in steps[0]["vtune"]] == [0.5, 0.9, 1.3]
 
@@ -79,8 +81,9 @@ def test_interpolated_period_refuses_too_few_or_falling_bands():
 def test_schedule_deck_bypass_only_when_asked(monkeypatch):
     monkeypatch.setattr(tuning.spice, "deck", lambda title, body, params=None: body)
     steps, _, stop = tuning.plan([(5, 32, [0.5, 1.3])], [[2.0e-9, 1.6e-9]])
-    options = [line for line in tuning.schedule_deck(steps, stop, "test").splitlines() if line.startswith(".options")]
-    assert options == [".options klu bypass=1"]
-    options = [line for line in tuning.schedule_deck(steps, stop, "test", bypass=False).splitlines()
+    options = [line for line in tuning.schedule_deck(steps, stop, "test", bypass=True).splitlines()
                if line.startswith(".options")]
+    assert options == [".options klu bypass=1"]
+    # the default, which the loop and handover benches take
+    options = [line for line in tuning.schedule_deck(steps, stop, "test").splitlines() if line.startswith(".options")]
     assert options == [".options klu"]
