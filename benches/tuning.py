@@ -11,7 +11,7 @@ import spice
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.5, 0.9, 1.3
 TRIM = 32
 BANDS = 64
-# runs at a time for the loop and handover benches, which share run_groups; this bench keeps to two
+# runs at a time in run_groups by default, as the loop and handover benches call it; this bench runs two at a time
 WORKERS = 4
 BENCH_WORKERS = 2
 # bands added at a time while an edge band of the measured set still serves the range
