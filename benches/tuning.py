@@ -5,12 +5,17 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import measure
+import ring_runs
 import spice
 
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.5, 0.9, 1.3
 TRIM = 32
 BANDS = 64
+# runs at a time in run_groups by default, as the loop and handover benches call it; this bench runs two at a time
 WORKERS = 4
+BENCH_WORKERS = 2
+# bands added at a time while an edge band of the measured set still serves the range
+EXTEND = 4
 EDGE = 0.1e-9
 F_LOW, F_HIGH = 400e6, 650e6
 F_WIDTH = (400e6, 500e6, 650e6)
@@ -32,6 +37,17 @@ SETTLE = 0.25e-9
 VTUNE_SOURCE = ("Rtune vtune_src vtune 1k", "Rtune vtune_src vtune 200")
 MARGIN = 1.08
 
+# The end bands ran at up to 1.33 times ring_runs' band guess (band 63 at 0.5 V at ss_hot), so the probe stretches
+# the guess by more than that; a short guess costs one rerun with twice the time.
+PROBE_STRETCH = {VTUNE_LOW: 1.45, VTUNE_MID: 1.3, VTUNE_HIGH: 1.15}
+# The straight line between the end bands overestimates the period by up to 18% in mid-bank. Every eighth chosen band
+# is measured on it first, and the others take their period from the measured bands around them.
+FIRST_ROUND_STEP = 8
+# Interpolation between the first-round bands came within 1.5% of the measured period at every corner.
+GUESS_SPARE = 1.03
+# This bench's band runs bypass unchanged devices and run on past their last window (schedule_deck, plan).
+BAND_RUNS = {"bypass": True, "tail": True}
+
 
 def pwl(points):
     """Piecewise-linear source text from (time, level) steps."""
@@ -43,7 +59,46 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def plan(settings, periods):
+def first_round(chosen):
+    """Every FIRST_ROUND_STEP-th chosen band and the last, measured before the others."""
+    if not chosen:
+        raise measure.MeasureError("no band chosen to measure")
+    first = list(chosen[::FIRST_ROUND_STEP])
+    if chosen[-1] not in first:
+        first.append(chosen[-1])
+    return first
+
+
+def interpolated_period(code, measured):
+    """Period of a band from measured {code: period} at the same vtune, linear in the code.
+
+    It takes the nearest measured bands on either side where they lie within two first-round steps of each other,
+    and otherwise the two nearest bands on the nearer side.
+    """
+    if code in measured:
+        return measured[code]
+    below = sorted(c for c in measured if c < code)
+    above = sorted(c for c in measured if c > code)
+    sides = []
+    if len(below) >= 2:
+        sides.append((code - below[-1], below[-1], below[-2]))
+    if len(above) >= 2:
+        sides.append((above[0] - code, above[0], above[1]))
+    if below and above and above[0] - below[-1] <= 2 * FIRST_ROUND_STEP:
+        near, far = below[-1], above[0]
+    elif sides:
+        _, near, far = min(sides)
+    elif below and above:
+        near, far = below[-1], above[0]
+    else:
+        raise measure.MeasureError(f"band {code} needs two measured bands to guess its period, got {sorted(measured)}")
+    period = measured[near] + (measured[far] - measured[near]) * (code - near) / (far - near)
+    if not period > 0:
+        raise measure.MeasureError(f"band {code}: the measured bands {near} and {far} give no positive period")
+    return period
+
+
+def plan(settings, periods, tail=False):
     """Time plan of one run: settings are (code, trim, [vtune, ...]) with one predicted period per vtune."""
     if len(settings) != len(periods) or any(len(s[2]) != len(p) for s, p in zip(settings, periods)):
         raise measure.MeasureError("each vtune level of each setting needs one predicted period")
@@ -60,10 +115,12 @@ def plan(settings, periods):
                 time += SETTLE
             windows.append(((code, trim, vtune), time, time + MARGIN * period + 0.1e-9))
             time = windows[-1][2]
-    return steps, windows, time
+
+    # With tail, run on for half a period, so that an LO0 pulse that rises late in the last window can end.
+    return steps, windows, time + (periods[-1][-1] / 2 if tail else 0.0)
 
 
-def schedule_deck(steps, stop, name):
+def schedule_deck(steps, stop, name, bypass=False):
     """One ring run that restarts the ring for each band and steps vtune within it."""
     body = spice.body("ring.cir")
     for line in (IDLE_LINE, FIRE_LINE, VTUNE_LINE, VTUNE_SOURCE[0]):
@@ -86,9 +143,11 @@ def schedule_deck(steps, stop, name):
             levels += [(step["hold"] + 0.05e-9, "{vdd}" if (step[key] >> bit) & 1 else "0") for step in steps]
             lines.append(f"V{name_bits[0]}{bit} {name_bits}{bit}_src 0 {pwl(levels)}")
             lines.append(f"R{name_bits[0]}{bit} {name_bits}{bit}_src {name_bits}{bit} 200")
+    # Device bypass skips a device whose voltages moved less than the tolerances since its last evaluation. It took 29%
+    # off the CPU time of a run of bands 10 and 30 at tt and moved their periods by 0.03% at most.
     lines += [
         f".save {' '.join(SIGNALS)}",
-        ".options klu",
+        ".options klu" + (" bypass=1" if bypass else ""),
         f".tran 20p {stop:.5g}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata taps.dat " + " ".join(SIGNALS), "quit", ".endc",
@@ -96,11 +155,11 @@ def schedule_deck(steps, stop, name):
     return spice.deck(f"Tuning, {name}", "\n".join(lines), {"vtune_v": 0.9, "t_release": "1n", "t_fire": "2n"})
 
 
-def run_settings(env, name, settings, periods):
+def run_settings(env, name, settings, periods, bypass=False, tail=False):
     """Run the settings in one deck; return the period, pulse count and LO0 high time of each window."""
-    steps, windows, stop = plan(settings, periods)
+    steps, windows, stop = plan(settings, periods, tail)
     folder = env["dir"] / name
-    spice.run(schedule_deck(steps, stop, name), folder)
+    spice.run(schedule_deck(steps, stop, name, bypass), folder)
     wave = measure.read_wrdata(folder / "taps.dat")
     vdd = env["vdd"]
     edges = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "rise") for tap in TAPS]
@@ -120,20 +179,25 @@ def run_settings(env, name, settings, periods):
     return found
 
 
-def run_groups(env, prefix, settings, periods):
-    """Split settings over the workers, run them, and rerun every missed window with twice the time."""
-    groups = [list(range(worker, len(settings), WORKERS)) for worker in range(WORKERS)]
+def run_groups(env, prefix, settings, periods, runs=None, workers=None, **options):
+    """Split settings over a number of runs, some at a time, and rerun every missed window with twice the time.
+
+    Runs and workers default to WORKERS; options (bypass, tail) go to run_settings.
+    """
+    runs, workers = runs or WORKERS, workers or WORKERS
+    groups = [list(range(run, len(settings), runs)) for run in range(runs)]
     groups = [group for group in groups if group]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(min(workers, len(groups))) as pool:
         parts = pool.map(lambda pair: run_settings(env, f"{prefix}{pair[0]}", [settings[i] for i in pair[1]],
-                                                   [periods[i] for i in pair[1]]), enumerate(groups))
+                                                   [periods[i] for i in pair[1]], **options), enumerate(groups))
         results = {key: value for part in parts for key, value in part.items()}
     missed = [index for index, (code, trim, vtunes) in enumerate(settings)
               if any(results.get((code, trim, v)) is None for v in vtunes)]
     if missed:
-        print(f"{len(missed)} bands missed a window, rerunning them with windows twice as long", flush=True)
+        print(f"bands {[settings[i][0] for i in missed]} missed a window, rerunning them with windows twice as long",
+              flush=True)
         again = run_settings(env, f"{prefix}_rerun", [settings[i] for i in missed],
-                             [[2 * p for p in periods[i]] for i in missed])
+                             [[2 * p for p in periods[i]] for i in missed], **options)
         results.update({key: value for key, value in again.items() if value is not None or key not in results})
     return results
 
@@ -144,7 +208,10 @@ def main():
 
     # probe both end bands at all three vtune levels
     levels = [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
-    probe = run_settings(env, "probe", [(0, TRIM, levels), (BANDS - 1, TRIM, levels)], [[4e-9] * 3, [12e-9] * 3])
+    probe_settings = [(code, TRIM, levels) for code in (0, BANDS - 1)]
+    guesses = [[PROBE_STRETCH[vtune] * ring_runs.guess_period(code, env["name"]) for vtune in levels]
+               for code in (0, BANDS - 1)]
+    probe = run_groups(env, "probe", probe_settings, guesses, runs=1, **BAND_RUNS)
     if any(probe.get((code, TRIM, vtune)) is None for code in (0, BANDS - 1) for vtune in levels):
         raise measure.MeasureError(f"the ring does not run at both ends of the bank: {probe}")
     ends = {vtune: (probe[(0, TRIM, vtune)][0], probe[(BANDS - 1, TRIM, vtune)][0]) for vtune in levels}
@@ -163,17 +230,36 @@ def main():
     chosen = [code for code in range(1, BANDS - 1) if may_serve(code, SERVE_LOW, SERVE_HIGH)]
     print(f"measuring bands {chosen[0]} to {chosen[-1]} and both end bands; the others are predicted not to serve "
           f"{SERVE_LOW / 1e6:.0f} to {SERVE_HIGH / 1e6:.0f} MHz at this corner", flush=True)
-
-    def vtunes(code):
-        """Both ends, and 0.9 V where the band may serve 400 to 650 MHz, stepped inside one restart."""
-        return levels if may_serve(code, F_LOW, F_HIGH) else [VTUNE_LOW, VTUNE_HIGH]
-
-    def periods_of(code):
-        return [predicted(code, vtune) for vtune in vtunes(code)]
-
-    settings = [(code, TRIM, vtunes(code)) for code in chosen]
     results = dict(probe)
-    results.update(run_groups(env, "bands", settings, [periods_of(code) for code in chosen]))
+
+    def guessed(code, vtune):
+        """Period from the measured bands around the code, with room for the interpolation error."""
+        measured = {key[0]: value[0] for key, value in results.items() if key[2] == vtune and value}
+        return GUESS_SPARE * interpolated_period(code, measured)
+
+    def setting(code, period):
+        """Both ends, and 0.9 V where the straight line says the band may serve 400 to 650 MHz, stepped up.
+
+        The first cycle after a vtune step still runs slow on the slower bands, up to 4% at band 49 at tt, and less
+        after the smaller step. A band moved between two and three levels moved its 1.3 V figure by up to 1.7%, so
+        the choice stays on the straight line however well the period is guessed.
+        """
+        vtunes = levels if may_serve(code, F_LOW, F_HIGH) else [VTUNE_LOW, VTUNE_HIGH]
+        return (code, TRIM, vtunes), [period(code, vtune) for vtune in vtunes]
+
+    def measure_bands(prefix, codes, period):
+        pairs = [setting(code, period) for code in codes]
+        results.update(run_groups(env, prefix, [pair[0] for pair in pairs], [pair[1] for pair in pairs],
+                                  runs=BENCH_WORKERS, workers=BENCH_WORKERS, **BAND_RUNS))
+
+    # every eighth chosen band on the straight line, then the rest between them
+    first = first_round(chosen)
+    print(f"first round: bands {first} on the straight-line guess", flush=True)
+    measure_bands("bands", first, predicted)
+    rest = [code for code in chosen if code not in first]
+    if rest:
+        print(f"second round: {len(rest)} bands guessed from the measured bands around them", flush=True)
+        measure_bands("fill", rest, guessed)
 
     # extend the measured set while an edge band still serves the range
     while True:
@@ -183,14 +269,13 @@ def main():
         for edge_code, step in ((min(inner), -1), (max(inner), 1)):
             low, high = results.get((edge_code, TRIM, VTUNE_LOW)), results.get((edge_code, TRIM, VTUNE_HIGH))
             serves = low and high and 1 / low[0] <= SERVE_HIGH and 1 / high[0] >= SERVE_LOW
-            neighbours = [edge_code + step * k for k in range(1, WORKERS + 1)]
+            neighbours = [edge_code + step * k for k in range(1, EXTEND + 1)]
             if serves:
                 extra += [code for code in neighbours if 0 < code < BANDS - 1 and code not in measured]
         if not extra:
             break
         print(f"bands {extra} border the measured set and may serve the range, measuring them", flush=True)
-        results.update(run_groups(env, f"extend{min(extra)}_", [(code, TRIM, vtunes(code)) for code in sorted(extra)],
-                                  [periods_of(code) for code in sorted(extra)]))
+        measure_bands(f"extend{min(extra)}_", sorted(extra), guessed)
 
     # 0.9 V on every band that turned out to serve 400 to 650 MHz without a figure there
     def serves_range(code):
@@ -202,7 +287,8 @@ def main():
     if lacking:
         print(f"bands {lacking} serve the range but were predicted not to, measuring them at 0.9 V", flush=True)
         results.update(run_groups(env, "middle", [(code, TRIM, [VTUNE_MID]) for code in lacking],
-                                  [[predicted(code)] for code in lacking]))
+                                  [[guessed(code, VTUNE_MID)] for code in lacking],
+                                  runs=BENCH_WORKERS, workers=BENCH_WORKERS, **BAND_RUNS))
 
     # every window must hold one whole cycle of exactly one pulse
     dead = sorted(key for key, value in results.items() if value is None)
@@ -260,8 +346,12 @@ def main():
     width_settings = [(nearest[target], trim, [VTUNE_MID]) for target in F_WIDTH for trim in (0, 63)]
     print("pulse width at bands " + ", ".join(f"{nearest[t]} (near {t / 1e6:.0f} MHz)" for t in F_WIDTH)
           + ", trim 0 and 63, from LO0's high time", flush=True)
+    # The width after a band change depends on the band before it (up to 27 ps at ss_hot), so each run keeps one trim
+    # and the same bands as ever: four runs, two at a time. Device bypass moved the width by up to 1.8 ps, so these
+    # runs go without it.
     widths = run_groups(env, "width", width_settings,
-                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings])
+                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings], runs=4,
+                        workers=BENCH_WORKERS, tail=True)
     width_missing = [key for key in widths if widths[key] is None or widths[key][2] is None]
 
     print(f"f_low_mhz = {min(frequency.values()) / 1e6:.2f}")

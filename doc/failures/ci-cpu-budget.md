@@ -16,3 +16,12 @@ circuit faults added, the rehearsal at 62c9868 spent 224.0 CPU-minutes with eigh
 at a time and one loop start run fewer at two corners, the rehearsal at 3c1d055 spent 184.3 CPU-minutes, and every
 bench that it shares with the one before took less CPU time (quadrature 14.3 against 18.7 minutes for the same 60
 runs).
+
+Run alone with `signoff sim`, the tuning bench at ae10984 took 745, 577 and 881 CPU-seconds at tt, ss_hot and ff_cold.
+It now probes the end bands from the ring runs' band guesses, measures every eighth band on the straight-line guess
+and guesses the others from the measured bands around them, runs two simulations at a time, and lets ngspice bypass
+unchanged devices in the band runs. That simulates 6 to 7% fewer time points (36,570 against 38,891 at tt) and makes a
+time point about a fifth cheaper. At a431c50 it took 466, 298 and 370 CPU-seconds, while the bench before it, run
+beside it on the same models and cells, took 620, 410 and 482. The same run of the bench before it took from 482 to
+881 CPU-seconds at ff_cold with the load of the machine, so only runs side by side compare two benches, and at the
+load of the rehearsal at 3c1d055 (739 CPU-seconds at tt) the cut bench would take about 555 CPU-seconds at tt.
