@@ -102,14 +102,14 @@ XMRP mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * midpoint decoupling
 XMRC vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* n input pair, 20 uA a side near weak inversion, so 2/gm is about 1% of its 524 kohm
+* n input pair, 20 uA a side near weak inversion, so 2/gm is about 1% of its 580 kohm
 XMIA pa held sa vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMIB pb mid sb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMTA sa ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMTB sb ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* n degeneration, 524 kohm in two halves; the two pairs in parallel keep Gm near 5 uS at tt
-XRDA sa rm vss sky130_fd_pr__res_high_po w=0.35 l=262
-XRDB rm sb vss sky130_fd_pr__res_high_po w=0.35 l=262
+* n degeneration, 580 kohm in two halves; the two pairs in parallel keep Gm near 5 uS at tt
+XRDA sa rm vss sky130_fd_pr__res_high_po w=0.35 l=290
+XRDB rm sb vss sky130_fd_pr__res_high_po w=0.35 l=290
 
 * n pair loads, two units each against the one-unit outputs
 XMLA pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -136,9 +136,9 @@ XMPB qb mid tb tb sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=9
 * p tails, 20 uA; narrow, so they drop out about as far above the zero as the n tails below it
 XMUA ta pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMUB tb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* p degeneration, 524 kohm in two halves
-XRPA ta rp vss sky130_fd_pr__res_high_po w=0.35 l=262
-XRPB rp tb vss sky130_fd_pr__res_high_po w=0.35 l=262
+* p degeneration, 580 kohm in two halves
+XRPA ta rp vss sky130_fd_pr__res_high_po w=0.35 l=290
+XRPB rp tb vss sky130_fd_pr__res_high_po w=0.35 l=290
 
 * p pair loads, two units each
 XMKA qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
