@@ -133,7 +133,7 @@ XMOR dump nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * sources, which follow the gates, so the pair adds only about 5 fF to the held node. L=0.35 is the least here.
 XMPA qa held ta ta sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMPB qb mid tb tb sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* p tails, 20 uA; narrow, so they drop out about as far above the zero as the n tails below it
+* p tails, 20 uA; narrow, so they drop out before the held node reaches the upper rail at every corner
 XMUA ta pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMUB tb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * p degeneration, 580 kohm in two halves
