@@ -91,8 +91,10 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - The input pair's 2/gm adds 10 to 16 kohm to R_deg, which moves Gm times R.
      - minor
      - Bias the pair so that 2/gm stays under 2% of R_deg.
-     - ``blocks`` bench prints 2/gm as a share of R_deg at every corner. It is 2.2% at tt and 2.8% at ss_hot, over
-       the 2% of the fix, and is carried in the fitted loop.
+     - ``blocks`` bench prints 2/gm as a share of R_deg at every corner, each input pair weighted by its
+       conductance. With the complementary pairs of C3, 580 kohm each, it is 1.00% at tt, 1.18% at ss_hot and 0.81%
+       at ff_cold (schematic, blocks bench at each corner). Gm · R_deg is now 1.47, 1.27 and 2.00 there, against
+       1.05, 1.02 and 1.12 with one pair, so Gm follows the resistors less closely. That spread is still open.
    * - R11
      - Five flags leave too few bits for the state.
      - minor
