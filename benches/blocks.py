@@ -220,30 +220,35 @@ def tuning_gain(env, target, code, predicted, per_code):
 # sampler
 
 def sspd_names(netlist):
-    """Input pairs of the sampler's transconductor with their degeneration resistors, read from the netlist."""
+    """Input devices and degeneration resistors of the sampler's transconductor, read from the netlist."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     match = re.search(r"^\.subckt\s+sspd\b(.*?)^\.ends", text, re.S | re.M | re.I)
     if not match:
         raise BenchError("the netlist holds no sspd subcircuit")
-    fets, resistors = [], []
+    devices, resistors = {}, []
     for line in match.group(1).splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
         model = next((f for f in fields if f.lower().startswith("sky130_fd_pr__")), "")
-        if "fet" in model:
-            fets.append((fields[0].lower(), fields[1].lower(), fields[2].lower(), fields[3].lower(), model.lower()))
+        if "fet" in model and fields[2].lower() in ("held", "mid"):
+            devices[fields[2].lower()] = (fields[0].lower(), fields[3].lower(), model.lower())
         if "res_high_po" in model:
             sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
             resistors.append((fields[0].lower(), fields[1].lower(), fields[2].lower(),
                               float(sizes["w"]), float(sizes["l"])))
-    try:
-        return fits.input_pairs(fets, resistors)
-    except fits.FitError as error:
-        raise BenchError(f"the sampler's input pairs: {error}") from None
+    if set(devices) != {"held", "mid"}:
+        raise BenchError("the sampler's input pair (gates on held and mid) was not found in the netlist")
+
+    # degeneration: resistors on the path between the two sources
+    source_a, source_b = devices["held"][1], devices["mid"][1]
+    path = fits.resistor_path(resistors, source_a, source_b)
+    if not path:
+        raise BenchError(f"no res_high_po path joins the pair's sources {source_a} and {source_b}")
+    return devices, path
 
 
-def sampler_deck(env, tap, offset_shift, cycles, pairs, stop=None):
+def sampler_deck(env, tap, offset_shift, cycles, devices, resistors, stop=None):
     """Tap 0 train into the tap buffers, reference through its buffer, sampler into a held vtune."""
     period = tap["period"]
     multiple = round((1 / F_REF) / period)
@@ -254,15 +259,12 @@ def sampler_deck(env, tap, offset_shift, cycles, pairs, stop=None):
     first = 10e-9 + offset_shift
     stop = stop if stop is not None else first + (cycles - 0.5) * t_reference
     step = period / 50
-    gm_vectors = [f"@m.xsspd.{held[0]}.m{held[4]}[gm]" for held, _, _ in pairs]
-    copies, copy_nodes = [], []
-    for j, (_, _, path) in enumerate(pairs):
-        for k, (_, _, _, w, l) in enumerate(path):
-            node = f"rcopy{j}_{k}"
-            copies += [f"Xcopy{j}_{k} {node} 0 0 sky130_fd_pr__res_high_po w={w} l={l}", f"Icopy{j}_{k} 0 {node} 1u"]
-            copy_nodes.append(f"v({node})")
-    saved = " ".join(["v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.win)", *gm_vectors,
-                      *copy_nodes])
+    device = devices["held"]
+    gm_vector = f"@m.xsspd.{device[0]}.m{device[2]}[gm]"
+    copies = []
+    for k, (_, _, _, w, l) in enumerate(resistors):
+        copies += [f"Xcopy{k} rcopy{k} 0 0 sky130_fd_pr__res_high_po w={w} l={l}",
+                   f"Icopy{k} 0 rcopy{k} 1u"]
     body = f"""
 * supply and bias
 Vdd vdd 0 {{vdd}}
@@ -297,27 +299,27 @@ Vtune vtune 0 {V_CENTER}
 * copies of the degeneration resistors at 1 uA
 {chr(10).join(copies)}
 
-.save {saved}
+.save v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.win) {gm_vector} {' '.join(f'v(rcopy{k})' for k in range(len(resistors)))}
 .tran {step:.3g} {stop:.6g} 0 {step:.3g}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sampler.dat {saved}
+wrdata sampler.dat v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.win) {gm_vector} {' '.join(f'v(rcopy{k})' for k in range(len(resistors)))}
 quit
 .endc
 """
     sources = (first, t_reference, 1e-9 + rise / 2, period)
-    return spice.deck("Sampler sweep", body), sources, gm_vectors
+    return spice.deck("Sampler sweep", body), sources, gm_vector
 
 
 def sampler(env, tap, label):
     """Charge per sample against the edge offset; S, tau, Gm, its large-signal curve and 2/gm."""
-    pairs = sspd_names(env["netlist"])
+    devices, resistors = sspd_names(env["netlist"])
     vdd = env["vdd"]
 
     # short run for the buffer delays, then the sweep placed around the zero offset
-    text, _, _ = sampler_deck(env, tap, 0.0, 1, pairs, stop=12e-9 + 1e-9)
+    text, _, _ = sampler_deck(env, tap, 0.0, 1, devices, resistors, stop=12e-9 + 1e-9)
     spice.run(text, env["dir"] / f"sampler_{label}_delay")
     wave = measure.read_wrdata(env["dir"] / f"sampler_{label}_delay" / "sampler.dat")
     samples = measure.crossing_times(wave["time"], wave["v(sample_clk)"], vdd / 2, "rise")
@@ -328,20 +330,13 @@ def sampler(env, tap, label):
     wanted = -delay - SAMPLER_START
     shift = float((offset - wanted + tap["period"] / 2) % tap["period"] - tap["period"] / 2)
 
-    text, sources, gm_vectors = sampler_deck(env, tap, shift, SAMPLER_CYCLES, pairs)
+    text, sources, gm_vector = sampler_deck(env, tap, shift, SAMPLER_CYCLES, devices, resistors)
     folder = env["dir"] / f"sampler_{label}"
     spice.run(text, folder)
     wave = measure.read_wrdata(folder / "sampler.dat")
-    result = fits.sampler_sweep(wave, vdd, gm_vectors, sources)
-
-    # degeneration of each pair from its resistor copies at 1 uA; the pairs act in parallel
-    resistances = [sum(float(np.median(wave[f"v(rcopy{j}_{k})"])) / 1e-6 for k in range(len(path)))
-                   for j, (_, _, path) in enumerate(pairs)]
-    for (held, _, _), gm_pair, resistance in zip(pairs, result["gm_pairs"], resistances):
-        print(f"sampler pair {held[0]}: gm {gm_pair * 1e3:.3f} mS, R_deg {resistance / 1e3:.1f} kohm, "
-              f"2/gm {100 * 2 / gm_pair / resistance:.2f}% of R_deg", flush=True)
-    result["r_deg"] = 1 / sum(1 / resistance for resistance in resistances)
-    result["two_over_gm_pct"] = fits.two_over_gm_share(result["gm_pairs"], resistances)
+    result = fits.sampler_sweep(wave, vdd, gm_vector, sources)
+    result["r_deg"] = sum(float(np.median(wave[f"v(rcopy{k})"])) / 1e-6 for k in range(len(resistors)))
+    result["two_over_gm_pct"] = 100 * 2 / result["gm_pair"] / result["r_deg"]
     print(f"sampler at {label}: S {result['slope'] / 1e9:.2f} V/ns, tau {result['tau'] * 1e9:.3f} ns, "
           f"Gm {result['gm'] * 1e6:.3f} uS, charge slope {result['charge_slope'] * 1e3:.3f} fC/ps, "
           f"zero at {result['zero_offset'] * 1e12:.1f} ps, R_deg {result['r_deg'] / 1e3:.1f} kohm, "

@@ -110,42 +110,6 @@ def resistor_path(resistors, start, stop):
     return path[::-1]
 
 
-def input_pairs(fets, resistors):
-    """Input pairs of a transconductor: each device gated by held, the device gated by mid whose source a resistor
-    path joins to its source, and that path.
-
-    fets are (name, drain, gate, source, model) and resistors (name, node, node, width, length).
-    """
-    held = [fet for fet in fets if fet[2] == "held"]
-    mid = [fet for fet in fets if fet[2] == "mid"]
-    if not held:
-        raise FitError("no device is gated by held")
-    pairs = []
-    for device in held:
-        for partner in mid:
-            path = resistor_path(resistors, device[3], partner[3]) if partner[4] == device[4] else []
-            if path:
-                pairs.append((device, partner, path))
-                break
-        else:
-            raise FitError(f"no device of {device[4]} gated by mid is joined to {device[0]} by resistors")
-    return pairs
-
-
-def two_over_gm_share(gms, resistances):
-    """2/gm of degenerated pairs in parallel as a share of their degeneration, in percent.
-
-    To first order this is how far the sum of 1/(R + 2/gm) falls below the sum of 1/R, so one pair gives 2/gm/R.
-    """
-    gms = _array(gms, "pair gm", 1)
-    resistances = _array(resistances, "degeneration resistances", 1)
-    if gms.size != resistances.size:
-        raise FitError(f"{gms.size} pair gm values against {resistances.size} resistances")
-    if np.any(gms <= 0) or np.any(resistances <= 0):
-        raise FitError("pair gm and degeneration must be positive")
-    return float(100 * np.sum(2 / gms / resistances**2) / np.sum(1 / resistances))
-
-
 def charges(time, current, boundaries):
     """Charge of a current between consecutive boundary times, by trapezoids."""
     time = _array(time, "time")
@@ -182,11 +146,8 @@ def source_offsets(samples, edges, reference_first, reference_period, tap_first,
     return offsets + float(np.median(measured - offsets))
 
 
-def sampler_sweep(wave, vdd, gm_vectors, sources, near=30e-12):
-    """Charge, held voltage and window per sample against the edge offset; the loop's sampler figures.
-
-    gm_vectors name the gm of each input pair's held-side device; gm_pairs gives each one's mean near the zero.
-    """
+def sampler_sweep(wave, vdd, gm_vector, sources, near=30e-12):
+    """Charge, held voltage and window per sample against the edge offset; the loop's sampler figures."""
     time = wave["time"]
     samples = measure.crossing_times(time, wave["v(sample_clk)"], vdd / 2, "rise")
     # The sampler unloads sample_out as it opens, so time the ring by tap 0.
@@ -201,9 +162,7 @@ def sampler_sweep(wave, vdd, gm_vectors, sources, near=30e-12):
     charge = charges(time, wave["i(vsense)"], bounds)
     rises = measure.crossing_times(time, wave["v(xsspd.win)"], vdd / 2, "rise")
     falls = measure.crossing_times(time, wave["v(xsspd.win)"], vdd / 2, "fall")
-    if isinstance(gm_vectors, str) or not gm_vectors:
-        raise FitError("the sweep needs a list of input pair gm vectors")
-    tau, held, gm_pairs = [], [], [[] for _ in gm_vectors]
+    tau, held, gm_pair = [], [], []
     for sample in samples:
         rise = rises[(rises > sample) & (rises < sample + period / 2)]
         if rise.size == 0:
@@ -213,16 +172,12 @@ def sampler_sweep(wave, vdd, gm_vectors, sources, near=30e-12):
             raise FitError(f"the window after {sample:.4g} s never closes")
         tau.append(fall[0] - rise[0])
         held.append(_window_mean(time, wave["v(xsspd.held)"], rise[0], fall[0]))
-        for vector, values in zip(gm_vectors, gm_pairs):
-            values.append(_window_mean(time, wave[vector], rise[0], fall[0]))
-    tau, held = np.array(tau), np.array(held)
+        gm_pair.append(_window_mean(time, wave[gm_vector], rise[0], fall[0]))
+    tau, held, gm_pair = np.array(tau), np.array(held), np.array(gm_pair)
 
     # the first two samples start from an unknown hold state
-    offsets, charge, tau, held = offsets[2:], charge[2:], tau[2:], held[2:]
-    results = [sampler_figures(offsets, charge, tau, held, np.array(values[2:]), near) for values in gm_pairs]
-    result = results[0]
-    result["gm_pairs"] = [each["gm_pair"] for each in results]
-    return result
+    offsets, charge, tau, held, gm_pair = offsets[2:], charge[2:], tau[2:], held[2:], gm_pair[2:]
+    return sampler_figures(offsets, charge, tau, held, gm_pair, near)
 
 
 def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12):

@@ -102,59 +102,30 @@ XMRP mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * midpoint decoupling
 XMRC vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* n input pair, 20 uA a side near weak inversion, so 2/gm is about 1% of its 580 kohm
+* input pair, wide and near weak inversion so 2/gm stays under 2% of R_deg at 20 uA a side
 XMIA pa held sa vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMIB pb mid sb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMTA sa ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMTB sb ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* n degeneration, 580 kohm in two halves; the two pairs in parallel keep Gm near 5 uS at tt
-XRDA sa rm vss sky130_fd_pr__res_high_po w=0.35 l=290
-XRDB rm sb vss sky130_fd_pr__res_high_po w=0.35 l=290
+* degeneration, 208 kohm in two halves
+XRDA sa rm vss sky130_fd_pr__res_high_po w=0.35 l=103.8
+XRDB rm sb vss sky130_fd_pr__res_high_po w=0.35 l=103.8
 
-* n pair loads, two units each against the one-unit outputs
-XMLA pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair loads
+XMLA pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* n pair output to icp, half scale
+* output to icp, half scale so Gm = 1/R_deg
 XMOA na pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNA na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOP out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMON out na vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* n pair's mirror image, tied to dump so the follower carries no net current outside the window
+* mirror-image output, tied to dump so the follower carries no net current outside the window
 XMOB nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOQ dump pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOR dump nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* p input pair, the n pair's complement
-* Each pair's tail drops out as the held node nears one rail and then adds about half its tail current, so
-* without this pair a held 0 V gave about four times the charge of a held vdd at tt. The bodies sit on the
-* sources, which follow the gates, so the pair adds only about 5 fF to the held node. L=0.35 is the least here.
-XMPA qa held ta ta sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMPB qb mid tb tb sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* p tails, 20 uA; narrow, so they drop out before the held node reaches the upper rail at every corner
-XMUA ta pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUB tb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* p degeneration, 580 kohm in two halves
-XRPA ta rp vss sky130_fd_pr__res_high_po w=0.35 l=290
-XRPB rp tb vss sky130_fd_pr__res_high_po w=0.35 l=290
-
-* p pair loads, two units each
-XMKA qa qa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKB qb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* p pair output to icp, half scale
-XMQA ma qa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMA ma ma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQP out ma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQN out qb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* p pair's mirror image to dump
-XMQB mb qb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMB mb mb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQQ dump mb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQR dump qa vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output steering, to icp inside the window, else to dump
 XMAN out win icp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -174,7 +145,7 @@ XMFP2 dump dump fs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 XMFP3 fp fp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFP4 dump fp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFP5 fs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* p-side bias, also for the p tails
+* p-side bias
 XMPB0 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPB1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

@@ -91,10 +91,8 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
      - The input pair's 2/gm adds 10 to 16 kohm to R_deg, which moves Gm times R.
      - minor
      - Bias the pair so that 2/gm stays under 2% of R_deg.
-     - ``blocks`` bench prints 2/gm as a share of R_deg at every corner, each input pair weighted by its
-       conductance. With the complementary pairs of C3, 580 kohm each, it is 1.00% at tt, 1.18% at ss_hot and 0.81%
-       at ff_cold (schematic, blocks bench at each corner). Gm · R_deg is now 1.47, 1.27 and 2.00 there, against
-       1.05, 1.02 and 1.12 with one pair, so Gm follows the resistors less closely. That spread is still open.
+     - ``blocks`` bench prints 2/gm as a share of R_deg at every corner. It is 2.2% at tt and 2.8% at ss_hot, over
+       the 2% of the fix, and is carried in the fitted loop.
    * - R11
      - Five flags leave too few bits for the state.
      - minor
@@ -124,13 +122,10 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
        whole swing.
      - ``blocks`` bench prints the large-signal Gm over the held swing at every corner, which the fitted model
        carries. ``handover`` bench in the sweeps outside CI, with the row ``handover_from_rail``, runs the whole IP
-       on transistors at 400 MHz from a held 0 V for 60 reference cycles. With one pair, at tt the edge
-       overshot past tap 0's pulse and slipped one cycle, at ff_cold it slipped and then stood 681 ps off against
-       the helper, and at ss_hot it still stood 204 ps off after 1.24 us. The sampler now has complementary
-       pairs, which give +5.7 and -5.8 fC a cycle at the two rails at tt (sampler sweep deck). No corner slips,
-       ff_cold is captured, and at tt and ss_hot the sample still falls 45.8 and 70.5 ps after the ring edge,
-       creeping back, just beyond the ramp (schematic, handover bench at every corner). The row stays pending, and the model still
-       uses the small-signal Gm.
+       on transistors at 400 MHz from a held 0 V for 60 reference cycles. It fails (pending). At tt the edge
+       overshoots past tap 0's pulse and slips one cycle, at ff_cold it slips and then stands 681 ps off against
+       the helper, and at ss_hot it does not slip but still stands 204 ps off after 1.24 us (schematic, handover
+       bench at every corner). The fix is not made yet.
    * - C4
      - The pulse width is trimmed once. A later temperature rise closes the gap and the LO phases overlap.
      - serious

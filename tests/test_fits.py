@@ -69,57 +69,6 @@ def test_resistor_path_finds_the_series_chain():
     assert fits.resistor_path(resistors, "sa", "nowhere") == []
 
 
-def complementary_netlist():
-    fets = [
-        ("xmrn", "mid", "mid", "vss", "sky130_fd_pr__nfet_01v8"),
-        ("xmia", "pa", "held", "sa", "sky130_fd_pr__nfet_01v8_lvt"),
-        ("xmib", "pb", "mid", "sb", "sky130_fd_pr__nfet_01v8_lvt"),
-        ("xmpa", "qa", "held", "ta", "sky130_fd_pr__pfet_01v8_lvt"),
-        ("xmpb", "qb", "mid", "tb", "sky130_fd_pr__pfet_01v8_lvt"),
-    ]
-    resistors = [("xrda", "sa", "rm", 0.35, 200), ("xrdb", "rm", "sb", 0.35, 200),
-                 ("xrpa", "ta", "rp", 0.35, 300), ("xrpb", "rp", "tb", 0.35, 300)]
-    return fets, resistors
-
-
-def test_input_pairs_finds_both_pairs_and_their_paths():
-    fets, resistors = complementary_netlist()
-    pairs = fits.input_pairs(fets, resistors)
-    assert [(held[0], mid[0], [r[0] for r in path]) for held, mid, path in pairs] == [
-        ("xmia", "xmib", ["xrda", "xrdb"]), ("xmpa", "xmpb", ["xrpa", "xrpb"])]
-
-
-def test_input_pairs_fails_without_a_partner_or_a_held_device():
-    fets, resistors = complementary_netlist()
-    with pytest.raises(FitError):
-        fits.input_pairs(fets, resistors[:2])
-    with pytest.raises(FitError):
-        fits.input_pairs([fet for fet in fets if fet[2] != "held"], resistors)
-
-
-def test_two_over_gm_share_of_one_pair():
-    assert fits.two_over_gm_share([0.4e-3], [200e3]) == pytest.approx(2.5, rel=1e-12)
-
-
-def test_two_over_gm_share_weights_the_pairs_by_their_conductance():
-    # pairs of 2/gm = 5 and 10 kohm on 200 and 400 kohm: (5/200 * 2 + 10/400 * 1) / 3 = 2.5%
-    share = fits.two_over_gm_share([0.4e-3, 0.2e-3], [200e3, 400e3])
-    assert share == pytest.approx(2.5, rel=1e-12)
-    assert fits.two_over_gm_share([0.2e-3, 0.4e-3], [400e3, 200e3]) == pytest.approx(share, rel=1e-12)
-    # the exact fall of the sum of 1/(R + 2/gm) below the sum of 1/R agrees to first order
-    exact = 100 * (1 - (1 / 205e3 + 1 / 410e3) / (1 / 200e3 + 1 / 400e3))
-    assert share == pytest.approx(exact, rel=0.03)
-    # a weaker second pair raises the share, and not by a factor of two
-    assert 2.5 < fits.two_over_gm_share([0.4e-3, 0.1e-3], [200e3, 400e3]) < 5
-
-
-def test_two_over_gm_share_rejects_garbled_input():
-    for gms, resistances in (([], []), ([0.4e-3], [200e3, 400e3]), ([-0.4e-3], [200e3]), ([0.4e-3], [0.0]),
-                             (["x"], [200e3]), ([float("nan")], [200e3])):
-        with pytest.raises(FitError):
-            fits.two_over_gm_share(gms, resistances)
-
-
 def test_charges_of_a_square_current():
     time = np.linspace(0, 40e-9, 4001)
     current = np.where((time % 20e-9) < 5e-9, 2e-6, -1e-6)

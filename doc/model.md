@@ -18,7 +18,7 @@ The bench reads the corner's models from `$SIGNOFF_HEADER` and the blocks from `
 | Band, lock vtune and Kv/f near 400, 500 and 650 MHz | Ring with its buffers, one band stepped through four vtune values 0.1 V apart, then the next band at 0.9 V | A quadratic through the three points nearest the target gives the lock vtune and its slope. When the target lies outside 0.5 to 1.3 V, the bench moves by the codes that the measured band step suggests, three tries at most |
 | Sampled edge slope S, on-time τ, Gm | Tap 0 (edges and width of the ring's tap at 500 MHz) through the tap buffers into the sampler, with the reference through its buffer, 19 reference cycles, the sampling edge 10 ps later against the ring each cycle | S is the slope of the held voltage against the tap offset near the zero of the charge, τ the width of the transconductor window, Gm the charge per volt of held voltage over τ |
 | Large-signal Gm | The same run | Charge per cycle over τ and over the held voltage's distance from its zero, as a share of the small-signal Gm |
-| 2/gm against R_deg | The same run, with copies of the degeneration resistors at 1 µA | gm of each input pair's held-side device during the window and each pair's R_deg from the copies. The sampler's n and p pairs work in parallel, so R_deg is their parallel value and 2/gm is each pair's share of its own R_deg, weighted by the pair's conductance |
+| 2/gm against R_deg | The same run, with copies of the degeneration resistors at 1 µA | gm of the input device during the window, R_deg from the copies |
 | Pump current and dead zone | Bias, PFD and pump, divider edge offset from -9 to 9 ns in 1 ns steps, one per reference cycle | A straight line through the charges above 10% of the largest on each side. Its intercept is t_dz |
 | R, C1, C2 | AC impedance of the loop filter at vtune, preset open | Gauss-Newton fit of the R-C1 branch with C2 across, 1 kHz to 100 MHz |
 
@@ -94,7 +94,7 @@ ringing of the linear loop within 1.7 ps (8.4% of the step), and with the fault 
 | gm_swing_low_pct, gm_swing_high_pct | Least and largest large-signal Gm over the held swing of the sweep, in percent of the small-signal Gm |
 | gm_near_low_pct, gm_near_high_pct | The same within 0.2 V of the zero |
 | held_swing_low_v, held_swing_high_v | Held swing that the sweep reached, from its zero |
-| two_over_gm_pct | 2/gm of the input pairs in percent of R_deg, each pair weighted by its conductance |
+| two_over_gm_pct | 2/gm of the input pair in percent of R_deg |
 | sampler_zero_ps | Tap 0 offset from the sampling edge where the charge is zero |
 | pump_up_ua, pump_down_ua, t_dz_ns, t_dz_max_ns | Pump currents and the shorter and longer dead zone |
 | dz_leak_fc | Largest charge per cycle for offsets within 2 ns |

@@ -9,14 +9,5 @@ the edge slipped at 660 ns and then stood still at +681 ps with the held node at
 sampler by the helper, whose divider stood 2.72 ns off and which delivered 22 pump pulses. No corner captured the
 edge. The cause is the transconductor's asymmetry over the held swing: with the held node at 0 V vtune rises 0.72 mV
 a cycle at tt and 0.78 mV at ss_hot and ends the pull-in 9 to 10 mV above lock, while near the upper rail it falls
-only 0.1 to 0.2 mV a cycle. This first record made no change to the sampler.
-
-The second attempt gives the sampler a p input pair beside the n pair, the complementary pairs that the design
-review's case C3 names, each with 580 kohm of degeneration and 20 uA tails. Near either rail one pair's tail drops out
-and adds about half its current, so the sampler sweep deck (schematic, tt) now gives +5.7 fC a cycle at a held 0.15 V
-and -5.8 fC in tap 0's pulse, where the single pair gave +6.1 and -1.6 fC. In the handover bench (schematic, 60
-cycles) no corner slips any more. The edge overshoots inside tap 0's pulse to -330 ps at tt, -276 ps at ss_hot and
--399 ps at ff_cold, comes back, and ends at -45.8, -70.5 and -31.0 ps. Only ff_cold is captured, because at tt and
-ss_hot the edge still creeps towards the sampling edge at 0.6 to 1.5 ps a cycle just beyond the ramp (42.4 and 53.7
-ps after the edge), where the vtune step of the closed run shows only about 0.3 to 0.4 fC a cycle from the sampler, so
-handover_from_rail stays pending.
+only 0.1 to 0.2 mV a cycle. The fix that the design review's case C3 names (a held swing limited to the pair's
+linear range, or complementary pairs) is not made, so the row handover_from_rail stays pending.
