@@ -305,12 +305,17 @@ def main():
     print(f"fire at {times['t_fire'] * 1e9:.3f} ns, helper on at {times['t_count'] * 1e9:.3f} ns, "
           f"divider edge expected {offset * 1e9:.2f} ns after the reference", flush=True)
 
-    # trim the fire time on the closed loop's own first sample
+    # the controller for the closed runs, with the preset codes built in
+    controller = controller_run.build(env["dir"] / "cosim", code, TRIM, N)
+    print(f"controller built for d_cosim with band {code}, trim {TRIM} and N = {N}", flush=True)
+
+    # trim the fire time on the closed loop's own first sample, under the controller as in the closed run
     # The crossing at the sampler moves less than the ring does, because the sampler loads the edge,
     # so the fire time follows a secant rather than the raw difference.
     tried = []
     for attempt in range(START_ATTEMPTS):
-        wave, _ = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=STEP)
+        wave, _ = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=STEP,
+                          controller=controller)
         error = measure.phase_errors(edges(wave, "v(xpll.sample_clk)", vdd)[-1:], edges(wave, "v(xpll.sample_out)", vdd))[0]
         print(f"first sample {error * 1e12:.1f} ps from the reference edge", flush=True)
         tried.append((times["t_fire"], error))
@@ -323,8 +328,6 @@ def main():
     times["t_fire"] = min(tried, key=lambda pair: abs(pair[1] - START_ERROR))[0]
 
     # ten reference cycles on transistors, started in lock with the phase error, under the controller
-    controller = controller_run.build(env["dir"] / "cosim", code, TRIM, N)
-    print(f"controller built for d_cosim with band {code}, trim {TRIM} and N = {N}", flush=True)
     stop = first + (TRANSISTOR_CYCLES + 0.5) / F_REF
     wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=stop, step=STEP, controller=controller)
     held = controller_run.verdict(wave, vdd, max(times["t_close"], times["t_count"]) + controller_run.SETTLED,

@@ -125,7 +125,9 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
        on transistors at 400 MHz from a held 0 V for 60 reference cycles. It fails (pending). At tt the edge
        overshoots past tap 0's pulse and slips one cycle, at ff_cold it slips and then stands 681 ps off against
        the helper, and at ss_hot it does not slip but still stands 204 ps off after 1.24 us (schematic, handover
-       bench at every corner). The fix is not made yet.
+       bench at every corner). A second attempt with complementary input pairs stopped the slips and captured at
+       ff_cold, but the loop bench then missed lock at ss_hot, so it was not kept (failure note on the handover
+       from a held 0 V).
    * - C4
      - The pulse width is trimmed once. A later temperature rise closes the gap and the LO phases overlap.
      - serious
