@@ -193,15 +193,15 @@ says where each finding stands in the built gate.
      - Stepped runs in the tuning, start-up and loop benches, saved vectors only, the loop in the two runs that the
        check allows (ten transistor cycles and a settling run on the fitted ring model), four benches at a time, and
        the trim with mismatch and the tracking moved to ``make sweeps``.
-     - ``.ci/run`` prints each bench's CPU time and the total: 184.3 CPU-minutes in the rehearsal at 3c1d055
+     - ``.ci/run`` prints each bench's CPU time and the total: 164.4 CPU-minutes in the rehearsal at 8ca8a7f
        (failure note "CI past its CPU budget").
    * - F5
      - The last ten sampled errors spread 2.58 ps of the 3 ps allowed at tt, a slow tail after the handover.
      - moderate
      - On the changed ring the loop gain is higher (Kv/f about 0.5 per volt at the lock point). The loop bench's
        settling run lasts 60 reference cycles.
-     - ``loop`` bench at every corner, which prints ``error_spread_ps`` of the settling run: 0.29, 0.83 and 0.16 ps
-       at tt, ss_hot and ff_cold in the rehearsal at 3c1d055.
+     - ``loop`` bench at every corner, which prints ``error_spread_ps`` of the settling run: 0.37, 0.85 and 0.20 ps
+       at tt, ss_hot and ff_cold in the rehearsal at 8ca8a7f.
    * - G1
      - An extracted ring may run at 0.45 of its schematic, so the schematic's top at ss_hot may not be enough.
      - serious

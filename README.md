@@ -29,21 +29,21 @@ zone) brings the ring into range.
 The table gives every row of the specification at each corner with the run that made it. Transistor rows are
 schematic simulations (the kit's transistors, junction areas, estimated wire loads); nothing is drawn or extracted
 yet. Model rows come from the loop model that the blocks bench fits to its own schematic block runs at the same
-corner. Every figure below comes from the rehearsal of `.ci/run` on a fresh clone at commit 3c1d055, unless the Run column
+corner. Every figure below comes from the rehearsal of `.ci/run` on a fresh clone at commit 8ca8a7f, unless the Run column
 names another run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 400 MHz | 176.3 MHz | 118.5 MHz | 285.0 MHz | tuning bench, schematic |
-| Highest band frequency | at least 650 MHz | 871.6 MHz | 662.3 MHz | 1209.8 MHz | tuning bench, schematic |
-| Least band overlap | at least 2% | 15.6% | 15.8% | 18.7% | tuning bench, schematic |
+| Lowest band frequency | at most 400 MHz | 176.3 MHz | 118.4 MHz | 285.0 MHz | tuning bench, schematic |
+| Highest band frequency | at least 650 MHz | 871.7 MHz | 662.1 MHz | 1208.6 MHz | tuning bench, schematic |
+| Least band overlap | at least 2% | 15.6% | 15.8% | 18.5% | tuning bench, schematic |
 | Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 0.5 ps (missed) | -81.5 ps (missed) | 23.9 ps | trim bench, schematic |
 | Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 27.3 ps | 27.1 ps | 96.2 ps (missed) | trim bench, schematic |
 | Untrimmed quadrature error, 20 mismatch samples | at most 2° | 3.42° (8 of 20 over, missed) | 5.64° (13 of 20 over, missed) | 2.14° (1 of 20 over, missed) | quadrature bench, schematic |
-| Closed loop locked at 500 MHz | 1 | 1 (settling spread 0.29 ps, -2.5 ppm) | 1 (0.83 ps, -4.3 ppm) | 1 (0.16 ps, -0.2 ppm) | loop bench: ten transistor cycles (schematic) and the settling run on the ring model |
-| Reference spur | at most -32 dBc | -57.8 dBc | -53.3 dBc | -56.5 dBc | loop bench, ten transistor cycles, schematic |
+| Closed loop locked at 500 MHz | 1 | 1 (settling spread 0.37 ps, -2.6 ppm) | 1 (0.85 ps, -3.8 ppm) | 1 (0.20 ps, -1.8 ppm) | loop bench: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
+| Reference spur | at most -32 dBc | -57.7 dBc | -53.7 dBc | -56.5 dBc | loop bench, ten transistor cycles, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 8.94 mW | 7.45 mW | 11.01 mW | loop bench, ten transistor cycles, schematic |
-| Model against transistors, phase step | at most 20% | 21.8% (missed) | 47.3% (missed) | 30.5% (missed) | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
+| Model against transistors, phase step | at most 20% | 20.1% (missed) | 48.9% (missed) | 18.0% | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
 | Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.45, 1.54 MHz | 1.94, 1.47, 0.86 MHz (650 MHz missed) | 3.70, 3.44, 3.11 MHz | blocks bench, model |
 | Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.51, 2.02 dB | 1.46, 1.73, 2.53 dB | 1.49, 1.54, 1.63 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 12.25 µs | 11.83 µs | 13.11 µs | blocks bench, model with the controller through d_cosim |
@@ -51,6 +51,8 @@ names another run.
 | Logic bench failures | 0 | 0 of 37 cases | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
+| Controller holds lock in the transistor cycles (own row) | 1 | 1 | 1 | 1 | loop bench, ten transistor cycles with the controller through d_cosim, schematic |
+| Helper pump dead zone, shorter and longer side (own rows) | 2.5 to 6 ns | 3.55 and 3.61 ns | 4.08 and 4.12 ns | 3.08 and 3.15 ns | blocks bench, schematic |
 | Pulses after start-up (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, bands 31, 0 and 63, nominal and 3 mismatch samples |
 | LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | -83.8 ps to 117.2 ps over all corners (missed) | | | `make sweeps`, trim bench, schematic |
 | LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | -5.4 (missed) and 22.5 ps | | | `make sweeps`, tracking bench, schematic |
@@ -75,7 +77,7 @@ right sign (vtune moves the way the start error asks and the error ends nearer t
 holds lock through the transistor cycles, with no pump pulse inside the dead zone and an exact count in the window
 that ends there. Spur, power and the LO gaps come from the transistor cycles. At trim 20 the four LO gaps are about 30
 to 35 ps at tt, overlaps of 52 to 58 ps at ss_hot and 96 to 100 ps at ff_cold, since the trim that the controller's
-search would choose differs by corner. `doc/plots/lock.png` shows both runs at tt. The settling run keeps the
+search would choose differs by corner. `doc/plots/lock.png` shows both runs at tt from the rehearsal at 8ca8a7f. The settling run keeps the
 testbench's preset levels.
 
 The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
@@ -174,11 +176,11 @@ each open item in `signoff/pending`.
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
-The last rehearsal, at 3c1d055 on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` after 50 minutes on
-8 cores and spent 184.3 CPU-minutes, inside the 200 that CI may spend: loop 64.1, blocks 38.7 (with the filter fault's
-rerun), tuning 31.1, start-up 19.0 (with the fire latch fault's rerun), trim 15.8, quadrature 14.3, logic and reset 0.5.
-The rehearsal before it, at 62c9868, spent 224.0 CPU-minutes. It differed in running signoff's default of eight
-benches at a time and in one more start run of the loop bench at tt and ss_hot.
+The last rehearsal, at 8ca8a7f on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` after 43 minutes on 8
+cores and spent 164.4 CPU-minutes, inside the 200 that CI may spend: loop 61.0, blocks 37.4 (with the filter fault's
+rerun), tuning 20.2, start-up 18.3 (with the fire latch fault's rerun), trim 14.0, quadrature 12.2, logic and reset
+0.6. The rehearsal before it, at 3c1d055, spent 184.3 CPU-minutes with the tuning bench before its cut (31.1 minutes)
+and without the controller in the loop bench.
 
 ## Blocks
 

@@ -25,3 +25,7 @@ time point about a fifth cheaper. At a431c50 it took 466, 298 and 370 CPU-second
 beside it on the same models and cells, took 620, 410 and 482. The same run of the bench before it took from 482 to
 881 CPU-seconds at ff_cold with the load of the machine, so only runs side by side compare two benches, and at the
 load of the rehearsal at 3c1d055 (739 CPU-seconds at tt) the cut bench would take about 555 CPU-seconds at tt.
+
+The rehearsal at 8ca8a7f, with the cut tuning bench and the controller in the loop bench's transistor runs, spent
+164.4 CPU-minutes, and the tuning bench took 438, 309 and 462 CPU-seconds at tt, ss_hot and ff_cold, inside the 480 a
+corner of the plan.

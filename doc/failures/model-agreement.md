@@ -25,5 +25,6 @@ sampler's zero seen through the ring's own tap edge and its kickback into tap 0,
 sources of the ring model carry. The transistor run's vtune also carries about 1 mV of ripple at the ring frequency
 (`doc/plots/lock.png`), drawn by the ring's own vtune devices, where the model's vtune input draws nothing. In the CI
 rehearsals the figure was 29.0%, 49.0% and 27.2% at 62c9868, and 21.8%, 47.3% and 30.5% at 3c1d055 (tt, ss_hot,
-ff_cold), where the start guesses changed the first errors by a few picoseconds. The row stays in
+ff_cold), where the start guesses changed the first errors by a few picoseconds, and 20.1%, 48.9% and 18.0% at
+8ca8a7f, with the controller in the transistor cycles and the pump's longer dead zone. The row stays in
 `signoff/pending` with these figures.
