@@ -77,8 +77,8 @@ right sign (vtune moves the way the start error asks and the error ends nearer t
 holds lock through the transistor cycles, with no pump pulse inside the dead zone and an exact count in the window
 that ends there. Spur, power and the LO gaps come from the transistor cycles. At trim 20 the four LO gaps are about 30
 to 35 ps at tt, overlaps of 52 to 58 ps at ss_hot and 96 to 100 ps at ff_cold, since the trim that the controller's
-search would choose differs by corner. `doc/plots/lock.png` shows both runs at tt from the rehearsal at 8ca8a7f. The settling run keeps the
-testbench's preset levels.
+search would choose differs by corner. `doc/plots/lock.png` shows both runs at tt from the rehearsal at 8ca8a7f. The
+settling run keeps the testbench's preset levels.
 
 The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
 and transconductance, the pump's charge against phase offset and the filter, and fits the loop model (the guide Loop
