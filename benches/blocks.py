@@ -277,7 +277,7 @@ XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 Vtap tap_src 0 PULSE(0 {{vdd}} 1n {rise:.4g} {fall:.4g} {high:.4g} {period:.6g})
 Rtap tap_src tap0 100
 Xtaps tap0 0 0 0 0 0 0 0 0 0 0 0 lo_tap0 lo_tap1 lo_tap2 lo_tap3 sample_out div_out vdd 0 tap_buffers
-Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 lo0 lo1 lo2 lo3 vdd 0 lo_buffers
+Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 trim0 trim1 trim2 trim3 trim4 trim5 lo0 lo1 lo2 lo3 vdd 0 lo_buffers
 XCl0 lo0 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCl1 lo1 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCl2 lo2 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9

@@ -87,10 +87,18 @@ XMNs11 tap11 drive11 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMPs11 tap11 drive11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Cring11 tap11 0 8f
 
+* LO trim code 0
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim4 trim4 0 0
+Vtrim5 trim5 0 0
+
 * blocks under test
 Xtap tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 lo_tap0 lo_tap1 lo_tap2 lo_tap3
 + sample_out div_out vdd_tap 0 tap_buffers
-Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 lo0 lo1 lo2 lo3 vdd_lo 0 lo_buffers
+Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 trim0 trim1 trim2 trim3 trim4 trim5 lo0 lo1 lo2 lo3 vdd_lo 0 lo_buffers
 Xdet lo0 lo1 lo2 lo3 gap_short vdd_det 0 gap_detector
 
 * mixer, sampler and divider loads

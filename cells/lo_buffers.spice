@@ -1,6 +1,6 @@
 * LO buffers
 
-.subckt lo_buffers lo_tap0 lo_tap1 lo_tap2 lo_tap3 lo0 lo1 lo2 lo3 vdd vss
+.subckt lo_buffers lo_tap0 lo_tap1 lo_tap2 lo_tap3 trim0 trim1 trim2 trim3 trim4 trim5 lo0 lo1 lo2 lo3 vdd vss
 
 * LO0 chain, tapered by about 4
 * first stage, small to spare the tap inverter

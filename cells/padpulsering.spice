@@ -6,10 +6,10 @@
 
 * oscillator and its taps
 Xring tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 vtune
-+ band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 fb fb_b idle_b fire vdd vss pulse_ring
++ band0 band1 band2 band3 band4 band5 fb fb_b idle_b fire vdd vss pulse_ring
 Xtaps tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 lo_tap0 lo_tap1 lo_tap2 lo_tap3
 + sample_out div_out vdd vss tap_buffers
-Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 lo0 lo1 lo2 lo3 vdd vss lo_buffers
+Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 trim0 trim1 trim2 trim3 trim4 trim5 lo0 lo1 lo2 lo3 vdd vss lo_buffers
 Xgap lo0 lo1 lo2 lo3 gap_short vdd vss gap_detector
 
 * reference and sampling loop

@@ -1,7 +1,6 @@
 * Pulse gate
 
-.subckt pulse_gate in out crit reset fire fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5
-+ trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+.subckt pulse_gate in out crit reset fire fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss
 
 * evaluate stack, foot cut by the reset
 XMin crit in foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -32,28 +31,14 @@ XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 * crit wire and bank line, about 20 um of met1
 Ccrit crit vss 5f
 
-* reset, a NOR of the next gate's output and idle
-* The next gate's rising output starts the reset, so the width is one stage delay plus the reset path and
-* follows the band, vtune and the corner. The reset ends when the next gate's pulse ends.
+* reset, a NOR of a downstream gate's output and idle
+* The output of the gate three stages on starts the reset, so the width is a quarter period plus the reset
+* path and follows the band, vtune and the corner. The reset ends when that gate's pulse ends.
 XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrnb rst idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * idle device wide, so the reset recovers before the next pulse on the fastest band
 XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* trim, gate capacitors on the reset node switched to ground at source and drain
-XSt0 t0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCt0 t0 rst t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSt1 t1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
-XCt1 t1 rst t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
-XSt2 t2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
-XCt2 t2 rst t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
-XSt3 t3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
-XCt3 t3 rst t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
-XSt4 t4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
-XCt4 t4 rst t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
-XSt5 t5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
-XCt5 t5 rst t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
 
 * feedback gate, minimum size for a few kohm
 XMfn out fb crit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

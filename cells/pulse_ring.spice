@@ -1,6 +1,6 @@
 * Pulse ring
 
-.subckt pulse_ring tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 vtune band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 fb fb_b idle_b fire vdd vss
+.subckt pulse_ring tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 vtune band0 band1 band2 band3 band4 band5 fb fb_b idle_b fire vdd vss
 
 * fire latch, set by tap 0 while fire is high
 * Gate 0's own output ends the fire pulse, so a held fire launches one pulse at any band.
@@ -72,18 +72,18 @@ XMbp5 band_b5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3
 Cvt vtune vss 60f
 
 * twelve gates, fire only on gate 0
-Xg0 tap11 tap0 crit0 tap1 fire_pulse fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg1 tap0 tap1 crit1 tap2 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg2 tap1 tap2 crit2 tap3 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg3 tap2 tap3 crit3 tap4 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg4 tap3 tap4 crit4 tap5 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg5 tap4 tap5 crit5 tap6 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg6 tap5 tap6 crit6 tap7 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg7 tap6 tap7 crit7 tap8 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg8 tap7 tap8 crit8 tap9 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg9 tap8 tap9 crit9 tap10 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg10 tap9 tap10 crit10 tap11 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
-Xg11 tap10 tap11 crit11 tap0 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 trim0 trim1 trim2 trim3 trim4 trim5 vdd vss pulse_gate
+Xg0 tap11 tap0 crit0 tap3 fire_pulse fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg1 tap0 tap1 crit1 tap4 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg2 tap1 tap2 crit2 tap5 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg3 tap2 tap3 crit3 tap6 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg4 tap3 tap4 crit4 tap7 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg5 tap4 tap5 crit5 tap8 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg6 tap5 tap6 crit6 tap9 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg7 tap6 tap7 crit7 tap10 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg8 tap7 tap8 crit8 tap11 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg9 tap8 tap9 crit9 tap0 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg10 tap9 tap10 crit10 tap1 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
+Xg11 tap10 tap11 crit11 tap2 vss fb fb_b idle vtune band_b0 band_b1 band_b2 band_b3 band_b4 band_b5 vdd vss pulse_gate
 
 * wire between gates, about 30 um of met1
 Cw0 tap0 vss 3f
@@ -99,17 +99,17 @@ Cw9 tap9 vss 3f
 Cw10 tap10 vss 3f
 Cw11 tap11 vss 3f
 
-* reset wire from each tap back one gate, about 30 um of met1
-Cr0 tap0 vss 3f
-Cr1 tap1 vss 3f
-Cr2 tap2 vss 3f
-Cr3 tap3 vss 3f
-Cr4 tap4 vss 3f
-Cr5 tap5 vss 3f
-Cr6 tap6 vss 3f
-Cr7 tap7 vss 3f
-Cr8 tap8 vss 3f
-Cr9 tap9 vss 3f
-Cr10 tap10 vss 3f
-Cr11 tap11 vss 3f
+* reset wire from each tap back three gates, about 90 um of met1
+Cr0 tap0 vss 9f
+Cr1 tap1 vss 9f
+Cr2 tap2 vss 9f
+Cr3 tap3 vss 9f
+Cr4 tap4 vss 9f
+Cr5 tap5 vss 9f
+Cr6 tap6 vss 9f
+Cr7 tap7 vss 9f
+Cr8 tap8 vss 9f
+Cr9 tap9 vss 9f
+Cr10 tap10 vss 9f
+Cr11 tap11 vss 9f
 .ends

@@ -42,11 +42,11 @@ Bout out vss V = v(state,vss)
 * Pulse ring
 * A phase integrator: 1 nF takes 1 A per GHz, so v(phase) counts ring cycles since fire.
 * Tap k rises at phase k/12 + 1/24 (mod 1) and stays high a quarter cycle.
-* fb, fb_b, idle_b and trim are not modelled: the ring holds no idle state and its pulse width is a
+* fb, fb_b and idle_b are not modelled: the ring holds no idle state and its pulse width is a
 * fixed quarter period.
 
 .subckt pulse_ring_bhv tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 vtune
-+ band0 band1 band2 band3 band4 band5 trim0 trim1 trim2 trim3 trim4 trim5 fb fb_b idle_b fire vdd vss
++ band0 band1 band2 band3 band4 band5 fb fb_b idle_b fire vdd vss
 .param f0=0.96 band_step=0.041 tuning_gain=0.2 vtune_center=0.9 edge=23p
 
 * quarter-period pulse of a tap, x in cycles from its rising edge, edges of about 2.2*edge
@@ -115,7 +115,8 @@ Xdivider tap6 div_out vdd vss slew_buffer slew=30e9 invert=0
 
 * LO buffers
 
-.subckt lo_buffers_bhv lo_tap0 lo_tap1 lo_tap2 lo_tap3 lo0 lo1 lo2 lo3 vdd vss
+* The trim is not modelled: each phase is its tap's quarter-period pulse.
+.subckt lo_buffers_bhv lo_tap0 lo_tap1 lo_tap2 lo_tap3 trim0 trim1 trim2 trim3 trim4 trim5 lo0 lo1 lo2 lo3 vdd vss
 Xlo0 lo_tap0 lo0 vdd vss slew_buffer slew=30e9 invert=1
 Xlo1 lo_tap1 lo1 vdd vss slew_buffer slew=30e9 invert=1
 Xlo2 lo_tap2 lo2 vdd vss slew_buffer slew=30e9 invert=1

@@ -50,11 +50,11 @@ Vn_high n_high 0 {vdd}
 
 * ring and its buffers
 Xring tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 vtune
-+ band_low band_high band_high band_low band_high band_low trim trim trim trim trim trim fb fb_b idle_b fire vdd 0
++ band_low band_high band_high band_low band_high band_low fb fb_b idle_b fire vdd 0
 + pulse_ring_bhv
 Xtaps tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + lo_tap0 lo_tap1 lo_tap2 lo_tap3 sample_out div_out vdd 0 tap_buffers_bhv
-Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 lo0 lo1 lo2 lo3 vdd 0 lo_buffers_bhv
+Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 trim trim trim trim trim trim lo0 lo1 lo2 lo3 vdd 0 lo_buffers_bhv
 Clo0 lo0 0 100f
 Clo1 lo1 0 100f
 Clo2 lo2 0 100f
