@@ -1,0 +1,666 @@
+"""Pulse gate layout"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "pulse_gate.spice"
+BUILD = ROOT / "build" / "layout"
+PDK = Path("/opt/pdk") / "sky130A"
+MAGICRC = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
+CELL = "pulse_gate"
+
+# All lengths in um, on Magic's 5 nm grid.
+GRID = 0.005
+FINGER_MAX = 3.5            # widest finger, sets the row height
+FINGERS_MAX = 16            # a longer switch is split into pieces
+CONTACT_GAP = 0.33          # contact 0.17 plus 0.08 to the gate on each side
+SLOT_GAP = 0.5              # between device slots
+STUB = 0.26                 # met2 stub and via1 width
+STUB_PITCH = 0.42
+TRACK = 0.26                # met1 track height
+TRACK_PITCH = 0.6
+CHANNEL_MARGIN = 0.5
+RAIL = 0.5                  # tap rail height
+
+# Bank: 2 um MIM units, 0.84 um apart, eight rows; bit 5 takes four columns, bit 4 two, bit 3 one,
+# and bits 2, 1 and 0 share the last column.
+MIM = 2.0
+MIM_PITCH = MIM + 0.84
+MIM_ROWS = 8
+MIM_PLACES = {5: [(c, r) for c in range(4) for r in range(8)],
+              4: [(c, r) for c in (4, 5) for r in range(8)],
+              3: [(6, r) for r in range(8)],
+              2: [(7, r) for r in range(4)],
+              1: [(7, 4), (7, 5)],
+              0: [(7, 6)]}
+
+# Reset wire: three met3 passes of one cell width, the run back three gate pitches.
+RESET_PASSES = 3
+RESET_WIDTH = 0.3
+RESET_SPACE = 1.2
+
+# Row of each device, left to right; a device not named here goes at the end of its type's row.
+ROWS = {
+    "nmos": ["XMin", "XMtin", "XMtune", "XMfoot", "XMfire", "XMkn", "XMon", "XMfn", "XMrna", "XMrnb"],
+    "pmos": ["XMtp", "XMrst", "XMkeep", "XMop", "XMfp", "XMrpb", "XMrpa"],
+    "switch_a": ["XSb0", "XSb1", "XSb2", "XSb3", "XSb4"],
+    "switch_b": ["XSb5"],
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# schematic
+
+def parse_schematic(path):
+    """Devices of the gate's subcircuit: MOS and MIM instances with their nets and sizes."""
+    text = path.read_text()
+    match = re.search(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", text, re.M | re.S)
+    if not match or match.group(1) != CELL:
+        raise LayoutError(f"{path}: no .subckt {CELL}")
+    ports = match.group(2).split()
+    mos, caps, others = [], [], []
+    for raw in match.group(3).splitlines():
+        line = raw.split("*")[0].strip() if not raw.lstrip().startswith("*") else ""
+        if not line:
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0].upper() == "X" and "fet" in nodes[-1]:
+            drain, gate, source, bulk, model = nodes[:5]
+            mos.append({"name": words[0], "d": drain, "g": gate, "s": source, "b": bulk, "model": model,
+                        "w": float(params["w"]), "l": float(params["l"]), "m": int(params.get("m", 1))})
+        elif words[0][0].upper() == "X" and "cap_mim" in nodes[-1]:
+            caps.append({"name": words[0], "top": nodes[0], "bottom": nodes[1], "model": nodes[2],
+                         "w": float(params["w"]), "l": float(params["l"]), "m": int(params.get("m", 1))})
+        else:
+            others.append(words[0])
+    return ports, mos, caps, others
+
+
+# drawing primitives
+
+class Drawing:
+    def __init__(self):
+        self.rects = []
+        self.labels = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        if x2 - x1 < GRID / 2 or y2 - y1 < GRID / 2:
+            raise LayoutError(f"empty {layer} rectangle at {x1} {y1}")
+        self.rects.append((layer, x1, y1, x2, y2))
+
+    def via1(self, x, y):
+        self.rect("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+    def label(self, net, layer, x, y):
+        self.labels.append((net, layer, snap(x), snap(y)))
+
+    def tcl(self):
+        lines = []
+        for layer, x1, y1, x2, y2 in self.rects:
+            lines.append(f"box {x1:.3f}um {y1:.3f}um {x2:.3f}um {y2:.3f}um")
+            lines.append(f"paint {layer}")
+        return lines
+
+
+# devices
+
+class Device:
+    """One MOS device drawn as fingers: gate bar on one side, source bar on the other, drains joined on met2.
+
+    Local coordinates have strip 0 at x = 0 and the diffusion from y = 0 to y = finger width, with the gate bar
+    above; a mirrored device is flipped in y, so its gate bar lies below.
+    """
+
+    def __init__(self, name, kind, model, d, g, s, w, l, fingers):
+        self.name, self.kind, self.model = name, kind, model
+        self.d, self.g, self.s = d, g, s
+        self.l = l
+        self.nf = fingers
+        self.wf = snap(w / fingers)
+        self.pitch = snap(l + CONTACT_GAP)
+        self.strips = [i * self.pitch for i in range(fingers + 1)]
+        self.fingers = [x + CONTACT_GAP / 2 + l / 2 for x in self.strips[:-1]]
+        self.s_strips = self.strips[0::2]
+        self.d_strips = self.strips[1::2]
+        self.diff = (-0.145, self.strips[-1] + 0.145)
+        self.s_bar = (-0.115 - 0.75, max(self.s_strips) + 0.115)
+        self.d_bar = (min(self.d_strips) - 0.16, self.diff[1] + 0.6)
+        self.left = self.s_bar[0]
+        self.right = self.d_bar[1]
+        self.width = self.right - self.left
+        self.origin = (0.0, 0.0)
+        self.mirror = False
+
+    def place(self, x_left, y_base, mirror):
+        self.origin = (x_left - self.left, y_base)
+        self.mirror = mirror
+
+    def to_global(self, x, y):
+        return self.origin[0] + x, self.origin[1] + (-y if self.mirror else y)
+
+    def grect(self, drawing, layer, x1, y1, x2, y2):
+        gx1, gy1 = self.to_global(x1, y1)
+        gx2, gy2 = self.to_global(x2, y2)
+        drawing.rect(layer, gx1, gy1, gx2, gy2)
+
+    @property
+    def top(self):
+        """Extent on the gate side, in local y."""
+        return self.wf + 0.55
+
+    def draw(self, drawing):
+        n = self.kind == "nmos"
+        diff, contact = ("ndiff", "ndiffc") if n else ("pdiff", "pdiffc")
+        wf = self.wf
+
+        # diffusion, fingers, gate bar
+        self.grect(drawing, diff, self.diff[0], 0, self.diff[1], wf)
+        for xf in self.fingers:
+            self.grect(drawing, "poly", xf - self.l / 2, -0.13, xf + self.l / 2, wf + 0.22)
+        self.grect(drawing, "poly", self.fingers[0] - 0.14, wf + 0.22, self.fingers[-1] + 0.14, wf + 0.55)
+        if "lvt" in self.model:
+            for xf in self.fingers:
+                self.grect(drawing, "nmoslvt" if n else "pmoslvt", xf - self.l / 2, 0, xf + self.l / 2, wf)
+
+        # gate contacts and their met1 bar
+        for xf in self.fingers:
+            self.grect(drawing, "pc", xf - 0.085, wf + 0.30, xf + 0.085, wf + 0.47)
+            self.grect(drawing, "viali", xf - 0.085, wf + 0.30, xf + 0.085, wf + 0.47)
+        self.grect(drawing, "locali", self.fingers[0] - 0.165, wf + 0.30, self.fingers[-1] + 0.165, wf + 0.47)
+        self.grect(drawing, "metal1", self.left, wf + 0.27, self.right, wf + 0.50)
+
+        # source and drain strips
+        for x in self.strips:
+            self.grect(drawing, contact, x - 0.085, 0.06, x + 0.085, wf - 0.06)
+            self.grect(drawing, "locali", x - 0.085, -0.02, x + 0.085, wf + 0.02)
+            self.grect(drawing, "viali", x - 0.085, 0.06, x + 0.085, wf - 0.06)
+        for x in self.s_strips:
+            self.grect(drawing, "metal1", x - 0.115, -0.49, x + 0.115, wf)
+        for x in self.d_strips:
+            self.grect(drawing, "metal1", x - 0.115, 0, x + 0.115, wf)
+
+        # source bar on met1, drains joined on met2
+        self.grect(drawing, "metal1", self.s_bar[0], -0.49, self.s_bar[1], -0.17)
+        ym = wf / 2
+        for x in self.d_strips:
+            self.grect(drawing, "metal1", x - 0.13, ym - 0.16, x + 0.13, ym + 0.16)
+            self.grect(drawing, "via1", x - 0.13, ym - 0.13, x + 0.13, ym + 0.13)
+        self.grect(drawing, "metal2", self.d_bar[0], ym - 0.13, self.d_bar[1], ym + 0.13)
+
+    def terminals(self):
+        """Each terminal's net, side (+1 gate side, -1 bar side), allowed local x range and local y of its pad."""
+        wf = self.wf
+        out = [("g", self.g, +1, (self.left + 0.16, self.right - 0.16), wf + 0.385)]
+        out.append(("d", self.d, +1, (self.d_strips[0], self.d_bar[1] - 0.16), wf / 2))
+        out.append(("d", self.d, -1, (self.d_strips[0], self.d_bar[1] - 0.16), wf / 2))
+        out.append(("s", self.s, -1, (self.s_bar[0] + 0.16, self.s_bar[1] - 0.16), -0.33))
+        out.append(("s", self.s, +1, (self.s_bar[0] + 0.16, -0.40), -0.33))
+        return out
+
+
+def build_devices(mos):
+    devices = {}
+    for item in mos:
+        kind = "nmos" if "nfet" in item["model"] else "pmos"
+        if item["m"] > 1:
+            pieces = math.ceil(item["m"] / FINGERS_MAX)
+            counts = [item["m"] // pieces + (1 if k < item["m"] % pieces else 0) for k in range(pieces)]
+            parts = [(f"{item['name']}_{k}", count * item["w"], count) for k, count in enumerate(counts)]
+        else:
+            nf = max(1, math.ceil(item["w"] / FINGER_MAX - 1e-9))
+            parts = [(item["name"], item["w"], nf)]
+        devices[item["name"]] = [Device(name, kind, item["model"], item["d"], item["g"], item["s"], w, item["l"], nf)
+                                 for name, w, nf in parts]
+    return devices
+
+
+# routing
+
+class Channel:
+    """A horizontal channel: met1 tracks, one net each, reached by met2 stubs at distinct x."""
+
+    def __init__(self, name):
+        self.name = name
+        self.stubs = []          # (net, x range, pad y, pad via needed)
+        self.fixed = []          # (net, x) feedthroughs and ports at fixed x
+        self.reserved = []       # x taken by a line that only passes
+        self.rails = {}          # net -> y of a tap rail at the channel's edge
+        self.extend = {}         # net -> x that its track must reach
+        self.y0 = self.y1 = 0.0
+
+    def assign_x(self):
+        taken = list(self.reserved) + [x for _, x in self.fixed]
+        placed = []
+        for net, (low, high), pad_y, via in sorted(self.stubs, key=lambda stub: stub[1][1]):
+            x = low
+            moved = True
+            while moved:
+                moved = False
+                for other in taken:
+                    if abs(x - other) < STUB_PITCH - 1e-6:
+                        x = other + STUB_PITCH
+                        moved = True
+            if x > high + 1e-6:
+                raise LayoutError(f"channel {self.name}: no room for a stub of {net} in {low:.2f} to {high:.2f}")
+            taken.append(x)
+            placed.append((net, snap(x), pad_y, via))
+        return placed
+
+    def nets(self, placed):
+        spans = {}
+        for net, x, _, _ in placed:
+            spans.setdefault(net, []).append(x)
+        for net, x in self.fixed:
+            spans.setdefault(net, []).append(x)
+        for net, x in self.extend.items():
+            spans.setdefault(net, []).append(x)
+        return {net: (min(xs), max(xs)) for net, xs in spans.items()}
+
+    def tracks(self, spans):
+        """Left-edge track assignment; a rail net uses its rail."""
+        rows = []
+        assignment = {}
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+            if net in self.rails:
+                continue
+            for index, last in enumerate(rows):
+                if last < low - 0.8:
+                    rows[index] = high
+                    assignment[net] = index
+                    break
+            else:
+                assignment[net] = len(rows)
+                rows.append(high)
+        return assignment, len(rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(BUILD))
+    parser.add_argument("--no-magic", action="store_true")
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    ports, mos, caps, others = parse_schematic(SCHEMATIC)
+    devices = build_devices(mos)
+    drawing = Drawing()
+    layout = plan(ports, devices, caps, drawing)
+    tcl = out / f"{CELL}.tcl"
+    tcl.write_text("\n".join(layout["tcl"]) + "\n")
+    print(f"{len(drawing.rects)} rectangles, cell {layout['width']:.2f} x {layout['height']:.2f} um, "
+          f"{layout['width'] * layout['height']:.0f} um2")
+    if others:
+        print("not drawn, wire estimates that the layout replaces: " + ", ".join(others))
+    (out / "rects.txt").write_text("\n".join(" ".join(str(v) for v in r) for r in drawing.rects) + "\n")
+    (out / "area.txt").write_text(f"{layout['width']:.3f} {layout['height']:.3f}\n")
+    if args.no_magic:
+        return
+    run_magic(tcl, out)
+
+
+def plan(ports, devices, caps, drawing):
+    rows = {}
+    for row, names in ROWS.items():
+        rows[row] = [piece for name in names if name in devices for piece in devices[name]]
+    named = {name for names in ROWS.values() for name in names}
+    for name, pieces in devices.items():
+        if name not in named:
+            kind = pieces[0].kind
+            rows["nmos" if kind == "nmos" else ("switch_a" if name.startswith("XSb") else "pmos")] += pieces
+    missing = [name for names in ROWS.values() for name in names if name not in devices]
+    if missing:
+        print("placement names devices that the schematic no longer has: " + ", ".join(missing))
+
+    x_start = 2.0
+
+    # rows left to right
+    for row, pieces in rows.items():
+        x = x_start
+        for device in pieces:
+            device.row = row
+            device.x_left = x
+            x += device.width + SLOT_GAP
+    row_right = {row: (max(d.x_left + d.width for d in pieces) if pieces else x_start) for row, pieces in rows.items()}
+
+    # channels from the bottom: C0 rail vss, nmos, C1, pmos, C2 rail vdd, C3, switch_a, C4, switch_b, C5, bank
+    channels = {name: Channel(name) for name in ("C0", "C1", "C2", "C3", "C4", "C5")}
+    sides = {"nmos": ("C1", "C0", False), "pmos": ("C1", "C2", True),
+             "switch_a": ("C3", "C4", True), "switch_b": ("C4", "C5", True)}
+    channels["C0"].rails["vss"] = None
+    channels["C2"].rails["vdd"] = None
+
+    # terminal sides: gate to the gate side; source to the bar side unless its net lives only on the gate side
+    gate_side_nets = {}
+    for row, pieces in rows.items():
+        for device in pieces:
+            gate_channel = sides[row][0]
+            gate_side_nets.setdefault(gate_channel, set()).add(device.g)
+    for row, pieces in rows.items():
+        gate_channel, bar_channel, mirror = sides[row]
+        for device in pieces:
+            for term, net, side, (low, high), pad_y in device.terminals():
+                channel = gate_channel if side > 0 else bar_channel
+                wanted = choose_side(row, term, net, device)
+                if term != "g" and side != wanted:
+                    continue
+                device.__dict__.setdefault("stubs", []).append((term, net, channel, (low, high), pad_y))
+                x0 = device.x_left - device.left
+                channels[channel].stubs.append((net, (x0 + low, x0 + high), (device, term, pad_y),
+                                                term in ("g", "s")))
+
+    # feedthroughs between channels, in the margin right of the rows they cross
+    cell_right_rows = max(row_right.values())
+    feeds = []
+    ft_x = {"right": max(row_right["nmos"], row_right["pmos"]) + 0.6}
+    feeds.append(("crit", "C1", "C3", ft_x["right"]))
+    feeds.append(("crit", "C3", "C4", max(ft_x["right"], row_right["switch_a"] + 0.6)))
+    out_feed_x = ft_x["right"] + STUB_PITCH
+    vss_feed_x = 0.8
+    bank_x0 = vss_feed_x + 1.16
+    drops = bank_drops(bank_x0)
+
+    # bits of the first switch row reach the bank past the second row, clear of the bank's drops
+    x = row_right["switch_b"] + 0.6
+    for bit in range(5):
+        while any(abs(x - xd) < STUB_PITCH for xd in drops.values()):
+            x += 0.1
+        feeds.append((f"x{bit}", "C4", "C5", x))
+        x += STUB_PITCH
+
+    order = ["C0", "C1", "C2", "C3", "C4", "C5"]
+    for net, low, high, xf in feeds:
+        channels[low].fixed.append((net, xf))
+        channels[high].fixed.append((net, xf))
+        for name in order[order.index(low) + 1:order.index(high)]:
+            channels[name].reserved.append(xf)
+    for name in order[1:]:
+        channels[name].reserved.append(vss_feed_x)
+    channels["C0"].fixed.append(("vss", vss_feed_x))
+    channels["C1"].fixed.append(("out", out_feed_x))
+    channels["C0"].reserved.append(out_feed_x)
+
+    # bank connection points in C5, below the bank
+    for bit, xd in drops.items():
+        channels["C5"].stubs.append((f"x{bit}", (xd, xd), ("bank", bit), False))
+
+    # ports at the cell's edges for the ring: in from the left, out and reset to the right
+    cell_width = snap(max(cell_right_rows, out_feed_x, max(xd for xd in drops.values()),
+                          bank_x0 + 8 * MIM_PITCH) + 1.0)
+    channels["C1"].extend["in"] = 0.3
+    channels["C1"].extend["out"] = cell_width - 0.3
+    channels["C1"].extend["reset"] = cell_width - 0.3
+
+    # stub positions and track counts
+    placed = {name: ch.assign_x() for name, ch in channels.items()}
+    spans = {name: ch.nets(placed[name]) for name, ch in channels.items()}
+    tracks = {name: ch.tracks(spans[name]) for name, ch in channels.items()}
+
+    # vertical plan
+    def row_height(pieces):
+        return max((d.wf for d in pieces), default=0.42)
+
+    def channel_height(name):
+        return 2 * CHANNEL_MARGIN + tracks[name][1] * TRACK_PITCH
+
+    y = 0.0
+    reset_bottom = y
+    y += RESET_PASSES * (RESET_WIDTH + RESET_SPACE) + 0.5
+    vss_rail = (y, y + RAIL)
+    y += RAIL
+    channels["C0"].y0, y = y, y + channel_height("C0") + 0.3
+    channels["C0"].y1 = y - 0.3
+    y_n = y + 0.49
+    y = y_n + row_height(rows["nmos"]) + 0.55 + 0.3
+    channels["C1"].y0, y = y, y + channel_height("C1")
+    channels["C1"].y1 = y
+    y += 0.3
+    y_p_gate = y
+    y_p = y + row_height(rows["pmos"]) + 0.55
+    y = y_p + 0.49 + 0.3
+    channels["C2"].y0, y = y, y + channel_height("C2")
+    channels["C2"].y1 = y
+    vdd_rail = (y, y + RAIL)
+    y += RAIL + 0.3
+    channels["C3"].y0, y = y, y + channel_height("C3")
+    channels["C3"].y1 = y
+    y += 0.3
+    y_sa = y + row_height(rows["switch_a"]) + 0.55
+    y = y_sa + 0.49 + 0.3
+    channels["C4"].y0, y = y, y + channel_height("C4")
+    channels["C4"].y1 = y
+    y += 0.3
+    y_sb = y + row_height(rows["switch_b"]) + 0.55
+    y = y_sb + 0.49 + 0.3
+    channels["C5"].y0, y = y, y + channel_height("C5")
+    channels["C5"].y1 = y
+    bank_y0 = y + 0.6 + 1.4 + 0.2
+    cell_height = snap(bank_y0 + MIM_ROWS * MIM_PITCH - 0.84 + 1.0)
+    channels["C0"].rails["vss"] = (vss_rail[0] + vss_rail[1]) / 2
+    channels["C2"].rails["vdd"] = (vdd_rail[0] + vdd_rail[1]) / 2
+
+    # place and draw the devices
+    bases = {"nmos": (y_n, False), "pmos": (y_p, True), "switch_a": (y_sa, True), "switch_b": (y_sb, True)}
+    for row, pieces in rows.items():
+        base, mirror = bases[row]
+        for device in pieces:
+            device.place(device.x_left, base, mirror)
+            device.draw(drawing)
+
+    # wells and tap rails
+    draw_rail(drawing, "psubdiff", "psubdiffcont", vss_rail, cell_width)
+    draw_rail(drawing, "nsubdiff", "nsubdiffcont", vdd_rail, cell_width)
+    nwell_low = y_p - row_height(rows["pmos"]) - 0.4
+    nwell_high = y_sb + 0.4
+    drawing.rect("nwell", -0.4, nwell_low, cell_width + 0.4, nwell_high)
+
+    # tracks and stubs
+    track_y = {}
+    for name, ch in channels.items():
+        assignment, count = tracks[name]
+        for net, index in assignment.items():
+            track_y[(name, net)] = ch.y0 + CHANNEL_MARGIN + TRACK_PITCH * index + TRACK / 2
+        for net, rail_y in ch.rails.items():
+            track_y[(name, net)] = rail_y
+        for net, (low, high) in spans[name].items():
+            if net in ch.rails:
+                continue
+            yt = track_y[(name, net)]
+            drawing.rect("metal1", low - 0.16, yt - TRACK / 2, high + 0.16, yt + TRACK / 2)
+        for net, x, pad, via in placed[name]:
+            yt = track_y[(name, net)]
+            if pad[0] == "bank":
+                pad_y = bank_y0 - 1.4 - 0.91
+                drawing.rect("metal2", x - STUB / 2, yt - 0.16, x + STUB / 2, pad_y)
+                drawing.rect("metal2", x - 0.2, pad_y - 0.2, x + 0.2, pad_y + 0.2)
+                drawing.via1(x, yt)
+                continue
+            device, term, local_y = pad
+            gx, gy = device.to_global(x - device.origin[0], local_y)
+            if via:
+                drawing.rect("metal1", x - 0.16, gy - 0.13, x + 0.16, gy + 0.13)
+                drawing.via1(x, gy)
+            drawing.rect("metal2", x - STUB / 2, min(gy, yt) - 0.16, x + STUB / 2, max(gy, yt) + 0.16)
+            drawing.via1(x, yt)
+
+    # feedthroughs
+    for net, low, high, xf in feeds:
+        y_low, y_high = track_y[(low, net)], track_y[(high, net)]
+        drawing.rect("metal2", xf - STUB / 2, y_low - 0.16, xf + STUB / 2, y_high + 0.16)
+        drawing.via1(xf, y_low)
+        drawing.via1(xf, y_high)
+
+    # bank, its bottom plate to vss down the left margin
+    sheet = draw_bank(drawing, bank_x0, bank_y0, drops)
+    vss_y = track_y[("C0", "vss")]
+    top_y = bank_y0 - 0.31
+    drawing.rect("metal2", vss_feed_x - STUB / 2, vss_y - 0.16, vss_feed_x + STUB / 2, top_y)
+    drawing.rect("metal2", vss_feed_x - 0.2, top_y - 0.2, vss_feed_x + 0.2, top_y + 0.2)
+    drawing.via1(vss_feed_x, vss_y)
+    drawing.rect("via2", vss_feed_x - 0.14, top_y - 0.14, vss_feed_x + 0.14, top_y + 0.14)
+
+    # reset wire: out down the right margin to three met3 passes below the vss rail
+    out_y = track_y[("C1", "out")]
+    pass_y = [reset_bottom + 0.4 + k * (RESET_WIDTH + RESET_SPACE) for k in range(RESET_PASSES)]
+    top_pass = pass_y[-1]
+    drawing.rect("metal2", out_feed_x - STUB / 2, top_pass, out_feed_x + STUB / 2, out_y + 0.16)
+    drawing.rect("metal2", out_feed_x - 0.2, top_pass - 0.2, out_feed_x + 0.2, top_pass + 0.2)
+    drawing.via1(out_feed_x, out_y)
+    drawing.rect("via2", out_feed_x - 0.14, top_pass - 0.14, out_feed_x + 0.14, top_pass + 0.14)
+    ends = (0.4, cell_width - 0.4)
+    for k, yk in enumerate(reversed(pass_y)):
+        x_from = out_feed_x if k == 0 else ends[(k + 1) % 2]
+        x_to = ends[k % 2]
+        drawing.rect("metal3", min(x_from, x_to) - 0.2, yk - 0.2, max(x_from, x_to) + 0.2, yk + 0.2)
+        if k + 1 < RESET_PASSES:
+            y_next = list(reversed(pass_y))[k + 1]
+            drawing.rect("metal3", x_to - 0.2, y_next - 0.2, x_to + 0.2, yk + 0.2)
+
+    # port labels on their tracks
+    label_at = {"in": ("C1", 0.3), "out": ("C1", cell_width - 0.3), "reset": ("C1", cell_width - 0.3)}
+    for net in ports:
+        if net in label_at:
+            name, xl = label_at[net]
+            drawing.label(net, "metal1", xl, track_y[(name, net)])
+            continue
+        if net == "vss":
+            drawing.label(net, "metal1", 0.3, vss_y)
+            continue
+        if net == "vdd":
+            drawing.label(net, "metal1", 0.3, track_y[("C2", "vdd")])
+            continue
+        for name in order:
+            if net in spans[name] and (name, net) in track_y:
+                low, high = spans[name][net]
+                drawing.label(net, "metal1", (low + high) / 2 if low == high else low, track_y[(name, net)])
+                break
+        else:
+            raise LayoutError(f"port {net} reaches no track")
+
+    tcl = ["drc off", f"load {CELL} -force"] + drawing.tcl()
+    for index, (net, layer, x, y) in enumerate(drawing.labels, start=1):
+        tcl.append(f"box {x - 0.05:.3f}um {y - 0.05:.3f}um {x + 0.05:.3f}um {y + 0.05:.3f}um")
+        tcl.append(f"label {net} c {layer}")
+        tcl.append(f"port make {ports.index(net) + 1}")
+    return {"tcl": tcl, "width": cell_width, "height": cell_height, "devices": devices, "sheet": sheet}
+
+
+def choose_side(row, term, net, device):
+    """Side of a source or drain stub: +1 the gate side, -1 the bar side."""
+    bar_nets = {"nmos": {"vss", "foot", "tune"}, "pmos": {"vdd", "rp"}, "switch_a": set(), "switch_b": set()}
+    if row.startswith("switch"):
+        return -1 if net.startswith("x") else +1
+    if term == "s":
+        return -1 if net in bar_nets[row] else +1
+    return -1 if net in bar_nets[row] else +1
+
+
+def draw_rail(drawing, tap, contact, rail, width):
+    y0, y1 = rail
+    drawing.rect(tap, 0.0, y0, width, y1)
+    drawing.rect(contact, 0.2, y0 + 0.165, width - 0.2, y1 - 0.165)
+    drawing.rect("locali", 0.0, y0 + 0.085, width, y1 - 0.085)
+    drawing.rect("viali", 0.2, y0 + 0.165, width - 0.2, y1 - 0.165)
+    drawing.rect("metal1", 0.0, y0, width, y1)
+
+
+def bank_drops(x0):
+    """x of each bit's connection below the bank."""
+    col = lambda c: x0 + c * MIM_PITCH + MIM / 2
+    return {5: col(1.5), 4: col(4.5), 3: col(6), 2: col(7) - 0.4, 1: col(6) + MIM_PITCH / 2, 0: col(7) + 1.42}
+
+
+def draw_bank(drawing, x0, y0, drops):
+    """MIM units on one met3 bottom plate, top plates joined per bit on met4 and taken down at the drops."""
+    sheet = (x0 - 1.5, y0 - 0.5, x0 + 8 * MIM_PITCH - 0.84 + 0.5, y0 + MIM_ROWS * MIM_PITCH - 0.84 + 0.5)
+    drawing.rect("metal3", *sheet)
+    for bit, places in MIM_PLACES.items():
+        for c, r in places:
+            x, y = x0 + c * MIM_PITCH, y0 + r * MIM_PITCH
+            drawing.rect("mimcap", x, y, x + MIM, y + MIM)
+            drawing.rect("mimcapcontact", x + 0.2, y + 0.2, x + MIM - 0.2, y + MIM - 0.2)
+            drawing.rect("metal4", x + 0.15, y + 0.15, x + MIM - 0.15, y + MIM - 0.15)
+        columns = sorted({c for c, _ in places})
+        rows = sorted({r for _, r in places})
+        xa, xb = x0 + columns[0] * MIM_PITCH + 0.15, x0 + columns[-1] * MIM_PITCH + MIM - 0.15
+        ya, yb = y0 + rows[0] * MIM_PITCH + 0.15, y0 + rows[-1] * MIM_PITCH + MIM - 0.15
+        for c in columns:
+            drawing.rect("metal4", x0 + c * MIM_PITCH + 0.15, ya, x0 + c * MIM_PITCH + MIM - 0.15, yb)
+        drawing.rect("metal4", xa, ya, xb, ya + MIM - 0.3)
+
+        # drop to a met3 island 1.4 um below the units, via3 above, via2 below
+        xd = drops[bit]
+        island_top = y0 - 1.4
+        if rows[0] > 0:
+            # a bit above the bottom row runs down beside the column
+            drawing.rect("metal4", xd - 0.2, island_top - 0.5, xd + 0.2, ya + 0.5)
+            near = xa if xd < xa else xb
+            drawing.rect("metal4", min(xd - 0.2, near), ya, max(xd + 0.2, near), ya + 0.5)
+        else:
+            drawing.rect("metal4", xd - 0.2, island_top - 0.5, xd + 0.2, ya + 0.3)
+        drawing.rect("metal3", xd - 0.3, island_top - 1.2, xd + 0.3, island_top)
+        drawing.rect("via3", xd - 0.16, island_top - 0.46, xd + 0.16, island_top - 0.14)
+        drawing.rect("via2", xd - 0.14, island_top - 1.05 + 0.0, xd + 0.14, island_top - 0.77)
+    return sheet
+
+
+def run_magic(tcl, out):
+    """Draw in Magic, then DRC, extraction and GDS."""
+    script = out / "run_magic.tcl"
+    script.write_text("\n".join([
+        f"cd {out}",
+        f"source {tcl}",
+        "select top cell",
+        f"save {CELL}",
+        "drc on",
+        "drc style drc(full)",
+        "drc check",
+        "drc catchup",
+        "set count [drc listall count total]",
+        f"set f [open {out / 'drc.txt'} w]",
+        "puts $f \"count $count\"",
+        "foreach {why boxes} [drc listall why] { puts $f \"$why: [llength $boxes]\"; foreach b [lrange $boxes 0 3] {puts $f \"  $b\"} }",
+        "close $f",
+        "extract do local",
+        "extract no resistance",
+        "extract all",
+        "ext2spice lvs",
+        f"ext2spice -o {out / (CELL + '_lvs.spice')}",
+        "ext2spice lvs",
+        "ext2spice cthresh 0",
+        "ext2spice merge none",
+        f"ext2spice -o {out / (CELL + '_pex.spice')}",
+        f"gds write {out / (CELL + '.gds')}",
+        "quit -noprompt",
+    ]) + "\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                            cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=900)
+    (out / "magic.log").write_text(result.stdout + result.stderr)
+    drc = out / "drc.txt"
+    if result.returncode != 0 or not drc.is_file():
+        raise LayoutError(f"magic failed, see {out / 'magic.log'}")
+    print(drc.read_text().strip())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LayoutError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

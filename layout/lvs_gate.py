@@ -1,0 +1,52 @@
+"""Netgen LVS of the drawn pulse gate"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "pulse_gate.spice"
+BUILD = ROOT / "build" / "layout"
+SETUP = Path("/opt/pdk/sky130A/libs.tech/netgen/sky130A_setup.tcl")
+CELL = "pulse_gate"
+
+
+def schematic_without_wires(text):
+    """The schematic less its ideal wire capacitors, which the layout draws as wires."""
+    kept, dropped = [], []
+    for line in text.splitlines():
+        if re.match(r"^\s*C\w*\s", line, re.I):
+            dropped.append(line.split()[0])
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", dropped
+
+
+def main():
+    layout = BUILD / f"{CELL}_lvs.spice"
+    if not layout.is_file():
+        print(f"no extracted netlist {layout}; run layout/draw_gate.py first", file=sys.stderr)
+        sys.exit(1)
+    text, dropped = schematic_without_wires(SCHEMATIC.read_text())
+    source = BUILD / "schematic_lvs.spice"
+    source.write_text(text)
+    print("left out of the comparison, as wires in the layout: " + (", ".join(dropped) or "nothing"))
+    report = BUILD / "lvs.out"
+    result = subprocess.run(["netgen", "-batch", "lvs", f"{layout} {CELL}", f"{source} {CELL}", str(SETUP),
+                             str(report)], cwd=BUILD, capture_output=True, text=True, timeout=600)
+    (BUILD / "netgen.log").write_text(result.stdout + result.stderr)
+    if not report.is_file():
+        print("netgen wrote no report", file=sys.stderr)
+        sys.exit(1)
+    summary = report.read_text()
+    matched = "Netlists match uniquely" in summary or "Circuits match uniquely" in summary
+    for line in summary.splitlines():
+        if re.search(r"match|Number of devices|Number of nets|mismatch|do not match", line, re.I):
+            print(line.strip())
+    print(f"lvs = {'match' if matched else 'mismatch'}")
+    sys.exit(0 if matched else 1)
+
+
+if __name__ == "__main__":
+    main()
