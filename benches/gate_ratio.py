@@ -1,6 +1,7 @@
 """Ratio of the drawn pulse gate's stage delay to the schematic's, in a ring of twelve"""
 
 import argparse
+import hashlib
 import math
 import re
 import string
@@ -16,7 +17,7 @@ import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "padpulsering.limits.toml"
-EXTRACTED = ROOT / "build" / "layout" / "pulse_gate_pex.spice"
+LAYOUT = ROOT / "build" / "layout"
 BUILD = ROOT / "build" / "gate_ratio"
 PDK = Path("/opt/pdk/sky130A/libs.tech/combined")
 CELLS = ["tap_buffers", "lo_buffers"]
@@ -137,6 +138,21 @@ def extracted_gate(path, schematic_text):
     return text
 
 
+def drawn_schematic(layout, stale_ok=False):
+    """The schematic that the drawing was made from; it must still be the project's, unless told otherwise."""
+    path = Path(layout) / "pulse_gate_schematic.spice"
+    if not path.is_file():
+        raise measure.MeasureError(f"no copy of the drawn schematic at {path}; run layout/draw_gate.py first")
+    text = path.read_text()
+    current = (ROOT / "cells" / "pulse_gate.spice").read_text()
+    if text != current:
+        if not stale_ok:
+            raise measure.MeasureError("cells/pulse_gate.spice has changed since the drawing; run layout/draw_gate.py")
+        print("note: cells/pulse_gate.spice has changed since the drawing; the figures are for the drawn gate")
+    print(f"drawn_schematic_md5 = {hashlib.md5(text.encode()).hexdigest()}")
+    return text
+
+
 def corner_header(name):
     """Corner models as signoff includes them, from the corner table of the locked limits."""
     corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
@@ -195,7 +211,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--layout", default=str(LAYOUT), help="folder of the drawing script's output")
+    parser.add_argument("--stale-ok", action="store_true",
+                        help="measure the drawn gate even though cells/pulse_gate.spice has changed since")
     args = parser.parse_args()
+    layout = Path(args.layout)
 
     folder = BUILD / args.corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -203,10 +223,11 @@ def main():
     header = folder / "header.spice"
     header.write_text(header_text)
 
-    # the two gates and their rings
-    schematic_gate = ROOT / "cells" / "pulse_gate.spice"
+    # the two gates as drawn, and their rings
+    schematic_gate = folder / "pulse_gate_schematic.spice"
+    schematic_gate.write_text(drawn_schematic(layout, args.stale_ok))
     extracted = folder / "pulse_gate_extracted.spice"
-    extracted.write_text(extracted_gate(EXTRACTED, schematic_gate.read_text()))
+    extracted.write_text(extracted_gate(layout / "pulse_gate_pex.spice", schematic_gate.read_text()))
     bare_ring = folder / "pulse_ring_without_wires.spice"
     bare_ring.write_text(ring_without_wires((ROOT / "cells" / "pulse_ring.spice").read_text()))
     cases = {"schematic": (schematic_gate, ROOT / "cells" / "pulse_ring.spice"), "extracted": (extracted, bare_ring)}

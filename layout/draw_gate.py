@@ -21,7 +21,7 @@ FINGERS_MAX = 16            # a longer switch is split into pieces
 CONTACT_GAP = 0.33          # contact 0.17 plus 0.08 to the gate on each side
 SLOT_GAP = 0.5              # between device slots
 STUB = 0.26                 # met2 stub and via1 width
-STUB_PITCH = 0.42
+STUB_PITCH = 0.40
 TRACK = 0.26                # met1 track height
 TRACK_PITCH = 0.6
 CHANNEL_MARGIN = 0.5
@@ -45,9 +45,10 @@ RESET_WIDTH = 0.3
 RESET_SPACE = 1.2
 
 # Row of each device, left to right; a device not named here goes at the end of its type's row.
+# The devices on crit sit together at the left, under the feed to the switch rows, and the reset devices at the right.
 ROWS = {
-    "nmos": ["XMin", "XMtin", "XMtune", "XMfoot", "XMfire", "XMkn", "XMon", "XMfn", "XMrna", "XMrnb"],
-    "pmos": ["XMtp", "XMrst", "XMkeep", "XMop", "XMfp", "XMrpb", "XMrpa"],
+    "nmos": ["XMin", "XMtin", "XMfire", "XMkn", "XMon", "XMfn", "XMtune", "XMfoot", "XMrna", "XMrnb"],
+    "pmos": ["XMtp", "XMfp", "XMrst", "XMkeep", "XMop", "XMrpb", "XMrpa"],
     "switch_a": ["XSb0", "XSb1", "XSb2", "XSb3", "XSb4"],
     "switch_b": ["XSb5"],
 }
@@ -65,7 +66,7 @@ class LayoutError(RuntimeError):
 
 def parse_schematic(path):
     """Devices of the gate's subcircuit: MOS and MIM instances with their nets and sizes."""
-    text = path.read_text()
+    text = Path(path).read_text()
     match = re.search(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", text, re.M | re.S)
     if not match or match.group(1) != CELL:
         raise LayoutError(f"{path}: no .subckt {CELL}")
@@ -245,21 +246,28 @@ class Channel:
         self.y0 = self.y1 = 0.0
 
     def assign_x(self):
-        taken = list(self.reserved) + [x for _, x in self.fixed]
-        placed = []
-        for net, (low, high), pad_y, via in sorted(self.stubs, key=lambda stub: stub[1][1]):
-            x = low
-            moved = True
-            while moved:
-                moved = False
-                for other in taken:
-                    if abs(x - other) < STUB_PITCH - 1e-6:
-                        x = other + STUB_PITCH
-                        moved = True
-            if x > high + 1e-6:
+        """Stub positions at least a pitch apart, earliest deadline first along the channel."""
+        blocked = sorted(list(self.reserved) + [x for _, x in self.fixed])
+        pending = sorted(self.stubs, key=lambda stub: stub[1][0])
+        placed, position, ready = [], -1e9, []
+        while pending or ready:
+            if not ready:
+                position = max(position, pending[0][1][0])
+            while pending and pending[0][1][0] <= position + 1e-9:
+                ready.append(pending.pop(0))
+            ready.sort(key=lambda stub: stub[1][1])
+
+            # the next free place at or after position
+            clash = [x for x in blocked if abs(x - position) < STUB_PITCH - 1e-6]
+            if clash:
+                position = max(clash) + STUB_PITCH
+                continue
+            net, (low, high), pad_y, via = ready.pop(0)
+            if position > high + 1e-6:
                 raise LayoutError(f"channel {self.name}: no room for a stub of {net} in {low:.2f} to {high:.2f}")
-            taken.append(x)
-            placed.append((net, snap(x), pad_y, via))
+            placed.append((net, snap(position), pad_y, via))
+            blocked.append(position)
+            position += STUB_PITCH
         return placed
 
     def nets(self, placed):
@@ -293,19 +301,23 @@ class Channel:
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(BUILD))
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
     parser.add_argument("--no-magic", action="store_true")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    ports, mos, caps, others = parse_schematic(SCHEMATIC)
+    # the schematic as drawn, which the ratio bench simulates beside the extraction
+    schematic = Path(args.schematic)
+    (out / f"{CELL}_schematic.spice").write_text(schematic.read_text())
+    ports, mos, caps, others = parse_schematic(schematic)
     devices = build_devices(mos)
     drawing = Drawing()
     layout = plan(ports, devices, caps, drawing)
     tcl = out / f"{CELL}.tcl"
     tcl.write_text("\n".join(layout["tcl"]) + "\n")
-    print(f"{len(drawing.rects)} rectangles, cell {layout['width']:.2f} x {layout['height']:.2f} um, "
-          f"{layout['width'] * layout['height']:.0f} um2")
+    print(f"{len(drawing.rects)} rectangles, cell {layout['width']:.2f} x {layout['height']:.2f} um")
+    print(f"area_um2 = {layout['width'] * layout['height']:.0f}")
     if others:
         print("not drawn, wire estimates that the layout replaces: " + ", ".join(others))
     (out / "rects.txt").write_text("\n".join(" ".join(str(v) for v in r) for r in drawing.rects) + "\n")
@@ -341,8 +353,9 @@ def plan(ports, devices, caps, drawing):
 
     # channels from the bottom: C0 rail vss, nmos, C1, pmos, C2 rail vdd, C3, switch_a, C4, switch_b, C5, bank
     channels = {name: Channel(name) for name in ("C0", "C1", "C2", "C3", "C4", "C5")}
+    # Both switch rows face C4 with their gates and crit, so that crit has one track there.
     sides = {"nmos": ("C1", "C0", False), "pmos": ("C1", "C2", True),
-             "switch_a": ("C3", "C4", True), "switch_b": ("C4", "C5", True)}
+             "switch_a": ("C4", "C3", False), "switch_b": ("C4", "C5", True)}
     channels["C0"].rails["vss"] = None
     channels["C2"].rails["vdd"] = None
 
@@ -365,26 +378,36 @@ def plan(ports, devices, caps, drawing):
                 channels[channel].stubs.append((net, (x0 + low, x0 + high), (device, term, pad_y),
                                                 term in ("g", "s")))
 
-    # feedthroughs between channels, in the margin right of the rows they cross
+    # feedthroughs between the channels that a net reaches, crit in the left margin beside the vss line,
+    # the others in the right margin clear of the bank's drops
+    order = ["C0", "C1", "C2", "C3", "C4", "C5"]
     cell_right_rows = max(row_right.values())
-    feeds = []
-    ft_x = {"right": max(row_right["nmos"], row_right["pmos"]) + 0.6}
-    feeds.append(("crit", "C1", "C3", ft_x["right"]))
-    feeds.append(("crit", "C3", "C4", max(ft_x["right"], row_right["switch_a"] + 0.6)))
-    out_feed_x = ft_x["right"] + STUB_PITCH
     vss_feed_x = 0.8
+    out_feed_x = max(row_right["nmos"], row_right["pmos"]) + 0.6
     bank_x0 = vss_feed_x + 1.16
     drops = bank_drops(bank_x0)
+    reach = {}
+    for name, channel in channels.items():
+        for net, *_ in channel.stubs:
+            reach.setdefault(net, set()).add(name)
+    for bit in drops:
+        reach.setdefault(f"x{bit}", set()).add("C5")
+    feeds = []
+    x_right = max(row_right["pmos"], row_right["switch_a"], row_right["switch_b"]) + 0.6
+    for net in sorted(reach):
+        if net in ("vss", "vdd"):
+            continue
+        names = sorted(reach[net], key=order.index)
+        for low, high in zip(names, names[1:]):
+            if net == "crit" and (low, high) == ("C1", "C4"):
+                feeds.append((net, low, high, vss_feed_x + STUB_PITCH + 0.1))
+                continue
+            while any(abs(x_right - xd) < STUB_PITCH for xd in drops.values()) or \
+                    abs(x_right - out_feed_x) < STUB_PITCH:
+                x_right += 0.1
+            feeds.append((net, low, high, x_right))
+            x_right += STUB_PITCH
 
-    # bits of the first switch row reach the bank past the second row, clear of the bank's drops
-    x = row_right["switch_b"] + 0.6
-    for bit in range(5):
-        while any(abs(x - xd) < STUB_PITCH for xd in drops.values()):
-            x += 0.1
-        feeds.append((f"x{bit}", "C4", "C5", x))
-        x += STUB_PITCH
-
-    order = ["C0", "C1", "C2", "C3", "C4", "C5"]
     for net, low, high, xf in feeds:
         channels[low].fixed.append((net, xf))
         channels[high].fixed.append((net, xf))
@@ -402,6 +425,7 @@ def plan(ports, devices, caps, drawing):
 
     # ports at the cell's edges for the ring: in from the left, out and reset to the right
     cell_width = snap(max(cell_right_rows, out_feed_x, max(xd for xd in drops.values()),
+                          max((xf for *_, xf in feeds), default=0.0) + 0.5,
                           bank_x0 + 8 * MIM_PITCH) + 1.0)
     channels["C1"].extend["in"] = 0.3
     channels["C1"].extend["out"] = cell_width - 0.3
@@ -441,8 +465,8 @@ def plan(ports, devices, caps, drawing):
     channels["C3"].y0, y = y, y + channel_height("C3")
     channels["C3"].y1 = y
     y += 0.3
-    y_sa = y + row_height(rows["switch_a"]) + 0.55
-    y = y_sa + 0.49 + 0.3
+    y_sa = y + 0.49
+    y = y_sa + row_height(rows["switch_a"]) + 0.55 + 0.3
     channels["C4"].y0, y = y, y + channel_height("C4")
     channels["C4"].y1 = y
     y += 0.3
@@ -456,7 +480,7 @@ def plan(ports, devices, caps, drawing):
     channels["C2"].rails["vdd"] = (vdd_rail[0] + vdd_rail[1]) / 2
 
     # place and draw the devices
-    bases = {"nmos": (y_n, False), "pmos": (y_p, True), "switch_a": (y_sa, True), "switch_b": (y_sb, True)}
+    bases = {"nmos": (y_n, False), "pmos": (y_p, True), "switch_a": (y_sa, False), "switch_b": (y_sb, True)}
     for row, pieces in rows.items():
         base, mirror = bases[row]
         for device in pieces:
@@ -563,7 +587,8 @@ def plan(ports, devices, caps, drawing):
 
 def choose_side(row, term, net, device):
     """Side of a source or drain stub: +1 the gate side, -1 the bar side."""
-    bar_nets = {"nmos": {"vss", "foot", "tune"}, "pmos": {"vdd", "rp"}, "switch_a": set(), "switch_b": set()}
+    bar_nets = {"nmos": {"vss", "foot", "tune"}, "pmos": {"vdd", "rp"} | {f"x{bit}" for bit in range(6)},
+                "switch_a": set(), "switch_b": set()}
     if row.startswith("switch"):
         return -1 if net.startswith("x") else +1
     if term == "s":
@@ -622,6 +647,9 @@ def draw_bank(drawing, x0, y0, drops):
 
 def run_magic(tcl, out):
     """Draw in Magic, then DRC, extraction and GDS."""
+    # Magic would load an earlier drawing of the cell and paint over it.
+    for old in [out / f"{CELL}.mag", out / f"{CELL}.ext", out / "drc.txt"]:
+        old.unlink(missing_ok=True)
     script = out / "run_magic.tcl"
     script.write_text("\n".join([
         f"cd {out}",
@@ -655,7 +683,17 @@ def run_magic(tcl, out):
     drc = out / "drc.txt"
     if result.returncode != 0 or not drc.is_file():
         raise LayoutError(f"magic failed, see {out / 'magic.log'}")
-    print(drc.read_text().strip())
+    report = drc.read_text()
+    match = re.match(r"count (\d+)", report)
+    if not match:
+        raise LayoutError(f"unreadable DRC report {drc}")
+    print(f"drc_errors = {match.group(1)}")
+    if int(match.group(1)):
+        print(report.strip())
+        raise LayoutError("the drawn gate has DRC errors")
+    for name in (f"{CELL}_lvs.spice", f"{CELL}_pex.spice", f"{CELL}.gds"):
+        if not (out / name).is_file():
+            raise LayoutError(f"magic wrote no {out / name}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Netgen LVS of the drawn pulse gate"""
 
+import argparse
 import re
 import subprocess
 import sys
@@ -24,18 +25,27 @@ def schematic_without_wires(text):
 
 
 def main():
-    layout = BUILD / f"{CELL}_lvs.spice"
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=str(BUILD))
+    build = Path(parser.parse_args().dir)
+    layout = build / f"{CELL}_lvs.spice"
     if not layout.is_file():
         print(f"no extracted netlist {layout}; run layout/draw_gate.py first", file=sys.stderr)
         sys.exit(1)
-    text, dropped = schematic_without_wires(SCHEMATIC.read_text())
-    source = BUILD / "schematic_lvs.spice"
+    drawn = build / f"{CELL}_schematic.spice"
+    if not drawn.is_file():
+        print(f"no copy of the drawn schematic {drawn}; run layout/draw_gate.py first", file=sys.stderr)
+        sys.exit(1)
+    if drawn.read_text() != SCHEMATIC.read_text():
+        print(f"note: {SCHEMATIC} has changed since the drawing; this compares the drawn copy")
+    text, dropped = schematic_without_wires(drawn.read_text())
+    source = build / "schematic_lvs.spice"
     source.write_text(text)
     print("left out of the comparison, as wires in the layout: " + (", ".join(dropped) or "nothing"))
-    report = BUILD / "lvs.out"
+    report = build / "lvs.out"
     result = subprocess.run(["netgen", "-batch", "lvs", f"{layout} {CELL}", f"{source} {CELL}", str(SETUP),
-                             str(report)], cwd=BUILD, capture_output=True, text=True, timeout=600)
-    (BUILD / "netgen.log").write_text(result.stdout + result.stderr)
+                             str(report)], cwd=build, capture_output=True, text=True, timeout=600)
+    (build / "netgen.log").write_text(result.stdout + result.stderr)
     if not report.is_file():
         print("netgen wrote no report", file=sys.stderr)
         sys.exit(1)
