@@ -148,3 +148,23 @@ def test_corner_header_follows_the_limits():
     text, vdd = gate_ratio.corner_header("ss_hot")
     assert vdd == pytest.approx(1.71)
     assert "parameters_fet_ss.spice" in text and "res_high__cap_high.spice" in text and ".temp 85" in text
+
+
+# the drawn schematic
+
+def test_drawn_schematic_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no copy"):
+        gate_ratio.drawn_schematic(tmp_path)
+
+
+def test_drawn_schematic_must_be_current(tmp_path):
+    current = (ROOT / "cells" / "pulse_gate.spice").read_text()
+    (tmp_path / "pulse_gate_schematic.spice").write_text(current)
+    assert gate_ratio.drawn_schematic(tmp_path) == current
+
+    # a drawing of an older gate fails, unless asked for
+    older = current.replace("w=0.42", "w=0.84", 1)
+    (tmp_path / "pulse_gate_schematic.spice").write_text(older)
+    with pytest.raises(MeasureError, match="changed since the drawing"):
+        gate_ratio.drawn_schematic(tmp_path)
+    assert gate_ratio.drawn_schematic(tmp_path, stale_ok=True) == older
