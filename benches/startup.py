@@ -1,24 +1,47 @@
-"""Start-up bench: feedback mode, idle hold, release, then fire from a flip-flop, at three bands in one run."""
+"""Start-up bench: feedback mode, idle hold, release, then fire from a flip-flop, over several starts in one run."""
 
 import os
 
 import numpy as np
 
 import measure
+import ring_runs
 import spice
 
 TRIM = 16
 TAPS = [f"v(tap{k})" for k in range(12)]
 PERIOD_REF = 20e-9
 EDGE = 0.2e-9
+# The ring runs at 20 ps steps, but ngspice may take steps up to this long while the ring is held idle or in
+# feedback mode, which fills most of the run.
+LONGEST_STEP = 0.25e-9
 
-# Each start holds idle, changes the band under the hold, releases, and arms the fire flip-flop, which fires on the
-# next reference edge and then holds fire high. The pulses are counted over the last part of each start.
+# The first start leaves feedback mode under the idle hold at these times (fb off at FB_OFF), and a quick restart
+# holds idle for 2 ns with the band changed 0.5 ns in.
 FB_OFF = 8e-9
-FIRST_HOLD = (5e-9, 10e-9, 11e-9)
-LATER_HOLD = (0.0, 2e-9, 3e-9)
-RUN = {31: 16e-9, 0: 16e-9, 63: 36e-9}
-COUNT = {31: 8e-9, 0: 8e-9, 63: 20e-9}
+FIRST = {"hold": 5e-9, "set": 5.5e-9, "release": 10e-9, "fb_off": FB_OFF}
+QUICK = {"hold": 0.0, "set": 0.5e-9, "release": 2e-9}
+
+# The controller's band change (sequencer state Hold): idle one cycle before the new band, released two cycles
+# after it. Its longest hold, on a restart: two cycles of idle with feedback, then idle alone with the band set one
+# cycle after feedback ends and released seven cycles after the band. The four cycles of feedback mode before that
+# are left out, since feedback mode alone does not stop a running pulse and would only add run time.
+SHORTEST = {"hold": 0.0, "set": PERIOD_REF, "release": 3 * PERIOD_REF}
+LONGEST = {"fb": 0.0, "hold": 0.0, "fb_off": 2 * PERIOD_REF, "set": 3 * PERIOD_REF, "release": 10 * PERIOD_REF}
+
+# Each start runs this long after its fire edge and counts the pulses over the last part, at least one revolution
+# after more than one at ss_hot. Other corners scale both with ring_runs' period guess.
+RUN = {31: 12e-9, 0: 6e-9, 63: 18e-9}
+COUNT = {31: 6e-9, 0: 3e-9, 63: 8e-9}
+SLOWEST = "ss_hot"
+
+# name, band and hold of each start: band 31 from feedback mode, quick restarts at the fastest and slowest bands,
+# then band changes from slow to fast and back under the controller's shortest and longest holds (finding L6)
+STARTS = [
+    ("band31", 31, FIRST), ("band0", 0, QUICK), ("band63", 63, QUICK),
+    ("l6_slow_to_fast_shortest", 0, SHORTEST), ("l6_fast_to_slow_shortest", 63, SHORTEST),
+    ("l6_slow_to_fast_longest", 0, LONGEST), ("l6_fast_to_slow_longest", 63, LONGEST),
+]
 
 
 def pwl(points):
@@ -31,59 +54,80 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def schedule(bands, hold=True):
-    """Times of each start: hold, release, arm, fire edge, end of the count window."""
-    starts, time = [], 0.0
-    for index, band in enumerate(bands):
-        hold_on, release, arm = FIRST_HOLD if index == 0 else tuple(time + t for t in LATER_HOLD)
-        fire = (np.floor(arm / PERIOD_REF) + 1) * PERIOD_REF
-        end = fire + RUN[band]
-        starts.append({"band": band, "hold": hold_on, "release": release, "arm": arm, "fire": fire, "end": end,
-                       "count_from": end - COUNT[band]})
-        time = end
+def schedule(starts, hold=True, corner=SLOWEST):
+    """Times of each start: feedback, hold, band set, release, arm, fire edge and the count window.
+
+    A later start begins where the one before ends, and fire rises on the first reference edge after the release.
+    """
+    if corner not in ring_runs.GUESS_SCALE:
+        raise measure.MeasureError(f"no period guess for corner {corner}")
+    scale = ring_runs.GUESS_SCALE[corner] / ring_runs.GUESS_SCALE[SLOWEST]
+    timed, time = [], 0.0
+    for index, (name, band, plan) in enumerate(starts):
+        if band not in RUN:
+            raise measure.MeasureError(f"start {name}: no run length for band {band}")
+        origin = 0.0 if index == 0 else time
+        start = {key: origin + value for key, value in plan.items()}
+        start.update(name=name, band=band, arm=start["release"] + 1e-9)
+        start["fire"] = (np.floor(start["arm"] / PERIOD_REF) + 1) * PERIOD_REF
+        start["end"] = start["fire"] + scale * RUN[band]
+        start["count_from"] = start["end"] - scale * COUNT[band]
+        timed.append(start)
+        time = start["end"]
     if not hold:
-        starts[0]["hold"], starts[0]["release"] = None, None
-    return starts
+        timed[0]["hold"], timed[0]["release"] = None, None
+    return timed
 
 
-def run_starts(env, name, bands, hold=True):
-    """Run the starts in one deck and count the pulses at the end of each."""
-    starts = schedule(bands, hold)
-    vdd = "{vdd}"
-    idle = [(0.0, vdd)]
-    arm = [(0.0, "0")]
-    band_levels = [[(0.0, vdd if (bands[0] >> bit) & 1 else "0")] for bit in range(6)]
+def sources(starts, vdd="{vdd}"):
+    """Source lines for feedback, idle, the fire flip-flop's reset and the band bits."""
+    fb, idle, arm = [(0.0, vdd)], [(0.0, vdd)], [(0.0, "0")]
+    band = [[(0.0, vdd if (starts[0]["band"] >> bit) & 1 else "0")] for bit in range(6)]
     for start in starts:
+        if "fb" in start:
+            fb.append((start["fb"], vdd))
+        if "fb_off" in start:
+            fb.append((start["fb_off"], "0"))
         if start["hold"] is not None:
             idle += [(start["hold"], "0"), (start["release"], vdd)]
-        arm += [(start["hold"] if start["hold"] is not None else 0.0, "0"), (start["arm"], vdd)]
+        # fire falls when the controller leaves the running states
+        arm += [(start.get("fb", start["hold"] or 0.0), "0"), (start["arm"], vdd)]
         for bit in range(6):
-            level = vdd if (start["band"] >> bit) & 1 else "0"
-            band_levels[bit].append(((start["hold"] or 0.0) + 0.5e-9, level))
-    lines = [spice.body("startup.cir"),
-             f"Vidle idle_src 0 {pwl(idle)}",
+            band[bit].append((start["set"], vdd if (start["band"] >> bit) & 1 else "0"))
+    fb_b = [(time, "0" if level == vdd else vdd) for time, level in fb]
+    lines = [f"Vfb fb_src 0 {pwl(fb)}", f"Vfbb fb_b_src 0 {pwl(fb_b)}", f"Vidle idle_src 0 {pwl(idle)}",
              f"Vfire_rst rst_src 0 {pwl(arm)}"]
     for bit in range(6):
-        lines += [f"Vb{bit} band{bit}_src 0 {pwl(band_levels[bit])}", f"Rb{bit} band{bit}_src band{bit} 200"]
-    stop = starts[-1]["end"]
+        lines += [f"Vb{bit} band{bit}_src 0 {pwl(band[bit])}", f"Rb{bit} band{bit}_src band{bit} 200"]
+    return lines
+
+
+def run_starts(env, name, starts, hold=True):
+    """Run the starts in one deck and count the pulses at the end of each."""
+    timed = schedule(starts, hold, env["name"])
+    lines = [spice.body("startup.cir"), *sources(timed)]
+    stop = timed[-1]["end"]
     lines += [spice.code_sources("t", "trim", TRIM),
               f".save {' '.join(TAPS + ['v(fire)'])}",
-              f".tran 20p {stop:.4g}",
+              f".tran 20p {stop:.4g} 0 {LONGEST_STEP:.4g}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata taps.dat " + " ".join(TAPS + ["v(fire)"]), "quit", ".endc"]
     folder = env["dir"] / name
-    spice.run(spice.deck(f"Start-up, {name}", "\n".join(lines), {"t_fb_off": f"{FB_OFF:.4g}"}, kit_cells=True),
-              folder)
+    spice.run(spice.deck(f"Start-up, {name}", "\n".join(lines), kit_cells=True), folder)
     wave = measure.read_wrdata(folder / "taps.dat")
     t = wave["time"]
     half = env["vdd"] / 2
     fire = measure.crossing_times(t, wave["v(fire)"], half, "rise")
-    if len(fire) != len(starts):
-        raise measure.MeasureError(f"{name}: fire rose {len(fire)} times for {len(starts)} starts")
+    if len(fire) != len(timed):
+        raise measure.MeasureError(f"{name}: fire rose {len(fire)} times for {len(timed)} starts")
 
     results = []
-    edges = measure.crossing_times(t, wave["v(tap0)"], half, "rise")
-    for start, fired in zip(starts, fire):
+    edges = [measure.crossing_times(t, wave[tap], half, "rise") for tap in TAPS]
+    for start, fired in zip(timed, fire):
+        if abs(fired - start["fire"]) > 2e-9:
+            raise measure.MeasureError(f"{name}, {start['name']}: fire rose at {fired * 1e9:.2f} ns, expected near "
+                                       f"{start['fire'] * 1e9:.2f} ns")
+
         # sample the taps over the count window
         instants = np.linspace(start["count_from"], start["end"] - 0.1e-9, 80)
         counts = []
@@ -91,34 +135,35 @@ def run_starts(env, name, bands, hold=True):
             levels = [np.interp(instant, t, wave[tap]) for tap in TAPS]
             # every tap high counts as twelve pulses, a ring that is surely wrong
             counts.append(12 if min(levels) > half else measure.pulse_count(levels, half))
-        inside = edges[(edges > start["count_from"]) & (edges <= start["end"])]
-        period = 1e12 / measure.mean_frequency(inside) if len(inside) > 1 else 0.0
+        # The period is twelve times the mean spacing of all tap rises, which holds for one pulse.
+        inside = np.sort(np.concatenate([tap[(tap > start["count_from"]) & (tap <= start["end"])] for tap in edges]))
+        period = len(TAPS) * 1e12 / measure.mean_frequency(inside) if len(inside) > 1 else 0.0
         pulses = max(counts) if len(inside) else 0
-        print(f"{name}, band {start['band']}: fire at {fired * 1e9:.2f} ns, tap 0 rose {len(inside)} times in the "
-              f"last {(start['end'] - start['count_from']) * 1e9:.0f} ns, {pulses} pulses", flush=True)
+        print(f"{name}, {start['name']} (band {start['band']}): fire at {fired * 1e9:.2f} ns, the taps rose "
+              f"{len(inside)} times in the last {(start['end'] - start['count_from']) * 1e9:.0f} ns, {pulses} pulses",
+              flush=True)
         results.append((pulses, period))
     return results
 
 
 def main():
     env = spice.corner()
+    results = run_starts(env, "sequence", STARTS)
+    for (case, band, _), (pulses, period) in zip(STARTS, results):
+        print(f"pulses_{case} = {pulses}")
+        if pulses == 1:
+            print(f"period_{case}_ps = {period:.3f}")
 
-    # band 31, then a held fire at the fastest and slowest bands, each restarted under the idle hold
-    bands = [31, 0, 63]
-    results = run_starts(env, "sequence", bands)
-    for band, (pulses, period) in zip(bands, results):
-        print(f"pulses_band{band} = {pulses}")
-        print(f"period_band{band}_ps = {period:.3f}")
-
-    # the row takes the band furthest from one pulse
+    # the row takes the start furthest from one pulse
     counts = [pulses for pulses, _ in results]
     print(f"pulses = {max(counts, key=lambda count: (abs(count - 1), count))}")
 
     # The hazard that the hold removes is shown on request, since it costs a run: feedback released with no hold.
     if os.environ.get("STARTUP_WITHOUT_HOLD"):
-        (pulses, period), = run_starts(env, "without_hold", [31], hold=False)
+        (pulses, period), = run_starts(env, "without_hold", STARTS[:1], hold=False)
         print(f"pulses_without_hold = {pulses}")
-        print(f"period_without_hold_ps = {period:.3f}")
+        if pulses == 1:
+            print(f"period_without_hold_ps = {period:.3f}")
 
 
 if __name__ == "__main__":

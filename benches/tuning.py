@@ -1,4 +1,4 @@
-"""Tuning bench: the bands that can serve the range at both ends of the fine-tune range, and the pulse width."""
+"""Tuning bench: the bands that can serve the range at both ends of the fine-tune range, with the gate timing."""
 
 from concurrent.futures import ThreadPoolExecutor
 
@@ -6,6 +6,7 @@ import numpy as np
 
 import measure
 import ring_runs
+import ring_timing
 import spice
 
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.5, 0.9, 1.3
@@ -18,10 +19,11 @@ BENCH_WORKERS = 2
 EXTEND = 4
 EDGE = 0.1e-9
 F_LOW, F_HIGH = 400e6, 650e6
-F_WIDTH = (400e6, 500e6, 650e6)
+F_NEAREST = (400e6, 500e6, 650e6)
 SERVE_LOW, SERVE_HIGH = 0.8 * F_LOW, 1.2 * F_HIGH
 TAPS = [f"v(tap{k})" for k in range(12)]
 SIGNALS = TAPS + ["v(lo0)"]
+RESETS = [f"v(xring.xg{k}.rst)" for k in range(12)]
 IDLE_LINE = "Vidle idle_src 0 pwl(0 0 {t_release} 0 {t_release+0.1n} {vdd})"
 FIRE_LINE = "Vfire fire_src 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})"
 VTUNE_LINE = "Vtune vtune_src 0 {vtune_v}"
@@ -36,6 +38,9 @@ FIRST = 0.3e-9
 SETTLE = 0.25e-9
 VTUNE_SOURCE = ("Rtune vtune_src vtune 1k", "Rtune vtune_src vtune 200")
 MARGIN = 1.08
+# The gate timing needs each gate's whole pulse, and its last reset end before an input rise, at the window's vtune.
+# With it, every vtune step is held this part of a predicted period longer, and the timing is read from there on.
+TIMING_LEAD = 0.65
 
 # The end bands ran at up to 1.33 times ring_runs' band guess (band 63 at 0.5 V at ss_hot), so the probe stretches
 # the guess by more than that; a short guess costs one rerun with twice the time.
@@ -45,8 +50,8 @@ PROBE_STRETCH = {VTUNE_LOW: 1.45, VTUNE_MID: 1.3, VTUNE_HIGH: 1.15}
 FIRST_ROUND_STEP = 8
 # Interpolation between the first-round bands came within 1.5% of the measured period at every corner.
 GUESS_SPARE = 1.03
-# This bench's band runs bypass unchanged devices and run on past their last window (schedule_deck, plan).
-BAND_RUNS = {"bypass": True, "tail": True}
+# This bench's band runs bypass unchanged devices and read the gate timing (schedule_deck, run_settings).
+BAND_RUNS = {"bypass": True, "timing": True}
 
 
 def pwl(points):
@@ -98,8 +103,11 @@ def interpolated_period(code, measured):
     return period
 
 
-def plan(settings, periods, tail=False):
-    """Time plan of one run: settings are (code, trim, [vtune, ...]) with one predicted period per vtune."""
+def plan(settings, periods, tail=False, lead=0.0):
+    """Time plan of one run: settings are (code, trim, [vtune, ...]) with one predicted period per vtune.
+
+    With lead, each vtune step is held that part of the level's predicted period longer before its window.
+    """
     if len(settings) != len(periods) or any(len(s[2]) != len(p) for s, p in zip(settings, periods)):
         raise measure.MeasureError("each vtune level of each setting needs one predicted period")
     time, steps, windows = 0.0, [], []
@@ -112,7 +120,7 @@ def plan(settings, periods, tail=False):
         for index, (vtune, period) in enumerate(zip(vtunes, predicted)):
             if index:
                 steps[-1]["vtune"].append((time, vtune))
-                time += SETTLE
+                time += SETTLE + lead * period
             windows.append(((code, trim, vtune), time, time + MARGIN * period + 0.1e-9))
             time = windows[-1][2]
 
@@ -120,7 +128,7 @@ def plan(settings, periods, tail=False):
     return steps, windows, time + (periods[-1][-1] / 2 if tail else 0.0)
 
 
-def schedule_deck(steps, stop, name, bypass=False):
+def schedule_deck(steps, stop, name, bypass=False, signals=SIGNALS):
     """One ring run that restarts the ring for each band and steps vtune within it."""
     body = spice.body("ring.cir")
     for line in (IDLE_LINE, FIRE_LINE, VTUNE_LINE, VTUNE_SOURCE[0]):
@@ -146,43 +154,61 @@ def schedule_deck(steps, stop, name, bypass=False):
     # Device bypass skips a device whose voltages moved less than the tolerances since its last evaluation. It took 29%
     # off the CPU time of a run of bands 10 and 30 at tt and moved their periods by 0.03% at most.
     lines += [
-        f".save {' '.join(SIGNALS)}",
+        f".save {' '.join(signals)}",
         ".options klu" + (" bypass=1" if bypass else ""),
         f".tran 20p {stop:.5g}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata taps.dat " + " ".join(SIGNALS), "quit", ".endc",
+        "wrdata taps.dat " + " ".join(signals), "quit", ".endc",
     ]
     return spice.deck(f"Tuning, {name}", "\n".join(lines), {"vtune_v": 0.9, "t_release": "1n", "t_fire": "2n"})
 
 
-def run_settings(env, name, settings, periods, bypass=False, tail=False):
-    """Run the settings in one deck; return the period, pulse count and LO0 high time of each window."""
-    steps, windows, stop = plan(settings, periods, tail)
+def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=False):
+    """Run the settings in one deck; return the period, pulse count, LO0 high time and gate timing of each window.
+
+    The gate timing (ring_timing.gate_margins) is read only with timing, and is None otherwise or where it cannot be
+    read.
+    """
+    lead = TIMING_LEAD if timing else 0.0
+    steps, windows, stop = plan(settings, periods, tail, lead)
+    predicted = [period for group in periods for period in group]
     folder = env["dir"] / name
-    spice.run(schedule_deck(steps, stop, name, bypass), folder)
+    spice.run(schedule_deck(steps, stop, name, bypass, SIGNALS + (RESETS if timing else [])), folder)
     wave = measure.read_wrdata(folder / "taps.dat")
     vdd = env["vdd"]
     edges = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "rise") for tap in TAPS]
     lo_rise = measure.crossing_times(wave["time"], wave["v(lo0)"], vdd / 2, "rise")
     lo_fall = measure.crossing_times(wave["time"], wave["v(lo0)"], vdd / 2, "fall")
+    if timing:
+        falls = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "fall") for tap in TAPS]
+        reset_rises = [measure.crossing_times(wave["time"], wave[node], vdd / 2, "rise") for node in RESETS]
+        reset_falls = [measure.crossing_times(wave["time"], wave[node], vdd / 2, "fall") for node in RESETS]
     found = {}
-    for key, start, end in windows:
+    for (key, start, end), guess in zip(windows, predicted):
         try:
             period = measure.window_period(edges, start, end)
             first = min(tap[tap >= start][0] for tap in edges if np.any(tap >= start))
             pulses = measure.rises_between(edges, first, first + period - 1e-13) / len(TAPS)
             inside = lo_rise[(lo_rise >= start) & (lo_rise < end)]
             width = measure.high_time(lo_rise, lo_fall, start) if inside.size else None
-            found[key] = (period, pulses, width if width and width < period else None)
         except measure.MeasureError:
             found[key] = None
+            continue
+        margins = None
+        if timing:
+            try:
+                margins = ring_timing.gate_margins(edges, falls, reset_rises, reset_falls, start - lead * guess, end,
+                                                   period)
+            except measure.MeasureError as error:
+                print(f"{name}: band {key[0]} at vtune {key[2]} V gave no gate timing: {error}", flush=True)
+        found[key] = (period, pulses, width if width and width < period else None, margins)
     return found
 
 
 def run_groups(env, prefix, settings, periods, runs=None, workers=None, **options):
     """Split settings over a number of runs, some at a time, and rerun every missed window with twice the time.
 
-    Runs and workers default to WORKERS; options (bypass, tail) go to run_settings.
+    Runs and workers default to WORKERS; options (bypass, tail, timing) go to run_settings.
     """
     runs, workers = runs or WORKERS, workers or WORKERS
     groups = [list(range(run, len(settings), runs)) for run in range(runs)]
@@ -191,8 +217,12 @@ def run_groups(env, prefix, settings, periods, runs=None, workers=None, **option
         parts = pool.map(lambda pair: run_settings(env, f"{prefix}{pair[0]}", [settings[i] for i in pair[1]],
                                                    [periods[i] for i in pair[1]], **options), enumerate(groups))
         results = {key: value for part in parts for key, value in part.items()}
+    def lacks(key):
+        value = results.get(key)
+        return value is None or (options.get("timing") and value[3] is None)
+
     missed = [index for index, (code, trim, vtunes) in enumerate(settings)
-              if any(results.get((code, trim, v)) is None for v in vtunes)]
+              if any(lacks((code, trim, v)) for v in vtunes)]
     if missed:
         print(f"bands {[settings[i][0] for i in missed]} missed a window, rerunning them with windows twice as long",
               flush=True)
@@ -338,21 +368,35 @@ def main():
                  frequency.get((code, VTUNE_HIGH), 0)] for code in measured],
                header="band f_0.5V f_0.9V f_1.3V")
 
-    # LO0 high time at trim 0 and 63 on the bands nearest 400, 500 and 650 MHz at 0.9 V
+    # gate timing over every window of the bands that serve the range
+    timed = [(key, value[3]) for key, value in results.items()
+             if value and key[0] in reaches and value[1] == 1]
+    untimed = sorted(key for key, value in results.items() if value and key[0] in reaches and value[3] is None)
+    for code, trim, vtune in untimed:
+        print(f"band {code} at vtune {vtune} V serves the range but gave no gate timing", flush=True)
+    worst = {}
+    if timed and not untimed:
+        for name in ("low", "high", "rearm"):
+            value, index, gate = ring_timing.least([margins for _, margins in timed], name)
+            code, trim, vtune = timed[index][0]
+            worst[name] = value
+            print(f"least {name} margin {value * 1e12:.1f} ps at band {code}, vtune {vtune} V, gate {gate}", flush=True)
+        widths = [margins["width"] for _, margins in timed]
+        print(f"gate widths {min(map(min, widths)) * 1e12:.0f} to {max(map(max, widths)) * 1e12:.0f} ps over "
+              f"{len(timed)} windows of the bands that serve the range", flush=True)
+
+    # bands nearest 400, 500 and 650 MHz at 0.9 V
     nearest = {}
-    for target in F_WIDTH:
-        candidates = [code for code in measured if frequency.get((code, VTUNE_MID))]
-        nearest[target] = min(candidates, key=lambda code: abs(frequency[(code, VTUNE_MID)] - target))
-    width_settings = [(nearest[target], trim, [VTUNE_MID]) for target in F_WIDTH for trim in (0, 63)]
-    print("pulse width at bands " + ", ".join(f"{nearest[t]} (near {t / 1e6:.0f} MHz)" for t in F_WIDTH)
-          + ", trim 0 and 63, from LO0's high time", flush=True)
-    # The width after a band change depends on the band before it (up to 27 ps at ss_hot), so each run keeps one trim
-    # and the same bands as ever: four runs, two at a time. Device bypass moved the width by up to 1.8 ps, so these
-    # runs go without it.
-    widths = run_groups(env, "width", width_settings,
-                        [[1 / frequency[(code, VTUNE_MID)]] for code, _, _ in width_settings], runs=4,
-                        workers=BENCH_WORKERS, tail=True)
-    width_missing = [key for key in widths if widths[key] is None or widths[key][2] is None]
+    candidates = [code for code in measured if frequency.get((code, VTUNE_MID))]
+    for target in F_NEAREST:
+        if candidates:
+            nearest[target] = min(candidates, key=lambda code: abs(frequency[(code, VTUNE_MID)] - target))
+
+    def kv_per_volt(code):
+        low, high = frequency.get((code, VTUNE_LOW)), frequency.get((code, VTUNE_HIGH))
+        if not (low and high):
+            return None
+        return (high - low) / ((low + high) / 2) / (VTUNE_HIGH - VTUNE_LOW)
 
     print(f"f_low_mhz = {min(frequency.values()) / 1e6:.2f}")
     print(f"f_high_mhz = {max(frequency.values()) / 1e6:.2f}")
@@ -363,32 +407,17 @@ def main():
     if reaches:
         print(f"reach_min_pct = {min(reaches.values()):.2f}")
     for code in (0, BANDS - 1):
-        low, high = frequency.get((code, VTUNE_LOW)), frequency.get((code, VTUNE_HIGH))
-        if low and high:
-            print(f"kv_per_volt_band{code} = {(high - low) / ((low + high) / 2) / (VTUNE_HIGH - VTUNE_LOW):.3f}")
-    windows = {400e6: (575e-12, 615e-12), 650e6: (335e-12, 375e-12)}
-    for target in F_WIDTH:
-        code = nearest[target]
-        label = f"{target / 1e6:.0f}"
-        result = [widths.get((code, trim, VTUNE_MID)) for trim in (0, 63)]
-        if any(value is None or value[2] is None for value in result):
-            print(f"width_{label}_missing = 1")
-            continue
-        period = result[0][0]
-        w0, w63 = result[0][2], result[1][2]
-        print(f"width_{label}_band = {code}")
-        print(f"width_{label}_f_mhz = {1e-6 / period:.1f}")
-        print(f"width_{label}_trim0_ps = {w0 * 1e12:.1f}")
-        print(f"width_{label}_trim63_ps = {w63 * 1e12:.1f}")
-        print(f"width_{label}_step_ps = {abs(w63 - w0) / 63 * 1e12:.2f}")
-        print(f"gap_{label}_trim0_ps = {(period / 4 - w0) * 1e12:.1f}")
-        print(f"gap_{label}_trim63_ps = {(period / 4 - w63) * 1e12:.1f}")
-        if target in windows:
-            low, high = windows[target]
-            inside = min(w0, w63) <= low and high <= max(w0, w63)
-            print(f"width_{label}_window_reached = {int(inside)}")
-    print(f"width_windows_missing = {len(width_missing)}")
-
+        if kv_per_volt(code) is not None:
+            print(f"kv_per_volt_band{code} = {kv_per_volt(code):.3f}")
+    for target, code in nearest.items():
+        if kv_per_volt(code) is not None:
+            print(f"kv_band_{target / 1e6:.0f} = {code}")
+            print(f"kv_per_volt_{target / 1e6:.0f} = {kv_per_volt(code):.3f}")
+    print(f"timing_missing_windows = {len(untimed)}")
+    if worst:
+        print(f"width_low_margin_ps = {worst['low'] * 1e12:.1f}")
+        print(f"width_high_margin_ps = {worst['high'] * 1e12:.1f}")
+        print(f"rearm_margin_ps = {worst['rearm'] * 1e12:.1f}")
 
 if __name__ == "__main__":
     spice.run_bench(main)

@@ -7,10 +7,11 @@ XMin crit in foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=
 * foot twice the input so the stack acts as one device
 XMfoot foot rst vss vss sky130_fd_pr__nfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * fire pulls crit through the foot, only while the fire latch is open
-XMfire crit fire foot vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* 1.5 um still beats the keeper and the opposing PMOS at vtune 0.5 V at ss_hot, 0.5 um did not
+XMfire crit fire foot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* regenerative pull-down, cut with the foot
-XMkn crit out foot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* regenerative pull-down, cut with the foot, small since it loads out
+XMkn crit out foot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * fine tune, a second evaluate path through vtune
 * low threshold, so the path is half on at 0.9 V and vtune acts on both sides of it
@@ -19,26 +20,30 @@ XMtune tune vtune foot vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0
 * opposing pull-up, strongest at low vtune, so the reach below 0.9 V matches the reach above
 XMtp crit vtune vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* precharge, wide enough to restore the whole bank within the reset
-XMrst crit rst vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* precharge
+* The reset lasts about a quarter period, so 6 um restores crit and the small bank bits in time and loads crit
+* less; at 4 um band 63 ran 16% faster at 1.3 V at ff_cold.
+XMrst crit rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* keeper, finishes the bank's recharge between pulses, weak against the evaluate stack
-XMkeep crit out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeper, holds crit between pulses, weak against the evaluate stack
+XMkeep crit out vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* output inverter, trip near 1 V
-XMon out crit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* output inverter, trip near 1.1 V
+* 13 um drives the tap, reset and buffer loads; wider gave no more speed for its load on crit
+XMon out crit vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * crit wire and bank line, about 20 um of met1
 Ccrit crit vss 5f
 
 * reset, a NOR of a downstream gate's output and idle
 * The output of the gate three stages on starts the reset, so the width is a quarter period plus the reset
 * path and follows the band, vtune and the corner. The reset ends when that gate's pulse ends.
-XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The reset may start slowly, since the width only has to exceed a quarter period, so the devices on the tap are
+* small. The pull-up ends the reset at least 60 ps before the next input at the top of ss_hot.
+XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMrnb rst idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* idle device wide, so the reset recovers before the next pulse on the fastest band
-XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * feedback gate, minimum size for a few kohm
 XMfn out fb crit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -58,4 +63,10 @@ XSb4 crit band_b4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XCb4 x4 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=16
 XSb5 crit band_b5 x5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
 XCb5 x5 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=32
+
+* bank precharge on the two largest bits
+* These restore their units from the capacitor side within the reset, behind no switch, so the slow bands
+* keep their period at 1.3 V without a wider precharge on crit.
+XPx5 x5 rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPx4 x4 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -87,3 +87,25 @@ def test_schedule_deck_bypass_only_when_asked(monkeypatch):
     # the default, which the loop and handover benches take
     options = [line for line in tuning.schedule_deck(steps, stop, "test").splitlines() if line.startswith(".options")]
     assert options == [".options klu"]
+
+
+def test_plan_holds_each_vtune_step_longer_with_a_lead():
+    settings = [(5, 32, [0.5, 0.9, 1.3])]
+    periods = [[2.2e-9, 2.0e-9, 1.8e-9]]
+    steps, windows, _ = tuning.plan(settings, periods, lead=0.5)
+    plain = tuning.plan(settings, periods)[1]
+    # the first window keeps its place after the skipped revolution
+    assert windows[0][1] == pytest.approx(plain[0][1])
+    # each later window opens half its predicted period later than without the lead, after its vtune step
+    steps_at = [time for time, _ in steps[0]["vtune"][1:]]
+    assert windows[1][1] - steps_at[0] == pytest.approx(tuning.SETTLE + 0.5 * 2.0e-9)
+    assert windows[2][1] - steps_at[1] == pytest.approx(tuning.SETTLE + 0.5 * 1.8e-9)
+    assert windows[2][1] - plain[2][1] == pytest.approx(0.5 * (2.0e-9 + 1.8e-9))
+
+
+def test_schedule_deck_saves_the_signals_asked_for(monkeypatch):
+    monkeypatch.setattr(tuning.spice, "deck", lambda title, body, params=None: body)
+    steps, _, stop = tuning.plan([(5, 32, [0.5])], [[2.0e-9]])
+    text = tuning.schedule_deck(steps, stop, "test", signals=tuning.SIGNALS + tuning.RESETS)
+    saved = [line for line in text.splitlines() if line.startswith(".save")][0].split()[1:]
+    assert saved == tuning.SIGNALS + [f"v(xring.xg{k}.rst)" for k in range(12)]

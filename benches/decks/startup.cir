@@ -5,10 +5,8 @@ Vdd vdd 0 {vdd}
 Vtune vtune_src 0 0.9
 Rtune vtune_src vtune 1k
 
-* feedback mode, then the idle hold before each start
-Vfb fb_src 0 pwl(0 {vdd} {t_fb_off} {vdd} {t_fb_off+0.2n} 0)
+* feedback mode and the idle hold, stepped by the bench
 Rfb fb_src fb 200
-Vfbb fb_b_src 0 pwl(0 0 {t_fb_off} 0 {t_fb_off+0.2n} {vdd})
 Rfbb fb_b_src fb_b 200
 Ridle idle_src idle_b 200
 
