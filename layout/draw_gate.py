@@ -577,11 +577,18 @@ def plan(ports, devices, caps, drawing):
         else:
             raise LayoutError(f"port {net} reaches no track")
 
+    # inner nets get plain labels, so that the extraction names them
+    inner = sorted({net for name in order for net in spans[name]} - set(ports))
+    for net in inner:
+        name = next(name for name in order if net in spans[name] and (name, net) in track_y)
+        drawing.label(net, "metal1", spans[name][net][0], track_y[(name, net)])
+
     tcl = ["drc off", f"load {CELL} -force"] + drawing.tcl()
-    for index, (net, layer, x, y) in enumerate(drawing.labels, start=1):
+    for net, layer, x, y in drawing.labels:
         tcl.append(f"box {x - 0.05:.3f}um {y - 0.05:.3f}um {x + 0.05:.3f}um {y + 0.05:.3f}um")
         tcl.append(f"label {net} c {layer}")
-        tcl.append(f"port make {ports.index(net) + 1}")
+        if net in ports:
+            tcl.append(f"port make {ports.index(net) + 1}")
     return {"tcl": tcl, "width": cell_width, "height": cell_height, "devices": devices, "sheet": sheet}
 
 
