@@ -325,6 +325,7 @@ def main():
     if args.no_magic:
         return
     run_magic(tcl, out)
+    run_klayout(out)
 
 
 def plan(ports, devices, caps, drawing):
@@ -701,6 +702,24 @@ def run_magic(tcl, out):
     for name in (f"{CELL}_lvs.spice", f"{CELL}_pex.spice", f"{CELL}.gds"):
         if not (out / name).is_file():
             raise LayoutError(f"magic wrote no {out / name}")
+
+
+def run_klayout(out):
+    """The kit's KLayout deck on the GDS that Magic wrote, front and back end and grid."""
+    deck = PDK / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    report = out / "klayout_drc.xml"
+    report.unlink(missing_ok=True)
+    result = subprocess.run(["klayout", "-b", "-rd", f"input={out / (CELL + '.gds')}", "-rd", f"top_cell={CELL}",
+                             "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true",
+                             "-rd", "offgrid=true", "-rd", "thr=1", "-r", str(deck)],
+                            capture_output=True, text=True, timeout=900)
+    (out / "klayout_drc.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not report.is_file() or "<categories>" not in report.read_text():
+        raise LayoutError(f"the KLayout deck did not run, see {out / 'klayout_drc.log'}")
+    errors = report.read_text().count("<item>")
+    print(f"klayout_drc_errors = {errors}")
+    if errors:
+        raise LayoutError(f"the drawn gate has {errors} errors in the kit's KLayout deck, see {report}")
 
 
 if __name__ == "__main__":
