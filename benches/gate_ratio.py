@@ -138,6 +138,11 @@ def extracted_gate(path, schematic_text):
     return text
 
 
+def circuit_lines(text):
+    """A netlist's lines without comments and blank lines, which a comment's edit leaves alone."""
+    return [line.split("$")[0].rstrip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
 def drawn_schematic(layout, stale_ok=False):
     """The schematic that the drawing was made from; it must still be the project's, unless told otherwise."""
     path = Path(layout) / "pulse_gate_schematic.spice"
@@ -145,7 +150,7 @@ def drawn_schematic(layout, stale_ok=False):
         raise measure.MeasureError(f"no copy of the drawn schematic at {path}; run layout/draw_gate.py first")
     text = path.read_text()
     current = (ROOT / "cells" / "pulse_gate.spice").read_text()
-    if text != current:
+    if circuit_lines(text) != circuit_lines(current):
         if not stale_ok:
             raise measure.MeasureError("cells/pulse_gate.spice has changed since the drawing; run layout/draw_gate.py")
         print("note: cells/pulse_gate.spice has changed since the drawing; the figures are for the drawn gate")

@@ -24,6 +24,10 @@ def schematic_without_wires(text):
     return "\n".join(kept) + "\n", dropped
 
 
+def circuit_lines(text):
+    return [line.rstrip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=str(BUILD))
@@ -36,7 +40,7 @@ def main():
     if not drawn.is_file():
         print(f"no copy of the drawn schematic {drawn}; run layout/draw_gate.py first", file=sys.stderr)
         sys.exit(1)
-    if drawn.read_text() != SCHEMATIC.read_text():
+    if circuit_lines(drawn.read_text()) != circuit_lines(SCHEMATIC.read_text()):
         print(f"note: {SCHEMATIC} has changed since the drawing; this compares the drawn copy")
     text, dropped = schematic_without_wires(drawn.read_text())
     source = build / "schematic_lvs.spice"

@@ -26,7 +26,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("rects", nargs="?", default=str(ROOT / "build" / "layout" / "rects.txt"))
     parser.add_argument("png", nargs="?", default=str(ROOT / "doc" / "plots" / "gate_layout.png"))
-    parser.add_argument("--title", default="")
+    parser.add_argument("--title", default="Pulse gate drawn by layout/draw_gate.py\n(drawn shapes, not extracted)")
     args = parser.parse_args()
 
     rects = {}

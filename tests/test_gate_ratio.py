@@ -162,6 +162,10 @@ def test_drawn_schematic_must_be_current(tmp_path):
     (tmp_path / "pulse_gate_schematic.spice").write_text(current)
     assert gate_ratio.drawn_schematic(tmp_path) == current
 
+    # an edited comment is the same gate
+    (tmp_path / "pulse_gate_schematic.spice").write_text(current.replace("* ", "* edited ", 1))
+    gate_ratio.drawn_schematic(tmp_path)
+
     # a drawing of an older gate fails, unless asked for
     older = current.replace("w=0.42", "w=0.84", 1)
     (tmp_path / "pulse_gate_schematic.spice").write_text(older)
