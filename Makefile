@@ -53,3 +53,12 @@ signoff: deps
 
 clean:
 	rm -rf build
+
+# drawn pulse gate: Magic DRC, extraction and netgen LVS, its plot, and its delay ratio to the schematic at each corner
+GATE_CORNERS ?= tt ss_hot ff_cold
+.PHONY: gate-ratio
+gate-ratio: deps
+	python3 layout/draw_gate.py
+	python3 layout/lvs_gate.py
+	python3 layout/plot_gate.py build/layout/rects.txt doc/plots/gate_layout.png
+	set -e; for corner in $(GATE_CORNERS); do python3 benches/gate_ratio.py --corner $$corner; done
