@@ -277,6 +277,7 @@ XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 Vtap tap_src 0 PULSE(0 {{vdd}} 1n {rise:.4g} {fall:.4g} {high:.4g} {period:.6g})
 Rtap tap_src tap0 100
 Xtaps tap0 0 0 0 0 0 0 0 0 0 0 0 lo_tap0 lo_tap1 lo_tap2 lo_tap3 sample_out div_out vdd 0 tap_buffers
+{spice.code_sources("t", "trim", TRIM)}
 Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 trim0 trim1 trim2 trim3 trim4 trim5 lo0 lo1 lo2 lo3 vdd 0 lo_buffers
 XCl0 lo0 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCl1 lo1 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -448,17 +449,20 @@ def loop_params(gain, sampled, filtered):
     }
 
 
-def main():
-    env = spice.corner()
-    wall = time.time()
-    rows = {}
-    print(f"blocks bench at {env['name']}", flush=True)
+def loop_blocks(env, targets=TARGETS, with_pump=True):
+    """Band survey, filter, pump if asked, tuning gain at each target and the sampler at 500 MHz.
 
+    Returns the surveyed bands, the pump (None without it), the filter, the gain at each target that a band reaches
+    and the sampler.
+    """
     with ThreadPoolExecutor(WORKERS) as pool:
         # bands, with the pump and filter beside them
-        started = [pool.submit(survey, env), pool.submit(pump, env), pool.submit(loop_filter, env)]
+        started = [pool.submit(survey, env), pool.submit(loop_filter, env)]
+        if with_pump:
+            started.append(pool.submit(pump, env))
         bands = started[0].result()
-        pumped, filtered = started[1].result(), started[2].result()
+        filtered = started[1].result()
+        pumped = started[2].result() if with_pump else None
 
         # the band nearest each target at the centre vtune, by log interpolation of the survey
         codes = np.array(sorted(bands))
@@ -467,14 +471,14 @@ def main():
             raise BenchError("the surveyed bands do not slow down with the code")
         per_code = float((logs[0] - logs[-1]) / (codes[-1] - codes[0]))
         plans = {}
-        for target in TARGETS:
+        for target in targets:
             position = float(np.interp(-math.log(target), -logs, codes))
             code = int(np.clip(round(position), 0, 63))
             predicted = math.exp(float(np.interp(code, codes, logs)))
             plans[target] = (code, predicted, per_code)
 
         # tuning gain at each target, the 500 MHz run first for the sampler's tap edge
-        order = [500e6, 400e6, 650e6]
+        order = [500e6] + [target for target in targets if target != 500e6]
         # A target that no band reaches leaves its rows unprinted, so they fail as unmeasured.
         gains_future = {target: pool.submit(tuning_gain, env, target, *plans[target]) for target in order}
         gains = {}
@@ -486,6 +490,16 @@ def main():
                     raise
                 print(f"no loop figures at {target / 1e6:.0f} MHz: {error}", file=sys.stderr, flush=True)
         sampled = sampler(env, gains[500e6]["tap"], "500")
+    return bands, pumped, filtered, gains, sampled
+
+
+def main():
+    env = spice.corner()
+    wall = time.time()
+    rows = {}
+    print(f"blocks bench at {env['name']}", flush=True)
+
+    bands, pumped, filtered, gains, sampled = loop_blocks(env)
 
     # loop figures at each target
     for target in (target for target in TARGETS if target in gains):
@@ -535,7 +549,8 @@ def main():
     # A budget that cannot finish leaves its figures unprinted, so the jitter rows fail as unmeasured while the
     # other rows of this bench still stand.
     try:
-        noise = noise_budget.budget(env, params)
+        # The 500 MHz band of the gain runs saves the budget's own band search.
+        noise = noise_budget.budget(env, params, band=(gains[500e6]["code"], 1 / 500e6))
         noise_budget.write_spectra(env["dir"] / "phase_noise.csv", noise.pop("spectra"))
         print(f"The noise figures below are an {noise_budget.ESTIMATE} (schematic, {env['name']}).", flush=True)
         rows.update({name: f"{value:.4g}" for name, value in noise.items()})

@@ -1185,10 +1185,11 @@ def stage_count():
     return count
 
 
-def budget(env, loop_params, f_out=F_TARGET):
+def budget(env, loop_params, f_out=F_TARGET, band=None):
     """Phase noise and jitter of the loop at one corner.
 
-    env is the corner from spice.corner(); loop_params the linear loop model's params dict for this corner.
+    env is the corner from spice.corner(); loop_params the linear loop model's params dict for this corner; band, if
+    given, is the code nearest f_out and a period guess that the caller has measured, which saves the band search.
     Returns a dict of figures (names as printed, jitter in ps, phase noise in dBc/Hz) and, under 'spectra', the
     output phase noise of each source on the frequency grid. Every figure is an estimate from simulated
     sensitivities and device noise.
@@ -1203,7 +1204,7 @@ def budget(env, loop_params, f_out=F_TARGET):
     stages = stage_count()
 
     # ring: band, kicks, device noise at the kicks' bias points
-    code, period = find_band(env)
+    code, period = band if band is not None else find_band(env)
     isf = isf_run(env, code, period)
     f_ring = 1 / isf["period"]
     print(f"ring at band {code}: {f_ring / 1e6:.1f} MHz, {np.count_nonzero(np.isfinite(isf['settle']))} settle checks, "
