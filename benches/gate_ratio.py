@@ -194,7 +194,7 @@ def ring_run(folder, header, gate, ring, band, guess, stretch=1):
         band_sources=spice.code_sources("b", "band", band), trim_sources=spice.code_sources("t", "trim", 0),
         rises=rises, step=f"{step:.4g}", stop=f"{stop:.4g}", taps=" ".join(TAPS))
     lines = [f"* Gate ratio ring, band {band}", f".include {header}", f".include {gate}"]
-    lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS]
+    lines += [f".include {Path(folder).parent / (cell + '.spice')}" for cell in CELLS]
     lines += [f".include {ring}",
               f".param vtune_v={VTUNE} t_release={T_RELEASE:.3g} t_fire={T_FIRE:.3g}",
               spice.body("ring.cir"), control, ".end"]
@@ -233,9 +233,18 @@ def main():
     schematic_gate.write_text(drawn_schematic(layout, args.stale_ok))
     extracted = folder / "pulse_gate_extracted.spice"
     extracted.write_text(extracted_gate(layout / "pulse_gate_pex.spice", schematic_gate.read_text()))
+    ring_text = (ROOT / "cells" / "pulse_ring.spice").read_text()
+    ring = folder / "pulse_ring.spice"
+    ring.write_text(ring_text)
     bare_ring = folder / "pulse_ring_without_wires.spice"
-    bare_ring.write_text(ring_without_wires((ROOT / "cells" / "pulse_ring.spice").read_text()))
-    cases = {"schematic": (schematic_gate, ROOT / "cells" / "pulse_ring.spice"), "extracted": (extracted, bare_ring)}
+    bare_ring.write_text(ring_without_wires(ring_text))
+    cases = {"schematic": (schematic_gate, ring), "extracted": (extracted, bare_ring)}
+
+    # one copy of the buffers for all runs, so that both cases load the taps alike
+    for cell in CELLS:
+        text = (ROOT / "cells" / f"{cell}.spice").read_text()
+        (folder / f"{cell}.spice").write_text(text)
+        print(f"{cell}_md5 = {hashlib.md5(text.encode()).hexdigest()}")
 
     # four runs, two at a time
     jobs = {}

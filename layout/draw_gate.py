@@ -360,21 +360,14 @@ def plan(ports, devices, caps, drawing):
     channels["C0"].rails["vss"] = None
     channels["C2"].rails["vdd"] = None
 
-    # terminal sides: gate to the gate side; source to the bar side unless its net lives only on the gate side
-    gate_side_nets = {}
-    for row, pieces in rows.items():
-        for device in pieces:
-            gate_channel = sides[row][0]
-            gate_side_nets.setdefault(gate_channel, set()).add(device.g)
+    # terminal sides: the gate to the gate side, a source or drain to the side where its net runs
     for row, pieces in rows.items():
         gate_channel, bar_channel, mirror = sides[row]
         for device in pieces:
             for term, net, side, (low, high), pad_y in device.terminals():
                 channel = gate_channel if side > 0 else bar_channel
-                wanted = choose_side(row, term, net, device)
-                if term != "g" and side != wanted:
+                if term != "g" and side != choose_side(row, net):
                     continue
-                device.__dict__.setdefault("stubs", []).append((term, net, channel, (low, high), pad_y))
                 x0 = device.x_left - device.left
                 channels[channel].stubs.append((net, (x0 + low, x0 + high), (device, term, pad_y),
                                                 term in ("g", "s")))
@@ -593,14 +586,10 @@ def plan(ports, devices, caps, drawing):
     return {"tcl": tcl, "width": cell_width, "height": cell_height, "devices": devices, "sheet": sheet}
 
 
-def choose_side(row, term, net, device):
+def choose_side(row, net):
     """Side of a source or drain stub: +1 the gate side, -1 the bar side."""
-    bar_nets = {"nmos": {"vss", "foot", "tune"}, "pmos": {"vdd", "rp"} | {f"x{bit}" for bit in range(6)},
-                "switch_a": set(), "switch_b": set()}
-    if row.startswith("switch"):
-        return -1 if net.startswith("x") else +1
-    if term == "s":
-        return -1 if net in bar_nets[row] else +1
+    bank = {f"x{bit}" for bit in range(6)}
+    bar_nets = {"nmos": {"vss", "foot", "tune"}, "pmos": {"vdd", "rp"} | bank, "switch_a": bank, "switch_b": bank}
     return -1 if net in bar_nets[row] else +1
 
 
