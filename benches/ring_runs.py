@@ -20,8 +20,8 @@ LO_NODES = [f"v(lo{k})" for k in range(4)]
 # Band guess only to place the first run: the period at 0.9 V of four bands at tt (loop bench presets),
 # scaled for the other corners from the tuning bench's bands nearest 500 MHz.
 GUESS_CODES = (0, 21, 42, 63)
-GUESS_PERIODS = (1.233e-9, 2.124e-9, 3.475e-9, 4.960e-9)
-GUESS_SCALE = {"tt": 1.0, "ss_hot": 1.28, "ff_cold": 0.625}
+GUESS_PERIODS = (1.082e-9, 1.892e-9, 3.24e-9, 4.751e-9)
+GUESS_SCALE = {"tt": 1.0, "ss_hot": 1.34, "ff_cold": 0.64}
 
 
 class Run:

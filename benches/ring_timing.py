@@ -89,3 +89,16 @@ def least(margin_sets, name):
         if worst is None or values[gate] < worst[0]:
             worst = (float(values[gate]), index, gate)
     return worst
+
+
+def single_pulse_period(tap_rises, start, end):
+    """Ring period from the rises of all taps within [start, end): the tap count times their mean spacing.
+
+    This holds for a ring that carries one pulse, whose taps rise one stage apart.
+    """
+    count = len(tap_rises) if hasattr(tap_rises, "__len__") and not isinstance(tap_rises, (str, bytes)) else 0
+    if count < 3:
+        raise measure.MeasureError(f"a ring needs several taps, got {count}")
+    trains = [measure._increasing(edges, f"rises of tap {k}", 0) for k, edges in enumerate(tap_rises)]
+    inside = np.sort(np.concatenate([edges[(edges >= start) & (edges < end)] for edges in trains]))
+    return count / measure.mean_frequency(inside)

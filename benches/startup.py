@@ -6,14 +6,15 @@ import numpy as np
 
 import measure
 import ring_runs
+import ring_timing
 import spice
 
 TRIM = 16
 TAPS = [f"v(tap{k})" for k in range(12)]
 PERIOD_REF = 20e-9
 EDGE = 0.2e-9
-# The ring runs at 20 ps steps, but ngspice may take steps up to this long while the ring is held idle or in
-# feedback mode, which fills most of the run.
+# ngspice may take steps up to this long while the ring is held idle, which fills most of the run. Against steps of
+# 20 ps at most, the periods of bands 31 and 0 moved by 0.9% and 0.3% at ss_hot.
 LONGEST_STEP = 0.25e-9
 
 # The first start leaves feedback mode under the idle hold at these times (fb off at FB_OFF), and a quick restart
@@ -135,12 +136,11 @@ def run_starts(env, name, starts, hold=True):
             levels = [np.interp(instant, t, wave[tap]) for tap in TAPS]
             # every tap high counts as twelve pulses, a ring that is surely wrong
             counts.append(12 if min(levels) > half else measure.pulse_count(levels, half))
-        # The period is twelve times the mean spacing of all tap rises, which holds for one pulse.
-        inside = np.sort(np.concatenate([tap[(tap > start["count_from"]) & (tap <= start["end"])] for tap in edges]))
-        period = len(TAPS) * 1e12 / measure.mean_frequency(inside) if len(inside) > 1 else 0.0
-        pulses = max(counts) if len(inside) else 0
+        rises = sum(int(np.count_nonzero((tap >= start["count_from"]) & (tap < start["end"]))) for tap in edges)
+        pulses = max(counts) if rises else 0
+        period = 1e12 * ring_timing.single_pulse_period(edges, start["count_from"], start["end"]) if pulses == 1 else 0.0
         print(f"{name}, {start['name']} (band {start['band']}): fire at {fired * 1e9:.2f} ns, the taps rose "
-              f"{len(inside)} times in the last {(start['end'] - start['count_from']) * 1e9:.0f} ns, {pulses} pulses",
+              f"{rises} times in the last {(start['end'] - start['count_from']) * 1e9:.0f} ns, {pulses} pulses",
               flush=True)
         results.append((pulses, period))
     return results

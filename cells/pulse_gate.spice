@@ -22,13 +22,13 @@ XMtp crit vtune vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=
 
 * precharge
 * The reset lasts about a quarter period, so 6 um restores crit and the small bank bits in time and loads crit
-* less; at 4 um band 63 ran 16% faster at 1.3 V at ff_cold.
+* less; at 4 um band 63 ran 20% faster at 1.3 V at ff_cold.
 XMrst crit rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * keeper, holds crit between pulses, weak against the evaluate stack
 XMkeep crit out vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* output inverter, trip near 1.1 V
+* output inverter, trip near 0.9 V
 * 13 um drives the tap, reset and buffer loads; wider gave no more speed for its load on crit
 XMon out crit vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58

@@ -85,3 +85,16 @@ def test_missing_or_garbled_edges_fail():
         margins(ring(), begin=2.0e-9, end=1.0e-9)
     with pytest.raises(measure.MeasureError):
         ring_timing.gate_margins(*ring(), 1.0e-9, 3.4e-9, 0.0)
+
+
+def test_single_pulse_period():
+    rises = ring()[0]
+    assert ring_timing.single_pulse_period(rises, 0.5e-9, 3.0e-9) == pytest.approx(PERIOD, rel=1e-9)
+    # a window shorter than a revolution still sees the stage spacing
+    assert ring_timing.single_pulse_period(rises, 1.0e-9, 1.65e-9) == pytest.approx(PERIOD, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.single_pulse_period(rises, 1.0e-9, 1.05e-9)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.single_pulse_period(rises[:2], 0.5e-9, 3.0e-9)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.single_pulse_period([edges[::-1] for edges in rises], 0.5e-9, 3.0e-9)
