@@ -51,17 +51,18 @@ XMfp out fb_b crit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * band bank slice, about 9 fF unit
 * PMOS switches pass the swing above the output trip, which sets the delay
-XSb0 crit band_b0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* fingers of at most 3.36 um, bits 4 and 5 sharing drains on crit; ad to ps from the drawn strips
+XSb0 crit band_b0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1302 as=0.1302 pd=1.46 ps=1.46
 XCb0 x0 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=1
-XSb1 crit band_b1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
+XSb1 crit band_b1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2604 as=0.2604 pd=2.3 ps=2.3
 XCb1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=2
-XSb2 crit band_b2 x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
+XSb2 crit band_b2 x2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.5208 as=0.5208 pd=3.98 ps=3.98
 XCb2 x2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=4
-XSb3 crit band_b3 x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
+XSb3 crit band_b3 x3 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=1.042 as=1.042 pd=7.34 ps=7.34
 XCb3 x3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=8
-XSb4 crit band_b4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+XSb4 crit band_b4 x4 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.5544 as=1.042 pd=3.69 ps=7.34 m=2
 XCb4 x4 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=16
-XSb5 crit band_b5 x5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
+XSb5 crit band_b5 x5 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.5544 as=0.798 pd=3.69 ps=5.515 m=4
 XCb5 x5 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=32
 
 * bank precharge on the two largest bits
