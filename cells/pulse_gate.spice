@@ -29,21 +29,22 @@ XMrst crit rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 XMkeep crit out vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * output inverter, trip near 0.9 V
-* 13 um drives the tap, reset and buffer loads; wider gave no more speed for its load on crit
-XMon out crit vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* 15 um drives the tap, reset and buffer loads; wider gave little more speed for its load on crit
+XMon out crit vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * crit wire and bank line, about 20 um of met1
 Ccrit crit vss 5f
 
 * reset, a NOR of a downstream gate's output and idle
 * The output of the gate three stages on starts the reset, so the width is a quarter period plus the reset
 * path and follows the band, vtune and the corner. The reset ends when that gate's pulse ends.
-* The reset may start slowly, since the width only has to exceed a quarter period, so the devices on the tap are
-* small. The pull-up ends the reset at least 60 ps before the next input at the top of ss_hot.
-XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* The fastest bands are limited by the reset's end against the next input, so the devices on the tap are sized for
+* a short reset path: at 0.8 and 2.5 um the top of ss_hot was 744 MHz, at 1.2 and 3.5 um 799 MHz, and wider loads
+* the tap more than it gains.
+XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMrnb rst idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMrpb rst reset rp vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * feedback gate, minimum size for a few kohm
 XMfn out fb crit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
