@@ -63,7 +63,14 @@ def one_period(time, volts, vdd, low, high):
     if rises.size < 3:
         raise FitError(f"{rises.size} rising edges within the window, need 3")
     period = float(np.mean(np.diff(rises)))
-    start = rises[-2] - period / 2
+
+    # The window opens in the middle of the low time before the rise, so a pulse of any width up to nearly a
+    # period has one rise and one fall in it.
+    falls = measure.crossing_times(time, volts, vdd / 2, "fall")
+    before = falls[(falls < rises[-2]) & (falls > rises[-2] - period)]
+    if before.size == 0:
+        raise FitError("no falling edge in the cycle before the last whole one")
+    start = (before[-1] + rises[-2]) / 2
     grid = np.linspace(0.0, period, 200)
     shape = np.interp(start + grid, time, volts)
     shape[-1] = shape[0]

@@ -56,6 +56,15 @@ def test_one_period_edges_and_width():
     assert tap["volts"][0] == tap["volts"][-1] == 0
 
 
+def test_one_period_of_a_pulse_wider_than_half_a_period():
+    time, volts = trapezoid_train(1.54e-9, 80e-12, 50e-12, 780e-12, 1.8)
+    tap = fits.one_period(time, volts, 1.8, 1e-9, 12e-9)
+    assert tap["period"] == pytest.approx(1.54e-9, rel=1e-6)
+    assert tap["width"] == pytest.approx(780e-12, abs=0.5e-12)
+    assert tap["rise"] == pytest.approx(0.8 * 80e-12, abs=0.5e-12)
+    assert tap["volts"][0] == tap["volts"][-1] == 0
+
+
 def test_one_period_needs_edges():
     time = np.linspace(0, 10e-9, 1000)
     with pytest.raises(FitError):
