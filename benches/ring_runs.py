@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import lo_timing
 import measure
 import spice
 
@@ -9,13 +10,13 @@ import spice
 # at 100 steps both came within 0.3% and 1 ps.
 STEPS_PER_CYCLE = 100
 VTUNE_LOW, VTUNE_HIGH = 0.5, 1.3
-VTUNE_STEP = 0.2
-GAIN_FLOOR = 0.01
-MID_CODE = 32
+# fine-tune gain at mid vtune, about 0.5 per volt on the bands nearest 400 and 650 MHz at every corner
+GAIN_GUESS = 0.5
 T_RELEASE = 1e-9
 T_FIRE = 2e-9
 VTUNE_MID = 0.9
 LO_NODES = [f"v(lo{k})" for k in range(4)]
+TAP_NODES = [f"v(tap{k})" for k in range(12)]
 
 # Band guess only to place the first run: the period at 0.9 V of four bands at tt (loop bench presets),
 # scaled for the other corners from the tuning bench's bands nearest 500 MHz.
@@ -33,10 +34,18 @@ class Run:
         time = wave["time"]
         self.rises = [measure.crossing_times(time, wave[node], vdd / 2, "rise") for node in LO_NODES]
         self.falls = [measure.crossing_times(time, wave[node], vdd / 2, "fall") for node in LO_NODES]
+        self.tap_rises = [measure.crossing_times(time, wave[node], vdd / 2, "rise") for node in TAP_NODES]
 
     def period(self, skip=1):
         """Mean LO0 period after the first skip rising edges."""
         return 1 / measure.mean_frequency(self.rises[0][skip:])
+
+    def pulses(self):
+        """Pulses in the ring for each revolution that starts at tap 0 after the fire, which must all be 1."""
+        counts = lo_timing.ring_pulses(self.tap_rises, T_FIRE, self.wave["time"][-1])
+        if np.any(counts != 1):
+            raise measure.MeasureError(f"the ring ran {counts.max()} pulses, so the run gives no figure")
+        return int(counts.max())
 
 
 def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None, lo2_rises=None):
@@ -50,7 +59,7 @@ def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None,
 
     # a slow guess must not cut the run short, so the stop time allows twice the period
     stop = T_FIRE + 1e-9 + 2 * (cycles + 1) * period
-    nodes = LO_NODES + (["v(gap_short)"] if gap else [])
+    nodes = LO_NODES + TAP_NODES + (["v(gap_short)"] if gap else [])
     lines = [spice.body("ring.cir")]
     if gap:
         lines.append("Xgap lo0 lo1 lo2 lo3 gap_short vdd 0 gap_detector")
@@ -76,7 +85,12 @@ def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None,
     # The .temp line in the body must win over the header's.
     if temp is not None and f"TEMP = {temp:f}" not in (folder / "run.log").read_text():
         raise spice.SimulationError(f"{folder}: the run did not take the temperature {temp:g} C")
-    return Run(measure.read_wrdata(folder / "lo.dat"), env["vdd"])
+    run = Run(measure.read_wrdata(folder / "lo.dat"), env["vdd"])
+    try:
+        run.pulses()
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{folder.name}: {error}") from None
+    return run
 
 
 def guess_period(code, corner="tt"):
@@ -130,40 +144,24 @@ def find_band(env, folder, target, trim, log, temp=None):
 
 
 class Tuning:
-    """Frequency of one band, log-linear in vtune and in the trim code, to hold it as a locked loop would."""
+    """Frequency of one band, log-linear in vtune, to hold it as a locked loop would.
 
-    def __init__(self, log_f0, gain, trim_slope):
+    The trim acts on the LO stage alone, so it does not move the ring.
+    """
+
+    def __init__(self, log_f0, gain):
         self.log_f0 = log_f0
         self.gain = gain
-        self.trim_slope = trim_slope
 
-    def predict(self, code, vtune):
-        return self.log_f0 + self.gain * (vtune - VTUNE_MID) + self.trim_slope * code
+    def predict(self, vtune):
+        return self.log_f0 + self.gain * (vtune - VTUNE_MID)
 
-    def vtune(self, target, code):
-        """vtune for the target at a trim code, within the fine-tune range."""
-        wanted = VTUNE_MID + (np.log(target) - self.log_f0 - self.trim_slope * code) / self.gain
+    def vtune(self, target):
+        """vtune for the target, within the fine-tune range."""
+        wanted = VTUNE_MID + (np.log(target) - self.log_f0) / self.gain
         return float(np.clip(wanted, VTUNE_LOW, VTUNE_HIGH))
 
-    def correct(self, code, vtune, period):
+    def correct(self, vtune, period):
         """Take the error of a run into the offset, as the loop's integrator would."""
-        self.log_f0 += -np.log(period) - self.predict(code, vtune)
+        self.log_f0 += -np.log(period) - self.predict(vtune)
 
-
-def fit_tuning(env, folder, band, period, log, temp=None):
-    """Tuning model of a band from its run at trim 0 and mid vtune, one run up in vtune and one at the mid code.
-
-    The frequency does not fall evenly with the trim code, so the slope is taken at the code that the trim search
-    tries first, and each later run corrects the offset.
-    """
-    high = lo_run(env, folder / "tune_vtune", band, 0, VTUNE_MID + VTUNE_STEP, period, 2, temp=temp)
-    wide = lo_run(env, folder / "tune_trim", band, MID_CODE, VTUNE_MID, period, 2, temp=temp)
-    gain = np.log(period / high.period()) / VTUNE_STEP
-    trim_slope = np.log(period / wide.period()) / MID_CODE
-
-    # A band that vtune cannot move leaves vtune at the end of its range, as in the loop.
-    if gain < GAIN_FLOOR:
-        log(f"band {band} moves {gain:.3f} per volt of vtune, taken as {GAIN_FLOOR}")
-        gain = GAIN_FLOOR
-    log(f"band {band}: {gain:.3f} per volt of vtune, {trim_slope * 100:.3f}% per trim code")
-    return Tuning(-np.log(period), gain, trim_slope)

@@ -31,10 +31,10 @@ def track_at(env, target):
 
     def short_at(trial):
         if trial not in windows:
-            vtune = hot_tuning.vtune(target, trial)
+            vtune = hot_tuning.vtune(target)
             windows[trial] = trim.window(env, folder / "hot" / f"trim{trial:02d}", hot_band, trial, vtune,
                                          1 / target, temp=HOT)
-            hot_tuning.correct(trial, vtune, windows[trial]["period"])
+            hot_tuning.correct(vtune, windows[trial]["period"])
         result = windows[trial]
         log(f"{HOT} C, trim {trial} at {1e-6 / result['period']:.2f} MHz: gap_short "
             f"{'seen' if result['short'] else 'not seen'}, {trim.gap_text(result['gaps'])}")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+import lo_timing
 import measure
 import ring_runs
 import spice
@@ -52,7 +53,7 @@ def window(env, folder, band, code, vtune, period, temp=None):
     short = measure.seen_high(time, run.wave["v(gap_short)"], env["vdd"] / 2, start, time[-1])
     gaps = measure.lo_gaps(run.rises, run.falls, lo0[1] - period / 8,
                            lo0[SETTLE_RISES + OBSERVE_CYCLES - 1] - period / 8)
-    return {"short": short, "gaps": gaps, "period": period, "vtune": vtune}
+    return {"short": short, "gaps": gaps, "period": period, "vtune": vtune, "pulses": run.pulses()}
 
 
 def gap_text(gaps):
@@ -61,10 +62,13 @@ def gap_text(gaps):
 
 
 def place(env, folder, target, log, temp=None):
-    """Band nearest the target at mid vtune and trim 0, as in the band search, and that band's tuning model."""
+    """Band nearest the target at mid vtune and trim 0, as in the band search, and that band's tuning model.
+
+    The model starts from the band's run and a typical fine-tune gain; every window's run corrects it, and the
+    final window must lie within FINAL_TOLERANCE of the target.
+    """
     band, run = ring_runs.find_band(env, folder, target, 0, log, temp=temp)
-    tuning = ring_runs.fit_tuning(env, folder, band, run.period(), log, temp=temp)
-    return band, tuning
+    return band, ring_runs.Tuning(-np.log(run.period()), ring_runs.GAIN_GUESS)
 
 
 def search(env, folder, band, tuning, target, log, temp=None):
@@ -72,9 +76,9 @@ def search(env, folder, band, tuning, target, log, temp=None):
     windows = {}
 
     def short_at(code, name=""):
-        vtune = tuning.vtune(target, code)
+        vtune = tuning.vtune(target)
         result = window(env, folder / f"trim{code:02d}{name}", band, code, vtune, 1 / target, temp=temp)
-        tuning.correct(code, vtune, result["period"])
+        tuning.correct(vtune, result["period"])
         windows[code] = result
         log(f"trim {code} at {1e-6 / result['period']:.2f} MHz (vtune {vtune:.3f} V): gap_short "
             f"{'seen' if result['short'] else 'not seen'}, {gap_text(result['gaps'])}")
@@ -101,7 +105,11 @@ def trim_at(env, target):
              f"final code {code}, transistors (trim bench)")
     trim_rules.write_sequence(env["dir"] / f"trim_sequence_{name}.txt", title, steps)
     log(f"final trim {code}: {gap_text(final['gaps'])}")
-    return {"name": name, "band": band, "code": code, "final": final, "steps": steps}
+    codes = sorted(windows)
+    step = lo_timing.trim_step(codes, [windows[c]["gaps"] for c in codes])
+    log(f"trim step {step * 1e12:.2f} ps a code over codes {codes[0]} to {codes[-1]}")
+    return {"name": name, "band": band, "code": code, "final": final, "steps": steps, "step": step,
+            "pulses": [windows[c]["pulses"] for c in codes]}
 
 
 def main():
@@ -120,6 +128,8 @@ def main():
         print(f"f_{name}_mhz = {1e-6 / result['final']['period']:.2f}")
         print(f"trim_code_{name} = {result['code']}")
         print(f"gap_short_final_{name} = {int(result['final']['short'])}")
+        print(f"trim_step_{name}_ps = {result['step'] * 1e12:.3f}")
+        print(f"pulses_{name} = {max(result['pulses'])}")
         for k in range(4):
             print(f"gap{k}{(k + 1) % 4}_{name}_min_ps = {gaps[:, k].min():.2f}")
             print(f"gap{k}{(k + 1) % 4}_{name}_max_ps = {gaps[:, k].max():.2f}")
@@ -128,6 +138,7 @@ def main():
     every = np.concatenate([result["final"]["gaps"].ravel() for result in results]) * 1e12
     print(f"gap_min_ps = {every.min():.2f}")
     print(f"gap_max_ps = {every.max():.2f}")
+    print(f"trim_step_ps = {max(result['step'] for result in results) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

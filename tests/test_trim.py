@@ -193,17 +193,18 @@ def test_recorded_sequences_replay():
 # vtune model that holds the frequency
 
 def test_tuning_known_answer():
-    tuning = Tuning(np.log(400e6), 0.25, -4e-4)
-    assert tuning.vtune(400e6 * np.exp(0.025), 0) == pytest.approx(1.0)
-    assert tuning.vtune(400e6, 50) == pytest.approx(0.9 + 50 * 4e-4 / 0.25)
-    assert tuning.vtune(400e6 * 2, 0) == 1.3
-    assert tuning.vtune(400e6 / 2, 0) == 0.5
+    tuning = Tuning(np.log(400e6), 0.25)
+    assert tuning.vtune(400e6 * np.exp(0.025)) == pytest.approx(1.0)
+    assert tuning.vtune(400e6 * np.exp(-0.05)) == pytest.approx(0.7)
+    assert tuning.vtune(400e6 * 2) == 1.3
+    assert tuning.vtune(400e6 / 2) == 0.5
 
 
 def test_tuning_correction_follows_the_run():
-    tuning = Tuning(np.log(400e6), 0.25, -4e-4)
-    tuning.correct(10, 0.95, 1 / (1.01 * np.exp(tuning.predict(10, 0.95))))
+    tuning = Tuning(np.log(400e6), 0.25)
+    tuning.correct(0.95, 1 / (1.01 * np.exp(tuning.predict(0.95))))
     assert tuning.log_f0 == pytest.approx(np.log(400e6) + np.log(1.01))
+    assert tuning.vtune(400e6 * 1.01) == pytest.approx(0.9)
 
 
 def test_recorded_tracking_replays():
