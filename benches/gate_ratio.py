@@ -25,14 +25,18 @@ TAPS = [f"v(tap{k})" for k in range(12)]
 
 BANDS = (0, 63)
 VTUNE = 0.9
+# The range targets take the top at 1.3 V at ss_hot and the bottom at 0.5 V at ff_cold, so those corners add them.
+ENDS = {"ss_hot": [(0, 1.3)], "ff_cold": [(63, 0.5)]}
 T_RELEASE = 1e-9
 T_FIRE = 2e-9
 STEPS_PER_CYCLE = 100
 SKIP = 1                    # rises of tap 0 left out: the launch
 PERIODS = 3
 
-# Period guesses at 0.9 V (start-up bench, schematic) set the time step and the longest run only.
-GUESS_PS = {"tt": {0: 1233, 63: 4966}, "ss_hot": {0: 1630, 63: 7348}, "ff_cold": {0: 890, 63: 3017}}
+# Period guesses (start-up and tuning benches, schematic) set the time step and the longest run only.
+GUESS_PS = {"tt": {(0, 0.9): 1233, (63, 0.9): 4966},
+            "ss_hot": {(0, 0.9): 1630, (63, 0.9): 7348, (0, 1.3): 1510},
+            "ff_cold": {(0, 0.9): 890, (63, 0.9): 3017, (63, 0.5): 3509}}
 
 # the schematic's wire estimates on the taps, which the drawn gate carries as wires
 RING_WIRES = ("Cw", "Cr")
@@ -89,6 +93,18 @@ def delay_ratio(extracted_period, schematic_period):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise measure.MeasureError(f"{name} period must be a positive number, got {value!r}")
     return extracted_period / schematic_period
+
+
+def settings(corner):
+    """The (band, vtune) settings that a corner measures: both end bands at 0.9 V, and the range target's end."""
+    return [(band, VTUNE) for band in BANDS] + ENDS.get(corner, [])
+
+
+def setting_name(band, vtune):
+    """Figure and folder name of a setting; 0.9 V keeps the plain band name."""
+    if not math.isfinite(vtune) or not 0 < vtune < 2:
+        raise measure.MeasureError(f"vtune {vtune!r} V is out of the supply range")
+    return f"band{band}" if abs(vtune - VTUNE) < 1e-9 else f"band{band}_vtune{vtune:.1f}".replace(".", "p")
 
 
 def worst_ratio(ratios):
@@ -185,8 +201,8 @@ def corner_header(name):
 
 # runs
 
-def ring_run(folder, header, gate, ring, band, guess, stretch=1):
-    """One ring run at a band and 0.9 V, stopped after enough rises of tap 0; returns the taps' rising edges."""
+def ring_run(folder, header, gate, ring, band, vtune, guess, stretch=1):
+    """One ring run at a band and vtune, stopped after enough rises of tap 0; returns the taps' rising edges."""
     rises = SKIP + PERIODS + 1
     step = guess / STEPS_PER_CYCLE
     stop = T_FIRE + 1e-9 + 2 * stretch * (rises + 1) * guess
@@ -196,16 +212,16 @@ def ring_run(folder, header, gate, ring, band, guess, stretch=1):
     lines = [f"* Gate ratio ring, band {band}", f".include {header}", f".include {gate}"]
     lines += [f".include {Path(folder).parent / (cell + '.spice')}" for cell in CELLS]
     lines += [f".include {ring}",
-              f".param vtune_v={VTUNE} t_release={T_RELEASE:.3g} t_fire={T_FIRE:.3g}",
+              f".param vtune_v={vtune:g} t_release={T_RELEASE:.3g} t_fire={T_FIRE:.3g}",
               spice.body("ring.cir"), control, ".end"]
     spice.run("\n".join(lines) + "\n", folder)
     return measure.read_wrdata(Path(folder) / "taps.dat")
 
 
-def measured_period(folder, header, gate, ring, band, guess, vdd):
+def measured_period(folder, header, gate, ring, band, vtune, guess, vdd):
     """Period of one case, rerun once with twice the time if the run held too few rises."""
     for stretch in (1, 2):
-        wave = ring_run(folder, header, gate, ring, band, guess, stretch)
+        wave = ring_run(folder, header, gate, ring, band, vtune, guess, stretch)
         edges = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "rise") for tap in TAPS]
         if len(edges[0]) >= SKIP + PERIODS + 1:
             return ring_period(edges)
@@ -246,27 +262,29 @@ def main():
         (folder / f"{cell}.spice").write_text(text)
         print(f"{cell}_md5 = {hashlib.md5(text.encode()).hexdigest()}")
 
-    # four runs, two at a time
+    # two runs a setting, two at a time
     jobs = {}
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        for band in BANDS:
-            guess = GUESS_PS[args.corner][band] * 1e-12
+        for band, vtune in settings(args.corner):
+            guess = GUESS_PS[args.corner][(band, vtune)] * 1e-12
+            name = setting_name(band, vtune)
             for case, (gate, ring) in cases.items():
-                jobs[(case, band)] = pool.submit(measured_period, folder / f"{case}_band{band}", header, gate, ring,
-                                                 band, guess, vdd)
+                jobs[(case, name)] = pool.submit(measured_period, folder / f"{case}_{name}", header, gate, ring,
+                                                 band, vtune, guess, vdd)
         results = {key: job.result() for key, job in jobs.items()}
 
     # figures
     ratios = {}
-    for band in BANDS:
+    for band, vtune in settings(args.corner):
+        name = setting_name(band, vtune)
         for case in cases:
-            period, pulses = results[(case, band)]
-            print(f"period_{case}_band{band}_ps = {period * 1e12:.2f}")
-            print(f"pulses_{case}_band{band} = {max(pulses)}")
-        ratios[band] = delay_ratio(results[("extracted", band)][0], results[("schematic", band)][0])
-        print(f"rho_band{band} = {ratios[band]:.4f}")
-    band, rho = worst_ratio(ratios)
-    print(f"rho_worst = {rho:.4f} (band {band})")
+            period, pulses = results[(case, name)]
+            print(f"period_{case}_{name}_ps = {period * 1e12:.2f}")
+            print(f"pulses_{case}_{name} = {max(pulses)}")
+        ratios[name] = delay_ratio(results[("extracted", name)][0], results[("schematic", name)][0])
+        print(f"rho_{name} = {ratios[name]:.4f}")
+    name, rho = worst_ratio(ratios)
+    print(f"rho_worst = {rho:.4f} ({name})")
 
 
 if __name__ == "__main__":

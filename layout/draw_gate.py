@@ -23,12 +23,13 @@ SLOT_GAP = 0.5              # between device slots
 STUB = 0.26                 # met2 stub and via1 width
 STUB_PITCH = 0.40
 TRACK = 0.26                # met1 track height
-TRACK_PITCH = 0.6
-CHANNEL_MARGIN = 0.5
+TRACK_PITCH = 0.5
+CHANNEL_MARGIN = 0.3
 RAIL = 0.5                  # tap rail height
 
 # Bank: 2 um MIM units, 0.84 um apart, eight rows; bit 5 takes four columns, bit 4 two, bit 3 one,
-# and bits 2, 1 and 0 share the last column.
+# and bits 2, 1 and 0 share the last column. The places are local to the bank, which is drawn mirrored left to
+# right above the devices, so that bits 0 to 2 and their drops come to the left above their switches.
 MIM = 2.0
 MIM_PITCH = MIM + 0.84
 MIM_ROWS = 8
@@ -45,12 +46,12 @@ RESET_WIDTH = 0.3
 RESET_SPACE = 1.2
 
 # Row of each device, left to right; a device not named here goes at the end of its type's row.
-# The devices on crit sit together at the left, under the feed to the switch rows, and the reset devices at the right.
+# The devices with their drains on crit lead each row, so that one met2 bar joins their drains to crit's spine in
+# the left margin; the other devices on crit follow, and the reset devices sit at the right.
 ROWS = {
     "nmos": ["XMin", "XMtin", "XMfire", "XMkn", "XMon", "XMfn", "XMtune", "XMfoot", "XMrna", "XMrnb"],
-    "pmos": ["XMtp", "XMfp", "XMrst", "XMkeep", "XMop", "XMrpb", "XMrpa"],
-    "switch_a": ["XSb0", "XSb1", "XSb2", "XSb3", "XSb4"],
-    "switch_b": ["XSb5"],
+    "pmos": ["XMtp", "XMrst", "XMkeep", "XMfp", "XMop", "XMrpb", "XMrpa"],
+    "switch": ["XSb0", "XSb1", "XSb2", "XSb3", "XSb4", "XSb5"],
 }
 
 
@@ -140,13 +141,19 @@ class Device:
         self.s_strips = self.strips[0::2]
         self.d_strips = self.strips[1::2]
         self.diff = (-0.145, self.strips[-1] + 0.145)
-        self.s_bar = (-0.115 - 0.75, max(self.s_strips) + 0.115)
         self.d_bar = (min(self.d_strips) - 0.16, self.diff[1] + 0.6)
+        self.origin = (0.0, 0.0)
+        self.mirror = False
+        self.drain_level = None
+        self.fit(0, +1)
+
+    def fit(self, drain_side, source_side):
+        """Drain bar at the edge on the drain net's side; room left of the sources for a stub to the gate side."""
+        self.drain_side = drain_side
+        self.s_bar = (-0.115 - (0.75 if source_side > 0 else 0.3), max(self.s_strips) + 0.115)
         self.left = self.s_bar[0]
         self.right = self.d_bar[1]
         self.width = self.right - self.left
-        self.origin = (0.0, 0.0)
-        self.mirror = False
 
     def place(self, x_left, y_base, mirror):
         self.origin = (x_left - self.left, y_base)
@@ -159,6 +166,17 @@ class Device:
         gx1, gy1 = self.to_global(x1, y1)
         gx2, gy2 = self.to_global(x2, y2)
         drawing.rect(layer, gx1, gy1, gx2, gy2)
+
+    @property
+    def drain_y(self):
+        """Local y of the drain bar: a bus's level, or at the edge on the drain net's side for a short stub."""
+        if self.drain_level is not None:
+            return self.drain_level
+        if self.drain_side > 0:
+            return self.wf - 0.16
+        if self.drain_side < 0:
+            return 0.16
+        return self.wf / 2
 
     @property
     def top(self):
@@ -198,7 +216,7 @@ class Device:
 
         # source bar on met1, drains joined on met2
         self.grect(drawing, "metal1", self.s_bar[0], -0.49, self.s_bar[1], -0.17)
-        ym = wf / 2
+        ym = self.drain_y
         for x in self.d_strips:
             self.grect(drawing, "metal1", x - 0.13, ym - 0.16, x + 0.13, ym + 0.16)
             self.grect(drawing, "via1", x - 0.13, ym - 0.13, x + 0.13, ym + 0.13)
@@ -208,8 +226,8 @@ class Device:
         """Each terminal's net, side (+1 gate side, -1 bar side), allowed local x range and local y of its pad."""
         wf = self.wf
         out = [("g", self.g, +1, (self.left + 0.16, self.right - 0.16), wf + 0.385)]
-        out.append(("d", self.d, +1, (self.d_strips[0], self.d_bar[1] - 0.16), wf / 2))
-        out.append(("d", self.d, -1, (self.d_strips[0], self.d_bar[1] - 0.16), wf / 2))
+        out.append(("d", self.d, +1, (self.d_strips[0], self.d_bar[1] - 0.16), self.drain_y))
+        out.append(("d", self.d, -1, (self.d_strips[0], self.d_bar[1] - 0.16), self.drain_y))
         out.append(("s", self.s, -1, (self.s_bar[0] + 0.16, self.s_bar[1] - 0.16), -0.33))
         out.append(("s", self.s, +1, (self.s_bar[0] + 0.16, -0.40), -0.33))
         return out
@@ -247,7 +265,8 @@ class Channel:
 
     def assign_x(self):
         """Stub positions at least a pitch apart, earliest deadline first along the channel."""
-        blocked = sorted(list(self.reserved) + [x for _, x in self.fixed])
+        # A stub may meet a fixed point of its own net.
+        blocked = [(x, None) for x in self.reserved] + [(x, net) for net, x in self.fixed]
         pending = sorted(self.stubs, key=lambda stub: stub[1][0])
         placed, position, ready = [], -1e9, []
         while pending or ready:
@@ -257,16 +276,24 @@ class Channel:
                 ready.append(pending.pop(0))
             ready.sort(key=lambda stub: stub[1][1])
 
-            # the next free place at or after position
-            clash = [x for x in blocked if abs(x - position) < STUB_PITCH - 1e-6]
-            if clash:
-                position = max(clash) + STUB_PITCH
+            # the next free place at or after position, or a fixed point of the stub's own net close by
+            net, (low, high) = ready[0][0], ready[0][1]
+            spots = [x for x, owner in blocked if owner == net and abs(x - position) < STUB_PITCH - 1e-6
+                     and low - 1e-6 <= x <= high + 1e-6] + [position]
+
+            def clashes(spot):
+                return [x for x, owner in blocked
+                        if abs(x - spot) < STUB_PITCH - 1e-6 and not (owner == net and abs(x - spot) < 1e-9)]
+            free = [spot for spot in spots if not clashes(spot)]
+            if not free:
+                position = max(clashes(position)) + STUB_PITCH
                 continue
+            position = free[0]
             net, (low, high), pad_y, via = ready.pop(0)
             if position > high + 1e-6:
                 raise LayoutError(f"channel {self.name}: no room for a stub of {net} in {low:.2f} to {high:.2f}")
             placed.append((net, snap(position), pad_y, via))
-            blocked.append(position)
+            blocked.append((position, None))
             position += STUB_PITCH
         return placed
 
@@ -336,7 +363,7 @@ def plan(ports, devices, caps, drawing):
     for name, pieces in devices.items():
         if name not in named:
             kind = pieces[0].kind
-            rows["nmos" if kind == "nmos" else ("switch_a" if name.startswith("XSb") else "pmos")] += pieces
+            rows["nmos" if kind == "nmos" else ("switch" if name.startswith("XSb") else "pmos")] += pieces
     missing = [name for names in ROWS.values() for name in names if name not in devices]
     if missing:
         print("placement names devices that the schematic no longer has: " + ", ".join(missing))
@@ -345,6 +372,8 @@ def plan(ports, devices, caps, drawing):
 
     # rows left to right
     for row, pieces in rows.items():
+        for device in pieces:
+            device.fit(choose_side(row, device.d), choose_side(row, device.s))
         x = x_start
         for device in pieces:
             device.row = row
@@ -352,11 +381,27 @@ def plan(ports, devices, caps, drawing):
             x += device.width + SLOT_GAP
     row_right = {row: (max(d.x_left + d.width for d in pieces) if pieces else x_start) for row, pieces in rows.items()}
 
-    # channels from the bottom: C0 rail vss, nmos, C1, pmos, C2 rail vdd, C3, switch_a, C4, switch_b, C5, bank
-    channels = {name: Channel(name) for name in ("C0", "C1", "C2", "C3", "C4", "C5")}
-    # Both switch rows face C4 with their gates and crit, so that crit has one track there.
-    sides = {"nmos": ("C1", "C0", False), "pmos": ("C1", "C2", True),
-             "switch_a": ("C4", "C3", False), "switch_b": ("C4", "C5", True)}
+    # crit buses: the devices that lead a row with their drains on crit share one met2 bar at the narrowest one's
+    # mid-height, which runs to crit's spine in the left margin, so they need no stubs
+    vss_feed_x = 0.8
+    spine_x = vss_feed_x + STUB_PITCH + 0.1
+    buses = {}
+    for row, pieces in rows.items():
+        run = []
+        for device in pieces:
+            if device.d != "crit":
+                break
+            run.append(device)
+        if run:
+            buses[row] = run
+            for device in run:
+                device.drain_level = min(d.wf for d in run) / 2
+    on_bus = {device for run in buses.values() for device in run}
+
+    # channels from the bottom: C0 rail vss, nmos, C1, pmos, C2 rail vdd, C3, switches, C4, bank drops
+    # The switch row faces C3 with its gates and C4 with the bank nets.
+    channels = {name: Channel(name) for name in ("C0", "C1", "C2", "C3", "C4")}
+    sides = {"nmos": ("C1", "C0", False), "pmos": ("C1", "C2", True), "switch": ("C3", "C4", True)}
     channels["C0"].rails["vss"] = None
     channels["C2"].rails["vdd"] = None
 
@@ -368,34 +413,31 @@ def plan(ports, devices, caps, drawing):
                 channel = gate_channel if side > 0 else bar_channel
                 if term != "g" and side != choose_side(row, net):
                     continue
+                if term == "d" and device in on_bus:
+                    continue
                 x0 = device.x_left - device.left
                 channels[channel].stubs.append((net, (x0 + low, x0 + high), (device, term, pad_y),
                                                 term in ("g", "s")))
 
-    # feedthroughs between the channels that a net reaches, crit in the left margin beside the vss line,
-    # the others in the right margin clear of the bank's drops
-    order = ["C0", "C1", "C2", "C3", "C4", "C5"]
+    # feedthroughs between the channels that a net reaches, in the right margin clear of the bank's drops
+    order = ["C0", "C1", "C2", "C3", "C4"]
     cell_right_rows = max(row_right.values())
-    vss_feed_x = 0.8
     out_feed_x = max(row_right["nmos"], row_right["pmos"]) + 0.6
-    bank_x0 = vss_feed_x + 1.16
-    drops = bank_drops(bank_x0)
+    bank_right = vss_feed_x + 1.16 + 8 * MIM_PITCH - 0.84
+    drops = {bit: bank_right - xd for bit, xd in bank_drops(0.0).items()}
     reach = {}
     for name, channel in channels.items():
         for net, *_ in channel.stubs:
             reach.setdefault(net, set()).add(name)
     for bit in drops:
-        reach.setdefault(f"x{bit}", set()).add("C5")
+        reach.setdefault(f"x{bit}", set()).add("C4")
     feeds = []
-    x_right = max(row_right["pmos"], row_right["switch_a"], row_right["switch_b"]) + 0.6
+    x_right = max(row_right["pmos"], row_right["switch"]) + 0.6
     for net in sorted(reach):
         if net in ("vss", "vdd"):
             continue
         names = sorted(reach[net], key=order.index)
         for low, high in zip(names, names[1:]):
-            if net == "crit" and (low, high) == ("C1", "C4"):
-                feeds.append((net, low, high, vss_feed_x + STUB_PITCH + 0.1))
-                continue
             while any(abs(x_right - xd) < STUB_PITCH for xd in drops.values()) or \
                     abs(x_right - out_feed_x) < STUB_PITCH:
                 x_right += 0.1
@@ -410,17 +452,20 @@ def plan(ports, devices, caps, drawing):
     for name in order[1:]:
         channels[name].reserved.append(vss_feed_x)
     channels["C0"].fixed.append(("vss", vss_feed_x))
+    channels["C1"].fixed.append(("crit", spine_x))
+    for name in ("C2", "C3"):
+        channels[name].reserved.append(spine_x)
     channels["C1"].fixed.append(("out", out_feed_x))
     channels["C0"].reserved.append(out_feed_x)
 
-    # bank connection points in C5, below the bank
+    # bank connection points in C4, below the bank's drops, at fixed places
     for bit, xd in drops.items():
-        channels["C5"].stubs.append((f"x{bit}", (xd, xd), ("bank", bit), False))
+        channels["C4"].fixed.append((f"x{bit}", xd))
 
     # ports at the cell's edges for the ring: in from the left, out and reset to the right
     cell_width = snap(max(cell_right_rows, out_feed_x, max(xd for xd in drops.values()),
                           max((xf for *_, xf in feeds), default=0.0) + 0.5,
-                          bank_x0 + 8 * MIM_PITCH) + 1.0)
+                          bank_right + 0.5) + 1.0)
     channels["C1"].extend["in"] = 0.3
     channels["C1"].extend["out"] = cell_width - 0.3
     channels["C1"].extend["reset"] = cell_width - 0.3
@@ -459,22 +504,20 @@ def plan(ports, devices, caps, drawing):
     channels["C3"].y0, y = y, y + channel_height("C3")
     channels["C3"].y1 = y
     y += 0.3
-    y_sa = y + 0.49
-    y = y_sa + row_height(rows["switch_a"]) + 0.55 + 0.3
+    y_s = y + row_height(rows["switch"]) + 0.55
+    y = y_s + 0.49 + 0.3
     channels["C4"].y0, y = y, y + channel_height("C4")
     channels["C4"].y1 = y
-    y += 0.3
-    y_sb = y + row_height(rows["switch_b"]) + 0.55
-    y = y_sb + 0.49 + 0.3
-    channels["C5"].y0, y = y, y + channel_height("C5")
-    channels["C5"].y1 = y
-    bank_y0 = y + 0.6 + 1.4 + 0.2
+
+    # The bank sits above the devices, not over them: its met3 sheet at vss over the routing added 9.5 fF to
+    # crit. The drops' via2 pads lie just above C4's tracks.
+    bank_y0 = y + 2.4
     cell_height = snap(bank_y0 + MIM_ROWS * MIM_PITCH - 0.84 + 1.0)
     channels["C0"].rails["vss"] = (vss_rail[0] + vss_rail[1]) / 2
     channels["C2"].rails["vdd"] = (vdd_rail[0] + vdd_rail[1]) / 2
 
     # place and draw the devices
-    bases = {"nmos": (y_n, False), "pmos": (y_p, True), "switch_a": (y_sa, False), "switch_b": (y_sb, True)}
+    bases = {"nmos": (y_n, False), "pmos": (y_p, True), "switch": (y_s, True)}
     for row, pieces in rows.items():
         base, mirror = bases[row]
         for device in pieces:
@@ -485,7 +528,7 @@ def plan(ports, devices, caps, drawing):
     draw_rail(drawing, "psubdiff", "psubdiffcont", vss_rail, cell_width)
     draw_rail(drawing, "nsubdiff", "nsubdiffcont", vdd_rail, cell_width)
     nwell_low = y_p - row_height(rows["pmos"]) - 0.4
-    nwell_high = y_sb + 0.4
+    nwell_high = y_s + 0.4
     drawing.rect("nwell", -0.4, nwell_low, cell_width + 0.4, nwell_high)
 
     # tracks and stubs
@@ -503,12 +546,6 @@ def plan(ports, devices, caps, drawing):
             drawing.rect("metal1", low - 0.16, yt - TRACK / 2, high + 0.16, yt + TRACK / 2)
         for net, x, pad, via in placed[name]:
             yt = track_y[(name, net)]
-            if pad[0] == "bank":
-                pad_y = bank_y0 - 1.4 - 0.91
-                drawing.rect("metal2", x - STUB / 2, yt - 0.16, x + STUB / 2, pad_y)
-                drawing.rect("metal2", x - 0.2, pad_y - 0.2, x + 0.2, pad_y + 0.2)
-                drawing.via1(x, yt)
-                continue
             device, term, local_y = pad
             gx, gy = device.to_global(x - device.origin[0], local_y)
             if via:
@@ -516,6 +553,26 @@ def plan(ports, devices, caps, drawing):
                 drawing.via1(x, gy)
             drawing.rect("metal2", x - STUB / 2, min(gy, yt) - 0.16, x + STUB / 2, max(gy, yt) + 0.16)
             drawing.via1(x, yt)
+
+    # crit's spine in the left margin, from the NMOS row's bus to the switch row's, through crit's track in C1
+    levels = []
+    for row, run in buses.items():
+        _, y_bus = run[0].to_global(0.0, run[0].drain_y)
+        x_end = run[-1].origin[0] + run[-1].d_bar[1]
+        drawing.rect("metal2", spine_x - STUB / 2, y_bus - 0.13, x_end, y_bus + 0.13)
+        levels.append(y_bus)
+    crit_y = track_y[("C1", "crit")]
+    levels.append(crit_y)
+    drawing.rect("metal2", spine_x - STUB / 2, min(levels) - 0.13, spine_x + STUB / 2, max(levels) + 0.13)
+    drawing.via1(spine_x, crit_y)
+
+    # drops from the bank
+    pad_y = bank_y0 - 1.4 - 0.91
+    for bit, x in drops.items():
+        yt = track_y[("C4", f"x{bit}")]
+        drawing.rect("metal2", x - STUB / 2, yt - 0.16, x + STUB / 2, pad_y)
+        drawing.rect("metal2", x - 0.2, pad_y - 0.2, x + 0.2, pad_y + 0.2)
+        drawing.via1(x, yt)
 
     # feedthroughs
     for net, low, high, xf in feeds:
@@ -525,7 +582,7 @@ def plan(ports, devices, caps, drawing):
         drawing.via1(xf, y_high)
 
     # bank, its bottom plate to vss down the left margin
-    sheet = draw_bank(drawing, bank_x0, bank_y0, drops)
+    sheet = draw_bank_mirrored(drawing, bank_right, bank_y0)
     vss_y = track_y[("C0", "vss")]
     top_y = bank_y0 - 0.31
     drawing.rect("metal2", vss_feed_x - STUB / 2, vss_y - 0.16, vss_feed_x + STUB / 2, top_y)
@@ -541,14 +598,16 @@ def plan(ports, devices, caps, drawing):
     drawing.rect("metal2", out_feed_x - 0.2, top_pass - 0.2, out_feed_x + 0.2, top_pass + 0.2)
     drawing.via1(out_feed_x, out_y)
     drawing.rect("via2", out_feed_x - 0.14, top_pass - 0.14, out_feed_x + 0.14, top_pass + 0.14)
+    drawing.rect("metal3", out_feed_x - 0.2, top_pass - 0.2, out_feed_x + 0.2, top_pass + 0.2)
     ends = (0.4, cell_width - 0.4)
     for k, yk in enumerate(reversed(pass_y)):
         x_from = out_feed_x if k == 0 else ends[(k + 1) % 2]
         x_to = ends[k % 2]
-        drawing.rect("metal3", min(x_from, x_to) - 0.2, yk - 0.2, max(x_from, x_to) + 0.2, yk + 0.2)
+        half = RESET_WIDTH / 2
+        drawing.rect("metal3", min(x_from, x_to) - half, yk - half, max(x_from, x_to) + half, yk + half)
         if k + 1 < RESET_PASSES:
             y_next = list(reversed(pass_y))[k + 1]
-            drawing.rect("metal3", x_to - 0.2, y_next - 0.2, x_to + 0.2, yk + 0.2)
+            drawing.rect("metal3", x_to - half, y_next - half, x_to + half, yk + half)
 
     # port labels on their tracks
     label_at = {"in": ("C1", 0.3), "out": ("C1", cell_width - 0.3), "reset": ("C1", cell_width - 0.3)}
@@ -589,7 +648,7 @@ def plan(ports, devices, caps, drawing):
 def choose_side(row, net):
     """Side of a source or drain stub: +1 the gate side, -1 the bar side."""
     bank = {f"x{bit}" for bit in range(6)}
-    bar_nets = {"nmos": {"vss", "foot", "tune"}, "pmos": {"vdd", "rp"} | bank, "switch_a": bank, "switch_b": bank}
+    bar_nets = {"nmos": {"vss", "foot", "tune"}, "pmos": {"vdd", "rp"} | bank, "switch": bank}
     return -1 if net in bar_nets[row] else +1
 
 
@@ -608,9 +667,19 @@ def bank_drops(x0):
     return {5: col(1.5), 4: col(4.5), 3: col(6), 2: col(7) - 0.4, 1: col(6) + MIM_PITCH / 2, 0: col(7) + 1.42}
 
 
+def draw_bank_mirrored(drawing, right, bottom):
+    """The bank mirrored left to right, its local origin at (right, bottom); returns the sheet's rectangle."""
+    local = Drawing()
+    x1, y1, x2, y2 = draw_bank(local, 0.0, 0.0, bank_drops(0.0))
+    for layer, a1, b1, a2, b2 in local.rects:
+        drawing.rect(layer, right - a2, bottom + b1, right - a1, bottom + b2)
+    return (right - x2, bottom + y1, right - x1, bottom + y2)
+
+
 def draw_bank(drawing, x0, y0, drops):
     """MIM units on one met3 bottom plate, top plates joined per bit on met4 and taken down at the drops."""
-    sheet = (x0 - 1.5, y0 - 0.5, x0 + 8 * MIM_PITCH - 0.84 + 0.5, y0 + MIM_ROWS * MIM_PITCH - 0.84 + 0.5)
+    # The 1.5 um margin at the far side holds the via to vss once the bank is mirrored.
+    sheet = (x0 - 0.5, y0 - 0.5, x0 + 8 * MIM_PITCH - 0.84 + 1.5, y0 + MIM_ROWS * MIM_PITCH - 0.84 + 0.5)
     drawing.rect("metal3", *sheet)
     for bit, places in MIM_PLACES.items():
         for c, r in places:

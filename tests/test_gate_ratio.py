@@ -172,3 +172,28 @@ def test_drawn_schematic_must_be_current(tmp_path):
     with pytest.raises(MeasureError, match="changed since the drawing"):
         gate_ratio.drawn_schematic(tmp_path)
     assert gate_ratio.drawn_schematic(tmp_path, stale_ok=True) == older
+
+
+# settings
+
+def test_settings_add_the_range_ends():
+    assert gate_ratio.settings("tt") == [(0, 0.9), (63, 0.9)]
+    assert (0, 1.3) in gate_ratio.settings("ss_hot") and (63, 0.5) not in gate_ratio.settings("ss_hot")
+    assert (63, 0.5) in gate_ratio.settings("ff_cold") and (0, 1.3) not in gate_ratio.settings("ff_cold")
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert set(gate_ratio.settings(corner)) <= set(gate_ratio.GUESS_PS[corner])
+
+
+def test_setting_names():
+    assert gate_ratio.setting_name(0, 0.9) == "band0"
+    assert gate_ratio.setting_name(0, 1.3) == "band0_vtune1p3"
+    assert gate_ratio.setting_name(63, 0.5) == "band63_vtune0p5"
+    with pytest.raises(MeasureError):
+        gate_ratio.setting_name(0, float("nan"))
+    with pytest.raises(MeasureError):
+        gate_ratio.setting_name(0, 2.5)
+
+
+def test_worst_ratio_over_settings_in_both_orders():
+    assert gate_ratio.worst_ratio({"band0": 1.2, "band0_vtune1p3": 1.25}) == ("band0_vtune1p3", 1.25)
+    assert gate_ratio.worst_ratio({"band0_vtune1p3": 1.25, "band0": 1.3}) == ("band0", 1.3)
