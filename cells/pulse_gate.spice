@@ -15,8 +15,9 @@ XMkn crit out foot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd
 
 * fine tune, a second evaluate path through vtune
 * low threshold, so the path is half on at 0.9 V and vtune acts on both sides of it
-XMtin crit in tune vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtune tune vtune foot vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.7 um holds Kv/f near 500 MHz at ff_cold to 0.41 per volt, where 2 um gave 0.45
+XMtin crit in tune vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XMtune tune vtune foot vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 * opposing pull-up, strongest at low vtune, so the reach below 0.9 V matches the reach above
 XMtp crit vtune vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
