@@ -26,7 +26,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("rects", nargs="?", default=str(ROOT / "build" / "layout" / "rects.txt"))
     parser.add_argument("png", nargs="?", default=str(ROOT / "doc" / "plots" / "gate_layout.png"))
-    parser.add_argument("--title", default="Pulse gate drawn by layout/draw_gate.py\n(drawn shapes, not extracted)")
+    parser.add_argument("--title", help="the default names the drawing script and the cell's size")
     args = parser.parse_args()
 
     rects = {}
@@ -48,8 +48,13 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.tick_params(labelsize=7)
-    if args.title:
-        axes.set_title(args.title, fontsize=7)
+    # the cell's size as the drawing script gives it, beside the rectangles
+    area = Path(args.rects).with_name("area.txt")
+    if not args.title and not area.is_file():
+        raise SystemExit(f"no {area} beside the rectangles; give a --title")
+    size = " x ".join(f"{float(v):.1f}" for v in area.read_text().split()) if area.is_file() else ""
+    title = args.title or f"Pulse gate drawn by layout/draw_gate.py\n(drawn shapes, cell {size} um)"
+    axes.set_title(title, fontsize=7)
     handles = [Rectangle((0, 0), 1, 1, facecolor=color, alpha=alpha or 1.0) for _, color, alpha in LAYERS]
     axes.legend(handles, [name for name, _, _ in LAYERS], fontsize=5, loc="upper left", bbox_to_anchor=(1.01, 1))
     figure.tight_layout()
