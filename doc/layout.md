@@ -8,23 +8,31 @@ delays can set the schematic's range targets (the plan, section "Changes after t
 
 `layout/draw_gate.py` reads `cells/pulse_gate.spice` and draws every device that it finds there, with the schematic's
 widths, lengths and multipliers. The schematic is therefore the one place that holds the sizes. The script only adds
-its drawing rules: a finger is at most 3.5 um wide, a switch of more than 16 units is split into pieces, and the table
-`ROWS` gives each device's row and order. A device that the table does not name goes at the end of its row, so a new
-device is drawn without an edit, and a device that the table names but the schematic no longer has is reported.
+its drawing rules: a finger is at most 3.5 um wide, a device with a multiplier gets one finger per unit and at most 16
+fingers a piece, and the table `ROWS` gives each device's row and order. A device that the table does not name goes at
+the end of its row, so a new device is drawn without an edit, and a device that the table names but the schematic no
+longer has is reported.
+
+The bank switches are drawn as the schematic gives them, one finger per bit up to bit 3 (0.42 to 3.36 um) and two and
+four fingers of 3.36 um for bits 4 and 5, whose fingers share their drains on crit. The schematic's junction areas and
+perimeters for these switches are the drawn strips', 0.31 um long at an end and half of 0.33 um between two gates.
 
 | Part | How it is drawn |
 |---|---|
-| Devices | Fingers at 0.48 um pitch, a poly gate bar on one side, a met1 bar joining the sources on the other, and a met2 bar joining the drains |
-| Rows | Evaluate and reset NMOS at the bottom, the precharge, keeper, output and reset PMOS above them, then two rows of bank switches, all PMOS in one n-well |
-| Routing | Between the rows run channels of met1 tracks, one net a track, reached by met2 stubs at distinct places. A net in two channels is joined by a met2 feed in a margin. Crit, with its devices together at the left, has one track between the logic rows and one between the two switch rows, joined down the left margin |
+| Devices | Fingers at 0.48 um pitch, a poly gate bar on one side, a met1 bar joining the sources on the other, and a met2 bar joining the drains. The drain bar lies at the edge on the side where its net runs, and the source bar reaches 0.75 um past the sources only where the source runs to the gate side |
+| Rows | Evaluate and reset NMOS at the bottom, the precharge, keeper, output and reset PMOS above them, then one row of bank switches, all PMOS in one n-well |
+| Crit | The devices whose drains are on crit lead each row (the evaluate, fine-tune, fire and regenerative NMOS, the opposing, precharge and keeper PMOS, and all six switches). In each row one met2 bar at the narrowest finger's mid-height joins their drains and runs to a met2 spine in the left margin, which climbs from the NMOS row to the switch row. A met1 track in the channel between the logic rows joins the spine to the output inverter's gates and the feedback gate |
+| Routing | Between the rows run channels of met1 tracks, 0.5 um apart, one net a track, reached by met2 stubs at distinct places. A net in two channels is joined by a met2 feed in the right margin |
 | Taps | A substrate tap rail at the bottom (vss) and an n-well tap rail (vdd) between the logic and the switch rows |
-| Bank slice | 63 MIM units of 2 by 2 um on one met3 bottom plate at vss, top plates joined per bit on met4 (bit 5 four columns, bit 4 two, bit 3 one, bits 2, 1 and 0 the last column) and taken down beside the bank to the switches |
+| Bank slice | 63 MIM units of 2 by 2 um on one met3 bottom plate at vss above the devices, top plates joined per bit on met4 (bit 5 four columns, bit 4 two, bit 3 one, bits 2, 1 and 0 the column at the left) and taken down at the bank's lower edge, each bit near its switch |
 | Tap wire | The output's track runs to the cell's right edge and the input's track from the left edge, as in a row of abutted gates |
-| Reset wire | The output also runs down the right margin into three met3 passes of one cell width below the vss rail, the wire back three gate pitches to the gate whose reset it drives. The reset input's track runs to the right edge |
+| Reset wire | The output also runs down the right margin into three met3 passes of one cell width, 0.3 um wide and 1.2 um apart, below the vss rail, the wire back three gate pitches to the gate whose reset it drives. The reset input's track runs to the right edge |
 | Ports | Labels on metal in the schematic's port order. Inner nets carry plain labels, so that the extraction names them |
 
-The three passes of the reset wire belong to one net here. In a ring, the two passes beside each one carry other
-gates' outputs, so the drawing leaves out that coupling. The passes are 1.2 um apart to keep it small.
+The bank stays above the devices and not over them, because its bottom plate over the routing loaded crit with about
+10 fF (failure note "Bank over the gate's devices loaded crit with its bottom plate"). The three passes of the reset
+wire belong to one net here. In a ring, the two passes beside each one carry other gates' outputs, so the drawing
+leaves out that coupling.
 
 ## Running it
 
@@ -44,15 +52,16 @@ sides of the ratio are always the same gate. Draw again after every change to th
 
 ## Checks
 
-All figures come from `python3 layout/draw_gate.py` and `python3 layout/lvs_gate.py` at commit 88f999f, drawn from
-the gate of commit 67befc1 (lighter crit and out, bank precharge on the two largest bits).
+All figures come from `python3 layout/draw_gate.py` and `python3 layout/lvs_gate.py` at commit f389724 (the drawing
+script of 1d144b6), drawn from the gate of commit 655c3e6 (the bank switches as wide fingers, the 15 um output PMOS,
+the wider reset devices and the 1.7 um tune path).
 
 | Check | Result |
 |---|---|
 | Magic DRC, style drc(full) | 0 errors |
 | KLayout deck sky130A_mr.drc, front end, back end and grid | 0 errors |
 | Netgen LVS against the drawn schematic without Ccrit | match, 31 devices and 27 nets once parallel devices are merged |
-| Cell size | 32.4 by 65.3 um, 2117 um2, of which the bank takes 24 by 23 um |
+| Cell size | 27.0 by 55.9 um, 1508 um2, of which the bank takes 24 by 23 um |
 
 Antennas, density and the seal ring were not checked, and the drawing is not yet in a signoff configuration.
 
@@ -60,57 +69,72 @@ Antennas, density and the seal ring were not checked, and the drawing is not yet
 
 Magic extracts each wire's capacitance to the substrate, the wells and the other nets at the nominal corner. The
 extracted netlist has no resistance. The table sets the extracted loads against the estimates that the schematic and
-the ring carry. The tap figure is the output's net with the next gate's input and the reset input of the gate three
-stages back, which is what one tap of the ring carries. The figures are sums over the extracted netlist of the
-drawing above (`build/layout/pulse_gate_pex.spice`, extracted layout).
+the ring carry, and against the earlier drawing of commit 88f999f (the gate of commit 67befc1, 63 switch fingers of
+0.42 um in two rows). The tap figure is the output's net with the next gate's input and the reset input of the gate
+three stages back, which is what one tap of the ring carries. The figures are sums over the extracted netlists
+(`build/layout/pulse_gate_pex.spice`, extracted layout).
 
-| Net | Extracted, layout | Estimate in the schematic |
-|---|---|---|
-| crit | 33.4 fF, of which 3.5 fF to out and 1.0 fF to in | 5 fF (Ccrit) |
-| out, in and reset of one tap | 18.0, 2.1 and 4.5 fF, 24.6 fF in all | 12 fF (Cw 3 fF and Cr 9 fF) |
-| rst | 9.2 fF | none |
+| Net | Extracted, this drawing | Extracted, drawing of 88f999f | Estimate in the schematic |
+|---|---|---|---|
+| crit | 23.6 fF | 33.4 fF | 5 fF (Ccrit) |
+| out, in and reset of one tap | 16.6, 1.7 and 3.5 fF, 21.8 fF in all | 18.0, 2.1 and 4.5 fF, 24.6 fF in all | 12 fF (Cw 3 fF and Cr 9 fF) |
+| rst | 10.5 fF | 9.2 fF | none |
 
-Two schematic ring runs at tt on band 0, with the earlier buffers named below, show where the delay goes. With Ccrit
-at 33 fF the period grew from 1076 to 1417 ps, and with the tap estimates raised to 24.5 fF as well it came to
-1550 ps, against 1535 ps for the ring of extracted gates with the same buffers. Crit's wire therefore accounts for
-about three quarters of the slowdown at band 0, and the tap wires for the rest. These two runs are the bench's tt
-deck for band 0 with the estimates changed by hand, run once and not part of any bench.
+Crit's 23.6 fF goes mostly to the n-well (4.8 fF), the substrate (4.7 fF), out (2.4 fF) and the sources of the two
+largest bank switches (2.4 fF to x5 and 1.4 fF to x4). On crit the extraction finds 18.1 um2 of met2 (the drain bars,
+the spine and four stubs), 12.2 um2 of met1 (the contact strips and one track), 5.7 um2 of local interconnect and 3.8
+um2 of poly off the channels, which is the output inverter's gate. Crit stays far above the schematic's 5 fF estimate
+(failure note "Gate drawing still carries 24 fF of wire on crit").
+
+Two schematic ring runs at tt on band 0, on the earlier drawing's gate and buffers, show how the delay follows these
+loads. With Ccrit at 33 fF the period grew from 1076 to 1417 ps, and with the tap estimates raised to 24.5 fF as well
+it came to 1550 ps, against 1535 ps for the ring of extracted gates with the same buffers. A femtofarad on a tap
+therefore costs about as much delay as one on crit. These two runs are the bench's tt deck for band 0 with the
+estimates changed by hand, run once and not part of any bench.
 
 ## Delay ratio
 
 The ratio bench runs the same ring deck as the other benches (`benches/decks/ring.cir`, with `cells/pulse_ring.spice`
-around the gates and the tap and LO buffers on the taps) twice at each band. The schematic case has the schematic gate
-and the ring as it stands. The extracted case has the extracted gate in place of it and the ring without its 24 tap
-and reset wire estimates (Cw and Cr), which the drawn gate now carries. The schematic's Ccrit leaves with the
-schematic gate. Each run holds vtune at 0.9 V and the LO trim at 0, releases idle at 1 ns and fires at 2 ns, steps
-the time at a hundredth of the expected period with trap, and stops at tap 0's fifth rise. The bench follows the pulse
-from tap 0's second rise through taps 1 to 11 and back to tap 0, three times. Each turn is one period, and tap 0 must
-rise exactly once in it, with one rise of every tap, or the run gives no figure. rho is the extracted case's period
-over the schematic case's.
+around the gates and the tap and LO buffers on the taps) twice at each setting. The schematic case has the schematic
+gate and the ring as it stands. The extracted case has the extracted gate in place of it and the ring without its 24
+tap and reset wire estimates (Cw and Cr), which the drawn gate now carries. The schematic's Ccrit leaves with the
+schematic gate. Each run holds vtune at its setting and the LO trim at 0, releases idle at 1 ns and fires at 2 ns,
+steps the time at a hundredth of the expected period with trap, and stops at tap 0's fifth rise. The bench follows the
+pulse from tap 0's second rise through taps 1 to 11 and back to tap 0, three times. Each turn is one period, and tap 0
+must rise exactly once in it, with one rise of every tap, or the run gives no figure. rho is the extracted case's
+period over the schematic case's.
 
-| Corner | Band | Schematic period | Extracted period | rho | Pulses |
-|---|---|---|---|---|---|
-| tt | 0 | 1115.9 ps | 1579.0 ps | 1.415 | 1 |
-| tt | 63 | 4824.2 ps | 5693.2 ps | 1.180 | 1 |
-| ss_hot | 0 | 1467.9 ps | 2061.7 ps | 1.405 | 1 |
-| ss_hot | 63 | 7119.2 ps | 8290.0 ps | 1.165 | 1 |
-| ff_cold | 0 | 806.0 ps | 1203.5 ps | 1.493 | 1 |
-| ff_cold | 63 | 2967.2 ps | 3845.0 ps | 1.296 | 1 |
+Every corner measures bands 0 and 63 at vtune 0.9 V. Because the range targets take the top of the range at 1.3 V at
+ss_hot and the bottom at 0.5 V at ff_cold, the bench also measures band 0 at 1.3 V at ss_hot and band 63 at 0.5 V at
+ff_cold.
 
-Every figure comes from `python3 benches/gate_ratio.py --corner X` on that drawing of the gate of commit 67befc1, the
-extracted case from the extracted layout and the other from the schematic. `doc/plots/gate_layout.png` shows the
-drawn shapes of the same drawing. One corner took 172 CPU seconds at tt, 171 at ss_hot and 226 at ff_cold, for four
-ring runs two at a time. The tap and LO buffers on the taps were the working tree's at the time, which differ from
-commit 67befc1. An earlier run of the same drawing with the earlier buffers gave rho 1.426 and 1.185 at tt, 1.414
-and 1.166 at ss_hot, and 1.504 and 1.304 at ff_cold, so the buffers' load moves rho by about 0.01. The bench copies
-the ring and the buffers once into its folder, so both cases of a run load the taps alike.
+| Corner | Band | vtune | Schematic period | Extracted period | rho | rho, drawing of 88f999f | Pulses |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.9 V | 1032.4 ps | 1377.0 ps | 1.334 | 1.415 | 1 |
+| tt | 63 | 0.9 V | 4598.1 ps | 5276.0 ps | 1.147 | 1.180 | 1 |
+| ss_hot | 0 | 0.9 V | 1351.0 ps | 1799.1 ps | 1.332 | 1.405 | 1 |
+| ss_hot | 0 | 1.3 V | 1256.5 ps | 1677.1 ps | 1.335 | not measured | 1 |
+| ss_hot | 63 | 0.9 V | 7036.7 ps | 7972.4 ps | 1.133 | 1.165 | 1 |
+| ff_cold | 0 | 0.9 V | 748.8 ps | 1051.1 ps | 1.404 | 1.493 | 1 |
+| ff_cold | 63 | 0.9 V | 2713.9 ps | 3425.8 ps | 1.262 | 1.296 | 1 |
+| ff_cold | 63 | 0.5 V | 3075.4 ps | 3820.8 ps | 1.242 | not measured | 1 |
 
-The extraction is made once at the nominal corner, so at ss_hot and ff_cold the wires keep their nominal
-capacitance while the kit's MIM and device capacitances move with the corner. rho at band 63 is larger at ff_cold
-(1.296) than at tt (1.180). The cause was not isolated. Fixed wires against MIM units at their low corner are one
-candidate.
+Every figure of this drawing comes from `python3 benches/gate_ratio.py --corner X` on the drawing of commit f389724
+from the gate of commit 655c3e6, the extracted case from the extracted layout and the other from the schematic. The
+ring and the tap and LO buffers were those of commit 655c3e6, and both cases of a run load the taps alike.
+`doc/plots/gate_layout.png` shows the drawn shapes of the same drawing. One corner took 106 CPU seconds at tt (four
+ring runs), 148 at ss_hot and 186 at ff_cold (six ring runs each), two runs at a time. The earlier drawing's column
+comes from the same bench on the drawing of commit 88f999f, with the buffers of that time. At band 0 and 1.3 V at
+ss_hot the ratio is 1.335, above 1.189, the largest ratio with which the schematic's top there (796 MHz, below) would
+still give 650 MHz with 3% to spare.
 
-The plan asks that the extracted ring still reach 650 MHz at ss_hot and 400 MHz at ff_cold with 3% to spare. Taking
-rho at 0.9 V for the ends of the fine tune, the schematic's top at ss_hot (band 0 at 1.3 V) then needs at least
-1.03 x 650 MHz x 1.405 = 940 MHz, and its bottom at ff_cold (band 63 at 0.5 V) at most 400 MHz x 1.296 / 1.03 =
-503 MHz. rho was not measured at 0.5 or 1.3 V.
+The extraction is made once at the nominal corner, so at ss_hot and ff_cold the wires keep their nominal capacitance
+while the kit's MIM and device capacitances move with the corner. rho is larger at ff_cold than at tt at both bands.
+The cause was not isolated. Fixed wires against devices and MIM units at their low corner are one candidate.
+
+The plan asks that the extracted ring still reach 650 MHz at ss_hot and 400 MHz at ff_cold with 3% to spare. With rho
+measured at the ends of the fine tune, the schematic's top at ss_hot (band 0 at 1.3 V) then needs at least 1.03 x 650
+MHz x 1.335 = 894 MHz, and its bottom at ff_cold (band 63 at 0.5 V) at most 400 MHz x 1.242 / 1.03 = 482 MHz. In the
+runs above the schematic's top at ss_hot is 796 MHz (1256.5 ps) and the extracted ring's is 596 MHz (1677.1 ps), so
+the top target is missed, while the bottom at ff_cold is 325 MHz (schematic) and 262 MHz (extracted), inside its
+target.
