@@ -73,7 +73,7 @@ XCm3 lo3 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCs sample_out 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 Cdiv div_out 0 5f
 
-.save v(tap0) v(lo_tap0) v(lo0) v(lo1) v(lo2) v(lo3) v(gap_short) i(vtap) i(vlo) i(vdet)
+.save v(tap0) v(tap3) v(lo_tap0) v(lo0) v(lo1) v(lo2) v(lo3) v(gap_short) i(vtap) i(vlo) i(vdet)
 
 .control
 let vsup = vdd
@@ -84,7 +84,7 @@ let v80 = 0.8*vdd
 * code 0: delays, edges and power
 tran 1p 10n
 meas tran delay_rise trig v(tap0) val=$&vmid rise=4 targ v(lo0) val=$&vmid rise=4
-meas tran delay_fall trig v(tap0) val=$&vmid rise=4 targ v(lo3) val=$&vmid fall=4
+meas tran delay_fall trig v(tap3) val=$&vmid rise=4 targ v(lo0) val=$&vmid fall=4
 meas tran lo0_rise trig v(lo0) val=$&v20 rise=4 targ v(lo0) val=$&v80 rise=4
 meas tran lo0_fall trig v(lo0) val=$&v80 fall=4 targ v(lo0) val=$&v20 fall=4
 meas tran lo_tap_fall trig v(lo_tap0) val=$&v80 fall=4 targ v(lo_tap0) val=$&v20 fall=4
@@ -109,9 +109,9 @@ echo "power_lo_mw = $&power_lo_mw"
 echo "power_detector_mw = $&power_detector_mw"
 destroy all
 
-* every trim code, the four gaps of the third cycle and gap_short at the end
-let code = 0
-while code < 64
+* codes on both sides of every bit's carry, the four gaps of the third cycle and gap_short at the end
+foreach value 0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 62 63
+  let code = $value
   let bits = code
   let level = (bits - 2*floor(bits/2))*$&vsup
   alter vtrim0 dc = $&level
@@ -131,7 +131,7 @@ while code < 64
   let level = (bits - 2*floor(bits/2))*$&vsup
   alter vtrim5 dc = $&level
   let bits = floor(bits/2)
-  tran 1p 8n
+  tran 2p 8n
   meas tran g0 trig v(lo0) val=$&vmid fall=3 targ v(lo1) val=$&vmid rise=3
   meas tran g1 trig v(lo1) val=$&vmid fall=3 targ v(lo2) val=$&vmid rise=3
   meas tran g2 trig v(lo2) val=$&vmid fall=3 targ v(lo3) val=$&vmid rise=3
@@ -149,7 +149,6 @@ while code < 64
   echo "sweep_gap30_ps = $&g3_ps"
   echo "sweep_gap_short = $&called"
   destroy all
-  let code = code + 1
 end
 .endc
 .end

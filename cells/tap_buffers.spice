@@ -5,7 +5,7 @@
 
 * tap inverters, one on every stage
 * The falling output starts both LO edges, so the pull-down is wide for matching and the pull-up small.
-* About 6 fF on each ring node.
+* About 7 fF on each ring node over a full swing at tt.
 XMNT0 lo_tap0 tap0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPT0 lo_tap0 tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT1 tap_bar1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
