@@ -288,11 +288,20 @@ def main():
     print(f"whole IP open loop runs at {f_open / 1e6:.3f} MHz, vtune set to {vtune:.4f} V", flush=True)
 
     # fire so that tap 0 reaches the sampler 25 ps after the sampling edge at 40 ns
+    # The sampler loads sample_out while it tracks, in the half reference cycle before each sampling edge, and
+    # not while it holds, so a sample_out edge outside that half runs about 65 ps early. The shift is therefore
+    # placed from tap 0 and the median delay from tap 0 to sample_out while the sampler tracks, and the tap edge's
+    # time after fire is scaled to the corrected vtune's frequency.
     first = samples[samples > times["t_close"]][0]
     period = 1 / f_open
-    nearest = ring[np.argmin(np.abs(ring - first))]
-    shift = (first + START_ERROR - nearest) % period
+    taps_open = edges(wave, "v(xpll.tap0)", vdd)
+    tracked = np.array([edge for edge in taps_open if np.any((samples > edge) & (samples - edge < 0.5 / F_REF))])
+    delay = measure.median_delay(tracked, ring, times["t_fire"] + FIRST_COUNT / F_TARGET, period / 2)
+    nearest = taps_open[np.argmin(np.abs(taps_open + delay - first))]
+    after_fire = (nearest - times["t_fire"]) * f_open / F_TARGET
+    shift = (first + START_ERROR - delay - times["t_fire"] - after_fire) % period
     times["t_fire"] += shift
+    print(f"tap 0 to sample_out {delay * 1e12:.1f} ps in the open run", flush=True)
 
     # enable the helper so that its first divider edge follows the reference edge of that sample
     divided = edges(wave, "v(xpll.div_out)", vdd) + shift

@@ -270,6 +270,22 @@ def phase_errors(ref_edges, clock_edges) -> np.ndarray:
     return errors
 
 
+def median_delay(first_edges, second_edges, after, within) -> float:
+    """Median time from each first edge after a time to the next second edge, which must follow within a span."""
+    first_edges = _increasing(first_edges, "first edges", 1)
+    second_edges = _increasing(second_edges, "second edges", 1)
+    after = _number(after, "after")
+    within = _positive(within, "within")
+    starts = first_edges[first_edges > after]
+    following = np.searchsorted(second_edges, starts, side="right")
+    keep = following < second_edges.size
+    delays = second_edges[following[keep]] - starts[keep]
+    delays = delays[delays <= within]
+    if delays.size < 3:
+        raise MeasureError(f"{delays.size} edge pairs after {after:.6g} s within {within:.3g} s, need 3")
+    return float(np.median(delays))
+
+
 def lock_decision(clock_edges, ref_edges, n, errors, ppm=100.0, settle_ps=3.0, cycles=10) -> dict:
     """Lock from the clock frequency and the phase error spread over the last reference cycles."""
     cycles = _whole_count(cycles, "cycles")

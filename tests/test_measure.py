@@ -494,3 +494,23 @@ def test_rise_time_garbled():
         rise_time(t, v, 1.62, 0.18)
     with pytest.raises(MeasureError):
         rise_time(t, np.full_like(t, 0.5), 0.18, 1.62)
+
+
+def test_median_delay_known_answer_and_order():
+    first = np.arange(10) * 2e-9
+    second = first + 200e-12
+    second[4] += 60e-12
+    assert measure.median_delay(first, second, 1e-9, 1e-9) == pytest.approx(200e-12, abs=1e-15)
+    # swapped, every pair spans most of a period, beyond the span allowed
+    with pytest.raises(MeasureError):
+        measure.median_delay(second, first, 1e-9, 1e-9)
+
+
+def test_median_delay_rejects_too_few_pairs_and_garbled_edges():
+    first = np.array([0.0, 2e-9, 4e-9])
+    with pytest.raises(MeasureError):
+        measure.median_delay(first, first + 100e-12, 1e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.median_delay([0.0, 2e-9, 1e-9, 4e-9], first, 0, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.median_delay(first, [float("nan")], 0, 1e-9)
