@@ -39,9 +39,9 @@ Ccrit crit vss 5f
 * reset, a NOR of a downstream gate's output and idle
 * The output of the gate three stages on starts the reset, so the width is a quarter period plus the reset
 * path and follows the band, vtune and the corner. The reset ends when that gate's pulse ends.
-* The fastest bands are limited by the reset's end against the next input, so the devices on the tap are sized for
-* a short reset path: at 0.8 and 2.5 um the top of ss_hot was 744 MHz, at 1.2 and 3.5 um 799 MHz, and wider loads
-* the tap more than it gains.
+* The reset's end against the next input limits the fastest bands, so the devices on the tap are sized for a short
+* reset path. At 0.8 and 2.5 um band 0 at ss_hot kept 31 ps beyond the 60 ps before the next input at 1.3 V, at 1.2
+* and 3.5 um 84 ps with 5 MHz more, and wider loads the tap more than it gains.
 XMrna rst reset vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMrnb rst idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrpa rp idle vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
