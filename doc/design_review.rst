@@ -265,3 +265,118 @@ says where each finding stands in the built gate.
      - The bench measures only the bands that can serve 0.8 x 400 to 1.2 x 650 MHz at its corner, plus both end
        bands, with both vtune ends and 0.9 V inside one restart.
      - ``tuning`` bench prints its CPU time.
+
+Review of the logic, model and corners, ring and LO part
+--------------------------------------------------------
+
+After the controller, the fitted model and the corner benches landed, a review reran the benches and traced the
+missed LO rows to the way the LO phases were formed and to the ring's headroom (L1 to L4, L6, L9). The plan changed,
+and a fresh review of the change added P1 to P5. N1 was met while the change was built. The LO phases now come from ring edges through a non-overlap stage,
+each gate is reset from the gate three stages downstream, and the trim moved from the gate to the LO stage. The rows
+below cover the ring and LO part; the controller and model findings of the same review (K1 to K6, M1 to M6, L5, L7,
+L8, P3) are listed in the controller and model guides as they are built.
+
+The non-overlap stage is a third change from the source oscillator besides the two that the specification names
+(the stage delay in place of the transmission line, and the capacitor bank in place of supply tuning). In the
+source design each LO phase is an amplifier's own pulse. Here each phase rises with its tap's rising edge and falls
+with the next LO tap's rising edge less a trimmed gap, so the quarter period comes from three matched ring stages
+and the gap from a delay difference inside one buffer block. Its effect in simulation is in the trim and quadrature
+rows of the padpulsering guide (section Results). No limit of the specification is eased by it; the tap buffers stay
+inverters on every stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Each LO phase was one gate's own pulse, one stage delay plus the reset path wide, where a quarter period is
+       three stage delays. At 650 MHz the narrowest width was 382 ps at tt against a window of 335 to 375 ps, and at
+       400 MHz ff_cold the widest 526 ps against 575 to 615 ps.
+     - serious
+     - LO_i = tap(3i) and not tap(3i+3) in ``lo_buffers``, with six trim bits on the skew between the path that ends
+       LO_i and the one that starts LO_i+1. The gate's own pulse only has to lie between T/4 + 60 ps and
+       3T/4 - 60 ps, which a reset from the gate three stages downstream gives by construction.
+     - ``trim`` bench at 400 and 650 MHz at every corner, rows ``lo_gap_min`` and ``lo_gap_max``. ``tuning`` bench
+       rows ``ring_width_low``, ``ring_width_high`` and ``ring_rearm`` over every band that serves the range at both
+       ends of vtune.
+   * - L2
+     - Under mismatch the four LO widths of one chip differed by up to 121 ps, because each came from a reset chain
+       of 0.42 um devices, and a trim common to all gates could not even them out.
+     - serious
+     - The gap is a delay difference inside one buffer block, fed by one ring edge, so the gate's mismatch no
+       longer reaches it.
+     - ``trim`` bench with three mismatch samples at every corner in ``make sweeps`` (rows
+       ``lo_gap_min_mismatch`` and ``lo_gap_max_mismatch``), recorded in the sweeps record whether met or not.
+   * - L3
+     - Untrimmed quadrature error 3.42, 5.64 and 2.14 degrees at tt, ss_hot and ff_cold (20 samples), mostly from
+       the first stages of the tap and LO buffers (0.6 and 0.7 um).
+     - serious
+     - Tap and LO paths sized for an edge mismatch sigma of at most 1.5 ps at ss_hot, with every tap inverter
+       equal (P4).
+     - ``quadrature`` bench, 20 samples at every corner, which prints the ring's own share from taps 0, 3, 6 and 9
+       beside the LO's error.
+   * - L4
+     - The top of ss_hot was 662 MHz at band 0, so 650 MHz sat at vtune 1.19 V with Kv/f 0.16 per volt and a
+       bandwidth of 0.86 MHz, and a drawn ring runs slower than its schematic.
+     - serious
+     - No trim on the reset node, a lighter crit, and targets for the schematic from a drawn gate (P1).
+     - ``tuning`` bench at every corner, with the project rows ``ring_headroom_top`` at ss_hot and
+       ``ring_headroom_bottom`` at ff_cold, and ``ring_reach`` for the fine-tune reach of every band that serves
+       the range.
+   * - L6
+     - At ss_hot a band change from 15 to 0 under a 12 ns idle hold came back with more than one pulse, and the
+       tuning bench's width runs counted no pulses.
+     - serious
+     - The case could not be rebuilt on the earlier or the present gate (failure note "Band change under a long
+       idle hold"). Every start now counts its pulses, and the start-up bench changes the band under the
+       controller's own holds.
+     - ``startup`` bench cases ``l6_slow_to_fast_shortest``, ``l6_fast_to_slow_shortest``,
+       ``l6_slow_to_fast_longest`` and ``l6_fast_to_slow_longest`` at every corner, in the rows
+       ``startup_one_pulse`` and ``startup_one_pulse_mismatch``. The tuning bench counts the pulses in every window.
+   * - N1
+     - Found while the start-up cases were built: feedback mode turned on while band 63 ran at ss_hot left the
+       pulse running for all 80 ns, since the 0.42 um feedback gates lose to the output inverter. Feedback mode only
+       parks a ring that carries no pulse, as at power-up.
+     - moderate
+     - The controller's restart holds idle after feedback mode, and the idle hold stops the pulse (failure note
+       "Feedback mode does not stop a running pulse").
+     - ``startup`` bench cases ``l6_fast_to_slow_longest`` and ``l6_slow_to_fast_longest``, which restart from
+       feedback mode and the idle hold on a running ring.
+   * - L9
+     - A clean-clone rerun of the CI took 219.1 CPU-minutes where the rehearsal of the same benches measured 164.4,
+       since CPU time moves by a third with the machine's load.
+     - serious
+     - The rehearsal must stay within 150 CPU-minutes. The tuning bench lost its trim width runs, the settling run
+       uses KLU, the noise budget takes the blocks bench's band, and the filter fault reruns the short ``loop_fit``
+       bench instead of the whole blocks bench.
+     - ``.ci/run`` prints each bench's CPU time and the total.
+   * - P1
+     - A headroom target from an assumed layout factor cannot be trusted.
+     - serious
+     - One gate is drawn with its bank slice, tap wire and reset wire, checked and extracted, and the ratio of its
+       extracted to its schematic stage delay sets the targets with 3% to spare.
+     - ``make gate-ratio`` (layout guide, section Delay ratio), and the ``tuning`` rows ``ring_headroom_top`` and
+       ``ring_headroom_bottom``.
+   * - P2
+     - An upper width bound of T/2 - 60 ps fails by construction above 676 MHz at ss_hot and protects nothing.
+     - moderate
+     - W < 3T/4 - 60 ps and a reset that ends 60 ps before the gate's next input. The start-up check stays on the LO
+       outputs.
+     - ``tuning`` rows ``ring_width_high`` and ``ring_rearm``.
+   * - P4
+     - 2 ps per edge and the ring's share (0.5 degrees sigma from two samples) leave a probability near 0.3 that
+       one of 60 values exceeds 2 degrees.
+     - moderate
+     - 1.5 ps per LO edge at ss_hot, and the ring's share measured on all 20 samples.
+     - ``quadrature`` bench, which prints the ring's share beside the LO's error.
+   * - P5
+     - The specification names two changes of the port, and the LO stage is a third.
+     - moderate
+     - The tap buffers stay inverters on every stage. This document and the port note say what the LO stage
+       changes and show its effect in simulation. No limit is eased.
+     - ``trim`` and ``quadrature`` benches. The port note is not written yet (pending row ``port_note``).
