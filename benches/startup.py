@@ -17,11 +17,9 @@ EDGE = 0.2e-9
 # 20 ps at most, the periods of bands 31 and 0 moved by 0.9% and 0.3% at ss_hot.
 LONGEST_STEP = 0.25e-9
 
-# The first start leaves feedback mode under the idle hold at these times (fb off at FB_OFF), and a quick restart
-# holds idle for 2 ns with the band changed 0.5 ns in.
+# The first start leaves feedback mode under the idle hold at these times (fb off at FB_OFF).
 FB_OFF = 8e-9
 FIRST = {"hold": 5e-9, "set": 5.5e-9, "release": 10e-9, "fb_off": FB_OFF}
-QUICK = {"hold": 0.0, "set": 0.5e-9, "release": 2e-9}
 
 # The controller's band change (sequencer state Hold): idle one cycle before the new band, released two cycles
 # after it. Its longest hold, on a restart: two cycles of idle with feedback, then idle alone with the band set one
@@ -32,16 +30,16 @@ LONGEST = {"fb": 0.0, "hold": 0.0, "fb_off": 2 * PERIOD_REF, "set": 3 * PERIOD_R
 
 # Each start runs this long after its fire edge and counts the pulses over the last part, at least one revolution
 # after more than one at ss_hot. Other corners scale both with ring_runs' period guess.
-RUN = {31: 12e-9, 0: 6e-9, 63: 18e-9}
-COUNT = {31: 6e-9, 0: 3e-9, 63: 8e-9}
+RUN = {0: 6e-9, 63: 18e-9}
+COUNT = {0: 3e-9, 63: 8e-9}
 SLOWEST = "ss_hot"
 
-# name, band and hold of each start: band 31 from feedback mode, quick restarts at the fastest and slowest bands,
-# then band changes from slow to fast and back under the controller's shortest and longest holds (finding L6)
+# name, band and hold of each start: band 0 from feedback mode, then band changes between the end bands, fast to
+# slow and back, under the controller's shortest and longest holds (finding L6), each with a held fire
 STARTS = [
-    ("band31", 31, FIRST), ("band0", 0, QUICK), ("band63", 63, QUICK),
-    ("l6_slow_to_fast_shortest", 0, SHORTEST), ("l6_fast_to_slow_shortest", 63, SHORTEST),
-    ("l6_slow_to_fast_longest", 0, LONGEST), ("l6_fast_to_slow_longest", 63, LONGEST),
+    ("band0_from_feedback", 0, FIRST),
+    ("l6_fast_to_slow_shortest", 63, SHORTEST), ("l6_slow_to_fast_shortest", 0, SHORTEST),
+    ("l6_fast_to_slow_longest", 63, LONGEST), ("l6_slow_to_fast_longest", 0, LONGEST),
 ]
 
 

@@ -20,7 +20,9 @@ EXTEND = 4
 EDGE = 0.1e-9
 F_LOW, F_HIGH = 400e6, 650e6
 F_NEAREST = (400e6, 500e6, 650e6)
-SERVE_LOW, SERVE_HIGH = 0.8 * F_LOW, 1.2 * F_HIGH
+# The bands measured are those predicted to reach 400 to 650 MHz, and the measured set grows while an edge band
+# still reaches it, so it ends with a band beyond the range on each side for the overlap.
+SERVE_LOW, SERVE_HIGH = F_LOW, F_HIGH
 TAPS = [f"v(tap{k})" for k in range(12)]
 SIGNALS = TAPS + ["v(lo0)"]
 RESETS = [f"v(xring.xg{k}.rst)" for k in range(12)]
