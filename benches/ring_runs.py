@@ -18,11 +18,14 @@ VTUNE_MID = 0.9
 LO_NODES = [f"v(lo{k})" for k in range(4)]
 TAP_NODES = [f"v(tap{k})" for k in range(12)]
 
-# Band guess only to place the first run: the period at 0.9 V of four bands at tt (loop bench presets),
-# scaled for the other corners from the tuning bench's bands nearest 500 MHz.
-GUESS_CODES = (0, 21, 42, 63)
-GUESS_PERIODS = (1.082e-9, 1.892e-9, 3.24e-9, 4.751e-9)
-GUESS_SCALE = {"tt": 1.0, "ss_hot": 1.34, "ff_cold": 0.64}
+# Band guess only to place the first run: the period at 0.9 V of some bands at each corner, from the tuning bench on
+# the gate reset three stages on and the LO stage's tap inverters (schematic); a corner not listed takes tt's.
+GUESS = {
+    "tt": ((0, 8, 16, 24, 32, 39, 63), (1.0368e-9, 1.2608e-9, 1.6057e-9, 2.0093e-9, 2.5118e-9, 2.9513e-9, 4.5895e-9)),
+    "ss_hot": ((0, 8, 16, 24, 63), (1.3544e-9, 1.6923e-9, 2.2508e-9, 2.9152e-9, 7.0318e-9)),
+    "ff_cold": ((0, 22, 30, 38, 46, 54, 63), (0.7543e-9, 1.2137e-9, 1.4442e-9, 1.7483e-9, 2.0265e-9, 2.3638e-9,
+                                              2.7114e-9)),
+}
 
 
 class Run:
@@ -94,11 +97,13 @@ def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None,
 
 
 def guess_period(code, corner="tt"):
-    return GUESS_SCALE.get(corner, 1.0) * float(np.interp(code, GUESS_CODES, GUESS_PERIODS))
+    codes, periods = GUESS.get(corner, GUESS["tt"])
+    return float(np.interp(code, codes, periods))
 
 
 def guess_code(period, corner="tt"):
-    return float(np.interp(period / GUESS_SCALE.get(corner, 1.0), GUESS_PERIODS, GUESS_CODES))
+    codes, periods = GUESS.get(corner, GUESS["tt"])
+    return float(np.interp(period, periods, codes))
 
 
 def find_band(env, folder, target, trim, log, temp=None):

@@ -58,13 +58,13 @@ def schedule(starts, hold=True, corner=SLOWEST):
 
     A later start begins where the one before ends, and fire rises on the first reference edge after the release.
     """
-    if corner not in ring_runs.GUESS_SCALE:
+    if corner not in ring_runs.GUESS:
         raise measure.MeasureError(f"no period guess for corner {corner}")
-    scale = ring_runs.GUESS_SCALE[corner] / ring_runs.GUESS_SCALE[SLOWEST]
     timed, time = [], 0.0
     for index, (name, band, plan) in enumerate(starts):
         if band not in RUN:
             raise measure.MeasureError(f"start {name}: no run length for band {band}")
+        scale = ring_runs.guess_period(band, corner) / ring_runs.guess_period(band, SLOWEST)
         origin = 0.0 if index == 0 else time
         start = {key: origin + value for key, value in plan.items()}
         start.update(name=name, band=band, arm=start["release"] + 1e-9)

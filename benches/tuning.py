@@ -44,9 +44,9 @@ MARGIN = 1.08
 # With it, every vtune step is held this part of a predicted period longer, and the timing is read from there on.
 TIMING_LEAD = 0.65
 
-# The end bands ran at up to 1.33 times ring_runs' band guess (band 63 at 0.5 V at ss_hot), so the probe stretches
-# the guess by more than that; a short guess costs one rerun with twice the time.
-PROBE_STRETCH = {VTUNE_LOW: 1.45, VTUNE_MID: 1.3, VTUNE_HIGH: 1.15}
+# The end bands' periods at 0.5 V ran at up to 1.14 times those at 0.9 V, which ring_runs' band guess gives (band 63
+# at ff_cold), so the probe stretches the guess by more than that; a short guess costs one rerun with twice the time.
+PROBE_STRETCH = {VTUNE_LOW: 1.25, VTUNE_MID: 1.1, VTUNE_HIGH: 1.05}
 # The straight line between the end bands overestimates the period by up to 18% in mid-bank. Every eighth chosen band
 # is measured on it first, and the others take their period from the measured bands around them.
 FIRST_ROUND_STEP = 8
