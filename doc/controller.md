@@ -1,6 +1,6 @@
 # Controller
 
-The controller is synthesisable SystemVerilog in `rtl/`, with `controller` as its top module. It starts the pulse ring, finds the band, hands the loop from the frequency helper to the sampler, trims the pulse width and watches the lock. Everything runs on the rising edge of the 50 MHz reference except the divided-cycle counter, which runs on div_clk and is read in the reference domain in Gray code. All times below are in reference cycles of 20 ns.
+The controller is synthesisable SystemVerilog in `rtl/`, with `controller` as its top module. It starts the pulse ring, finds the band, hands the loop from the frequency helper to the sampler, trims the gap between the LO phases and watches the lock. Everything runs on the rising edge of the 50 MHz reference except the divided-cycle counter, which runs on div_clk and is read in the reference domain in Gray code. All times below are in reference cycles of 20 ns.
 
 ## Modules
 
@@ -142,18 +142,18 @@ The replay cases run the gap_short sequences that the trim and tracking benches 
 
 | Case | Recorded by | Steps | Result |
 |---|---|---|---|
-| replay_trim_bench_search_tt_400 | trim bench at tt, 400 MHz | 6 search steps | pass |
-| replay_trim_bench_search_tt_650 | trim bench at tt, 650 MHz | 6 search steps | pass |
-| replay_tracking_bench_search_tt_400 | tracking bench at tt, search at 27 C, 400 MHz | 6 search steps | pass |
-| replay_tracking_bench_search_tt_650 | tracking bench at tt, search at 27 C, 650 MHz | 6 search steps | pass |
-| replay_tracking_bench_tracking_tt_400 | tracking bench at tt, tracking at 85 C from code 59, 400 MHz | 4 windows | pass |
-| replay_tracking_bench_tracking_tt_650 | tracking bench at tt, tracking at 85 C from code 0, 650 MHz | 1 window | pass |
-| replay_earlier_ring_trim_bench_search_tt_400 | trim bench at tt on the earlier ring, 400 MHz | 6 search steps | pass |
+| replay_trim_bench_search_tt_400 | trim bench at tt on the LO stage's trim, 400 MHz | 6 search steps | pass |
+| replay_trim_bench_search_tt_650 | trim bench at tt on the LO stage's trim, 650 MHz | 6 search steps | pass |
+| replay_tracking_bench_search_tt_400 | tracking bench at tt on the LO stage's trim, search at 27 C, 400 MHz | 6 search steps | pass |
+| replay_tracking_bench_search_tt_650 | tracking bench at tt on the LO stage's trim, search at 27 C, 650 MHz | 6 search steps | pass |
+| replay_tracking_bench_tracking_tt_400 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 400 MHz | 2 windows | pass |
+| replay_tracking_bench_tracking_tt_650 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 650 MHz | 4 windows | pass |
+| replay_earlier_ring_trim_bench_search_tt_400 | trim bench at tt on the earlier ring, trim on the gate, 400 MHz | 6 search steps | pass |
 | replay_earlier_ring_trim_bench_search_tt_650 | trim bench at tt on the earlier ring, 650 MHz | 6 search steps | pass |
 | replay_earlier_ring_trim_bench_search_tt_mismatch3_400 | trim bench at tt on the earlier ring, mismatch sample 3, 400 MHz | 6 search steps | pass |
 | replay_earlier_ring_tracking_bench_tracking_tt_400 | tracking bench at tt on the earlier ring, tracking at 85 C from code 50, 400 MHz | 10 windows | pass |
 
-The first line of each file names the run that wrote it. The trim bench's files come from a `signoff sim` run of the trim bench at tt, the tracking bench's from its run at tt in `make sweeps`, and the earlier ring's from runs whose folders are not kept.
+The first line of each file names the run that wrote it. The trim and tracking benches' files come from `signoff sim` runs of those benches at tt on the LO stage's trim, and the earlier ring's from runs whose folders are not kept. On the earlier ring the trim widened each gate's pulse, and on the LO stage it slows the edge that ends each phase, so in both a higher code gives a shorter gap, and the replays of both hold the RTL to the same rule. The logic bench passed every case, 37 in all, in a `signoff sim` run at the commit that restored the earlier ring's files.
 
 While locked, `trim_search` moves the trim one code down after every 64-cycle window in which gap_short was seen, and one code up after every window without it, so at a steady temperature the code alternates between the last clean code and the one above it. The RTL once held a code for a second window after a clean step up and climbed at half the benches' rate. The replay of the earlier ring's tracking run found the difference, and the RTL now follows the benches' rule.
 
