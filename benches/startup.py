@@ -14,8 +14,9 @@ TAPS = [f"v(tap{k})" for k in range(12)]
 PERIOD_REF = 20e-9
 EDGE = 0.2e-9
 # ngspice may take steps up to this long while the ring is held idle, which fills most of the run. Against steps of
-# 0.25 ns at most, the periods moved by at most 0.06% and the pulse counts not at all at tt, for a quarter less CPU.
-LONGEST_STEP = 1e-9
+# 20 ps at most, the periods of bands 31 and 0 moved by 0.9% and 0.3% at ss_hot. Steps of up to 1 ns lost the launch
+# at band 63 in a mismatch sample at ss_hot (failure note "Start-up bench with long idle steps").
+LONGEST_STEP = 0.25e-9
 
 # The first start leaves feedback mode under the idle hold at these times (fb off at FB_OFF).
 FB_OFF = 8e-9

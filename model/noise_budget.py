@@ -1056,8 +1056,70 @@ def edge_noise(env, kicks, wave):
             "Vref_hold ref_src 0 0", *lines, *held, *control]
     folder = env["dir"] / "edge_noise"
     spice.run(spice.deck("Buffer noise at the bias points of the sampling edge", "\n".join(body)), folder)
-    densities = [device_densities(read_columns(folder / f"edge{i:02d}.dat")) for i in range(index)]
-    return densities
+    waves = [read_columns(folder / f"edge{i:02d}.dat", channel_gaps=True) for i in range(index)]
+
+    # switches at zero Vds whose channel density the kit's model gives negative, as in the gate's noise
+    gaps = [(i, device) for i, wave in enumerate(waves) for device in channel_gaps(wave)]
+    if gaps:
+        point_alters = [line for line in control if line.startswith("alter vh_")]
+        per_point = len(EDGE_HELD)
+        alters = [point_alters[i * per_point:(i + 1) * per_point] for i in range(index)]
+        channels = edge_zero_vds_channels(env, ["Vref_hold ref_src 0 0", *lines, *held], alters, order, gaps)
+        for (i, device), channel in zip(gaps, channels):
+            waves[i] = fill_channel(waves[i], device, channel)
+        print(f"note: buffer noise at bias points {', '.join(str(i) for i in sorted({i for i, _ in gaps}))}: the kit's "
+              f"thermal noise model "
+              f"gives {', '.join(sorted({device for _, device in gaps}))} a negative channel density at zero Vds, so "
+              f"its channel noise there is 4kT gds through its AC transfer to the kicked node at the same bias",
+              flush=True)
+    return [device_densities(wave) for wave in waves]
+
+
+def device_ends(lines, device):
+    """Drain and source nets, in the deck's names, of a device one subcircuit level down (m.xinst.xdev.model)."""
+    parts = device.lower().split(".")
+    if len(parts) != 4 or parts[0] != "m":
+        raise NoiseError(f"cannot place a probe across {device}, which is not a device one level down")
+    instance = instance_nets("\n".join(lines), parts[1])
+    cell_text = (ROOT / "cells" / f"{instance[-1]}.spice").read_text()
+    ports = subckt_ports(cell_text, instance[-1])
+    if len(ports) != len(instance) - 1:
+        raise NoiseError(f"{parts[1]} does not match the ports of {instance[-1]}")
+    drain, _, source = instance_nets(cell_text, parts[2])[:3]
+    return [instance[ports.index(net)] if net in ports else f"{parts[1]}.{net}" for net in (drain, source)]
+
+
+def edge_zero_vds_channels(env, lines, alters, sensed, gaps):
+    """Channel density at the sensed buffer node of each (point, device) gap, for a switch at zero Vds."""
+    probes, probe_lines = {}, []
+    for _, device in gaps:
+        if device not in probes:
+            probes[device] = f"iprobe_{len(probes)}"
+            drain, source = device_ends(lines, device)
+            probe_lines.append(f"{probes[device]} {drain} {source} dc 0 ac 0")
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for k, (i, device) in enumerate(gaps):
+        control += alters[i]
+        control += [f"alter {probes[device]} acmag = 1",
+                    f"ac dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}",
+                    f"let gain = mag(v(s_{sensed[i]}))", f"let gds = @{device}[gds]", f"let vds = @{device}[vds]",
+                    f"wrdata channel{k:02d}.dat gain gds vds", f"alter {probes[device]} acmag = 0"]
+    control += ["quit", ".endc"]
+    folder = env["dir"] / "edge_noise_channel"
+    spice.run(spice.deck("Buffer switches at zero Vds, transfer from the channel",
+                         "\n".join(lines + probe_lines + control)), folder)
+    temperature = kelvin(env)
+    channels = []
+    for k, (i, device) in enumerate(gaps):
+        wave = read_columns(folder / f"channel{k:02d}.dat")
+        if wave["frequency"].size != len(NOISE_FREQUENCIES) or not np.allclose(wave["frequency"], NOISE_FREQUENCIES,
+                                                                               rtol=1e-6):
+            raise NoiseError(f"the channel run's frequencies {list(wave['frequency'])} are not the noise runs'")
+        try:
+            channels.append(zero_vds_channel(wave["gain"], wave["gds"][0], wave["vds"][0], temperature))
+        except NoiseError as error:
+            raise NoiseError(f"{device} at bias point {i}: {error}") from None
+    return channels
 
 
 def edge_jitter(kicks, densities):

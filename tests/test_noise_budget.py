@@ -516,3 +516,19 @@ def test_kelvin_from_the_corner_or_signoff(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "hot")
     with pytest.raises(nb.NoiseError):
         nb.kelvin({})
+
+
+def test_device_ends_map_a_cell_device_to_the_deck_nets():
+    lines = ["Xlo lo_tap0 lo_tap1 lo_tap2 lo_tap3 trim0 trim1 trim2 trim3 trim4 trim5 lo0 lo1 lo2 lo3 vdd 0 lo_buffers"]
+    assert nb.device_ends(lines, "m.xlo.xmon0.msky130_fd_pr__nfet_01v8") == ["lo0", "0"]
+    assert nb.device_ends(lines, "m.xlo.xmop2.msky130_fd_pr__pfet_01v8") == ["lo2", "vdd"]
+
+
+def test_device_ends_reject_garbled_names_and_instances():
+    lines = ["Xlo lo_tap0 lo_tap1 lo0 lo_buffers"]
+    with pytest.raises(nb.NoiseError):
+        nb.device_ends(lines, "m.xlo.xmon0.msky130_fd_pr__nfet_01v8")
+    with pytest.raises(nb.NoiseError):
+        nb.device_ends(lines, "xlo.xmon0")
+    with pytest.raises(nb.NoiseError):
+        nb.device_ends(lines, "m.xref.xmon0.msky130_fd_pr__nfet_01v8")

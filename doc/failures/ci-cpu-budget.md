@@ -29,3 +29,16 @@ load of the rehearsal at 3c1d055 (739 CPU-seconds at tt) the cut bench would tak
 The rehearsal at 8ca8a7f, with the cut tuning bench and the controller in the loop bench's transistor runs, spent
 164.4 CPU-minutes, and the tuning bench took 438, 309 and 462 CPU-seconds at tt, ss_hot and ff_cold, inside the 480 a
 corner of the plan.
+
+The rehearsal at 91935a3, on the gate reset three stages on, the LO stage and its matched tap inverters, with the new
+start-up cases and the fire and loop fit benches, spent 254.0 CPU-minutes against the 150 that CI may spend as a
+rehearsal measures it: loop 115.9, blocks 50.0, tuning 27.0, start-up 19.1, trim 16.4, quadrature 14.0, loop fit
+8.9, fire 0.5, logic and reset 0.8. The wall time was 65.5 minutes on 8 cores. Every run of the loop bench took 1.5 to
+2 times as long as the same kind of run two hours before it (open run 185 against 93 s, settling run 887 against about
+550 s, closed run 633 against 443 s at tt). A ring run of the quadrature bench side by side with copies that carry the
+earlier tap and LO buffers took 12.45 s against 10.53 s, so the new cells cost about 18% and the rest came with the
+machine's load. The cuts made this time (the typical peaking and fire latch faults on short benches, the tuning bench
+on the bands that reach 400 to 650 MHz, one restart fewer in the start-up bench, KLU in the settling run, band guesses
+that hit in the first run) did not make up for it. Next: take the LO stage out of the decks that never read it (the
+tuning, start-up and blocks ring runs and the settling run, with the stage's input load in its place), and measure
+the settling run's length against its lock decision.
