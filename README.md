@@ -140,11 +140,14 @@ drawn ring would still miss 650 MHz there.
 The start-up bench starts the ring from feedback mode at band 0 and then changes the band between 0 and 63 both ways
 under the controller's shortest hold (40 ns from the new band to the release) and its longest (a restart, 140 ns),
 each with a held fire from a flip-flop edge. Every start must hold exactly one pulse, nominal and with three mismatch
-samples at every corner (finding L6). Released from feedback mode without the idle hold, the ring runs two pulses,
-which is the hazard the hold removes, and feedback mode alone does not stop a running pulse (failure note "Feedback
-mode does not stop a running pulse"). The planted fault `tests/faults/fire_latch_wrong_tap.patch` sets the fire latch
-from tap 11 in place of tap 0, so the fire pulse stays open for most of a revolution. On a patched copy the fire
-bench (one start at band 63 from feedback mode) lost the pulse at tt, and the faults check expects its row to fail.
+samples at every corner (finding L6). Every start gave exactly one pulse at tt, ss_hot and ff_cold, nominal and
+in all three samples (`signoff sim` of the start-up bench after the rehearsal at 91935a3, schematic). Released from
+feedback mode without the idle hold, the earlier gate ran two pulses at every corner, which is the hazard the hold
+removes (`make startup-hazard`, not run on the present gate). Feedback mode alone does not stop a running pulse
+(failure note "Feedback mode does not stop a running pulse"). The planted fault
+`tests/faults/fire_latch_wrong_tap.patch` sets the fire latch from tap 11 in place of tap 0, so the fire pulse stays
+open for most of a revolution. On a patched copy the fire bench (one start at band 63 from feedback mode) ran 2 pulses
+at tt (`signoff sim`), and the faults check, which expects its row to fail, caught it in the rehearsal at 91935a3.
 
 ## LO stage
 
@@ -196,11 +199,12 @@ each open item in `signoff/pending`.
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
-The last rehearsal, at 8ca8a7f on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` after 43 minutes on 8
-cores and spent 164.4 CPU-minutes, inside the 200 that CI may spend: loop 61.0, blocks 37.4 (with the filter fault's
-rerun), tuning 20.2, start-up 18.3 (with the fire latch fault's rerun), trim 14.0, quadrature 12.2, logic and reset
-0.6. The rehearsal before it, at 3c1d055, spent 184.3 CPU-minutes with the tuning bench before its cut (31.1 minutes)
-and without the controller in the loop bench.
+The rehearsal at 91935a3 on a fresh clone with an empty HOME took 65.5 minutes on 8 cores and 254.0 CPU-minutes, over
+the 150 that CI may spend (pending row `ci_cpu_budget`): loop 115.9, blocks 50.0, tuning 27.0, start-up 19.1, trim
+16.4, quadrature 14.0, loop fit 8.9 (with the filter fault's rerun), fire 0.5 (with the fire latch fault's rerun),
+logic and reset 0.8. It ended in `SIGNOFF FAIL` on two rows that the commits after it mend (the start-up bench's idle
+steps and the buffer noise at ff_cold, each checked again with `signoff sim` at the corners concerned) and on a stale
+pending row, which is gone. The failure note "CI past its CPU budget" says where the time went.
 
 ## Blocks
 
