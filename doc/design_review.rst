@@ -354,14 +354,16 @@ inverters on every stage.
      - The rehearsal must stay within 150 CPU-minutes. The tuning bench lost its trim width runs, the settling run
        uses KLU, the noise budget takes the blocks bench's band, and the filter fault reruns the short ``loop_fit``
        bench instead of the whole blocks bench.
-     - ``.ci/run`` prints each bench's CPU time and the total.
+     - ``.ci/run`` prints each bench's CPU time and the total. The rehearsal at 91935a3 spent 254.0 CPU-minutes, over
+       the limit (pending row ``ci_cpu_budget``, failure note "CI past its CPU budget").
    * - P1
      - A headroom target from an assumed layout factor cannot be trusted.
      - serious
      - One gate is drawn with its bank slice, tap wire and reset wire, checked and extracted, and the ratio of its
        extracted to its schematic stage delay sets the targets with 3% to spare.
-     - ``make gate-ratio`` (layout guide, section Delay ratio), and the ``tuning`` rows ``ring_headroom_top`` and
-       ``ring_headroom_bottom``.
+     - ``make gate-ratio`` (layout guide, section Delay ratio): 1.335 at band 0 and 1.3 V at ss_hot, 1.242 at band
+       63 and 0.5 V at ff_cold, so the ``tuning`` rows ``ring_headroom_top`` (at least 894 MHz at ss_hot, missed at
+       793.9 MHz, pending) and ``ring_headroom_bottom`` (at most 482 MHz at ff_cold, met at 325.1 MHz).
    * - P2
      - An upper width bound of T/2 - 60 ps fails by construction above 676 MHz at ss_hot and protects nothing.
      - moderate
