@@ -768,7 +768,17 @@ def zero_vds_channels(env, gate_text, ports, nodes, lines, alters, sensed, gaps)
         probes[device] = f"iprobe_{len(probes)}"
         probe_lines.append(f"{probes[device]} {ends[0]} {ends[1]} dc 0 ac 0")
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "alter vf_in acmag = 0"]
+    return probe_channels(env, lines + probe_lines, ["alter vf_in acmag = 0"], alters, sensed, gaps, probes,
+                          "gate_noise_channel", "Pulse gate switches at zero Vds, transfer from the channel")
+
+
+def probe_channels(env, lines, setup, alters, sensed, gaps, probes, folder_name, title):
+    """Run the AC probes of the (point, device) gaps and return each device's 4kT gds channel density at the output.
+
+    lines hold the circuit with the probe sources (named in probes, acmag 0), setup the control lines that silence the
+    noise input, alters the bias of each point and sensed the sensed node of each point.
+    """
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *setup]
     for k, (i, device) in enumerate(gaps):
         control += alters[i]
         control += [f"alter {probes[device]} acmag = 1",
@@ -776,9 +786,8 @@ def zero_vds_channels(env, gate_text, ports, nodes, lines, alters, sensed, gaps)
                     f"let gain = mag(v(s_{sensed[i]}))", f"let gds = @{device}[gds]", f"let vds = @{device}[vds]",
                     f"wrdata channel{k:02d}.dat gain gds vds", f"alter {probes[device]} acmag = 0"]
     control += ["quit", ".endc"]
-    folder = env["dir"] / "gate_noise_channel"
-    spice.run(spice.deck("Pulse gate switches at zero Vds, transfer from the channel",
-                         "\n".join(lines + probe_lines + control)), folder)
+    folder = env["dir"] / folder_name
+    spice.run(spice.deck(title, "\n".join(lines + control)), folder)
 
     temperature = kelvin(env)
     channels = []
@@ -1097,29 +1106,8 @@ def edge_zero_vds_channels(env, lines, alters, sensed, gaps):
             probes[device] = f"iprobe_{len(probes)}"
             drain, source = device_ends(lines, device)
             probe_lines.append(f"{probes[device]} {drain} {source} dc 0 ac 0")
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for k, (i, device) in enumerate(gaps):
-        control += alters[i]
-        control += [f"alter {probes[device]} acmag = 1",
-                    f"ac dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g}",
-                    f"let gain = mag(v(s_{sensed[i]}))", f"let gds = @{device}[gds]", f"let vds = @{device}[vds]",
-                    f"wrdata channel{k:02d}.dat gain gds vds", f"alter {probes[device]} acmag = 0"]
-    control += ["quit", ".endc"]
-    folder = env["dir"] / "edge_noise_channel"
-    spice.run(spice.deck("Buffer switches at zero Vds, transfer from the channel",
-                         "\n".join(lines + probe_lines + control)), folder)
-    temperature = kelvin(env)
-    channels = []
-    for k, (i, device) in enumerate(gaps):
-        wave = read_columns(folder / f"channel{k:02d}.dat")
-        if wave["frequency"].size != len(NOISE_FREQUENCIES) or not np.allclose(wave["frequency"], NOISE_FREQUENCIES,
-                                                                               rtol=1e-6):
-            raise NoiseError(f"the channel run's frequencies {list(wave['frequency'])} are not the noise runs'")
-        try:
-            channels.append(zero_vds_channel(wave["gain"], wave["gds"][0], wave["vds"][0], temperature))
-        except NoiseError as error:
-            raise NoiseError(f"{device} at bias point {i}: {error}") from None
-    return channels
+    return probe_channels(env, lines + probe_lines, [], alters, sensed, gaps, probes, "edge_noise_channel",
+                          "Buffer switches at zero Vds, transfer from the channel")
 
 
 def edge_jitter(kicks, densities):
