@@ -199,12 +199,13 @@ each open item in `signoff/pending`.
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
-The rehearsal at 91935a3 on a fresh clone with an empty HOME took 65.5 minutes on 8 cores and 254.0 CPU-minutes, over
-the 150 that CI may spend (pending row `ci_cpu_budget`): loop 115.9, blocks 50.0, tuning 27.0, start-up 19.1, trim
-16.4, quadrature 14.0, loop fit 8.9 (with the filter fault's rerun), fire 0.5 (with the fire latch fault's rerun),
-logic and reset 0.8. It ended in `SIGNOFF FAIL` on two rows that the commits after it mend (the start-up bench's idle
-steps and the buffer noise at ff_cold, each checked again with `signoff sim` at the corners concerned) and on a stale
-pending row, which is gone. The failure note "CI past its CPU budget" says where the time went.
+The last rehearsal, at f8d4500 on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` (spec 38 of 43 items,
+faults 3 of 3, pytest 310 passed) after 51.7 minutes on 8 cores and spent 204.4 CPU-minutes, over the 150 that CI may
+spend (pending row `ci_cpu_budget`): loop 89.9, blocks 40.2, tuning 21.1, start-up 18.9, trim 12.4, quadrature 12.1,
+loop fit 7.6 (with the filter fault's rerun), fire 0.5 (with the fire latch fault's rerun), logic and reset 0.7. The
+rehearsal before it, at 91935a3, spent 254.0 CPU-minutes on the same benches at a heavier load of the machine and
+ended in `SIGNOFF FAIL` on the two rows that f8d4500 mends. The failure note "CI past its CPU budget" says where the
+time went.
 
 ## Blocks
 

@@ -42,3 +42,8 @@ on the bands that reach 400 to 650 MHz, one restart fewer in the start-up bench,
 that hit in the first run) did not make up for it. Next: take the LO stage out of the decks that never read it (the
 tuning, start-up and blocks ring runs and the settling run, with the stage's input load in its place), and measure
 the settling run's length against its lock decision.
+
+The rehearsal at f8d4500, with the start-up bench's idle steps back at 0.25 ns and the buffer noise fill, spent 204.4
+CPU-minutes in 51.7 minutes on 8 cores: loop 89.9, blocks 40.2, tuning 21.1, start-up 18.9, trim 12.4, quadrature
+12.1, loop fit 7.6, fire 0.5, logic and reset 0.7. The same benches took a fifth less than at 91935a3, with the
+machine less loaded, and are still over the 150.
