@@ -96,7 +96,7 @@ def test_plan_holds_each_vtune_step_longer_with_a_lead():
     plain = tuning.plan(settings, periods)[1]
     # the first window keeps its place after the skipped revolution
     assert windows[0][1] == pytest.approx(plain[0][1])
-    # each later window opens half its predicted period later than without the lead, after its vtune step
+    # each later window opens half its predicted period after its vtune step settles, later than in the plain plan
     steps_at = [time for time, _ in steps[0]["vtune"][1:]]
     assert windows[1][1] - steps_at[0] == pytest.approx(tuning.SETTLE + 0.5 * 2.0e-9)
     assert windows[2][1] - steps_at[1] == pytest.approx(tuning.SETTLE + 0.5 * 1.8e-9)
