@@ -13,6 +13,7 @@ import numpy as np
 import measure
 import spice
 import fits
+import lo_timing
 import ring_runs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +31,7 @@ WORKERS = 2
 V_CENTER = 0.9
 V_STEP = 0.1
 V_RANGE = (0.5, 1.3)
+TAPS = [f"v(tap{k})" for k in range(12)]
 TRANSISTOR_CPU_PER_US = 21 * 60
 
 # ring start and the restart under the idle hold at a band change
@@ -117,7 +119,10 @@ def ring_sources(settings, starts, restarts):
 # ring
 
 def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
-    """One ring run through (code, vtune) settings; LO0 frequency of each from at least least edges."""
+    """One ring run through (code, vtune) settings; tap 0 frequency of each from at least least edges.
+
+    The LO stage is left out for its input load, and every window must carry one pulse in each revolution.
+    """
     t = T_FIRE + 3 / frequencies[0]
     starts, windows, restarts = [], [], []
     # Each segment runs 10% longer than planned, since a band may run slower than its estimate.
@@ -129,7 +134,7 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
         windows.append((begin + settle / f, begin + 1.1 * (settle + cycles) / f))
         t = windows[-1][1]
     step = 1 / max(frequencies) / steps
-    body = spice.body("ring_steps.cir")
+    body = spice.without_lo(spice.body("ring_steps.cir"))
     for line in (IDLE_LINE, FIRE_LINE):
         if line not in body:
             raise BenchError(f"ring_steps.cir no longer holds the source this bench steps: {line}")
@@ -140,21 +145,25 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
             body,
             ring_sources(settings, starts, restarts),
             spice.code_sources("t", "trim", TRIM),
+            f".save {' '.join(TAPS)}",
             f".tran {step:.3g} {t:.5g} 0 {step:.3g}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            "wrdata ring.dat v(lo0) v(tap0) v(sample_out)", "quit", ".endc",
+            f"wrdata ring.dat {' '.join(TAPS)}", "quit", ".endc",
         ]),
         {"t_release": f"{T_RELEASE:.4g}", "t_fire": f"{T_FIRE:.4g}"},
     )
     folder = env["dir"] / name
     spice.run(text, folder)
     wave = measure.read_wrdata(folder / "ring.dat")
-    edges = measure.crossing_times(wave["time"], wave["v(lo0)"], env["vdd"] / 2, "rise")
+    taps = [measure.crossing_times(wave["time"], wave[tap], env["vdd"] / 2, "rise") for tap in TAPS]
     found = []
     for (low, high), (code, vtune) in zip(windows, settings):
-        inside = edges[(edges >= low) & (edges <= high + 1e-12)]
+        inside = taps[0][(taps[0] >= low) & (taps[0] <= high + 1e-12)]
         if inside.size < least:
-            raise BenchError(f"{name}: band {code} at {vtune:.3f} V gave {inside.size} LO0 edges")
+            raise BenchError(f"{name}: band {code} at {vtune:.3f} V gave {inside.size} tap 0 edges")
+        pulses = lo_timing.ring_pulses(taps, inside[0], inside[-1])
+        if np.any(pulses != 1):
+            raise BenchError(f"{name}: band {code} at {vtune:.3f} V ran {pulses.max()} pulses, so it gives no figure")
         found.append(measure.mean_frequency(inside))
     return found, wave, windows
 
@@ -311,7 +320,8 @@ quit
 .endc
 """
     sources = (first, t_reference, 1e-9 + rise / 2, period)
-    return spice.deck("Sampler sweep", body), sources, gm_vector
+    # The sampler reads no LO phase, so the LO stage stands as its input load.
+    return spice.deck("Sampler sweep", spice.without_lo(body)), sources, gm_vector
 
 
 def sampler(env, tap, label):

@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LO_STAGE = re.compile(r"^Xlo .* lo_buffers\n", re.M)
+MIXER_LOADS = re.compile(r"^(\* mixer switch gates.*\n)?(XCl\d lo\d .*\n)+", re.M)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PARENTS = ["cells/pulse_ring.spice", "cells/padpulsering.spice"]
 
@@ -80,6 +82,14 @@ def run(text, folder, name="run"):
 def body(deck_name):
     """Text of a bench deck under benches/decks."""
     return (ROOT / "benches" / "decks" / deck_name).read_text()
+
+
+def without_lo(text):
+    """A ring deck with the LO stage and the mixer's gates replaced by the stage's input load."""
+    if len(LO_STAGE.findall(text)) != 1 or len(MIXER_LOADS.findall(text)) != 1:
+        raise SimulationError("the deck holds no single LO stage with its mixer loads to replace")
+    text = LO_STAGE.sub(lambda _: body("lo_load.cir"), text)
+    return MIXER_LOADS.sub("", text)
 
 
 def record_cpu():

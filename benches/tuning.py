@@ -24,7 +24,7 @@ F_NEAREST = (400e6, 500e6, 650e6)
 # still reaches it, so it ends with a band beyond the range on each side for the overlap.
 SERVE_LOW, SERVE_HIGH = F_LOW, F_HIGH
 TAPS = [f"v(tap{k})" for k in range(12)]
-SIGNALS = TAPS + ["v(lo0)"]
+SIGNALS = TAPS
 RESETS = [f"v(xring.xg{k}.rst)" for k in range(12)]
 IDLE_LINE = "Vidle idle_src 0 pwl(0 0 {t_release} 0 {t_release+0.1n} {vdd})"
 FIRE_LINE = "Vfire fire_src 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})"
@@ -126,13 +126,13 @@ def plan(settings, periods, tail=False, lead=0.0):
             windows.append(((code, trim, vtune), time, time + MARGIN * period + 0.1e-9))
             time = windows[-1][2]
 
-    # With tail, run on for half a period, so that an LO0 pulse that rises late in the last window can end.
+    # With tail, run on for half a period past the last window.
     return steps, windows, time + (periods[-1][-1] / 2 if tail else 0.0)
 
 
 def schedule_deck(steps, stop, name, bypass=False, signals=SIGNALS):
-    """One ring run that restarts the ring for each band and steps vtune within it."""
-    body = spice.body("ring.cir")
+    """One ring run that restarts the ring for each band and steps vtune within it, with the LO stage's load alone."""
+    body = spice.without_lo(spice.body("ring.cir"))
     for line in (IDLE_LINE, FIRE_LINE, VTUNE_LINE, VTUNE_SOURCE[0]):
         if line not in body:
             raise measure.MeasureError(f"ring.cir no longer holds the source this bench steps: {line}")
@@ -166,7 +166,7 @@ def schedule_deck(steps, stop, name, bypass=False, signals=SIGNALS):
 
 
 def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=False):
-    """Run the settings in one deck; return the period, pulse count, LO0 high time and gate timing of each window.
+    """Run the settings in one deck; return the period, pulse count and gate timing of each window.
 
     The gate timing (ring_timing.gate_margins) is read only with timing, and is None otherwise or where it cannot be
     read.
@@ -179,8 +179,6 @@ def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=
     wave = measure.read_wrdata(folder / "taps.dat")
     vdd = env["vdd"]
     edges = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "rise") for tap in TAPS]
-    lo_rise = measure.crossing_times(wave["time"], wave["v(lo0)"], vdd / 2, "rise")
-    lo_fall = measure.crossing_times(wave["time"], wave["v(lo0)"], vdd / 2, "fall")
     if timing:
         falls = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "fall") for tap in TAPS]
         reset_rises = [measure.crossing_times(wave["time"], wave[node], vdd / 2, "rise") for node in RESETS]
@@ -191,8 +189,6 @@ def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=
             period = measure.window_period(edges, start, end)
             first = min(tap[tap >= start][0] for tap in edges if np.any(tap >= start))
             pulses = measure.rises_between(edges, first, first + period - 1e-13) / len(TAPS)
-            inside = lo_rise[(lo_rise >= start) & (lo_rise < end)]
-            width = measure.high_time(lo_rise, lo_fall, start) if inside.size else None
         except measure.MeasureError:
             found[key] = None
             continue
@@ -203,7 +199,7 @@ def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=
                                                    period)
             except measure.MeasureError as error:
                 print(f"{name}: band {key[0]} at vtune {key[2]} V gave no gate timing: {error}", flush=True)
-        found[key] = (period, pulses, width if width and width < period else None, margins)
+        found[key] = (period, pulses, margins)
     return found
 
 
@@ -221,7 +217,7 @@ def run_groups(env, prefix, settings, periods, runs=None, workers=None, **option
         results = {key: value for part in parts for key, value in part.items()}
     def lacks(key):
         value = results.get(key)
-        return value is None or (options.get("timing") and value[3] is None)
+        return value is None or (options.get("timing") and value[2] is None)
 
     missed = [index for index, (code, trim, vtunes) in enumerate(settings)
               if any(lacks((code, trim, v)) for v in vtunes)]
@@ -371,9 +367,9 @@ def main():
                header="band f_0.5V f_0.9V f_1.3V")
 
     # gate timing over every window of the bands that serve the range
-    timed = [(key, value[3]) for key, value in results.items()
+    timed = [(key, value[2]) for key, value in results.items()
              if value and key[0] in reaches and value[1] == 1]
-    untimed = sorted(key for key, value in results.items() if value and key[0] in reaches and value[3] is None)
+    untimed = sorted(key for key, value in results.items() if value and key[0] in reaches and value[2] is None)
     for code, trim, vtune in untimed:
         print(f"band {code} at vtune {vtune} V serves the range but gave no gate timing", flush=True)
     worst = {}

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import lo_timing  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import ring_runs  # noqa: E402
@@ -311,11 +312,11 @@ def band_sources(codes, switch_times):
 
 
 def ring_deck(title, bands, lines, stop, step, saves):
-    """The ring with its buffers, band sources, extra lines and the saved vectors."""
+    """The ring with its tap buffers and the LO stage's load, band sources, extra lines and the saved vectors."""
     return spice.deck(
         title,
         "\n".join([
-            spice.body("ring.cir"),
+            spice.without_lo(spice.body("ring.cir")),
             bands,
             spice.code_sources("t", "trim", TRIM),
             *lines,
@@ -448,7 +449,8 @@ def isf_run(env, code, period):
     vdd = env["vdd"]
     vectors = gate_vectors()
     crit, out = vectors["crit"], vectors["out"]
-    saved = sorted({v for v in vectors.values() if v.startswith("v(")} | {"v(tap0)"})
+    taps = [f"v(tap{k})" for k in range(12)]
+    saved = sorted({v for v in vectors.values() if v.startswith("v(")} | set(taps))
 
     # planning run at this band for the edge times and node shapes
     folder = env["dir"] / "isf_plan"
@@ -459,6 +461,9 @@ def isf_run(env, code, period):
     edges = measure.crossing_times(plan["time"], plan["v(tap0)"], vdd / 2, "rise")
     if edges.size < 5:
         raise NoiseError(f"the planning run gave {edges.size} tap 0 edges")
+    rises = [measure.crossing_times(plan["time"], plan[tap], vdd / 2, "rise") for tap in taps]
+    if np.any(lo_timing.ring_pulses(rises, edges[2], edges[-1]) != 1):
+        raise NoiseError(f"the planning run at band {code} ran more than one pulse")
     period = measure.mean_frequency(edges[2:]) ** -1
     first = edges[2]
 
@@ -521,6 +526,10 @@ def isf_run(env, code, period):
     spice.run(text, folder)
     wave = measure.read_wrdata(folder / "ring.dat")
     edges = measure.crossing_times(wave["time"], wave["v(tap0)"], vdd / 2, "rise")
+    rises = [measure.crossing_times(wave["time"], wave[tap], vdd / 2, "rise") for tap in taps]
+    pulses = lo_timing.ring_pulses(rises, edges[2], edges[-1])
+    if np.any(pulses != 1):
+        raise NoiseError(f"the kick run at band {code} ran {pulses.max()} pulses, so it gives no sensitivity")
     result = kick_shifts(edges[2:], times)
     nodes = np.array([target for target, _, _ in kicks])
     charges = np.array([charge for _, _, charge in kicks])
