@@ -28,7 +28,8 @@ T_REF = 2e-9
 TRANSISTOR_CYCLES = 10
 SETTLE_CYCLES = 60
 STEP = 2e-11
-START_TOLERANCE = 5e-12
+# The open run's placement came within 7.2 ps of the start error at every corner (CI rehearsal at f8d4500).
+START_TOLERANCE = 10e-12
 # The sampler loads sample_out, so its crossing moves about 0.6 as far as the fire time does.
 FIRST_GAIN = 0.6
 OPEN_TIME = 62e-9
@@ -186,6 +187,8 @@ def model_run(env, osdi, name, law, vtune, times, closed, stop):
         f" kv_curve={law['curve'] / law['f']:.6g} v_center={law['vtune']:.6f} f_nominal={F_TARGET:.6g}"
         f" edge_time={law['rise'] / TANH_RISE:.4g}",
         spice.body("settle.cir"),
+        # the LO stage as its input load on the LO taps, since the settling run reads no LO phase
+        spice.body("lo_load.cir"),
         controller_run.links(SETTLE_CONTROLS),
         spice.code_sources("n", "n", N, bits=4),
         f".ic v(xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
@@ -195,11 +198,13 @@ def model_run(env, osdi, name, law, vtune, times, closed, stop):
     ], control_params(vtune, times, closed), MODEL_NODES, "settle.dat")
 
 
-def first_error(wave, vdd, after):
-    """Sampled error at the first sampling edge after a time."""
-    samples = edges(wave, "v(sample_clk)", vdd)
+def first_error(wave, vdd, after, prefix=""):
+    """Sampled error at the first sampling edge after a time; prefix names the instance that holds the sampler."""
+    samples = edges(wave, f"v({prefix}sample_clk)", vdd)
     samples = samples[samples > after]
-    return samples[0], measure.phase_errors(samples[:1], edges(wave, "v(sample_out)", vdd))[0]
+    if not samples.size:
+        raise measure.MeasureError(f"no sampling edge after {after * 1e9:.2f} ns")
+    return samples[0], measure.phase_errors(samples[:1], edges(wave, f"v({prefix}sample_out)", vdd))[0]
 
 
 def settle(env, law, vtune, target_error):
@@ -319,27 +324,26 @@ def main():
     controller = controller_run.build(env["dir"] / "cosim", code, TRIM, N)
     print(f"controller built for d_cosim with band {code}, trim {TRIM} and N = {N}", flush=True)
 
-    # trim the fire time on the closed loop's own first sample, under the controller as in the closed run
-    # The crossing at the sampler moves less than the ring does, because the sampler loads the edge,
-    # so the fire time follows a secant rather than the raw difference.
+    # ten reference cycles on transistors, started in lock with the phase error, under the controller
+    # The open run places the first sample within a few picoseconds of the start error, so the closed run is its own
+    # first try, and it runs again only where its first sample lies outside the tolerance. The crossing at the
+    # sampler moves less than the ring does, because the sampler loads the edge, so a retry moves the fire time on
+    # a secant rather than by the raw difference.
+    stop = first + (TRANSISTOR_CYCLES + 0.5) / F_REF
     tried = []
     for attempt in range(START_ATTEMPTS):
-        wave, _ = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=STEP,
-                          controller=controller)
-        error = measure.phase_errors(edges(wave, "v(xpll.sample_clk)", vdd)[-1:], edges(wave, "v(xpll.sample_out)", vdd))[0]
+        name = "closed" if attempt == 0 else f"closed_retry{attempt}"
+        wave, cpu = top_run(env, name, code, vtune, times, closed=True, stop=stop, step=STEP, controller=controller)
+        error = first_error(wave, vdd, times["t_close"], prefix="xpll.")[1]
         print(f"first sample {error * 1e12:.1f} ps from the reference edge", flush=True)
-        tried.append((times["t_fire"], error))
+        tried.append((times["t_fire"], error, wave, cpu))
         if abs(error - START_ERROR) < START_TOLERANCE:
             break
         gain = FIRST_GAIN
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
             gain = float(np.clip((tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0]), 0.2, 2.0))
         times["t_fire"] += (START_ERROR - error) / gain
-    times["t_fire"] = min(tried, key=lambda pair: abs(pair[1] - START_ERROR))[0]
-
-    # ten reference cycles on transistors, started in lock with the phase error, under the controller
-    stop = first + (TRANSISTOR_CYCLES + 0.5) / F_REF
-    wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=stop, step=STEP, controller=controller)
+    times["t_fire"], _, wave, cpu = min(tried, key=lambda run: abs(run[1] - START_ERROR))
     held = controller_run.verdict(wave, vdd, max(times["t_close"], times["t_count"]) + controller_run.SETTLED,
                                   controller_run.expected(code, TRIM, N))
     moved = ", ".join(f"{name} at {when * 1e9:.2f} ns" for name, when in held["moved"])

@@ -33,12 +33,6 @@ Nring vtune fire fb 0 0 0 0 0 0 tap0 tap3 tap6 tap9 model_sample vdd 0 ring
 Xtaps tap0 0 0 tap3 0 0 tap6 0 0 tap9 0 0 lo_tap0 lo_tap1 lo_tap2 lo_tap3
 + sample_out div_out vdd 0 tap_buffers
 
-* LO buffer inputs, first stage 0.7/1.5 um
-Clo_tap0 lo_tap0 0 4f
-Clo_tap1 lo_tap1 0 4f
-Clo_tap2 lo_tap2 0 4f
-Clo_tap3 lo_tap3 0 4f
-
 * reference, sampler and filter on transistors
 Xref ref_in ref_clk sample_clk vdd 0 ref_buffer
 Xsspd sample_out sample_clk sspd_en ib_gm vtune vdd 0 sspd

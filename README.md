@@ -65,7 +65,8 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
 The loop bench finds its band and vtune for 500 MHz in stepped ring runs, corrects vtune from an open-loop run of the
-whole IP, and moves the fire time until the first sample sees tap 0 about 25 ps late. Because the closed transistor
+whole IP, and places the fire time from that run so that the first sample sees tap 0 about 25 ps late, within 10 ps.
+The closed transistor run is its own first try and runs again only where its first sample lies outside that. Because the closed transistor
 loop would need well over 30 minutes a corner to settle, the bench uses the two runs that the check allows in its
 place. Ten reference cycles run on transistors alone, started at the lock vtune with that phase error and the trim at
 20, under the controller's RTL through Verilator and d_cosim, which drives every control line through 200 Ω. Because
@@ -116,7 +117,11 @@ The tuning bench restarts the ring for every band under the idle hold, skips the
 period at vtune 0.5 V, 0.9 V and 1.3 V inside that restart. It measures both end bands and every band that reaches
 400 to 650 MHz at its corner, with a neighbour beyond each end of that set for the overlap. In the same windows it
 reads every gate's width and the end of every gate's reset (its internal rst node), and every window must hold
-exactly one pulse. All figures below are schematic, from the tuning bench in the CI rehearsal at 91935a3.
+exactly one pulse. These runs read no LO phase, so the LO stage stands in them as its input load, the start inverter
+and the NAND inputs on each LO tap (`benches/decks/lo_load.cir`), as it does in the blocks bench's ring and sampler
+runs, the noise budget's kick runs and the loop bench's settling run. In a run of the tuning bench's widest deck at
+tt the load moved the median period by 150 ppm and took 16% off the CPU time. The trim, quadrature, start-up and fire
+benches and the loop bench's transistor runs carry the whole stage. All figures below are schematic, from the tuning bench in the CI rehearsal at 91935a3.
 
 | Figure | Target | tt | ss_hot | ff_cold |
 |---|---|---|---|---|

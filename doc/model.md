@@ -48,7 +48,8 @@ The bench checks the oscillator twice, at 40 ps and 10 ps time steps, with a vtu
 
 The loop bench runs the same Verilog-A oscillator in its settling run (`benches/decks/settle.cir`), where the ring and
 the divider are models and the tap buffers, reference buffer, sampler, filter, PFD, pump and bias are the schematic's
-transistors. The bench fits the ring model itself, since benches share no results. Its frequency is the whole IP's
+transistors. The LO stage reads nothing that the loop uses, so its input load stands on the LO taps in its place
+(`benches/decks/lo_load.cir`: each tap's start inverter and the NAND inputs of the phase before it). The bench fits the ring model itself, since benches share no results. Its frequency is the whole IP's
 open-loop LO0 frequency over the last whole reference cycle of that run, its Kv/f and curvature come from a ring run at
 the chosen vtune and 25 mV either side, and its tap edge from tap 0's 10 to 90% rise in the open run (the model's tanh
 edge rises 10 to 90% in 2.2 edge times). The divider is `tspc_divider_bhv`, whose first output follows the N-th input
