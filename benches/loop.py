@@ -9,6 +9,7 @@ import numpy as np
 
 import controller_run
 import measure
+import ring_runs
 import spice
 import tuning
 
@@ -49,20 +50,13 @@ NODES = ["v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(xpll.tap0)", "v(xpll.sample_
 
 
 def presets(env, target=F_TARGET, trim=TRIM):
-    """Band and vtune for the target from stepped ring runs: four probe bands, then bands near the guess."""
-    probes = [0, 21, 42, BANDS - 1]
-    probe = tuning.run_settings(env, "probe", [(code, trim, [0.9]) for code in probes],
-                                [[4e-9], [6e-9], [8e-9], [12e-9]])
-    if any(probe.get((code, trim, 0.9)) is None for code in probes):
-        raise measure.MeasureError(f"the ring does not run at every probed band: {probe}")
-    periods = np.array([probe[(code, trim, 0.9)][0] for code in probes])
-    print("probe bands " + ", ".join(f"{code} at {1e-6 / p:.1f} MHz" for code, p in zip(probes, periods)), flush=True)
+    """Band and vtune for the target from stepped ring runs of five bands near the corner's band guess."""
+    corner = env["name"]
 
-    # period against code between the probes, then rounds of five bands until one brackets the target
     def predicted(code):
-        return float(np.interp(code, probes, periods))
+        return ring_runs.guess_period(code, corner)
 
-    guess = int(np.clip(round(np.interp(1 / target, periods, probes)), 2, BANDS - 3))
+    guess = int(np.clip(round(ring_runs.guess_code(1 / target, corner)), 2, BANDS - 3))
     fits, seen = {}, {}
     for attempt in range(3):
         codes = [code for code in range(guess - 2, guess + 3) if code not in seen]
