@@ -27,11 +27,12 @@ TRACK_PITCH = 0.5
 CHANNEL_MARGIN = 0.3
 RAIL = 0.5                  # tap rail height
 
-# Bank: 2 um MIM units, 0.84 um apart, eight rows; bit 5 takes four columns, bit 4 two, bit 3 one,
+# Bank: MIM units of 2 by 5 um, 0.84 um apart, eight rows; bit 5 takes four columns, bit 4 two, bit 3 one,
 # and bits 2, 1 and 0 share the last column. The places are local to the bank, which is drawn mirrored left to
 # right above the devices, so that bits 0 to 2 and their drops come to the left above their switches.
-MIM = 2.0
-MIM_PITCH = MIM + 0.84
+MIM = (2.0, 5.0)            # width and height of a unit, the schematic's w and l
+MIM_SPACE = 0.84
+MIM_PITCH = (MIM[0] + MIM_SPACE, MIM[1] + MIM_SPACE)
 MIM_ROWS = 8
 MIM_PLACES = {5: [(c, r) for c in range(4) for r in range(8)],
               4: [(c, r) for c in (4, 5) for r in range(8)],
@@ -355,7 +356,24 @@ def main():
     run_klayout(out)
 
 
+def check_bank(caps):
+    """The schematic's bank units must be the drawn ones: one unit size, and each bit's count its places."""
+    found = {}
+    for cap in caps:
+        match = re.fullmatch(r"XCb(\d)", cap["name"])
+        if not match:
+            raise LayoutError(f"{cap['name']}: a capacitor that is not a bank bit cannot be drawn")
+        if abs(cap["w"] - MIM[0]) > 1e-6 or abs(cap["l"] - MIM[1]) > 1e-6:
+            raise LayoutError(f"{cap['name']}: unit of {cap['w']:g} by {cap['l']:g} um, the drawing has "
+                              f"{MIM[0]:g} by {MIM[1]:g} um")
+        found[int(match.group(1))] = cap["m"]
+    wanted = {bit: len(places) for bit, places in MIM_PLACES.items()}
+    if found != wanted:
+        raise LayoutError(f"bank units per bit {found} in the schematic, {wanted} drawn")
+
+
 def plan(ports, devices, caps, drawing):
+    check_bank(caps)
     rows = {}
     for row, names in ROWS.items():
         rows[row] = [piece for name in names if name in devices for piece in devices[name]]
@@ -423,7 +441,7 @@ def plan(ports, devices, caps, drawing):
     order = ["C0", "C1", "C2", "C3", "C4"]
     cell_right_rows = max(row_right.values())
     out_feed_x = max(row_right["nmos"], row_right["pmos"]) + 0.6
-    bank_right = vss_feed_x + 1.16 + 8 * MIM_PITCH - 0.84
+    bank_right = vss_feed_x + 1.16 + 8 * MIM_PITCH[0] - MIM_SPACE
     drops = {bit: bank_right - xd for bit, xd in bank_drops(0.0).items()}
     reach = {}
     for name, channel in channels.items():
@@ -512,7 +530,7 @@ def plan(ports, devices, caps, drawing):
     # The bank sits above the devices, not over them: its met3 sheet at vss over the routing added 9.5 fF to
     # crit. The drops' via2 pads lie just above C4's tracks.
     bank_y0 = y + 2.4
-    cell_height = snap(bank_y0 + MIM_ROWS * MIM_PITCH - 0.84 + 1.0)
+    cell_height = snap(bank_y0 + MIM_ROWS * MIM_PITCH[1] - MIM_SPACE + 1.0)
     channels["C0"].rails["vss"] = (vss_rail[0] + vss_rail[1]) / 2
     channels["C2"].rails["vdd"] = (vdd_rail[0] + vdd_rail[1]) / 2
 
@@ -663,8 +681,9 @@ def draw_rail(drawing, tap, contact, rail, width):
 
 def bank_drops(x0):
     """x of each bit's connection below the bank."""
-    col = lambda c: x0 + c * MIM_PITCH + MIM / 2
-    return {5: col(1.5), 4: col(4.5), 3: col(6), 2: col(7) - 0.4, 1: col(6) + MIM_PITCH / 2, 0: col(7) + 1.42}
+    col = lambda c: x0 + c * MIM_PITCH[0] + MIM[0] / 2
+    return {5: col(1.5), 4: col(4.5), 3: col(6), 2: col(7) - 0.4, 1: col(6) + MIM_PITCH[0] / 2,
+            0: col(7) + MIM_PITCH[0] / 2}
 
 
 def draw_bank_mirrored(drawing, right, bottom):
@@ -679,21 +698,22 @@ def draw_bank_mirrored(drawing, right, bottom):
 def draw_bank(drawing, x0, y0, drops):
     """MIM units on one met3 bottom plate, top plates joined per bit on met4 and taken down at the drops."""
     # The 1.5 um margin at the far side holds the via to vss once the bank is mirrored.
-    sheet = (x0 - 0.5, y0 - 0.5, x0 + 8 * MIM_PITCH - 0.84 + 1.5, y0 + MIM_ROWS * MIM_PITCH - 0.84 + 0.5)
+    (width, height), (pitch_x, pitch_y) = MIM, MIM_PITCH
+    sheet = (x0 - 0.5, y0 - 0.5, x0 + 8 * pitch_x - MIM_SPACE + 1.5, y0 + MIM_ROWS * pitch_y - MIM_SPACE + 0.5)
     drawing.rect("metal3", *sheet)
     for bit, places in MIM_PLACES.items():
         for c, r in places:
-            x, y = x0 + c * MIM_PITCH, y0 + r * MIM_PITCH
-            drawing.rect("mimcap", x, y, x + MIM, y + MIM)
-            drawing.rect("mimcapcontact", x + 0.2, y + 0.2, x + MIM - 0.2, y + MIM - 0.2)
-            drawing.rect("metal4", x + 0.15, y + 0.15, x + MIM - 0.15, y + MIM - 0.15)
+            x, y = x0 + c * pitch_x, y0 + r * pitch_y
+            drawing.rect("mimcap", x, y, x + width, y + height)
+            drawing.rect("mimcapcontact", x + 0.2, y + 0.2, x + width - 0.2, y + height - 0.2)
+            drawing.rect("metal4", x + 0.15, y + 0.15, x + width - 0.15, y + height - 0.15)
         columns = sorted({c for c, _ in places})
         rows = sorted({r for _, r in places})
-        xa, xb = x0 + columns[0] * MIM_PITCH + 0.15, x0 + columns[-1] * MIM_PITCH + MIM - 0.15
-        ya, yb = y0 + rows[0] * MIM_PITCH + 0.15, y0 + rows[-1] * MIM_PITCH + MIM - 0.15
+        xa, xb = x0 + columns[0] * pitch_x + 0.15, x0 + columns[-1] * pitch_x + width - 0.15
+        ya, yb = y0 + rows[0] * pitch_y + 0.15, y0 + rows[-1] * pitch_y + height - 0.15
         for c in columns:
-            drawing.rect("metal4", x0 + c * MIM_PITCH + 0.15, ya, x0 + c * MIM_PITCH + MIM - 0.15, yb)
-        drawing.rect("metal4", xa, ya, xb, ya + MIM - 0.3)
+            drawing.rect("metal4", x0 + c * pitch_x + 0.15, ya, x0 + c * pitch_x + width - 0.15, yb)
+        drawing.rect("metal4", xa, ya, xb, ya + height - 0.3)
 
         # drop to a met3 island 1.4 um below the units, via3 above, via2 below
         xd = drops[bit]
