@@ -9,8 +9,9 @@ XMin crit in foot vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 ad=1.522 as=1.522 pd
 * foot twice the input so the stack acts as one device
 XMfoot foot rst vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58
 * fire pulls crit through the foot, only while the fire latch is open
-* 1.5 um still beats the keeper and the opposing PMOS at vtune 0.5 V at ss_hot, 0.5 um did not
-XMfire crit fire foot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1.5 um still beat the keeper and the opposing PMOS at vtune 0.5 V at ss_hot, 0.5 um did not, but with the
+* 2 by 5 um bank 1.5 um took 1.9 ns from the fire edge to tap 0 at band 63 at tt
+XMfire crit fire foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * regenerative pull-down, cut with the foot, small since it loads out
 XMkn crit out foot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -33,10 +34,11 @@ XMrst crit rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 XMkeep crit out vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * output inverter, trip near 0.9 V
-* 15 um drives the tap, reset and buffer loads; wider gave little more speed for its load on crit
+* 20 um drives the tap, reset and buffer loads; against the 5.25 um evaluate stack it gave 3% more at the top of
+* ss_hot than 15 um, and 24 um only 0.4% more again
 * 3.5 um NMOS ends the pulse sooner, which ends the reset of the gate three stages back
 XMon out crit vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMop out crit vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * crit wire and bank line, about 20 um of met1
 Ccrit crit vss 5f
 
