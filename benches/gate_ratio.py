@@ -33,10 +33,10 @@ STEPS_PER_CYCLE = 100
 SKIP = 1                    # rises of tap 0 left out: the launch
 PERIODS = 3
 
-# Period guesses (start-up and tuning benches, schematic) set the time step and the longest run only.
-GUESS_PS = {"tt": {(0, 0.9): 1233, (63, 0.9): 4966},
-            "ss_hot": {(0, 0.9): 1630, (63, 0.9): 7348, (0, 1.3): 1510},
-            "ff_cold": {(0, 0.9): 890, (63, 0.9): 3017, (63, 0.5): 3509}}
+# Period guesses near the schematic's periods of the gate as drawn; they set the time step and the longest run only.
+GUESS_PS = {"tt": {(0, 0.9): 900, (63, 0.9): 5000},
+            "ss_hot": {(0, 0.9): 1165, (63, 0.9): 7300, (0, 1.3): 1105},
+            "ff_cold": {(0, 0.9): 640, (63, 0.9): 2600, (63, 0.5): 3040}}
 
 # the schematic's wire estimates on the taps, which the drawn gate carries as wires
 RING_WIRES = ("Cw", "Cr")
