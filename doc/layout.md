@@ -11,7 +11,9 @@ widths, lengths and multipliers. The schematic is therefore the one place that h
 its drawing rules: a finger is at most 3.5 um wide, a device with a multiplier gets one finger per unit and at most 16
 fingers a piece, and the table `ROWS` gives each device's row and order. A device that the table does not name goes at
 the end of its row, so a new device is drawn without an edit, and a device that the table names but the schematic no
-longer has is reported.
+longer has is reported. The bank's unit is the drawing's own (`MIM`, 2 by 5 um, and the places of `MIM_PLACES`), so
+the script stops unless every bank capacitor in the schematic has that width and length and each bit as many units as
+the drawing places for it.
 
 The bank switches are drawn as the schematic gives them, one finger per bit up to bit 3 (0.42 to 3.36 um) and two and
 four fingers of 3.36 um for bits 4 and 5, whose fingers share their drains on crit. The schematic's junction areas and
@@ -20,11 +22,11 @@ perimeters for these switches are the drawn strips', 0.31 um long at an end and 
 | Part | How it is drawn |
 |---|---|
 | Devices | Fingers at 0.48 um pitch, a poly gate bar on one side, a met1 bar joining the sources on the other, and a met2 bar joining the drains. The drain bar lies at the edge on the side where its net runs, and the source bar reaches 0.75 um past the sources only where the source runs to the gate side |
-| Rows | Evaluate and reset NMOS at the bottom, the precharge, keeper, output and reset PMOS above them, then one row of bank switches, all PMOS in one n-well |
+| Rows | Evaluate and reset NMOS at the bottom, the precharge, keeper, output, reset and bank precharge PMOS above them, then one row of bank switches, all PMOS in one n-well |
 | Crit | The devices whose drains are on crit lead each row (the evaluate, fine-tune, fire and regenerative NMOS, the opposing, precharge and keeper PMOS, and all six switches). In each row one met2 bar at the narrowest finger's mid-height joins their drains and runs to a met2 spine in the left margin, which climbs from the NMOS row to the switch row. A met1 track in the channel between the logic rows joins the spine to the output inverter's gates and the feedback gate |
 | Routing | Between the rows run channels of met1 tracks, 0.5 um apart, one net a track, reached by met2 stubs at distinct places. A net in two channels is joined by a met2 feed in the right margin |
 | Taps | A substrate tap rail at the bottom (vss) and an n-well tap rail (vdd) between the logic and the switch rows |
-| Bank slice | 63 MIM units of 2 by 2 um on one met3 bottom plate at vss above the devices, top plates joined per bit on met4 (bit 5 four columns, bit 4 two, bit 3 one, bits 2, 1 and 0 the column at the left) and taken down at the bank's lower edge, each bit near its switch |
+| Bank slice | 63 MIM units of 2 by 5 um (w 2 um across, l 5 um up) on one met3 bottom plate at vss above the devices, top plates joined per bit on met4 (bit 5 four columns, bit 4 two, bit 3 one, bits 2, 1 and 0 the column at the left) and taken down at the bank's lower edge, each bit near its switch |
 | Tap wire | The output's track runs to the cell's right edge and the input's track from the left edge, as in a row of abutted gates |
 | Reset wire | The output also runs down the right margin into three met3 passes of one cell width, 0.3 um wide and 1.2 um apart, below the vss rail, the wire back three gate pitches to the gate whose reset it drives. The reset input's track runs to the right edge |
 | Ports | Labels on metal in the schematic's port order. Inner nets carry plain labels, so that the extraction names them |
@@ -52,16 +54,16 @@ sides of the ratio are always the same gate. Draw again after every change to th
 
 ## Checks
 
-All figures come from `python3 layout/draw_gate.py` and `python3 layout/lvs_gate.py` at commit f389724 (the drawing
-script of 1d144b6), drawn from the gate of commit 655c3e6 (the bank switches as wide fingers, the 15 um output PMOS,
-the wider reset devices and the 1.7 um tune path).
+All figures come from `make gate-ratio` at commit 498a03d (the drawing script of 2f81497 on the gate of 03791c6: a
+5.25 um evaluate stack, 2 by 5 um bank units with precharge devices on bits 3 to 5, a 20 um output PMOS, a 2 um fire
+device and a wider reset NOR).
 
 | Check | Result |
 |---|---|
 | Magic DRC, style drc(full) | 0 errors |
 | KLayout deck sky130A_mr.drc, front end, back end and grid | 0 errors |
-| Netgen LVS against the drawn schematic without Ccrit | match, 31 devices and 27 nets once parallel devices are merged |
-| Cell size | 27.0 by 55.9 um, 1508 um2, of which the bank takes 24 by 23 um |
+| Netgen LVS against the drawn schematic without Ccrit | match, 32 devices and 27 nets once parallel devices are merged |
+| Cell size | 33.4 by 80.7 um, 2693 um2, of which the bank takes 24 by 47 um |
 
 Antennas, density and the seal ring were not checked, and the drawing is not yet in a signoff configuration.
 
@@ -69,28 +71,27 @@ Antennas, density and the seal ring were not checked, and the drawing is not yet
 
 Magic extracts each wire's capacitance to the substrate, the wells and the other nets at the nominal corner. The
 extracted netlist has no resistance. The table sets the extracted loads against the estimates that the schematic and
-the ring carry, and against the earlier drawing of commit 88f999f (the gate of commit 67befc1, 63 switch fingers of
-0.42 um in two rows). The tap figure is the output's net with the next gate's input and the reset input of the gate
-three stages back, which is what one tap of the ring carries. The figures are sums over the extracted netlists
+the ring carry, and against the earlier drawing of commit f389724 (the gate of commit 655c3e6, with 2 by 2 um units).
+The tap figure is the output's net with the next gate's input and the reset input of the gate three stages back,
+which is what one tap of the ring carries. The figures are sums over the extracted netlist
 (`build/layout/pulse_gate_pex.spice`, extracted layout).
 
-| Net | Extracted, this drawing | Extracted, drawing of 88f999f | Estimate in the schematic |
+| Net | Extracted, this drawing | Extracted, drawing of f389724 | Estimate in the schematic |
 |---|---|---|---|
-| crit | 23.6 fF | 33.4 fF | 5 fF (Ccrit) |
-| out, in and reset of one tap | 16.6, 1.7 and 3.5 fF, 21.8 fF in all | 18.0, 2.1 and 4.5 fF, 24.6 fF in all | 12 fF (Cw 3 fF and Cr 9 fF) |
-| rst | 10.5 fF | 9.2 fF | none |
+| crit | 23.9 fF | 23.6 fF | 5 fF (Ccrit) |
+| out, in and reset of one tap | 19.3, 2.1 and 4.2 fF, 25.6 fF in all | 16.6, 1.7 and 3.5 fF, 21.8 fF in all | 12 fF (Cw 3 fF and Cr 9 fF) |
+| rst | 13.3 fF | 10.5 fF | none |
 
-Crit's 23.6 fF goes mostly to the n-well (4.8 fF), the substrate (4.7 fF), out (2.4 fF) and the sources of the two
-largest bank switches (2.4 fF to x5 and 1.4 fF to x4). On crit the extraction finds 18.1 um2 of met2 (the drain bars,
-the spine and four stubs), 12.2 um2 of met1 (the contact strips and one track), 5.7 um2 of local interconnect and 3.8
-um2 of poly off the channels, which is the output inverter's gate. Crit stays far above the schematic's 5 fF estimate
-(failure note "Gate drawing still carries 24 fF of wire on crit").
+Crit's 23.9 fF goes mostly to the n-well (4.8 fF), the substrate (4.7 fF), out (2.4 fF), the source of the largest
+bank switch (2.4 fF to x5), the foot (1.7 fF), vtune (1.4 fF) and x4 (1.4 fF). The wider devices left crit where it
+was, because the drains on crit share one bar per row, but they lengthened the tap's wire by the wider rows. Crit stays
+far above the schematic's 5 fF estimate (failure note "Gate drawing still carries 24 fF of wire on crit").
 
-Two schematic ring runs at tt on band 0, on the earlier drawing's gate and buffers, show how the delay follows these
-loads. With Ccrit at 33 fF the period grew from 1076 to 1417 ps, and with the tap estimates raised to 24.5 fF as well
-it came to 1550 ps, against 1535 ps for the ring of extracted gates with the same buffers. A femtofarad on a tap
-therefore costs about as much delay as one on crit. These two runs are the bench's tt deck for band 0 with the
-estimates changed by hand, run once and not part of any bench.
+Two schematic ring runs at tt on band 0, on the drawing of commit 88f999f with its gate and buffers, show how the
+delay follows these loads. With Ccrit at 33 fF the period grew from 1076 to 1417 ps, and with the tap estimates raised
+to 24.5 fF as well it came to 1550 ps, against 1535 ps for the ring of extracted gates with the same buffers. A
+femtofarad on a tap therefore costs about as much delay as one on crit. These two runs are the bench's tt deck for
+band 0 with the estimates changed by hand, run once and not part of any bench.
 
 ## Delay ratio
 
@@ -108,33 +109,36 @@ Every corner measures bands 0 and 63 at vtune 0.9 V. Because the range targets t
 ss_hot and the bottom at 0.5 V at ff_cold, the bench also measures band 0 at 1.3 V at ss_hot and band 63 at 0.5 V at
 ff_cold.
 
-| Corner | Band | vtune | Schematic period | Extracted period | rho | rho, drawing of 88f999f | Pulses |
+| Corner | Band | vtune | Schematic period | Extracted period | rho | rho, drawing of f389724 | Pulses |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.9 V | 1032.4 ps | 1377.0 ps | 1.334 | 1.415 | 1 |
-| tt | 63 | 0.9 V | 4598.1 ps | 5276.0 ps | 1.147 | 1.180 | 1 |
-| ss_hot | 0 | 0.9 V | 1351.0 ps | 1799.1 ps | 1.332 | 1.405 | 1 |
-| ss_hot | 0 | 1.3 V | 1256.5 ps | 1677.1 ps | 1.335 | not measured | 1 |
-| ss_hot | 63 | 0.9 V | 7036.7 ps | 7972.4 ps | 1.133 | 1.165 | 1 |
-| ff_cold | 0 | 0.9 V | 748.8 ps | 1051.1 ps | 1.404 | 1.493 | 1 |
-| ff_cold | 63 | 0.9 V | 2713.9 ps | 3425.8 ps | 1.262 | 1.296 | 1 |
-| ff_cold | 63 | 0.5 V | 3075.4 ps | 3820.8 ps | 1.242 | not measured | 1 |
+| tt | 0 | 0.9 V | 863.2 ps | 1130.2 ps | 1.309 | 1.334 | 1 |
+| tt | 63 | 0.9 V | 4878.3 ps | 5697.1 ps | 1.168 | 1.147 | 1 |
+| ss_hot | 0 | 0.9 V | 1115.0 ps | 1470.6 ps | 1.319 | 1.332 | 1 |
+| ss_hot | 0 | 1.3 V | 1075.2 ps | 1411.5 ps | 1.313 | 1.335 | 1 |
+| ss_hot | 63 | 0.9 V | 7401.7 ps | 8826.6 ps | 1.193 | 1.133 | 1 |
+| ff_cold | 0 | 0.9 V | 618.2 ps | 870.5 ps | 1.408 | 1.404 | 1 |
+| ff_cold | 63 | 0.9 V | 2516.9 ps | 3588.0 ps | 1.426 | 1.262 | 1 |
+| ff_cold | 63 | 0.5 V | 2793.9 ps | 3934.5 ps | 1.408 | 1.242 | 1 |
 
-Every figure of this drawing comes from `python3 benches/gate_ratio.py --corner X` on the drawing of commit f389724
-from the gate of commit 655c3e6, the extracted case from the extracted layout and the other from the schematic. The
-ring and the tap and LO buffers were those of commit 655c3e6, and both cases of a run load the taps alike.
-`doc/plots/gate_layout.png` shows the drawn shapes of the same drawing. One corner took 106 CPU seconds at tt (four
-ring runs), 148 at ss_hot and 186 at ff_cold (six ring runs each), two runs at a time. The earlier drawing's column
-comes from the same bench on the drawing of commit 88f999f, with the buffers of that time. At band 0 and 1.3 V at
-ss_hot the ratio is 1.335, above 1.189, the largest ratio with which the schematic's top there (796 MHz, below) would
-still give 650 MHz with 3% to spare.
+Every figure of this drawing comes from `python3 benches/gate_ratio.py --corner X` in `make gate-ratio` at commit
+498a03d, the extracted case from the extracted layout and the other from the schematic. The ring and the tap and LO
+buffers were those of that commit, and both cases of a run load the taps alike. `doc/plots/gate_layout.png` shows the
+drawn shapes of the same drawing. One corner took 83 CPU seconds at tt (four ring runs), 129 at ss_hot and 172 at
+ff_cold (six ring runs each), two runs at a time. The earlier drawing's column comes from the same bench on the
+drawing of commit f389724, with the gate of commit 655c3e6.
 
 The extraction is made once at the nominal corner, so at ss_hot and ff_cold the wires keep their nominal capacitance
-while the kit's MIM and device capacitances move with the corner. rho is larger at ff_cold than at tt at both bands.
-The cause was not isolated. Fixed wires against devices and MIM units at their low corner are one candidate.
+while the kit's MIM and device capacitances move with the corner. At band 0, rho is larger at ff_cold than at tt, and
+the cause was not isolated. At band 63 at ff_cold rho rose from 1.26 to 1.43 with this gate. There the schematic's
+evaluate stack pulls crit to the output trip before the 2 by 5 um units behind their switches have followed it, while
+the drawn crit, with its wire, falls slowly enough for the bank to keep up (failure note "Stronger evaluate stack
+outran the 2 by 3 um bank at ff_cold"). The schematic therefore runs the slow bands at ff_cold faster than the drawn
+gate would.
 
 The plan asks that the extracted ring still reach 650 MHz at ss_hot and 400 MHz at ff_cold with 3% to spare. With rho
 measured at the ends of the fine tune, the schematic's top at ss_hot (band 0 at 1.3 V) then needs at least 1.03 x 650
-MHz x 1.335 = 894 MHz, and its bottom at ff_cold (band 63 at 0.5 V) at most 400 MHz x 1.242 / 1.03 = 482 MHz. In the
-runs above the schematic's top at ss_hot is 796 MHz (1256.5 ps) and the extracted ring's is 596 MHz (1677.1 ps), so
-the top target is missed, while the bottom at ff_cold is 325 MHz (schematic) and 262 MHz (extracted), inside its
-target.
+MHz x 1.313 = 879 MHz, and its bottom at ff_cold (band 63 at 0.5 V) at most 0.97 x 400 MHz x 1.408 = 546 MHz, which
+the rows `ring_headroom_top` and `ring_headroom_bottom` hold. In the runs above the schematic's top at ss_hot is 930.0
+MHz (1075.2 ps) and the extracted ring's 708.5 MHz (1411.5 ps), and the bottom at ff_cold is 357.9 MHz (schematic)
+and 254.2 MHz (extracted), so both targets are met here. The tuning bench at ss_hot on the gate of commit 03791c6 gives
+a top of 926.1 MHz.

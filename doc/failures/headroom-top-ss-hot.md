@@ -1,16 +1,18 @@
 # Schematic top at ss_hot short of the drawn gate's ratio
 
-The drawn gate runs 1.335 times slower than its schematic at band 0 and 1.3 V at ss_hot (layout guide), so the
-schematic's top there must reach 894 MHz for the drawn ring to reach 650 MHz with 3% to spare. The gate of commit
-655c3e6 reaches 793 MHz (tuning bench at ss_hot, schematic), and the extracted ring about 596 MHz. The cause is the
-drawn crit (23.6 fF of wire against a 5 fF estimate) and tap (21.8 fF against 12 fF), which the compact drawing of
-commit 1d144b6 brought down from 33.4 and 24.6 fF but not further (failure notes on the gate layout).
+The gate of commit 655c3e6 ran 1.335 times slower drawn than as a schematic at band 0 and 1.3 V at ss_hot, so the
+schematic's top there had to reach 894 MHz for the drawn ring to reach 650 MHz with 3% to spare, and it reached 793.9
+MHz (tuning bench at ss_hot, schematic), about 596 MHz drawn. The cause is the drawn crit (23.6 fF of wire against a
+5 fF estimate) and tap (21.8 fF against 12 fF), which compact drawings brought down but not further (failure notes on
+the gate layout). Runs on a scaled extraction then pointed to a stronger evaluate stack, a faster reset NOR and larger
+bank units, and three sizings went through the tuning bench at ss_hot (schematic), each against the ratio of its own
+drawing (gate ratio bench).
 
-The next step is a stronger evaluate stack. In short ring runs on a scratch copy of the extracted gate, with device
-widths scaled and the drawn wires kept, the input and foot at 5 and 10 um, the tune path at 2.5 um with a 3 um
-opposing PMOS, a faster reset NOR (2 um pull-down, 5 and 8 um pull-ups), a 3.5 um output NMOS, bank units of 2 by
-3 um and precharge devices of 4, 2 and 1 um on the three largest bits gave 695 MHz at ss_hot band 0 at 1.3 V and
-345 MHz at ff_cold band 63 at 0.5 V, one pulse in every run, with a reach of 7.5% down and 6.0% up at ss_hot band 0.
-Those runs scaled the drawn devices rather than redrawing them, so the wire that wider devices and a larger bank add
-is not in them, and no start-up, LO, mismatch or noise run was made on that gate. Redraw the gate with those sizes,
-measure the ratio again and run the tuning bench on the result before the rows are built on it.
+| Sizing | Top at ss_hot | Needed from its ratio | Other findings |
+|---|---|---|---|
+| Input 5.25 um, foot 10.5 um, 2 by 5 um units, bank precharge 10, 5 and 2.5 um, reset NOR 2.4, 16 and 6 um, tune path 2.5 um, output PMOS 15 um | 898.9 MHz | 890 MHz (rho 1.328) | Kv/f 0.53 per volt at 400 MHz (failure note "Wider tune path raised Kv/f past the plan") |
+| The same with a 1.7 um tune path and a 2 um opposing PMOS (commit a7f8a08) | 899.8 MHz | 895 MHz (rho 1.337) | the fire latch fault no longer caught (failure note "Fire launch slowed by the larger bank") |
+| The same with a 20 um output PMOS and a 2 um fire device (commit 03791c6) | 926.1 MHz | 879 MHz (rho 1.313) | every row of the tuning bench met at tt, ss_hot and ff_cold |
+
+The last sizing stands, and its drawn ring reaches 708.5 MHz at the top of ss_hot (gate ratio bench at ss_hot,
+extracted layout, layout guide).
