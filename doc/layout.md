@@ -140,5 +140,5 @@ measured at the ends of the fine tune, the schematic's top at ss_hot (band 0 at 
 MHz x 1.313 = 879 MHz, and its bottom at ff_cold (band 63 at 0.5 V) at most 0.97 x 400 MHz x 1.408 = 546 MHz, which
 the rows `ring_headroom_top` and `ring_headroom_bottom` hold. In the runs above the schematic's top at ss_hot is 930.0
 MHz (1075.2 ps) and the extracted ring's 708.5 MHz (1411.5 ps), and the bottom at ff_cold is 357.9 MHz (schematic)
-and 254.2 MHz (extracted), so both targets are met here. The tuning bench at ss_hot on the gate of commit 03791c6 gives
-a top of 926.1 MHz.
+and 254.2 MHz (extracted), so both targets are met here. The tuning bench at ss_hot at commit e5bb866 (schematic) gives
+a top of 926.7 MHz.
