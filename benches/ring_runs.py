@@ -107,6 +107,14 @@ def guess_period(code, corner="tt"):
     return float(np.interp(code, codes, periods))
 
 
+def guess_slope(code, corner="tt"):
+    """Guessed period step per code at a code, taken towards the inside of the bank at its ends."""
+    if not 0 <= code <= 63:
+        raise measure.MeasureError(f"band {code} lies outside the bank")
+    other = code + 1 if code < 63 else code - 1
+    return (guess_period(other, corner) - guess_period(code, corner)) / (other - code)
+
+
 def guess_code(period, corner="tt"):
     codes, periods = GUESS.get(corner, GUESS["tt"])
     return float(np.interp(period, periods, codes))
@@ -136,9 +144,8 @@ def find_band(env, folder, target, trim, log, temp=None):
         # secant through the two measured codes nearest the target
         codes = sorted(measured, key=lambda c: abs(measured[c] - target_period))
         if len(codes) == 1:
-            near_guess = guess_period(codes[0], env["name"])
-            slope = (guess_period(codes[0] + 1, env["name"]) - near_guess) * measured[codes[0]] / near_guess
             near = codes[0]
+            slope = guess_slope(near, env["name"]) * measured[near] / guess_period(near, env["name"])
         else:
             near, other = codes[0], codes[1]
             slope = (measured[near] - measured[other]) / (near - other)

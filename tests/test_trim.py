@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, gap_extremes, lo_gaps, quadrature_errors, seen_high, worst_abs
+import ring_runs
 from ring_runs import Tuning
 from trim_rules import SequenceError, read_sequence, successive_trim, tracking
 
@@ -270,3 +271,16 @@ def test_read_sequence_garbled_fails(tmp_path, text):
 def test_read_sequence_missing_fails(tmp_path):
     with pytest.raises(SequenceError):
         read_sequence(tmp_path / "missing.txt")
+
+
+def test_guess_slope_inside_the_bank_at_both_ends():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert ring_runs.guess_slope(63, corner) > 0
+        assert ring_runs.guess_slope(0, corner) > 0
+        middle = ring_runs.guess_slope(30, corner)
+        assert middle == pytest.approx(ring_runs.guess_period(31, corner) - ring_runs.guess_period(30, corner))
+
+
+def test_guess_slope_refuses_a_band_outside_the_bank():
+    with pytest.raises(MeasureError):
+        ring_runs.guess_slope(64, "tt")
