@@ -29,7 +29,8 @@ T_REF = 2e-9
 TRANSISTOR_CYCLES = 10
 SETTLE_CYCLES = 60
 STEP = 2e-11
-# The open run's placement came within 7.2 ps of the start error at every corner (CI rehearsal at f8d4500).
+# Any first error within this of START_ERROR is a phase error that the ten cycles correct from, and a wider
+# tolerance than 5 ps saves a start run at most corners.
 START_TOLERANCE = 10e-12
 # The sampler loads sample_out, so its crossing moves about 0.6 as far as the fire time does.
 FIRST_GAIN = 0.6
@@ -318,26 +319,27 @@ def main():
     controller = controller_run.build(env["dir"] / "cosim", code, TRIM, N)
     print(f"controller built for d_cosim with band {code}, trim {TRIM} and N = {N}", flush=True)
 
-    # ten reference cycles on transistors, started in lock with the phase error, under the controller
-    # The open run places the first sample within a few picoseconds of the start error, so the closed run is its own
-    # first try, and it runs again only where its first sample lies outside the tolerance. The crossing at the
-    # sampler moves less than the ring does, because the sampler loads the edge, so a retry moves the fire time on
-    # a secant rather than by the raw difference.
-    stop = first + (TRANSISTOR_CYCLES + 0.5) / F_REF
+    # trim the fire time on the closed loop's own first sample, in short runs under the controller as in the closed run
+    # The crossing at the sampler moves less than the ring does, because the sampler loads the edge,
+    # so the fire time follows a secant rather than the raw difference.
     tried = []
     for attempt in range(START_ATTEMPTS):
-        name = "closed" if attempt == 0 else f"closed_retry{attempt}"
-        wave, cpu = top_run(env, name, code, vtune, times, closed=True, stop=stop, step=STEP, controller=controller)
+        wave, _ = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=STEP,
+                          controller=controller)
         error = first_error(wave, vdd, times["t_close"], prefix="xpll.")[1]
         print(f"first sample {error * 1e12:.1f} ps from the reference edge", flush=True)
-        tried.append((times["t_fire"], error, wave, cpu))
+        tried.append((times["t_fire"], error))
         if abs(error - START_ERROR) < START_TOLERANCE:
             break
         gain = FIRST_GAIN
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
             gain = float(np.clip((tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0]), 0.2, 2.0))
         times["t_fire"] += (START_ERROR - error) / gain
-    times["t_fire"], _, wave, cpu = min(tried, key=lambda run: abs(run[1] - START_ERROR))
+    times["t_fire"] = min(tried, key=lambda pair: abs(pair[1] - START_ERROR))[0]
+
+    # ten reference cycles on transistors, started in lock with the phase error, under the controller
+    stop = first + (TRANSISTOR_CYCLES + 0.5) / F_REF
+    wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=stop, step=STEP, controller=controller)
     held = controller_run.verdict(wave, vdd, max(times["t_close"], times["t_count"]) + controller_run.SETTLED,
                                   controller_run.expected(code, TRIM, N))
     moved = ", ".join(f"{name} at {when * 1e9:.2f} ns" for name, when in held["moved"])

@@ -17,6 +17,11 @@ EDGE = 0.2e-9
 # 20 ps at most, the periods of bands 31 and 0 moved by 0.9% and 0.3% at ss_hot. Steps of up to 1 ns lost the launch
 # at band 63 in a mismatch sample at ss_hot (failure note "Start-up bench with long idle steps").
 LONGEST_STEP = 0.25e-9
+# The launch at band 63 lasts about a nanosecond, which steps of 0.25 ns lost in a mismatch sample at ff_cold (failure
+# note "Start-up bench lost a slow launch to its long steps at ff_cold"), so a source with a corner every LAUNCH_STEP
+# holds the steps that short for LAUNCH_TIME after each fire edge.
+LAUNCH_STEP = 20e-12
+LAUNCH_TIME = 3e-9
 
 # The first start leaves feedback mode under the idle hold at these times (fb off at FB_OFF).
 FB_OFF = 8e-9
@@ -102,10 +107,20 @@ def sources(starts, vdd="{vdd}"):
     return lines
 
 
+def launch_marks(starts):
+    """Source whose corners fall every LAUNCH_STEP over LAUNCH_TIME after each fire edge, so ngspice steps there."""
+    points = ["0 0"]
+    for start in starts:
+        count = int(round(LAUNCH_TIME / LAUNCH_STEP))
+        points += [f"{start['fire'] + k * LAUNCH_STEP:.6g} {1e-3 * (k % 2):g}" for k in range(count + 1)]
+        points.append(f"{start['fire'] + LAUNCH_TIME + LAUNCH_STEP:.6g} 0")
+    return [f"Vlaunch launch_marks 0 pwl({' '.join(points)})", "Rlaunch launch_marks 0 1meg"]
+
+
 def run_starts(env, name, starts, hold=True):
     """Run the starts in one deck and count the pulses at the end of each."""
     timed = schedule(starts, hold, env["name"])
-    lines = [spice.body("startup.cir"), *sources(timed)]
+    lines = [spice.body("startup.cir"), *sources(timed), *launch_marks(timed)]
     stop = timed[-1]["end"]
     lines += [spice.code_sources("t", "trim", TRIM),
               f".save {' '.join(TAPS + ['v(fire)'])}",

@@ -65,8 +65,7 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
 The loop bench finds its band and vtune for 500 MHz in stepped ring runs, corrects vtune from an open-loop run of the
-whole IP, and places the fire time from that run so that the first sample sees tap 0 about 25 ps late, within 10 ps.
-The closed transistor run is its own first try and runs again only where its first sample lies outside that. Because the closed transistor
+whole IP, and moves the fire time in short closed runs until the first sample sees tap 0 25 ps late, within 10 ps. Because the closed transistor
 loop would need well over 30 minutes a corner to settle, the bench uses the two runs that the check allows in its
 place. Ten reference cycles run on transistors alone, started at the lock vtune with that phase error and the trim at
 20, under the controller's RTL through Verilator and d_cosim, which drives every control line through 200 Ω. Because
