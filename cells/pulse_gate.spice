@@ -73,11 +73,16 @@ XCb4 x4 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=5.0 m=16
 XSb5 crit band_b5 x5 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.5544 as=0.798 pd=3.69 ps=5.515 m=4
 XCb5 x5 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=5.0 m=32
 
-* bank precharge on the three largest bits
+* bank precharge on every bit, about 0.31 um a unit
 * These restore their units from the capacitor side within the reset, behind no switch, so the slow bands
 * keep their period at 1.3 V without a wider precharge on crit. At 4, 2 and 1 um bit 5 started band 63 at ff_cold
-* and 1.3 V 0.27 V below the rail, and the band ran 52% faster there than at 0.9 V.
+* and 1.3 V 0.27 V below the rail, and the band ran 52% faster there than at 0.9 V. With precharge on bits 3 to 5
+* alone, bits 0 to 2 restored only through their switches and weighed less, so each carry into bit 3 stepped the
+* period by 13 to 17%; with every bit precharged the steps at ss_hot are 2 to 5%.
 XPx5 x5 rst vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPx4 x4 rst vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPx3 x3 rst vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPx2 x2 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XPx1 x1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XPx0 x0 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
