@@ -54,16 +54,17 @@ sides of the ratio are always the same gate. Draw again after every change to th
 
 ## Checks
 
-All figures come from `make gate-ratio` at commit 498a03d (the drawing script of 2f81497 on the gate of 03791c6: a
-5.25 um evaluate stack, 2 by 5 um bank units with precharge devices on bits 3 to 5, a 20 um output PMOS, a 2 um fire
-device and a wider reset NOR).
+All figures come from `make gate-ratio` at commit 5fee3e5 (the drawing script of 2f81497 on the gate of c92d657: a
+5.25 um evaluate stack, 2 by 5 um bank units with a precharge device on every bit, a 20 um output PMOS, a 2 um fire
+device and a wider reset NOR). The column of the earlier drawing comes from the same command at commit 498a03d, on the
+gate of 03791c6 with precharge devices on bits 3 to 5 alone.
 
 | Check | Result |
 |---|---|
 | Magic DRC, style drc(full) | 0 errors |
 | KLayout deck sky130A_mr.drc, front end, back end and grid | 0 errors |
-| Netgen LVS against the drawn schematic without Ccrit | match, 32 devices and 27 nets once parallel devices are merged |
-| Cell size | 33.4 by 80.7 um, 2693 um2, of which the bank takes 24 by 47 um |
+| Netgen LVS against the drawn schematic without Ccrit | match, 35 devices and 27 nets once parallel devices are merged |
+| Cell size | 41.0 by 83.7 um, 3431 um2 (the drawing of 03791c6, 33.4 by 80.7 um), of which the bank takes 24 by 47 um |
 
 Antennas, density and the seal ring were not checked, and the drawing is not yet in a signoff configuration.
 
@@ -71,18 +72,19 @@ Antennas, density and the seal ring were not checked, and the drawing is not yet
 
 Magic extracts each wire's capacitance to the substrate, the wells and the other nets at the nominal corner. The
 extracted netlist has no resistance. The table sets the extracted loads against the estimates that the schematic and
-the ring carry, and against the earlier drawing of commit f389724 (the gate of commit 655c3e6, with 2 by 2 um units).
+the ring carry, and against the earlier drawing of the gate of commit 03791c6.
 The tap figure is the output's net with the next gate's input and the reset input of the gate three stages back,
 which is what one tap of the ring carries. The figures are sums over the extracted netlist
 (`build/layout/pulse_gate_pex.spice`, extracted layout).
 
-| Net | Extracted, this drawing | Extracted, drawing of f389724 | Estimate in the schematic |
+| Net | Extracted, this drawing | Extracted, drawing of 03791c6 | Estimate in the schematic |
 |---|---|---|---|
-| crit | 23.9 fF | 23.6 fF | 5 fF (Ccrit) |
-| out, in and reset of one tap | 19.3, 2.1 and 4.2 fF, 25.6 fF in all | 16.6, 1.7 and 3.5 fF, 21.8 fF in all | 12 fF (Cw 3 fF and Cr 9 fF) |
-| rst | 13.3 fF | 10.5 fF | none |
+| crit | 24.1 fF | 23.9 fF | 5 fF (Ccrit) |
+| out, in and reset of one tap | 21.5, 2.1 and 4.9 fF, 28.5 fF in all | 19.3, 2.1 and 4.2 fF, 25.6 fF in all | 12 fF (Cw 3 fF and Cr 9 fF) |
+| rst | 16.1 fF | 13.3 fF | none |
 
-Crit's 23.9 fF goes mostly to the n-well (4.8 fF), the substrate (4.7 fF), out (2.4 fF), the source of the largest
+The three added precharge devices lengthen the PMOS row, so the tap and reset wires, which run the cell's width, grew
+by 3 fF. In the drawing of 03791c6, crit's 23.9 fF went mostly to the n-well (4.8 fF), the substrate (4.7 fF), out (2.4 fF), the source of the largest
 bank switch (2.4 fF to x5), the foot (1.7 fF), vtune (1.4 fF) and x4 (1.4 fF). The wider devices left crit where it
 was, because the drains on crit share one bar per row, but they lengthened the tap's wire by the wider rows. Crit stays
 far above the schematic's 5 fF estimate (failure note "Gate drawing still carries 24 fF of wire on crit").
@@ -109,23 +111,22 @@ Every corner measures bands 0 and 63 at vtune 0.9 V. Because the range targets t
 ss_hot and the bottom at 0.5 V at ff_cold, the bench also measures band 0 at 1.3 V at ss_hot and band 63 at 0.5 V at
 ff_cold.
 
-| Corner | Band | vtune | Schematic period | Extracted period | rho | rho, drawing of f389724 | Pulses |
+| Corner | Band | vtune | Schematic period | Extracted period | rho | rho, drawing of 03791c6 | Pulses |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.9 V | 863.2 ps | 1130.2 ps | 1.309 | 1.334 | 1 |
-| tt | 63 | 0.9 V | 4878.3 ps | 5697.1 ps | 1.168 | 1.147 | 1 |
-| ss_hot | 0 | 0.9 V | 1115.0 ps | 1470.6 ps | 1.319 | 1.332 | 1 |
-| ss_hot | 0 | 1.3 V | 1075.2 ps | 1411.5 ps | 1.313 | 1.335 | 1 |
-| ss_hot | 63 | 0.9 V | 7401.7 ps | 8826.6 ps | 1.193 | 1.133 | 1 |
-| ff_cold | 0 | 0.9 V | 618.2 ps | 870.5 ps | 1.408 | 1.404 | 1 |
-| ff_cold | 63 | 0.9 V | 2516.9 ps | 3588.0 ps | 1.426 | 1.262 | 1 |
-| ff_cold | 63 | 0.5 V | 2793.9 ps | 3934.5 ps | 1.408 | 1.242 | 1 |
+| tt | 0 | 0.9 V | 867.2 ps | 1156.4 ps | 1.333 | 1.309 | 1 |
+| tt | 63 | 0.9 V | 4917.6 ps | 5788.8 ps | 1.177 | 1.168 | 1 |
+| ss_hot | 0 | 0.9 V | 1119.4 ps | 1501.8 ps | 1.342 | 1.319 | 1 |
+| ss_hot | 0 | 1.3 V | 1081.8 ps | 1445.0 ps | 1.336 | 1.313 | 1 |
+| ss_hot | 63 | 0.9 V | 7446.1 ps | 8937.3 ps | 1.200 | 1.193 | 1 |
+| ff_cold | 0 | 0.9 V | 623.9 ps | 892.9 ps | 1.431 | 1.408 | 1 |
+| ff_cold | 63 | 0.9 V | 2580.3 ps | 3667.8 ps | 1.422 | 1.426 | 1 |
+| ff_cold | 63 | 0.5 V | 2831.2 ps | 3998.5 ps | 1.412 | 1.408 | 1 |
 
 Every figure of this drawing comes from `python3 benches/gate_ratio.py --corner X` in `make gate-ratio` at commit
-498a03d, the extracted case from the extracted layout and the other from the schematic. The ring and the tap and LO
+5fee3e5, the extracted case from the extracted layout and the other from the schematic. The ring and the tap and LO
 buffers were those of that commit, and both cases of a run load the taps alike. `doc/plots/gate_layout.png` shows the
-drawn shapes of the same drawing. One corner took 83 CPU seconds at tt (four ring runs), 129 at ss_hot and 172 at
-ff_cold (six ring runs each), two runs at a time. The earlier drawing's column comes from the same bench on the
-drawing of commit f389724, with the gate of commit 655c3e6.
+drawn shapes of the same drawing. One corner took 121 CPU seconds at tt (four ring runs), 181 at ss_hot and 172 at
+ff_cold (six ring runs each), two runs at a time.
 
 The extraction is made once at the nominal corner, so at ss_hot and ff_cold the wires keep their nominal capacitance
 while the kit's MIM and device capacitances move with the corner. At band 0, rho is larger at ff_cold than at tt, and
@@ -137,8 +138,8 @@ gate would.
 
 The plan asks that the extracted ring still reach 650 MHz at ss_hot and 400 MHz at ff_cold with 3% to spare. With rho
 measured at the ends of the fine tune, the schematic's top at ss_hot (band 0 at 1.3 V) then needs at least 1.03 x 650
-MHz x 1.313 = 879 MHz, and its bottom at ff_cold (band 63 at 0.5 V) at most 0.97 x 400 MHz x 1.408 = 546 MHz, which
-the rows `ring_headroom_top` and `ring_headroom_bottom` hold. In the runs above the schematic's top at ss_hot is 930.0
-MHz (1075.2 ps) and the extracted ring's 708.5 MHz (1411.5 ps), and the bottom at ff_cold is 357.9 MHz (schematic)
-and 254.2 MHz (extracted), so both targets are met here. The tuning bench at ss_hot at commit e5bb866 (schematic) gives
-a top of 926.7 MHz.
+MHz x 1.336 = 895 MHz (894.3 rounded up), and its bottom at ff_cold (band 63 at 0.5 V) at most 0.97 x 400 MHz x
+1.412 = 547 MHz (548.0 rounded down), which the rows `ring_headroom_top` and `ring_headroom_bottom` hold. In the runs
+above the schematic's top at ss_hot is 924.4 MHz (1081.8 ps) and the extracted ring's 692.0 MHz (1445.0 ps), and the
+bottom at ff_cold is 353.2 MHz (schematic) and 250.1 MHz (extracted), so both targets are met here. The tuning bench
+at ss_hot on the gate of c92d657 (`signoff sim`, schematic) gives a top of 919.2 MHz.
