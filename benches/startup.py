@@ -22,6 +22,9 @@ LONGEST_STEP = 0.25e-9
 # holds the steps that short for LAUNCH_TIME after each fire edge.
 LAUNCH_STEP = 20e-12
 LAUNCH_TIME = 3e-9
+# The marks sit off the other sources' corners, since two corners closer than ngspice's least step gave two output
+# rows at one time.
+LAUNCH_OFFSET = 7.3e-12
 
 # The first start leaves feedback mode under the idle hold at these times (fb off at FB_OFF).
 FB_OFF = 8e-9
@@ -112,8 +115,9 @@ def launch_marks(starts):
     points = ["0 0"]
     for start in starts:
         count = int(round(LAUNCH_TIME / LAUNCH_STEP))
-        points += [f"{start['fire'] + k * LAUNCH_STEP:.6g} {1e-3 * (k % 2):g}" for k in range(count + 1)]
-        points.append(f"{start['fire'] + LAUNCH_TIME + LAUNCH_STEP:.6g} 0")
+        first = start["fire"] + LAUNCH_OFFSET
+        points += [f"{first + k * LAUNCH_STEP:.9g} {1e-3 * (k % 2):g}" for k in range(count + 1)]
+        points.append(f"{first + LAUNCH_TIME + LAUNCH_STEP:.9g} 0")
     return [f"Vlaunch launch_marks 0 pwl({' '.join(points)})", "Rlaunch launch_marks 0 1meg"]
 
 

@@ -13,7 +13,8 @@ def test_launch_marks_step_through_each_launch():
     times = np.array([float(value) for value in values[0::2]])
     assert np.all(np.diff(times) > 0)
     for start in starts:
-        inside = times[(times >= start["fire"]) & (times <= start["fire"] + startup.LAUNCH_TIME)]
-        assert inside[0] == pytest.approx(start["fire"])
+        first = start["fire"] + startup.LAUNCH_OFFSET
+        inside = times[(times >= start["fire"]) & (times <= first + startup.LAUNCH_TIME)]
+        assert inside[0] == pytest.approx(first)
         assert np.allclose(np.diff(inside), startup.LAUNCH_STEP)
         assert inside.size == round(startup.LAUNCH_TIME / startup.LAUNCH_STEP) + 1
