@@ -361,9 +361,11 @@ inverters on every stage.
      - serious
      - One gate is drawn with its bank slice, tap wire and reset wire, checked and extracted, and the ratio of its
        extracted to its schematic stage delay sets the targets with 3% to spare.
-     - ``make gate-ratio`` (layout guide, section Delay ratio): 1.335 at band 0 and 1.3 V at ss_hot, 1.242 at band
-       63 and 0.5 V at ff_cold, so the ``tuning`` rows ``ring_headroom_top`` (at least 894 MHz at ss_hot, missed at
-       793.9 MHz, pending) and ``ring_headroom_bottom`` (at most 482 MHz at ff_cold, met at 325.1 MHz).
+     - ``make gate-ratio`` (layout guide, section Delay ratio): 1.336 at band 0 and 1.3 V at ss_hot, 1.412 at band
+       63 and 0.5 V at ff_cold on the gate of c92d657, so the ``tuning`` rows ``ring_headroom_top`` (at least 895 MHz
+       at ss_hot, met at 919.2 MHz) and ``ring_headroom_bottom`` (at most 547 MHz at ff_cold, met at 353.0 MHz).
+       The gate that first set these targets reached 793.9 MHz (failure note "Schematic top at ss_hot short of the
+       drawn gate's ratio").
    * - P2
      - An upper width bound of T/2 - 60 ps fails by construction above 676 MHz at ss_hot and protects nothing.
      - moderate

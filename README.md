@@ -109,8 +109,9 @@ follows the band, vtune and the corner by itself. That width only has to lie bet
 and the reset has to end 60 ps before the gate's next input, because the LO phases are cut from ring edges by the LO
 stage (section LO stage). The gate carries no trim. Its crit node holds the evaluate stack with a foot cut by the
 reset, a regenerative pull-down, the fine tune (a low-threshold evaluate path through vtune and a PMOS on vtune that
-opposes the evaluation, so vtune acts on both sides of 0.9 V), a 6 um precharge with two more on the largest bank
-bits, a keeper and the bank switches, drawn as wide fingers per bit.
+opposes the evaluation, so vtune acts on both sides of 0.9 V), a 6 um precharge with one more on every bank bit
+(about 0.31 um a unit, so that every bit weighs as its units), a keeper and the bank switches, drawn as wide fingers
+per bit, in front of 2 by 5 um MIM units.
 
 The tuning bench restarts the ring for every band under the idle hold, skips the first revolution, and measures one
 period at vtune 0.5 V, 0.9 V and 1.3 V inside that restart. It measures both end bands and every band that reaches
@@ -136,10 +137,12 @@ benches and the loop bench's transistor runs carry the whole stage. All figures 
 | Bands measured | | 40 | 28 | 46 |
 
 One gate is drawn with its bank slice, its tap wire and its reset wire (layout guide). Its extracted crit carries
-23.6 fF of wire against the 5 fF that the schematic estimates, and a tap 21.8 fF against 12 fF, so the extracted ring
-runs 1.33 to 1.40 times slower than the schematic at band 0. The rows `ring_headroom_top` and `ring_headroom_bottom`
-hold the schematic to the range that this ratio asks for. The top at ss_hot is short of it (section Results), so the
-drawn ring would still miss 650 MHz there.
+24.1 fF of wire against the 5 fF that the schematic estimates, and a tap 28.5 fF against 12 fF, so the extracted ring
+runs 1.33 to 1.43 times slower than the schematic at band 0 (`make gate-ratio` at 5fee3e5). The rows
+`ring_headroom_top` and `ring_headroom_bottom` hold the schematic to the range that this ratio asks for: at least 895
+MHz at the top of ss_hot and at most 547 MHz at the bottom of ff_cold. The gate now meets both, with an evaluate stack
+of 5.25 um, a 20 um output PMOS, a wider reset NOR and larger bank units (failure notes on the top at ss_hot and on
+the bank's low bits).
 
 The start-up bench starts the ring from feedback mode at band 0 and then changes the band between 0 and 63 both ways
 under the controller's shortest hold (40 ns from the new band to the release) and its longest (a restart, 140 ns),
@@ -218,7 +221,7 @@ instantiate the leaf blocks.
 
 | Block | Ports | Function |
 |---|---|---|
-| pulse_gate | in out crit reset fire fb fb_b idle vtune band_b[5:0] | Self-resetting gate: evaluate stack with a foot cut by the reset, regenerative pull-down, fine tune by a low-threshold path and an opposing PMOS on vtune, precharge (with two more on the largest bank bits) and keeper, reset NOR of a downstream gate's output and idle, feedback transmission gate, PMOS-switched MIM bank slice |
+| pulse_gate | in out crit reset fire fb fb_b idle vtune band_b[5:0] | Self-resetting gate: evaluate stack with a foot cut by the reset, regenerative pull-down, fine tune by a low-threshold path and an opposing PMOS on vtune, precharge (with one more on every bank bit) and keeper, reset NOR of a downstream gate's output and idle, feedback transmission gate, PMOS-switched MIM bank slice |
 | pulse_ring | tap[11:0] vtune band[5:0] fb fb_b idle_b fire | Twelve gates in a loop, each reset by the output of the gate three stages on. A fire latch closed by tap 0 lets a held fire launch one pulse. Band drivers sized with each bit's weight, and the idle driver |
 | tap_buffers | tap[11:0] → lo_tap[3:0] sample_out div_out | Equal tap inverter on every stage (N 4 um, P 1 um, sized for matching), sampler, divider and dummy buffers on taps 0, 6, 3 and 9 |
 | lo_buffers | lo_tap[3:0] trim[5:0] → lo[3:0] | Non-overlap stage: LO_i = tap(3i) and not tap(3i+3), with the trim on the skew between the edge that ends LO_i and the one that starts LO_i+1, output stages for 100 fF each |
