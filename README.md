@@ -30,36 +30,36 @@ The table gives every row of the specification at each corner with the run that 
 schematic simulations (the kit's transistors, junction areas, estimated wire loads); one pulse gate is drawn and
 extracted (layout guide), and no extracted netlist is in these rows yet. Model rows come from the loop model that the
 blocks bench fits to its own schematic block runs at the same corner. Every figure below comes from the rehearsal of
-`.ci/run` on a fresh clone at commit 91935a3, unless the Run column names another run.
+`.ci/run` on a fresh clone at commit e0d2d97, unless the Run column names another run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 400 MHz | 195.1 MHz | 127.2 MHz | 325.1 MHz | tuning bench, schematic |
-| Highest band frequency | at least 650 MHz | 1039.3 MHz | 793.9 MHz | 1419.8 MHz | tuning bench, schematic |
-| Least band overlap | at least 2% | 18.9% | 14.3% | 29.6% | tuning bench, schematic |
-| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 17.6 ps | 13.5 ps | 19.1 ps | trim bench, schematic |
-| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 18.5 ps | 14.5 ps | 23.1 ps | trim bench, schematic |
-| Untrimmed quadrature error, 20 mismatch samples | at most 2° | 1.40° | 1.61° | 1.36° | quadrature bench, schematic |
-| Closed loop locked at 500 MHz | 1 | 1 (settling spread 1.86 ps, -4.2 ppm) | 1 (1.46 ps, -5.0 ppm) | 1 (0.26 ps, 1.1 ppm) | loop bench: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
-| Reference spur | at most -32 dBc | -64.2 dBc | -71.6 dBc | -61.8 dBc | loop bench, ten transistor cycles, schematic |
-| Power of the analog blocks | at most 14 mW at tt | 9.28 mW | | | loop bench, ten transistor cycles, schematic |
-| Model against transistors, phase step | at most 20% | 48.3% (missed) | 10.4% | 19.6% | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
-| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.80, 2.84, 2.14 MHz | 2.51, 2.06, 1.33 MHz | 2.82, 3.24, 2.78 MHz | blocks bench, model |
-| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.41, 1.40, 1.64 dB | 1.26, 1.40, 1.85 dB | 1.71, 1.59, 1.73 dB | blocks bench, model |
-| Cold-start lock with band search | at most 20 µs | 12.25 µs | 12.25 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.36 ps | 5.62 ps | 4.05 ps (`signoff sim` of the blocks bench after the rehearsal, with the buffer noise fill) | blocks bench, model estimate from simulated sensitivities and device noise |
-| Logic bench failures | 0 | 0 of 37 cases | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences (`signoff sim` after the rehearsal, with the earlier ring's replays restored) |
+| Lowest band frequency | at most 400 MHz | 187.1 MHz | 123.7 MHz | 353.0 MHz | tuning bench, schematic |
+| Highest band frequency | at least 650 MHz | 1185.2 MHz | 919.3 MHz | 1617.3 MHz | tuning bench, schematic |
+| Least band overlap | at least 2% | 12.0% | 8.6% | 18.7% | tuning bench, schematic |
+| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 17.4 ps | 13.9 ps | 19.4 ps | trim bench, schematic |
+| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 19.9 ps | 14.6 ps | 23.4 ps | trim bench, schematic |
+| Untrimmed quadrature error, 20 mismatch samples | at most 2° | 2.04° (missed) | 2.19° (missed) | 1.84° | quadrature bench, schematic |
+| Closed loop locked at 500 MHz | 1 | 1 (settling spread 0.40 ps, -0.9 ppm) | 0 (missed: the transistor error falls to -68.3 ps) | 1 (0.39 ps, -0.2 ppm) | loop bench: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
+| Reference spur | at most -32 dBc | -62.1 dBc | -66.6 dBc | -55.7 dBc | loop bench, ten transistor cycles, schematic |
+| Power of the analog blocks | at most 14 mW at tt | 13.53 mW | | | loop bench, ten transistor cycles, schematic |
+| Model against transistors, phase step | at most 20% | 59.2% (missed) | 205.7% (missed) | 76.3% (missed) | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
+| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.27, 2.40, 1.81 MHz | 2.68, 2.07, 1.49 MHz | 2.20, 2.46, 2.94 MHz | blocks bench, model |
+| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.58, 1.53, 1.82 dB | 1.22, 1.40, 1.71 dB | 1.99, 1.86, 1.68 dB | blocks bench, model |
+| Cold-start lock with band search | at most 20 µs | 12.25 µs | 12.15 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.83 ps | 4.34 ps | 4.29 ps | blocks bench, model estimate from simulated sensitivities and device noise |
+| Logic bench failures | 0 | 0 of 37 cases | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
 | Controller holds lock in the transistor cycles (own row) | 1 | 1 | 1 | 1 | loop bench, ten transistor cycles with the controller through d_cosim, schematic |
 | Helper pump dead zone, shorter and longer side (own rows) | 2.5 to 6 ns | 3.55 and 3.61 ns | 4.08 and 4.12 ns | 3.08 and 3.15 ns | blocks bench, schematic |
 | Bandwidth with 10% margin (own rows) | 1.1 to 3.6 MHz | met | met | met | blocks bench, model |
 | Gate width and re-arm margins, fine-tune reach (own rows) | at least 0 ps, at least 6% | met (section Pulse ring) | met | met | tuning bench, schematic |
-| Range ends that the drawn gate's ratio asks for (own rows) | at least 894 MHz at ss_hot, at most 482 MHz at ff_cold | | 793.9 MHz (missed) | 325.1 MHz | tuning bench, schematic |
-| Pulses after start-up and band changes (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, nominal and 3 mismatch samples (`signoff sim` after the rehearsal, section Pulse ring) |
-| LO trim step (own row) | at most 4 ps | 0.79 ps | 0.98 ps | 0.67 ps | trim bench, schematic |
-| LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | | 13.8 to 18.7 ps | | `signoff sim` of the sweeps' trim bench at ss_hot, schematic; tt and ff_cold not run |
-| LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | 13.4 to 16.4 ps | | | `signoff sim` of the sweeps' tracking bench, schematic |
+| Range ends that the drawn gate's ratio asks for (own rows) | at least 895 MHz at ss_hot, at most 547 MHz at ff_cold | | 919.3 MHz | 353.0 MHz | tuning bench, schematic |
+| Pulses after start-up and band changes (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, nominal and 3 mismatch samples |
+| LO trim step (own row) | at most 4 ps | 0.79 ps | 0.98 ps | 0.66 ps | trim bench, schematic |
+| LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | | 13.8 to 18.7 ps | | `signoff sim` of the sweeps' trim bench at ss_hot on the gate before c92d657, schematic; tt and ff_cold not run |
+| LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | 13.4 to 16.4 ps | | | `signoff sim` of the sweeps' tracking bench on the gate before c92d657, schematic |
 | Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0 (missed) | 0 (missed) | 0 (missed) | `signoff sim` of the sweeps' handover bench on the earlier ring, schematic, not rerun |
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
@@ -80,9 +80,11 @@ errors within 3 ps of each other, and the transistor cycles each count exactly N
 right sign (vtune moves the way the start error asks and the error ends nearer the settled error), and the controller
 holds lock through the transistor cycles, with no pump pulse inside the dead zone and an exact count in the window
 that ends there. Spur, power and the LO gaps come from the transistor cycles. At trim 20 of the LO stage the four
-LO gaps are 37.9 to 39.9 ps at tt, 47.0 to 47.7 ps at ss_hot and 31.7 to 34.2 ps at ff_cold, inside the window,
+LO gaps are 38.2 to 40.0 ps at tt, 46.5 to 47.6 ps at ss_hot and 32.3 to 34.7 ps at ff_cold, inside the window,
 though the controller's search would end on a higher code. `doc/plots/lock.png` shows both runs at tt from the
-rehearsal at 91935a3. The settling run keeps the testbench's preset levels.
+rehearsal at e0d2d97. At ss_hot the transistor error falls from 25.2 to -68.3 ps in the ten cycles, a frequency step
+of about 650 ppm when the loop closes, so the right-sign check fails there (failure note "Lock at ss_hot lost to a
+frequency step at loop close"). The settling run keeps the testbench's preset levels.
 
 The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
 and transconductance, the pump's charge against phase offset and the filter, and fits the loop model (the guide Loop
@@ -90,13 +92,12 @@ model). The bandwidth and peaking rows come from the fitted linear loop, which t
 the behavioural loop with the Verilog-A oscillator and filter. The cold start runs the controller's RTL through
 Verilator and d_cosim on the behavioural loop. The noise budget (the guide Noise budget) combines the ring's impulse
 sensitivity from charge kicks with .noise of the gate at the cycle's bias points and of the other blocks, shaped by the
-fitted loop. The ring's phase noise at 1 MHz is -101.1 dBc/Hz at tt and -99.9 dBc/Hz at ss_hot (blocks bench in the
-rehearsal at 91935a3), against the -100 dBc/Hz of the jitter budget, so ss_hot now sits at the budget's edge.
+fitted loop. The ring's phase noise at 1 MHz is -100.9 dBc/Hz at tt, -102.9 dBc/Hz at ss_hot and -101.4 dBc/Hz at
+ff_cold (blocks bench in the rehearsal at e0d2d97), against the -100 dBc/Hz of the jitter budget.
 `doc/plots/phase_noise.png` shows it by source at tt from an earlier ring. At ff_cold some switches sit fully on with
 picovolts across them at a bias point (the gate's evaluate foot, and in the buffer noise the LO stage's output NMOS),
 where the kit's noise model gives their channel a negative density. The budget takes 4kT·gds for such a device there
-from a second AC run at the same bias and prints a note naming the points. In the rehearsal at 91935a3 the buffer
-noise at ff_cold had no such fill yet and the budget printed no jitter there; with it, a `signoff sim` run of the blocks bench at ff_cold gave 4.05 ps and -100.5 dBc/Hz.
+from a second AC run at the same bias and prints a note naming the points.
 
 The trim bench runs the controller's trim search at the bands nearest 400 and 650 MHz and measures the four LO gaps
 at the final code, and the quadrature bench measures the untrimmed phases (section LO stage).
@@ -121,18 +122,19 @@ exactly one pulse. These runs read no LO phase, so the LO stage stands in them a
 and the NAND inputs on each LO tap (`benches/decks/lo_load.cir`), as it does in the blocks bench's ring and sampler
 runs, the noise budget's kick runs and the loop bench's settling run. In a run of the tuning bench's widest deck at
 tt the load moved the median period by 150 ppm and took 16% off the CPU time. The trim, quadrature, start-up and fire
-benches and the loop bench's transistor runs carry the whole stage. All figures below are schematic, from the tuning bench in the CI rehearsal at 91935a3.
+benches and the loop bench's transistor runs carry the whole stage. All figures below are schematic, from the tuning
+bench in the CI rehearsal at e0d2d97.
 
 | Figure | Target | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Top of the range, band 0 at 1.3 V | at least 894 MHz at ss_hot (drawn gate's ratio) | 1039.3 MHz | 793.9 MHz (missed) | 1419.8 MHz |
-| Bottom of the range, band 63 at 0.5 V | at most 482 MHz at ff_cold (drawn gate's ratio) | 195.1 MHz | 127.2 MHz | 325.1 MHz |
-| Least overlap of adjacent measured bands | at least 2% | 18.9% | 14.3% | 29.6% |
-| Least fine-tune reach, bands that serve 400 to 650 MHz | at least 6% each way | 10.8% | 7.9% | 11.8% |
-| Kv/f over 0.5 to 1.3 V at the bands nearest 400, 500 and 650 MHz | 0.15 to 0.45 per volt (architecture) | 0.36, 0.37, 0.35 | 0.36, 0.35, 0.24 | 0.39, 0.40, 0.37 |
-| Least margin of the width above T/4 + 60 ps | at least 0 | 141.2 ps | 199.4 ps | 96.3 ps |
-| Least margin of the width below 3T/4 - 60 ps | at least 0 | 326.2 ps | 313.9 ps | 326.1 ps |
-| Least time beyond 60 ps from a reset's end to the next input | at least 0 | 142.4 ps | 104.1 ps | 165.4 ps |
+| Top of the range, band 0 at 1.3 V | at least 895 MHz at ss_hot (drawn gate's ratio) | 1185.2 MHz | 919.3 MHz | 1617.3 MHz |
+| Bottom of the range, band 63 at 0.5 V | at most 547 MHz at ff_cold (drawn gate's ratio) | 187.1 MHz | 123.7 MHz | 353.0 MHz |
+| Least overlap of adjacent measured bands | at least 2% | 12.0% | 8.6% | 18.7% |
+| Least fine-tune reach, bands that serve 400 to 650 MHz | at least 6% each way | 10.3% | 8.1% | 9.0% |
+| Kv/f over 0.5 to 1.3 V at the bands nearest 400, 500 and 650 MHz | 0.15 to 0.45 per volt (architecture) | 0.35, 0.35, 0.32 | 0.35, 0.32, 0.23 | 0.30, 0.33, 0.35 |
+| Least margin of the width above T/4 + 60 ps | at least 0 | 103.9 ps | 73.1 ps | 74.2 ps |
+| Least margin of the width below 3T/4 - 60 ps | at least 0 | 351.5 ps | 322.3 ps | 371.6 ps |
+| Least time beyond 60 ps from a reset's end to the next input | at least 0 | 162.7 ps | 108.2 ps | 204.3 ps |
 | Windows with other than one pulse | 0 | 0 | 0 | 0 |
 | Bands measured | | 40 | 28 | 46 |
 
@@ -148,13 +150,18 @@ The start-up bench starts the ring from feedback mode at band 0 and then changes
 under the controller's shortest hold (40 ns from the new band to the release) and its longest (a restart, 140 ns),
 each with a held fire from a flip-flop edge. Every start must hold exactly one pulse, nominal and with three mismatch
 samples at every corner (finding L6). Every start gave exactly one pulse at tt, ss_hot and ff_cold, nominal and
-in all three samples (`signoff sim` of the start-up bench after the rehearsal at 91935a3, schematic). Released from
+in all three samples (start-up bench in the rehearsal at e0d2d97, schematic). The launch at band 63 now lasts about a
+nanosecond, so ngspice takes steps of at most 20 ps for 3 ns after each fire edge, where steps of 0.25 ns lost a
+launch in a mismatch sample at ff_cold (failure note "Start-up bench lost a slow launch to its long steps at
+ff_cold"). Released from
 feedback mode without the idle hold, the earlier gate ran two pulses at every corner, which is the hazard the hold
 removes (`make startup-hazard`, not run on the present gate). Feedback mode alone does not stop a running pulse
 (failure note "Feedback mode does not stop a running pulse"). The planted fault
 `tests/faults/fire_latch_wrong_tap.patch` sets the fire latch from tap 11 in place of tap 0, so the fire pulse stays
 open for most of a revolution. On a patched copy the fire bench (one start at band 63 from feedback mode) ran 2 pulses
-at tt (`signoff sim`), and the faults check, which expects its row to fail, caught it in the rehearsal at 91935a3.
+at tt (`signoff sim` on the gate of c92d657), and the faults check, which expects its row to fail, caught it in the
+rehearsal at e0d2d97. The fire device is 2 um, since at 1.5 um the planted fault ran only one pulse on the larger
+bank (failure note "Fire launch slowed by the larger bank").
 
 ## LO stage
 
@@ -174,14 +181,15 @@ nearest 500 MHz, with 20 mismatch samples, and prints the ring's own share from 
 
 | LO stage figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gaps after the search, 400 MHz | 10 to 50 ps | 17.6 to 18.5 ps, code 49 | 14.0 to 14.5 ps, code 54 | 20.1 to 23.1 ps, code 43 |
-| Gaps after the search, 650 MHz | 10 to 50 ps | 18.1 to 18.4 ps, code 48 | 13.5 to 13.7 ps, code 59 | 19.1 to 20.4 ps, code 43 |
-| Mean trim step | at most 4 ps | 0.79 ps | 0.98 ps | 0.67 ps |
-| Untrimmed quadrature error, 20 samples | at most 2° | 1.40° | 1.61° | 1.36° |
-| The ring's own share, taps 0, 3, 6 and 9 | | 1.50° | 1.60° | 1.08° |
+| Gaps after the search, 400 MHz | 10 to 50 ps | 19.2 to 19.9 ps, code 47 | 14.0 to 14.6 ps, code 54 | 20.2 to 23.4 ps, code 42 |
+| Gaps after the search, 650 MHz | 10 to 50 ps | 17.4 to 17.5 ps, code 49 | 13.9 to 14.1 ps, code 58 | 19.4 to 20.4 ps, code 43 |
+| Mean trim step | at most 4 ps | 0.79 ps | 0.98 ps | 0.66 ps |
+| Untrimmed quadrature error, 20 samples | at most 2° | 2.04° (missed) | 2.19° (missed) | 1.84° |
+| The ring's own share, taps 0, 3, 6 and 9 | | 1.50° | 1.57° | 1.25° |
 
-The figures come from the trim and quadrature benches in the CI rehearsal at 91935a3 (schematic). The ring's own
-taps now set most of the quadrature error. At ss_hot the gap detector trips at about 13 ps, below the 15 to 25 ps
+The figures come from the trim and quadrature benches in the CI rehearsal at e0d2d97 (schematic). The ring's own
+taps set most of the quadrature error, and one mismatch sample of twenty misses 2° at tt and at ss_hot (failure
+note "Quadrature over 2 degrees on the gate with every bank bit precharged"). At ss_hot the gap detector trips at about 13 ps, below the 15 to 25 ps
 that the plan gives its threshold, so the trimmed gaps there sit near 14 ps, inside the window. At code 0 the gap is
 about 52 ps at tt, 64 ps at ss_hot and 43 ps at ff_cold, and at code 63 about 4 to 6 ps (`benches/buffers.sp` with
 ideal tap ramps at 500 MHz). In that deck the edge mismatch sigma at ss_hot is 1.44 ps on the rising and 1.08 ps on
@@ -206,13 +214,12 @@ each open item in `signoff/pending`.
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
-The last rehearsal, at f8d4500 on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` (spec 38 of 43 items,
-faults 3 of 3, pytest 310 passed) after 51.7 minutes on 8 cores and spent 204.4 CPU-minutes, over the 150 that CI may
-spend (pending row `ci_cpu_budget`): loop 89.9, blocks 40.2, tuning 21.1, start-up 18.9, trim 12.4, quadrature 12.1,
-loop fit 7.6 (with the filter fault's rerun), fire 0.5 (with the fire latch fault's rerun), logic and reset 0.7. The
-rehearsal before it, at 91935a3, spent 254.0 CPU-minutes on the same benches at a heavier load of the machine and
-ended in `SIGNOFF FAIL` on the two rows that f8d4500 mends. The failure note "CI past its CPU budget" says where the
-time went.
+The last rehearsal, at e0d2d97 on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` (spec 37 of 43 items,
+faults 3 of 3, pytest 326 passed) after 55.9 minutes on 8 cores and spent 228.2 CPU-minutes, over the 150 that CI may
+spend (pending row `ci_cpu_budget`): loop 99.5, blocks 39.2, start-up 27.1, quadrature 20.2, tuning 18.6, trim 15.9,
+loop fit 5.2 (with the filter fault's rerun), fire 0.8 (with the fire latch fault's rerun), logic and reset 0.7. The
+rehearsal before it, at f8d4500 on the earlier gate, spent 204.4 CPU-minutes. The failure note "CI past its CPU
+budget" says where the time went.
 
 ## Blocks
 

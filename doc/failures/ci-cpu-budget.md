@@ -47,3 +47,15 @@ The rehearsal at f8d4500, with the start-up bench's idle steps back at 0.25 ns a
 CPU-minutes in 51.7 minutes on 8 cores: loop 89.9, blocks 40.2, tuning 21.1, start-up 18.9, trim 12.4, quadrature
 12.1, loop fit 7.6, fire 0.5, logic and reset 0.7. The same benches took a fifth less than at 91935a3, with the
 machine less loaded, and are still over the 150.
+
+Since then the ring runs that read no LO phase carry the LO stage's input load in place of the stage (a tuning run at
+tt took 16% less CPU time for a period 150 ppm away), the loop bench's presets start from the corner's band guess
+without a probe run, and its start runs stop within 10 ps of the start error. A closed transistor run as its own
+first try was dropped again, since on the repaired gate the first placement missed by up to 31 ps and the closed run
+would have run three times. Bypassing unchanged devices took 17% off a closed run at tt but moved its sampled errors
+by up to 16 ps, and a settling run with steps of 40 or 60 ps ran longer than with 20 ps, so neither is used. The
+rehearsal at e0d2d97, on the gate repaired for the top of ss_hot (larger devices, 35 of them), with the start-up
+bench's 20 ps steps through each launch, spent 228.2 CPU-minutes in 55.9 minutes on 8 cores: loop 99.5, blocks 39.2,
+start-up 27.1, quadrature 20.2, tuning 18.6, trim 15.9, loop fit 5.2, fire 0.8, logic and reset 0.7. Its first
+twenty minutes shared the machine with three loop bench runs outside it. Against the same benches at f8d4500, the
+tuning and blocks benches took less time and the start-up, quadrature and loop benches more, with the larger gate.
