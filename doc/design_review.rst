@@ -353,8 +353,9 @@ inverters on every stage.
      - serious
      - The rehearsal must stay within 150 CPU-minutes. The tuning bench lost its trim width runs, the settling run
        uses KLU, the noise budget takes the blocks bench's band, and the filter fault reruns the short ``loop_fit``
-       bench instead of the whole blocks bench.
-     - ``.ci/run`` prints each bench's CPU time and the total. The rehearsal at 91935a3 spent 254.0 CPU-minutes, over
+       bench instead of the whole blocks bench. Ring runs that read no LO phase carry the LO stage's input load in
+       place of the stage, and the loop bench's presets need no probe run.
+     - ``.ci/run`` prints each bench's CPU time and the total. The rehearsal at e0d2d97 spent 228.2 CPU-minutes, over
        the limit (pending row ``ci_cpu_budget``, failure note "CI past its CPU budget").
    * - P1
      - A headroom target from an assumed layout factor cannot be trusted.
