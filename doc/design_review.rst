@@ -193,15 +193,16 @@ says where each finding stands in the built gate.
      - Stepped runs in the tuning, start-up and loop benches, saved vectors only, the loop in the two runs that the
        check allows (ten transistor cycles and a settling run on the fitted ring model), four benches at a time, and
        the trim with mismatch and the tracking moved to ``make sweeps``.
-     - ``.ci/run`` prints each bench's CPU time and the total: 164.4 CPU-minutes in the rehearsal at 8ca8a7f
-       (failure note "CI past its CPU budget").
+     - ``.ci/run`` prints each bench's CPU time and the total: 164.4 CPU-minutes in the rehearsal at 8ca8a7f on an
+       earlier ring, 228.2 in the rehearsal at e0d2d97 (failure note "CI past its CPU budget", row L9).
    * - F5
      - The last ten sampled errors spread 2.58 ps of the 3 ps allowed at tt, a slow tail after the handover.
      - moderate
      - On the changed ring the loop gain is higher (Kv/f about 0.5 per volt at the lock point). The loop bench's
        settling run lasts 60 reference cycles.
      - ``loop`` bench at every corner, which prints ``error_spread_ps`` of the settling run: 0.37, 0.85 and 0.20 ps
-       at tt, ss_hot and ff_cold in the rehearsal at 8ca8a7f.
+       at tt, ss_hot and ff_cold in the rehearsal at 8ca8a7f on an earlier ring, and 0.40, 1.75 and 0.39 ps in the
+       rehearsal at e0d2d97 (model settling run).
    * - G1
      - An extracted ring may run at 0.45 of its schematic, so the schematic's top at ss_hot may not be enough.
      - serious
@@ -319,7 +320,9 @@ inverters on every stage.
      - Tap and LO paths sized for an edge mismatch sigma of at most 1.5 ps at ss_hot, with every tap inverter
        equal (P4).
      - ``quadrature`` bench, 20 samples at every corner, which prints the ring's own share from taps 0, 3, 6 and 9
-       beside the LO's error.
+       beside the LO's error. In the rehearsal at e0d2d97 (schematic) it gave 2.04, 2.19 and 1.84 degrees, missed at
+       tt and ss_hot in one sample each, with the ring's share at 1.50, 1.57 and 1.25 degrees (pending row
+       ``quadrature``, failure note "Quadrature over 2 degrees on the gate with every bank bit precharged").
    * - L4
      - The top of ss_hot was 662 MHz at band 0, so 650 MHz sat at vtune 1.19 V with Kv/f 0.16 per volt and a
        bandwidth of 0.86 MHz, and a drawn ring runs slower than its schematic.
@@ -364,7 +367,7 @@ inverters on every stage.
        extracted to its schematic stage delay sets the targets with 3% to spare.
      - ``make gate-ratio`` (layout guide, section Delay ratio): 1.336 at band 0 and 1.3 V at ss_hot, 1.412 at band
        63 and 0.5 V at ff_cold on the gate of c92d657, so the ``tuning`` rows ``ring_headroom_top`` (at least 895 MHz
-       at ss_hot, met at 919.2 MHz) and ``ring_headroom_bottom`` (at most 547 MHz at ff_cold, met at 353.0 MHz).
+       at ss_hot, met at 919.3 MHz in the rehearsal at e0d2d97, schematic) and ``ring_headroom_bottom`` (at most 547 MHz at ff_cold, met at 353.0 MHz).
        The gate that first set these targets reached 793.9 MHz (failure note "Schematic top at ss_hot short of the
        drawn gate's ratio").
    * - P2
@@ -378,7 +381,7 @@ inverters on every stage.
        one of 60 values exceeds 2 degrees.
      - moderate
      - 1.5 ps per LO edge at ss_hot, and the ring's share measured on all 20 samples.
-     - ``quadrature`` bench, which prints the ring's share beside the LO's error.
+     - ``quadrature`` bench, which prints the ring's share beside the LO's error (figures at L3).
    * - P5
      - The specification names two changes of the port, and the LO stage is a third.
      - moderate

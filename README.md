@@ -120,8 +120,9 @@ period at vtune 0.5 V, 0.9 V and 1.3 V inside that restart. It measures both end
 reads every gate's width and the end of every gate's reset (its internal rst node), and every window must hold
 exactly one pulse. These runs read no LO phase, so the LO stage stands in them as its input load, the start inverter
 and the NAND inputs on each LO tap (`benches/decks/lo_load.cir`), as it does in the blocks bench's ring and sampler
-runs, the noise budget's kick runs and the loop bench's settling run. In a run of the tuning bench's widest deck at
-tt the load moved the median period by 150 ppm and took 16% off the CPU time. The trim, quadrature, start-up and fire
+runs, the noise budget's kick runs and the loop bench's settling run. In a copy of the tuning bench's widest deck at tt
+from the CI rehearsal at f8d4500 (schematic, earlier gate), the load moved the median period by 150 ppm and took 16%
+off the CPU time. The trim, quadrature, start-up and fire
 benches and the loop bench's transistor runs carry the whole stage. All figures below are schematic, from the tuning
 bench in the CI rehearsal at e0d2d97.
 

@@ -59,3 +59,6 @@ bench's 20 ps steps through each launch, spent 228.2 CPU-minutes in 55.9 minutes
 start-up 27.1, quadrature 20.2, tuning 18.6, trim 15.9, loop fit 5.2, fire 0.8, logic and reset 0.7. Its first
 twenty minutes shared the machine with three loop bench runs outside it. Against the same benches at f8d4500, the
 tuning and blocks benches took less time and the start-up, quadrature and loop benches more, with the larger gate.
+
+At 228.2 CPU-minutes a 2-core machine needs about 115 minutes for the benches alone, near the 120 that CI allows, so
+the budget is not met and the row stays pending.
