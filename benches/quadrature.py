@@ -10,6 +10,9 @@ TARGET = 500e6
 
 # the trim code that the controller holds before its trim search
 TRIM = 0
+# LO0 cycles in each run, and the LO0 rise (from 0) that starts the cycle read
+CYCLES = 3
+READ_RISE = 2
 
 
 def main():
@@ -19,22 +22,23 @@ def main():
     def log(text):
         print(text, flush=True)
 
-    # The band search's run of the band nearest 500 MHz gives the phases, from its second LO0 cycle,
-    # since the first runs a few percent slow from the idle state.
-    band, run = ring_runs.find_band(env, env["dir"], TARGET, TRIM, log)
-    period = run.period()
+    # The band search's run of the band nearest 500 MHz gives the phases, from its third LO0 cycle and the period
+    # after it. The first cycle runs a few percent slow from the idle state and the second still 0.5% slow, which
+    # put up to 0.7 degrees of start-up into the phases (failure note on quadrature).
+    band, run = ring_runs.find_band(env, env["dir"], TARGET, TRIM, log, cycles=CYCLES)
     lo0 = run.rises[0]
-    if lo0.size < 3:
-        raise measure.MeasureError(f"LO0 rose {lo0.size} times in band {band}, the phases need 3")
-    errors = measure.quadrature_errors(run.rises, lo0[1] - period / 8, lo0[1] + period / 8)
+    if lo0.size < CYCLES + 1:
+        raise measure.MeasureError(f"LO0 rose {lo0.size} times in band {band}, the phases need {CYCLES + 1}")
+    period = run.period(skip=READ_RISE)
+    errors = measure.quadrature_errors(run.rises, lo0[READ_RISE] - period / 8, lo0[READ_RISE] + period / 8)
     for row in errors:
         log("cycle errors " + ", ".join(f"LO{k + 1} {value:+.3f}" for k, value in enumerate(row)) + " degrees")
 
     # the ring's own share, from the rises of taps 0, 3, 6 and 9 in the same cycle
     taps = [run.tap_rises[3 * k] for k in range(4)]
-    tap0 = taps[0][taps[0] < lo0[1]]
+    tap0 = taps[0][taps[0] < lo0[READ_RISE]]
     if not tap0.size:
-        raise measure.MeasureError("tap 0 did not rise before LO0's second rise")
+        raise measure.MeasureError("tap 0 did not rise before the LO0 rise read")
     ring_errors = measure.quadrature_errors(taps, tap0[-1] - period / 8, tap0[-1] + period / 8)
     for row in ring_errors:
         log("ring errors " + ", ".join(f"tap {3 * (k + 1)} {value:+.3f}" for k, value in enumerate(row)) + " degrees")

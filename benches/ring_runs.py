@@ -119,18 +119,19 @@ def guess_code(period, corner="tt"):
     return float(np.interp(period, periods, codes))
 
 
-def find_band(env, folder, target, trim, log, temp=None):
+def find_band(env, folder, target, trim, log, temp=None, cycles=2):
     """Band code whose period at mid vtune lies nearest the target frequency, by a secant on the period.
 
-    The period of a binary-weighted bank grows about linearly with the code. Returns the code and its run.
+    The period of a binary-weighted bank grows about linearly with the code. Each run lasts cycles LO0 cycles after
+    the first rising edge. Returns the code and its run.
     """
     measured = {}
     runs = {}
 
     def period_at(code):
         if code not in measured:
-            run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code, env["name"]), 2,
-                         temp=temp)
+            run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code, env["name"]),
+                         cycles, temp=temp)
             runs[code] = run
             measured[code] = run.period()
             log(f"band {code} at {VTUNE_MID} V runs at {1e-6 / measured[code]:.1f} MHz")
