@@ -15,8 +15,9 @@ PERIOD_REF = 20e-9
 EDGE = 0.2e-9
 # ngspice may take steps up to this long while the ring is held idle, which fills most of the run. Against steps of
 # 20 ps at most, the periods of bands 31 and 0 moved by 0.9% and 0.3% at ss_hot. Steps of up to 1 ns lost the launch
-# at band 63 in a mismatch sample at ss_hot (failure note "Start-up bench with long idle steps").
-LONGEST_STEP = 0.25e-9
+# at band 63 in a mismatch sample at ss_hot (failure note "Start-up bench with long idle steps") before the launch
+# marks below held the steps short through each launch.
+LONGEST_STEP = 1e-9
 # The launch at band 63 lasts about a nanosecond, which steps of 0.25 ns lost in a mismatch sample at ff_cold (failure
 # note "Start-up bench lost a slow launch to its long steps at ff_cold"), so a source with a corner every LAUNCH_STEP
 # holds the steps that short for LAUNCH_TIME after each fire edge.
