@@ -43,7 +43,10 @@ RESTART_FIRE = 0.7e-9
 IDLE_LINE = "Vidle idle_src 0 pwl(0 0 {t_release} 0 {t_release+0.1n} {vdd})"
 FIRE_LINE = "Vfire fire_src 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})"
 
-# the slowest corner against the ring's tt guess, only to size the survey segments
+# Survey segments are sized on the corner's band guess, run this much slower for a margin; a corner without a
+# guess takes tt's scaled for the slowest corner. The tt guess alone made the segments 1.7 to 2.3 times too long at
+# tt and ff_cold.
+SURVEY_SCALE = 0.85
 SLOWEST_SCALE = 0.6
 SURVEY_CODES = (0, 21, 42, 63)
 
@@ -70,9 +73,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def guess(code):
-    """Rough tt frequency of a band, for segment lengths only."""
-    return 1 / ring_runs.guess_period(code)
+def guess(code, corner=None):
+    """Rough frequency of a band for segment lengths only, at a corner of the band guess or else slowest."""
+    if corner in ring_runs.GUESS:
+        return SURVEY_SCALE / ring_runs.guess_period(code, corner)
+    return SLOWEST_SCALE / ring_runs.guess_period(code)
 
 
 def pwl(points):
@@ -171,7 +176,7 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
 def survey(env):
     """Frequency of a few bands at the centre vtune."""
     settings = [(code, V_CENTER) for code in SURVEY_CODES]
-    plan = [SLOWEST_SCALE * guess(code) for code in SURVEY_CODES]
+    plan = [guess(code, env["name"]) for code in SURVEY_CODES]
     found, _, _ = ring_run(env, "survey", settings, plan, 1, 2.5, 20, least=2)
     for code, f in zip(SURVEY_CODES, found):
         print(f"survey: band {code} at {V_CENTER} V runs at {f / 1e6:.1f} MHz", flush=True)
@@ -320,8 +325,10 @@ quit
 .endc
 """
     sources = (first, t_reference, 1e-9 + rise / 2, period)
-    # The sampler reads no LO phase, so the LO stage stands as its input load.
-    return spice.deck("Sampler sweep", spice.without_lo(body)), sources, gm_vector
+    # The sampler reads no LO phase, so the LO stage stands as its input load, and only tap 0 is driven, so the
+    # tap buffers and that load keep only its path.
+    text = spice.cut_taps(spice.without_lo(body), env["netlist"], ["tap0"])
+    return spice.deck("Sampler sweep", text), sources, gm_vector
 
 
 def sampler(env, tap, label):

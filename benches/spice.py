@@ -92,6 +92,101 @@ def without_lo(text):
     return MIXER_LOADS.sub("", text)
 
 
+SUPPLIES = {"0", "gnd", "vss", "vdd"}
+FET = re.compile(r"^sky130_fd_pr__[np]fet_")
+CAPACITOR = re.compile(r"^sky130_fd_pr__cap_mim_")
+
+
+def joined(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def element_nodes(line):
+    """Kind ("fet" or "two") and nodes of a transistor or a two-terminal element; fets as (d, g, s, b)."""
+    words = line.split()
+    if words[0][0] in "CRcr":
+        return "two", words[1:3]
+    if words[0][0] in "Xx":
+        model = next((k for k, word in enumerate(words) if "=" in word), len(words)) - 1
+        if FET.match(words[model]) and model == 5:
+            return "fet", words[1:5]
+        if CAPACITOR.match(words[model]) and model == 3:
+            return "two", words[1:3]
+    raise SimulationError(f"no cone through this element: {line}")
+
+
+def cone_lines(lines, inputs):
+    """Element lines that the input nets drive, through fet gates to drains and sources; returns them and the nets.
+
+    A kept fet whose gate lies outside the cone fails, since it would be left undriven.
+    """
+    elements = [(line, *element_nodes(line)) for line in lines if line.strip() and line[0] not in "*."]
+    nets = set(inputs)
+    grown = True
+    while grown:
+        grown = False
+        for _, kind, nodes in elements:
+            if kind == "fet" and nodes[1] in nets:
+                for node in (nodes[0], nodes[2]):
+                    if node not in SUPPLIES and node not in nets:
+                        nets.add(node)
+                        grown = True
+    kept = []
+    for line, kind, nodes in elements:
+        if any(node in nets for node in nodes):
+            if kind == "fet" and nodes[1] not in nets and nodes[1] not in SUPPLIES:
+                raise SimulationError(f"the cone of {', '.join(sorted(inputs))} leaves a gate undriven: {line}")
+            kept.append(line)
+    return kept, nets
+
+
+def forward_cone(text, cell, inputs, name):
+    """A cell cut to the devices that some of its input ports drive, with the cell's ports, under a new name.
+
+    For runs in which the other inputs are held: the held devices would cost time and move nothing. Returns the
+    subcircuit's text and the ports that it still drives.
+    """
+    lines = joined(text)
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise SimulationError(f"{len(starts)} definitions of {cell} where one is needed")
+    start = starts[0]
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].split()[:1] in ([".ends"], [".ENDS"])), None)
+    if end is None:
+        raise SimulationError(f"{cell} has no .ends")
+    ports = lines[start].split()[2:]
+    missing = [net for net in inputs if net not in ports]
+    if missing:
+        raise SimulationError(f"{cell} has no port {', '.join(missing)}")
+    kept, nets = cone_lines(lines[start + 1:end], inputs)
+    text = "\n".join([f".subckt {name} {' '.join(ports)}", *kept, f".ends {name}"]) + "\n"
+    return text, [port for port in ports if port in nets]
+
+
+def cut_taps(text, netlist, taps, name="tap_buffers_cut"):
+    """A deck whose tap buffers and LO stage input load keep only the paths from the taps that it drives.
+
+    text holds one tap buffer instance and the stage's input load (lo_load.cir); netlist defines tap_buffers.
+    """
+    if len(re.findall(r" tap_buffers\n", text)) != 1:
+        raise SimulationError("the deck holds no single tap buffer instance to cut")
+    cone, driven = forward_cone(Path(netlist).read_text(), "tap_buffers", taps, name)
+    load = [line for line in joined(body("lo_load.cir")) if line.strip() and line[0] not in "*."]
+    if not all(line in text.splitlines() for line in load):
+        raise SimulationError("the deck does not hold the LO stage's input load to cut")
+    kept, _ = cone_lines(load, [net for net in driven if net.startswith("lo_tap")])
+    dropped = set(load) - set(kept)
+    lines = [line for line in text.splitlines() if line not in dropped]
+    return cone + "\n".join(lines).replace(" tap_buffers\n", f" {name}\n") + "\n"
+
+
 def record_cpu():
     """Print the bench's CPU time, own and ngspice's, and leave it in the run folder."""
     seconds = 0.0
