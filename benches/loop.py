@@ -29,9 +29,12 @@ T_REF = 2e-9
 TRANSISTOR_CYCLES = 10
 SETTLE_CYCLES = 60
 STEP = 2e-11
-# Any first error within this of START_ERROR is a phase error that the ten cycles correct from, and a wider
-# tolerance than 5 ps saves a start run at most corners.
-START_TOLERANCE = 10e-12
+# Any first error from START_BELOW under START_ERROR to START_ABOVE over it is a phase error that the ten cycles
+# correct from, at least 20 ps from the settled errors of -6 to -14 ps. A start nearer the settled error shrinks the
+# step that the model agreement divides by (a 5.8 ps start doubled it at ss_hot), and a window of 10 ps each side
+# took two more start runs at ss_hot.
+START_BELOW = 10e-12
+START_ABOVE = 20e-12
 # The sampler loads sample_out, so its crossing moves about 0.6 as far as the fire time does.
 FIRST_GAIN = 0.6
 OPEN_TIME = 62e-9
@@ -45,6 +48,7 @@ MODEL_DIVIDER_DELAY = 0.08e-9
 MODEL_NODES = ["v(tap0)", "v(sample_out)", "v(sample_clk)", "v(ref_clk)", "v(div_clk)", "v(div_out)", "v(vtune)"]
 # 10-90% rise time of the model's tanh edge in units of its edge_time
 TANH_RISE = 2 * np.arctanh(0.8)
+SETTLE_TAPS = ("tap0", "tap6")
 SETTLE_CONTROLS = ("fb", "fire", "preset", "fll_en", "dz_en", "sspd_en", "bias_en")
 NODES = ["v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(xpll.tap0)", "v(xpll.sample_out)", "v(xpll.sample_clk)", "v(ref_clk)", "v(div_clk)",
          "v(xpll.div_out)", "v(vtune)", "i(vdd)"]
@@ -181,9 +185,11 @@ def model_run(env, osdi, name, law, vtune, times, closed, stop):
         f".model ring pulse_ring_va f_top={law['f']:.9g} band_step=0 kv_rel={law['slope'] / law['f']:.6g}"
         f" kv_curve={law['curve'] / law['f']:.6g} v_center={law['vtune']:.6f} f_nominal={F_TARGET:.6g}"
         f" edge_time={law['rise'] / TANH_RISE:.4g}",
-        spice.body("settle.cir"),
-        # the LO stage as its input load on the LO taps, since the settling run reads no LO phase
-        spice.body("lo_load.cir"),
+        # The LO stage stands as its input load, since the settling run reads no LO phase, and the tap buffers
+        # and that load keep only the paths from taps 0 (sampler) and 6 (divider), the taps that it drives. The
+        # held devices of the other taps took 27% of a 440 ns settling run at ss_hot and moved its sampled errors
+        # by at most 0.4 ps (failure note on the CPU budget).
+        spice.cut_taps(spice.body("settle.cir") + spice.body("lo_load.cir"), env["netlist"], SETTLE_TAPS),
         controller_run.links(SETTLE_CONTROLS),
         spice.code_sources("n", "n", N, bits=4),
         f".ic v(xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
@@ -329,7 +335,7 @@ def main():
         error = first_error(wave, vdd, times["t_close"], prefix="xpll.")[1]
         print(f"first sample {error * 1e12:.1f} ps from the reference edge", flush=True)
         tried.append((times["t_fire"], error))
-        if abs(error - START_ERROR) < START_TOLERANCE:
+        if -START_BELOW <= error - START_ERROR <= START_ABOVE:
             break
         gain = FIRST_GAIN
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:

@@ -29,8 +29,8 @@ Rbias bias_en_src bias_en 200
 * ring model, fitted to this corner's ring runs
 Nring vtune fire fb 0 0 0 0 0 0 tap0 tap3 tap6 tap9 model_sample vdd 0 ring
 
-* tap buffers on transistors, the unused taps grounded
-Xtaps tap0 0 0 tap3 0 0 tap6 0 0 tap9 0 0 lo_tap0 lo_tap1 lo_tap2 lo_tap3
+* tap buffers on transistors, from taps 0 (sampler) and 6 (divider) alone, the other taps grounded
+Xtaps tap0 0 0 0 0 0 tap6 0 0 0 0 0 lo_tap0 lo_tap1 lo_tap2 lo_tap3
 + sample_out div_out vdd 0 tap_buffers
 
 * reference, sampler and filter on transistors
