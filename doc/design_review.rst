@@ -320,9 +320,10 @@ inverters on every stage.
      - Tap and LO paths sized for an edge mismatch sigma of at most 1.5 ps at ss_hot, with every tap inverter
        equal (P4).
      - ``quadrature`` bench, 20 samples at every corner, which prints the ring's own share from taps 0, 3, 6 and 9
-       beside the LO's error. In the rehearsal at e0d2d97 (schematic) it gave 2.04, 2.19 and 1.84 degrees, missed at
-       tt and ss_hot in one sample each, with the ring's share at 1.50, 1.57 and 1.25 degrees (pending row
-       ``quadrature``, failure note "Quadrature over 2 degrees on the gate with every bank bit precharged").
+       beside the LO's error. In the rehearsal at e0d2d97 (schematic) it gave 2.04, 2.19 and 1.84 degrees, read in
+       the second LO0 cycle while the ring still sped up from idle (failure note "Quadrature over 2 degrees on the
+       gate with every bank bit precharged"). Read in the third cycle it gives 1.722, 1.953 and 1.955 degrees, met
+       at every corner (``signoff sim`` of the quadrature bench at each corner, schematic).
    * - L4
      - The top of ss_hot was 662 MHz at band 0, so 650 MHz sat at vtune 1.19 V with Kv/f 0.16 per volt and a
        bandwidth of 0.86 MHz, and a drawn ring runs slower than its schematic.
