@@ -194,15 +194,16 @@ says where each finding stands in the built gate.
        check allows (ten transistor cycles and a settling run on the fitted ring model), four benches at a time, and
        the trim with mismatch and the tracking moved to ``make sweeps``.
      - ``.ci/run`` prints each bench's CPU time and the total: 164.4 CPU-minutes in the rehearsal at 8ca8a7f on an
-       earlier ring, 228.2 in the rehearsal at e0d2d97 (failure note "CI past its CPU budget", row L9).
+       earlier ring, 228.2 in the rehearsal at e0d2d97 and 319.7 in the one at e60a85a, on a machine that ran the
+       same benches 1.5 times slower (failure note "CI past its CPU budget", row L9).
    * - F5
      - The last ten sampled errors spread 2.58 ps of the 3 ps allowed at tt, a slow tail after the handover.
      - moderate
      - On the changed ring the loop gain is higher (Kv/f about 0.5 per volt at the lock point). The loop bench's
        settling run lasts 60 reference cycles.
      - ``loop`` bench at every corner, which prints ``error_spread_ps`` of the settling run: 0.37, 0.85 and 0.20 ps
-       at tt, ss_hot and ff_cold in the rehearsal at 8ca8a7f on an earlier ring, and 0.40, 1.75 and 0.39 ps in the
-       rehearsal at e0d2d97 (model settling run).
+       at tt, ss_hot and ff_cold in the rehearsal at 8ca8a7f on an earlier ring, 0.40, 1.75 and 0.39 ps in the
+       rehearsal at e0d2d97 and 0.63, 1.14 and 0.41 ps in the rehearsal at e60a85a (model settling run).
    * - G1
      - An extracted ring may run at 0.45 of its schematic, so the schematic's top at ss_hot may not be enough.
      - serious
@@ -323,7 +324,7 @@ inverters on every stage.
        beside the LO's error. In the rehearsal at e0d2d97 (schematic) it gave 2.04, 2.19 and 1.84 degrees, read in
        the second LO0 cycle while the ring still sped up from idle (failure note "Quadrature over 2 degrees on the
        gate with every bank bit precharged"). Read in the third cycle it gives 1.722, 1.953 and 1.955 degrees, met
-       at every corner (``signoff sim`` of the quadrature bench at each corner, schematic).
+       at every corner, with the ring's share at 1.294, 1.727 and 1.387 degrees (rehearsal at e60a85a, schematic).
    * - L4
      - The top of ss_hot was 662 MHz at band 0, so 650 MHz sat at vtune 1.19 V with Kv/f 0.16 per volt and a
        bandwidth of 0.86 MHz, and a drawn ring runs slower than its schematic.
@@ -358,9 +359,12 @@ inverters on every stage.
      - The rehearsal must stay within 150 CPU-minutes. The tuning bench lost its trim width runs, the settling run
        uses KLU, the noise budget takes the blocks bench's band, and the filter fault reruns the short ``loop_fit``
        bench instead of the whole blocks bench. Ring runs that read no LO phase carry the LO stage's input load in
-       place of the stage, and the loop bench's presets need no probe run.
-     - ``.ci/run`` prints each bench's CPU time and the total. The rehearsal at e0d2d97 spent 228.2 CPU-minutes, over
-       the limit (pending row ``ci_cpu_budget``, failure note "CI past its CPU budget").
+       place of the stage, and the loop bench's presets need no probe run. The settling run and the sampler run
+       keep only the tap buffer paths from the taps that they drive.
+     - ``.ci/run`` prints each bench's CPU time and the total. The rehearsal at e0d2d97 spent 228.2 CPU-minutes and
+       the one at e60a85a 319.7, where the unchanged tuning and trim benches took 1.50 times as long, so about 213 at
+       the earlier speed; over the limit either way (pending row ``ci_cpu_budget``, failure note "CI past its CPU
+       budget").
    * - P1
      - A headroom target from an assumed layout factor cannot be trusted.
      - serious

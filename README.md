@@ -30,7 +30,7 @@ The table gives every row of the specification at each corner with the run that 
 schematic simulations (the kit's transistors, junction areas, estimated wire loads); one pulse gate is drawn and
 extracted (layout guide), and no extracted netlist is in these rows yet. Model rows come from the loop model that the
 blocks bench fits to its own schematic block runs at the same corner. Every figure below comes from the rehearsal of
-`.ci/run` on a fresh clone at commit e0d2d97, unless the Run column names another run.
+`.ci/run` on a fresh clone at commit e60a85a, unless the Run column names another run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -39,15 +39,15 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | Least band overlap | at least 2% | 12.0% | 8.6% | 18.7% | tuning bench, schematic |
 | Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 17.4 ps | 13.9 ps | 19.4 ps | trim bench, schematic |
 | Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 19.9 ps | 14.6 ps | 23.4 ps | trim bench, schematic |
-| Untrimmed quadrature error, 20 mismatch samples | at most 2° | 2.04° (missed) | 2.19° (missed) | 1.84° | quadrature bench, schematic |
-| Closed loop locked at 500 MHz | 1 | 1 (settling spread 0.40 ps, -0.9 ppm) | 0 (missed: the transistor error falls to -68.3 ps) | 1 (0.39 ps, -0.2 ppm) | loop bench: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
-| Reference spur | at most -32 dBc | -62.1 dBc | -66.6 dBc | -55.7 dBc | loop bench, ten transistor cycles, schematic |
+| Untrimmed quadrature error, 20 mismatch samples | at most 2° | 1.722° | 1.953° | 1.955° | quadrature bench, schematic |
+| Closed loop locked at 500 MHz | 1 | 1 (settling spread 0.63 ps, -3.0 ppm) | 0 (missed: the transistor error falls from 35.8 to -72.6 ps) | 1 (0.41 ps, -1.8 ppm) | loop bench: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
+| Reference spur | at most -32 dBc | -62.1 dBc | -67.6 dBc | -55.7 dBc | loop bench, ten transistor cycles, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 13.53 mW | | | loop bench, ten transistor cycles, schematic |
-| Model against transistors, phase step | at most 20% | 59.2% (missed) | 205.7% (missed) | 76.3% (missed) | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
-| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.27, 2.40, 1.81 MHz | 2.68, 2.07, 1.49 MHz | 2.20, 2.46, 2.94 MHz | blocks bench, model |
-| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.58, 1.53, 1.82 dB | 1.22, 1.40, 1.71 dB | 1.99, 1.86, 1.68 dB | blocks bench, model |
+| Model against transistors, phase step | at most 20% | 70.9% (missed) | 162.0% (missed) | 79.0% (missed) | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
+| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.27, 2.11 MHz | 2.72, 2.07, 1.50 MHz | 2.39, 2.59, 2.91 MHz | blocks bench, model |
+| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.58, 1.65 dB | 1.21, 1.40, 1.70 dB | 1.89, 1.80, 1.69 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 12.25 µs | 12.15 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 4.83 ps | 4.34 ps | 4.29 ps | blocks bench, model estimate from simulated sensitivities and device noise |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 5.14 ps | 4.33 ps | 4.16 ps | blocks bench, model estimate from simulated sensitivities and device noise |
 | Logic bench failures | 0 | 0 of 37 cases | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
@@ -65,7 +65,7 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
 The loop bench finds its band and vtune for 500 MHz in stepped ring runs, corrects vtune from an open-loop run of the
-whole IP, and moves the fire time in short closed runs until the first sample sees tap 0 25 ps late, within 10 ps. Because the closed transistor
+whole IP, and moves the fire time in short closed runs until the first sample sees tap 0 15 to 45 ps late. Because the closed transistor
 loop would need well over 30 minutes a corner to settle, the bench uses the two runs that the check allows in its
 place. Ten reference cycles run on transistors alone, started at the lock vtune with that phase error and the trim at
 20, under the controller's RTL through Verilator and d_cosim, which drives every control line through 200 Ω. Because
@@ -82,9 +82,10 @@ holds lock through the transistor cycles, with no pump pulse inside the dead zon
 that ends there. Spur, power and the LO gaps come from the transistor cycles. At trim 20 of the LO stage the four
 LO gaps are 38.2 to 40.0 ps at tt, 46.5 to 47.6 ps at ss_hot and 32.3 to 34.7 ps at ff_cold, inside the window,
 though the controller's search would end on a higher code. `doc/plots/lock.png` shows both runs at tt from the
-rehearsal at e0d2d97. At ss_hot the transistor error falls from 25.2 to -68.3 ps in the ten cycles, a frequency step
+rehearsal at e60a85a. At ss_hot the transistor error falls from 35.8 to -72.6 ps in the ten cycles, a frequency step
 of about 650 ppm when the loop closes, so the right-sign check fails there (failure note "Lock at ss_hot lost to a
-frequency step at loop close"). The settling run keeps the testbench's preset levels.
+frequency step at loop close"). The settling run keeps the testbench's preset levels, and of the tap buffers and the
+LO stage's input load it keeps only the paths from taps 0 and 6, the two taps that it drives.
 
 The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
 and transconductance, the pump's charge against phase offset and the filter, and fits the loop model (the guide Loop
@@ -92,8 +93,8 @@ model). The bandwidth and peaking rows come from the fitted linear loop, which t
 the behavioural loop with the Verilog-A oscillator and filter. The cold start runs the controller's RTL through
 Verilator and d_cosim on the behavioural loop. The noise budget (the guide Noise budget) combines the ring's impulse
 sensitivity from charge kicks with .noise of the gate at the cycle's bias points and of the other blocks, shaped by the
-fitted loop. The ring's phase noise at 1 MHz is -100.9 dBc/Hz at tt, -102.9 dBc/Hz at ss_hot and -101.4 dBc/Hz at
-ff_cold (blocks bench in the rehearsal at e0d2d97), against the -100 dBc/Hz of the jitter budget.
+fitted loop. The ring's phase noise at 1 MHz is -100.0 dBc/Hz at tt, -102.9 dBc/Hz at ss_hot and -101.4 dBc/Hz at
+ff_cold (blocks bench in the rehearsal at e60a85a, model estimate), against the -100 dBc/Hz of the jitter budget.
 `doc/plots/phase_noise.png` shows it by source at tt from an earlier ring. At ff_cold some switches sit fully on with
 picovolts across them at a bias point (the gate's evaluate foot, and in the buffer noise the LO stage's output NMOS),
 where the kit's noise model gives their channel a negative density. The budget takes 4kT·gds for such a device there
@@ -124,7 +125,7 @@ runs, the noise budget's kick runs and the loop bench's settling run. In a copy 
 from the CI rehearsal at f8d4500 (schematic, earlier gate), the load moved the median period by 150 ppm and took 16%
 off the CPU time. The trim, quadrature, start-up and fire
 benches and the loop bench's transistor runs carry the whole stage. All figures below are schematic, from the tuning
-bench in the CI rehearsal at e0d2d97.
+bench in the CI rehearsal at e60a85a.
 
 | Figure | Target | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -137,7 +138,7 @@ bench in the CI rehearsal at e0d2d97.
 | Least margin of the width below 3T/4 - 60 ps | at least 0 | 351.5 ps | 322.3 ps | 371.6 ps |
 | Least time beyond 60 ps from a reset's end to the next input | at least 0 | 162.7 ps | 108.2 ps | 204.3 ps |
 | Windows with other than one pulse | 0 | 0 | 0 | 0 |
-| Bands measured | | 40 | 28 | 46 |
+| Bands measured | | 39 | 33 | 41 |
 
 One gate is drawn with its bank slice, its tap wire and its reset wire (layout guide). Its extracted crit carries
 24.1 fF of wire against the 5 fF that the schematic estimates, and a tap 28.5 fF against 12 fF, so the extracted ring
@@ -151,17 +152,17 @@ The start-up bench starts the ring from feedback mode at band 0 and then changes
 under the controller's shortest hold (40 ns from the new band to the release) and its longest (a restart, 140 ns),
 each with a held fire from a flip-flop edge. Every start must hold exactly one pulse, nominal and with three mismatch
 samples at every corner (finding L6). Every start gave exactly one pulse at tt, ss_hot and ff_cold, nominal and
-in all three samples (start-up bench in the rehearsal at e0d2d97, schematic). The launch at band 63 now lasts about a
+in all three samples (start-up bench in the rehearsal at e60a85a, schematic). The launch at band 63 now lasts about a
 nanosecond, so ngspice takes steps of at most 20 ps for 3 ns after each fire edge, where steps of 0.25 ns lost a
 launch in a mismatch sample at ff_cold (failure note "Start-up bench lost a slow launch to its long steps at
-ff_cold"). Released from
+ff_cold"), and up to 1 ns while the ring is held idle. Released from
 feedback mode without the idle hold, the earlier gate ran two pulses at every corner, which is the hazard the hold
 removes (`make startup-hazard`, not run on the present gate). Feedback mode alone does not stop a running pulse
 (failure note "Feedback mode does not stop a running pulse"). The planted fault
 `tests/faults/fire_latch_wrong_tap.patch` sets the fire latch from tap 11 in place of tap 0, so the fire pulse stays
 open for most of a revolution. On a patched copy the fire bench (one start at band 63 from feedback mode) ran 2 pulses
 at tt (`signoff sim` on the gate of c92d657), and the faults check, which expects its row to fail, caught it in the
-rehearsal at e0d2d97. The fire device is 2 um, since at 1.5 um the planted fault ran only one pulse on the larger
+rehearsal at e60a85a. The fire device is 2 um, since at 1.5 um the planted fault ran only one pulse on the larger
 bank (failure note "Fire launch slowed by the larger bank").
 
 ## LO stage
@@ -185,12 +186,13 @@ nearest 500 MHz, with 20 mismatch samples, and prints the ring's own share from 
 | Gaps after the search, 400 MHz | 10 to 50 ps | 19.2 to 19.9 ps, code 47 | 14.0 to 14.6 ps, code 54 | 20.2 to 23.4 ps, code 42 |
 | Gaps after the search, 650 MHz | 10 to 50 ps | 17.4 to 17.5 ps, code 49 | 13.9 to 14.1 ps, code 58 | 19.4 to 20.4 ps, code 43 |
 | Mean trim step | at most 4 ps | 0.79 ps | 0.98 ps | 0.66 ps |
-| Untrimmed quadrature error, 20 samples | at most 2° | 2.04° (missed) | 2.19° (missed) | 1.84° |
-| The ring's own share, taps 0, 3, 6 and 9 | | 1.50° | 1.57° | 1.25° |
+| Untrimmed quadrature error, 20 samples | at most 2° | 1.722° | 1.953° | 1.955° |
+| The ring's own share, taps 0, 3, 6 and 9 | | 1.294° | 1.727° | 1.387° |
 
-The figures come from the trim and quadrature benches in the CI rehearsal at e0d2d97 (schematic). The ring's own
-taps set most of the quadrature error, and one mismatch sample of twenty misses 2° at tt and at ss_hot (failure
-note "Quadrature over 2 degrees on the gate with every bank bit precharged"). At ss_hot the gap detector trips at about 13 ps, below the 15 to 25 ps
+The figures come from the trim and quadrature benches in the CI rehearsal at e60a85a (schematic). The ring's own
+taps set most of the quadrature error. The bench reads the phases in the third LO0 cycle after the fire: the second
+still ran 0.5% slow from the idle state and put up to 0.7° of start-up into them (failure note "Quadrature over 2
+degrees on the gate with every bank bit precharged"). At ss_hot the gap detector trips at about 13 ps, below the 15 to 25 ps
 that the plan gives its threshold, so the trimmed gaps there sit near 14 ps, inside the window. At code 0 the gap is
 about 52 ps at tt, 64 ps at ss_hot and 43 ps at ff_cold, and at code 63 about 4 to 6 ps (`benches/buffers.sp` with
 ideal tap ramps at 500 MHz). In that deck the edge mismatch sigma at ss_hot is 1.44 ps on the rising and 1.08 ps on
@@ -215,12 +217,13 @@ each open item in `signoff/pending`.
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
-The last rehearsal, at e0d2d97 on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` (spec 37 of 43 items,
-faults 3 of 3, pytest 326 passed) after 55.9 minutes on 8 cores and spent 228.2 CPU-minutes, over the 150 that CI may
-spend (pending row `ci_cpu_budget`): loop 99.5, blocks 39.2, start-up 27.1, quadrature 20.2, tuning 18.6, trim 15.9,
-loop fit 5.2 (with the filter fault's rerun), fire 0.8 (with the fire latch fault's rerun), logic and reset 0.7. The
-rehearsal before it, at f8d4500 on the earlier gate, spent 204.4 CPU-minutes. The failure note "CI past its CPU
-budget" says where the time went.
+The last rehearsal, at e60a85a on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` (spec 38 of 43 items,
+faults 3 of 3, pytest 341 passed) after 79.1 minutes on 8 cores and spent 319.7 CPU-minutes, over the 150 that CI
+may spend (pending row `ci_cpu_budget`): loop 124.3, blocks 55.5, start-up 43.4, quadrature 33.0, tuning 29.9, trim
+22.0, loop fit 7.6 (with the filter fault's rerun), fire 1.5 (with the fire latch fault's rerun), logic and reset 0.9.
+The machine ran slower than in the rehearsal at e0d2d97 (228.2 CPU-minutes): the trim bench at tt made the same 15
+runs with the same time points in 456 against 246 CPU-seconds, and the unchanged tuning and trim benches together
+took 1.50 times as long. The failure note "CI past its CPU budget" says where the time went.
 
 ## Blocks
 

@@ -58,8 +58,8 @@ edge after enable, so the bench places its enable N input edges ahead.
 The settling run starts from the transistor cycles' first sampled error and runs 60 reference cycles. The bench prints
 `step_error_pct`, the largest difference over the ten transistor cycles between the two runs' errors, each taken from
 its own start, in percent of the model's step from its first error to its settled error (the mean of its last ten).
-The model is not yet within the 20% that the specification asks: 59.2, 205.7 and 76.3% at tt, ss_hot and ff_cold in
-the loop bench of the CI rehearsal at e0d2d97 (schematic against the model), where the transistor error keeps falling
+The model is not yet within the 20% that the specification asks: 70.9, 162.0 and 79.0% at tt, ss_hot and ff_cold in
+the loop bench of the CI rehearsal at e60a85a (schematic against the model; 59.2, 205.7 and 76.3% at e0d2d97), where the transistor error keeps falling
 after the loop closes, most at ss_hot (failure notes on model agreement and on the lock at ss_hot). On the earlier ring
 of the rehearsal at 8ca8a7f it was 20.1, 48.9 and 18.0%.
 

@@ -62,3 +62,22 @@ tuning and blocks benches took less time and the start-up, quadrature and loop b
 
 At 228.2 CPU-minutes a 2-core machine needs about 115 minutes for the benches alone, near the 120 that CI allows, so
 the budget is not met and the row stays pending.
+
+Since then: the settling run keeps only the tap buffer paths from taps 0 and 6, the two taps that it drives, with
+the LO stage's input load on those two (`spice.cut_taps`). Side by side at ss_hot, a 440 ns settling run took 288
+against 396 CPU-seconds and its sampled errors moved by at most 0.4 ps. The blocks bench's sampler run takes the same
+cut, its band survey is sized on the corner's band guess (the tt guess scaled for ss_hot had made its segments 1.7 to
+2.3 times too long at tt and ff_cold), the start-up bench's idle steps are up to 1 ns again behind the launch marks
+(19% fewer time points at ss_hot), and the loop bench's start runs accept a first error of 15 to 45 ps. The quadrature
+bench's runs last one LO0 cycle more, since the phases are read past the start-up from idle. Steps of at most 30 or
+40 ps in place of 20 ps took no CPU time off a closed transistor run at ss_hot (about 590 CPU-seconds each when
+stopped short of the end, against 667 for the whole 20 ps run): the ring's own edges set the steps.
+
+The rehearsal at e60a85a spent 319.7 CPU-minutes in 79.1 minutes on 8 cores: loop 124.3, blocks 55.5, start-up 43.4,
+quadrature 33.0, tuning 29.9, trim 22.0, loop fit 7.6, fire 1.5, logic and reset 0.9. The machine ran slower than at
+e0d2d97: the trim bench at tt made the same 15 runs with the same time points in 456 against 246 CPU-seconds, the
+closed transistor run at tt took 841 against 582, and the unchanged tuning and trim benches together took 1.50 times
+as long. Scaled by that factor the run would have spent about 213 CPU-minutes at the speed of e0d2d97, still over the
+150. The loop bench's two runs that the check requires, ten transistor cycles and the settling run, cost about 600
+CPU-seconds each a corner at that speed, about 60 CPU-minutes for the three corners, so the rest of CI would have to
+fit in about 90 minutes against about 150 now. The row stays pending.
