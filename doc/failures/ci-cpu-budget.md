@@ -81,3 +81,10 @@ as long. Scaled by that factor the run would have spent about 213 CPU-minutes at
 150. The loop bench's two runs that the check requires, ten transistor cycles and the settling run, cost about 600
 CPU-seconds each a corner at that speed, about 60 CPU-minutes for the three corners, so the rest of CI would have to
 fit in about 90 minutes against about 150 now. The row stays pending.
+
+Where the time went at tt in the rehearsal at e60a85a (wall seconds of each run, one ngspice thread each): the loop
+bench's 2,332 CPU-seconds went to the settling run (922), the closed transistor run (859), the open run (208), one
+start run (136), the model's open and start runs (131) and the preset runs (110); the blocks bench's 1,025 to the
+three tuning gain runs (355), the kick run and its plan (240), the edge runs (121), the band survey (81), the sampler
+(32) and the pump (29); the tuning bench's 585 to its two fill runs (273) and the band, middle and extension runs; the
+trim bench's 456 to 15 runs of 32 to 43 s each, one run for each step of the successive search at two frequencies.
