@@ -313,7 +313,9 @@ inverters on every stage.
      - The gap is a delay difference inside one buffer block, fed by one ring edge, so the gate's mismatch no
        longer reaches it.
      - ``trim`` bench with three mismatch samples at every corner in ``make sweeps`` (rows
-       ``lo_gap_min_mismatch`` and ``lo_gap_max_mismatch``), recorded in the sweeps record whether met or not.
+       ``lo_gap_min_mismatch`` and ``lo_gap_max_mismatch``), recorded in the sweeps record whether met or not. On
+       the present gate (``make sweeps`` at e60a85a, schematic) the gaps after the search lie within 13.19 to 28.34
+       ps over all nine samples, met; after the tracking at 85 °C, 13.23 to 15.74 ps at tt.
    * - L3
      - Untrimmed quadrature error 3.42, 5.64 and 2.14 degrees at tt, ss_hot and ff_cold (20 samples), mostly from
        the first stages of the tap and LO buffers (0.6 and 0.7 um).
