@@ -314,7 +314,7 @@ inverters on every stage.
        longer reaches it.
      - ``trim`` bench with three mismatch samples at every corner in ``make sweeps`` (rows
        ``lo_gap_min_mismatch`` and ``lo_gap_max_mismatch``), recorded in the sweeps record whether met or not. On
-       the present gate (``make sweeps`` at e60a85a, schematic) the gaps after the search lie within 13.19 to 28.34
+       the present gate (``signoff run`` of the sweeps at e60a85a, schematic) the gaps after the search lie within 13.19 to 28.34
        ps over all nine samples, met; after the tracking at 85 °C, 13.23 to 15.74 ps at tt.
    * - L3
      - Untrimmed quadrature error 3.42, 5.64 and 2.14 degrees at tt, ss_hot and ff_cold (20 samples), mostly from
