@@ -60,7 +60,7 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | LO trim step (own row) | at most 4 ps | 0.79 ps | 0.98 ps | 0.66 ps | trim bench, schematic |
 | LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | 17.83 to 28.34 ps | 13.19 to 26.22 ps | 19.61 to 28.11 ps | trim bench of the sweeps (`signoff run sweeps/padpulsering_sweeps.toml` at e60a85a), schematic |
 | LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | 13.23 to 15.74 ps | | | tracking bench of the same sweeps run, schematic |
-| Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0 (missed: no slip, -229 ps at cycle 60) | 0 (missed: no slip, -52.5 ps at cycle 60) | not finished | handover bench of the same sweeps run, schematic |
+| Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0 (missed: no slip, -229 ps at cycle 60) | 0 (missed: no slip, -52.5 ps at cycle 60) | 0 (missed: one slipped cycle) | handover bench of the same sweeps run, schematic (sweeps record) |
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
