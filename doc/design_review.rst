@@ -127,7 +127,7 @@ is listed as not built yet and keeps a row in ``signoff/pending``.
        the helper, and at ss_hot it does not slip but still stands 204 ps off after 1.24 us (schematic, handover
        bench at every corner). A second attempt with complementary input pairs stopped the slips and captured at
        ff_cold, but the loop bench then missed lock at ss_hot, so it was not kept (failure note on the handover
-       from a held 0 V). On the present gate (sweeps run at e60a85a, sweeps record) tt and ss_hot no longer slip
+       from a held 0 V). On the present gate (handover bench of the sweeps run at e60a85a, schematic, sweeps record) tt and ss_hot no longer slip
        but end 229 and 52.5 ps off after 60 cycles, and ff_cold still slips one cycle.
    * - C4
      - The pulse width is trimmed once. A later temperature rise closes the gap and the LO phases overlap.

@@ -27,3 +27,8 @@ dead zone) locked at tt and ff_cold with step errors of 16.4 and 16.2%, but at s
 started 10.4 ps late, ran down to -29.8 ps against the settling run's -10.9 ps, and vtune moved the wrong way for the
 start error, so the loop was not declared locked there (step error 103.6%). The design with both pairs is in the
 project's history (commit b133373) for the next attempt, which must also hold the loop at ss_hot.
+
+On the present gate (handover bench of the sweeps run at e60a85a, schematic, sweeps record) the edge no longer slips
+at tt and ss_hot, but the pull-in carries the error past the edge with the held node at the upper rail: at tt to
+-377 ps and back to -229 ps by cycle 60, at ss_hot to -52.5 ps. At ff_cold it slips one cycle and ends at -811.5 ps.
+The row stays pending; no fix was tried on this gate.

@@ -11,6 +11,6 @@ the right-sign check fails and the row lock_corners misses at ss_hot. At tt the 
 own vtune devices and the sampler disturb vtune when the loop closes), which has grown on this gate; it belongs to the
 model and loop repairs, and the cause is not yet isolated.
 
-In the CI rehearsal at e60a85a, whose start runs accept a first error of 15 to 45 ps, the ss_hot transistor cycles
+In the loop bench of the CI rehearsal at e60a85a (schematic), whose start runs accept a first error of 15 to 45 ps, the ss_hot transistor cycles
 started at 35.8 ps and fell to -72.6 ps, with LO0 running 1,082 ppm above 500 MHz in the first cycle and 109 ppm
 in the tenth; lock_corners stays pending there.
