@@ -8,16 +8,37 @@ NOISE_RUN := build/signoff/padpulsering.sim.blocks/spec/blocks/tt
 # benches that signoff runs at a time in make test
 JOBS ?= 4
 
-.PHONY: deps lock tuning startup-hazard noise sweeps test unit signoff clean
+.PHONY: deps calibrate lock loop-long tuning startup-hazard noise sweeps test unit signoff clean
 
 # Python packages that the benches, tests and plots import
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# CPU yardstick: the fixed calibration deck, whose CPU seconds the CPU report divides by
+calibrate:
+	python3 scripts/calibrate_cpu.py
+
 # main job: the closed transistor loop at tt, and its plot
 lock: deps
 	signoff sim $(CONFIG) loop --corner tt
 	python3 scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock.png
+
+# closed transistor runs of 1 us (50 reference cycles) at 400 and 650 MHz at tt, one after the other, too long for CI
+# signoff sim writes both into the loop's one run folder, so each run's log is copied out before the next. The results
+# are recorded whether they pass or not.
+LONG_RUNS := build/loop_long
+LONG_CYCLES := 50
+loop-long: deps
+	for n in 8 13; do \
+	  folder=$(LONG_RUNS)/n$$n; rm -rf $$folder $(LOOP_RUN); mkdir -p $$folder; \
+	  echo "loop bench at tt, N = $$n, $(LONG_CYCLES) transistor cycles"; \
+	  env LOOP_N=$$n LOOP_TRANSISTOR_CYCLES=$(LONG_CYCLES) signoff sim $(CONFIG) loop --corner tt 2>&1 \
+	    | tee $$folder/signoff.log; echo $${PIPESTATUS[0]} > $$folder/exit_status.txt; \
+	  for file in command.log phase_error.txt cpu_time_s.txt; do \
+	    test -f $(LOOP_RUN)/$$file && cp $(LOOP_RUN)/$$file $$folder/; \
+	  done; \
+	done; true
+	python3 scripts/record_loop_long.py
 
 # band tuning curves at tt
 tuning: deps
@@ -33,7 +54,8 @@ noise: deps
 	signoff sim $(CONFIG) blocks --corner tt
 	python3 scripts/plot_phase_noise.py $(NOISE_RUN) doc/plots/phase_noise.png
 
-# trim with mismatch and trim tracking, too long for CI; the results are recorded whether they pass or not
+# trim with mismatch, trim tracking, handover and the loop at 400 and 650 MHz, too long for CI; the results are
+# recorded whether they pass or not
 sweeps: deps
 	@mkdir -p build
 	signoff run -j 2 sweeps/padpulsering_sweeps.toml 2>&1 | tee build/sweeps.log; true

@@ -212,7 +212,9 @@ each open item in `signoff/pending`.
 | `make tuning` | Runs the tuning bench at tt and writes `doc/plots/tuning.png` |
 | `make noise` | Runs the blocks bench at tt and writes `doc/plots/phase_noise.png` |
 | `make startup-hazard` | Runs the start-up bench at tt, also released without the idle hold |
-| `make sweeps` | Runs the trim search with mismatch samples, the trim tracking and the handover from a held 0 V (`sweeps/padpulsering_sweeps.toml`), and records the results in `doc/sweeps.md` whether they pass or not |
+| `make sweeps` | Runs the trim search with mismatch samples, the trim tracking, the handover from a held 0 V and the loop bench at 400 and 650 MHz (N = 8 and 13) at every corner (`sweeps/padpulsering_sweeps.toml`), and records the results in `doc/sweeps.md` whether they pass or not, with each loop run's transistor and model errors cycle by cycle |
+| `make loop-long` | Runs the loop bench at tt with 50 transistor cycles (1 µs) at 400 MHz and then at 650 MHz, and records both runs' figures and cycle-by-cycle errors in `doc/loop_long.md` whether they pass or not |
+| `make calibrate` | Runs the fixed calibration deck (`benches/decks/calibration.cir`, the pulse ring with its LO stage at tt for 150 ns) in one thread and writes its CPU seconds to `build/calibration_cpu_s.txt`, the unit of CI's CPU report |
 | `make gate-ratio` | Draws one pulse gate, checks it with Magic DRC, the kit's KLayout deck and netgen LVS, extracts it and measures the ratio of its extracted to its schematic period at tt, ss_hot and ff_cold (the layout guide) |
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
