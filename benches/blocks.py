@@ -50,8 +50,24 @@ SURVEY_SCALE = 0.85
 SLOWEST_SCALE = 0.6
 SURVEY_CODES = (0, 21, 42, 63)
 
-# sampler sweep: reference cycles, offset step per cycle, first offset
-SAMPLER_CYCLES = 19
+# gain runs: whole cycles left after each step, cycles in each of the two means read, the drift they may show
+# The first cycles after a vtune step or a fire run slow by up to a few percent (failure note on the tuning bench
+# reading the first cycle), and a local gain 0.1 V wide needs its frequencies within about 50 ppm.
+GAIN_SKIP = 3
+GAIN_GROUP = 3
+GAIN_DRIFT = 50e-6
+# Ring runs at a time step of 40 ps read the period 0.6 to 1% long and scatter it by 2 ps from one cycle to the
+# next (ss_hot, band 22); at 10 ps the bias is a few hundred ppm, the same on every level, and the scatter 0.03 ps.
+GAIN_STEP = 10e-12
+# the next band is read for its step per code alone
+NEIGHBOUR_READ = (2, 1, 1e-3)
+# planning guess of Kv/f for the length of each vtune level
+PLAN_KV = 0.3
+
+# sampler sweep: reference cycles, offset step per pair of cycles, first offset
+# Each offset is sampled twice, so that the step from the held voltage to the sample varies and the charge
+# sharing can be fitted apart from Gm.
+SAMPLER_CYCLES = 40
 SAMPLER_STEP = 10e-12
 SAMPLER_START = 90e-12
 
@@ -123,10 +139,13 @@ def ring_sources(settings, starts, restarts):
 
 # ring
 
-def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
+def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3, reads=None, step=None):
     """One ring run through (code, vtune) settings; tap 0 frequency of each from at least least edges.
 
     The LO stage is left out for its input load, and every window must carry one pulse in each revolution.
+    reads, when given, holds a (skip, group, tolerance) for each setting: the setting then runs skip whole cycles
+    and two means of group cycles, and its frequency is read from those means once they agree within tolerance.
+    step, when given, is the time step in seconds, else a period of the fastest setting over steps.
     """
     t = T_FIRE + 3 / frequencies[0]
     starts, windows, restarts = [], [], []
@@ -136,9 +155,13 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
         starts.append(t)
         restarts.append(restart)
         begin = t + (RESTART_FIRE if restart else 0.0)
-        windows.append((begin + settle / f, begin + 1.1 * (settle + cycles) / f))
+        if reads is None:
+            windows.append((begin + settle / f, begin + 1.1 * (settle + cycles) / f))
+        else:
+            skip, group, _ = reads[index]
+            windows.append((begin, begin + 1.1 * (skip + 2 * group + 1) / f))
         t = windows[-1][1]
-    step = 1 / max(frequencies) / steps
+    step = step if step is not None else 1 / max(frequencies) / steps
     body = spice.without_lo(spice.body("ring_steps.cir"))
     for line in (IDLE_LINE, FIRE_LINE):
         if line not in body:
@@ -169,7 +192,17 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3):
         pulses = lo_timing.ring_pulses(taps, inside[0], inside[-1])
         if np.any(pulses != 1):
             raise BenchError(f"{name}: band {code} at {vtune:.3f} V ran {pulses.max()} pulses, so it gives no figure")
-        found.append(measure.mean_frequency(inside))
+        if reads is None:
+            found.append(measure.mean_frequency(inside))
+            continue
+        skip, group, tolerance = reads[len(found)]
+        try:
+            read = fits.settled_frequency(inside, group, tolerance, skip)
+        except fits.FitError as error:
+            raise BenchError(f"{name}: band {code} at {vtune:.3f} V: {error}") from None
+        print(f"{name}: band {code} at {vtune:.3f} V read on cycles {read['first']} to {read['last']} after the "
+              f"step, {read['frequency'] / 1e6:.3f} MHz, drift {read['drift'] * 1e6:+.1f} ppm", flush=True)
+        found.append(read)
     return found, wave, windows
 
 
@@ -196,14 +229,21 @@ def tuning_gain(env, target, code, predicted, per_code):
         neighbour = int(np.clip(code + (1 if predicted > target else -1), 0, 63))
         settings = [(code, v) for v in volts] + [(neighbour, V_CENTER)]
         name = f"gain_{target / 1e6:.0f}_{code:02d}"
-        plan = [predicted] * len(volts) + [predicted * math.exp(-per_code * (neighbour - code))]
-        found, wave, windows = ring_run(env, name, settings, plan, 1.5, 3, 50)
+        plan = [predicted * (1 + PLAN_KV * (v - centre)) for v in volts]
+        plan.append(predicted * math.exp(-per_code * (neighbour - code)))
+        reads = [(GAIN_SKIP, GAIN_GROUP, GAIN_DRIFT)] * len(volts) + [NEIGHBOUR_READ]
+        readings, wave, windows = ring_run(env, name, settings, plan, 0, 0, None, reads=reads, step=GAIN_STEP)
+        drifts = [read["drift"] for read in readings[:len(volts)]]
+        found = [read["frequency"] for read in readings]
         print(f"{target / 1e6:.0f} MHz: band {code} gives "
               + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for f, v in zip(found, volts))
               + f"; band {neighbour} gives {found[-1] / 1e6:.2f} MHz at {V_CENTER} V", flush=True)
         found, next_band = found[:len(volts)], found[-1]
+        # A quadratic carried far past the measured levels is no reading, so the lock must lie within half a step
+        # of them; at ss_hot band 13 once put 650 MHz at 0.574 V from levels 0.808 to 1.108 V.
         fit = fits.tuning_point(volts, found, target)
-        if fit is not None and V_RANGE[0] <= fit["vtune"] <= V_RANGE[1]:
+        if (fit is not None and V_RANGE[0] <= fit["vtune"] <= V_RANGE[1]
+                and volts[0] - V_STEP / 2 <= fit["vtune"] <= volts[-1] + V_STEP / 2):
             break
 
         # out of reach of this band: move by the codes that the local step per code suggests
@@ -217,15 +257,16 @@ def tuning_gain(env, target, code, predicted, per_code):
             raise BenchError(f"{target / 1e6:.0f} MHz lies beyond the last band {code}")
         predicted = near_centre * math.exp(-per_code * (code - previous))
         centre = V_CENTER
-        print(f"{target / 1e6:.0f} MHz lies outside band {previous} between {V_RANGE[0]} and "
-              f"{V_RANGE[1]} V; trying band {code}", flush=True)
+        low, high = max(V_RANGE[0], volts[0] - V_STEP / 2), min(V_RANGE[1], volts[-1] + V_STEP / 2)
+        print(f"{target / 1e6:.0f} MHz lies outside band {previous} between {low:.3f} and {high:.3f} V; "
+              f"trying band {code}", flush=True)
     else:
         raise BenchError(f"no band found for {target / 1e6:.0f} MHz in three tries")
 
     # one period of tap 0 at the setting nearest the lock, for the sampler run
     low, high = windows[int(np.argmin(np.abs(np.array(volts) - fit["vtune"])))]
-    tap = fits.one_period(wave["time"], wave["v(tap0)"], env["vdd"], low, high)
-    fit.update({"code": code, "tap": tap})
+    tap = fits.one_period(wave["time"], wave["v(tap0)"], env["vdd"], low + GAIN_SKIP / target, high)
+    fit.update({"code": code, "tap": tap, "drift": max(drifts, key=abs)})
     print(f"{target / 1e6:.0f} MHz: band {code}, vtune {fit['vtune']:.4f} V, Kv/f {fit['kv_rel']:.4f} /V "
           f"({fit['kv_rel'] * target / 1e6:.1f} MHz/V)", flush=True)
     return fit
@@ -266,12 +307,17 @@ def sampler_deck(env, tap, offset_shift, cycles, devices, resistors, stop=None):
     """Tap 0 train into the tap buffers, reference through its buffer, sampler into a held vtune."""
     period = tap["period"]
     multiple = round((1 / F_REF) / period)
-    t_reference = multiple * period - SAMPLER_STEP
+    t_reference = multiple * period
     # linear ramps with the ring's 10-90% edges and mid-rail width
     rise, fall = tap["rise"] / 0.8, tap["fall"] / 0.8
     high = tap["width"] - (rise + fall) / 2
     first = 10e-9 + offset_shift
-    stop = stop if stop is not None else first + (cycles - 0.5) * t_reference
+    references = [first + k * t_reference - SAMPLER_STEP * (k // 2) for k in range(cycles)]
+    stop = stop if stop is not None else references[-1] + 0.5 * t_reference
+    ramp = [(0.0, "0")]
+    for edge in references:
+        ramp += [(edge - 0.25e-9, "0"), (edge + 0.25e-9, "{vdd}"), (edge + t_reference / 2 - 0.25e-9, "{vdd}"),
+                 (edge + t_reference / 2 + 0.25e-9, "0")]
     step = period / 50
     device = devices["held"]
     gm_vector = f"@m.xsspd.{device[0]}.m{device[2]}[gm]"
@@ -299,8 +345,8 @@ XCl2 lo2 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCl3 lo3 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 Cdivide div_out 0 5f
 
-* reference, 50 ohm source with 0.5 ns edges, one tap offset step later each cycle
-Vref ref_source 0 PULSE(0 {{vdd}} {first - 0.25e-9:.6g} 0.5n 0.5n {t_reference / 2 - 0.5e-9:.6g} {t_reference:.6g})
+* reference, 50 ohm source with 0.5 ns edges, one tap offset step later every other cycle
+Vref ref_source 0 {pwl(ramp)}
 Rref ref_source ref_in 50
 Xref ref_in ref_clk sample_clk vdd 0 ref_buffer
 Cref ref_clk 0 5f
@@ -314,17 +360,17 @@ Vtune vtune 0 {V_CENTER}
 * copies of the degeneration resistors at 1 uA
 {chr(10).join(copies)}
 
-.save v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.win) {gm_vector} {' '.join(f'v(rcopy{k})' for k in range(len(resistors)))}
+.save v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.hold) v(xsspd.share) v(xsspd.win) {gm_vector} {' '.join(f'v(rcopy{k})' for k in range(len(resistors)))}
 .tran {step:.3g} {stop:.6g} 0 {step:.3g}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sampler.dat v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.win) {gm_vector} {' '.join(f'v(rcopy{k})' for k in range(len(resistors)))}
+wrdata sampler.dat v(tap0) v(sample_out) v(sample_clk) i(vsense) v(xsspd.held) v(xsspd.hold) v(xsspd.share) v(xsspd.win) {gm_vector} {' '.join(f'v(rcopy{k})' for k in range(len(resistors)))}
 quit
 .endc
 """
-    sources = (first, t_reference, 1e-9 + rise / 2, period)
+    sources = (references, 1e-9 + rise / 2, period)
     # The sampler reads no LO phase, so the LO stage stands as its input load, and only tap 0 is driven, so the
     # tap buffers and that load keep only its path.
     text = spice.cut_taps(spice.without_lo(body), env["netlist"], ["tap0"])
@@ -332,7 +378,7 @@ quit
 
 
 def sampler(env, tap, label):
-    """Charge per sample against the edge offset; S, tau, Gm, its large-signal curve and 2/gm."""
+    """Charge per sample against the edge offset; S, tau, Gm, the hold shares, the large-signal curve and 2/gm."""
     devices, resistors = sspd_names(env["netlist"])
     vdd = env["vdd"]
 
@@ -352,13 +398,16 @@ def sampler(env, tap, label):
     folder = env["dir"] / f"sampler_{label}"
     spice.run(text, folder)
     wave = measure.read_wrdata(folder / "sampler.dat")
-    result = fits.sampler_sweep(wave, vdd, gm_vector, sources)
+    result = fits.sampler_sweep(wave, vdd, gm_vector, *sources)
     result["r_deg"] = sum(float(np.median(wave[f"v(rcopy{k})"])) / 1e-6 for k in range(len(resistors)))
     result["two_over_gm_pct"] = 100 * 2 / result["gm_pair"] / result["r_deg"]
     print(f"sampler at {label}: S {result['slope'] / 1e9:.2f} V/ns, tau {result['tau'] * 1e9:.3f} ns, "
-          f"Gm {result['gm'] * 1e6:.3f} uS, charge slope {result['charge_slope'] * 1e3:.3f} fC/ps, "
+          f"Gm {result['gm'] * 1e6:.3f} uS settled, charge slope {result['charge_slope'] * 1e3:.3f} fC/ps, "
           f"zero at {result['zero_offset'] * 1e12:.1f} ps, R_deg {result['r_deg'] / 1e3:.1f} kohm, "
           f"2/gm {result['two_over_gm_pct']:.2f}% of R_deg", flush=True)
+    print(f"sampler at {label}: the held node takes {result['hold_share']:.3f} of each new sample and the window "
+          f"sees {result['window_share']:.3f}, droop {result['droop'] * 1e3:+.2f} mV a cycle, held moves up to "
+          f"{result['held_moves'] * 1e3:+.1f} mV inside the window near the zero", flush=True)
     return result
 
 
@@ -462,15 +511,15 @@ def loop_params(gain, sampled, filtered):
     return {
         "slope_v_per_s": sampled["slope"], "gm_s": sampled["gm"], "tau_s": sampled["tau"],
         "f_ref_hz": F_REF, "r_ohm": filtered["r"], "c1_f": filtered["c1"], "c2_f": filtered["c2"],
-        "kv_rel_per_v": gain["kv_rel"],
+        "kv_rel_per_v": gain["kv_rel"], "hold_share": sampled["hold_share"], "window_share": sampled["window_share"],
     }
 
 
 def loop_blocks(env, targets=TARGETS, with_pump=True):
-    """Band survey, filter, pump if asked, tuning gain at each target and the sampler at 500 MHz.
+    """Band survey, filter, pump if asked, and the tuning gain and sampler at each target.
 
-    Returns the surveyed bands, the pump (None without it), the filter, the gain at each target that a band reaches
-    and the sampler.
+    Returns the surveyed bands, the pump (None without it), the filter, and the gain and the sampler at each target
+    that a band reaches.
     """
     with ThreadPoolExecutor(WORKERS) as pool:
         # bands, with the pump and filter beside them
@@ -498,7 +547,7 @@ def loop_blocks(env, targets=TARGETS, with_pump=True):
         order = [500e6] + [target for target in targets if target != 500e6]
         # A target that no band reaches leaves its rows unprinted, so they fail as unmeasured.
         gains_future = {target: pool.submit(tuning_gain, env, target, *plans[target]) for target in order}
-        gains = {}
+        gains, samplers = {}, {}
         for target in order:
             try:
                 gains[target] = gains_future[target].result()
@@ -506,7 +555,18 @@ def loop_blocks(env, targets=TARGETS, with_pump=True):
                 if target == 500e6:
                     raise
                 print(f"no loop figures at {target / 1e6:.0f} MHz: {error}", file=sys.stderr, flush=True)
-        sampled = sampler(env, gains[500e6]["tap"], "500")
+                continue
+            # the sampler on the ring's own tap edge at this frequency
+            samplers[target] = pool.submit(sampler, env, gains[target]["tap"], f"{target / 1e6:.0f}")
+        sampled = {}
+        for target, future in samplers.items():
+            try:
+                sampled[target] = future.result()
+            except (BenchError, fits.FitError, measure.MeasureError) as error:
+                if target == 500e6:
+                    raise
+                del gains[target]
+                print(f"no loop figures at {target / 1e6:.0f} MHz: {error}", file=sys.stderr, flush=True)
     return bands, pumped, filtered, gains, sampled
 
 
@@ -520,7 +580,7 @@ def main():
 
     # loop figures at each target
     for target in (target for target in TARGETS if target in gains):
-        params = loop_params(gains[target], sampled, filtered)
+        params = loop_params(gains[target], sampled[target], filtered)
         figures = loop_linear.loop_figures(params)
         tag = f"{target / 1e6:.0f}"
         print(f"loop at {tag} MHz: crossover {figures['crossover_hz'] / 1e6:.3f} MHz, phase margin "
@@ -529,28 +589,34 @@ def main():
         rows[f"band_{tag}"] = gains[target]["code"]
         rows[f"vtune_{tag}_v"] = f"{gains[target]['vtune']:.4f}"
         rows[f"kv_rel_{tag}"] = f"{gains[target]['kv_rel']:.4f}"
+        rows[f"kv_drift_{tag}_ppm"] = f"{gains[target]['drift'] * 1e6:.1f}"
+        rows[f"slope_{tag}_v_per_ns"] = f"{sampled[target]['slope'] / 1e9:.3f}"
+        rows[f"hold_share_{tag}"] = f"{sampled[target]['hold_share']:.4f}"
+        rows[f"window_share_{tag}"] = f"{sampled[target]['window_share']:.4f}"
         rows[f"crossover_{tag}_mhz"] = f"{figures['crossover_hz'] / 1e6:.4f}"
         rows[f"phase_margin_{tag}_deg"] = f"{figures['phase_margin_deg']:.2f}"
         rows[f"bw_{tag}_mhz"] = f"{figures['bandwidth_hz'] / 1e6:.4f}"
         rows[f"peaking_{tag}_db"] = f"{figures['peaking_db']:.3f}"
 
     # behavioural model: oscillator check and the step response against the linear loop
-    params = loop_params(gains[500e6], sampled, filtered)
-    model = behavioural.check(env, gains[500e6], sampled, filtered, params, 500e6, F_REF)
+    sampled_500 = sampled[500e6]
+    params = loop_params(gains[500e6], sampled_500, filtered)
+    model = behavioural.check(env, gains[500e6], sampled_500, filtered, params, 500e6, F_REF)
 
     rows.update({
-        "slope_v_per_ns": f"{sampled['slope'] / 1e9:.3f}",
-        "tau_ns": f"{sampled['tau'] * 1e9:.4f}",
-        "gm_us": f"{sampled['gm'] * 1e6:.4f}",
-        "gm_r_deg": f"{sampled['gm'] * sampled['r_deg']:.4f}",
-        "gm_swing_low_pct": f"{sampled['gm_low_pct']:.2f}",
-        "gm_swing_high_pct": f"{sampled['gm_high_pct']:.2f}",
-        "gm_near_low_pct": f"{sampled['gm_near_low_pct']:.2f}",
-        "gm_near_high_pct": f"{sampled['gm_near_high_pct']:.2f}",
-        "held_swing_low_v": f"{sampled['swing_low']:.3f}",
-        "held_swing_high_v": f"{sampled['swing_high']:.3f}",
-        "two_over_gm_pct": f"{sampled['two_over_gm_pct']:.3f}",
-        "sampler_zero_ps": f"{sampled['zero_offset'] * 1e12:.2f}",
+        "slope_v_per_ns": f"{sampled_500['slope'] / 1e9:.3f}",
+        "tau_ns": f"{sampled_500['tau'] * 1e9:.4f}",
+        "gm_us": f"{sampled_500['gm'] * 1e6:.4f}",
+        "gm_r_deg": f"{sampled_500['gm'] * sampled_500['r_deg']:.4f}",
+        "held_moves_mv": f"{sampled_500['held_moves'] * 1e3:.2f}",
+        "gm_swing_low_pct": f"{sampled_500['gm_low_pct']:.2f}",
+        "gm_swing_high_pct": f"{sampled_500['gm_high_pct']:.2f}",
+        "gm_near_low_pct": f"{sampled_500['gm_near_low_pct']:.2f}",
+        "gm_near_high_pct": f"{sampled_500['gm_near_high_pct']:.2f}",
+        "held_swing_low_v": f"{sampled_500['swing_low']:.3f}",
+        "held_swing_high_v": f"{sampled_500['swing_high']:.3f}",
+        "two_over_gm_pct": f"{sampled_500['two_over_gm_pct']:.3f}",
+        "sampler_zero_ps": f"{sampled_500['zero_offset'] * 1e12:.2f}",
         "pump_up_ua": f"{pumped['current_up'] * 1e6:.3f}",
         "pump_down_ua": f"{pumped['current_down'] * 1e6:.3f}",
         "t_dz_ns": f"{min(pumped['dead_zone_up'], pumped['dead_zone_down']) * 1e9:.3f}",
@@ -579,7 +645,7 @@ def main():
     rtl = ROOT / "rtl"
     if (rtl / "controller.sv").is_file():
         try:
-            lock_us, per_us = cold_start.run(env, rtl, bands, gains[500e6], sampled, filtered, pumped)
+            lock_us, per_us = cold_start.run(env, rtl, bands, gains[500e6], sampled_500, filtered, pumped)
             rows["lock_time_us"] = f"{lock_us:.3f}"
             rows["cold_cpu_per_us_s"] = f"{per_us:.2f}"
             rows["cold_speedup"] = f"{TRANSISTOR_CPU_PER_US / per_us:.0f}"

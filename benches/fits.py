@@ -146,30 +146,49 @@ def source_offsets(samples, edges, reference_first, reference_period, tap_first,
     """
     samples = _array(samples, "samples", 1)
     cycle = np.round((samples - reference_first) / reference_period)
-    ideal = reference_first + cycle * reference_period
+    return planned_offsets(samples, edges, reference_first + cycle * reference_period, tap_first, tap_period)
+
+
+def planned_offsets(samples, edges, references, tap_first, tap_period):
+    """Offsets of tap 0 against each sample from the planned reference edges, shifted onto the measured crossings.
+
+    references holds the planned reference edge of each sample, in the same order.
+    """
+    samples = _array(samples, "samples", 1)
+    ideal = _array(references, "reference edges", 1)
+    if ideal.size != samples.size:
+        raise FitError(f"{samples.size} samples against {ideal.size} planned reference edges")
+    if np.any(np.abs(samples - ideal) > 0.25 * tap_period + np.median(np.abs(samples - ideal))):
+        raise FitError("a sample lies far from its planned reference edge")
     nearest = np.round((ideal - tap_first) / tap_period)
     offsets = tap_first + nearest * tap_period - ideal
     measured = measure.phase_errors(samples, edges)
     return offsets + float(np.median(measured - offsets))
 
 
-def sampler_sweep(wave, vdd, gm_vector, sources, near=30e-12):
-    """Charge, held voltage and window per sample against the edge offset; the loop's sampler figures."""
+def sampler_sweep(wave, vdd, gm_vector, references, tap_first, tap_period, near=30e-12, settled_near=30e-12):
+    """Charge, sampled and held voltages and window per sample against the edge offset; the loop's sampler figures.
+
+    references holds the planned reference edge of each sample.
+    """
     time = wave["time"]
     samples = measure.crossing_times(time, wave["v(sample_clk)"], vdd / 2, "rise")
     # The sampler unloads sample_out as it opens, so time the ring by tap 0.
     edges = measure.crossing_times(time, wave["v(tap0)"], vdd / 2, "rise")
     if samples.size < 6:
         raise FitError(f"the sampler sweep holds {samples.size} samples, needs 6")
+    if samples.size != len(references):
+        raise FitError(f"the sampler sweep holds {samples.size} samples for {len(references)} reference edges")
     period = float(np.median(np.diff(samples)))
 
-    # per sample: offset, charge over the cycle, window and held voltage
-    offsets = source_offsets(samples, edges, *sources)
+    # per sample: offset, charge over the cycle, window, sample on the hold capacitor and held voltage
+    offsets = planned_offsets(samples, edges, references, tap_first, tap_period)
     bounds = np.concatenate((samples - 2e-9, [min(samples[-1] + period - 2e-9, time[-1])]))
     charge = charges(time, wave["i(vsense)"], bounds)
     rises = measure.crossing_times(time, wave["v(xsspd.win)"], vdd / 2, "rise")
     falls = measure.crossing_times(time, wave["v(xsspd.win)"], vdd / 2, "fall")
-    tau, held, gm_pair = [], [], []
+    shares = measure.crossing_times(time, wave["v(xsspd.share)"], vdd / 2, "rise")
+    tau, held, gm_pair, sampled, before, moves = [], [], [], [], [], []
     for sample in samples:
         rise = rises[(rises > sample) & (rises < sample + period / 2)]
         if rise.size == 0:
@@ -177,18 +196,107 @@ def sampler_sweep(wave, vdd, gm_vector, sources, near=30e-12):
         fall = falls[falls > rise[0]]
         if fall.size == 0:
             raise FitError(f"the window after {sample:.4g} s never closes")
+        share = shares[(shares > sample) & (shares < rise[0])]
+        if share.size == 0:
+            raise FitError(f"the share switch does not close between the sample at {sample:.4g} s and its window")
         tau.append(fall[0] - rise[0])
         held.append(_window_mean(time, wave["v(xsspd.held)"], rise[0], fall[0]))
         gm_pair.append(_window_mean(time, wave[gm_vector], rise[0], fall[0]))
-    tau, held, gm_pair = np.array(tau), np.array(held), np.array(gm_pair)
+        moves.append(float(np.interp(fall[0], time, wave["v(xsspd.held)"])
+                           - np.interp(rise[0], time, wave["v(xsspd.held)"])))
+        # both nodes just before the share switch closes
+        sampled.append(float(np.interp(share[0] - SHARE_LEAD, time, wave["v(xsspd.hold)"])))
+        before.append(float(np.interp(share[0] - SHARE_LEAD, time, wave["v(xsspd.held)"])))
+    values = [np.array(v) for v in (offsets, charge, tau, held, gm_pair, sampled, before, moves)]
 
     # the first two samples start from an unknown hold state
-    offsets, charge, tau, held, gm_pair = offsets[2:], charge[2:], tau[2:], held[2:], gm_pair[2:]
-    return sampler_figures(offsets, charge, tau, held, gm_pair, near)
+    offsets, charge, tau, held, gm_pair, sampled, before, moves = (v[2:] for v in values)
+    settled = hold_fit(offsets, sampled, before, charge, tau, settled_near)
+    result = sampler_figures(offsets, charge, tau, held, gm_pair, near, settled)
+    close = np.abs(offsets - result["zero_offset"]) <= near
+    result["held_moves"] = float(moves[close][np.argmax(np.abs(moves[close]))])
+    return result
 
 
-def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12):
-    """Zero offset, slopes near it and the large-signal Gm curve from per-sample values."""
+SHARE_LEAD = 20e-12
+SPREAD_MIN = 10e-3
+
+
+def hold_fit(offsets, sampled, before, charge, tau, near=30e-12):
+    """Slope, settled Gm and the shares of the hold capacitor's charge sharing near the zero of the charge.
+
+    Per sample in time order: the tap offset, the voltage on the hold capacitor as the share switch closes, the
+    held voltage just before it, the charge of the cycle and the window. The charge is fitted as
+    -Gm tau ((1 - b) before + b sampled - held_zero), so Gm is the charge per volt once the held node has settled
+    on a sample, and b the share of a new sample that the window sees. The held node's own step to the next
+    cycle gives the share a that it keeps, with a constant droop.
+    The sweep must repeat offsets (or step unevenly), since a steady ramp leaves before and sampled locked together.
+    """
+    offsets = _array(offsets, "offsets", 6)
+    sampled, before, charge, tau = (_array(values, name, 6) for values, name in
+                                    ((sampled, "sampled voltages"), (before, "held voltages"), (charge, "charges"),
+                                     (tau, "windows")))
+    if len({offsets.size, sampled.size, before.size, charge.size, tau.size}) != 1:
+        raise FitError("per-sample arrays differ in length")
+
+    # zero of the charge, for the samples near it
+    order = np.argsort(offsets, kind="stable")
+    positive = charge[order] > 0
+    change = np.flatnonzero(positive[1:] != positive[:-1])
+    if change.size != 1:
+        raise FitError(f"the charge changes sign {change.size} times over the sweep, expected once")
+    k = order[change[0]], order[change[0] + 1]
+    guess = offsets[k[0]] - charge[k[0]] * (offsets[k[1]] - offsets[k[0]]) / (charge[k[1]] - charge[k[0]])
+    close = np.abs(offsets - guess) <= near
+    if np.count_nonzero(close) < 5 or np.unique(offsets[close]).size < 3:
+        raise FitError(f"{np.count_nonzero(close)} samples at fewer than three offsets within {near * 1e12:.0f} ps "
+                       "of the zero, need five at three")
+
+    # slope of the sample against the offset
+    centre = float(np.mean(offsets[close]))
+    sample_slope, sample_mean = np.polyfit(offsets[close] - centre, sampled[close], 1)
+    slope = -sample_slope
+    if slope <= 0:
+        raise FitError(f"the sample rises with a later edge ({sample_slope:.3g} V/s); the sampler reads a falling edge")
+
+    # charge against the held voltage before the share and the new sample
+    # A steady ramp leaves the step from the held voltage to the sample nearly constant, so that the two shares
+    # cannot be told apart; the step must vary by more than SPREAD_MIN apart from its trend.
+    step = sampled[close] - before[close]
+    trend = np.polyval(np.polyfit(sampled[close], step, 1), sampled[close])
+    if np.std(step - trend) < SPREAD_MIN:
+        raise FitError(f"the step from the held voltage to the sample varies by {np.std(step - trend) * 1e3:.1f} mV "
+                       f"apart from its trend, under {SPREAD_MIN * 1e3:.0f} mV, so the shares cannot be told apart")
+    matrix = np.column_stack((before[close], sampled[close], np.ones(np.count_nonzero(close))))
+    (a, b, c), *_ = np.linalg.lstsq(matrix, charge[close], rcond=None)
+    window = float(np.mean(tau[close]))
+    gm = -(a + b) / window
+    if gm <= 0:
+        raise FitError(f"the settled charge rises with the held voltage ({a + b:.3g} C/V); the loop would push away")
+    window_share = b / (a + b)
+    held_zero = -c / (a + b)
+
+    # the held node's step to the next cycle: before[n+1] - before[n] = a (sampled[n] - before[n]) + droop
+    pairs = np.flatnonzero(close[:-1])
+    if pairs.size < 3:
+        raise FitError(f"{pairs.size} consecutive samples near the zero, need 3 for the hold share")
+    steps = np.column_stack((sampled[pairs] - before[pairs], np.ones(pairs.size)))
+    (hold_share, droop), *_ = np.linalg.lstsq(steps, before[pairs + 1] - before[pairs], rcond=None)
+    for name, share in (("hold", hold_share), ("window", window_share)):
+        if not 0 < share <= 1:
+            raise FitError(f"the {name} share {share:.3g} lies outside 0 to 1")
+    return {
+        "slope": float(slope), "gm": float(gm), "tau": window, "held_zero": float(held_zero),
+        "zero_offset": float(centre + (held_zero - sample_mean) / sample_slope),
+        "hold_share": float(hold_share), "window_share": float(window_share), "droop": float(droop),
+    }
+
+
+def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12, settled=None):
+    """Zero offset, slopes near it and the large-signal Gm curve from per-sample values.
+
+    settled, the result of hold_fit, replaces the slope, Gm, zero and held zero that the held voltage alone gives.
+    """
     offsets = _array(offsets, "offsets", 4)
     charge, tau, held, gm_pair = (_array(values, name, 4) for values, name in
                                   ((charge, "charges"), (tau, "windows"), (held, "held voltages"),
@@ -220,6 +328,11 @@ def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12):
     if gm <= 0:
         raise FitError(f"the charge rises with the held voltage ({charge_per_volt:.3g} C/V); the loop would push away")
 
+    if settled is not None:
+        zero, slope, gm, held_zero = settled["zero_offset"], settled["slope"], settled["gm"], settled["held_zero"]
+        window = settled["tau"]
+        close = np.abs(offsets - zero) <= near
+
     # large-signal Gm over the held swing, and within 0.2 V of the zero
     swing = held_zero - held
     wide = np.abs(swing) > 0.05
@@ -236,6 +349,8 @@ def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12):
         "gm_low_pct": float(100 * ratio[wide].min()), "gm_high_pct": float(100 * ratio[wide].max()),
         "gm_near_low_pct": float(100 * ratio[small].min()), "gm_near_high_pct": float(100 * ratio[small].max()),
         "swing_low": float(swing.min()), "swing_high": float(swing.max()),
+        **({} if settled is None else {"hold_share": settled["hold_share"], "window_share": settled["window_share"],
+                                       "droop": settled["droop"]}),
     }
 
 
@@ -315,3 +430,31 @@ def filter_values(frequencies, impedance, low=1e3, high=100e6, iterations=30):
     if misfit > 0.05:
         raise FitError(f"the filter model misses the impedance by {misfit:.1%} rms")
     return {"r": float(r), "c1": float(c1), "c2": float(c2), "residual": misfit}
+
+
+def settled_frequency(edges, group, tolerance, skip):
+    """Frequency from the last two means of group periods each, once they agree within tolerance.
+
+    edges are the rising edges of one setting, the first one the first edge after the step. The two means must
+    start at least skip whole cycles after that edge. Returns the frequency over both means, their drift (the
+    later mean's frequency over the earlier one's, less one) and the first and last cycle read, counted from the
+    step.
+    """
+    edges = _array(edges, "edges", 2)
+    if not isinstance(group, int) or group < 1 or not isinstance(skip, int) or skip < 0:
+        raise FitError(f"group must be a positive and skip a non-negative whole number, got {group!r} and {skip!r}")
+    if not tolerance > 0:
+        raise FitError(f"tolerance must be positive, got {tolerance!r}")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise FitError("edges must rise")
+    first = periods.size - 2 * group + 1
+    if first <= skip:
+        raise FitError(f"{periods.size} whole cycles after the step, need {skip} to skip and {2 * group} to read")
+    earlier, later = periods[-2 * group:-group].mean(), periods[-group:].mean()
+    drift = float(earlier / later - 1)
+    if abs(drift) > tolerance:
+        raise FitError(f"cycles {first} to {periods.size} still drift {drift * 1e6:.0f} ppm between two means of "
+                       f"{group} cycles, more than {tolerance * 1e6:.0f} ppm")
+    return {"frequency": float(1 / periods[-2 * group:].mean()), "drift": drift, "first": first,
+            "last": int(periods.size)}

@@ -16,16 +16,21 @@ TARGET = 500e6
 
 def main():
     env = spice.corner()
-    print(f"loop fit at {env['name']}: survey, filter, tuning gain and sampler at {TARGET / 1e6:.0f} MHz", flush=True)
+    print(f"loop fit at {env['name']}: survey, filter, tuning gain and sampler at {TARGET / 1e6:.0f} MHz",
+          flush=True)
 
     # the same block runs and fit as the blocks bench, at one target and without the pump
     _, _, filtered, gains, sampled = blocks.loop_blocks(env, targets=(TARGET,), with_pump=False)
-    params = blocks.loop_params(gains[TARGET], sampled, filtered)
+    params = blocks.loop_params(gains[TARGET], sampled[TARGET], filtered)
     figures = loop_linear.loop_figures(params)
 
     tag = f"{TARGET / 1e6:.0f}"
     print(f"band_{tag} = {gains[TARGET]['code']}")
     print(f"kv_rel_{tag} = {gains[TARGET]['kv_rel']:.4f}")
+    print(f"kv_drift_{tag}_ppm = {gains[TARGET]['drift'] * 1e6:.1f}")
+    print(f"slope_{tag}_v_per_ns = {sampled[TARGET]['slope'] / 1e9:.3f}")
+    print(f"hold_share_{tag} = {sampled[TARGET]['hold_share']:.4f}")
+    print(f"window_share_{tag} = {sampled[TARGET]['window_share']:.4f}")
     print(f"filter_r_kohm = {filtered['r'] / 1e3:.3f}")
     print(f"crossover_{tag}_mhz = {figures['crossover_hz'] / 1e6:.4f}")
     print(f"phase_margin_{tag}_deg = {figures['phase_margin_deg']:.2f}")

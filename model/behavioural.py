@@ -24,8 +24,65 @@ REFERENCE_STEP = 20e-12
 FIRE_LAG = 35e-12
 
 
+# Sampler with the hold capacitor's charge sharing: the held node takes hold_share of each new sample over
+# t_share_ns after the sampling edge, the transconductor sees window_share of that step, and its window opens
+# once the share is done.
+SAMPLER = """
+.subckt sspd_share_bhv sample_out sample_clk en ibias icp vdd vss
+.param gm=4.8u tau_ns=0.5 hold_share=1 window_share=1 t_share_ns=0.2 c_node=1n t_track=1p
+.param rate_held={-ln(max(1 - hold_share, 1e-9)) / (t_share_ns * 1e-9)}
+.param rate_seen={-ln(max(1 - window_share, 1e-9)) / (t_share_ns * 1e-9)}
+
+* bias line load, a diode-connected device at about 0.6 V
+Rbias ibias vss 60k
+
+* clock level, over a few picoseconds of the clock edge
+Bclock clock_high vss V = smooth_step(v(sample_clk,vss) - v(vdd,vss)/2, 0.05)
+
+* time since the sampling edge, one volt per nanosecond
+Cage age vss 1p
+Bage vss age I = 1m*v(clock_high,vss) - 10m*(1 - v(clock_high,vss))*v(age,vss)
+Rage_leak age vss 1e9
+
+* hold capacitor, tracks while the clock is low
+Chold hold vss {c_node}
+Btrack vss hold I = c_node/t_track * (1 - v(clock_high,vss)) * (v(sample_out,vss) - v(hold,vss))
+Rhold_leak hold vss 1e9
+
+* share interval after the sampling edge
+Bsharing sharing vss V = v(clock_high,vss) * smooth_step(t_share_ns - v(age,vss), 0.005)
+
+* held node, keeps its charge from one cycle to the next
+Cheld held vss {c_node}
+Bheld vss held I = c_node * rate_held * v(sharing,vss) * (v(hold,vss) - v(held,vss))
+Rheld_leak held vss 1e9
+
+* what the window sees, the held node's old value moved by window_share
+Cseen seen vss {c_node}
+Bseen vss seen I = c_node/t_track * (1 - v(clock_high,vss)) * (v(held,vss) - v(seen,vss))
++ + c_node * rate_seen * v(sharing,vss) * (v(hold,vss) - v(seen,vss))
+Rseen_leak seen vss 1e9
+
+* pulsed transconductor
+Bicp vss icp I = gm * (v(vdd,vss)/2 - v(seen,vss)) * is_high(v(en,vss), v(vdd,vss))
++ * v(clock_high,vss) * smooth_step(v(age,vss) - t_share_ns, 0.005)
++ * smooth_step(t_share_ns + tau_ns - v(age,vss), 0.005)
+.ends
+"""
+
+
+# The held node keeps its charge, so the runs start it at the transconductor's zero.
+SAMPLER_START = "v(xsspd.held)={half:.6g} v(xsspd.seen)={half:.6g}"
+
+
 class ModelError(RuntimeError):
     pass
+
+
+def sampler_line(sampled, nodes):
+    """Instance line of the sampler with the fitted Gm, window and shares."""
+    return (f"Xsspd {nodes} sspd_share_bhv gm={sampled['gm']:.6g} tau_ns={sampled['tau'] * 1e9:.6g} "
+            f"hold_share={sampled['hold_share']:.6g} window_share={sampled['window_share']:.6g}")
 
 
 def cpu_seconds():
@@ -115,6 +172,8 @@ def linear_response(params, times, initial, step, step_time, dt=0.25e-9):
     p = loop_linear.check(params)
     gain = p["slope_v_per_s"] * p["gm_s"] * p["tau_s"] * p["f_ref_hz"]
     delay = p["delay_s"]
+    share, window = p["hold_share"], p["window_share"]
+    cycle = 1 / p["f_ref_hz"] / dt
     r, c1, c2, kv = p["r_ohm"], p["c1_f"], p["c2_f"], p["kv_rel_per_v"]
     count = int(math.ceil(times[-1] / dt)) + 2
     grid = np.arange(count) * dt
@@ -127,12 +186,18 @@ def linear_response(params, times, initial, step, step_time, dt=0.25e-9):
         current = gain * delayed_error
         return np.array([(current - (v - v1) / r) / c2, (v - v1) / r / c1, -kv * v])
 
+    def earlier(values, back, n):
+        return 0.0 if back < 0 else float(np.interp(back, np.arange(n + 1), values[:n + 1]))
+
     # RK4 with the delayed error held over each step
+    # The charge sharing of the hold acts on the delayed error as a recursion one reference cycle deep.
     lag = delay / dt
+    filtered = np.zeros(count)
     for n in range(count - 1):
         error[n] = state[2] - reference[n]
-        back = n - lag
-        delayed = 0.0 if back < 0 else np.interp(back, np.arange(n + 1), error[:n + 1])
+        filtered[n] = (window * earlier(error, n - lag, n) + (share - window) * earlier(error, n - lag - cycle, n)
+                       + (1 - share) * earlier(filtered, n - cycle, n))
+        delayed = filtered[n]
         k1 = derivative(state, delayed)
         k2 = derivative(state + dt / 2 * k1, delayed)
         k3 = derivative(state + dt / 2 * k2, delayed)
@@ -165,6 +230,7 @@ pre_osdi {osdi['pulse_ring']}
 pre_osdi {osdi['loop_filter']}
 .endc
 .include {blocks}
+{SAMPLER}
 .model ring pulse_ring_va f_top={f_target:.6g} band_step=0 kv_rel={gain['kv_rel']:.6g} v_center={v_lock:.6g}
 + f_nominal={f_target:.6g} edge_slope={sampled['slope']:.6g}
 .model filter loop_filter_va r={filtered['r']:.6g} c1={filtered['c1']:.6g} c2={filtered['c2']:.6g}
@@ -181,11 +247,11 @@ Vclock sample_clk 0 pwl({' '.join(points)})
 
 * ring, sampler and filter
 Nring vtune fire 0 0 0 0 0 0 0 tap0 tap3 tap6 tap9 sample_out vdd 0 ring
-Xsspd sample_out sample_clk en bias icp vdd 0 sspd_bhv gm={sampled['gm']:.6g} tau_ns={sampled['tau'] * 1e9:.6g}
+{sampler_line(sampled, "sample_out sample_clk en bias icp vdd 0")}
 Vsense icp vtune 0
 Nfilter vtune preset vpreset vdd 0 filter
 
-.ic v(vtune)={v_lock:.6g}
+.ic v(vtune)={v_lock:.6g} {SAMPLER_START.format(half=vdd / 2)}
 .options method=trap
 .save v(sample_out) v(sample_clk) v(vtune)
 .tran {LOOP_STEP:.3g} {stop:.6g} 0 {LOOP_STEP:.3g}

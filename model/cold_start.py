@@ -63,6 +63,7 @@ pre_osdi {osdi['pulse_ring']}
 pre_osdi {osdi['loop_filter']}
 .endc
 .include {blocks}
+{behavioural.SAMPLER}
 .model ring pulse_ring_va f_top={table['f_top']:.6g} band_step={table['band_step']:.6g}
 + band_curve={table['band_curve']:.6g} kv_rel={gain['kv_rel']:.6g} v_center={V_PRESET}
 + f_nominal=500e6 edge_slope={sampled['slope']:.6g}
@@ -98,12 +99,12 @@ Bpump_pulse pump_pulse 0 V = {vdd} * 0.5 * (1 + tanh((abs(i(vhelper_sense)) - 0.
 + / (0.05 * {pumped['current_up']:.6g})))
 
 * sampling loop and filter
-Xsspd sample_out sample_clk sspd_en bias_gm sspd_out vdd 0 sspd_bhv gm={sampled['gm']:.6g} tau_ns={sampled['tau'] * 1e9:.6g}
+{behavioural.sampler_line(sampled, "sample_out sample_clk sspd_en bias_gm sspd_out vdd 0")}
 Vsspd_sense sspd_out vtune 0
 Nfilter vtune preset vpreset vdd 0 filter
 Vpreset_level vpreset 0 {V_PRESET}
 
-.ic v(vtune)={V_PRESET}
+.ic v(vtune)={V_PRESET} {behavioural.SAMPLER_START.format(half=env['vdd'] / 2)}
 .options method=trap
 .save v(locked) v(no_band) v(preset) {' '.join(f'v(band{k})' for k in range(6))}
 .tran {STEP:.3g} {STOP:.6g} 0 {STEP:.3g}

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 REQUIRED = ("slope_v_per_s", "gm_s", "tau_s", "f_ref_hz", "r_ohm", "c1_f", "c2_f", "kv_rel_per_v")
-OPTIONAL = ("delay_s", "extra_pole_hz")
+OPTIONAL = ("delay_s", "extra_pole_hz", "hold_share", "window_share")
 
 
 class LoopError(ValueError):
@@ -30,9 +30,26 @@ def check(params):
             raise LoopError(f"{key} must be a number, got {value!r}")
         if not math.isfinite(value) or value <= 0:
             raise LoopError(f"{key} must be finite and positive, got {value!r}")
+        if key in ("hold_share", "window_share") and value > 1:
+            raise LoopError(f"{key} is a share of a step and cannot exceed one, got {value!r}")
         values[key] = float(value)
     values.setdefault("delay_s", 0.5 / values["f_ref_hz"])
+    values.setdefault("hold_share", 1.0)
+    values.setdefault("window_share", values["hold_share"])
     return values
+
+
+def hold_transfer(params, s):
+    """Charge sharing of the hold capacitor with the held node, as a function of s.
+
+    Each cycle the held node keeps 1 - a of its old voltage and takes a of the new sample (a = hold_share), while
+    the transconductor window sees the share b (window_share) of that step:
+    G(z) = (b + (a - b) / z) / (1 - (1 - a) / z), with z = exp(s T_ref). It is one at DC and for a = b = 1.
+    """
+    p = check(params)
+    delay = np.exp(-np.asarray(s) / p["f_ref_hz"])
+    share, window = p["hold_share"], p["window_share"]
+    return (window + (share - window) * delay) / (1 - (1 - share) * delay)
 
 
 def gain_constant(params):
@@ -51,10 +68,11 @@ def transfer(params, frequencies):
 
         sampler and transconductor   I = S * Gm * (tau / T_ref) * dt        (amperes per second of error)
         hold delay                   exp(-s * delay_s), delay_s = T_ref / 2 unless given
+        charge sharing               G(s) = (b + (a - b) e^(-sT)) / (1 - (1 - a) e^(-sT)), T = T_ref
         filter                       Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
         oscillator                   (Kv/f) / s                             (seconds of edge time per volt-second)
 
-        open loop                    L(s) = S Gm (tau/T_ref) exp(-s delay) Z(s) (Kv/f) / s
+        open loop                    L(s) = S Gm (tau/T_ref) exp(-s delay) G(s) Z(s) (Kv/f) / s
 
     Keys of the params dict (SI units throughout):
 
@@ -68,6 +86,8 @@ def transfer(params, frequencies):
         kv_rel_per_v     relative tuning gain Kv/f, 1/V (Kv in Hz/V over the output frequency)
         delay_s          optional, hold delay in s; T_ref / 2 when absent
         extra_pole_hz    optional, one more real pole in the forward path, Hz; none when absent
+        hold_share       optional, share a of a new sample that the held node takes each cycle; one when absent
+        window_share     optional, share b of that step that the transconductor window sees; a when absent
 
     transfer(params, frequencies) returns a dict of complex arrays on the frequency array:
 
@@ -94,7 +114,7 @@ def transfer(params, frequencies):
 
     # phase detector, hold delay, oscillator
     detector = p["slope_v_per_s"] * p["gm_s"] * p["tau_s"] * p["f_ref_hz"]
-    forward = detector * np.exp(-s * p["delay_s"])
+    forward = detector * np.exp(-s * p["delay_s"]) * hold_transfer(p, s)
     if "extra_pole_hz" in p:
         forward = forward / (1 + s / (2 * np.pi * p["extra_pole_hz"]))
     oscillator = p["kv_rel_per_v"] / s

@@ -184,3 +184,106 @@ def test_filter_values_of_a_resistor_fail():
     frequencies = np.logspace(3, 9, 121)
     with pytest.raises(FitError):
         fits.filter_values(frequencies, np.full(frequencies.size, 50e3 + 0j))
+
+
+def shared_sweep(slope=7.5e9, gm=5.2e-6, tau=0.52e-9, zero=-150e-12, x0=0.9, hold=0.73, window=0.62,
+                 droop=-0.013, pairs=19):
+    """Offsets sampled twice each, the held node sharing charge with the hold capacitor, in time order."""
+    offsets = zero + 10e-12 * (np.arange(2 * pairs) // 2 - pairs // 2)
+    sampled = x0 - slope * (offsets - zero)
+    before = np.empty(offsets.size)
+    before[0] = x0
+    for n in range(offsets.size - 1):
+        before[n + 1] = before[n] + hold * (sampled[n] - before[n]) + droop
+    charge = -gm * tau * ((1 - window) * before + window * sampled - x0)
+    return offsets, sampled, before, charge, np.full(offsets.size, tau)
+
+
+def test_hold_fit_of_a_known_sharing():
+    result = fits.hold_fit(*shared_sweep())
+    assert result["slope"] == pytest.approx(7.5e9, rel=1e-6)
+    assert result["gm"] == pytest.approx(5.2e-6, rel=1e-6)
+    assert result["hold_share"] == pytest.approx(0.73, rel=1e-6)
+    assert result["window_share"] == pytest.approx(0.62, rel=1e-6)
+    assert result["droop"] == pytest.approx(-0.013, rel=1e-6)
+    assert result["held_zero"] == pytest.approx(0.9, abs=1e-9)
+    assert result["zero_offset"] == pytest.approx(-150e-12, abs=1e-15)
+
+
+def test_hold_fit_tells_the_shares_apart_both_ways():
+    low = fits.hold_fit(*shared_sweep(hold=0.55, window=0.8))
+    high = fits.hold_fit(*shared_sweep(hold=0.8, window=0.55))
+    assert (low["hold_share"], low["window_share"]) == pytest.approx((0.55, 0.8), rel=1e-6)
+    assert (high["hold_share"], high["window_share"]) == pytest.approx((0.8, 0.55), rel=1e-6)
+
+
+def test_hold_fit_of_a_steady_ramp_fails():
+    # one offset per cycle: the step from held to sample stays constant, so the shares cannot be told apart
+    offsets = -150e-12 + 10e-12 * np.arange(-10, 11)
+    sampled = 0.9 - 7.5e9 * (offsets + 150e-12)
+    before = sampled + 0.1
+    charge = -5.2e-6 * 0.52e-9 * (0.4 * before + 0.6 * sampled - 0.9)
+    with pytest.raises(FitError):
+        fits.hold_fit(offsets, sampled, before, charge, np.full(offsets.size, 0.52e-9))
+
+
+def test_hold_fit_with_a_wrong_sign_or_garbled_input_fails():
+    offsets, sampled, before, charge, tau = shared_sweep()
+    with pytest.raises(FitError):
+        fits.hold_fit(offsets, sampled, before, -charge, tau)
+    with pytest.raises(FitError):
+        fits.hold_fit(offsets, sampled[::-1], before, charge, tau)
+    garbled = sampled.copy()
+    garbled[5] = float("nan")
+    with pytest.raises(FitError):
+        fits.hold_fit(offsets, garbled, before, charge, tau)
+    with pytest.raises(FitError):
+        fits.hold_fit(offsets[:-1], sampled, before, charge, tau)
+
+
+def test_planned_offsets_follow_uneven_references():
+    references = 10.5e-9 + np.arange(8) * 20e-9 - 20e-12 * (np.arange(8) // 2)
+    samples = references + 15e-12
+    edges = 1e-9 + np.arange(90) * 2e-9 + 40e-12
+    offsets = fits.planned_offsets(samples, edges, references, 1e-9, 2e-9)
+    assert np.diff(offsets) == pytest.approx([0, 20e-12, 0, 20e-12, 0, 20e-12, 0], abs=1e-15)
+    with pytest.raises(FitError):
+        fits.planned_offsets(samples[:-1], edges, references, 1e-9, 2e-9)
+
+
+def settling_edges(period=2e-9, excess=(0.004, 0.0015, 0.0002, 0.0), count=12, start=5e-9):
+    """Edges of a ring whose first periods run long by the given shares, then steady."""
+    periods = [period * (1 + (excess[k] if k < len(excess) else 0.0)) for k in range(count)]
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_settled_frequency_reads_the_last_means():
+    read = fits.settled_frequency(settling_edges(), 3, 50e-6, 3)
+    assert read["frequency"] == pytest.approx(500e6, rel=1e-9)
+    assert read["drift"] == pytest.approx(0, abs=1e-9)
+    assert (read["first"], read["last"]) == (7, 12)
+
+
+def test_settled_frequency_sees_a_drift_either_way():
+    slow = settling_edges(excess=[0.001 - 1e-4 * k for k in range(12)])
+    fast = settling_edges(excess=[-0.001 + 1e-4 * k for k in range(12)])
+    with pytest.raises(FitError, match="drift"):
+        fits.settled_frequency(slow, 3, 50e-6, 3)
+    with pytest.raises(FitError, match="drift"):
+        fits.settled_frequency(fast, 3, 50e-6, 3)
+    # a drift of 1e-4 a cycle between means three cycles apart is 300 ppm, read with its sign
+    assert fits.settled_frequency(slow, 3, 1e-3, 3)["drift"] == pytest.approx(3e-4, rel=0.01)
+    assert fits.settled_frequency(fast, 3, 1e-3, 3)["drift"] == pytest.approx(-3e-4, rel=0.01)
+
+
+def test_settled_frequency_needs_cycles_and_clean_edges():
+    with pytest.raises(FitError):
+        fits.settled_frequency(settling_edges(count=8), 3, 50e-6, 3)
+    with pytest.raises(FitError):
+        fits.settled_frequency(settling_edges()[::-1], 3, 50e-6, 3)
+    garbled = settling_edges()
+    garbled[4] = float("nan")
+    with pytest.raises(FitError):
+        fits.settled_frequency(garbled, 3, 50e-6, 3)
+    with pytest.raises(FitError):
+        fits.settled_frequency(settling_edges(), 0, 50e-6, 3)

@@ -111,3 +111,39 @@ def test_missing_or_bad_params_fail():
         transfer(dict(loop_linear.nominal(), gain=1), FREQUENCIES)
     with pytest.raises(LoopError):
         transfer(dict(loop_linear.nominal(), tau_s="0.5n"), FREQUENCIES)
+
+
+def test_hold_transfer_is_one_at_dc_and_without_sharing():
+    params = dict(loop_linear.nominal(), hold_share=0.6, window_share=0.66)
+    assert abs(loop_linear.hold_transfer(params, np.array([1e-3j]))[0]) == pytest.approx(1, abs=1e-6)
+    s = 2j * math.pi * np.array([1e5, 3e6, 2.5e7])
+    assert np.allclose(loop_linear.hold_transfer(dict(loop_linear.nominal(), hold_share=1.0), s), 1)
+
+
+def test_hold_transfer_at_half_the_reference():
+    # z = -1 at f_ref / 2: (2b - a) / (2 - a)
+    params = dict(loop_linear.nominal(), hold_share=0.6, window_share=0.7)
+    value = loop_linear.hold_transfer(params, np.array([1j * math.pi * 50e6]))[0]
+    assert value.real == pytest.approx(0.8 / 1.4, rel=1e-9)
+    assert abs(value.imag) < 1e-9
+
+
+def test_window_share_defaults_to_the_hold_share():
+    checked = loop_linear.check(dict(loop_linear.nominal(), hold_share=0.6))
+    assert checked["window_share"] == 0.6
+    assert loop_linear.check(loop_linear.nominal())["hold_share"] == 1.0
+
+
+def test_charge_sharing_costs_phase_margin():
+    plain = loop_figures(loop_linear.nominal())
+    shared = loop_figures(dict(loop_linear.nominal(), hold_share=0.6))
+    assert 3 < plain["phase_margin_deg"] - shared["phase_margin_deg"] < 12
+    assert shared["peaking_db"] > plain["peaking_db"]
+
+
+@pytest.mark.parametrize("share", [0.0, -0.2, 1.2, float("nan"), "0.6"])
+def test_shares_outside_zero_to_one_fail(share):
+    with pytest.raises(LoopError):
+        loop_linear.check(dict(loop_linear.nominal(), hold_share=share))
+    with pytest.raises(LoopError):
+        loop_linear.check(dict(loop_linear.nominal(), window_share=share))

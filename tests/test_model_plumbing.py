@@ -86,3 +86,27 @@ def test_linear_response_to_a_start_error_decays():
     ring = behavioural.linear_response(params, times, 10e-12, 0.0, 1.0)
     assert ring[0] == pytest.approx(10e-12)
     assert abs(ring[-1]) < 0.2e-12
+
+
+def test_linear_response_without_sharing_is_unchanged():
+    params = loop_linear.nominal()
+    times = np.arange(0, 2e-6, 20e-9)
+    plain = behavioural.linear_response(params, times, 0.0, 20e-12, 100e-9)
+    full = behavioural.linear_response(dict(params, hold_share=1.0), times, 0.0, 20e-12, 100e-9)
+    assert np.allclose(plain, full, atol=1e-18)
+
+
+def test_linear_response_with_sharing_still_settles_and_rings_more():
+    params = loop_linear.nominal()
+    times = np.arange(0, 4e-6, 20e-9)
+    plain = behavioural.linear_response(params, times, 0.0, 20e-12, 100e-9)
+    shared = behavioural.linear_response(dict(params, hold_share=0.6), times, 0.0, 20e-12, 100e-9)
+    assert shared[-1] == pytest.approx(20e-12, abs=0.2e-12)
+    assert shared.max() > plain.max()
+
+
+def test_sampler_line_carries_the_fit():
+    line = behavioural.sampler_line({"gm": 5e-6, "tau": 0.52e-9, "hold_share": 0.7, "window_share": 0.6}, "a b")
+    assert line == "Xsspd a b sspd_share_bhv gm=5e-06 tau_ns=0.52 hold_share=0.7 window_share=0.6"
+    with pytest.raises(KeyError):
+        behavioural.sampler_line({"gm": 5e-6, "tau": 0.52e-9}, "a b")

@@ -8,27 +8,77 @@ Run it while you work with
 signoff sim signoff/padpulsering.toml blocks --corner tt
 ```
 
-The bench reads the corner's models from `$SIGNOFF_HEADER` and the blocks from `$SIGNOFF_NETLIST`, and writes its runs under `$SIGNOFF_DIR`. It uses two ngspice processes at a time and prints its CPU seconds as `cpu_s`. Without the cold start it took 294 to 426 CPU seconds a corner, and the cold start with its Verilator build adds about 130 more. A band that misses its target costs one more ring run of about 50 seconds.
+The bench reads the corner's models from `$SIGNOFF_HEADER` and the blocks from `$SIGNOFF_NETLIST`, and writes its runs under `$SIGNOFF_DIR`. It uses two ngspice processes at a time and prints its CPU seconds as `cpu_s`. A band that misses its target costs one more gain run.
+
+| Corner | cpu_s before the settled readings | cpu_s with them |
+|---|---|---|
+| tt | 133 | 213 |
+| ss_hot | 136 | 227 |
+| ff_cold | 150 | 237 |
+
+Both columns are `signoff sim` runs of the blocks bench at each corner on the same machine, before from the project at e713373 and after from the present bench. The noise budget takes 43 to 55 of these seconds in both. The rest of the rise comes from the gain runs at a 10 ps step with ten cycles a level, and from the sampler run at three frequencies instead of one.
 
 ## What is fitted
 
 | Quantity | Block run | How it is fitted |
 |---|---|---|
 | Band frequencies | Ring with its buffers, four bands (0, 21, 42, 63) stepped inside one run at vtune 0.9 V | Frequency of LO0 in each step. The model's band table is 1/f = (1 + a·code + b·code²)/f_top through these points |
-| Band, lock vtune and Kv/f near 400, 500 and 650 MHz | Ring with its buffers, one band stepped through four vtune values 0.1 V apart, then the next band at 0.9 V | A quadratic through the three points nearest the target gives the lock vtune and its slope. When the target lies outside 0.5 to 1.3 V, the bench moves by the codes that the measured band step suggests, three tries at most |
-| Sampled edge slope S, on-time τ, Gm | Tap 0 (edges and width of the ring's tap at 500 MHz) through the tap buffers into the sampler, with the reference through its buffer, 19 reference cycles, the sampling edge 10 ps later against the ring each cycle | S is the slope of the held voltage against the tap offset near the zero of the charge, τ the width of the transconductor window, Gm the charge per volt of held voltage over τ |
-| Large-signal Gm | The same run | Charge per cycle over τ and over the held voltage's distance from its zero, as a share of the small-signal Gm |
+| Band, lock vtune and Kv/f near 400, 500 and 650 MHz | Ring with its buffers at a 10 ps time step, one band stepped through four vtune values 0.1 V apart, then the next band at 0.9 V | Each level is read from settled cycles (next section). A quadratic through the three points nearest the target gives the lock vtune and its slope. When the target lies outside 0.5 to 1.3 V, or more than half a step beyond the levels read, the bench moves by the codes that the measured band step suggests, three tries at most |
+| Sampled edge slope S, on-time τ, Gm, hold shares a and b at 400, 500 and 650 MHz | At each frequency, tap 0 (edges and width of the ring's tap there) through the tap buffers into the sampler, with the reference through its buffer, 40 reference cycles, the sampling edge 10 ps later against the ring every other cycle | Per cycle the bench reads the hold capacitor and the held node as the share switch closes, the window and the charge. S is the slope of the hold capacitor's sample against the tap offset within 30 ps of the zero. The charge is fitted as -Gm·τ·((1 - b)·held + b·sample - zero), so Gm is the charge per volt once the held node has settled on a sample and b the share of a new sample that the window sees. The held node's step to the next cycle gives a |
+| Large-signal Gm | The 500 MHz run | Charge per cycle over τ and over the held voltage's distance from its zero, as a share of the settled Gm |
 | 2/gm against R_deg | The same run, with copies of the degeneration resistors at 1 µA | gm of the input device during the window, R_deg from the copies |
 | Pump current and dead zone | Bias, PFD and pump, divider edge offset from -9 to 9 ns in 1 ns steps, one per reference cycle | A straight line through the charges above 10% of the largest on each side. Its intercept is t_dz |
 | R, C1, C2 | AC impedance of the loop filter at vtune, preset open | Gauss-Newton fit of the R-C1 branch with C2 across, 1 kHz to 100 MHz |
+
+## Settled gain readings
+
+The first cycles after a vtune step or a fire from the idle hold run slow, by up to 0.4% on the first whole cycle and about 150 ppm on the second (ring runs at ss_hot, band 22, schematic). The gain runs therefore leave three whole cycles after each step and then read two means of three cycles each. The two means must agree within 50 ppm, which a local gain from levels 0.1 V apart needs, or the bench fails. The next band is read for its step per code alone, from two single cycles after two left, within 0.1%. The bench prints the cycles that it read at each level and the drift left, and the row `kv_drift_*_ppm` holds the largest drift of the four levels.
+
+The time step matters as much as the cycles. At 40 ps, the step that the gain runs took before, single periods scatter by about 2 ps and their mean runs 0.6 to 1% long, by a different amount at each level. At 10 ps the scatter is 0.03 ps and the bias a few hundred ppm, nearly the same at every level. These figures come from one ring run at ss_hot, band 22, four levels of twelve cycles each at 10, 15, 20 and 40 ps steps (schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Largest drift left, 400 / 500 / 650 MHz (ppm) | -10.6 / -23.7 / -17.1 | -6.3 / -11.5 / -11.1 | 28.2 / -39.7 / -26.2 |
+| Kv/f at the lock point, before (per volt) | 0.4415 / 0.3865 / 0.3608 | 0.4371 / 0.3439 / 0.2548 | 0.4046 / 0.4374 / 0.4861 |
+| Kv/f at the lock point, settled (per volt) | 0.4349 / 0.3661 / 0.3444 | 0.4328 / 0.3194 / 0.2689 | 0.3951 / 0.4406 / 0.4576 |
+
+All are `signoff sim` runs of the blocks bench (schematic, model fit), before from the project at e713373 with 40 ps steps and reads from the second cycle on, settled from the present bench.
 
 ## Linear loop
 
 `model/loop_linear.py` holds the linear loop. The open-loop gain is
 
-L(s) = S · Gm · (τ/T_ref) · e^(-s·T_ref/2) · Z(s) · (Kv/f)/s
+L(s) = S · Gm · (τ/T_ref) · e^(-s·T_ref/2) · G(s) · Z(s) · (Kv/f)/s
 
-where Z(s) is the filter impedance with its zero and third pole. The delay of T_ref/2 stands for the sample and hold. The function `transfer(params, frequencies)` returns the open loop, the reference-to-output transfer H, the oscillator-to-output transfer 1 - H, and the transfers of filter-node current noise and resistor noise. Its docstring lists the keys of the params dict. `loop_figures(params)` gives the crossover, phase margin, -3 dB bandwidth of H and its peaking.
+where Z(s) is the filter impedance with its zero and third pole. The delay of T_ref/2 stands for the sample and hold. G(s) is the charge sharing of the 30 fF hold capacitor with the held node, which keeps 1 - a of its old voltage each cycle while the window sees the share b of the new step
+
+G(s) = (b + (a - b)·z⁻¹) / (1 - (1 - a)·z⁻¹), z = e^(s·T_ref)
+
+It is one at DC, and one at every frequency when a = b = 1. The params keys are `hold_share` (a) and `window_share` (b); without them the loop has no sharing. The bench fits a, b and S at each of 400, 500 and 650 MHz, and the loop at each frequency takes its own.
+
+| Fit, 400 / 500 / 650 MHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| S (V/ns) | 7.395 / 7.267 / 7.586 | 5.752 / 5.576 / 5.231 | 10.632 / 9.859 / 10.147 |
+| a, share that the held node keeps of a new sample | 0.727 / 0.730 / 0.733 | 0.757 / 0.761 / 0.754 | 0.722 / 0.701 / 0.709 |
+| b, share that the window sees | 0.580 / 0.636 / 0.588 | 0.705 / 0.821 / 0.793 | 0.463 / 0.416 / 0.449 |
+
+These are the sampler runs of the blocks bench at each corner (`signoff sim`, schematic). S from the single 500 MHz run was 7.624, 5.507 and 10.311 V/ns at tt, ss_hot and ff_cold before. The fits of b scatter by about 0.05 from run to run at one corner, since the sweep holds about a dozen cycles within 30 ps of the zero. The function `transfer(params, frequencies)` returns the open loop, the reference-to-output transfer H, the oscillator-to-output transfer 1 - H, and the transfers of filter-node current noise and resistor noise. Its docstring lists the keys of the params dict. `loop_figures(params)` gives the crossover, phase margin, -3 dB bandwidth of H and its peaking.
+
+| Loop figure, 400 / 500 / 650 MHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Bandwidth before (MHz) | 2.631 / 2.267 / 2.105 | 2.720 / 2.067 / 1.502 | 2.387 / 2.591 / 2.909 |
+| Bandwidth now (MHz) | 2.625 / 2.093 / 2.091 | 2.710 / 1.910 / 1.351 | 2.556 / 2.491 / 2.843 |
+| Peaking before (dB) | 1.455 / 1.582 / 1.654 | 1.206 / 1.401 / 1.703 | 1.889 / 1.799 / 1.685 |
+| Peaking now (dB) | 1.747 / 1.902 / 1.936 | 1.363 / 1.555 / 1.927 | 2.316 / 2.408 / 2.242 |
+| Phase margin now (degrees) | 55.9 / 57.3 / 56.8 | 57.9 / 61.1 / 60.3 | 52.3 / 51.5 / 51.6 |
+| Jitter before and now (ps) | 5.135, 5.862 | 4.331, 4.622 | 4.164, 5.050 |
+| Cold start before and now (µs) | 12.251, 12.251 | 12.151, 12.151 | 12.251, 12.251 |
+
+Model figures from `signoff sim` runs of the blocks bench, before at e713373 and now with the sharing, the sampler at
+each frequency and the settled gain readings. The sharing costs 2 to 9 degrees of phase margin and adds 0.15 to 0.6 dB
+of peaking; every bandwidth and peaking row is still met. The dead zone is unchanged (t_dz_ns 3.549, 4.079 and 3.084).
+The behavioural loop follows the linear loop within 4.55 to 4.83% of the step at the three corners (5.16 to 5.80%
+before).
 
 ## Behavioural model
 
@@ -42,7 +92,9 @@ where Z(s) is the filter impedance with its zero and third pole. The delay of T_
 
 The cold start runs the same behavioural blocks with the whole bank (the band table above), the divider, PFD, dead-zone pump and gap detector, and the controller from `rtl/` compiled by `ngspice vlnggen` into a d_cosim model. A wrapper packs the controller's ports into one input vector and one output vector and leaves the bus read data open, because d_cosim takes at most 32 bits a vector. The bench resets the controller, writes enable into ctrl, and stops the run when locked or no_band rises.
 
-The bench checks the oscillator twice, at 40 ps and 10 ps time steps, with a vtune step inside the run. It then runs the behavioural loop at 500 MHz (oscillator, filter and the behavioural sampler with the fitted S, Gm and τ) for 2 µs with a 20 ps reference step, and compares the sampled error at each reference edge with the linear loop's answer from the same start. The behavioural sampler locks at a small static offset of its own, which the comparison fits and prints.
+The bench checks the oscillator twice, at 40 ps and 10 ps time steps, with a vtune step inside the run. It then runs the behavioural loop at 500 MHz (oscillator, filter and the behavioural sampler with the fitted S, Gm, τ, a and b) for 2 µs with a 20 ps reference step, and compares the sampled error at each reference edge with the linear loop's answer from the same start. The behavioural sampler locks at a small static offset of its own, which the comparison fits and prints.
+
+The behavioural sampler with the charge sharing is `sspd_share_bhv`, held in `model/behavioural.py` and used by the loop check and the cold start. Over the first 0.2 ns after the sampling edge its held node moves a of the way to the sample on the hold capacitor, and the node that the transconductor reads moves b of the way from the held node's old voltage. The window opens after that. The runs start the held node at mid-rail, the transconductor's zero.
 
 ## Settling run of the loop bench
 
@@ -75,14 +127,13 @@ peaking_500 at the typical corner alone, so that the fault's rerun costs one blo
 | Figure at tt | Product | With the fault |
 |---|---|---|
 | Fitted R | 22.09 kΩ | 3.08 kΩ |
-| Phase margin at 500 MHz | 61.9° | 12.9° |
-| Bandwidth at 500 MHz | 2.45 MHz | 1.18 MHz |
-| Peaking at 400, 500 and 650 MHz | 1.46, 1.51, 2.02 dB | 12.95, 13.19, 15.01 dB |
+| Phase margin at 500 MHz | 57.3° | 9.1° |
+| Bandwidth at 500 MHz | 2.09 MHz | 1.06 MHz |
+| Peaking at 500 MHz | 1.90 dB | 16.05 dB |
 
-Both columns are model figures from the blocks bench at tt, the product's from the project as it stands (519 CPU
-seconds) and the fault's from the patch applied to a copy of it (788 CPU seconds). The behavioural loop follows the
-ringing of the linear loop within 1.7 ps (8.4% of the step), and with the fault the cold start does not lock within
-25 µs.
+Both columns are model figures from the loop fit bench at tt (`signoff sim`, schematic), the product's from the present
+project (49 CPU seconds) and the fault's from the patch applied to a copy of it with `git apply` (48 CPU seconds).
+model_peaking_typical fails with the fault, as it must.
 
 ## Rows printed
 
@@ -92,7 +143,10 @@ ringing of the linear loop within 1.7 ps (8.4% of the step), and with the fault 
 | peaking_400_db, peaking_500_db, peaking_650_db | Peaking of H |
 | crossover_*_mhz, phase_margin_*_deg | Crossover and phase margin of L |
 | band_*, vtune_*_v, kv_rel_* | Band code, lock vtune and Kv/f at each frequency |
-| slope_v_per_ns, tau_ns, gm_us, gm_r_deg | S, τ, Gm and Gm · R_deg of the sampler |
+| kv_drift_*_ppm | Largest drift left between the two settled means over the four levels of the gain run |
+| slope_*_v_per_ns, hold_share_*, window_share_* | S, a and b of the sampler at each frequency |
+| slope_v_per_ns, tau_ns, gm_us, gm_r_deg | S, τ, settled Gm and Gm · R_deg of the sampler at 500 MHz |
+| held_moves_mv | Largest move of the held node inside the window within 30 ps of the zero, 500 MHz |
 | gm_swing_low_pct, gm_swing_high_pct | Least and largest large-signal Gm over the held swing of the sweep, in percent of the small-signal Gm |
 | gm_near_low_pct, gm_near_high_pct | The same within 0.2 V of the zero |
 | held_swing_low_v, held_swing_high_v | Held swing that the sweep reached, from its zero |
