@@ -56,13 +56,17 @@ class Run:
         return int(counts.max())
 
 
-def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None, lo2_rises=None):
+def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None, lo2_rises=None, stop_phase=2,
+           steps=STEPS_PER_CYCLE):
     """Run the ring with its buffers until LO2 has risen a given number of times.
 
     period is the expected ring period, which sets the time step and the longest run; cycles is the number of LO0
-    cycles after the first rising edge. The run stops at LO2's rising edge number lo2_rises (default cycles + 1).
+    cycles after the first rising edge. The run stops at LO2's rising edge number lo2_rises (default cycles + 1), or
+    with stop_phase at that rise of another LO phase. steps sets the time steps a cycle.
     """
-    step = period / STEPS_PER_CYCLE
+    if stop_phase not in range(4):
+        raise measure.MeasureError(f"LO phase {stop_phase} does not exist")
+    step = period / steps
     lo2_rises = lo2_rises or cycles + 1
 
     # a slow guess must not cut the run short, so the stop time allows twice the period
@@ -77,7 +81,7 @@ def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None,
         spice.code_sources("b", "band", band),
         spice.code_sources("t", "trim", trim),
         ".options method=trap autostop",
-        f".meas tran lo2_last when v(lo2)={env['vdd'] / 2:.4g} rise={lo2_rises}",
+        f".meas tran lo{stop_phase}_last when v(lo{stop_phase})={env['vdd'] / 2:.4g} rise={lo2_rises}",
         f".tran {step:.4g} {stop:.4g}",
         ".save " + " ".join(nodes),
         ".control", "run", "set wr_singlescale", "set wr_vecnames",

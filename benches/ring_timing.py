@@ -102,3 +102,36 @@ def single_pulse_period(tap_rises, start, end):
     trains = [measure._increasing(edges, f"rises of tap {k}", 0) for k, edges in enumerate(tap_rises)]
     inside = np.sort(np.concatenate([edges[(edges >= start) & (edges < end)] for edges in trains]))
     return count / measure.mean_frequency(inside)
+
+
+def settled_period(tap_rises, start, stop, revolutions=1):
+    """Ring period read over some revolutions and its drift into the same number of revolutions after them.
+
+    From the first tap rise at or after start, each tap gives its mean period over the next revolutions and over the
+    same number after those, and the figure is the mean over the taps, so that one edge's timing error counts a
+    twelfth. Every tap must rise 2 * revolutions + 1 times before stop. Returns the period read, the next one, the
+    drift (next / read - 1) and the time of the first rise.
+    """
+    count = len(tap_rises) if hasattr(tap_rises, "__len__") and not isinstance(tap_rises, (str, bytes)) else 0
+    if count < 3:
+        raise measure.MeasureError(f"a ring needs several taps, got {count}")
+    trains = [measure._increasing(edges, f"rises of tap {k}", 0) for k, edges in enumerate(tap_rises)]
+    start, stop = measure._number(start, "start"), measure._number(stop, "stop")
+    revolutions = measure._whole_count(revolutions, "revolutions")
+    if stop <= start:
+        raise measure.MeasureError(f"window ends at {stop} before it starts at {start}")
+    later = [edges[edges >= start] for edges in trains]
+    if any(not edges.size for edges in later):
+        raise measure.MeasureError(f"a tap does not rise after {start:.4g} s")
+    first = min(float(edges[0]) for edges in later)
+
+    # each tap's rises from the first one on
+    read, following = [], []
+    for tap, edges in enumerate(later):
+        if edges.size < 2 * revolutions + 1 or edges[2 * revolutions] > stop:
+            raise measure.MeasureError(f"tap {tap} rises fewer than {2 * revolutions + 1} times between "
+                                       f"{first:.4g} and {stop:.4g} s")
+        read.append((edges[revolutions] - edges[0]) / revolutions)
+        following.append((edges[2 * revolutions] - edges[revolutions]) / revolutions)
+    period, after = float(np.mean(read)), float(np.mean(following))
+    return {"period": period, "next": after, "drift": after / period - 1, "first": first}

@@ -158,11 +158,36 @@ def run_starts(env, name, starts, hold=True):
         rises = sum(int(np.count_nonzero((tap >= start["count_from"]) & (tap < start["end"]))) for tap in edges)
         pulses = max(counts) if rises else 0
         period = 1e12 * ring_timing.single_pulse_period(edges, start["count_from"], start["end"]) if pulses == 1 else 0.0
+        settling = ""
+        revolutions = last_revolutions(edges, fired, start["end"]) if pulses == 1 else None
+        if revolutions:
+            last, before, count = revolutions
+            settling = (f", period {period:.1f} ps over the last {(start['end'] - start['count_from']) / before:.1f} of "
+                        f"{count} revolutions after fire, last revolution {1e6 * (last / before - 1):+.0f} ppm from "
+                        f"the one before")
+        elif pulses == 1:
+            settling = f", period {period:.1f} ps within the first two revolutions after fire"
         print(f"{name}, {start['name']} (band {start['band']}): fire at {fired * 1e9:.2f} ns, the taps rose "
-              f"{rises} times in the last {(start['end'] - start['count_from']) * 1e9:.0f} ns, {pulses} pulses",
-              flush=True)
+              f"{rises} times in the last {(start['end'] - start['count_from']) * 1e9:.0f} ns, {pulses} pulses"
+              + settling, flush=True)
         results.append((pulses, period))
     return results
+
+
+def last_revolutions(tap_rises, fired, end):
+    """Mean period of the last whole revolution before end and of the one before, over the taps that rose three
+    times or more after fired, and the most whole revolutions a tap made. None where no tap rose three times."""
+    last, before, counts = [], [], []
+    for edges in tap_rises:
+        edges = measure._increasing(edges, "tap rises", 0)
+        edges = edges[(edges >= fired) & (edges < end)]
+        counts.append(edges.size - 1)
+        if edges.size >= 3:
+            last.append(edges[-1] - edges[-2])
+            before.append(edges[-2] - edges[-3])
+    if not last:
+        return None
+    return float(np.mean(last)), float(np.mean(before)), max(counts)
 
 
 def main():

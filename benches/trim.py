@@ -14,8 +14,10 @@ import trim_rules
 TARGETS = (400e6, 650e6)
 WORKERS = 2
 
-# LO0 rises before the gap_short window, and LO0 cycles in it
-SETTLE_RISES = 3
+# LO0 rises before the gap_short window, and LO0 cycles in it. The gaps are read in the two LO0 cycles before the
+# last rise. In ring runs at 650 MHz at ss_hot (schematic) the gaps of the second cycle after fire still sat up to
+# 0.45 ps below those of later cycles, and those of the third and fourth within 0.3 ps of cycles 5 to 10.
+SETTLE_RISES = 4
 OBSERVE_CYCLES = 1
 
 # largest frequency error of the final code's run; a run further off is repeated on the corrected vtune
@@ -37,9 +39,10 @@ def logger(prefix):
 def window(env, folder, band, code, vtune, period, temp=None):
     """One trim window: a short run at one code, gap_short seen or not, and the gaps of its last cycles.
 
-    The gap_short window opens half a period after LO0's third rise, when every arbiter has decided on a cycle
-    after the first, and closes at the run's end, LO2's rise a whole cycle later. The gaps are those of the
-    cycles that these decisions judged.
+    The gap_short window opens half a period after LO0's fourth rise, when every arbiter has decided on a cycle
+    after the second, and closes at the run's end, LO2's rise a whole cycle later. The gaps are those of the
+    cycles that these decisions judged, the third and fourth, and the drift is the largest change of a gap from
+    the first of them to the second.
     """
     run = ring_runs.lo_run(env, folder, band, code, vtune, period, SETTLE_RISES + OBSERVE_CYCLES, gap=True,
                            temp=temp, lo2_rises=SETTLE_RISES + OBSERVE_CYCLES)
@@ -47,13 +50,27 @@ def window(env, folder, band, code, vtune, period, temp=None):
     if lo0.size < SETTLE_RISES + OBSERVE_CYCLES:
         raise measure.MeasureError(f"{folder.name}: LO0 rose {lo0.size} times, the window needs "
                                    f"{SETTLE_RISES + OBSERVE_CYCLES}")
-    period = run.period()
+    # the period of the cycles read, past the slow first cycles
+    period = run.period(skip=SETTLE_RISES - 2)
     time = run.wave["time"]
     start = lo0[SETTLE_RISES - 1] + period / 2
     short = measure.seen_high(time, run.wave["v(gap_short)"], env["vdd"] / 2, start, time[-1])
-    gaps = measure.lo_gaps(run.rises, run.falls, lo0[1] - period / 8,
+    gaps = measure.lo_gaps(run.rises, run.falls, lo0[SETTLE_RISES - 2] - period / 8,
                            lo0[SETTLE_RISES + OBSERVE_CYCLES - 1] - period / 8)
-    return {"short": short, "gaps": gaps, "period": period, "vtune": vtune, "pulses": run.pulses()}
+    return {"short": short, "gaps": gaps, "period": period, "vtune": vtune, "pulses": run.pulses(),
+            "drift": gap_drift(gaps)}
+
+
+def gap_drift(gaps):
+    """Largest change of any of the four gaps from one cycle to the next, signed as the later less the earlier."""
+    try:
+        gaps = np.asarray(gaps, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"the gap drift needs gaps as numbers, got {gaps!r}") from None
+    if gaps.ndim != 2 or gaps.shape[0] < 2 or gaps.shape[1] != 4 or not np.all(np.isfinite(gaps)):
+        raise measure.MeasureError(f"the gap drift needs finite gaps of at least two cycles, got shape {gaps.shape}")
+    changes = np.diff(gaps, axis=0).ravel()
+    return float(changes[np.argmax(np.abs(changes))])
 
 
 def gap_text(gaps):
@@ -81,7 +98,8 @@ def search(env, folder, band, tuning, target, log, temp=None):
         tuning.correct(vtune, result["period"])
         windows[code] = result
         log(f"trim {code} at {1e-6 / result['period']:.2f} MHz (vtune {vtune:.3f} V): gap_short "
-            f"{'seen' if result['short'] else 'not seen'}, {gap_text(result['gaps'])}")
+            f"{'seen' if result['short'] else 'not seen'}, {gap_text(result['gaps'])}, drift "
+            f"{result['drift'] * 1e12:+.2f} ps")
         return result["short"]
 
     code, steps = trim_rules.successive_trim(short_at)
@@ -130,6 +148,7 @@ def main():
         print(f"gap_short_final_{name} = {int(result['final']['short'])}")
         print(f"trim_step_{name}_ps = {result['step'] * 1e12:.3f}")
         print(f"pulses_{name} = {max(result['pulses'])}")
+        print(f"gap_drift_{name}_ps = {result['final']['drift'] * 1e12:.2f}")
         for k in range(4):
             print(f"gap{k}{(k + 1) % 4}_{name}_min_ps = {gaps[:, k].min():.2f}")
             print(f"gap{k}{(k + 1) % 4}_{name}_max_ps = {gaps[:, k].max():.2f}")

@@ -44,6 +44,20 @@ MARGIN = 1.08
 # With it, every vtune step is held this part of a predicted period longer, and the timing is read from there on.
 TIMING_LEAD = 0.65
 
+# Settled reading: after each vtune step the ring runs one predicted period before the window, and after fire two,
+# and the window's first revolution is read and checked against the next. In runs of this bench's deck at tt
+# (schematic) the first revolution after a step ran up to 1.7% slow and the second within 0.08% of the settled
+# period (band 32 at 1.3 V), and the second after fire up to 0.16% slow at tt and 0.06% at ss_hot.
+STEP_LEAD = 1.0
+FIRE_LEAD = 2.0
+READ_REVOLUTIONS = 1
+# Largest drift from the revolution read into the next one for range, overlap, reach, Kv/f and the gate timing
+SETTLED_DRIFT = 1e-3
+# A rerun reads means over this many revolutions. At ff_cold band 0 at 0.9 V runs about 32 time steps a period,
+# and successive single revolutions there differed by up to 0.2% from the steps alone (ring runs of this bench's
+# deck, schematic), where means over four agreed within 0.02%.
+RERUN_REVOLUTIONS = 4
+
 # The end bands' periods at 0.5 V ran at up to 1.14 times those at 0.9 V, which ring_runs' band guess gives (band 63
 # at ff_cold), so the probe stretches the guess by more than that; a short guess costs one rerun with twice the time.
 PROBE_STRETCH = {VTUNE_LOW: 1.25, VTUNE_MID: 1.1, VTUNE_HIGH: 1.05}
@@ -52,8 +66,9 @@ PROBE_STRETCH = {VTUNE_LOW: 1.25, VTUNE_MID: 1.1, VTUNE_HIGH: 1.05}
 FIRST_ROUND_STEP = 8
 # Interpolation between the first-round bands came within 1.5% of the measured period at every corner.
 GUESS_SPARE = 1.03
-# This bench's band runs bypass unchanged devices and read the gate timing (schedule_deck, run_settings).
-BAND_RUNS = {"bypass": True, "timing": True}
+# This bench's band runs bypass unchanged devices and read the period and gate timing from settled revolutions
+# (schedule_deck, run_settings).
+BAND_RUNS = {"bypass": True, "timing": True, "revolutions": READ_REVOLUTIONS}
 
 
 def pwl(points):
@@ -105,10 +120,13 @@ def interpolated_period(code, measured):
     return period
 
 
-def plan(settings, periods, tail=False, lead=0.0):
+def plan(settings, periods, tail=False, lead=0.0, revolutions=0):
     """Time plan of one run: settings are (code, trim, [vtune, ...]) with one predicted period per vtune.
 
-    With lead, each vtune step is held that part of the level's predicted period longer before its window.
+    With lead, each vtune step is held that part of the level's predicted period longer before its window. With
+    revolutions, each vtune step is held STEP_LEAD predicted periods before its window, and each window holds
+    2 * revolutions + 1 predicted periods, for the revolutions read, the same number after them and the spread of
+    the taps' first rises.
     """
     if len(settings) != len(periods) or any(len(s[2]) != len(p) for s, p in zip(settings, periods)):
         raise measure.MeasureError("each vtune level of each setting needs one predicted period")
@@ -116,14 +134,15 @@ def plan(settings, periods, tail=False, lead=0.0):
     for (code, trim, vtunes), predicted in zip(settings, periods):
         hold = time
         fire = hold + HOLD + FIRE_AFTER
-        time = fire + FIRST + predicted[0]
+        time = fire + FIRST + (FIRE_LEAD if revolutions else 1.0) * predicted[0]
         steps.append({"hold": hold, "release": hold + HOLD, "fire": fire, "code": code, "trim": trim,
                       "vtune": [(hold, vtunes[0])]})
         for index, (vtune, period) in enumerate(zip(vtunes, predicted)):
             if index:
                 steps[-1]["vtune"].append((time, vtune))
-                time += SETTLE + lead * period
-            windows.append(((code, trim, vtune), time, time + MARGIN * period + 0.1e-9))
+                time += SETTLE + (STEP_LEAD if revolutions else lead) * period
+            length = MARGIN * (2 * revolutions + 1 if revolutions else 1) * period + 0.1e-9
+            windows.append(((code, trim, vtune), time, time + length))
             time = windows[-1][2]
 
     # With tail, run on for half a period past the last window.
@@ -165,14 +184,16 @@ def schedule_deck(steps, stop, name, bypass=False, signals=SIGNALS):
     return spice.deck(f"Tuning, {name}", "\n".join(lines), {"vtune_v": 0.9, "t_release": "1n", "t_fire": "2n"})
 
 
-def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=False):
+def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=False, revolutions=0):
     """Run the settings in one deck; return the period, pulse count and gate timing of each window.
 
     The gate timing (ring_timing.gate_margins) is read only with timing, and is None otherwise or where it cannot be
-    read.
+    read. With revolutions, the period is the taps' mean over that many revolutions from the window's first tap rise
+    (ring_timing.settled_period), the gate timing is read from the same first rise on, and each window also returns
+    the drift into the same number of revolutions after those read.
     """
-    lead = TIMING_LEAD if timing else 0.0
-    steps, windows, stop = plan(settings, periods, tail, lead)
+    lead = TIMING_LEAD if timing and not revolutions else 0.0
+    steps, windows, stop = plan(settings, periods, tail, lead, revolutions)
     predicted = [period for group in periods for period in group]
     folder = env["dir"] / name
     spice.run(schedule_deck(steps, stop, name, bypass, SIGNALS + (RESETS if timing else [])), folder)
@@ -186,27 +207,42 @@ def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=
     found = {}
     for (key, start, end), guess in zip(windows, predicted):
         try:
-            period = measure.window_period(edges, start, end)
-            first = min(tap[tap >= start][0] for tap in edges if np.any(tap >= start))
-            pulses = measure.rises_between(edges, first, first + period - 1e-13) / len(TAPS)
+            if revolutions:
+                read = ring_timing.settled_period(edges, start, end, revolutions)
+                period, first, drift = read["period"], read["first"], read["drift"]
+            else:
+                period = measure.window_period(edges, start, end)
+                first = min(tap[tap >= start][0] for tap in edges if np.any(tap >= start))
+            # The mean period over the taps may end a little past the first tap's own next rise, so a settled
+            # reading counts the rises within all but half a stage of it.
+            span = period * (1 - 1 / (2 * len(TAPS))) if revolutions else period - 1e-13
+            pulses = measure.rises_between(edges, first, first + span) / len(TAPS)
         except measure.MeasureError:
             found[key] = None
             continue
         margins = None
         if timing:
+            # half a stage before the first rise, so that the gate it drives starts from this revolution
+            begin = first - period / 24 if revolutions else start - lead * guess
             try:
-                margins = ring_timing.gate_margins(edges, falls, reset_rises, reset_falls, start - lead * guess, end,
-                                                   period)
+                margins = ring_timing.gate_margins(edges, falls, reset_rises, reset_falls, begin, end, period)
             except measure.MeasureError as error:
                 print(f"{name}: band {key[0]} at vtune {key[2]} V gave no gate timing: {error}", flush=True)
-        found[key] = (period, pulses, margins)
+        found[key] = (period, pulses, margins) + ((drift,) if revolutions else ())
     return found
+
+
+def unsettled(value, revolutions):
+    """Whether a settled reading drifted more than SETTLED_DRIFT into the revolutions after it."""
+    return bool(revolutions) and value is not None and abs(value[3]) > SETTLED_DRIFT
 
 
 def run_groups(env, prefix, settings, periods, runs=None, workers=None, **options):
     """Split settings over a number of runs, some at a time, and rerun every missed window with twice the time.
 
-    Runs and workers default to WORKERS; options (bypass, tail, timing) go to run_settings.
+    Runs and workers default to WORKERS; options (bypass, tail, timing, revolutions) go to run_settings. With
+    revolutions, a window that drifted more than SETTLED_DRIFT is rerun too, and the rerun reads means over
+    RERUN_REVOLUTIONS revolutions, from twice the lead.
     """
     runs, workers = runs or WORKERS, workers or WORKERS
     groups = [list(range(run, len(settings), runs)) for run in range(runs)]
@@ -215,17 +251,33 @@ def run_groups(env, prefix, settings, periods, runs=None, workers=None, **option
         parts = pool.map(lambda pair: run_settings(env, f"{prefix}{pair[0]}", [settings[i] for i in pair[1]],
                                                    [periods[i] for i in pair[1]], **options), enumerate(groups))
         results = {key: value for part in parts for key, value in part.items()}
+    revolutions = options.get("revolutions", 0)
+
     def lacks(key):
         value = results.get(key)
-        return value is None or (options.get("timing") and value[2] is None)
+        return value is None or (options.get("timing") and value[2] is None) or unsettled(value, revolutions)
 
     missed = [index for index, (code, trim, vtunes) in enumerate(settings)
               if any(lacks((code, trim, v)) for v in vtunes)]
-    if missed:
+    if missed and not revolutions:
         print(f"bands {[settings[i][0] for i in missed]} missed a window, rerunning them with windows twice as long",
               flush=True)
         again = run_settings(env, f"{prefix}_rerun", [settings[i] for i in missed],
                              [[2 * p for p in periods[i]] for i in missed], **options)
+        results.update({key: value for key, value in again.items() if value is not None or key not in results})
+    elif missed:
+        print(f"bands {[settings[i][0] for i in missed]} missed a window or drifted more than "
+              f"{SETTLED_DRIFT * 100:g}%, rerunning them with periods twice as long and means over "
+              f"{RERUN_REVOLUTIONS} revolutions",
+              flush=True)
+        rerun = dict(options, revolutions=max(RERUN_REVOLUTIONS, revolutions))
+        parts = [missed[run::runs] for run in range(runs)]
+        parts = [part for part in parts if part]
+        with ThreadPoolExecutor(min(workers, len(parts))) as pool:
+            again = pool.map(lambda pair: run_settings(env, f"{prefix}_rerun{pair[0]}", [settings[i] for i in pair[1]],
+                                                       [[2 * p for p in periods[i]] for i in pair[1]], **rerun),
+                             enumerate(parts))
+            again = {key: value for part in again for key, value in part.items()}
         results.update({key: value for key, value in again.items() if value is not None or key not in results})
     return results
 
@@ -325,6 +377,21 @@ def main():
     wrong = sorted((key, value[1]) for key, value in results.items() if value and value[1] != 1)
     for (code, trim, vtune), pulses in wrong:
         print(f"band {code} at vtune {vtune} V ran {pulses:g} pulses", flush=True)
+
+    # every window read where two successive revolutions agree
+    drifts = {key: value[3] for key, value in results.items() if value}
+    if not drifts:
+        raise measure.MeasureError("no window gave a settled reading")
+    unsettled_keys = sorted(key for key, value in results.items() if unsettled(value, READ_REVOLUTIONS))
+    for code, trim, vtune in unsettled_keys:
+        print(f"band {code} at vtune {vtune} V drifted {drifts[(code, trim, vtune)] * 1e6:+.0f} ppm into the next "
+              f"revolutions, over {SETTLED_DRIFT * 1e6:.0f} ppm after its rerun", flush=True)
+    if unsettled_keys:
+        raise measure.MeasureError(f"{len(unsettled_keys)} windows did not settle within {SETTLED_DRIFT * 100:g}%, "
+                                   "so their figures would be read from a drifting ring")
+    worst_drift = max(drifts, key=lambda key: abs(drifts[key]))
+    print(f"largest drift {drifts[worst_drift] * 1e6:+.0f} ppm into the next revolutions at band {worst_drift[0]}, "
+          f"vtune {worst_drift[2]} V, over {len(drifts)} windows", flush=True)
     frequency = {(code, vtune): 1 / value[0] for (code, trim, vtune), value in results.items() if value}
     if not frequency:
         raise measure.MeasureError("no band oscillates")
@@ -337,8 +404,11 @@ def main():
     highs = [frequency.get((code, VTUNE_HIGH)) for code in span]
     for code in measured:
         figures = [frequency.get((code, vtune)) for vtune in (VTUNE_LOW, VTUNE_MID, VTUNE_HIGH)]
+        drift = [drifts.get((code, TRIM, vtune)) for vtune in (VTUNE_LOW, VTUNE_MID, VTUNE_HIGH)]
         print(f"band {code}: " + ", ".join(f"{value / 1e6:.1f}" if value else "none" for value in figures)
-              + " MHz at vtune 0.5, 0.9 and 1.3 V", flush=True)
+              + " MHz at vtune 0.5, 0.9 and 1.3 V, drift into the next revolution "
+              + ", ".join(f"{value * 1e6:+.0f}" if value is not None else "none" for value in drift) + " ppm",
+              flush=True)
     inverted = [code for code, low, high in zip(span, lows, highs) if low and high and high <= low]
     if any(value is None for value in lows + highs) or inverted:
         worst, least = -1, -100.0
@@ -402,6 +472,7 @@ def main():
     print(f"dead_band_ends = {len(dead)}")
     print(f"wrong_pulse_windows = {len(wrong)}")
     print(f"bands_measured = {len(measured)}")
+    print(f"drift_max_ppm = {drifts[worst_drift] * 1e6:.0f}")
     if reaches:
         print(f"reach_min_pct = {min(reaches.values()):.2f}")
     for code in (0, BANDS - 1):

@@ -98,3 +98,56 @@ def test_single_pulse_period():
         ring_timing.single_pulse_period(rises[:2], 0.5e-9, 3.0e-9)
     with pytest.raises(measure.MeasureError):
         ring_timing.single_pulse_period([edges[::-1] for edges in rises], 0.5e-9, 3.0e-9)
+
+
+def drifting(periods):
+    """Rises of twelve taps one twelfth of a revolution apart, over revolutions of the given periods."""
+    starts = np.concatenate([[0.0], np.cumsum(periods)])
+    lengths = np.append(periods, periods[-1])
+    return [starts + tap * lengths / 12 for tap in range(12)]
+
+
+def test_settled_period_of_a_steady_ring():
+    read = ring_timing.settled_period(drifting([PERIOD] * 4), 0.05e-9, 4 * PERIOD)
+    assert read["period"] == pytest.approx(PERIOD, rel=1e-12)
+    assert read["drift"] == pytest.approx(0.0, abs=1e-12)
+    # the first rise after the start, tap 1's
+    assert read["first"] == pytest.approx(STAGE)
+
+
+@pytest.mark.parametrize("periods, sign", [([1.0e-9, 1.1e-9, 1.1e-9, 1.1e-9], 1), ([1.1e-9, 1.0e-9, 1.0e-9, 1.0e-9], -1)])
+def test_settled_period_drift_has_the_sign_of_the_change(periods, sign):
+    read = ring_timing.settled_period(drifting(periods), 0.0, 4.3e-9)
+    # each tap's first period spans the change by its place in the ring, so the mean moves 11/24 of the way
+    assert read["period"] == pytest.approx(periods[0] + (periods[1] - periods[0]) * 11 / 24, rel=1e-9)
+    assert read["next"] == pytest.approx(periods[1], rel=1e-9)
+    assert np.sign(read["drift"]) == sign
+    assert read["drift"] == pytest.approx(periods[1] / (periods[0] + (periods[1] - periods[0]) * 11 / 24) - 1, rel=1e-9)
+
+
+def test_settled_period_over_two_revolutions_each():
+    periods = [1.0e-9, 1.0e-9, 1.2e-9, 1.2e-9, 1.2e-9]
+    read = ring_timing.settled_period(drifting(periods), 0.0, 6e-9, revolutions=2)
+    # from the first rise, revolutions 0 and 1 against 2 and 3
+    assert read["period"] == pytest.approx(1.0e-9 + 0.2e-9 * 11 / 24 / 2, rel=1e-9)
+    assert read["next"] == pytest.approx(1.2e-9, rel=1e-9)
+    assert read["drift"] > 0.1
+
+
+def test_settled_period_bad_input():
+    rises = drifting([PERIOD] * 3)
+    # a window that holds fewer than three rises of every tap
+    with pytest.raises(measure.MeasureError):
+        ring_timing.settled_period(rises, 0.0, 2.5 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.settled_period(rises, 0.0, 4 * PERIOD, revolutions=2)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.settled_period(rises, 0.0, 4 * PERIOD, revolutions=0)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.settled_period(rises[:2], 0.0, 4 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.settled_period([edges[::-1] for edges in rises], 0.0, 4 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.settled_period(rises, 2e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        ring_timing.settled_period(rises, 10e-9, 11e-9)

@@ -109,3 +109,28 @@ def test_schedule_deck_saves_the_signals_asked_for(monkeypatch):
     text = tuning.schedule_deck(steps, stop, "test", signals=tuning.SIGNALS + tuning.RESETS)
     saved = [line for line in text.splitlines() if line.startswith(".save")][0].split()[1:]
     assert saved == tuning.SIGNALS + [f"v(xring.xg{k}.rst)" for k in range(12)]
+
+
+def test_plan_settled_reads_after_two_revolutions_from_fire_and_one_from_each_step():
+    settings = [(5, 32, [0.5, 0.9, 1.3])]
+    periods = [[2.2e-9, 2.0e-9, 1.8e-9]]
+    steps, windows, _ = tuning.plan(settings, periods, revolutions=1)
+    assert windows[0][1] == pytest.approx(steps[0]["fire"] + tuning.FIRST + 2 * 2.2e-9)
+    steps_at = [time for time, _ in steps[0]["vtune"][1:]]
+    assert windows[1][1] - steps_at[0] == pytest.approx(tuning.SETTLE + 2.0e-9)
+    assert windows[2][1] - steps_at[1] == pytest.approx(tuning.SETTLE + 1.8e-9)
+    # each window holds the revolution read, the next one and the spread of the taps' first rises
+    for (_, start, end), period in zip(windows, periods[0]):
+        assert end - start == pytest.approx(3 * tuning.MARGIN * period + 0.1e-9)
+    # two revolutions each read twice as many
+    twice = tuning.plan(settings, periods, revolutions=2)[1]
+    assert twice[0][2] - twice[0][1] == pytest.approx(5 * tuning.MARGIN * 2.2e-9 + 0.1e-9)
+    # a lead for the gate timing is not added to a settled plan
+    assert tuning.plan(settings, periods, lead=0.65, revolutions=1)[1] == windows
+
+
+@pytest.mark.parametrize("drift, revolutions, expected", [
+    (1.2e-3, 1, True), (-1.2e-3, 1, True), (0.8e-3, 1, False), (-0.8e-3, 1, False), (5e-3, 0, False)])
+def test_unsettled_both_signs(drift, revolutions, expected):
+    assert tuning.unsettled((1e-9, 1.0, None, drift), revolutions) is expected
+    assert tuning.unsettled(None, revolutions) is False
