@@ -26,8 +26,11 @@ EDGE = 100e-12
 SETTLED = 0.5e-9
 
 ADDRESS_CTRL = 0
+ADDRESS_DIVIDE = 1
 ADDRESS_BAND = 2
 ADDRESS_TRIM = 3
+# The register block ignores a divide write outside this range.
+DIVIDE_LOW, DIVIDE_HIGH = 8, 13
 ENABLE = 0b001
 MANUAL = 0b100
 
@@ -60,14 +63,18 @@ def build(folder, band, trim, divide):
     return {"library": library, "inputs": inputs, "outputs": outputs}
 
 
-def writes(band, trim):
-    """Bus writes of the pre-roll: the manual band and trim, then enable with manual mode."""
-    return [(ADDRESS_BAND, band), (ADDRESS_TRIM, trim), (ADDRESS_CTRL, ENABLE | MANUAL)]
+def writes(band, trim, divide=None):
+    """Bus writes of the pre-roll: the divide register when given, the manual band and trim, then enable with
+    manual mode."""
+    if divide is not None and (isinstance(divide, bool) or int(divide) != divide or not DIVIDE_LOW <= divide <= DIVIDE_HIGH):
+        raise ControllerError(f"the divide register takes {DIVIDE_LOW} to {DIVIDE_HIGH}, not {divide!r}")
+    first = [] if divide is None else [(ADDRESS_DIVIDE, int(divide))]
+    return first + [(ADDRESS_BAND, band), (ADDRESS_TRIM, trim), (ADDRESS_CTRL, ENABLE | MANUAL)]
 
 
-def stimulus(path, band, trim, times):
+def stimulus(path, band, trim, times, divide=None):
     """The pre-roll and preset timing as a d_source file: reset, bus writes, fast clock, clock switch and the
-    preset times, each sent the output delay early."""
+    preset times, each sent the output delay early. With divide, the pre-roll writes the divide register first."""
     cycles = int((PREROLL_END - PREROLL_START) / PREROLL_PERIOD)
     state = {name: 0 for name in STIMULUS}
     events = {0: dict(state)}
@@ -83,13 +90,13 @@ def stimulus(path, band, trim, times):
 
     # reset release between edges, then one write a cycle around its rising edge
     change(PREROLL_START + (RESET_CYCLES - 0.5) * PREROLL_PERIOD, rst_n=1)
-    for offset, (address, data) in enumerate(writes(band, trim)):
+    for offset, (address, data) in enumerate(writes(band, trim, divide)):
         edge = PREROLL_START + (WRITE_CYCLE + offset) * PREROLL_PERIOD
         levels = {"bus_write": 1}
         levels.update({f"bus_address{k}": (address >> k) & 1 for k in range(3)})
         levels.update({f"bus_write_data{k}": (data >> k) & 1 for k in range(8)})
         change(edge - PREROLL_PERIOD / 2, **levels)
-    change(PREROLL_START + (WRITE_CYCLE + len(writes(band, trim)) - 0.5) * PREROLL_PERIOD, bus_write=0)
+    change(PREROLL_START + (WRITE_CYCLE + len(writes(band, trim, divide)) - 0.5) * PREROLL_PERIOD, bus_write=0)
 
     change(CLOCK_SWITCH, clock_switch=1)
     for marker, key in MARKERS.items():

@@ -1,12 +1,17 @@
-"""Loop bench: presets from short ring runs, the settling run on the ring model, then ten cycles on transistors."""
+"""Loop bench: presets from settled ring runs and whole-IP open runs, cycles on transistors, then the settling run."""
 
+import os
+import re
 import resource
+import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+import blocks
 import controller_run
 import measure
 import ring_runs
@@ -17,18 +22,62 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import behavioural  # noqa: E402
 
+
+
+def whole_number(name, default, low, high):
+    """A whole number from the environment within [low, high], or the default where the variable is unset."""
+    text = os.environ.get(name, "").strip()
+    if not text:
+        return default
+    if not re.fullmatch(r"[0-9]+", text) or not low <= int(text) <= high:
+        raise SystemExit(f"loop bench: {name}={text!r} must be a whole number from {low} to {high}")
+    return int(text)
+
+
 F_REF = 50e6
-N = 10
+SETTLE_CYCLES = 60
+# N from 8 to 13 is the divide register's range, 400 to 650 MHz. The transistor cycles need ten for the spur and the
+# LO gaps, and the settling run must hold one sample more than they do within its count limit.
+N = whole_number("LOOP_N", 10, 8, 13)
 F_TARGET = N * F_REF
+TRANSISTOR_CYCLES = whole_number("LOOP_TRANSISTOR_CYCLES", 10, 10, SETTLE_CYCLES - 1)
 TRIM = 20
 BANDS = 64
-PRESET_VTUNES = (0.7, 0.9, 1.1)
-LOCAL_STEP = 0.025
 START_ERROR = 25e-12
-T_REF = 2e-9
-TRANSISTOR_CYCLES = 10
-SETTLE_CYCLES = 60
 STEP = 2e-11
+
+# settled ring reads
+# Each preset level is read over whole reference cycles, from the first two successive cycles whose mean periods
+# agree within SETTLED_TOLERANCE. The first revolutions after fire run up to 0.4% slow at ss_hot.
+SETTLED_TOLERANCE = 50e-6
+T_REF = 1 / F_REF
+READ_CYCLES = 3
+FIRE_LEAD = 4e-9
+STEP_LEAD = 1e-9
+PRESET_SPAN = blocks.V_RANGE
+LOCAL_STEP = 0.05
+LOAD_STEP = 0.02
+SEARCH_ATTEMPTS = 3
+PRESET_RUNS = 1
+# At 20 ps steps the ring's reference-cycle means wandered by 70 to 140 ppm from cycle to cycle at ff_cold (band 52
+# at 0.763 V, tap means over 300 ns), at 10 ps by 1 ppm, so the ring runs take 10 ps steps.
+RING_STEP = 10e-12
+
+# whole-IP open runs
+# vtune follows the secant on the open runs' settled frequency until the ring lies within SETTLED_TOLERANCE of the
+# target. Where no other run lies at least half of KV_PROBE away, one more run KV_PROBE below gives the ring model's
+# gain.
+OPEN_ATTEMPTS = 5
+KV_PROBE = 0.005
+GAIN_SPAN = 0.05
+# The fire kicks vtune up by about 2.4 mV, which decays through the preset switch and the filter in about 12 ns, so
+# at tt the open run's reference-cycle means still moved 190 to 310 ppm from 20-40 to 40-60 ns and 46 to 96 ppm from
+# there to 60-80 ns. The run lasts five reference cycles, so that the last two can agree.
+OPEN_TIME = 5 * T_REF + 1e-9 + 2 / F_TARGET
+
+# settling run, checked every CHECK_CYCLES reference cycles once it holds the transistor run's samples
+CHECK_CYCLES = 2
+LOCK_CYCLES = 10
 # Any first error from START_BELOW under START_ERROR to START_ABOVE over it is a phase error that the ten cycles
 # correct from, at least 20 ps from the settled errors of -6 to -14 ps. A start nearer the settled error shrinks the
 # step that the model agreement divides by (a 5.8 ps start doubled it at ss_hot), and a window of 10 ps each side
@@ -37,9 +86,12 @@ START_BELOW = 10e-12
 START_ABOVE = 20e-12
 # The sampler loads sample_out, so its crossing moves about 0.6 as far as the fire time does.
 FIRST_GAIN = 0.6
-OPEN_TIME = 62e-9
 START_ATTEMPTS = 3
 MODEL_START_ATTEMPTS = 5
+# The loop closes a reference cycle later than the controller's clock switch needs, because the fire kicks vtune up
+# by about 2.4 mV and the preset takes it out in about 12 ns: at 39 ns vtune still stood 0.31 mV (tt) and 0.16 mV
+# (ss_hot) above the preset, 70 to 100 ppm of frequency, and it moved the baseline of the right-sign check.
+CLOSE_TIME = 59e-9
 MODEL_START_TOLERANCE = 1.5e-12
 FIRST_COUNT = 8
 DIVIDER_DELAY = 0.24e-9
@@ -52,66 +104,150 @@ SETTLE_TAPS = ("tap0", "tap6")
 SETTLE_CONTROLS = ("fb", "fire", "preset", "fll_en", "dz_en", "sspd_en", "bias_en")
 NODES = ["v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(xpll.tap0)", "v(xpll.sample_out)", "v(xpll.sample_clk)", "v(ref_clk)", "v(div_clk)",
          "v(xpll.div_out)", "v(vtune)", "i(vdd)"]
+# The open runs read the settled frequency from every tap, which averages the time step's noise on single edges
+# (20 to 50 ppm between two reference-cycle means of tap 0 alone at 1.3 V in the ring runs at tt and ff_cold).
+OPEN_TAPS = [f"v(xpll.tap{k})" for k in range(1, 12)]
 
 
-def presets(env, target=F_TARGET, trim=TRIM):
-    """Band and vtune for the target from stepped ring runs of five bands near the corner's band guess."""
+def ring_levels(env, name, code, levels, trim=TRIM, load_step=None):
+    """One ring run of a band that restarts the ring under the idle hold at each vtune level and fires it again.
+
+    Each level is read from settled reference cycles of tap 0 (measure.settled_period), with the ring's pulse count.
+    A vtune step while the ring runs settled over tens of nanoseconds at tt (band 31 from 0.5 to 1.3 V, still 83 ppm
+    apart between its second and third reference cycles), where a fire settles within two revolutions, so every level
+    starts from a fire. With load_step, vtune then steps by that much while the ring runs, and the charge that the
+    step draws gives the ring's vtune load. Returns {level: reading or None}, the load in farads or None, and the
+    run's CPU seconds.
+    """
+    steps, windows, time = [], [], 0.0
+    for level in levels:
+        fire = time + tuning.HOLD + tuning.FIRE_AFTER
+        steps.append({"hold": time, "release": time + tuning.HOLD, "fire": fire, "code": code, "trim": trim,
+                      "vtune": [(time, level)]})
+        windows.append((level, fire + FIRE_LEAD))
+        time = fire + FIRE_LEAD + READ_CYCLES * T_REF + 3 / F_TARGET
+    step_time = None
+    if load_step is not None:
+        step_time = time - 2 / F_TARGET
+        steps[-1]["vtune"].append((step_time, levels[-1] + load_step))
+        time = step_time + 4 / F_TARGET
+    folder = env["dir"] / name
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = tuning.schedule_deck(steps, time, name, signals=tuning.TAPS + ["i(vtune)"])
+    if text.count("\n.tran 20p ") != 1:
+        raise measure.MeasureError("the tuning bench's ring deck no longer holds the one .tran 20p line to refine")
+    spice.run(text.replace("\n.tran 20p ", f"\n.tran {RING_STEP * 1e12:.0f}p "), folder)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    wave = measure.read_wrdata(folder / "taps.dat")
+    vdd = env["vdd"]
+    taps = [edges(wave, tap, vdd) for tap in tuning.TAPS]
+
+    # settled period and pulse count at each level
+    found = {}
+    for level, start in windows:
+        references = start + T_REF * np.arange(READ_CYCLES + 1)
+        try:
+            reading = measure.settled_period(taps, references, SETTLED_TOLERANCE)
+            first = taps[0][taps[0] >= references[reading["cycles"][0]]]
+            pulses = measure.rises_between(taps, first[0], first[1]) / len(taps)
+        except measure.MeasureError as error:
+            print(f"{name}: band {code} at {level:.4f} V gave no settled figure: {error}", flush=True)
+            found[level] = None
+            continue
+        if pulses != 1:
+            print(f"{name}: band {code} at {level:.4f} V ran {pulses:g} pulses", flush=True)
+            found[level] = None
+            continue
+        found[level] = reading
+        print(f"{name}: band {code} at {level:.4f} V: {1e-6 / reading['period']:.3f} MHz from reference cycles "
+              f"{reading['cycles'][0]} and {reading['cycles'][1]} after {start * 1e9:.1f} ns, drift left "
+              f"{reading['drift'] * 1e6:+.1f} ppm", flush=True)
+
+    # charge into the vtune line at the running step, over four ring periods around it
+    load = None
+    if load_step is not None:
+        period = 1 / F_TARGET
+        inside = (wave["time"] >= step_time - period) & (wave["time"] <= step_time + 3 * period)
+        load = -float(np.trapezoid(wave["i(vtune)"][inside], wave["time"][inside])) / load_step
+    return found, load, cpu
+
+
+def ring_runs_at_once(env, prefix, runs):
+    """ring_levels for several (code, levels) runs, at most PRESET_RUNS at a time; {code: (found, load, cpu)}."""
+    if not runs:
+        raise measure.MeasureError("no band left to run")
+    with ThreadPoolExecutor(min(PRESET_RUNS, len(runs))) as pool:
+        results = pool.map(lambda run: ring_levels(env, f"{prefix}{run[0]}", *run), runs)
+        return {code: result for (code, _), result in zip(runs, results)}
+
+
+def presets(env, target=F_TARGET):
+    """Band and a first vtune for the target from settled ring runs: the band search over the blocks bench's vtune
+    span, then three levels around the band's estimate. Returns the band, vtune, the local gain and the ring's vtune
+    load in farads."""
     corner = env["name"]
-
-    def predicted(code):
-        return ring_runs.guess_period(code, corner)
-
-    guess = int(np.clip(round(ring_runs.guess_code(1 / target, corner)), 2, BANDS - 3))
-    fits, seen = {}, {}
-    for attempt in range(3):
-        codes = [code for code in range(guess - 2, guess + 3) if code not in seen]
-        settings = [(code, trim, list(PRESET_VTUNES)) for code in codes]
-        found = tuning.run_groups(env, f"preset{attempt}_", settings,
-                                  [[1.25 * predicted(c), 1.1 * predicted(c), predicted(c)] for c in codes])
-        for code in codes:
-            points = [(v, found.get((code, trim, v))) for v in PRESET_VTUNES]
-            if any(value is None or value[1] != 1 for _, value in points):
-                print(f"band {code} gave no clean cycle at some vtune level", flush=True)
-                continue
-            volts = np.array([v for v, _ in points])
-            hertz = np.array([1 / value[0] for _, value in points])
-            seen[code] = hertz
-            print(f"band {code}: " + ", ".join(f"{f / 1e6:.2f}" for f in hertz) + " MHz at "
-                  + ", ".join(f"{v:.1f}" for v in volts) + " V", flush=True)
-            if hertz[0] <= target <= hertz[-1]:
-                fits[code] = np.polyfit(volts, hertz, 2)
-        if fits or len(seen) < 2:
+    span = list(PRESET_SPAN)
+    guess = int(np.clip(round(ring_runs.guess_code(1 / target, corner)), 0, BANDS - 1))
+    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < BANDS]
+    seen, tried, cpu = {}, set(), 0.0
+    for attempt in range(SEARCH_ATTEMPTS):
+        codes = [code for code in codes if 0 <= code < BANDS and code not in tried]
+        if not codes:
             break
-        known = sorted(seen)
-        middle = np.array([seen[code][1] for code in known])
-        guess = int(np.clip(round(np.interp(-target, -middle, known, left=known[0] - 3, right=known[-1] + 3)),
-                            2, BANDS - 3))
-        print(f"no band brackets the target yet, trying near band {guess}", flush=True)
+        tried |= set(codes)
+        print(f"band search: bands {codes} at {span[0]} and {span[1]} V", flush=True)
+        results = ring_runs_at_once(env, f"preset{attempt}_", [(code, span) for code in codes])
+        for code, (found, _, seconds) in results.items():
+            cpu += seconds
+            if any(found[level] is None for level in span):
+                continue
+            seen[code] = [1 / found[level]["period"] for level in span]
+        if any(low <= target <= high for low, high in seen.values()) or not seen:
+            break
+
+        # every band measured is too slow (higher codes are slower) or too fast
+        if all(high < target for _, high in seen.values()):
+            codes = list(range(min(seen) - 3, min(seen)))
+        elif all(low > target for low, _ in seen.values()):
+            codes = list(range(max(seen) + 1, max(seen) + 4))
+        else:
+            break
+    fits = {code: (low, high) for code, (low, high) in seen.items() if low <= target <= high}
     if not fits:
-        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz between "
-                                   f"{PRESET_VTUNES[0]} and {PRESET_VTUNES[-1]} V")
+        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz between {span[0]} and {span[1]} V at "
+                                   f"{corner}: bands tried {sorted(tried)}, of which {sorted(seen)} ran settled")
 
-    # the band whose vtune lands nearest the middle of the range
-    def vtune_of(fit):
-        roots = np.roots(fit - np.array([0, 0, target]))
-        roots = [r.real for r in roots if abs(r.imag) < 1e-9 and PRESET_VTUNES[0] - 0.05 <= r.real <= PRESET_VTUNES[-1] + 0.05]
-        return min(roots, key=lambda r: abs(r - 0.9))
+    # the band whose straight-line vtune lands nearest the middle of the span
+    def estimate(code):
+        low, high = fits[code]
+        return span[0] + (target - low) / (high - low) * (span[1] - span[0])
 
-    code = min(fits, key=lambda c: abs(vtune_of(fits[c]) - 0.9))
-    vtune = float(vtune_of(fits[code]))
-    slope = float(np.polyval(np.polyder(fits[code]), vtune))
+    middle = sum(span) / 2
+    code = min(fits, key=lambda c: abs(estimate(c) - middle))
+    vtune = float(np.clip(estimate(code), span[0] + LOCAL_STEP, span[1] - LOCAL_STEP))
+    print(f"band search: band {code} reaches {target / 1e6:.0f} MHz near {vtune:.4f} V "
+          f"(bands searched in {cpu:.0f} s CPU)", flush=True)
 
-    # the chosen point and one step either side, for the secant step and the ring model's local law
+    # three settled levels around the estimate, for the start vtune and the ring's vtune load
     levels = [vtune - LOCAL_STEP, vtune, vtune + LOCAL_STEP]
-    check = tuning.run_settings(env, "preset_check", [(code, trim, levels)], [[1.2 / target] * 3])
-    values = [check.get((code, trim, level)) for level in levels]
-    if any(value is None or value[1] != 1 for value in values):
-        raise measure.MeasureError(f"band {code} near {vtune:.4f} V gave no clean cycle at some level")
-    local = np.polyfit(levels, [1 / value[0] for value in values], 2)
+    found, load, seconds = ring_levels(env, "preset_check", code, levels, load_step=LOAD_STEP)
+    if any(found[level] is None for level in levels):
+        raise measure.MeasureError(f"band {code} near {vtune:.4f} V gave no settled figure at some level")
+    hertz = [1 / found[level]["period"] for level in levels]
+    local = np.polyfit(levels, hertz, 2)
+    roots = [r.real for r in np.roots(local - np.array([0, 0, target]))
+             if abs(r.imag) < 1e-9 and span[0] <= r.real <= span[1]]
+    if not roots:
+        raise measure.MeasureError(f"band {code}: the settled levels give no vtune for {target / 1e6:.0f} MHz in the span")
+    vtune = float(min(roots, key=lambda r: abs(r - levels[1])))
     slope = float(np.polyval(np.polyder(local), vtune))
-    vtune += (target - 1 / values[1][0]) / slope
-    print(f"band {code} at {vtune:.4f} V, local gain {slope / 1e6:.1f} MHz/V", flush=True)
-    return code, vtune, slope, local
+    if not 10e-15 < load < 2e-12:
+        raise measure.MeasureError(f"the ring's vtune load from the running step, {load * 1e15:.1f} fF, lies outside "
+                                   "10 fF to 2 pF")
+    print(f"band {code} at {vtune:.5f} V from settled ring levels, local gain {slope / 1e6:.1f} MHz/V; the ring's vtune "
+          f"line and tune gates take {load * 1e15:.1f} fF at a {LOAD_STEP * 1e3:.0f} mV step while it runs "
+          f"({seconds:.0f} s CPU)", flush=True)
+    return code, vtune, slope, load
 
 
 def control_params(vtune, times, closed):
@@ -156,7 +292,7 @@ def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, n
     else:
         folder = env["dir"] / name
         folder.mkdir(parents=True, exist_ok=True)
-        stimulus = controller_run.stimulus(folder / "preroll.txt", code, trim, times)
+        stimulus = controller_run.stimulus(folder / "preroll.txt", code, trim, times, divide=n)
         controls = [controller_run.lines(controller, stimulus, {node: node for node in controller_run.FROM_LOOP},
                                          code, trim, n)]
         nodes += controller_run.saved()
@@ -177,9 +313,9 @@ def edges(wave, node, vdd, edge="rise"):
     return measure.crossing_times(wave["time"], wave[node], vdd / 2, edge)
 
 
-def model_run(env, osdi, name, law, vtune, times, closed, stop):
+def model_lines(env, osdi, law, vtune, stop):
     """The settling run's circuit: the ring and divider models, every other block on transistors."""
-    return run_deck(env, name, f"Loop model, {name}", [
+    return [
         ".control", f"pre_osdi {osdi['pulse_ring']}", ".endc",
         f".include {ROOT / 'model' / 'blocks.spice'}",
         f".model ring pulse_ring_va f_top={law['f']:.9g} band_step=0 kv_rel={law['slope'] / law['f']:.6g}"
@@ -196,7 +332,83 @@ def model_run(env, osdi, name, law, vtune, times, closed, stop):
         # KLU took 14% off a 300 ns settling run at tt and moved its sampled errors by at most 0.3 ps.
         ".options method=trap klu",
         f".tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
-    ], control_params(vtune, times, closed), MODEL_NODES, "settle.dat")
+    ]
+
+
+def model_params(law, vtune, times, closed):
+    return {**control_params(vtune, times, closed), "ring_vtune_load": f"{law['load']:.4g}"}
+
+
+def model_run(env, osdi, name, law, vtune, times, closed, stop):
+    """One run of the settling run's circuit to its stop time."""
+    return run_deck(env, name, f"Loop model, {name}", model_lines(env, osdi, law, vtune, stop),
+                    model_params(law, vtune, times, closed), MODEL_NODES, "settle.dat")
+
+
+def chunked_run(env, name, title, lines, params, nodes, data, check_times, done):
+    """Run one loop deck in interactive ngspice through pipes, pausing at each check time to read the waveforms.
+
+    The run stops at the first check time at which done(waveforms) holds, or at the deck's stop time. A pause that
+    does not come, a check time that the data does not reach, or an error in the log fails. Returns the last
+    waveforms read, the time at which the run stopped and the run's CPU seconds.
+    """
+    folder = env["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    text = spice.deck(title, "\n".join([*lines, ".save " + " ".join(nodes)]), params, kit_cells=True)
+    (folder / "run.sp").write_text(text)
+    log = []
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def send(commands, marker):
+        process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+        process.stdin.flush()
+        for line in process.stdout:
+            log.append(line)
+            if line.strip() == marker:
+                break
+        else:
+            raise spice.SimulationError(f"ngspice in {folder} ended before {marker}:\n" + "".join(log[-10:]))
+        errors = [line for line in log if re.search(r"\berror\b", line, re.I)]
+        if errors:
+            raise spice.SimulationError(f"ngspice in {folder} reported:\n" + "".join(errors[:5]))
+
+    try:
+        send(["set wr_singlescale", "set wr_vecnames"], "loop_ready")
+        for index, when in enumerate(check_times):
+            (folder / data).unlink(missing_ok=True)
+            send(["delete all", f"stop when time > {when:.6e}", "resume" if index else "run",
+                  f"wrdata {data} " + " ".join(nodes)], f"loop_check_{index}")
+            wave = measure.read_wrdata(folder / data)
+            reached = float(wave["time"][-1])
+            if reached < when:
+                raise spice.SimulationError(f"the chunked run in {folder} stopped at {reached * 1e9:.3f} ns, short "
+                                            f"of its check at {when * 1e9:.3f} ns")
+            if done(wave) or index == len(check_times) - 1:
+                break
+        process.stdin.write("quit\n")
+        process.stdin.flush()
+        log.append(process.stdout.read())
+        process.wait()
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        (folder / "run.log").write_text("".join(log))
+    if process.returncode != 0:
+        raise spice.SimulationError(f"ngspice in {folder} exited with {process.returncode}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return wave, reached, cpu
+
+
+def cycle_frequency(tap_edges, start, stop):
+    """Mean frequency over whole periods from the first tap edge at or after start to the first at or after stop."""
+    first, last = np.searchsorted(tap_edges, [start, stop])
+    if last >= len(tap_edges) or last <= first:
+        raise measure.MeasureError(f"no whole ring period from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return (last - first) / (tap_edges[last] - tap_edges[first])
 
 
 def first_error(wave, vdd, after, prefix=""):
@@ -208,14 +420,18 @@ def first_error(wave, vdd, after, prefix=""):
     return samples[0], measure.phase_errors(samples[:1], edges(wave, f"v({prefix}sample_out)", vdd))[0]
 
 
-def settle(env, law, vtune, target_error):
-    """Settling run on the ring model from the transistor run's first sampled error."""
+def settle(env, law, vtune, target_error, least_samples, target_first):
+    """Settling run on the ring model from the transistor run's first sampled error and first-cycle frequency,
+    stopped once its own lock decision holds with at least least_samples samples, or at SETTLE_CYCLES reference
+    cycles."""
     vdd = env["vdd"]
     osdi = behavioural.compile_models(env["dir"] / "osdi")
-    times = {"t_ref": 0.0, "t_fire": 5e-9, "t_close": 39e-9, "t_count": 80e-9}
+    times = {"t_ref": 0.0, "t_fire": 5e-9, "t_close": CLOSE_TIME, "t_count": 80e-9}
+    model_cpu = 0.0
 
     # open run for the edge timing
-    wave, _ = model_run(env, osdi, "model_open", law, vtune, times, closed=False, stop=45e-9)
+    wave, cpu = model_run(env, osdi, "model_open", law, vtune, times, closed=False, stop=CLOSE_TIME + 6e-9)
+    model_cpu += cpu
     first, error = first_error(wave, vdd, times["t_close"])
     period = 1 / measure.mean_frequency(edges(wave, "v(sample_out)", vdd), start=times["t_fire"] + 8e-9)
     times["t_fire"] += (target_error - error) % period - (period if (target_error - error) % period > period / 2 else 0)
@@ -233,65 +449,135 @@ def settle(env, law, vtune, target_error):
     # fire time on the model's own first closed sample, by secant as in the transistor run
     tried = []
     for attempt in range(MODEL_START_ATTEMPTS):
-        wave, _ = model_run(env, osdi, f"model_start{attempt}", law, vtune, times, closed=True, stop=first + 1e-9)
+        wave, cpu = model_run(env, osdi, f"model_start{attempt}", law, vtune, times, closed=True,
+                              stop=first + 1 / F_REF + 3 / F_TARGET)
+        model_cpu += cpu
         error = first_error(wave, vdd, times["t_close"])[1]
-        print(f"model first sample {error * 1e12:.2f} ps from the reference edge", flush=True)
-        tried.append((times["t_fire"], error))
+        samples = edges(wave, "v(sample_clk)", vdd)
+        samples = samples[samples > times["t_close"]]
+        mismatch = cycle_frequency(edges(wave, "v(tap0)", vdd), samples[0], samples[1]) / target_first - 1
+        print(f"model first sample {error * 1e12:.2f} ps from the reference edge, first cycle "
+              f"{mismatch * 1e6:+.1f} ppm from the transistors' at {law['f'] / 1e6:.4f} MHz", flush=True)
+        tried.append((times["t_fire"], error, law["f"], mismatch))
         if abs(error - target_error) < MODEL_START_TOLERANCE:
             break
         gain = FIRST_GAIN
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
             gain = float(np.clip((tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0]), 0.2, 2.0))
         times["t_fire"] += (target_error - error) / gain
-    times["t_fire"] = min(tried, key=lambda pair: abs(pair[1] - target_error))[0]
+    else:
+        raise measure.MeasureError(f"the model's start runs did not reach {target_error * 1e12:.2f} ps within "
+                                   f"{MODEL_START_TOLERANCE * 1e12:.1f} ps in {MODEL_START_ATTEMPTS} runs")
+    print(f"model open and start runs: {model_cpu:.0f} s CPU", flush=True)
 
-    # settling run
-    stop = first + (SETTLE_CYCLES + 0.5) / F_REF
-    wave, cpu = model_run(env, osdi, "model_settle", law, vtune, times, closed=True, stop=stop)
-    samples = edges(wave, "v(sample_clk)", vdd)
-    samples = samples[samples > times["t_close"]]
-    ring = edges(wave, "v(sample_out)", vdd)
-    errors = measure.phase_errors(samples, ring)
+    # settling run, paused half a reference cycle after every CHECK_CYCLES-th sample
+    def measured(wave):
+        samples = edges(wave, "v(sample_clk)", vdd)
+        samples = samples[samples > times["t_close"]]
+        errors = measure.phase_errors(samples, edges(wave, "v(sample_out)", vdd))
+        # The sampler loads sample_out while it tracks, so take the frequency from tap 0.
+        decision = measure.lock_decision(edges(wave, "v(tap0)", vdd), samples, N, errors)
+        return samples, errors, decision
 
-    # The sampler loads sample_out while it tracks, so take the frequency from tap 0.
-    decision = measure.lock_decision(edges(wave, "v(tap0)", vdd), samples, N, errors)
+    def locked(wave):
+        samples, errors, decision = measured(wave)
+        print(f"  settling run at {wave['time'][-1] * 1e9:.1f} ns: {samples.size} samples, spread "
+              f"{decision['error_spread_ps']:.3f} ps, {decision['freq_error_ppm']:+.2f} ppm", flush=True)
+        return samples.size >= least_samples and bool(decision["locked"])
+
+    limit = first + (SETTLE_CYCLES + 0.5) / F_REF
+    least = max(least_samples, 11)
+    checks = [first + (k + 0.5) / F_REF for k in range(least - 1, SETTLE_CYCLES, CHECK_CYCLES)]
+    checks.append(first + (SETTLE_CYCLES + 0.25) / F_REF)
+    wave, reached, cpu = chunked_run(env, "model_settle", "Loop model, model_settle",
+                                     model_lines(env, osdi, law, vtune, limit), model_params(law, vtune, times, True),
+                                     MODEL_NODES, "settle.dat", checks, locked)
+    samples, errors, decision = measured(wave)
+    cycles = samples.size - 1
+    taps = edges(wave, "v(tap0)", vdd)
+    first_cycle = cycle_frequency(taps, samples[0], samples[1])
     ref = edges(wave, "v(ref_clk)", vdd)
     div = edges(wave, "v(div_clk)", vdd)
     offset = measure.phase_errors(ref[-10:], div) if len(div) > 10 else None
     np.savetxt(env["dir"] / "model_error.txt", np.column_stack([samples, errors]), header="time sampler_error")
-    print(f"model settling run: {(stop - first) * 1e6:.2f} us after the first sample in {cpu:.0f} s CPU, "
+    print(f"model settling run: stopped after {cycles} of at most {SETTLE_CYCLES} reference cycles "
+          f"({(reached - first) * 1e6:.2f} us after the first sample) in {cpu:.0f} s CPU, "
           f"first error {errors[0] * 1e12:.2f} ps, last {errors[-1] * 1e12:.2f} ps, "
           f"spread {decision['error_spread_ps']:.3f} ps, {decision['freq_error_ppm']:.2f} ppm", flush=True)
-    return errors, decision, offset, cpu / ((stop - first) * 1e6)
+    return {"errors": errors, "decision": decision, "offset": offset, "cpu": cpu, "model_cpu": model_cpu,
+            "cpu_per_us": cpu / ((reached - first) * 1e6), "cycles": cycles, "first_cycle": first_cycle}
+
+
+def gain_points(runs, vtune):
+    """The open run at vtune and the one farthest from it within GAIN_SPAN, if that lies at least half of KV_PROBE
+    away; None otherwise. Two points nearer than that leave the gain to the reading's noise of about 20 ppm."""
+    here = min(runs, key=lambda run: abs(run["vtune"] - vtune))
+    others = [run for run in runs if KV_PROBE / 2 <= abs(run["vtune"] - vtune) <= GAIN_SPAN]
+    if not others:
+        return None
+    return here, max(others, key=lambda run: abs(run["vtune"] - vtune))
+
+
+def open_runs(env, code, vtune, slope_guess, times):
+    """Whole-IP open runs (preset held, sampler and helper off), vtune by the secant on each run's settled
+    frequency until the ring lies within SETTLED_TOLERANCE of the target. Returns every run as a dict and the one
+    nearest the target within it."""
+    vdd = env["vdd"]
+    runs = []
+    for attempt in range(OPEN_ATTEMPTS):
+        wave, cpu = top_run(env, f"open{attempt}", code, vtune, times, closed=False, stop=OPEN_TIME, step=STEP,
+                            nodes=NODES + OPEN_TAPS)
+        samples = edges(wave, "v(xpll.sample_clk)", vdd)
+        reading = measure.settled_period([edges(wave, tap, vdd) for tap in ["v(xpll.tap0)", *OPEN_TAPS]],
+                                         samples[samples > times["t_fire"]], SETTLED_TOLERANCE)
+        hertz = 1 / reading["period"]
+        offset = hertz / F_TARGET - 1
+        runs.append({"vtune": vtune, "hertz": hertz, "offset": offset, "wave": wave, "reading": reading, "cpu": cpu})
+        print(f"open run {attempt} at {vtune:.5f} V: {hertz / 1e6:.4f} MHz ({offset * 1e6:+.1f} ppm) from reference "
+              f"cycles {reading['cycles'][0]} and {reading['cycles'][1]} after fire, drift left "
+              f"{reading['drift'] * 1e6:+.1f} ppm, {cpu:.0f} s CPU", flush=True)
+        near = [run for run in runs if abs(run["offset"]) <= SETTLED_TOLERANCE]
+        if near:
+            chosen = min(near, key=lambda run: abs(run["offset"]))
+            if gain_points(runs, chosen["vtune"]):
+                return runs, chosen
+            vtune = chosen["vtune"] - KV_PROBE
+        else:
+            vtune = measure.secant_next([(run["vtune"], run["hertz"]) for run in runs], F_TARGET, slope_guess)
+        if not PRESET_SPAN[0] <= vtune <= PRESET_SPAN[1]:
+            raise measure.MeasureError(f"the open runs' secant leaves the vtune span at {vtune:.4f} V")
+    raise measure.MeasureError(f"{OPEN_ATTEMPTS} whole-IP open runs did not bring the ring within "
+                               f"{SETTLED_TOLERANCE * 1e6:.0f} ppm of {F_TARGET / 1e6:.0f} MHz: "
+                               + ", ".join(f"{run['offset'] * 1e6:+.0f} ppm at {run['vtune']:.5f} V" for run in runs))
 
 
 def main():
     env = spice.corner()
     vdd = env["vdd"]
     wall = time.time()
+    print(f"loop bench at {env['name']}: N = {N}, {F_TARGET / 1e6:.0f} MHz, {TRANSISTOR_CYCLES} transistor cycles",
+          flush=True)
 
-    # presets from short ring runs
-    code, vtune, slope, fit = presets(env)
-    print(f"preset band {code}, vtune {vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
+    # presets from settled ring runs
+    code, vtune, slope, load = presets(env)
+    print(f"preset band {code}, vtune {vtune:.5f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
 
-    # open-loop run of the whole IP for the edge timing, on the closed run's time step,
-    # since the step alone moves the ring period by about 0.1%
-    times = {"t_ref": 0.0, "t_release": 0.5e-9, "t_fire": 5e-9, "t_close": 39e-9, "t_count": 80e-9}
-    wave, _ = top_run(env, "open", code, vtune, times, closed=False, stop=OPEN_TIME, step=STEP)
+    # whole-IP open runs on the closed run's time step, since the step alone moves the ring period by about 0.1%
+    times = {"t_ref": 0.0, "t_release": 0.5e-9, "t_fire": 5e-9, "t_close": CLOSE_TIME, "t_count": 80e-9}
+    runs, chosen = open_runs(env, code, vtune, slope, times)
+    vtune, f_open, wave = chosen["vtune"], chosen["hertz"], chosen["wave"]
     samples = edges(wave, "v(xpll.sample_clk)", vdd)
     ring = edges(wave, "v(xpll.sample_out)", vdd)
 
-    # The sampler loads sample_out while it tracks, so take the frequency from LO0, over the last whole
-    # reference cycle with its one sampler kick, since the ring still slows by a few hundred ppm over the
-    # first 30 ns after fire. The ring model's law is the local curve through that frequency at this vtune,
-    # and its tap edge is tap 0's.
-    f_open = measure.mean_frequency(edges(wave, "v(lo0)", vdd), start=samples[-2], stop=samples[-1])
-    law = {"f": f_open, "vtune": vtune, "slope": float(np.polyval(np.polyder(fit), vtune)), "curve": float(fit[0]),
+    # The ring model's frequency is the start vtune's open run, its gain the secant from there to an open run at least
+    # 2.5 mV away, and its tap edge tap 0's.
+    here, other = gain_points(runs, vtune)
+    open_slope = (other["hertz"] - here["hertz"]) / (other["vtune"] - here["vtune"])
+    open_cpu = sum(run["cpu"] for run in runs)
+    law = {"f": f_open, "vtune": vtune, "slope": open_slope, "curve": 0.0, "load": load,
            "rise": measure.rise_time(wave["time"], wave["v(xpll.tap0)"], 0.1 * vdd, 0.9 * vdd)}
-    print(f"ring model: {f_open / 1e6:.3f} MHz at {vtune:.4f} V, Kv/f {law['slope'] / f_open:.3f} per volt, "
-          f"tap 0 rise {law['rise'] * 1e12:.1f} ps", flush=True)
-    vtune += (F_TARGET - f_open) / slope
-    print(f"whole IP open loop runs at {f_open / 1e6:.3f} MHz, vtune set to {vtune:.4f} V", flush=True)
+    print(f"whole IP open loop runs at {f_open / 1e6:.4f} MHz at {vtune:.5f} V, gain {open_slope / 1e6:.1f} MHz/V "
+          f"(Kv/f {open_slope / f_open:.3f} per volt), tap 0 rise {law['rise'] * 1e12:.1f} ps", flush=True)
 
     # fire so that tap 0 reaches the sampler 25 ps after the sampling edge at 40 ns
     # The sampler loads sample_out while it tracks, in the half reference cycle before each sampling edge, and
@@ -328,10 +614,11 @@ def main():
     # trim the fire time on the closed loop's own first sample, in short runs under the controller as in the closed run
     # The crossing at the sampler moves less than the ring does, because the sampler loads the edge,
     # so the fire time follows a secant rather than the raw difference.
-    tried = []
+    tried, start_cpu = [], 0.0
     for attempt in range(START_ATTEMPTS):
-        wave, _ = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=STEP,
-                          controller=controller)
+        wave, cpu = top_run(env, f"start{attempt}", code, vtune, times, closed=True, stop=first + 1e-9, step=STEP,
+                            controller=controller)
+        start_cpu += cpu
         error = first_error(wave, vdd, times["t_close"], prefix="xpll.")[1]
         print(f"first sample {error * 1e12:.1f} ps from the reference edge", flush=True)
         tried.append((times["t_fire"], error))
@@ -343,7 +630,7 @@ def main():
         times["t_fire"] += (START_ERROR - error) / gain
     times["t_fire"] = min(tried, key=lambda pair: abs(pair[1] - START_ERROR))[0]
 
-    # ten reference cycles on transistors, started in lock with the phase error, under the controller
+    # reference cycles on transistors, started in lock with the phase error, under the controller
     stop = first + (TRANSISTOR_CYCLES + 0.5) / F_REF
     wave, cpu = top_run(env, "closed", code, vtune, times, closed=True, stop=stop, step=STEP, controller=controller)
     held = controller_run.verdict(wave, vdd, max(times["t_close"], times["t_count"]) + controller_run.SETTLED,
@@ -369,9 +656,28 @@ def main():
     print(f"transistor run: {TRANSISTOR_CYCLES} reference cycles in {cpu:.0f} s CPU, errors "
           + ", ".join(f"{e * 1e12:.1f}" for e in errors) + " ps", flush=True)
 
+    # The ring model keeps the open runs' gain, and starts at the transistor ring's first closed cycle taken back to
+    # the start vtune along that gain. With the sampler and helper on, the ring runs 3 to 63 ppm faster than the open
+    # runs at the same vtune (tt, ss_hot, ff_cold), 0.06 to 1.3 ps a reference cycle, which the model would otherwise
+    # read as a step of its own.
+    first_cycle = cycle_frequency(edges(wave, "v(xpll.tap0)", vdd), samples[0], samples[1])
+    window = (wave["time"] >= samples[0]) & (wave["time"] <= samples[1])
+    first_vtune = float(np.trapezoid(wave["v(vtune)"][window], wave["time"][window])
+                        / (wave["time"][window][-1] - wave["time"][window][0]))
+    first_at_start = first_cycle - open_slope * (first_vtune - vtune)
+    law["f"] = first_at_start
+    print(f"transistor first cycle {first_cycle / 1e6:.4f} MHz ({(first_cycle / F_TARGET - 1) * 1e6:+.1f} ppm) at a mean "
+          f"vtune {(first_vtune - vtune) * 1e3:+.3f} mV from the start, {(first_at_start / f_open - 1) * 1e6:+.1f} ppm "
+          f"from the open runs at the start vtune; ring model {law['f'] / 1e6:.4f} MHz at {vtune:.5f} V, Kv/f "
+          f"{law['slope'] / law['f']:.3f} per volt, vtune load {law['load'] * 1e15:.1f} fF", flush=True)
+
     # settling run on the ring model from the same first error
-    model_errors, decision, model_offset, model_cpu_per_us = settle(env, law, vtune, errors[0])
-    settled = float(np.mean(model_errors[-TRANSISTOR_CYCLES:]))
+    model = settle(env, law, vtune, errors[0], errors.size, first_cycle)
+    print(f"ring model ran at {law['f'] / 1e6:.4f} MHz at {vtune:.5f} V ({(law['f'] / f_open - 1) * 1e6:+.1f} ppm from "
+          "the open run)", flush=True)
+    model_errors, decision, model_offset = model["errors"], model["decision"], model["offset"]
+    # the settled error is the mean of the lock decision's window, where the settling run stopped
+    settled = float(np.mean(model_errors[-LOCK_CYCLES:]))
     counts_right = bool(np.all(counts == N))
     control = float(np.mean(wave["v(vtune)"][wave["time"] >= samples[-2]])
                     - np.mean(wave["v(vtune)"][(wave["time"] >= times["t_close"] - 2e-9) & (wave["time"] < times["t_close"])]))
@@ -396,6 +702,15 @@ def main():
     print(f"final_error_ps = {decision['final_error_ps']:.3f}")
     print(f"step_error_pct = {step_error:.2f}")
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"model_start_error_ps = {model_errors[0] * 1e12:.2f}")
+    print(f"first_cycle_ppm = {(first_cycle / F_TARGET - 1) * 1e6:.1f}")
+    print(f"model_first_cycle_ppm = {(model['first_cycle'] / first_cycle - 1) * 1e6:.1f}")
+    print(f"open_offset_ppm = {chosen['offset'] * 1e6:.1f}")
+    print(f"open_runs = {len(runs)}")
+    print(f"open_drift_ppm = {chosen['reading']['drift'] * 1e6:.1f}")
+    print(f"ring_kv_rel = {law['slope'] / law['f']:.4f}")
+    print(f"ring_model_offset_ppm = {(law['f'] / f_open - 1) * 1e6:.1f}")
+    print(f"ring_vtune_load_ff = {law['load'] * 1e15:.1f}")
     print(f"transistor_last_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"tap0_start_error_ps = {taps[0] * 1e12:.2f}")
     print(f"spur_dbc = {spur:.2f}")
@@ -420,9 +735,16 @@ def main():
     print(f"vtune_v = {float(np.mean(wave['v(vtune)'][-200:])):.4f}")
     transistor_us = (stop - times["t_ref"]) * 1e6
     print(f"transistor_time_us = {transistor_us:.3f}")
-    print(f"settle_cycles = {SETTLE_CYCLES}")
+    print(f"settle_cycles = {model['cycles']}")
+    print(f"settle_cycle_limit = {SETTLE_CYCLES}")
+    print(f"transistor_cycles = {TRANSISTOR_CYCLES}")
+    print(f"n = {N}")
+    print(f"open_cpu_s = {open_cpu:.0f}")
+    print(f"start_cpu_s = {start_cpu:.0f}")
     print(f"closed_cpu_s = {cpu:.0f}")
-    print(f"model_speedup = {cpu / transistor_us / model_cpu_per_us:.0f}")
+    print(f"model_cpu_s = {model['model_cpu']:.0f}")
+    print(f"settle_cpu_s = {model['cpu']:.0f}")
+    print(f"model_speedup = {cpu / transistor_us / model['cpu_per_us']:.0f}")
     print(f"bench_wall_s = {time.time() - wall:.0f}")
 
 

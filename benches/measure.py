@@ -627,3 +627,78 @@ def captured(errors, counts, n, before, after, keep) -> int:
     last = errors[-keep:]
     inside = bool(np.all((last < before) & (last > -after)))
     return int(slipped_cycles(counts, n) == 0 and inside)
+
+
+def _cycle_means(taps, refs):
+    """Mean ring period of each whole reference cycle of one tap's edges; see settled_period."""
+    first = np.searchsorted(taps, refs, side="left")
+    whole = int(np.count_nonzero(first < taps.size))
+    if whole < 3:
+        raise MeasureError(f"the tap edges cover {max(whole - 1, 0)} whole reference cycles, need at least 2")
+    means = []
+    for k in range(whole - 1):
+        count = int(first[k + 1] - first[k])
+        if count < 1:
+            raise MeasureError(f"reference cycle {k} holds no whole ring period")
+        periods = np.diff(taps[first[k]:first[k + 1] + 1])
+        mean = (taps[first[k + 1]] - taps[first[k]]) / count
+        if np.any(np.abs(periods - mean) >= mean / 4):
+            raise MeasureError(f"reference cycle {k} holds a ring period {periods.max() / mean:.2f} times its mean, "
+                               "a missed or extra edge")
+        means.append(mean)
+    return np.array(means)
+
+
+def settled_period(tap_edges, ref_edges, tolerance=50e-6) -> dict:
+    """Mean ring period over the first two successive reference cycles whose mean periods agree within a tolerance.
+
+    tap_edges holds one tap's rising edges, or a list of several taps' edges whose cycle means are averaged, which
+    takes the time step's noise on single edges down. Each reference cycle runs from the first tap edge at or after
+    one reference edge to the first at or after the next, so its mean takes whole ring periods. Returns the period,
+    the cycles read (counted from the first reference edge), the drift left between them (relative, later minus
+    earlier) and every cycle's mean. A cycle whose single periods stray from its mean by a quarter period or more
+    holds a missed or extra edge, so it fails.
+    """
+    refs = _increasing(ref_edges, "reference edges", 3)
+    tolerance = _positive(tolerance, "tolerance")
+    several = isinstance(tap_edges, (list, tuple)) and len(tap_edges) > 0 and np.ndim(tap_edges[0]) == 1
+    trains = [_increasing(edges, f"tap edges {k}", 2) for k, edges in enumerate(tap_edges if several else [tap_edges])]
+
+    # mean period of each cycle, over the taps
+    per_tap = [_cycle_means(taps, refs) for taps in trains]
+    count = min(means.size for means in per_tap)
+    means = np.mean([means[:count] for means in per_tap], axis=0)
+    if count < 2:
+        raise MeasureError(f"the tap edges cover {count} whole reference cycles, need at least 2")
+
+    # first pair that agrees
+    drifts = np.diff(means) / means[:-1]
+    agreed = np.flatnonzero(np.abs(drifts) <= tolerance)
+    if not agreed.size:
+        raise MeasureError("no two successive reference cycles agree within "
+                           f"{tolerance * 1e6:.0f} ppm: drifts " + ", ".join(f"{d * 1e6:.0f}" for d in drifts) + " ppm")
+    k = int(agreed[0])
+    return {"period": float((means[k] + means[k + 1]) / 2), "cycles": (k, k + 1), "drift": float(drifts[k]),
+            "means": means}
+
+
+def secant_next(points, target, slope_guess) -> float:
+    """Next setting x that should bring y to target, from (x, y) points: the secant through the last two, or the
+    guessed slope from a single point."""
+    target = _number(target, "target")
+    slope_guess = _number(slope_guess, "slope guess")
+    if not points:
+        raise MeasureError("the secant needs at least one point")
+    pairs = [(_number(x, "setting"), _number(y, "result")) for x, y in points]
+    x, y = pairs[-1]
+    slope = slope_guess
+    if len(pairs) > 1:
+        (x0, y0), (x1, y1) = pairs[-2], pairs[-1]
+        if x1 == x0 or y1 == y0:
+            raise MeasureError(f"the last two points ({x0:.6g}, {y0:.6g}) and ({x1:.6g}, {y1:.6g}) give no slope")
+        slope = (y1 - y0) / (x1 - x0)
+    if slope == 0:
+        raise MeasureError("the secant's slope is zero")
+    if slope_guess and np.sign(slope) != np.sign(slope_guess):
+        raise MeasureError(f"the secant's slope {slope:.4g} has the opposite sign to the guess {slope_guess:.4g}")
+    return float(x + (target - y) / slope)

@@ -26,8 +26,11 @@ Rsspd sspd_en_src sspd_en 200
 Vbias bias_en_preset 0 {vdd}
 Rbias bias_en_src bias_en 200
 
-* ring model, fitted to this corner's ring runs
+* ring model, fitted to this corner's whole-IP open runs
 Nring vtune fire fb 0 0 0 0 0 0 tap0 tap3 tap6 tap9 model_sample vdd 0 ring
+* the ring's vtune line and its tune devices' gates, which the model's input does not carry, as the charge that
+* the bench's settled ring runs at this corner draw at a vtune step
+Cring_vtune vtune 0 {ring_vtune_load}
 
 * tap buffers on transistors, from taps 0 (sampler) and 6 (divider) alone, the other taps grounded
 Xtaps tap0 0 0 0 0 0 tap6 0 0 0 0 0 lo_tap0 lo_tap1 lo_tap2 lo_tap3

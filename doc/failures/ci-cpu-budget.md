@@ -88,3 +88,21 @@ start run (136), the model's open and start runs (131) and the preset runs (110)
 three tuning gain runs (355), the kick run and its plan (240), the edge runs (121), the band survey (81), the sampler
 (32) and the pump (29); the tuning bench's 585 to its two fill runs (273) and the band, middle and extension runs; the
 trim bench's 456 to 15 runs of 32 to 43 s each, one run for each step of the successive search at two frequencies.
+
+CPU time moves with the machine and its load. The trim bench at tt made the same 15 runs in 246 CPU-seconds in the
+rehearsal at e0d2d97, in 456 in the rehearsal at e60a85a and in 50.8 in a `signoff sim` at tt on e713373. So `.ci/run`
+now first runs a fixed calibration deck (`make calibrate`), a frozen copy of the pulse ring with its tap buffers, LO
+stage and gap detector at tt, band 38, trim 47 and vtune 0.934 V for 150 ns in one thread with KLU, and fails when the
+deck cannot run or does other work than recorded (a period of 2496.50 ps in 7942 time points). The CPU report prints
+each bench, the total and the whole run also in units of that deck's CPU time, so that rehearsals on differently
+loaded machines compare. On this machine, beside other simulations at a load average of 2.5 to 2.8, four runs of the
+deck took 31.8 to 33.0 CPU-seconds (three of them `make calibrate` at e713373, schematic), which puts the trim bench's
+50.8 CPU-seconds at 1.5 to 1.6 units, though the two did not run side by side. No rehearsal has run with the deck yet,
+so the 319.7 CPU-minutes at e60a85a have no figure in units.
+
+The loop bench's settling run now stops once its own lock decision holds, checked every two reference cycles through
+interactive ngspice, with 60 cycles as the limit. In run 1 of the loop bench on e713373 with that change (schematic,
+close at 39 ns) it stopped after 22 cycles at tt in 41 CPU-seconds and after 20 at ss_hot in 36 CPU-seconds. The
+side-by-side run of the same deck to 60 cycles was not made, so the saving is not measured; by simulated time the
+run is about a third of the full length. The settled preset reads cost more than before: band search 86 to 93 and
+check 43 to 46 CPU-seconds at 10 ps steps, and two to four whole-IP open runs of 105 ns at 32 to 65 CPU-seconds each.

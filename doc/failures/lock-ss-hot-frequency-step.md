@@ -14,3 +14,24 @@ model and loop repairs, and the cause is not yet isolated.
 In the loop bench of the CI rehearsal at e60a85a (schematic), whose start runs accept a first error of 15 to 45 ps, the ss_hot transistor cycles
 started at 35.8 ps and fell to -72.6 ps, with LO0 running 1,082 ppm above 500 MHz in the first cycle and 109 ppm
 in the tenth; lock_corners stays pending there.
+
+## Presets from the settled ring
+
+The loop bench now reads every preset level from settled reference-cycle means, corrects vtune by the secant on
+whole-IP open runs until the ring lies within 50 ppm of the target, and closes the loop at 59 ns (failure notes on
+the open runs, the ring reads and the right-sign check). Runs of the loop bench with `signoff sim` (schematic, on
+e713373 with these changes):
+
+| Run | Corner | Open runs, last offset | Transistor errors, cycle 0 to 10 | Right sign | Locked |
+|---|---|---|---|---|---|
+| 1, close at 39 ns | tt | 2, +38.4 ppm | 23.4 to 3.7 ps | 0 | 0 |
+| 1, close at 39 ns | ss_hot | 2, -7.9 ppm | 20.4 to -7.8 ps | 0 | 0 |
+| 2, close at 59 ns | tt | 2, +12.0 ppm | 23.2 to -21.8 ps | not reached | not reached |
+| 2, close at 59 ns | ss_hot | 4, -27.9 ppm | 19.7 to -2.9 ps | not reached | not reached |
+| 2, close at 59 ns | ff_cold | 3, +34.8 ppm | 27.0 to -18.1 ps | not reached | not reached |
+
+The frequency step at close is gone: the ss_hot transistor run's first cycle ran +68.7 ppm from 500 MHz in run 2
+(+1,082 ppm before), its counts were 10 in every cycle and the controller held lock at every corner. Run 2 stopped in
+the model's start runs (a stop time short of the first whole cycle), so lock_corners has no verdict with the later
+close, and a third run with a model start that trimmed the model's frequency to the transistors' first cycle did
+not converge. The row stays pending until the bench runs through at every corner.

@@ -28,3 +28,16 @@ rehearsals the figure was 29.0%, 49.0% and 27.2% at 62c9868, and 21.8%, 47.3% an
 ff_cold), where the start guesses changed the first errors by a few picoseconds, and 20.1%, 48.9% and 18.0% at
 8ca8a7f, with the controller in the transistor cycles and the pump's longer dead zone. The row stays in
 `signoff/pending` with these figures.
+
+## Ring model from whole-IP points
+
+The ring model now takes its gain from two whole-IP open runs at least 2.5 mV apart around the start vtune (Kv/f
+0.331 at tt and 0.433 at ss_hot in run 1, 0.486, 0.313 and 0.474 at tt, ss_hot and ff_cold in run 2), its frequency
+from the transistor run's first cycle taken back to the start vtune, and its vtune node carries the ring's line and
+tune gates as a capacitor measured from the charge of a 20 mV step while the ring runs (106.7 fF at tt, 124.2 fF at
+ss_hot in run 1; 101.3, 86.2 and 111.9 fF in run 2). In run 1 (loop bench with `signoff sim`, schematic, close at 39
+ns) step_error_pct was 26.7% at tt and 13.1% at ss_hot; at tt the transistor errors slowed near +4 to +8 ps while
+the model ran on to its settled -10.7 ps. The model's first cycle still ran 127 ppm (tt) and 129 ppm (ss_hot) below
+the transistors', about the fire kick's tail that the model does not carry. Run 2 (close at 59 ns) stopped before
+the settling run at every corner, and run 3 with the model's frequency trimmed to the first cycle did not converge,
+so no figure at ff_cold or with the later close exists. The row stays pending.
