@@ -44,7 +44,7 @@ def main():
     tuning.WORKERS = 1
 
     # presets from short ring runs
-    code, vtune, slope, _ = loop.presets(env, target=F_TARGET, trim=TRIM)
+    code, vtune, slope, _ = loop.presets(env, target=F_TARGET)
     print(f"preset band {code}, vtune {vtune:.4f} V, gain {slope / 1e6:.1f} MHz/V", flush=True)
 
     # open-loop run of the whole IP for the edge timing
