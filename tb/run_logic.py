@@ -15,12 +15,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    bench = sorted(str(path) for path in (ROOT / "tb").glob("*.cpp"))
 
     print("building the logic bench with Verilator", flush=True)
     build = subprocess.run(
         ["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wall", "--top-module", "bench_top",
          "--Mdir", str(folder / "obj"), "-o", "logic_bench",
-         str(ROOT / "tb" / "bench_top.sv"), *sources, str(ROOT / "tb" / "logic_bench.cpp")],
+         "-CFLAGS", f"-I{ROOT / 'tb'}", str(ROOT / "tb" / "bench_top.sv"), *sources, *bench],
         capture_output=True, text=True,
     )
     if build.returncode != 0:
