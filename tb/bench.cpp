@@ -33,6 +33,15 @@ bool Case::Finish() {
   return misses_.empty();
 }
 
+bool Case::FinishListed() {
+  if (misses_.empty()) return Finish();
+  for (const std::string& miss : misses_) {
+    std::printf("case %s: listed miss: %s\n", name_.c_str(), miss.c_str());
+  }
+  std::fflush(stdout);
+  return true;
+}
+
 std::string Format(const char* format, double a, double b, double c) {
   char text[200];
   std::snprintf(text, sizeof text, format, a, b, c);

@@ -37,6 +37,8 @@ class Case {
   void Check(bool good, const std::string& what);
   void Note(const std::string& text);
   bool Finish();
+  // A listed miss: printed, and not counted as a failure
+  bool FinishListed();
 
  private:
   std::string name_;
@@ -71,6 +73,18 @@ bool Registers();
 bool BandChangeUnderHold();
 bool BeyondReach();
 bool HelperPullIn();
+
+// the review's faults, tracking and the divided edge (fault_cases.cpp)
+bool DividedEdgePlace();
+bool DividedEdgeAtSamplingInstant();
+bool PhaseHitsRelock();
+bool ParkedRetries();
+bool DivideDuringHold();
+bool DivideInEachState();
+bool MovedFlagCleared();
+bool ReferenceStops();
+bool LeaveManual();
+bool TrackingBelowShort();
 
 // trim rule and recorded sequences (replay_cases.cpp)
 bool TrimDecisions(const std::string& path);

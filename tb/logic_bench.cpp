@@ -58,6 +58,17 @@ int main(int argc, char** argv) {
   count(BeyondReach());
   count(HelperPullIn());
 
+  count(DividedEdgePlace());
+  count(DividedEdgeAtSamplingInstant());
+  count(PhaseHitsRelock());
+  count(ParkedRetries());
+  count(DivideDuringHold());
+  count(DivideInEachState());
+  count(MovedFlagCleared());
+  count(ReferenceStops());
+  count(LeaveManual());
+  count(TrackingBelowShort());
+
   std::printf("failures = %d\n", failures);
   return 0;
 }

@@ -51,22 +51,31 @@ void Loop::Cycle() {
     int kind;
     int level;
   };
+  bool reference = !reference_stopped;
   std::vector<Event> events;
-  events.push_back({period / 2, 0, 0});
+  if (top_->ref_clk) events.push_back({period / 2, 0, 0});
   if (pump_now_) {
     events.push_back({1000.0, 1, 1});
     events.push_back({3000.0, 1, 0});
   }
   if (divided_per_ps > 0) {
-    double end = divided_ + divided_per_ps * period;
-    for (long half = static_cast<long>(std::floor(divided_ * 2)) + 1; half <= end * 2; half++) {
-      double time = (half / 2.0 - divided_) / divided_per_ps;
+    // div_clk follows the divided phase by the lead
+    double delayed = divided_ - scenario_.divided_lead;
+    double end = delayed + divided_per_ps * period;
+    for (long half = static_cast<long>(std::floor(delayed * 2)) + 1; half <= end * 2; half++) {
+      double time = (half / 2.0 - delayed) / divided_per_ps;
+      if (scenario_.divided_jitter_ps > 0) {
+        random_ = random_ * 1103515245u + 12345u;
+        time += scenario_.divided_jitter_ps * (((random_ >> 8) & 0xffff) / 32767.5 - 1.0);
+      }
       events.push_back({time, 2, (half % 2 == 0) ? 1 : 0});
     }
   }
   std::sort(events.begin(), events.end(),
             [](const Event& a, const Event& b) { return a.time < b.time; });
+  divided_edge_ = -1.0;
   for (const Event& event : events) {
+    if (event.kind == 2 && event.level == 1) divided_edge_ = event.time / period;
     if (event.kind == 0) top_->ref_clk = 0;
     if (event.kind == 1) top_->pump_pulse = event.level;
     if (event.kind == 2) top_->div_clk = event.level;
@@ -78,19 +87,22 @@ void Loop::Cycle() {
   double divided_advance = divided_per_ps * period;
   ring_ += ring_advance;
   divided_ += divided_advance;
-  sampler_phase_ += ring_advance - n_;
+  sampler_phase_ += ring_advance - (reference ? n_ : 0);
   pump_now_ = false;
   if (divider_on_) {
-    detector_ = std::max(-1.0, std::min(1.0, detector_ + divided_advance - 1.0));
+    detector_ += divided_advance - (reference ? 1.0 : 0.0);
+    while (detector_ >= 1.0) detector_ -= 1.0;
+    while (detector_ <= -1.0) detector_ += 1.0;
   }
   double pump = 0.0;
   double kick = 0.0;
   if (preset_) {
     integral_ = 0.0;
   } else if (divider_on_) {
-    pump = detector_;
+    double error = detector_ - scenario_.detector_offset;
+    pump = error;
     if (dead_zone_) {
-      pump = std::fabs(detector_) > kDeadZone ? detector_ - std::copysign(kDeadZone, detector_) : 0.0;
+      pump = std::fabs(error) > kDeadZone ? error - std::copysign(kDeadZone, error) : 0.0;
       if (pump != 0.0) {
         pump_now_ = true;
         pump_seen = true;
@@ -99,7 +111,7 @@ void Loop::Cycle() {
     integral_ -= kHelperIntegral * pump;
     kick -= kHelperProportional * pump;
   }
-  if (sampler_ && pulses_ > 0) {
+  if (sampler_ && pulses_ > 0 && reference) {
     double error = wrap(sampler_phase_);
     integral_ -= kSamplerIntegral / n_ * error;
     kick -= kSamplerProportional / n_ * error;
@@ -119,7 +131,7 @@ void Loop::Cycle() {
   }
   top_->lo = lo;
   top_->gap_short = (pulses_ > 0 && top_->trim >= gap_threshold) ? 1 : 0;
-  top_->ref_clk = 1;
+  if (reference) top_->ref_clk = 1;
   top_->eval();
   cycles_++;
 
@@ -144,7 +156,7 @@ void Loop::Cycle() {
   }
   if (!top_->fll_en) {
     divided_ = 0.0;
-    detector_ = 0.0;
+    detector_ = -scenario_.divided_lead;
     top_->div_clk = 0;
   }
   divider_on_ = top_->fll_en;

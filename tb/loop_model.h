@@ -5,8 +5,13 @@
 //   ring       f = 960 MHz · corner / (1 + 0.04057 · band) · (1 + tune) · (1 + supply_step)
 //   phases     ring += pulses · f · T                   (ring turns since the last fire)
 //              divided += pulses · f · T / N            (times 1 + count_error under preset)
-//   detector   e = clamp(e + Δdivided − 1, ±1)          (phase-frequency detector, in divided cycles)
-//   helper     p = e, or with dz_en p = e − 0.15 · sign(e) beyond the dead zone and 0 inside it
+//              div_clk rises where divided − lead crosses a whole number (the divider's delay)
+//   detector   e += Δdivided − 1 (Δdivided alone while the reference is stopped), less one whole cycle
+//              where |e| ≥ 1, a cycle slip that keeps the sign; e is how far the div_clk edge leads the
+//              rising reference edge, and the divider starts with e = −lead
+//              In lock the sampler holds a ring edge at the reference edge, so div_clk rises lead after it.
+//   helper     p = e − offset, or with dz_en p less 0.15 · sign(p) beyond the dead zone and 0 inside it
+//              (offset 0 but in the case that puts div_clk at the sampling instant)
 //              I −= 0.02 · p,  kick = −0.3 · p          (vtune held at v_preset while preset)
 //   sampler    s = wrap(ring − N · k) / N               (with sspd_en and a pulse in the ring)
 //              I −= 0.02 · s,  kick −= 0.3 · s
@@ -21,6 +26,7 @@
 
 #include <functional>
 #include <memory>
+#include <vector>
 
 #include "Vbench_top.h"
 
@@ -38,11 +44,23 @@ constexpr double kSamplerProportional = 0.3;
 constexpr double kSamplerIntegral = 0.02;
 constexpr double kDeadZone = 0.15;
 
+// div_clk's place after the rising reference edge in lock. The transistor loop bench enables its helper so that
+// the divider's first edge comes 0.5 ns after a rising reference edge (DIVIDER_LEAD in benches/loop.py), with
+// tap 0 placed 25 ps after the sampling edge, and the take-over layer of benches/controller_run.py gives the
+// controller the reference itself as div_clk until that edge. 0.5 ns is 0.025 of a cycle. The controller
+// samples the count on the falling reference edge, at 0.5.
+constexpr double kDividedLead = 0.025;
+
 // Settings of one case
 struct Scenario {
   double corner = 1.0;
   int first_pulses = 1;
   double count_error = 0.0;
+  double divided_lead = kDividedLead;
+  // the detector's settled point, cycles that div_clk leads the rising reference edge
+  double detector_offset = 0.0;
+  // each divided edge moved by up to this much either way, from a fixed seed
+  double divided_jitter_ps = 0.0;
 };
 
 // Behavioural ring, divider, helper and sampler around the controller
@@ -60,6 +78,8 @@ class Loop {
   double supply_step = 0.0;
   double phase_hit = 0.0;
   bool pump_seen = false;
+  // ref_clk held low, div_clk running
+  bool reference_stopped = false;
 
   // The divided edge's place in the last cycle, in cycles after the rising reference edge (-1 for none)
   double divided_edge() const { return divided_edge_; }
@@ -100,4 +120,5 @@ class Loop {
   double integral_ = 0.0;
   double tune_ = 0.0;
   double divided_edge_ = -1.0;
+  unsigned random_ = 1;
 };
