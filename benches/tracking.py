@@ -43,8 +43,8 @@ def track_at(env, target):
     tracked, ending, track_steps = trim_rules.tracking(code, short_at, WINDOWS)
     log(f"tracking {ending} at code {tracked} after {len(track_steps)} windows")
 
-    # Once settled, the rule tries the code above every other window, so that code's gaps count too.
-    visited = [tracked] + ([tracked + 1] if ending == "settled" else [])
+    # The rule holds the code below the one that called short, so only that code's gaps count.
+    visited = [tracked]
     for trial in visited:
         short_at(trial)
     title = (f"Trim tracking at {HOT} C from code {code}, {env['name']}, {trim.sample(env)}, band {hot_band}, "

@@ -33,25 +33,30 @@ def successive_trim(short_at, bits=BITS):
     return code, steps
 
 
-def tracking(code, short_at, windows):
-    """The controller's tracking rule while locked, until it turns back, pins at an end or the windows run out.
+def tracking(code, short_at, windows, ceiling=None):
+    """The controller's tracking rule while locked, until it holds, pins at an end or the windows run out.
 
-    Every window at the present code, gap_short seen moves the trim down one code, and no gap_short moves it up
-    one code, so a code tried up that shows gap_short is left again in the next window. The bench stops at the
-    first such return ("settled"), or when the rule would move past code 0 or the top code ("pinned"). Returns
-    the code, how the run ended and one record a window.
+    Every window at the present code, gap_short seen moves the trim down one code and makes that code the ceiling;
+    no gap_short moves it up one code only while the code above lies below the ceiling, so the rule never applies
+    a code that has called short. The ceiling starts at the lowest code that the search dropped, code + 1 after a
+    search (pass TOP + 1 where no code is known to call short). The bench stops at the first clean window held
+    under the ceiling ("settled"), or when the rule would move past code 0 or the top code ("pinned"). Returns the
+    code, how the run ended and one record a window.
     """
+    if ceiling is None:
+        ceiling = code + 1
     steps = []
     for window in range(windows):
         short = bool(short_at(code))
         before = code
-        steps.append({"window": window, "code": before, "gap_short": int(short),
-                      "next": max(code - 1, 0) if short else min(code + 1, TOP)})
-        code = steps[-1]["next"]
-        if len(steps) > 1 and short and not steps[-2]["gap_short"] and steps[-2]["next"] == before:
-            return code, "settled", steps
+        if short:
+            ceiling = code
+            code = max(code - 1, 0)
+        elif code + 1 < min(ceiling, TOP + 1):
+            code += 1
+        steps.append({"window": window, "code": before, "gap_short": int(short), "next": code})
         if code == before:
-            return code, "pinned", steps
+            return code, "settled" if not short and before < TOP and before + 1 == ceiling else "pinned", steps
     return code, "windows", steps
 
 

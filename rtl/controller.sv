@@ -109,6 +109,22 @@ module controller (
     .data_sync ({gap_sync, lo_sync})
   );
 
+  // reference watchdog: with the reference stopped the loop parks at v_preset, and the start-up runs again
+  // once it returns
+  logic ref_lost;
+  logic ref_lost_sync;
+  logic ref_lost_event;
+
+  reference_watchdog u_watchdog (
+    .ref_clk       (ref_clk),
+    .ref_rst_n     (rst_sync_n),
+    .div_clk       (div_clk),
+    .div_rst_n     (rst_n),
+    .ref_lost      (ref_lost),
+    .ref_lost_sync (ref_lost_sync),
+    .ref_lost_event(ref_lost_event)
+  );
+
   // registers
   logic       enable;
   logic       restart;
@@ -139,6 +155,8 @@ module controller (
     .lost_event        (lost_event),
     .no_band           (no_band),
     .pulses_wrong_event(pulses_wrong_event),
+    .ref_lost_event    (ref_lost_event),
+    .ref_lost          (ref_lost || ref_lost_sync),
     .state             (state_code),
     .last_count        (last_count),
     .band_in_use       (band),
@@ -150,6 +168,10 @@ module controller (
   logic       trim_start;
   logic       trim_track;
   logic       trim_done;
+  logic       sequencer_preset;
+  logic       sequencer_dz_en;
+  logic       sequencer_sspd_en;
+  logic       sequencer_locked;
 
   sequencer u_sequencer (
     .clk               (ref_clk),
@@ -158,6 +180,7 @@ module controller (
     .restart           (restart),
     .manual            (manual),
     .divide_changed    (divide_changed),
+    .reference_lost    (ref_lost_event),
     .manual_band       (manual_band),
     .divided_count     (divided_count),
     .pump_event        (pump_event),
@@ -168,14 +191,14 @@ module controller (
     .fb_b              (fb_b),
     .idle_b            (idle_b),
     .fire              (fire),
-    .preset            (preset),
+    .preset            (sequencer_preset),
     .fll_en            (fll_en),
-    .dz_en             (dz_en),
-    .sspd_en           (sspd_en),
+    .dz_en             (sequencer_dz_en),
+    .sspd_en           (sequencer_sspd_en),
     .bias_en           (bias_en),
     .trim_start        (trim_start),
     .trim_track        (trim_track),
-    .locked            (locked),
+    .locked            (sequencer_locked),
     .lost_event        (lost_event),
     .no_band           (no_band),
     .pulses_wrong_event(pulses_wrong_event),
@@ -189,6 +212,8 @@ module controller (
     .rst_n        (rst_sync_n),
     .start        (trim_start),
     .track        (trim_track),
+    .load         (manual),
+    .load_code    (manual_trim),
     .gap_sync     (gap_sync),
     .code         (trim_code),
     .done         (trim_done),
@@ -199,6 +224,14 @@ module controller (
   /* verilator lint_on PINCONNECTEMPTY */
 
   // Manual mode takes the trim from its register. The sequencer applies the manual band, under the idle hold.
+  // The trim rule holds the manual trim, so that tracking goes on from it once manual mode ends.
   assign trim = manual ? manual_trim : trim_code;
+
+  // A lost reference parks the loop at v_preset with the dead zone and sampler off, whatever the frozen
+  // reference domain holds.
+  assign preset  = sequencer_preset || ref_lost;
+  assign dz_en   = sequencer_dz_en && !ref_lost;
+  assign sspd_en = sequencer_sspd_en && !ref_lost;
+  assign locked  = sequencer_locked && !ref_lost;
 
 endmodule

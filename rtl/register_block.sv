@@ -24,6 +24,8 @@ module register_block (
   input  logic       lost_event,
   input  logic       no_band,
   input  logic       pulses_wrong_event,
+  input  logic       ref_lost_event,
+  input  logic       ref_lost,
   input  logic [7:0] state,
   input  logic [7:0] last_count,
   input  logic [5:0] band_in_use,
@@ -42,6 +44,7 @@ module register_block (
 
   logic lost;
   logic pulses_wrong;
+  logic ref_lost_flag;
   logic bad_n;
   logic divide_valid;
 
@@ -92,8 +95,9 @@ module register_block (
   // sticky flags, cleared by writing a one to their bit
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lost         <= 1'b0;
-      pulses_wrong <= 1'b0;
+      lost          <= 1'b0;
+      pulses_wrong  <= 1'b0;
+      ref_lost_flag <= 1'b0;
     end else begin
       if (write && address == AddressStatus && write_data[1]) begin
         lost <= 1'b0;
@@ -101,8 +105,12 @@ module register_block (
       if (write && address == AddressStatus && write_data[3]) begin
         pulses_wrong <= 1'b0;
       end
+      if (write && address == AddressStatus && write_data[5]) begin
+        ref_lost_flag <= 1'b0;
+      end
       if (lost_event) lost <= 1'b1;
       if (pulses_wrong_event) pulses_wrong <= 1'b1;
+      if (ref_lost_event) ref_lost_flag <= 1'b1;
     end
   end
 
@@ -113,7 +121,7 @@ module register_block (
       AddressDivide: read_data = {4'b0, divide};
       AddressBand:   read_data = {2'b0, band_in_use};
       AddressTrim:   read_data = {2'b0, trim_in_use};
-      AddressStatus: read_data = {3'b0, bad_n, pulses_wrong, no_band, lost, locked};
+      AddressStatus: read_data = {2'b0, ref_lost_flag || ref_lost, bad_n, pulses_wrong, no_band, lost, locked};
       AddressState:  read_data = state;
       AddressCount:  read_data = last_count;
       default:       read_data = '0;

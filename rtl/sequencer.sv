@@ -9,6 +9,7 @@ module sequencer (
   input  logic       restart,
   input  logic       manual,
   input  logic       divide_changed,
+  input  logic       reference_lost,
   input  logic [5:0] manual_band,
 
   // observations, all in the ref_clk domain
@@ -75,6 +76,7 @@ module sequencer (
   localparam logic [1:0] FailureLimit   = 2'd3;
   localparam logic [1:0] SearchLimit    = 2'd2;
   localparam logic [11:0] LongHold      = 12'd4095;
+  localparam logic [13:0] RetryCycles   = 14'd16383;
 
   state_t      state;
   state_t      resume;
@@ -94,6 +96,7 @@ module sequencer (
   logic [1:0]  failures;
   logic [1:0]  searches;
   logic [11:0] hold;
+  logic [13:0] retry;
   logic        moved;
   logic        moved_slower;
   logic [4:0]  watchdog;
@@ -176,6 +179,7 @@ module sequencer (
       failures           <= '0;
       searches           <= '0;
       hold               <= '0;
+      retry              <= '0;
       moved              <= 1'b0;
       moved_slower       <= 1'b0;
       watchdog           <= '0;
@@ -207,31 +211,43 @@ module sequencer (
         no_band  <= 1'b0;
         failures <= '0;
         searches <= '0;
-      end else if (restart || (divide_changed && state == NoBand)) begin
-        state    <= Feedback;
-        tick     <= '0;
-        locked   <= 1'b0;
-        no_band  <= 1'b0;
-        failures <= '0;
-        searches <= '0;
+      end else if (restart || reference_lost || (divide_changed && (state <= Release || state == NoBand))) begin
+        // a restart, a reference back after a stop, or a new N before the ring runs or while parked
+        state      <= Feedback;
+        lost_event <= reference_lost && state == Locked;
+        tick       <= '0;
+        locked     <= 1'b0;
+        no_band    <= 1'b0;
+        failures   <= '0;
+        searches   <= '0;
       end else if (running && (pulses_wrong || no_cycles)) begin
-        // back to feedback mode
+        // back to feedback mode, which also searches at a new N
         state              <= Feedback;
         tick               <= '0;
         locked             <= 1'b0;
         pulses_wrong_event <= pulses_wrong;
-      end else if (running && divide_changed) begin
-        // a new N searches again, or presets again at the manual band
-        if (manual) begin
-          state <= Preset;
-        end else begin
-          state <= Hold;
+        if (divide_changed) begin
+          failures <= '0;
+          searches <= '0;
         end
-        resume      <= Search;
-        tick        <= '0;
+      end else if (divide_changed) begin
+        // A new N searches again, or presets again at the manual band, from every state with the ring running.
+        // A band change under way goes on to the first search code, or to the preset in manual mode.
+        if (manual) begin
+          if (state == Hold || state == Arm || state == Fire) begin
+            resume <= Preset;
+          end else begin
+            state <= Preset;
+            tick  <= '0;
+          end
+        end else begin
+          state  <= Hold;
+          resume <= Search;
+          tick   <= '0;
+        end
         bit_index   <= 3'd5;
         search_code <= 6'b100000;
-        next_band   <= 6'b100000;
+        next_band   <= manual ? manual_band : 6'b100000;
         window_long <= 1'b0;
         moved       <= 1'b0;
         locked      <= 1'b0;
@@ -396,6 +412,7 @@ module sequencer (
                 if (move_out) begin
                   state   <= NoBand;
                   no_band <= 1'b1;
+                  retry   <= '0;
                 end else begin
                   state        <= Hold;
                   resume       <= Preset;
@@ -430,13 +447,15 @@ module sequencer (
               helper_window <= '0;
               hold          <= '0;
               if (tick == LockWindow - 1'b1) last_count <= window_count;
-              if (failures != FailureLimit - 1'b1) begin
-                failures <= failures + 1'b1;
+              // A loss of lock reacquires; a reacquisition that hands over and loses the loop before lock fails.
+              if (state == Locked || failures != FailureLimit - 1'b1) begin
+                failures <= failures + (state == Declare ? 2'd1 : 2'd0);
                 state    <= Helper;
               end else if (at_band_end || searches == SearchLimit - 1'b1) begin
                 failures <= '0;
                 state    <= NoBand;
                 no_band  <= 1'b1;
+                retry    <= '0;
               end else begin
                 failures    <= '0;
                 searches    <= searches + 1'b1;
@@ -455,16 +474,28 @@ module sequencer (
               if (state == Declare) begin
                 hits <= (hits == 2'd2) ? hits : hits + 1'b1;
                 if (hits != 2'd0 && trim_done) begin
-                  state  <= Locked;
-                  locked <= 1'b1;
-                  hold   <= '0;
+                  // a reacquisition that locks has not failed, and a later move may go back
+                  state    <= Locked;
+                  locked   <= 1'b1;
+                  no_band  <= 1'b0;
+                  hold     <= '0;
+                  failures <= '0;
+                  moved    <= 1'b0;
                 end
               end
             end
           end
 
-          // stopped in feedback mode
-          NoBand: ;
+          // parked in feedback mode, a new start-up at a slow rate
+          NoBand: begin
+            retry <= retry + 1'b1;
+            if (retry == RetryCycles) begin
+              state    <= Feedback;
+              tick     <= '0;
+              failures <= '0;
+              searches <= '0;
+            end
+          end
 
           default: state <= Off;
         endcase

@@ -53,6 +53,8 @@ module bench_top (
     .rst_n        (rst_n),
     .start        (trim_start),
     .track        (trim_track),
+    .load         (1'b0),
+    .load_code    (6'd0),
     .gap_sync     (trim_gap_sync),
     .code         (trim_code),
     .done         (trim_done),

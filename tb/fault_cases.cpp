@@ -275,22 +275,26 @@ bool ReferenceStops() {
   long stop = loop.cycles();
   long cleared = -1;
   double rail = 0.0;
+  double parked = 0.0;
   for (int i = 0; i < 10000; i++) {
     loop.Cycle();
     if (cleared < 0 && !loop.top()->locked) cleared = loop.cycles() - stop;
     rail = std::max(rail, std::fabs(loop.tune()));
+    if (i >= 200) parked = std::max(parked, std::fabs(loop.tune()));
   }
   int status = loop.Read(kStatus);
   test.Note(Format("reference stopped 200 us: locked cleared after %.0f cycles (-1 for never), largest fine tune %.1f%%",
-                   cleared, rail * 100));
+                   cleared, rail * 100) +
+            Format(", %.1f%% from 4 us on", parked * 100));
   test.Note(Format("at the end: locked %.0f, dz_en %.0f, sspd_en %.0f", loop.top()->locked, loop.top()->dz_en,
                    loop.top()->sspd_en) +
-            Format(", preset %.0f, status 0x%02.0f", loop.top()->preset, status));
+            Format(", preset %.0f, status %.0f", loop.top()->preset, status));
   test.Check(cleared >= 0 && cleared <= 100, "locked not cleared within 2 us of the stop");
   test.Check(!loop.top()->dz_en && !loop.top()->sspd_en && loop.top()->preset,
              "loop not parked at v_preset with the dead zone and sampler off");
-  test.Check(rail < 0.02, "the fine tune ran more than 2% while the reference was stopped");
+  test.Check(parked == 0.0, "vtune not held at v_preset from 4 us after the stop");
   test.Check(status & 32, "ref_lost not read in the status register");
+  test.Check(!(status & 1), "locked read in the status register");
 
   // the reference returns
   loop.reference_stopped = false;
@@ -299,10 +303,10 @@ bool ReferenceStops() {
   long lock_time = loop.cycles() - back;
   loop.Run(300);
   status = loop.Read(kStatus);
-  test.Note(Format("reference back: locked %.0f, %.2f us later, status 0x%02.0f", locked, lock_time * 0.02, status));
+  test.Note(Format("reference back: locked %.0f, %.2f us later, status %.0f", locked, lock_time * 0.02, status));
   test.Check(locked && lock_time <= 1000 && loop.top()->locked && std::fabs(RingError(loop)) < 100e-6,
              "not locked within 20 us of the reference's return");
-  test.Check(status & 32, "ref_lost not kept until cleared");
+  test.Check((status & 32) && (status & 2), "ref_lost or lost not kept until cleared");
   loop.Write(kStatus, 32);
   test.Check(!(loop.Read(kStatus) & 32), "ref_lost not cleared by writing a one");
   return test.Finish();

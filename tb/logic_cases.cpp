@@ -196,16 +196,12 @@ bool PhaseHit() {
   bool again = loop.RunUntil([&] { return loop.top()->locked; }, 1000);
   test.Note(Format("lock cleared, locked again %.0f cycles after the hit", loop.cycles() - hit));
   test.Check(again, "not locked again within 1000 cycles");
+  // K1: a reacquisition that locks again has not failed.
   int failures = (loop.Read(kState) >> 4) & 3;
-  test.Check(failures == 1, "the loss did not count as a failed reacquisition");
+  test.Check(failures == 0, "a loss that relocked counted as a failed reacquisition");
   test.Check(loop.Read(kStatus) & 2, "lost not set");
-
-  // C5: the count clears only after a long hold
-  loop.Run(2000);
-  test.Check(((loop.Read(kState) >> 4) & 3) == 1, "failure count cleared before the long hold");
-  loop.Run(2200);
-  test.Check(((loop.Read(kState) >> 4) & 3) == 0, "failure count not cleared after 4096 locked cycles");
-  test.Check(loop.top()->locked, "lock not held");
+  loop.Run(4200);
+  test.Check(((loop.Read(kState) >> 4) & 3) == 0 && loop.top()->locked, "lock not held");
   return test.Finish();
 }
 

@@ -9,6 +9,44 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from spice import record_cpu  # noqa: E402
+from trim_rules import COLUMNS, SequenceError, read_sequence, tracking  # noqa: E402
+
+
+class Unanswered(LookupError):
+    """The rule asked for a code that the recorded run never tried."""
+
+
+def present_rule(path, folder):
+    """A recorded tracking sequence with the windows of the present rule on its gap_short answers.
+
+    The file keeps its titles and the answers; the windows are those that benches/trim_rules.py gives from the
+    recorded start code, whose search dropped the code above. A file that can't be read, or a rule that asks for
+    a code the run never tried, leaves the recorded file to the bench, which fails it in its own words.
+    """
+    try:
+        kind, titles, records = read_sequence(path)
+    except SequenceError:
+        return path
+    if kind != "tracking":
+        return path
+    shorts = {record["code"]: record["gap_short"] for record in records}
+
+    def short_at(code):
+        if code not in shorts:
+            raise Unanswered(code)
+        return shorts[code]
+
+    try:
+        _, _, steps = tracking(records[0]["code"], short_at, windows=len(records))
+    except Unanswered:
+        return path
+    lines = [f"# {title}" for title in titles]
+    lines.append("# Windows of the present tracking rule on the recorded gap_short answers (tb/run_logic.py)")
+    lines.append("# " + " ".join(COLUMNS["tracking"]))
+    lines += [" ".join(str(step[name]) for name in COLUMNS["tracking"]) for step in steps]
+    derived = folder / path.name
+    derived.write_text("\n".join(lines) + "\n")
+    return derived
 
 
 def main():
@@ -32,7 +70,9 @@ def main():
 
     # The bench fails a missing kind of recorded sequence itself.
     cases = ROOT / "tests" / "cases"
-    recorded = sorted(str(path) for path in cases.glob("*_bench_*.txt"))
+    replays = folder / "replays"
+    replays.mkdir(exist_ok=True)
+    recorded = sorted(str(present_rule(path, replays)) for path in cases.glob("*_bench_*.txt"))
     print(f"running the logic bench with {len(recorded)} recorded trim sequences", flush=True)
     run = subprocess.run([str(folder / "obj" / "logic_bench"), str(cases / "trim_gap_sequence.txt"), *recorded])
     if run.returncode != 0:
