@@ -33,8 +33,14 @@ bool Case::Finish() {
   return misses_.empty();
 }
 
+std::vector<std::string>& ListedMisses() {
+  static std::vector<std::string> names;
+  return names;
+}
+
 bool Case::FinishListed() {
   if (misses_.empty()) return Finish();
+  ListedMisses().push_back(name_);
   for (const std::string& miss : misses_) {
     std::printf("case %s: listed miss: %s\n", name_.c_str(), miss.c_str());
   }

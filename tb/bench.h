@@ -46,6 +46,9 @@ class Case {
   std::vector<std::string> misses_;
 };
 
+// Names of the cases that ended as listed misses
+std::vector<std::string>& ListedMisses();
+
 std::string Format(const char* format, double a, double b = 0, double c = 0);
 
 // Start a loop with N and wait for lock; returns the cycles taken, or -1.

@@ -69,6 +69,10 @@ int main(int argc, char** argv) {
   count(LeaveManual());
   count(TrackingBelowShort());
 
+  // listed misses are printed and not counted
+  std::string listed;
+  for (const std::string& name : ListedMisses()) listed += " " + name;
+  std::printf("listed misses, not counted:%s\n", listed.empty() ? " none" : listed.c_str());
   std::printf("failures = %d\n", failures);
   return 0;
 }
