@@ -48,7 +48,7 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.58, 1.65 dB | 1.21, 1.40, 1.70 dB | 1.89, 1.80, 1.69 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 12.25 µs | 12.15 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
 | Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 5.14 ps | 4.33 ps | 4.16 ps | blocks bench, model estimate from simulated sensitivities and device noise |
-| Logic bench failures | 0 | 0 of 37 cases | | | logic bench, RTL around a behavioural loop and recorded transistor trim sequences |
+| Logic bench failures | 0 | 0 of 47 cases, 1 listed miss (guide Controller, section Review cases) | | | `signoff sim` of the logic bench at b5c6985, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
 | Controller holds lock in the transistor cycles (own row) | 1 | 1 | 1 | 1 | loop bench, ten transistor cycles with the controller through d_cosim, schematic |
@@ -59,7 +59,7 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | Pulses after start-up and band changes (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, nominal and 3 mismatch samples |
 | LO trim step (own row) | at most 4 ps | 0.79 ps | 0.98 ps | 0.66 ps | trim bench, schematic |
 | LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | 17.83 to 28.34 ps | 13.19 to 26.22 ps | 19.61 to 28.11 ps | trim bench of the sweeps (`signoff run sweeps/padpulsering_sweeps.toml` at e60a85a), schematic |
-| LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | 13.23 to 15.74 ps | | | tracking bench of the same sweeps run, schematic |
+| LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | 13.23 to 15.74 ps | | | tracking bench of the same sweeps run, schematic, with the earlier tracking rule, which climbed to the code above every other window; not run again with the present rule |
 | Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0 (missed: no slip, -229 ps at cycle 60) | 0 (missed: no slip, -52.5 ps at cycle 60) | 0 (missed: one slipped cycle) | handover bench of the same sweeps run, schematic (sweeps record) |
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.

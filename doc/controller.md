@@ -1,6 +1,6 @@
 # Controller
 
-The controller is synthesisable SystemVerilog in `rtl/`, with `controller` as its top module. It starts the pulse ring, finds the band, hands the loop from the frequency helper to the sampler, trims the gap between the LO phases and watches the lock. Everything runs on the rising edge of the 50 MHz reference except the divided-cycle counter, which runs on div_clk and is read in the reference domain in Gray code. All times below are in reference cycles of 20 ns.
+The controller is synthesisable SystemVerilog in `rtl/`, with `controller` as its top module. It starts the pulse ring, finds the band, hands the loop from the frequency helper to the sampler, trims the gap between the LO phases and watches the lock. Everything runs on the rising edge of the 50 MHz reference except the divided-cycle counter, which runs on div_clk and is read in the reference domain in Gray code, and the reference watchdog, which runs on div_clk. All times below are in reference cycles of 20 ns.
 
 ## Modules
 
@@ -8,8 +8,9 @@ The controller is synthesisable SystemVerilog in `rtl/`, with `controller` as it
 |---|---|
 | controller | Top level: synchronisers, register block, sequencer and trim |
 | sequencer | Start-up, band search, helper, handover, lock and no_band |
-| trim_search | The trim rule: search during the lock declaration, tracking while locked |
+| trim_search | The trim rule: search during the lock declaration, tracking while locked, the manual trim held in manual mode |
 | register_block | Bus registers and flags |
+| reference_watchdog | Counts divided cycles without a reference edge and raises ref_lost (see Reference watchdog) |
 | divided_counter | Gray counter in its own clock domain, used for div_clk and for pump pulses |
 | synchroniser | Two-flop synchroniser |
 | reset_synchroniser | Asserts at once and releases on the second reference edge |
@@ -32,7 +33,7 @@ The controller is synthesisable SystemVerilog in `rtl/`, with `controller` as it
 | preset, fll_en, dz_en, sspd_en, bias_en | output | 1 each | Loop controls |
 | locked, no_band | output | 1 each | Flags, also in the status register |
 
-Every control output comes from a flip-flop, one cycle after the state that sets it. band comes from a flip-flop of the sequencer in both modes, and trim from a flip-flop through a multiplexer that manual mode switches.
+Every control output comes from a flip-flop, one cycle after the state that sets it. preset, dz_en, sspd_en and locked then pass one gate with the watchdog's ref_lost flip-flop, which forces preset high and the other three low while the reference is lost. band comes from a flip-flop of the sequencer in both modes, and trim from a flip-flop through a multiplexer that manual mode switches.
 
 ## States
 
@@ -52,7 +53,7 @@ The state register (address 5) holds the state in bits 3 to 0.
 | 9 | helper | 0 | 1 | 1 | 0 | 1 | 0 | windows of 32, at most eight |
 | 10 | declare | 0 | 1 | 1 | 0 | 1 | 1 | two windows of 32 |
 | 11 | locked | 0 | 1 | 1 | 0 | 1 | 1 | until a wrong count |
-| 12 | no band | 1 | 1 | 0 | 1 | 0 | 0 | until restart, a new N or disable |
+| 12 | no band | 1 | 1 | 0 | 1 | 0 | 0 | 16384, then a new start-up; or until restart, a new N or disable |
 | 13 | hold | 0 | 0 | 0 | 1 | 0 | 0 | 3 |
 
 fb_b is always the inverse of fb, and bias_en is high in every state but off and no band. fire is a level held from the fire state on, because the ring's fire latch launches one pulse on each rising edge of fire. fll_en rises with fire because it also enables the divider that the search counts, and the preset switch holds vtune at v_preset until the helper state. The hold state and the arm and fire states after it restart the ring at a new band, as the next section describes.
@@ -81,7 +82,7 @@ The search is a successive approximation over the six band bits from bit 5 down,
 
 ### Helper and handover
 
-After 4 cycles of preset the helper runs, and the controller counts windows of 32 cycles from that moment. Two successive windows with a count of exactly 32 switch dz_en and sspd_en on. The band is out of reach after four windows in a row without a count of exactly 32, or when the eighth window ends without a handover. The controller then moves one code towards the target through a band change, and presets again. The move goes up, to a slower code, when the last window that missed 32 counted above 32. It raises no_band and stops instead when that move would leave the bank (slower than code 63 or faster than code 0), when it would move back to the code it came from, or in manual mode.
+After 4 cycles of preset the helper runs, and the controller counts windows of 32 cycles from that moment. Two successive windows with a count of exactly 32 switch dz_en and sspd_en on. The band is out of reach after four windows in a row without a count of exactly 32, or when the eighth window ends without a handover. The controller then moves one code towards the target through a band change, and presets again. The move goes up, to a slower code, when the last window that missed 32 counted above 32. It raises no_band and parks the ring instead (section Lock gives the retry) when that move would leave the bank (slower than code 63 or faster than code 0), when it would move back to the code it came from, or in manual mode.
 
 The limit of eight windows ends the case of a band just beyond the fine-tune reach. There the helper holds the ring about 2% from the target, and its windows alternate between 32 and a count one off, so that neither two exact windows nor four misses in a row ever come. Eight windows (256 cycles) cover the helper acquisition of 150 cycles, two exact windows included, that the plan's lock-time table gives at the lowest loop gain, with three windows to spare. The count of windows starts again at every preset and at every return from the declare or locked state, so a reacquisition has the same limit.
 
@@ -91,13 +92,29 @@ After the handover two windows of 32 with a count of exactly 32, with the trim s
 
 The controller can't see the pump current, so the charge pump must bring out its difference pulse after the dead zone as pump_pulse. The controller counts these pulses in a 3-bit Gray counter clocked by the pulse itself and reads the count through a synchroniser, so a pulse shorter than a reference cycle is never missed. Pulses in the first 4 cycles after the handover are ignored, since they may belong to the helper's last cycles with the dead zone off. The `charge_pump` cell brings it out, and the top cell `padpulsering` passes it to the controller's pin.
 
-Every wrong count after the handover counts as a failed reacquisition. The third restarts the band search, or raises no_band at code 0 or 63 or in manual mode. A second band search ended this way raises no_band. Both counts clear after 4096 cycles (82 µs) in the locked state. A new valid N restarts the band search at once, and a restart write or a new N clears no_band.
+A wrong count in the locked state starts a reacquisition and is not a failure: a reference phase hit that relocks leaves no trace but the lost flag. A wrong count in the declare state is a failed reacquisition, since the helper handed over and the loop did not reach lock. The third failed reacquisition in a row restarts the band search, or raises no_band at code 0 or 63 or in manual mode, and a second band search ended this way raises no_band. This is the case of false locks beyond the last band (case c5). The failure count clears when lock is declared, and the count of band searches after 4096 cycles (82 µs) in the locked state.
+
+The declaration of lock also clears the helper's record of its last one-code move, so that a later drift may move the band back to the code it came from. Until lock, a move back to that code still raises no_band, which ends a helper that would swing between two bands.
+
+With no_band raised the ring is parked in feedback mode, and after 16384 cycles (328 µs) the controller runs the start-up and the band search again, and again at that rate for as long as no band reaches the target. no_band stays set through these retries and clears when lock is declared. A restart write, a new N or disable also clears it.
+
+### New N
+
+A valid N that differs from the present one restarts the band search whatever the state. Before the ring runs (off, feedback, idle, release) and in the no band state, the controller restarts from the feedback state. With the ring running, it starts a band change to code 32 and searches from there; a band change under way (hold, arm, fire) starts over. In manual mode it presets again at the manual band. The failure and search counts clear.
+
+### Reference watchdog
+
+The watchdog runs on div_clk, which keeps running while the reference is away, since fll_en stays as the frozen reference domain left it. A flip-flop in the reference domain toggles on every reference edge; the watchdog brings it over through two flip-flops and counts divided cycles in which it did not change. After 16 such cycles (0.3 µs at 50 MHz divided) it sets ref_lost. ref_lost at once clears locked, switches dz_en and sspd_en off and holds vtune at v_preset through preset, so that the helper can't rail vtune while no reference edge comes. The ring keeps running at v_preset.
+
+When the reference returns, ref_lost reaches the reference domain through a synchroniser, and its first edge there restarts the controller from the feedback state and sets the sticky ref_lost bit in the status register (and lost, if the controller was locked). The watchdog clears ref_lost once it sees the reference domain's copy high, and the reference domain's copy falls after that, so the handshake does not depend on the ratio of the clocks. The status register's ref_lost bit also reads the watchdog's live flag, so you can read it while the reference is still away. A reference slower than 16 divided cycles a period counts as lost. The watchdog sees a stopped reference wherever the divider runs (from the fire state to the locked state); in the other states the loop is already held at v_preset.
 
 ### Trim
 
 The trim rule sits in `trim_search` alone. The search starts at the handover from code 0. For bit 5 down to 0 it applies code | (1 << bit), and keeps the bit unless the synchronised gap_short was high in the 8 cycles that follow. Since the synchroniser delays gap_short by two cycles, each step lasts 10 cycles, and the two samples at the start of a step, which still show the previous code, are not read. The search takes 60 cycles, inside the 64 of the lock declaration.
 
-While locked, the rule looks at gap_short over windows of 64 cycles (the first two samples again unread). After a window with gap_short seen it moves the trim down one code. After a window without it, it tries one code up for one window and goes back if gap_short is seen there. The trim therefore alternates between the last code without a short gap and the one above it.
+While locked, the rule looks at gap_short over windows of 64 cycles (the first two samples again unread). It keeps a ceiling, the lowest code that has called short: the search sets it to the lowest code it dropped (the code above the result), and every tracking window with gap_short seen sets it to that window's code and moves the trim down one code. After a window without gap_short the trim moves up one code only where that code lies below the ceiling. Tracking therefore never applies a code that has called short since the last search: it follows a gap that closes one code a window, and holds its code when the gap opens, until the next search (every lock declaration runs one). This keeps the trim off the code whose gap the detector found short, which under the detector's spread can lie under 10 ps (design review, finding V4).
+
+In manual mode the rule holds the manual trim and knows no ceiling. When you leave manual mode the trim goes on from the manual code, so it never jumps; while locked, tracking then moves one code a window, up until the first code that calls short and back below it.
 
 ## Registers
 
@@ -106,11 +123,11 @@ The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
 | Address | Name | Bits | Reset | Description |
 |---|---|---|---|---|
 | 0 | ctrl | 0 enable, 1 restart, 2 manual | 0 | restart is a one-cycle pulse and reads 0; manual takes band and trim from addresses 2 and 3 and skips the search |
-| 1 | divide | 3 to 0 | 10 | N. A write outside 8 to 13 changes nothing and sets bad_n |
+| 1 | divide | 3 to 0 | 10 | N. A write outside 8 to 13 changes nothing and sets bad_n; a new valid N restarts the band search in every state |
 | 2 | band | 5 to 0 | 0 | Writes the manual band; reads the band in use. In manual mode the ring takes a new band through a band change, at the next start-up or at once while it runs |
-| 3 | trim | 5 to 0 | 0 | Writes the manual trim; reads the trim in use |
-| 4 | status | 0 locked, 1 lost, 2 no_band, 3 pulses_wrong, 4 bad_n | 0 | lost, pulses_wrong and bad_n stay set until you write a one to their bit; a valid N also clears bad_n |
-| 5 | state | 3 to 0 state, 5 to 4 failed reacquisitions, 7 to 6 band searches ended by failures | 0 | The state has its own register |
+| 3 | trim | 5 to 0 | 0 | Writes the manual trim; reads the trim in use. Tracking goes on from the manual trim when manual mode ends |
+| 4 | status | 0 locked, 1 lost, 2 no_band, 3 pulses_wrong, 4 bad_n, 5 ref_lost | 0 | lost, pulses_wrong, bad_n and ref_lost stay set until you write a one to their bit; a valid N also clears bad_n. ref_lost also reads high while the watchdog holds the reference lost |
+| 5 | state | 3 to 0 state, 5 to 4 failed reacquisitions since the last lock, 7 to 6 band searches ended by failures | 0 | The state has its own register |
 | 6 | count | 7 to 0 | 0 | The last divided count of a finished window |
 | 7 | | | 0 | Reads 0 |
 
@@ -130,15 +147,32 @@ The register block has a 3-bit address and 8-bit data, in the ref_clk domain.
 | Lock declaration with the trim search | 64 |
 | Trim tracking window | 64 |
 | No divided cycle before a restart | 16 |
-| Hold that clears the failure counts | 4096 |
+| Hold that clears the count of band searches | 4096 |
+| Retry from the no band state | 16384 (328 µs) |
+| Divided cycles without a reference edge that set ref_lost | 16, then 2 reference cycles to the restart once it returns |
 
 ## Benches
 
-`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and `tb/logic_bench.cpp` with Verilator into the run folder. The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case and `failures`. The behavioural ring loses its pulse under the idle hold, launches one pulse on a rising edge of fire, and launches one more pulse whenever the band changes while idle_b is high and fb is low, as a stale bank unit would. The case `g6_band_change_under_idle_hold` runs a cold start at N = 10 (search, neighbouring code and the return from it), a search misled by an 11% count error that the helper corrects by a one-code move, and a manual band write while locked. It checks that every band change falls where idle_b was low before and after the edge with fire low, that the ring never holds more than one pulse, and that there are at least as many launches as band changes. The case `helper_beyond_reach_alternating` starts two searches misled by a 10% count error. One ends on band 25, 9.1% slow at N = 10, and the other on band 5, 10.5% fast at N = 8, so that the helper's windows alternate between 32 and 31 or 33. The last of the eight windows on the fast side is exact. The case checks that the controller leaves the band within eight windows, moves one code towards the target and locks there with one pulse and without no_band. The case `helper_pull_in_from_search_error` sets a manual band 5.2% fast and then 5.2% slow, the largest error a search leaves, and checks that the helper hands over within six windows. The case `trim_decisions` reads the project-written gap_short sequence in `tests/cases/trim_gap_sequence.txt`.
+`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and the bench's C++ files with Verilator into the run folder:
+
+| File | Contents |
+|---|---|
+| `tb/loop_model.h`, `tb/loop_model.cpp` | The behavioural loop, its equations at the top of the header |
+| `tb/bench.h`, `tb/bench.cpp` | Register map, case checks and shared steps |
+| `tb/logic_cases.cpp` | Start-up, band search, helper, lock and register cases |
+| `tb/replay_cases.cpp` | The trim rule on written and recorded gap_short sequences |
+| `tb/fault_cases.cpp` | The review's controller faults (k1 to k5), tracking (v4) and the divided edge's place |
+| `tb/logic_bench.cpp` | The list of cases and the verdict |
+
+The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case, the listed misses and `failures`. A listed miss is a case that the RTL fails for a known reason; the bench prints its figures and does not count it in `failures`.
+
+The detector slips whole cycles, so in lock div_clk rises where the helper and the sampler leave it: 0.5 ns (0.025 of a cycle) after the rising reference edge. The placement follows the transistor loop bench, which enables its helper so that the divider's first edge comes 0.5 ns after a rising reference edge (`DIVIDER_LEAD` in `benches/loop.py`), and its take-over layer (`benches/controller_run.py`), which gives the controller the reference itself as div_clk until that edge. The controller samples the divided count on the falling reference edge, half a cycle away. The model before this placement clamped its detector at one cycle, which lost the phase; at N = 8 to 13 it left div_clk at the rising reference edge itself (logic bench model at f26f45d, behavioural). The case `divided_edge_at_sampling_instant` sets div_clk at the falling edge instead, each edge moved up to 5 ps either way.
+
+The behavioural ring loses its pulse under the idle hold, launches one pulse on a rising edge of fire, and launches one more pulse whenever the band changes while idle_b is high and fb is low, as a stale bank unit would. The case `g6_band_change_under_idle_hold` runs a cold start at N = 10 (search, neighbouring code and the return from it), a search misled by an 11% count error that the helper corrects by a one-code move, and a manual band write while locked. It checks that every band change falls where idle_b was low before and after the edge with fire low, that the ring never holds more than one pulse, and that there are at least as many launches as band changes. The case `helper_beyond_reach_alternating` starts two searches misled by a 10% count error. One ends on band 25, 9.1% slow at N = 10, and the other on band 5, 10.5% fast at N = 8, so that the helper's windows alternate between 32 and 31 or 33. The last of the eight windows on the fast side is exact. The case checks that the controller leaves the band within eight windows, moves one code towards the target and locks there with one pulse and without no_band. The case `helper_pull_in_from_search_error` sets a manual band 5.2% fast and then 5.2% slow, the largest error a search leaves, and checks that the helper hands over within six windows. The case `trim_decisions` reads the project-written gap_short sequence in `tests/cases/trim_gap_sequence.txt`.
 
 The loop bench (`benches/loop.py`) runs the controller in its ten reference cycles on transistors and in the short closed runs that place their first sample, so that both see the same circuit and time steps. It builds `benches/controller_takeover.sv` around the controller with vlnggen, with the run's band, trim and N as parameters. Because that run starts in lock, a d_source file (`benches/controller_run.py`) first resets the controller, writes the manual band, the manual trim and enable with manual mode, and clocks it with a period of 180 ps up to 34 ns. In the CI rehearsal at 8ca8a7f it had declared lock before the take-over at every corner (loop bench, schematic). At 35 ns, between reference edges, the controller's clock switches to the loop's ref_clk and its LO, gap_short and pump_pulse inputs open. Until the loop divider's first edge, div_clk is the reference itself, as a locked helper gives. Every control line keeps the testbench's preset level until the sampler starts and follows the controller from then on, except that the helper's enable also keeps the testbench's start, which places the divider's first edge. Each line leaves the layer as its difference from its level at time zero, through an inverting bridge where that level is high, since d_cosim holds its outputs low through the operating point. The bench fails when the controller is not locked when it takes the lines over, or drives a line to another level than lock needs, and prints `controller_held_lock` (locked stayed high, no_band low and no line moved to the end of the run) and `controller_windows` (count windows that ended in that time).
 
-The replay cases run the gap_short sequences that the trim and tracking benches recorded on transistor runs through `trim_search`, one case for each file `tests/cases/*_bench_*.txt`. At every step the RTL gets the gap_short that the run saw at the code the RTL applies, and the case checks that the RTL tries the same codes and keeps or drops each of them as the benches' rule did, step for step in a search and window for window in tracking. A tracking replay first brings the RTL to the recorded start code with a search that sees gap_short above that code. After a difference the case runs on and notes when the RTL reaches the rule's last code. A code that the run never tried, a file that can't be read, or a missing kind of sequence fails a case. You record the sequences of a new trim or tracking run with `python3 scripts/record_sequences.py RUN_FOLDER`, which writes each file under a first line that names the bench, the corner and the run.
+The replay cases run the gap_short sequences that the trim and tracking benches recorded on transistor runs through `trim_search`, one case for each file `tests/cases/*_bench_*.txt`. At every step the RTL gets the gap_short that the run saw at the code the RTL applies, and the case checks that the RTL tries the same codes and keeps or drops each of them as the benches' rule did, step for step in a search and window for window in tracking. The tracking files hold the windows of the rule that the benches used when they ran, which climbed to the code above the last clean one every other window. `tb/run_logic.py` therefore gives the bench, for each tracking file, the windows that the present rule (`benches/trim_rules.py`) takes on the file's recorded gap_short answers, under the file's own titles, in the run folder's `replays/`; a file that can't be read, or one where the present rule would ask for a code the run never tried, goes to the bench as recorded. A tracking replay first brings the RTL to the recorded start code with a search that sees gap_short above that code, which leaves the code above as the ceiling, as the search at the bench's start temperature did. After a difference the case runs on and notes when the RTL reaches the rule's last code. A code that the run never tried, a file that can't be read, or a missing kind of sequence fails a case. You record the sequences of a new trim or tracking run with `python3 scripts/record_sequences.py RUN_FOLDER`, which writes each file under a first line that names the bench, the corner and the run.
 
 | Case | Recorded by | Steps | Result |
 |---|---|---|---|
@@ -146,22 +180,41 @@ The replay cases run the gap_short sequences that the trim and tracking benches 
 | replay_trim_bench_search_tt_650 | trim bench at tt on the LO stage's trim, 650 MHz | 6 search steps | pass |
 | replay_tracking_bench_search_tt_400 | tracking bench at tt on the LO stage's trim, search at 27 C, 400 MHz | 6 search steps | pass |
 | replay_tracking_bench_search_tt_650 | tracking bench at tt on the LO stage's trim, search at 27 C, 650 MHz | 6 search steps | pass |
-| replay_tracking_bench_tracking_tt_400 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 400 MHz | 2 windows | pass |
-| replay_tracking_bench_tracking_tt_650 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 650 MHz | 4 windows | pass |
+| replay_tracking_bench_tracking_tt_400 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 400 MHz | 1 window of the present rule (2 recorded) | pass |
+| replay_tracking_bench_tracking_tt_650 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 650 MHz | 1 window of the present rule (4 recorded) | pass |
 | replay_earlier_ring_trim_bench_search_tt_400 | trim bench at tt on the earlier ring, trim on the gate, 400 MHz | 6 search steps | pass |
 | replay_earlier_ring_trim_bench_search_tt_650 | trim bench at tt on the earlier ring, 650 MHz | 6 search steps | pass |
 | replay_earlier_ring_trim_bench_search_tt_mismatch3_400 | trim bench at tt on the earlier ring, mismatch sample 3, 400 MHz | 6 search steps | pass |
-| replay_earlier_ring_tracking_bench_tracking_tt_400 | tracking bench at tt on the earlier ring, tracking at 85 C from code 50, 400 MHz | 10 windows | pass |
+| replay_earlier_ring_tracking_bench_tracking_tt_400 | tracking bench at tt on the earlier ring, tracking at 85 C from code 50, 400 MHz | 1 window of the present rule (10 recorded) | pass |
 
-The first line of each file names the run that wrote it. The trim and tracking benches' files come from `signoff sim` runs of those benches at tt on the LO stage's trim, and the earlier ring's from runs whose folders are not kept. On the earlier ring the trim widened each gate's pulse, and on the LO stage it slows the edge that ends each phase, so in both a higher code gives a shorter gap, and the replays of both hold the RTL to the same rule. The logic bench passed every case, 37 in all, in a `signoff sim` run at the commit that restored the earlier ring's files.
+The first line of each file names the run that wrote it. The trim and tracking benches' files come from `signoff sim` runs of those benches at tt on the LO stage's trim, and the earlier ring's from runs whose folders are not kept. On the earlier ring the trim widened each gate's pulse, and on the LO stage it slows the edge that ends each phase, so in both a higher code gives a shorter gap, and the replays of both hold the RTL to the same rule. In all three tracking files the start code was clean at 85 C, so the present rule holds it for one window where the earlier rule climbed; the tracking bench has not been run again with the present rule, so its tracked gap rows still come from the earlier rule. The project-written sequence `tests/cases/trim_gap_sequence.txt` holds the present rule's tracking windows.
 
-While locked, `trim_search` moves the trim one code down after every 64-cycle window in which gap_short was seen, and one code up after every window without it, so at a steady temperature the code alternates between the last clean code and the one above it. The RTL once held a code for a second window after a clean step up and climbed at half the benches' rate. The replay of the earlier ring's tracking run found the difference, and the RTL now follows the benches' rule.
+### Review cases
+
+Each finding of the design review (section "Review of the logic, model and corners", and V4 in "Review of the ring and LO repair") on the controller has a case named after it. Every case below failed on the RTL before the repair (logic bench at tt at 25216f7, RTL with the behavioural loop) and passes after it (`signoff sim` of the logic bench at tt at b5c6985, RTL with the behavioural loop).
+
+| Case | Finding | What it runs | Before the repair | After |
+|---|---|---|---|---|
+| k1_phase_hits_relock | K1 | Lock, then three reference edges 5 ns late, 300 cycles apart, at manual band 23 (N = 10) and at band 0 (N = 8) | Relocked after 132 and 132 cycles, then no_band on the third hit: state no band, fb = 1, at both bands | Relocked after 132 cycles each time, locked, no failure counted |
+| k1_parked_controller_retries | K1 | Band 0 10% slow at N = 8 parks the controller; the ring's supply then brings band 0 within 3% of 400 MHz | Never left the no band state in the 40000 cycles (800 µs) after no_band | Leaves the no band state after 16384 cycles, locked 16894 cycles after parking, no_band cleared |
+| k2_new_n_during_band_change_hold | K2 | N = 8, then N = 13 written during the first band-change hold | Search ended at band 32, 35.74% from 650 MHz; lock 68.24 µs after the write | Band 12, 0.67% from 650 MHz; lock 11.92 µs after the write |
+| k2_new_n_in_each_state | K2 | N = 8, then N = 13 seen by the sequencer in each state 0 to 13, and in arm and fire of a band change (no band state: slowest band at 440 MHz, so N = 8 parks) | Lock 68.18 to 68.26 µs after the write in hold, and in arm and fire of a band change | Lock on the nearest band within 11.92 to 13.20 µs of the write in every state |
+| k3_moved_flag_cleared_on_lock | K3 | N = 13 locked on band 1; ring 11% fast, the helper moves to band 2 and locks; ring then 6.5% slow | no_band at cycle 1702, on band 2 | Locked on band 1 at cycle 1839 |
+| k4_reference_stops_and_returns | K4 | Lock at N = 10, ref_clk held low for 200 µs while div_clk runs, then back | locked = 1, dz_en = 1, sspd_en = 1, preset = 0, fine tune at its 8% rail | locked cleared 21 cycles after the stop, dz_en = sspd_en = 0, preset = 1, ref_lost read; fine tune back at v_preset from 4 µs on; locked again 13.24 µs after the reference returns |
+| k5_leaving_manual_mode_keeps_trim | K5 | N = 11, manual trim 33, locked, then ctrl = 1 | Trim 63 one cycle after manual mode ends, still locked | Trim 33, then one code a window to 39, lock held |
+| v4_tracking_stays_below_short_code | V4 | Lock at N = 10 with gap_short from code 40, 2000 cycles of tracking | 975 of 2000 cycles at code 40, which calls short | None; trim held at 39 |
+| divided_edge_place | | div_clk in lock at N = 8, 10 and 13 | | 0.0250 to 0.0251 of a cycle after the rising reference edge |
+| divided_edge_at_sampling_instant | | div_clk at the falling edge that samples the count, each edge moved up to 5 ps either way | | Listed miss: lock after 1510 cycles, then 2 losses of lock and 1201 of 2000 cycles with a last count other than 32 |
+
+The listed miss shows that the count's sampling instant must stay away from div_clk: a Gray sample taken as the edge arrives is off by one, and a window is judged on an exact count. In the loop div_clk lies 0.5 ns after the rising reference edge, half a cycle from that instant (case divided_edge_place).
+
+The case `phase_hit` checked the earlier rule, in which the hit counted as a failure that only 4096 locked cycles cleared; it now checks that the hit relocks with no failure counted and that lock holds 4200 cycles.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed cases of the logic bench | 0 of 37 | logic bench at tt, RTL with the behavioural loop and recorded transistor sequences |
+| Failed cases of the logic bench | 0 of 47, with 1 listed miss (divided_edge_at_sampling_instant) | `signoff sim` of the logic bench at tt at b5c6985, RTL with the behavioural loop and recorded transistor sequences |
 | Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt, RTL with the behavioural loop |
-| Unknown outputs after reset | 0 | reset bench at tt, RTL in Icarus |
+| Unknown outputs after reset | 0 | `signoff sim` of the reset bench at tt at b5c6985, RTL in Icarus |
 | Cold start to locked, N = 8 to 13 | 607 to 687 cycles (12.1 to 13.7 µs) | logic bench at tt, behavioural loop |
 | Helper windows from a 5.2% band error to the handover | 2 | logic bench at tt, behavioural loop |
 | Start to locked after a search misled onto a band beyond the reach, with one helper move | 829 (N = 8) and 925 (N = 10) cycles, 16.6 and 18.5 µs | logic bench at tt, behavioural loop |
