@@ -191,7 +191,7 @@ The first line of each file names the run that wrote it. The trim and tracking b
 
 ### Review cases
 
-Each finding of the design review (section "Review of the logic, model and corners", and V4 in "Review of the ring and LO repair") on the controller has a case named after it. Every case below failed on the RTL before the repair (logic bench at tt at 25216f7, RTL with the behavioural loop) and passes after it (`signoff sim` of the logic bench at tt at b5c6985, RTL with the behavioural loop).
+Each finding of the design review (section "Review of the logic, model and corners", and V4 in "Review of the ring and LO repair") on the controller has a case named after it. Every k and v4 case below failed on the RTL before the repair (logic bench at tt at 25216f7, RTL with the behavioural loop) and passes after it (`signoff sim` of the logic bench at tt at b5c6985, RTL with the behavioural loop).
 
 | Case | Finding | What it runs | Before the repair | After |
 |---|---|---|---|---|
