@@ -8,7 +8,7 @@ NOISE_RUN := build/signoff/padpulsering.sim.blocks/spec/blocks/tt
 # benches that signoff runs at a time in make test
 JOBS ?= 4
 
-.PHONY: deps calibrate lock loop-long tuning startup-hazard noise sweeps test unit signoff clean
+.PHONY: deps calibrate lock loop-long tuning startup-hazard noise sweeps timing test unit signoff clean
 
 # Python packages that the benches, tests and plots import
 deps:
@@ -60,6 +60,11 @@ sweeps: deps
 	@mkdir -p build
 	signoff run -j 2 sweeps/padpulsering_sweeps.toml 2>&1 | tee build/sweeps.log; true
 	python3 scripts/record_sweeps.py
+
+# controller synthesis and unplaced timing with ideal clocks at ss_100C_1v60 and ff_n40C_1v95, report in
+# build/timing_unplaced/report.txt
+timing:
+	python3 scripts/timing_unplaced.py
 
 # the tests: measurement code, then the whole sign-off and the open items
 test: deps unit signoff
