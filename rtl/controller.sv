@@ -36,7 +36,7 @@ module controller (
 );
 
   logic rst_sync_n;
-  logic ref_clk_n;
+  logic rst_fall_n;
 
   reset_synchroniser u_reset (
     .clk       (ref_clk),
@@ -44,59 +44,86 @@ module controller (
     .rst_sync_n(rst_sync_n)
   );
 
-  // divided count, sampled on the falling reference edge
-  logic [7:0] divided_gray;
-  logic [7:0] divided_gray_sync;
-  logic [7:0] divided_count;
+  // Falling-edge flip-flops: released one rising edge later, half a cycle from their own edges
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      rst_fall_n <= 1'b0;
+    end else begin
+      rst_fall_n <= 1'b1;
+    end
+  end
 
-  assign ref_clk_n = !ref_clk;
+  // divided count: Gray code and its counter's reset release, one bit changing a div_clk edge
+  logic [1:0] divided_released;
+  logic [7:0] divided_gray;
+  logic [9:0] divided_first;
+  logic [9:0] divided_sync;
+  logic [7:0] divided_binary;
+  logic [7:0] divided_count;
 
   divided_counter #(.Width(8)) u_divided (
     .clk       (div_clk),
     .rst_n     (rst_n),
+    .released  (divided_released),
     .count_gray(divided_gray)
   );
 
-  synchroniser #(.Width(8)) u_divided_sync (
-    .clk       (ref_clk_n),
-    .rst_n     (rst_sync_n),
-    .data_async(divided_gray),
-    .data_sync (divided_gray_sync)
-  );
+  // First flop on the falling reference edge, half a cycle from the divided edges in lock
+  always_ff @(negedge ref_clk or negedge rst_fall_n) begin
+    if (!rst_fall_n) begin
+      divided_first <= '0;
+    end else begin
+      divided_first <= {divided_released, divided_gray};
+    end
+  end
+
+  // Second flop on the rising edge, nothing between; decoded count registered on the rising edge
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      divided_sync  <= '0;
+      divided_count <= '0;
+    end else begin
+      divided_sync  <= divided_first;
+      divided_count <= divided_binary + {7'b0, divided_sync[8]} + {7'b0, divided_sync[9]};
+    end
+  end
 
   gray_decoder #(.Width(8)) u_divided_decode (
-    .gray  (divided_gray_sync),
-    .binary(divided_count)
+    .gray  (divided_sync[7:0]),
+    .binary(divided_binary)
   );
 
   // pump pulses, counted in their own domain so that none is lost between reference edges
+  logic [1:0] pump_released;
   logic [2:0] pump_gray;
-  logic [2:0] pump_gray_sync;
-  logic [2:0] pump_gray_previous;
+  logic [4:0] pump_sync;
+  logic [4:0] pump_previous;
   logic       pump_event;
 
   divided_counter #(.Width(3)) u_pump (
     .clk       (pump_pulse),
     .rst_n     (rst_n),
+    .released  (pump_released),
     .count_gray(pump_gray)
   );
 
-  synchroniser #(.Width(3)) u_pump_sync (
+  // the two pulses that release the counter's reset count too
+  synchroniser #(.Width(5)) u_pump_sync (
     .clk       (ref_clk),
     .rst_n     (rst_sync_n),
-    .data_async(pump_gray),
-    .data_sync (pump_gray_sync)
+    .data_async({pump_released, pump_gray}),
+    .data_sync (pump_sync)
   );
 
   always_ff @(posedge ref_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      pump_gray_previous <= '0;
+      pump_previous <= '0;
     end else begin
-      pump_gray_previous <= pump_gray_sync;
+      pump_previous <= pump_sync;
     end
   end
 
-  assign pump_event = pump_gray_sync != pump_gray_previous;
+  assign pump_event = pump_sync != pump_previous;
 
   // LO phases and gap detector
   logic [3:0] lo_sync;

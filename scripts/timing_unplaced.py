@@ -17,8 +17,6 @@ OUT = ROOT / "build" / "timing_unplaced"
 PREFIX = "sky130_fd_sc_hd__"
 MAPPING_VIEW = "tt_025C_1v80"
 CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
-RTL = ("controller", "sequencer", "trim_search", "register_block", "gray_decoder", "divided_counter",
-       "synchroniser", "reset_synchroniser")
 
 # clocks (ns)
 REF_PERIOD = 20.0
@@ -28,6 +26,8 @@ DIV_PERIOD = 5.88
 PUMP_PERIOD = 20.0
 DERATE = 0.05
 CLOCKS = ("ref_clk", "div_clk", "pump_pulse")
+# a clock and an edge
+DOMAINS = CLOCKS + tuple(f"{clock}_fall" for clock in CLOCKS)
 # the two flip-flops of one reset synchroniser
 RAW_RESETS_ALLOWED = 2
 
@@ -58,13 +58,15 @@ puts "@@ totals"
 report_tns -digits 3
 report_tns -min -digits 3
 puts "@@ resets"
-array set reg_clock {{}}
+array set reg_domain {{}}
+# a domain is a clock and an edge
 foreach clk {{ref_clk div_clk pump_pulse}} {{
-  foreach cell [all_registers -cells -clock $clk] {{ set reg_clock([get_full_name $cell]) $clk }}
+  foreach cell [all_registers -cells -rise_clock $clk] {{ set reg_domain([get_full_name $cell]) $clk }}
+  foreach cell [all_registers -cells -fall_clock $clk] {{ set reg_domain([get_full_name $cell]) ${{clk}}_fall }}
 }}
 # register and port sources of a pin, through combinational cells
 proc reset_sources {{pin depth}} {{
-  global reg_clock
+  global reg_domain
   if {{$depth > 30}} {{ return {{too_deep}} }}
   set net [get_nets -of_objects $pin]
   set out {{}}
@@ -74,8 +76,8 @@ proc reset_sources {{pin depth}} {{
   foreach driver [get_pins -quiet -of_objects $net -filter "direction==output"] {{
     set cell [get_cells -of_objects $driver]
     set name [get_full_name $cell]
-    if {{[info exists reg_clock($name)]}} {{
-      lappend out "reg:$reg_clock($name)"
+    if {{[info exists reg_domain($name)]}} {{
+      lappend out "reg:$reg_domain($name)"
     }} else {{
       foreach input [get_pins -of_objects $cell -filter "direction==input"] {{
         set out [concat $out [reset_sources $input [expr {{$depth + 1}}]]]
@@ -85,8 +87,11 @@ proc reset_sources {{pin depth}} {{
   return [lsort -unique $out]
 }}
 foreach clk {{ref_clk div_clk pump_pulse}} {{
-  foreach pin [all_registers -async_pins -clock $clk] {{
+  foreach pin [all_registers -async_pins -rise_clock $clk] {{
     puts "reset $clk [get_full_name $pin] [join [reset_sources $pin 0] ,]"
+  }}
+  foreach pin [all_registers -async_pins -fall_clock $clk] {{
+    puts "reset ${{clk}}_fall [get_full_name $pin] [join [reset_sources $pin 0] ,]"
   }}
 }}
 puts "@@ paths"
@@ -181,10 +186,16 @@ def parse_totals(lines):
     return totals
 
 
+def clock_of(domain):
+    """The clock of a domain."""
+    return domain.removesuffix("_fall")
+
+
 def parse_resets(lines):
-    """Sources of every asynchronous reset pin, counted by the pin's clock: raw (the rst_n port itself),
-    own (a register of the same clock) and foreign (a register of another clock)."""
-    counts = {clock: {"raw": 0, "own": 0, "foreign": 0} for clock in CLOCKS}
+    """Sources of every asynchronous reset pin, counted by the pin's domain (clock and edge): raw (the rst_n
+    port itself), own (a register of the same clock, on either edge) and foreign (a register of another clock).
+    Domains without a flip-flop are left out."""
+    counts = {domain: {"raw": 0, "own": 0, "foreign": 0} for domain in DOMAINS}
     for line in lines:
         text = line.strip()
         if not text:
@@ -192,22 +203,23 @@ def parse_resets(lines):
         match = RESET.match(text)
         if match is None or match[1] not in counts:
             raise ReportError(f"unparsed reset line: {line!r}")
-        clock = match[1]
+        domain = match[1]
         kinds = set()
         for source in match[3].split(","):
             found = SOURCE.match(source)
-            if found is None:
+            if found is None or (found[2] is not None and found[2] not in DOMAINS):
                 raise ReportError(f"unknown reset source {source!r} in {line!r}")
             if found[2] is None:
                 kinds.add("raw")
             else:
-                kinds.add("own" if found[2] == clock else "foreign")
+                # either edge of the same clock: OpenSTA times the release
+                kinds.add("own" if clock_of(found[2]) == clock_of(domain) else "foreign")
         # the worst kind of the pin's sources
         for kind in ("foreign", "raw", "own"):
             if kind in kinds:
-                counts[clock][kind] += 1
+                counts[domain][kind] += 1
                 break
-    return counts
+    return {domain: value for domain, value in counts.items() if any(value.values())}
 
 
 def split_sections(text):
@@ -289,7 +301,9 @@ def run(command, log, cwd):
 def synthesise(out):
     """Yosys with read_slang, mapped on the typical view; the netlist and its statistics."""
     view = liberty(MAPPING_VIEW)
-    sources = " ".join(str(ROOT / "rtl" / f"{name}.sv") for name in RTL)
+    sources = " ".join(sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")))
+    if not sources:
+        raise ReportError("no RTL in rtl/")
     script = out / "synth.ys"
     script.write_text(
         f"read_slang {sources} --top controller\n"
@@ -334,11 +348,13 @@ def verdicts(result):
         if result[check]["all"]["failing"]:
             misses.append(f"{check}: {result[check]['all']['failing']} endpoints, "
                           f"worst {result[check]['all']['worst']:.3f} ns")
-    for clock, counts in result["resets"].items():
-        if counts["raw"] > RAW_RESETS_ALLOWED:
-            misses.append(f"{clock}: {counts['raw']} flip-flops take rst_n without a synchronised release")
+    for clock in CLOCKS:
+        raw = sum(counts["raw"] for domain, counts in result["resets"].items() if clock_of(domain) == clock)
+        if raw > RAW_RESETS_ALLOWED:
+            misses.append(f"{clock}: {raw} flip-flops take rst_n without a synchronised release")
+    for domain, counts in result["resets"].items():
         if counts["foreign"]:
-            misses.append(f"{clock}: {counts['foreign']} flip-flops take a reset from another clock")
+            misses.append(f"{domain}: {counts['foreign']} flip-flops take a reset from another clock")
     return misses
 
 
@@ -362,8 +378,8 @@ def report_lines(stat, corners):
             value = half["all"]
             lines.append(f"{view} half_cycle worst {value['worst']:.3f} failing {value['failing']} "
                          f"endpoints {value['endpoints']}")
-        for clock, counts in result["resets"].items():
-            lines.append(f"{view} resets {clock} raw {counts['raw']} own {counts['own']} "
+        for domain, counts in result["resets"].items():
+            lines.append(f"{view} resets {domain} raw {counts['raw']} own {counts['own']} "
                          f"foreign {counts['foreign']}")
         misses = verdicts(result)
         lines.append(f"{view} verdict {'pass' if not misses else 'fail: ' + '; '.join(misses)}")

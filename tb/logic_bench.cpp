@@ -638,7 +638,7 @@ bool Registers() {
   // search mode: band and trim read what the search chose
   loop.Write(kCtrl, 1);
   loop.Write(kCtrl, 3);
-  loop.Run(40);
+  loop.Run(30);
   test.Check(loop.Read(kCtrl) == 1, "restart bit does not clear itself");
   test.Check((loop.Read(kState) & 15) == kStateSearch, "state does not read the search");
   test.Check(loop.Read(kBand) == loop.top()->band, "band does not read the searched band");
