@@ -115,6 +115,9 @@ HEADER = (
 TNS = re.compile(r"^tns (max|min) (-?\d+\.\d+)$")
 RESET = re.compile(r"^reset (\S+) (\S+) (\S+)$")
 SOURCE = re.compile(r"^(port:\S+|reg:(\S+))$")
+RULE = re.compile(r"^max (slew|capacitance|fanout)$")
+RULE_HEADER = re.compile(r"^Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack$")
+RULE_ROW = re.compile(r"^(\S+)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?) \(VIOLATED\)$")
 
 
 class ReportError(Exception):
@@ -222,6 +225,25 @@ def parse_resets(lines):
     return {domain: value for domain, value in counts.items() if any(value.values())}
 
 
+def parse_design_rules(text):
+    """Pins over the Liberty slew, capacitance and fanout limits, from report_check_types -violators."""
+    counts = {"slew": 0, "capacitance": 0, "fanout": 0}
+    rule = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or HEADER[2].match(stripped) or RULE_HEADER.match(stripped):
+            continue
+        heading = RULE.match(stripped)
+        if heading:
+            rule = heading[1]
+            continue
+        row = RULE_ROW.match(stripped)
+        if row is None or rule is None or float(row[4]) >= 0:
+            raise ReportError(f"unparsed design rule line: {line!r}")
+        counts[rule] += 1
+    return counts
+
+
 def split_sections(text):
     """The STA log's sections between its @@ markers; every section must be there, ending with end."""
     sections = {}
@@ -233,6 +255,8 @@ def split_sections(text):
             sections[name] = []
         elif name is not None:
             sections[name].append(line)
+        elif line.strip():
+            raise ReportError(f"unparsed line before the tables: {line!r}")
     expected = {"setup", "hold", "half_cycle", "totals", "resets", "paths", "end"}
     if set(sections) != expected:
         raise ReportError(f"STA log sections {sorted(sections)}, expected {sorted(expected)}")
@@ -338,7 +362,9 @@ def time_corner(out, view):
     for name in ("paths_setup.txt", "paths_hold.txt", "paths_half_cycle.txt", "design_rules.txt"):
         if not (folder / name).is_file():
             raise ReportError(f"OpenSTA wrote no {folder / name}")
-    return parse_sta(log.read_text())
+    result = parse_sta(log.read_text())
+    result["design_rules"] = parse_design_rules((folder / "design_rules.txt").read_text())
+    return result
 
 
 def verdicts(result):
@@ -381,6 +407,9 @@ def report_lines(stat, corners):
         for domain, counts in result["resets"].items():
             lines.append(f"{view} resets {domain} raw {counts['raw']} own {counts['own']} "
                          f"foreign {counts['foreign']}")
+        rules = result["design_rules"]
+        lines.append(f"{view} design_rules unbuffered, pins over slew {rules['slew']} capacitance "
+                     f"{rules['capacitance']} fanout {rules['fanout']}")
         misses = verdicts(result)
         lines.append(f"{view} verdict {'pass' if not misses else 'fail: ' + '; '.join(misses)}")
     return lines
