@@ -125,7 +125,7 @@ class ReportError(Exception):
 
 
 def parse_endpoints(lines):
-    """Endpoint tables of report_checks -format end: {group: [(endpoint, slack)]}, one list per group."""
+    """Endpoint tables of report_checks -format end: {group: [(endpoint, slack, violated)]}."""
     groups = {}
     group = None
     for line in lines:
@@ -141,9 +141,11 @@ def parse_endpoints(lines):
         if row is None or group is None:
             raise ReportError(f"unparsed endpoint line: {line!r}")
         slack = float(row[5])
-        if (row[6] == "VIOLATED") != (slack < 0):
+        # a slack under half the last digit prints as -0.000
+        violated = row[6] == "VIOLATED"
+        if violated != row[5].startswith("-") or (not violated and slack < 0):
             raise ReportError(f"slack and verdict disagree: {line!r}")
-        groups[group].append((row[1], slack))
+        groups[group].append((row[1], slack, violated))
     return groups
 
 
@@ -164,12 +166,11 @@ def summarise(groups):
 
 def figures(rows):
     """Worst slack, failing endpoints, endpoints and total negative slack of rows."""
-    slacks = [slack for _, slack in rows]
     return {
-        "worst": min(slacks),
-        "failing": sum(1 for slack in slacks if slack < 0),
-        "endpoints": len(slacks),
-        "tns": round(sum(slack for slack in slacks if slack < 0), 3),
+        "worst": min(slack for _, slack, _ in rows),
+        "failing": sum(1 for _, _, violated in rows if violated),
+        "endpoints": len(rows),
+        "tns": round(sum(slack for _, slack, violated in rows if violated), 3),
     }
 
 
@@ -238,7 +239,7 @@ def parse_design_rules(text):
             rule = heading[1]
             continue
         row = RULE_ROW.match(stripped)
-        if row is None or rule is None or float(row[4]) >= 0:
+        if row is None or rule is None or not row[4].startswith("-"):
             raise ReportError(f"unparsed design rule line: {line!r}")
         counts[rule] += 1
     return counts

@@ -126,10 +126,21 @@ def test_garbled_line_fails(section, bad):
 
 
 def test_verdict_against_slack_fails():
-    print("a negative slack marked MET fails")
+    print("a negative slack marked MET fails, and a positive one marked VIOLATED")
     text = sta_log(SETUP, HOLD).replace("-5.454 (VIOLATED)", "-5.454 (MET)")
     with pytest.raises(ReportError, match="disagree"):
         timing.parse_sta(text)
+    text = sta_log(SETUP, HOLD).replace("2.000 (MET)", "2.000 (VIOLATED)")
+    with pytest.raises(ReportError, match="disagree"):
+        timing.parse_sta(text)
+
+
+def test_slack_rounded_to_zero_fails_the_endpoint():
+    print("-0.000 (VIOLATED), a slack under half the last digit, counts as a failing endpoint")
+    result = timing.parse_sta(sta_log([("ref_clk", "_1_/D", 4.0)], HOLD).replace(
+        "4.000 (MET)", "-0.000 (VIOLATED)"))
+    assert result["setup"]["all"]["failing"] == 1
+    assert result["setup"]["all"]["worst"] == 0.0
 
 
 @pytest.mark.parametrize("missing", ["@@ hold", "@@ totals", "@@ resets", "@@ end"])
@@ -202,8 +213,9 @@ def test_design_rules():
         "_1987_/RESET_B                          1.50    9.12   -7.62 (VIOLATED)",
         "_1988_/RESET_B                          1.50    9.12   -7.62 (VIOLATED)", "",
         "max capacitance", "", "Pin                                    Limit     Cap   Slack", "-" * 60,
-        "_2031_/Q                                0.11    0.69   -0.58 (VIOLATED)", ""])
-    assert timing.parse_design_rules(text) == {"slew": 2, "capacitance": 1, "fanout": 0}
+        "_2031_/Q                                0.11    0.69   -0.58 (VIOLATED)",
+        "_1235_/Y                                0.01    0.02   -0.00 (VIOLATED)", ""])
+    assert timing.parse_design_rules(text) == {"slew": 2, "capacitance": 2, "fanout": 0}
     with pytest.raises(ReportError):
         timing.parse_design_rules(text.replace("-0.58 (VIOLATED)", "0.58 (VIOLATED)"))
     with pytest.raises(ReportError):
