@@ -216,6 +216,7 @@ each open item in `signoff/pending`.
 | `make loop-long` | Runs the loop bench at tt with 50 transistor cycles (1 µs) at 400 MHz and then at 650 MHz, and records both runs' figures and cycle-by-cycle errors in `doc/loop_long.md` whether they pass or not |
 | `make calibrate` | Runs the fixed calibration deck (`benches/decks/calibration.cir`, the pulse ring with its LO stage at tt for 150 ns) in one thread and writes its CPU seconds to `build/calibration_cpu_s.txt`, the unit of CI's CPU report |
 | `make gate-ratio` | Draws one pulse gate, checks it with Magic DRC, the kit's KLayout deck and netgen LVS, extracts it and measures the ratio of its extracted to its schematic period at tt, ss_hot and ff_cold (the layout guide) |
+| `make timing` | Synthesises the controller with yosys and times the unplaced netlist with OpenSTA and ideal clocks at ss_100C_1v60 and ff_n40C_1v95, setup, hold, half-cycle paths and each flip-flop's reset source, into `build/timing_unplaced/report.txt` (the controller guide, section Static timing, unplaced) |
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
