@@ -175,19 +175,19 @@ The timing check below declares the three clocks asynchronous, so it does not ti
 
 You run `make timing` (`python3 scripts/timing_unplaced.py`). It synthesises `rtl/` with yosys (read_slang, mapped on the tt_025C_1v80 view of sky130_fd_sc_hd) and runs OpenSTA on the unplaced netlist at ss_100C_1v60 and ff_n40C_1v95: ideal clocks, ref_clk 20 ns, div_clk 5.88 ns (170 MHz), pump_pulse 20 ns, the three asynchronous to one another, a 5% early and late derate, no input or output delays. ss_100C_1v60 is the slowest view at or beyond the specification's slow corner, since the kit has no 1v71 view. The script writes `build/timing_unplaced/report.txt`, with the worst paths and the design-rule violators in a folder for each corner. It stops with status 2 on a missing file, a tool error or a line that it cannot read, and with status 1 when a setup, recovery, hold or removal check fails, when a clock has more than the two flip-flops of one reset synchroniser taking rst_n directly, or when a flip-flop takes its reset from another clock.
 
-| Figure | Before: RTL of 7b431bb | After: RTL of c2d658a |
-|---|---|---|
-| Cells, flip-flops, latches | 1,234, 224, 0 | 1,265, 247, 0 |
-| Setup and recovery at ss_100C_1v60: worst slack, failing endpoints, total | -5.454 ns, 95 of 408, -352.0 ns | 3.265 ns (div_clk), 0 of 463, 0 |
-| Worst ref_clk path at ss_100C_1v60 | falling-edge synchroniser, Gray decoder and search compare: 15.1 ns in a 9.7 ns half cycle, -5.454 ns | window base through the window compare to the search code: 13.5 ns in 19.7 ns, 6.220 ns |
-| Half-cycle paths at ss_100C_1v60: worst slack, endpoints | -5.454 ns, 124 | 9.050 ns, 20 (the first flip-flop into the second, and rst_fall_n into the falling-edge flip-flops) |
-| Hold and removal at ss_100C_1v60: worst slack | 0.558 ns | 0.029 ns (removal: the pump counter's release into its Gray flip-flops) |
-| Setup and recovery at ff_n40C_1v95: worst slack (ref_clk) | 5.067 ns (5.201 ns) | 5.067 ns (9.728 ns) |
-| Hold and removal at ff_n40C_1v95: worst slack | 0.170 ns | 0.035 ns (the same removal) |
-| Flip-flops taking rst_n directly: ref_clk, div_clk, pump_pulse | 2, 15, 5 | 2, 2, 2 (one reset synchroniser each) |
-| Pins over the slew limit, unbuffered, ss_100C_1v60 | 219 | 288 |
+| Figure | Before: RTL of 7b431bb | After: RTL of c2d658a | With the watchdog and fault repairs: RTL of cc2c709 |
+|---|---|---|---|
+| Cells, flip-flops, latches | 1,234, 224, 0 | 1,265, 247, 0 | 1,465, 286, 0 |
+| Setup and recovery at ss_100C_1v60: worst slack, failing endpoints, total | -5.454 ns, 95 of 408, -352.0 ns | 3.265 ns (div_clk), 0 of 463, 0 | 2.671 ns (div_clk), 0 of 538, 0 |
+| Worst ref_clk path at ss_100C_1v60 | falling-edge synchroniser, Gray decoder and search compare: 15.1 ns in a 9.7 ns half cycle, -5.454 ns | window base through the window compare to the search code: 13.5 ns in 19.7 ns, 6.220 ns | 7.363 ns |
+| Half-cycle paths at ss_100C_1v60: worst slack, endpoints | -5.454 ns, 124 | 9.050 ns, 20 (the first flip-flop into the second, and rst_fall_n into the falling-edge flip-flops) | 9.050 ns, 20 |
+| Hold and removal at ss_100C_1v60: worst slack | 0.558 ns | 0.029 ns (removal: the pump counter's release into its Gray flip-flops) | 0.029 ns |
+| Setup and recovery at ff_n40C_1v95: worst slack (ref_clk) | 5.067 ns (5.201 ns) | 5.067 ns (9.728 ns) | 5.001 ns (9.728 ns) |
+| Hold and removal at ff_n40C_1v95: worst slack | 0.170 ns | 0.035 ns (the same removal) | 0.035 ns |
+| Flip-flops taking rst_n directly: ref_clk, div_clk, pump_pulse | 2, 15, 5 | 2, 2, 2 (one reset synchroniser each) | 2, 2, 2 (the watchdog's div_clk side released by the divided counter's release) |
+| Pins over the slew limit, unbuffered, ss_100C_1v60 | 219 | 288 | 340 |
 
-Both columns come from the script of bac0057 on the RTL named in the header, with no wires, no clock tree and no buffering. The reset net drives over 200 flip-flops from one flip-flop, so most pins over the slew limit are on it, and paths through such nets are slower here than they will be once placed and buffered. The removal slack at the two counters' release is thin with ideal clocks (29 ps at ss_100C_1v60), so it has to be checked again after the clock tree is built. The flow with its placed and routed rows is not run yet.
+The columns come from `make timing` (the script of bac0057) on the RTL named in the header, with no wires, no clock tree and no buffering. The reset net drives over 200 flip-flops from one flip-flop, so most pins over the slew limit are on it, and paths through such nets are slower here than they will be once placed and buffered. The removal slack at the two counters' release is thin with ideal clocks (29 ps at ss_100C_1v60), so it has to be checked again after the clock tree is built. The flow with its placed and routed rows is not run yet.
 
 ## Benches
 
@@ -220,7 +220,7 @@ The behavioural ring loses its pulse under the idle hold, launches one pulse on 
 
 The first three cases failed as they should on three altered copies of the RTL: the count without the release bits, the first flip-flop on the rising edge, and the pump synchroniser without the release bits.
 
-The loop bench (`benches/loop.py`) runs the controller in its ten reference cycles on transistors and in the short closed runs that place their first sample, so that both see the same circuit and time steps. It builds `benches/controller_takeover.sv` around the controller with vlnggen, with the run's band, trim and N as parameters. Because that run starts in lock, a d_source file (`benches/controller_run.py`) first resets the controller, writes the manual band, the manual trim and enable with manual mode, and clocks it with a period of 180 ps up to 34 ns. In the CI rehearsal at 8ca8a7f it had declared lock before the take-over at every corner (loop bench, schematic). The loop bench has not been rerun on the RTL of c2d658a; with div_clk the reference itself, that RTL locks in manual mode in the same 150 reference cycles as the RTL of 7b431bb (case k6_lock_with_divided_equal_reference, Icarus). At 35 ns, between reference edges, the controller's clock switches to the loop's ref_clk and its LO, gap_short and pump_pulse inputs open. Until the loop divider's first edge, div_clk is the reference itself, as a locked helper gives. Every control line keeps the testbench's preset level until the sampler starts and follows the controller from then on, except that the helper's enable also keeps the testbench's start, which places the divider's first edge. Each line leaves the layer as its difference from its level at time zero, through an inverting bridge where that level is high, since d_cosim holds its outputs low through the operating point. The bench fails when the controller is not locked when it takes the lines over, or drives a line to another level than lock needs, and prints `controller_held_lock` (locked stayed high, no_band low and no line moved to the end of the run) and `controller_windows` (count windows that ended in that time).
+The loop bench (`benches/loop.py`) runs the controller in its ten reference cycles on transistors and in the short closed runs that place their first sample, so that both see the same circuit and time steps. It builds `benches/controller_takeover.sv` around the controller with vlnggen, with the run's band, trim and N as parameters. Because that run starts in lock, a d_source file (`benches/controller_run.py`) first resets the controller, writes the manual band, the manual trim and enable with manual mode, and clocks it with a period of 180 ps up to 34 ns. In the CI rehearsal at 8ca8a7f it had declared lock before the take-over at every corner (loop bench, schematic). The loop bench has not been rerun on the RTL of c2d658a or cc2c709; with div_clk the reference itself, the RTL of c2d658a locks in manual mode in the same 150 reference cycles as the RTL of 7b431bb (case k6_lock_with_divided_equal_reference, Icarus). At 35 ns, between reference edges, the controller's clock switches to the loop's ref_clk and its LO, gap_short and pump_pulse inputs open. Until the loop divider's first edge, div_clk is the reference itself, as a locked helper gives. Every control line keeps the testbench's preset level until the sampler starts and follows the controller from then on, except that the helper's enable also keeps the testbench's start, which places the divider's first edge. Each line leaves the layer as its difference from its level at time zero, through an inverting bridge where that level is high, since d_cosim holds its outputs low through the operating point. The bench fails when the controller is not locked when it takes the lines over, or drives a line to another level than lock needs, and prints `controller_held_lock` (locked stayed high, no_band low and no line moved to the end of the run) and `controller_windows` (count windows that ended in that time).
 
 The replay cases run the gap_short sequences that the trim and tracking benches recorded on transistor runs through `trim_search`, one case for each file `tests/cases/*_bench_*.txt`. At every step the RTL gets the gap_short that the run saw at the code the RTL applies, and the case checks that the RTL tries the same codes and keeps or drops each of them as the benches' rule did, step for step in a search and window for window in tracking. The tracking files hold the windows of the rule that the benches used when they ran, which climbed to the code above the last clean one every other window. `tb/run_logic.py` therefore gives the bench, for each tracking file, the windows that the present rule (`benches/trim_rules.py`) takes on the file's recorded gap_short answers, under the file's own titles, in the run folder's `replays/`; a file that can't be read, or one where the present rule would ask for a code the run never tried, goes to the bench as recorded. A tracking replay first brings the RTL to the recorded start code with a search that sees gap_short above that code, which leaves the code above as the ceiling, as the search at the bench's start temperature did. After a difference the case runs on and notes when the RTL reaches the rule's last code. A code that the run never tried, a file that can't be read, or a missing kind of sequence fails a case. You record the sequences of a new trim or tracking run with `python3 scripts/record_sequences.py RUN_FOLDER`, which writes each file under a first line that names the bench, the corner and the run.
 
@@ -243,7 +243,7 @@ Since the clock-domain repair the sequencer sees the divided count one cycle lat
 
 ### Review cases
 
-Each finding of the design review (section "Review of the logic, model and corners", and V4 in "Review of the ring and LO repair") on the controller has a case named after it. Every k and v4 case below failed on the RTL before the repair (logic bench at tt at 25216f7, RTL with the behavioural loop) and passes after it (`signoff sim` of the logic bench at tt at b5c6985, RTL with the behavioural loop).
+Each finding of the design review (section "Review of the logic, model and corners", and V4 in "Review of the ring and LO repair") on the controller has a case named after it. Every k and v4 case below failed on the RTL before the repair (logic bench at tt at 25216f7, RTL with the behavioural loop) and passes after it (`signoff sim` of the logic bench at tt at b5c6985, and again at cc2c709 with the clock-domain repair, RTL with the behavioural loop). Where the two runs differ, the table gives cc2c709.
 
 | Case | Finding | What it runs | Before the repair | After |
 |---|---|---|---|---|
@@ -251,12 +251,12 @@ Each finding of the design review (section "Review of the logic, model and corne
 | k1_parked_controller_retries | K1 | Band 0 10% slow at N = 8 parks the controller; the ring's supply then brings band 0 within 3% of 400 MHz | Never left the no band state in the 40000 cycles (800 µs) after no_band | Leaves the no band state after 16384 cycles, locked 16894 cycles after parking, no_band cleared |
 | k2_new_n_during_band_change_hold | K2 | N = 8, then N = 13 written during the first band-change hold | Search ended at band 32, 35.74% from 650 MHz; lock 68.24 µs after the write | Band 12, 0.67% from 650 MHz; lock 11.92 µs after the write |
 | k2_new_n_in_each_state | K2 | N = 8, then N = 13 seen by the sequencer in each state 0 to 13, and in arm and fire of a band change (no band state: slowest band at 440 MHz, so N = 8 parks) | Lock 68.18 to 68.26 µs after the write in hold, and in arm and fire of a band change | Lock on the nearest band within 11.92 to 13.20 µs of the write in every state |
-| k3_moved_flag_cleared_on_lock | K3 | N = 13 locked on band 1; ring 11% fast, the helper moves to band 2 and locks; ring then 6.5% slow | no_band at cycle 1702, on band 2 | Locked on band 1 at cycle 1839 |
+| k3_moved_flag_cleared_on_lock | K3 | N = 13 locked on band 1; ring 11% fast, the helper moves to band 2 and locks; ring then 6.5% slow | no_band at cycle 1702, on band 2 | Locked on band 1 at cycle 1791 |
 | k4_reference_stops_and_returns | K4 | Lock at N = 10, ref_clk held low for 200 µs while div_clk runs, then back | locked = 1, dz_en = 1, sspd_en = 1, preset = 0, fine tune at its 8% rail | locked cleared 21 cycles after the stop, dz_en = sspd_en = 0, preset = 1, ref_lost read; fine tune back at v_preset from 4 µs on; locked again 13.24 µs after the reference returns |
 | k5_leaving_manual_mode_keeps_trim | K5 | N = 11, manual trim 33, locked, then ctrl = 1 | Trim 63 one cycle after manual mode ends, still locked | Trim 33, then one code a window to 39, lock held |
 | v4_tracking_stays_below_short_code | V4 | Lock at N = 10 with gap_short from code 40, 2000 cycles of tracking | 975 of 2000 cycles at code 40, which calls short | None; trim held at 39 |
 | divided_edge_place | | div_clk in lock at N = 8, 10 and 13 | | 0.0250 to 0.0251 of a cycle after the rising reference edge |
-| divided_edge_at_sampling_instant | | div_clk at the falling edge that samples the count, each edge moved up to 5 ps either way | | Listed miss: lock after 1510 cycles, then 2 losses of lock and 1201 of 2000 cycles with a last count other than 32 |
+| divided_edge_at_sampling_instant | | div_clk at the falling edge that samples the count, each edge moved up to 5 ps either way | | Listed miss: lock after 692 cycles, then 2 losses of lock and 1265 of 2000 cycles with a last count other than 32 |
 
 The listed miss shows that the count's sampling instant must stay away from div_clk: a Gray sample taken as the edge arrives is off by one, and a window is judged on an exact count. In the loop div_clk lies 0.5 ns after the rising reference edge, half a cycle from that instant (case divided_edge_place).
 
@@ -264,10 +264,10 @@ The case `phase_hit` checked the earlier rule, in which the hit counted as a fai
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed cases of the logic bench | 0 of 47, with 1 listed miss (divided_edge_at_sampling_instant) | `signoff sim` of the logic bench at tt, RTL with the behavioural loop and recorded transistor sequences |
-| Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt, RTL with the behavioural loop |
-| Unknown outputs after reset | 0 | `signoff sim` of the reset bench at tt, RTL in Icarus |
-| Cold start to locked, N = 8 to 13 | 564 to 687 cycles (11.3 to 13.7 µs) | logic bench at tt, behavioural loop |
+| Failed cases of the logic bench | 0 of 47, with 1 listed miss (divided_edge_at_sampling_instant) | `signoff sim` of the logic bench at tt at cc2c709, RTL with the behavioural loop and recorded transistor sequences |
+| Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt at cc2c709, RTL with the behavioural loop |
+| Unknown outputs after reset | 0 | `signoff sim` of the reset bench at tt at cc2c709, RTL in Icarus |
+| Cold start to locked, N = 8 to 13 | 564 to 687 cycles (11.3 to 13.7 µs) | logic bench at tt at cc2c709, behavioural loop |
 | Helper windows from a 5.2% band error to the handover | 2 | logic bench at tt, behavioural loop |
-| Start to locked after a search misled onto a band beyond the reach, with one helper move | 829 (N = 8) and 877 (N = 10) cycles, 16.6 and 17.5 µs | logic bench at tt, RTL of c2d658a, behavioural loop |
+| Start to locked after a search misled onto a band beyond the reach, with one helper move | 829 (N = 8) and 877 (N = 10) cycles, 16.6 and 17.5 µs | logic bench at tt, RTL of c2d658a and of cc2c709, behavioural loop |
 | Cases of the clock-domain test that fail | 0 of 5 | `tests/test_clock_domains.py`, RTL of c2d658a in Icarus |

@@ -6,4 +6,4 @@ between two bands. The record lasted past lock. At N = 13 locked on band 1, the 
 cycle 1702 (design review, finding K3; logic bench case `k3_moved_flag_cleared_on_lock` at tt at 25216f7, behavioural
 loop).
 
-The declaration of lock now clears the record. At b5c6985 the case moves back and locks on band 1 at cycle 1839.
+The declaration of lock now clears the record. At b5c6985 the case moves back and locks on band 1 at cycle 1839, and at cc2c709, with the divided count read one cycle later, at cycle 1791.
