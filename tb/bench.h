@@ -89,6 +89,18 @@ bool ReferenceStops();
 bool LeaveManual();
 bool TrackingBelowShort();
 
+// the fresh review of the controller repair (review_cases.cpp)
+bool WatchdogLockedHold();
+bool WatchdogReferenceStop();
+bool NoBandTransient();
+bool TrackNoisyShort();
+bool ManualExitTrim();
+bool ManualNewDivide();
+bool ManualEnterMidSearch();
+bool NewDivideParked();
+bool DivideWriteSameOrBad();
+bool DeadZoneWalk();
+
 // trim rule and recorded sequences (replay_cases.cpp)
 bool TrimDecisions(const std::string& path);
 

@@ -26,6 +26,9 @@ module bench_top (
   output logic       locked,
   output logic       no_band,
 
+  // the controller's pump events, as the sequencer sees them
+  output logic       pump_event_seen,
+
   // the trim rule alone, fed a recorded gap_short sequence
   input  logic       trim_start,
   input  logic       trim_track,
@@ -38,6 +41,8 @@ module bench_top (
 );
 
   controller u_controller (.*);
+
+  assign pump_event_seen = u_controller.pump_event;
 
   logic trim_gap_sync;
 

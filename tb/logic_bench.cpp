@@ -69,6 +69,17 @@ int main(int argc, char** argv) {
   count(LeaveManual());
   count(TrackingBelowShort());
 
+  count(WatchdogLockedHold());
+  count(WatchdogReferenceStop());
+  count(NoBandTransient());
+  count(TrackNoisyShort());
+  count(ManualExitTrim());
+  count(ManualNewDivide());
+  count(ManualEnterMidSearch());
+  count(NewDivideParked());
+  count(DivideWriteSameOrBad());
+  count(DeadZoneWalk());
+
   // listed misses are printed and not counted
   std::string listed;
   for (const std::string& name : ListedMisses()) listed += " " + name;

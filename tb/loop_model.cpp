@@ -45,6 +45,7 @@ void Loop::Cycle() {
   double ring_per_ps = pulses_ * RingMhz() * 1e-6;
   double divided_per_ps = divider_on_ ? ring_per_ps / n_ : 0.0;
   if (preset_) divided_per_ps *= 1.0 + scenario_.count_error;
+  if (divider_on_ && scenario_.divided_mhz > 0) divided_per_ps = scenario_.divided_mhz * 1e-6;
 
   struct Event {
     double time;
@@ -55,8 +56,13 @@ void Loop::Cycle() {
   std::vector<Event> events;
   if (top_->ref_clk) events.push_back({period / 2, 0, 0});
   if (pump_now_) {
+    double width = std::min(18000.0, scenario_.pump_width_ps + pump_run_ * scenario_.pump_width_step_ps);
     events.push_back({1000.0, 1, 1});
-    events.push_back({3000.0, 1, 0});
+    events.push_back({1000.0 + width, 1, 0});
+    pump_pulses_++;
+    pump_run_++;
+  } else {
+    pump_run_ = 0;
   }
   if (divided_per_ps > 0) {
     // div_clk follows the divided phase by the lead
@@ -75,7 +81,10 @@ void Loop::Cycle() {
             [](const Event& a, const Event& b) { return a.time < b.time; });
   divided_edge_ = -1.0;
   for (const Event& event : events) {
-    if (event.kind == 2 && event.level == 1) divided_edge_ = event.time / period;
+    if (event.kind == 2 && event.level == 1) {
+      divided_edge_ = event.time / period;
+      divided_edges_++;
+    }
     if (event.kind == 0) top_->ref_clk = 0;
     if (event.kind == 1) top_->pump_pulse = event.level;
     if (event.kind == 2) top_->div_clk = event.level;
@@ -108,8 +117,8 @@ void Loop::Cycle() {
         pump_seen = true;
       }
     }
-    integral_ -= kHelperIntegral * pump;
-    kick -= kHelperProportional * pump;
+    integral_ -= kHelperIntegral * scenario_.helper_gain * pump;
+    kick -= kHelperProportional * scenario_.helper_gain * pump;
   }
   if (sampler_ && pulses_ > 0 && reference) {
     double error = wrap(sampler_phase_);
@@ -130,7 +139,8 @@ void Loop::Cycle() {
     }
   }
   top_->lo = lo;
-  top_->gap_short = (pulses_ > 0 && top_->trim >= gap_threshold) ? 1 : 0;
+  bool short_gap = gap_short_at ? gap_short_at(top_->trim) : top_->trim >= gap_threshold;
+  top_->gap_short = (pulses_ > 0 && short_gap) ? 1 : 0;
   if (reference) top_->ref_clk = 1;
   top_->eval();
   cycles_++;

@@ -10,13 +10,13 @@
 //              where |e| ≥ 1, a cycle slip that keeps the sign; e is how far the div_clk edge leads the
 //              rising reference edge, and the divider starts with e = −lead
 //              In lock the sampler holds a ring edge at the reference edge, so div_clk rises lead after it.
-//   helper     p = e − offset, or with dz_en p less 0.15 · sign(p) beyond the dead zone and 0 inside it
+//   helper     p = e − offset (gains times helper_gain), or with dz_en p less 0.15 · sign(p) beyond the dead zone and 0 inside it
 //              (offset 0 but in the case that puts div_clk at the sampling instant)
 //              I −= 0.02 · p,  kick = −0.3 · p          (vtune held at v_preset while preset)
 //   sampler    s = wrap(ring − N · k) / N               (with sspd_en and a pulse in the ring)
 //              I −= 0.02 · s,  kick −= 0.3 · s
 //   tune       0 under preset, else clamp(clamp(I, ±0.08) + kick, ±0.08)
-//   gap_short  trim ≥ gap_threshold
+//   gap_short  trim ≥ gap_threshold, or gap_short_at(trim) where a case sets it
 //   lo[i]      high where a pulse lies in quarter i of the ring at the rising reference edge
 //
 // The ring loses its pulses while fb is high or idle_b is low, launches one pulse on a rising edge of fire,
@@ -61,6 +61,13 @@ struct Scenario {
   double detector_offset = 0.0;
   // each divided edge moved by up to this much either way, from a fixed seed
   double divided_jitter_ps = 0.0;
+  // div_clk held at this rate while the divider runs, whatever the ring does (0: the ring's rate over N)
+  double divided_mhz = 0.0;
+  // the helper's gains, relative to kHelperProportional and kHelperIntegral
+  double helper_gain = 1.0;
+  // each pump pulse's width: the first, and the growth from one pulse to the next
+  double pump_width_ps = 2000.0;
+  double pump_width_step_ps = 0.0;
 };
 
 // Behavioural ring, divider, helper and sampler around the controller
@@ -80,6 +87,11 @@ class Loop {
   bool pump_seen = false;
   // ref_clk held low, div_clk running
   bool reference_stopped = false;
+  // gap_short by applied trim code, in place of trim >= gap_threshold where set
+  std::function<bool(int)> gap_short_at;
+  // rising div_clk edges and pump pulses since the start
+  long divided_edges() const { return divided_edges_; }
+  long pump_pulses() const { return pump_pulses_; }
 
   // The divided edge's place in the last cycle, in cycles after the rising reference edge (-1 for none)
   double divided_edge() const { return divided_edge_; }
@@ -121,4 +133,7 @@ class Loop {
   double tune_ = 0.0;
   double divided_edge_ = -1.0;
   unsigned random_ = 1;
+  long divided_edges_ = 0;
+  long pump_pulses_ = 0;
+  int pump_run_ = 0;
 };
