@@ -93,6 +93,8 @@ module controller_takeover #(
     .bus_read_data (),
     .band          (c_band),
     .trim          (c_trim),
+    // the transistor gap detector has no raised threshold; the run ends long before tracking would ask for it
+    .gap_raise     (),
     .n             (c_n),
     .fb            (c_fb),
     .fb_b          (c_fb_b),

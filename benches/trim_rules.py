@@ -4,6 +4,8 @@ from pathlib import Path
 
 BITS = 6
 TOP = (1 << BITS) - 1
+# clean windows held under the ceiling before one window at the detector's raised threshold
+RAISE_AFTER = 16
 
 # columns of a recorded sequence, by kind
 COLUMNS = {
@@ -41,7 +43,8 @@ def tracking(code, short_at, windows, ceiling=None):
     a code that has called short. The ceiling starts at the lowest code that the search dropped, code + 1 after a
     search (pass TOP + 1 where no code is known to call short). The bench stops at the first clean window held
     under the ceiling ("settled"), or when the rule would move past code 0 or the top code ("pinned"). Returns the
-    code, how the run ended and one record a window.
+    code, how the run ended and one record a window. The window at the raised threshold that follows RAISE_AFTER
+    held windows (tracking_raised) comes after that stop.
     """
     if ceiling is None:
         ceiling = code + 1
@@ -58,6 +61,51 @@ def tracking(code, short_at, windows, ceiling=None):
         if code == before:
             return code, "settled" if not short and before < TOP and before + 1 == ceiling else "pinned", steps
     return code, "windows", steps
+
+
+def tracking_raised(code, short_at, raised_at, windows, ceiling=None):
+    """The whole tracking rule, with the detector's raised threshold, for a given number of windows.
+
+    short_at(code) says whether a window at the threshold saw gap_short, raised_at(code) whether a window at the
+    raised threshold (one code's step and a margin higher) did. A window at the threshold moves as tracking()
+    does. After RAISE_AFTER clean windows held under the ceiling, one window reads the raised threshold: clean, the
+    trim moves up one code and the ceiling to the code above that; short, nothing changes. The rule therefore
+    never applies a code above the ceiling that no window has cleared. Returns the code and one record a window,
+    with "raised" 1 for a window at the raised threshold.
+    """
+    if not 0 <= code <= TOP or windows < 0:
+        raise ValueError(f"code {code} outside 0 to {TOP} or a negative window count")
+    if ceiling is None:
+        ceiling = code + 1
+    held = 0
+    raise_next = False
+    steps = []
+    for window in range(windows):
+        before = code
+        raised = raise_next
+        raise_next = False
+        if raised:
+            short = bool(raised_at(code))
+            held = 0
+            if not short and code < TOP:
+                code += 1
+                ceiling = code + 1
+        else:
+            short = bool(short_at(code))
+            if short:
+                ceiling = code
+                code = max(code - 1, 0)
+                held = 0
+            elif code + 1 < min(ceiling, TOP + 1):
+                code += 1
+                held = 0
+            elif held == RAISE_AFTER - 1:
+                held = 0
+                raise_next = code < TOP
+            else:
+                held += 1
+        steps.append({"window": window, "code": before, "gap_short": int(short), "next": code, "raised": int(raised)})
+    return code, steps
 
 
 def write_sequence(path, title, steps):

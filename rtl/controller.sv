@@ -19,6 +19,7 @@ module controller (
   // to the IP
   output logic [5:0] band,
   output logic [5:0] trim,
+  output logic       gap_raise,
   output logic [3:0] n,
   output logic       fb,
   output logic       fb_b,
@@ -195,6 +196,8 @@ module controller (
   logic       trim_start;
   logic       trim_track;
   logic       trim_done;
+  logic       trim_slew;
+  logic       manual_before;
   logic       sequencer_preset;
   logic       sequencer_dz_en;
   logic       sequencer_sspd_en;
@@ -233,6 +236,17 @@ module controller (
     .last_count        (last_count)
   );
 
+  // Manual mode left with the dead zone on (declare or locked): the trim slews from the manual code.
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      manual_before <= 1'b0;
+    end else begin
+      manual_before <= manual;
+    end
+  end
+
+  assign trim_slew = manual_before && !manual && sequencer_dz_en;
+
   /* verilator lint_off PINCONNECTEMPTY */
   trim_search u_trim (
     .clk          (ref_clk),
@@ -241,8 +255,10 @@ module controller (
     .track        (trim_track),
     .load         (manual),
     .load_code    (manual_trim),
+    .slew         (trim_slew),
     .gap_sync     (gap_sync),
     .code         (trim_code),
+    .raise        (gap_raise),
     .done         (trim_done),
     .decision     (),
     .decision_code(),

@@ -99,6 +99,7 @@ module sequencer (
   logic [13:0] retry;
   logic        moved;
   logic        moved_slower;
+  logic        retried;
   logic [4:0]  watchdog;
   logic [7:0]  previous_count;
   logic        pump_armed;
@@ -132,7 +133,6 @@ module sequencer (
   logic [5:0] kept_code;
   logic [5:0] neighbour_code;
   logic       keep_neighbour;
-  logic       at_band_end;
 
   assign bit_mask       = 6'b1 << bit_index;
   assign kept_code      = too_fast ? search_code : search_code & ~bit_mask;
@@ -148,15 +148,15 @@ module sequencer (
   assign out_of_reach = !helper_exact
                         && ((!count_exact && misses == HelperWindows - 1'b1) || helper_window == LastHelperWindow);
 
-  // A move that would leave the bank raises no_band, as does a move back to the previous code.
+  // A move that would leave the bank, or a move back to the previous code, is retried once before no_band.
   logic       move_slower;
   logic       move_out;
+  logic       move_back;
 
   // An exact last window keeps the side of the last miss.
   assign move_slower = count_exact ? miss_slower : window_count > 8'd32;
-  assign move_out    = (move_slower && band == 6'd63) || (!move_slower && band == 6'd0)
-                       || (moved && moved_slower != move_slower) || manual;
-  assign at_band_end = (band == 6'd0) || (band == 6'd63) || manual;
+  assign move_back   = moved && moved_slower != move_slower;
+  assign move_out    = (move_slower && band == 6'd63) || (!move_slower && band == 6'd0) || move_back;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -181,7 +181,9 @@ module sequencer (
       hold               <= '0;
       retry              <= '0;
       moved              <= 1'b0;
+      retried            <= 1'b0;
       moved_slower       <= 1'b0;
+      retried            <= 1'b0;
       watchdog           <= '0;
       previous_count     <= '0;
       pump_armed         <= 1'b0;
@@ -250,16 +252,18 @@ module sequencer (
         next_band   <= manual ? manual_band : 6'b100000;
         window_long <= 1'b0;
         moved       <= 1'b0;
+        retried     <= 1'b0;
         locked      <= 1'b0;
         failures    <= '0;
         searches    <= '0;
-      end else if (running && manual && manual_band != band) begin
-        // a manual band write restarts the ring at the new band
+      end else if (running && manual && (manual_band != band || state == Search || state == Neighbour)) begin
+        // a manual band write, or manual mode entered during a search, restarts the ring at the manual band
         state       <= Hold;
         resume      <= Preset;
         tick        <= '0;
         next_band   <= manual_band;
         moved       <= 1'b0;
+        retried     <= 1'b0;
         locked      <= 1'b0;
       end else begin
         unique case (state)
@@ -286,6 +290,7 @@ module sequencer (
             if (tick == 7'd1) begin
               window_long <= 1'b0;
               moved       <= 1'b0;
+              retried     <= 1'b0;
               bit_index   <= 3'd5;
               search_code <= 6'b100000;
               band        <= manual ? manual_band : 6'b100000;
@@ -409,10 +414,27 @@ module sequencer (
                 pump_armed <= 1'b0;
                 trim_start <= 1'b1;
               end else if (out_of_reach) begin
-                if (move_out) begin
+                if (manual) begin
+                  // manual mode holds the band: preset again and retry the helper there
+                  state <= Preset;
+                  tick  <= '0;
+                end else if (move_out && retried) begin
                   state   <= NoBand;
                   no_band <= 1'b1;
                   retry   <= '0;
+                end else if (move_back) begin
+                  // A single disturbance can end here: the move back is made once, and a later move away again
+                  // raises no_band.
+                  retried      <= 1'b1;
+                  state        <= Hold;
+                  resume       <= Preset;
+                  moved_slower <= move_slower;
+                  next_band    <= move_slower ? band + 1'b1 : band - 1'b1;
+                end else if (move_out) begin
+                  // the same at a bank end: preset again at the same band, once
+                  retried <= 1'b1;
+                  state   <= Preset;
+                  tick    <= '0;
                 end else begin
                   state        <= Hold;
                   resume       <= Preset;
@@ -451,7 +473,12 @@ module sequencer (
               if (state == Locked || failures != FailureLimit - 1'b1) begin
                 failures <= failures + (state == Declare ? 2'd1 : 2'd0);
                 state    <= Helper;
-              end else if (at_band_end || searches == SearchLimit - 1'b1) begin
+              end else if (manual) begin
+                // manual mode holds the band: preset again and retry the helper there
+                failures <= '0;
+                state    <= Preset;
+              end else if (searches == SearchLimit - 1'b1) begin
+                // a second search ended this way, at a bank end too
                 failures <= '0;
                 state    <= NoBand;
                 no_band  <= 1'b1;
@@ -466,6 +493,7 @@ module sequencer (
                 next_band   <= 6'b100000;
                 window_long <= 1'b0;
                 moved       <= 1'b0;
+                retried     <= 1'b0;
               end
             end else if (tick == LockWindow - 1'b1) begin
               tick        <= '0;
@@ -481,6 +509,7 @@ module sequencer (
                   hold     <= '0;
                   failures <= '0;
                   moved    <= 1'b0;
+                  retried  <= 1'b0;
                 end
               end
             end
@@ -489,7 +518,8 @@ module sequencer (
           // parked in feedback mode, a new start-up at a slow rate
           NoBand: begin
             retry <= retry + 1'b1;
-            if (retry == RetryCycles) begin
+            // manual mode never parks
+            if (retry == RetryCycles || manual) begin
               state    <= Feedback;
               tick     <= '0;
               failures <= '0;

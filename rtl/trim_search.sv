@@ -3,7 +3,8 @@
 module trim_search #(
   parameter int Latency     = 2,
   parameter int SearchWait  = 8,
-  parameter int TrackWindow = 64
+  parameter int TrackWindow = 64,
+  parameter int RaiseAfter  = 16
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,8 +12,10 @@ module trim_search #(
   input  logic       track,
   input  logic       load,
   input  logic [5:0] load_code,
+  input  logic       slew,
   input  logic       gap_sync,
   output logic [5:0] code,
+  output logic       raise,
   output logic       done,
   output logic       decision,
   output logic [5:0] decision_code,
@@ -22,7 +25,8 @@ module trim_search #(
   typedef enum logic [1:0] {
     Hold,
     Search,
-    Track
+    Track,
+    Slew
   } mode_t;
 
   localparam int SearchLast = Latency + SearchWait - 1;
@@ -37,6 +41,10 @@ module trim_search #(
   logic [5:0] bit_mask;
   logic [6:0] ceiling;
   logic       below_ceiling;
+  logic [3:0] held;
+  logic       slew_down;
+  logic       slew_return;
+  logic [5:0] slew_target;
 
   // The first Latency samples of a step still show the previous code through the synchroniser.
   assign observing = tick >= 7'(Latency);
@@ -54,6 +62,11 @@ module trim_search #(
       seen          <= 1'b0;
       code          <= '0;
       ceiling       <= 7'd64;
+      held          <= '0;
+      raise         <= 1'b0;
+      slew_down     <= 1'b0;
+      slew_return   <= 1'b0;
+      slew_target   <= '0;
       done          <= 1'b0;
       decision      <= 1'b0;
       decision_code <= '0;
@@ -68,12 +81,22 @@ module trim_search #(
         mode    <= Hold;
         code    <= load_code;
         ceiling <= 7'd64;
+        raise   <= 1'b0;
         done    <= 1'b1;
+      end else if (slew) begin
+        // manual mode left in lock: slew from the manual trim, up while the gap is clean, down while it is short
+        mode        <= Slew;
+        tick        <= '0;
+        ceiling     <= 7'd64;
+        raise       <= 1'b0;
+        slew_down   <= gap_sync;
+        slew_return <= 1'b0;
       end else if (start) begin
         // search from code 0, bit 5 first
         mode      <= Search;
         code      <= 6'b100000;
         ceiling   <= 7'd64;
+        raise     <= 1'b0;
         bit_index <= 3'd5;
         tick      <= '0;
         seen      <= 1'b0;
@@ -85,6 +108,7 @@ module trim_search #(
               mode <= Track;
               tick <= '0;
               seen <= 1'b0;
+              held <= '0;
             end
           end
 
@@ -108,22 +132,70 @@ module trim_search #(
             end
           end
 
-          // down one code on a short gap, that code the new ceiling; otherwise up one code below the ceiling
+          // Down one code on a short gap, that code the new ceiling; otherwise up one code below the ceiling. Held
+          // under the ceiling for RaiseAfter windows, one window reads the detector at its raised threshold (one
+          // code's step and a margin above), and a clean one moves up past the ceiling without applying an untried
+          // code.
           Track: begin
             if (!track) begin
-              mode <= Hold;
+              mode  <= Hold;
+              raise <= 1'b0;
             end else if (tick == 7'(TrackLast)) begin
-              decision      <= 1'b1;
-              decision_code <= code;
-              decision_keep <= !seen_now;
-              tick          <= '0;
-              seen          <= 1'b0;
-              if (seen_now) begin
-                code    <= (code == 6'd0) ? code : code - 1'b1;
-                ceiling <= {1'b0, code};
-              end else if (below_ceiling) begin
-                code <= code + 1'b1;
+              tick <= '0;
+              seen <= 1'b0;
+              held <= '0;
+              if (raise) begin
+                raise <= 1'b0;
+                if (!seen_now && code != 6'd63) begin
+                  code    <= code + 1'b1;
+                  ceiling <= {1'b0, code} + 7'd2;
+                end
+              end else begin
+                decision      <= 1'b1;
+                decision_code <= code;
+                decision_keep <= !seen_now;
+                if (seen_now) begin
+                  code    <= (code == 6'd0) ? code : code - 1'b1;
+                  ceiling <= {1'b0, code};
+                end else if (below_ceiling) begin
+                  code <= code + 1'b1;
+                end else if (held == 4'(RaiseAfter - 1)) begin
+                  raise <= code != 6'd63;
+                end else begin
+                  held <= held + 1'b1;
+                end
               end
+            end
+          end
+
+          // One code a cycle. The sample read now shows the code applied Latency cycles ago.
+          Slew: begin
+            if (slew_return) begin
+              if (code == slew_target) begin
+                mode <= Track;
+                tick <= '0;
+                seen <= 1'b0;
+                held <= '0;
+              end else begin
+                code <= (code < slew_target) ? code + 1'b1 : code - 1'b1;
+              end
+            end else if (!slew_down && observing && gap_sync) begin
+              // short at code - Latency: that code the ceiling, back to the one below it
+              ceiling     <= {1'b0, code} - 7'(Latency);
+              slew_target <= code - 6'(Latency + 1);
+              slew_return <= 1'b1;
+            end else if (slew_down && observing && !gap_sync) begin
+              // clean at code + Latency: back up to it, the code above the ceiling
+              ceiling     <= {1'b0, code} + 7'(Latency + 1);
+              slew_target <= code + 6'(Latency);
+              slew_return <= 1'b1;
+            end else if ((!slew_down && code == 6'd63) || (slew_down && code == 6'd0)) begin
+              mode <= Track;
+              tick <= '0;
+              seen <= 1'b0;
+              held <= '0;
+            end else begin
+              code <= slew_down ? code - 1'b1 : code + 1'b1;
             end
           end
 

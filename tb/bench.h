@@ -94,6 +94,7 @@ bool WatchdogLockedHold();
 bool WatchdogReferenceStop();
 bool NoBandTransient();
 bool TrackNoisyShort();
+bool TrackingRaisedRule();
 bool ManualExitTrim();
 bool ManualNewDivide();
 bool ManualEnterMidSearch();

@@ -73,6 +73,7 @@ int main(int argc, char** argv) {
   count(WatchdogReferenceStop());
   count(NoBandTransient());
   count(TrackNoisyShort());
+  count(TrackingRaisedRule());
   count(ManualExitTrim());
   count(ManualNewDivide());
   count(ManualEnterMidSearch());

@@ -139,7 +139,8 @@ void Loop::Cycle() {
     }
   }
   top_->lo = lo;
-  bool short_gap = gap_short_at ? gap_short_at(top_->trim) : top_->trim >= gap_threshold;
+  bool raised = top_->gap_raise;
+  bool short_gap = gap_short_at ? gap_short_at(top_->trim, raised) : top_->trim + (raised ? 1 : 0) >= gap_threshold;
   top_->gap_short = (pulses_ > 0 && short_gap) ? 1 : 0;
   if (reference) top_->ref_clk = 1;
   top_->eval();

@@ -16,7 +16,8 @@
 //   sampler    s = wrap(ring − N · k) / N               (with sspd_en and a pulse in the ring)
 //              I −= 0.02 · s,  kick −= 0.3 · s
 //   tune       0 under preset, else clamp(clamp(I, ±0.08) + kick, ±0.08)
-//   gap_short  trim ≥ gap_threshold, or gap_short_at(trim) where a case sets it
+//   gap_short  trim ≥ gap_threshold, trim + 1 ≥ gap_threshold with gap_raise (the threshold one code's step
+//              and a margin higher), or gap_short_at(trim, gap_raise) where a case sets it
 //   lo[i]      high where a pulse lies in quarter i of the ring at the rising reference edge
 //
 // The ring loses its pulses while fb is high or idle_b is low, launches one pulse on a rising edge of fire,
@@ -87,8 +88,8 @@ class Loop {
   bool pump_seen = false;
   // ref_clk held low, div_clk running
   bool reference_stopped = false;
-  // gap_short by applied trim code, in place of trim >= gap_threshold where set
-  std::function<bool(int)> gap_short_at;
+  // gap_short by applied trim code and the detector's raised threshold, in place of the default where set
+  std::function<bool(int, bool)> gap_short_at;
   // rising div_clk edges and pump pulses since the start
   long divided_edges() const { return divided_edges_; }
   long pump_pulses() const { return pump_pulses_; }

@@ -17,6 +17,7 @@ module reset_test;
   logic [7:0] bus_read_data;
   logic [5:0] band;
   logic [5:0] trim;
+  logic       gap_raise;
   logic [3:0] n;
   logic       fb;
   logic       fb_b;
@@ -40,8 +41,8 @@ module reset_test;
   function automatic int unknown_bits();
     logic [47:0] outputs;
     int count;
-    outputs = {bus_read_data, band, trim, n, fb, fb_b, idle_b, fire, preset, fll_en, dz_en, sspd_en,
-               bias_en, locked, no_band, 9'b0};
+    outputs = {bus_read_data, band, trim, gap_raise, n, fb, fb_b, idle_b, fire, preset, fll_en, dz_en, sspd_en,
+               bias_en, locked, no_band, 8'b0};
     count = 0;
     for (int i = 0; i < 48; i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;

@@ -189,23 +189,26 @@ bool NoBandTransient() {
       loop.Run(at);
       loop.phase_hit = side.hit;
       long hit = loop.cycles();
+      // 20 us and the disturbance's cycle; the lock that counts is the last rise of locked in that time
       bool no_band = false;
-      bool locked = loop.RunUntil([&] {
+      long rise = loop.top()->locked ? hit : -1;
+      bool before = loop.top()->locked;
+      for (int i = 0; i < 1001; i++) {
+        loop.Cycle();
         no_band = no_band || loop.top()->no_band;
-        return loop.top()->locked && loop.cycles() > hit + 1;
-      }, 20000);
-      long lock_time = loop.cycles() - hit;
-      loop.Run(200);
+        if (loop.top()->locked && !before) rise = loop.cycles();
+        before = loop.top()->locked;
+      }
       runs++;
       no_bands += no_band;
-      bool good = locked && lock_time <= 1000 && loop.top()->locked && std::fabs(RingError(loop)) < 100e-6;
+      bool good = loop.top()->locked && rise >= 0 && std::fabs(RingError(loop)) < 100e-6;
       late += !good;
-      slowest = std::max(slowest, locked ? lock_time : 20000L);
+      slowest = std::max(slowest, good ? rise - hit : 1001L);
       test.Check(helper && first_band == side.band, std::string(side.name) + ": search did not end on the case's band");
     }
     test.Note(std::string(side.name) + Format(": %.0f disturbances, no_band after %.0f, lock later than 20 us after %.0f",
                                               runs, no_bands, late) +
-              Format("; slowest lock %.2f us after the disturbance", slowest * 0.02));
+              Format("; slowest lock %.2f us after the disturbance (20.02 for none)", slowest * 0.02));
     test.Check(no_bands == 0, std::string(side.name) + ": no_band raised by one disturbance");
     test.Check(late == 0, std::string(side.name) + ": not locked within 20 us of a disturbance");
   }
@@ -215,8 +218,8 @@ bool NoBandTransient() {
 // R20-4: tracking with a noisy detector at the boundary code and temperature ramps -40 to 85 to -40 C.
 //
 // Gap model (ps), u = (T + 40) / 125: shortest gap 15 + 4 (20 - code) + 16 u, largest 30 more, threshold
-// 12 + u. A code whose shortest gap lies within 4 ps under the threshold calls short with probability p per
-// 64-cycle window, one further down always.
+// 12 + u, raised 6 ps higher with gap_raise (one step and a margin of 2 ps). A gap within 2 ps under the threshold
+// in use, the margin, calls short with probability p per 64-cycle window, one further down always.
 bool TrackNoisyShort() {
   Case test("k7_track_noisy_short");
   for (double p : {1.0, 0.5, 0.05}) {
@@ -226,10 +229,12 @@ bool TrackNoisyShort() {
     double per_cycle = 1.0 - std::pow(1.0 - p, 1.0 / 62);
     auto shortest = [&](int code) { return 15.0 + 4.0 * (20 - code) + 16.0 * u; };
     auto threshold = [&] { return 12.0 + u; };
-    loop.gap_short_at = [&](int code) {
+    // the raised threshold lies one step (4 ps) and a margin of 2 ps higher
+    loop.gap_short_at = [&](int code, bool raised) {
       double gap = shortest(code);
-      if (gap >= threshold()) return false;
-      if (gap < threshold() - 4.0) return true;
+      double level = threshold() + (raised ? 6.0 : 0.0);
+      if (gap >= level) return false;
+      if (gap < level - 2.0) return true;
       return random.Next() < per_cycle;
     };
     bool locked = StartAndLock(loop, 10, 1500) > 0;
@@ -307,7 +312,7 @@ bool ManualExitTrim() {
     Loop loop(Scenario{});
     const double u = 67.0 / 125;
     auto shortest = [&](int code) { return 15.0 + 4.0 * (20 - code) + 16.0 * u; };
-    loop.gap_short_at = [&](int code) { return shortest(code) < 12.0 + u; };
+    loop.gap_short_at = [&](int code, bool raised) { return shortest(code) < 12.0 + u + (raised ? 6.0 : 0.0); };
     loop.Write(kDivide, 11);
     loop.Write(kBand, NearestCode(loop, 550.0));
     loop.Write(kTrim, manual_trim);
@@ -504,5 +509,51 @@ bool DeadZoneWalk() {
       }
     }
   }
+  return test.Finish();
+}
+
+// R20-4: the trim rule alone against the benches' rule (tracking_raised in benches/trim_rules.py, whose test has the
+// same answers): searched to 20 with code 21 short; then codes up to 22 clean and 23 short, and a code short at
+// the raised threshold where the code above is short at the threshold. The rule moves up at the ends of windows 16
+// and 33 (windows at the raised threshold), reads the raised threshold again in window 50, and never applies 23.
+bool TrackingRaisedRule() {
+  Case test("k7_tracking_raised_rule");
+  Loop loop(Scenario{});
+  Vbench_top* top = loop.top();
+  top->trim_start = 1;
+  loop.Cycle();
+  top->trim_start = 0;
+  for (int i = 0; i < 100 && !top->trim_done; i++) {
+    top->trim_gap = top->trim_code > 20;
+    loop.Cycle();
+  }
+  test.Check(top->trim_done && top->trim_code == 20, "the search did not end at 20");
+  top->trim_track = 1;
+  long start = loop.cycles();
+  std::vector<long> raised;
+  std::vector<std::pair<long, int>> moves;
+  int highest = top->trim_code;
+  bool raise_before = false;
+  int code_before = top->trim_code;
+  for (int i = 0; i < 60 * 64; i++) {
+    top->trim_gap = top->trim_raise ? top->trim_code + 1 > 22 : top->trim_code > 22;
+    loop.Cycle();
+    long at = loop.cycles() - start;
+    if (top->trim_raise && !raise_before) raised.push_back(at / 64);
+    if (top->trim_code != code_before) moves.push_back({at, top->trim_code});
+    raise_before = top->trim_raise;
+    code_before = top->trim_code;
+    highest = std::max(highest, static_cast<int>(top->trim_code));
+  }
+  std::string text = "windows at the raised threshold from cycle 64 x";
+  for (long window : raised) text += " " + std::to_string(window);
+  text += "; moves (cycle, code):";
+  for (const auto& [at, code] : moves) text += " (" + std::to_string(at) + ", " + std::to_string(code) + ")";
+  test.Note(text);
+  test.Check(raised == std::vector<long>({16, 33, 50}), "the raised windows are not windows 16, 33 and 50");
+  test.Check(moves.size() == 2 && moves[0].second == 21 && moves[1].second == 22 && moves[0].first / 64 == 17 &&
+                 moves[1].first / 64 == 34,
+             "not up to 21 after window 16 and to 22 after window 33");
+  test.Check(highest == 22, "code 23 applied");
   return test.Finish();
 }

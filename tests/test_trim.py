@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError, gap_extremes, lo_gaps, quadrature_errors, seen_high, worst_abs
 import ring_runs
 from ring_runs import Tuning
-from trim_rules import SequenceError, read_sequence, successive_trim, tracking
+from trim_rules import SequenceError, read_sequence, successive_trim, tracking, tracking_raised
 
 PERIOD = 2.5e-9
 CASES = Path(__file__).resolve().parent / "cases"
@@ -302,3 +302,41 @@ def test_guess_slope_inside_the_bank_at_both_ends():
 def test_guess_slope_refuses_a_band_outside_the_bank():
     with pytest.raises(MeasureError):
         ring_runs.guess_slope(64, "tt")
+
+
+# tracking with the detector's raised threshold
+
+def test_tracking_raised_climbs_past_the_ceiling():
+    # Code 21 called short at the search; now codes up to 22 are clean and 23 short. Each climb past the ceiling
+    # comes from a clean window at the raised threshold after 16 held windows, and 23 is never applied.
+    code, steps = tracking_raised(20, lambda trial: trial > 22, lambda trial: trial + 1 > 22, windows=60)
+    assert code == 22
+    assert [step["raised"] for step in steps[:18]] == [0] * 16 + [1, 0]
+    assert steps[16]["code"] == 20 and steps[16]["next"] == 21
+    assert steps[33]["raised"] == 1 and steps[33]["next"] == 22
+    assert all(step["code"] <= 22 for step in steps)
+    assert steps[50]["raised"] == 1 and steps[50]["gap_short"] == 1 and steps[50]["next"] == 22
+
+
+def test_tracking_raised_short_keeps_the_code_and_threshold_short_moves_down():
+    # a short at the raised threshold changes nothing; a short at the threshold moves down and lowers the ceiling
+    code, steps = tracking_raised(30, lambda trial: trial > 30, lambda trial: True, windows=40, ceiling=31)
+    assert code == 30 and all(step["next"] == 30 for step in steps)
+    assert sum(step["raised"] for step in steps) == 2
+    code, steps = tracking_raised(30, lambda trial: trial > 28, lambda trial: trial + 1 > 28, windows=40, ceiling=31)
+    assert [step["next"] for step in steps[:3]] == [29, 28, 28] and code == 28
+    assert all(step["code"] <= 30 for step in steps)
+
+
+def test_tracking_raised_agrees_with_tracking_until_the_first_hold():
+    for start, ceiling in ((31, 64), (22, None), (28, 64)):
+        _, ending, first = tracking(start, lambda trial: trial > 27, windows=20, ceiling=ceiling)
+        _, steps = tracking_raised(start, lambda trial: trial > 27, lambda trial: trial > 26, windows=len(first),
+                                   ceiling=ceiling)
+        assert [{key: step[key] for key in first[0]} for step in steps] == first
+
+
+@pytest.mark.parametrize("code, windows", [(64, 5), (-1, 5), (10, -1)])
+def test_tracking_raised_refuses_garbled_input(code, windows):
+    with pytest.raises(ValueError):
+        tracking_raised(code, lambda trial: False, lambda trial: False, windows=windows)
