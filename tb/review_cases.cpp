@@ -502,6 +502,10 @@ bool DeadZoneWalk() {
           seen += event_at[i + 1];
           missed += pulse_at[i] != event_at[i + 1];
         }
+        test.Note(name + Format(": %.0f pump pulses, %.0f pump events one cycle later, %.0f cycles without a match",
+                                delivered, seen, missed) +
+                  Format("; locked fell %.0f cycles after the first pulse, %.0f after the jump",
+                         fall < 0 || first_pulse < 0 ? -1 : fall - first_pulse, fall < 0 ? -1 : fall - jump));
         test.Check(delivered > 0, name + ": the model gave no pump pulse");
         test.Check(missed == 0 && seen == delivered, name + ": a pump pulse not counted");
         test.Check(fall >= 0 && first_pulse >= 0 && fall - first_pulse <= 3,
