@@ -396,3 +396,97 @@ inverters on every stage.
      - The tap buffers stay inverters on every stage. This document and the port note say what the LO stage
        changes and show its effect in simulation. No limit is eased.
      - ``trim`` and ``quadrature`` benches. The port note is not written yet (pending row ``port_note``).
+
+Fresh review of the controller repair
+-------------------------------------
+
+After the controller's repair for K1 to K6 and V4, a fresh reviewer was given the specification and the changed
+controller plan only, and worked cases by hand and with small scripts of its own; it read no RTL and ran no bench.
+Each finding has a logic bench case named k7, which ran on the RTL before the repair (``signoff sim`` of the logic
+bench at tt at 5b73795) and after it (at f2df6b0, RTL of aab681b), both with the behavioural loop. R20-1 was written
+against a watchdog that samples ref_clk itself; the RTL's watchdog already carried a toggle of the reference domain,
+and the case found the toggle blind at a half and a quarter of the reference instead. The controller guide gives the
+rules and each case's figures (section Fresh review cases).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20-1
+     - In lock div_clk runs at the reference's rate, so a watchdog that samples the reference on div_clk sees no edge
+       and raises ref_lost; a 1-bit toggle is blind wherever div_clk is a half or a quarter of the reference.
+     - serious
+     - A 3-bit Gray count of reference edges, carried into div_clk through two flip-flops; ref_lost after 16 divided
+       cycles without a change of it (failure note "The reference watchdog was blind at a half and a quarter of the
+       reference").
+     - ``k7_watchdog_locked_hold``: lock held 200 µs without ref_lost at N = 8, 10 and 13 with div_clk 3 ns before,
+       at and 3 ns after the reference edge, before and after. With div_clk held at 25 and 12.5 MHz the toggle raised
+       ref_lost 30 and 25 times in 6000 cycles; the Gray count never.
+   * - R20-2
+     - With the reference stopped, the frozen reference domain keeps locked and the enables, and vtune rails.
+     - moderate
+     - ref_lost already cleared locked, dz_en and sspd_en and raised preset through one gate. Its latency was 20
+       divided edges against a limit of 16; now 18, the limit and the synchroniser's 2 (failure note "The reference
+       watchdog cleared lock four divided cycles past its limit").
+     - ``k7_watchdog_ref_stop``: stops of 0.1 to 50 µs at N = 8 and 13. locked fell on the 20th divided edge before,
+       the 18th after; a search and lock 12.18 to 13.78 µs after the return, and stops shorter than the limit relock
+       through the helper in 3.26 µs.
+   * - R20-3
+     - One missing or extra reference edge in the first acquisition ends the helper at a band whose neighbour is out
+       of reach, or at a bank end, and no_band parks the ring for 328 µs.
+     - moderate
+     - The first move out of the bank or back to the code it came from is made anyway; no_band comes when the helper
+       leaves that band the same way again. A bank end searches once more on failed reacquisitions (failure note
+       "One reference disturbance raised no_band").
+     - ``k7_noband_transient``, helper at 4% of the model's gain: no_band after 8, 21 and 22 of 51 disturbances
+       before; none after, with lock within 11.42, 19.42 and 17.54 µs of the disturbance at worst.
+   * - R20-4
+     - Tracking never climbs past the code that called short at the search, so a gap that opens with temperature
+       stays open until the next lock declaration.
+     - moderate
+     - After 16 clean windows under the ceiling, one window at the gap detector's raised threshold (gap_raise: one
+       trim step and a noise margin higher); a clean one moves up a code without applying an untried code. The
+       detector's raised threshold is not built yet (failure note "Tracking could not follow a gap that opens").
+     - ``k7_track_noisy_short``: -40 to 85 to -40 C with the detector right always, half the time and one window in
+       20. The largest gap reached 61 ps before; at most 49.1 ps after, the shortest at least 11.0 ps, and no window
+       after a move onto a code under the threshold. ``k7_tracking_raised_rule`` holds the RTL to
+       ``tracking_raised`` in ``benches/trim_rules.py``.
+   * - R20-5
+     - Leaving manual mode in lock tracks from the manual trim one code a window, tens of microseconds from a far code.
+     - minor
+     - The trim slews one code a cycle from the manual code to the short boundary, so it never jumps, which the case
+       of K5 requires (failure note "Leaving manual mode at a far trim took tens of microseconds").
+     - ``k7_manual_exit_trim``: from trim 0 and 63 the gap was not within 10 to 50 ps in 20 µs before; within it
+       after 0.58 and 0.92 µs after.
+   * - R20-6
+     - Manual mode conflicts with the search, no_band and the park: a new N out of the manual band's reach parks
+       the ring.
+     - minor
+     - Manual mode holds the sequencer at the manual band: no search, no no_band, no park; the helper retries there
+       (failure note "Manual mode parked the ring").
+     - ``k7_manual_new_n`` and ``k7_manual_enter_mid_search``: no_band and the park before; after, the helper retries
+       at the manual band and locks 2.76 µs after a band within reach is written.
+   * - R20-7
+     - A new N while parked would wait for the retry.
+     - minor
+     - None needed: a new N already ends the park and starts up at once.
+     - ``k7_new_n_parked`` passed before and after: lock 13.20 µs after the write, no later retry in 400 µs.
+   * - R20-8
+     - Any write of the divide register would restart the search.
+     - minor
+     - None needed: only an accepted N that differs from the present one restarts it.
+     - ``k7_divide_write_same_or_bad`` passed before and after: lock held through writes of 10, 14, 7, 0 and 255.
+   * - R20-9
+     - pump_pulse clocks a counter, and a runt pulse at the start of a dead-zone walk may be shorter than the
+       flip-flops' minimum pulse width.
+     - minor
+     - The pulse stays a clock: an asynchronously set flag has the same minimum width on its set pin and needs a
+       handshake; the release pulses already count and the count crosses as Gray code. The pump must stretch its
+       pulse to the minimum width at the source, which is not built yet.
+     - ``k7_deadzone_walk`` passed before and after: every pulse from 0.05 ns wide is one pump event, lock cleared 2
+       cycles after the first; zero-delay simulation, so the minimum width itself is not tested.
