@@ -1,6 +1,10 @@
 // padpulsering controller
 
-module controller (
+module controller #(
+  // Set only where the gap detector has the raised threshold that gap_raise selects; without it tracking holds its
+  // code when the gap opens, and gap_raise stays low.
+  parameter bit RaisedGap = 1'b0
+) (
   input  logic       ref_clk,
   input  logic       rst_n,
 
@@ -248,7 +252,7 @@ module controller (
   assign trim_slew = manual_before && !manual && sequencer_dz_en;
 
   /* verilator lint_off PINCONNECTEMPTY */
-  trim_search u_trim (
+  trim_search #(.Raised(RaisedGap)) u_trim (
     .clk          (ref_clk),
     .rst_n        (rst_sync_n),
     .start        (trim_start),

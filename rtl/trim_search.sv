@@ -4,7 +4,9 @@ module trim_search #(
   parameter int Latency     = 2,
   parameter int SearchWait  = 8,
   parameter int TrackWindow = 64,
-  parameter int RaiseAfter  = 16
+  parameter int RaiseAfter  = 16,
+  // the gap detector has a raised threshold that gap_raise selects
+  parameter bit Raised      = 1'b0
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -159,9 +161,9 @@ module trim_search #(
                   ceiling <= {1'b0, code};
                 end else if (below_ceiling) begin
                   code <= code + 1'b1;
-                end else if (held == 4'(RaiseAfter - 1)) begin
+                end else if (Raised && held == 4'(RaiseAfter - 1)) begin
                   raise <= code != 6'd63;
-                end else begin
+                end else if (Raised) begin
                   held <= held + 1'b1;
                 end
               end

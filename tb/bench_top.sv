@@ -42,7 +42,8 @@ module bench_top (
   output logic       trim_decision_keep
 );
 
-  controller u_controller (.*);
+  // the behavioural gap detector has the raised threshold
+  controller #(.RaisedGap(1'b1)) u_controller (.*);
 
   assign pump_event_seen = u_controller.pump_event;
 
@@ -55,7 +56,7 @@ module bench_top (
     .data_sync (trim_gap_sync)
   );
 
-  trim_search u_trim_rule (
+  trim_search #(.Raised(1'b1)) u_trim_rule (
     .clk          (ref_clk),
     .rst_n        (rst_n),
     .start        (trim_start),
