@@ -403,7 +403,8 @@ Fresh review of the controller repair
 After the controller's repair for K1 to K6 and V4, a fresh reviewer was given the specification and the changed
 controller plan only, and worked cases by hand and with small scripts of its own; it read no RTL and ran no bench.
 Each finding has a logic bench case named k7, which ran on the RTL before the repair (``signoff sim`` of the logic
-bench at tt at 5b73795) and after it (at f2df6b0, RTL of aab681b), both with the behavioural loop. R20-1 was written
+bench at tt at 5b73795) and after it (at 9376d7e, with the controller's parameter RaisedGap = 1), both with the behavioural
+loop. R20-1 was written
 against a watchdog that samples ref_clk itself; the RTL's watchdog already carried a toggle of the reference domain,
 and the case found the toggle blind at a half and a quarter of the reference instead. The controller guide gives the
 rules and each case's figures (section Fresh review cases).
@@ -451,7 +452,8 @@ rules and each case's figures (section Fresh review cases).
      - moderate
      - After 16 clean windows under the ceiling, one window at the gap detector's raised threshold (gap_raise: one
        trim step and a noise margin higher); a clean one moves up a code without applying an untried code. The
-       detector's raised threshold is not built yet (failure note "Tracking could not follow a gap that opens").
+       detector's raised threshold is not built yet, so the controller is built with it off (parameter RaisedGap =
+       0) and the finding stays open on the circuit (failure note "Tracking could not follow a gap that opens").
      - ``k7_track_noisy_short``: -40 to 85 to -40 C with the detector right always, half the time and one window in
        20. The largest gap reached 61 ps before; at most 49.1 ps after, the shortest at least 11.0 ps, and no window
        after a move onto a code under the threshold. ``k7_tracking_raised_rule`` holds the RTL to
