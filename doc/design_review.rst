@@ -427,7 +427,8 @@ rules and each case's figures (section Fresh review cases).
        reference").
      - ``k7_watchdog_locked_hold``: lock held 200 µs without ref_lost at N = 8, 10 and 13 with div_clk 3 ns before,
        at and 3 ns after the reference edge, before and after. With div_clk held at 25 and 12.5 MHz the toggle raised
-       ref_lost 30 and 25 times in 6000 cycles; the Gray count never.
+       ref_lost 30 and 25 times in 6000 cycles; the Gray count never. The clock-domain test's
+       ``k7_watchdog_divided_submultiples`` (Icarus, div_clk rising with the reference edge too) agrees.
    * - R20-2
      - With the reference stopped, the frozen reference domain keeps locked and the enables, and vtune rails.
      - moderate
@@ -436,7 +437,8 @@ rules and each case's figures (section Fresh review cases).
        watchdog cleared lock four divided cycles past its limit").
      - ``k7_watchdog_ref_stop``: stops of 0.1 to 50 µs at N = 8 and 13. locked fell on the 20th divided edge before,
        the 18th after; a search and lock 12.18 to 13.78 µs after the return, and stops shorter than the limit relock
-       through the helper in 3.26 µs.
+       through the helper in 3.26 µs; ``k7_watchdog_stop_limit`` in the clock-domain test gives 20
+       and 18 edges as well.
    * - R20-3
      - One missing or extra reference edge in the first acquisition ends the helper at a band whose neighbour is out
        of reach, or at a bank end, and no_band parks the ring for 328 µs.

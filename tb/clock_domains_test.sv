@@ -41,8 +41,9 @@ module clock_domains_test;
     .sspd_en, .bias_en, .locked, .no_band
   );
 
-  // 50 MHz reference, rising edges at 10, 30, 50 ns ...
-  always #10 ref_clk = !ref_clk;
+  // 50 MHz reference, rising edges at 10, 30, 50 ns ...; held low while ref_run is low
+  logic ref_run = 1'b1;
+  always #10 ref_clk = ref_run ? !ref_clk : 1'b0;
 
   // pump events seen at rising reference edges
   int pump_events = 0;
@@ -96,6 +97,23 @@ module clock_domains_test;
   int total;
   int before_count;
   time edge_time;
+  int lost_edges;
+
+  // div_clk rising on rising reference edges at a whole fraction of the reference, or offset from them
+  task automatic divided_at(input int ratio, input int cycles, input real offset);
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      #(offset);
+      div_clk = 1'b1;
+      #(ratio * 10.0);
+      div_clk = 1'b0;
+      repeat (ratio - 1) @(posedge ref_clk);
+    end
+  endtask
+
+  int lost_seen = 0;
+  int lost_ratios[4] = '{1, 2, 3, 4};
+  always @(posedge dut.ref_lost) lost_seen++;
 
   initial begin
     // k6_divided_edges_from_reset: every divided edge after a reset counts, the two that release the
@@ -185,6 +203,37 @@ module clock_domains_test;
     bus_address = 3'd6;
     #1 check(bus_read_data == 8'd32, $sformatf("last window counted %0d", bus_read_data));
     finish_case("k6_lock_with_divided_equal_reference");
+
+    // k7_watchdog_divided_submultiples: div_clk at the reference's rate, a half, a third and a quarter of it,
+    // rising with the reference edge and 3 ns before or after it; the watchdog's 3-bit count never stalls
+    div_is_ref = 1'b0;
+    reset_cycle();
+    lost_seen = 0;
+    foreach (lost_ratios[i]) begin
+      divided_at(lost_ratios[i], 200, 0.0);
+      divided_at(lost_ratios[i], 200, 3.0);
+      divided_at(lost_ratios[i], 200, 17.0);
+    end
+    check(lost_seen == 0, $sformatf("ref_lost raised %0d times with the reference present", lost_seen));
+    finish_case("k7_watchdog_divided_submultiples");
+
+    // k7_watchdog_stop_limit: the reference stops low, div_clk runs at 50 MHz; ref_lost rises on the 18th divided
+    // edge after the last reference edge, the limit of 16 and the synchroniser's 2
+    divided_at(1, 20, 0.5);
+    @(posedge ref_clk);
+    #0.5 ref_run = 1'b0;
+    lost_edges = 0;
+    while (!dut.ref_lost && lost_edges < 40) begin
+      #0.5 div_clk = 1'b1;
+      lost_edges++;
+      #10 div_clk = 1'b0;
+      #9.5;
+    end
+    $display("  ref_lost after %0d divided edges", lost_edges);
+    check(lost_edges == 18, $sformatf("ref_lost after %0d divided edges, 18 expected", lost_edges));
+    check(!locked && preset && !dz_en && !sspd_en, "outputs not parked with ref_lost");
+    ref_run = 1'b1;
+    finish_case("k7_watchdog_stop_limit");
 
     $display("failures = %0d", failures);
     $finish;

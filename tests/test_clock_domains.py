@@ -8,7 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ("k6_divided_edges_from_reset", "k6_divided_count_latency", "k6_pump_pulses_from_reset",
-         "k6_reset_asserts_at_once", "k6_lock_with_divided_equal_reference")
+         "k6_reset_asserts_at_once", "k6_lock_with_divided_equal_reference", "k7_watchdog_divided_submultiples",
+         "k7_watchdog_stop_limit")
 VERDICT = re.compile(r"^case (\S+): (pass|FAIL.*)$")
 
 

@@ -260,8 +260,10 @@ The behavioural ring loses its pulse under the idle hold, launches one pulse on 
 | k6_pump_pulses_from_reset | Each of the first six pump pulses after a reset is exactly one pump event |
 | k6_reset_asserts_at_once | rst_n clears both counters and their release bits without a clock edge, and the div_clk counter counts from its third edge |
 | k6_lock_with_divided_equal_reference | With div_clk the reference itself, as a locked helper gives, manual mode locks (150 cycles) and the last window counts 32 |
+| k7_watchdog_divided_submultiples | div_clk at the reference's rate, a half, a third and a quarter of it, rising with the reference edge and 3 or 17 ns after it, 200 divided cycles each: ref_lost never rises |
+| k7_watchdog_stop_limit | The reference stops low with div_clk at 50 MHz: ref_lost rises on the 18th divided edge, with locked, dz_en and sspd_en low and preset high |
 
-The first three cases failed as they should on three altered copies of the RTL: the count without the release bits, the first flip-flop on the rising edge, and the pump synchroniser without the release bits.
+The first three cases failed as they should on three altered copies of the RTL: the count without the release bits, the first flip-flop on the rising edge, and the pump synchroniser without the release bits. The two k7 cases failed on the watchdog of 5b73795 (a 1-bit toggle, with the RTL otherwise as now): ref_lost rose 181 times at a half and a quarter of the reference, and on the 20th divided edge after the stop.
 
 The loop bench (`benches/loop.py`) runs the controller in its ten reference cycles on transistors and in the short closed runs that place their first sample, so that both see the same circuit and time steps. It builds `benches/controller_takeover.sv` around the controller with vlnggen, with the run's band, trim and N as parameters. Because that run starts in lock, a d_source file (`benches/controller_run.py`) first resets the controller, writes the manual band, the manual trim and enable with manual mode, and clocks it with a period of 180 ps up to 34 ns. In the CI rehearsal at 8ca8a7f it had declared lock before the take-over at every corner (loop bench, schematic). The loop bench has not been rerun on the RTL of c2d658a or cc2c709; with div_clk the reference itself, the RTL of c2d658a locks in manual mode in the same 150 reference cycles as the RTL of 7b431bb (case k6_lock_with_divided_equal_reference, Icarus). At 35 ns, between reference edges, the controller's clock switches to the loop's ref_clk and its LO, gap_short and pump_pulse inputs open. Until the loop divider's first edge, div_clk is the reference itself, as a locked helper gives. Every control line keeps the testbench's preset level until the sampler starts and follows the controller from then on, except that the helper's enable also keeps the testbench's start, which places the divider's first edge. Each line leaves the layer as its difference from its level at time zero, through an inverting bridge where that level is high, since d_cosim holds its outputs low through the operating point. The bench fails when the controller is not locked when it takes the lines over, or drives a line to another level than lock needs, and prints `controller_held_lock` (locked stayed high, no_band low and no line moved to the end of the run) and `controller_windows` (count windows that ended in that time).
 
@@ -336,4 +338,4 @@ The k7 cases R20-7 to R20-9 passed before any change: a new N already ended the 
 | Cold start to locked, N = 8 to 13 | 564 to 687 cycles (11.3 to 13.7 µs) | logic bench at tt at cc2c709 and at 9376d7e, behavioural loop |
 | Helper windows from a 5.2% band error to the handover | 2 | logic bench at tt, behavioural loop |
 | Start to locked after a search misled onto a band beyond the reach, with one helper move | 829 (N = 8) and 877 (N = 10) cycles, 16.6 and 17.5 µs | logic bench at tt, RTL of c2d658a and of cc2c709, behavioural loop |
-| Cases of the clock-domain test that fail | 0 of 5 | `tests/test_clock_domains.py`, RTL of c2d658a and of 9376d7e in Icarus |
+| Cases of the clock-domain test that fail | 0 of 7 (the two k7 cases added at the fresh review) | `tests/test_clock_domains.py`, RTL of 9376d7e in Icarus; 0 of 5 on the RTL of c2d658a |
