@@ -518,7 +518,8 @@ module sequencer (
           // parked in feedback mode, a new start-up at a slow rate
           NoBand: begin
             retry <= retry + 1'b1;
-            // manual mode never parks
+            // manual mode never parks, nor keeps no_band
+            if (manual) no_band <= 1'b0;
             if (retry == RetryCycles || manual) begin
               state    <= Feedback;
               tick     <= '0;

@@ -416,6 +416,29 @@ bool ManualEnterMidSearch() {
     test.Check(!no_band && !parked, name + ": no_band or the park in manual mode");
     if (reachable) test.Check(locked_at >= 0 && locked_at <= 1000, name + ": not locked within 20 us");
   }
+
+  // manual mode set in the park after no_band (slowest band at 440 MHz, N = 8), manual band 63 out of reach
+  {
+    Scenario scenario;
+    scenario.corner = 440.0 * (1.0 + kBankSlope * 63) / kFastestMhz;
+    Loop loop(scenario);
+    loop.Write(kDivide, 8);
+    loop.Write(kCtrl, 1);
+    bool parked = loop.RunUntil([&] { return loop.top()->no_band; }, 8000);
+    loop.Run(500);
+    loop.Write(kBand, 63);
+    loop.Write(kCtrl, 5);
+    bool left = loop.RunUntil([&] { return !loop.top()->fb && !loop.top()->no_band; }, 50);
+    bool again = false;
+    for (int i = 0; i < 5000; i++) {
+      loop.Cycle();
+      again = again || loop.top()->no_band || loop.top()->fb;
+    }
+    test.Note(Format("manual mode set in the park: parked %.0f, park ended and no_band cleared within 50 cycles %.0f", parked,
+                     left) +
+              Format(", no_band or feedback mode again in 5000 cycles %.0f, band %.0f", again, loop.top()->band));
+    test.Check(parked && left && !again && loop.top()->band == 63, "manual mode did not end the park and no_band");
+  }
   return test.Finish();
 }
 

@@ -97,7 +97,7 @@ A wrong count in the locked state starts a reacquisition and is not a failure: a
 
 The declaration of lock also clears the helper's record of its last one-code move and of its one retry, so that a later drift may move the band back to the code it came from. Until lock, a second move back raises no_band, which ends a helper that would swing between two bands.
 
-With no_band raised the ring is parked in feedback mode, and after 16384 cycles (328 µs) the controller runs the start-up and the band search again, and again at that rate for as long as no band reaches the target. no_band stays set through these retries and clears when lock is declared. A restart write, a new N or disable also clears it, and manual mode ends the park at once.
+With no_band raised the ring is parked in feedback mode, and after 16384 cycles (328 µs) the controller runs the start-up and the band search again, and again at that rate for as long as no band reaches the target. no_band stays set through these retries and clears when lock is declared. A restart write, a new N, manual mode or disable also clears it, and manual mode ends the park at once.
 
 ### New N
 
@@ -113,14 +113,14 @@ Manual mode (ctrl bit 2) holds the sequencer at the band and trim of addresses 2
 | Band out of the helper's reach, or a third failed reacquisition | Presets again at the manual band and runs the helper again |
 | A new N | Presets again at the manual band; lock comes once you write a band within reach |
 | A manual band write, or manual mode set during a search | A band change to the manual band, then the helper |
-| Manual mode set in the no band state | Ends the park and starts up at the manual band |
+| Manual mode set in the no band state | Ends the park, clears no_band and starts up at the manual band |
 | Manual mode cleared in the declare or locked state | The trim slews from the manual trim (section Trim); the band stays |
 
 The 20 µs lock after a new N holds in automatic mode only: in manual mode the band is yours to choose.
 
 ### Reference watchdog
 
-The watchdog runs on div_clk, which keeps running while the reference is away, since fll_en stays as the frozen reference domain left it. The reference domain keeps a 3-bit Gray count of its edges; the watchdog brings it over through two flip-flops and counts divided cycles in which the carried count did not change. After 16 such cycles it sets ref_lost, on the 18th divided edge after the last reference edge. Three bits let a divided clock at a half or a quarter of the reference (25 or 12.5 MHz, which some search windows give) see a change at every edge; a 1-bit toggle could not. Only a divided clock at an eighth of the reference (6.25 MHz) or a whole fraction of that would miss it, and the slowest divided clock of the search is about 15 MHz.
+The watchdog runs on div_clk, which keeps running while the reference is away, since fll_en stays as the frozen reference domain left it. The reference domain keeps a 3-bit Gray count of its edges; the watchdog brings it over through two flip-flops and counts divided cycles in which the carried count did not change. After 16 such cycles it sets ref_lost, on the 18th divided edge after the last reference edge. Three bits let a divided clock at a half or a quarter of the reference (25 or 12.5 MHz, which some search windows give) see a change at every edge; a 1-bit toggle could not. Only a divided clock at an eighth of the reference (6.25 MHz) or a whole fraction of that would miss it, and the slowest divided clock of the search is about 15 MHz by the plan's headroom figures.
 
 | div_clk | 18 divided cycles |
 |---|---|
