@@ -403,7 +403,7 @@ Fresh review of the controller repair
 After the controller's repair for K1 to K6 and V4, a fresh reviewer was given the specification and the changed
 controller plan only, and worked cases by hand and with small scripts of its own; it read no RTL and ran no bench.
 Each finding has a logic bench case named k7, which ran on the RTL before the repair (``signoff sim`` of the logic
-bench at tt at 5b73795) and after it (at 9376d7e, with the controller's parameter RaisedGap = 1), both with the behavioural
+bench at tt at 5b73795) and after it (at 2b19f45, with the controller's parameter RaisedGap = 1), both with the behavioural
 loop. R20-1 was written
 against a watchdog that samples ref_clk itself; the RTL's watchdog already carried a toggle of the reference domain,
 and the case found the toggle blind at a half and a quarter of the reference instead. The controller guide gives the

@@ -217,19 +217,19 @@ The pump pulse stays a clock (design review, finding R20-9). A flag set asynchro
 
 You run `make timing` (`python3 scripts/timing_unplaced.py`). It synthesises `rtl/` with yosys (read_slang, mapped on the tt_025C_1v80 view of sky130_fd_sc_hd) and runs OpenSTA on the unplaced netlist at ss_100C_1v60 and ff_n40C_1v95: ideal clocks, ref_clk 20 ns, div_clk 5.88 ns (170 MHz), pump_pulse 20 ns, the three asynchronous to one another, a 5% early and late derate, no input or output delays. ss_100C_1v60 is the slowest view at or beyond the specification's slow corner, since the kit has no 1v71 view. The script writes `build/timing_unplaced/report.txt`, with the worst paths and the design-rule violators in a folder for each corner. It stops with status 2 on a missing file, a tool error or a line that it cannot read, and with status 1 when a setup, recovery, hold or removal check fails, when a clock has more than the two flip-flops of one reset synchroniser taking rst_n directly, or when a flip-flop takes its reset from another clock.
 
-| Figure | Before: RTL of 7b431bb | After: RTL of c2d658a | With the watchdog and fault repairs: RTL of cc2c709 | With the fresh review's repairs: RTL of aab681b, the raised window built in | The same with RaisedGap = 0 (default): RTL of 9376d7e |
+| Figure | Before: RTL of 7b431bb | After: RTL of c2d658a | With the watchdog and fault repairs: RTL of cc2c709 | With the fresh review's repairs: RTL of aab681b, the raised window built in | The same with RaisedGap = 0 (default): RTL of 2b19f45 |
 |---|---|---|---|---|---|
-| Cells, flip-flops, latches | 1,234, 224, 0 | 1,265, 247, 0 | 1,465, 286, 0 | 1,688, 310, 0 | 1,598, 305, 0 |
+| Cells, flip-flops, latches | 1,234, 224, 0 | 1,265, 247, 0 | 1,465, 286, 0 | 1,688, 310, 0 | 1,604, 305, 0 |
 | Setup and recovery at ss_100C_1v60: worst slack, failing endpoints, total | -5.454 ns, 95 of 408, -352.0 ns | 3.265 ns (div_clk), 0 of 463, 0 | 2.671 ns (div_clk), 0 of 538, 0 | 3.071 ns (div_clk), 0 of 584, 0 | 3.265 ns (div_clk), 0 of 574, 0 |
-| Worst ref_clk path at ss_100C_1v60 | falling-edge synchroniser, Gray decoder and search compare: 15.1 ns in a 9.7 ns half cycle, -5.454 ns | window base through the window compare to the search code: 13.5 ns in 19.7 ns, 6.220 ns | 7.363 ns | 8.986 ns | 7.680 ns |
+| Worst ref_clk path at ss_100C_1v60 | falling-edge synchroniser, Gray decoder and search compare: 15.1 ns in a 9.7 ns half cycle, -5.454 ns | window base through the window compare to the search code: 13.5 ns in 19.7 ns, 6.220 ns | 7.363 ns | 8.986 ns | 7.801 ns |
 | Half-cycle paths at ss_100C_1v60: worst slack, endpoints | -5.454 ns, 124 | 9.050 ns, 20 (the first flip-flop into the second, and rst_fall_n into the falling-edge flip-flops) | 9.050 ns, 20 | 9.050 ns, 20 | 9.050 ns, 20 |
 | Hold and removal at ss_100C_1v60: worst slack | 0.558 ns | 0.029 ns (removal: the pump counter's release into its Gray flip-flops) | 0.029 ns | 0.029 ns | 0.029 ns |
 | Setup and recovery at ff_n40C_1v95: worst slack (ref_clk) | 5.067 ns (5.201 ns) | 5.067 ns (9.728 ns) | 5.001 ns (9.728 ns) | 5.033 ns (9.728 ns) | 5.067 ns (9.728 ns) |
 | Hold and removal at ff_n40C_1v95: worst slack | 0.170 ns | 0.035 ns (the same removal) | 0.035 ns | 0.035 ns | 0.035 ns |
 | Flip-flops taking rst_n directly: ref_clk, div_clk, pump_pulse | 2, 15, 5 | 2, 2, 2 (one reset synchroniser each) | 2, 2, 2 (the watchdog's div_clk side released by the divided counter's release) | 2, 2, 2 | 2, 2, 2 |
-| Pins over the slew limit, unbuffered, ss_100C_1v60 | 219 | 288 | 340 | 320 | 389 |
+| Pins over the slew limit, unbuffered, ss_100C_1v60 | 219 | 288 | 340 | 320 | 287 |
 
-The columns come from `make timing` (the script of bac0057) on the RTL named in the header (aab681b with the raised-threshold window always built in, as RaisedGap = 1 builds it, the 3-bit watchdog count and the trim slew; 9376d7e with the default RaisedGap = 0, which the synthesis trims), with no wires, no clock tree and no buffering. The reset net drives over 200 flip-flops from one flip-flop, so most pins over the slew limit are on it, and paths through such nets are slower here than they will be once placed and buffered. The removal slack at the two counters' release is thin with ideal clocks (29 ps at ss_100C_1v60), so it has to be checked again after the clock tree is built. The flow with its placed and routed rows is not run yet.
+The columns come from `make timing` (the script of bac0057) on the RTL named in the header (aab681b with the raised-threshold window always built in, as RaisedGap = 1 builds it, the 3-bit watchdog count and the trim slew; 2b19f45 with the default RaisedGap = 0, which the synthesis trims), with no wires, no clock tree and no buffering. The reset net drives over 200 flip-flops from one flip-flop, so most pins over the slew limit are on it, and paths through such nets are slower here than they will be once placed and buffered. The removal slack at the two counters' release is thin with ideal clocks (29 ps at ss_100C_1v60), so it has to be checked again after the clock tree is built. The flow with its placed and routed rows is not run yet.
 
 ## Benches
 
@@ -307,13 +307,13 @@ The listed miss shows that the count's sampling instant must stay away from div_
 
 The case `phase_hit` checked the earlier rule, in which the hit counted as a failure that only 4096 locked cycles cleared; it now checks that the hit relocks with no failure counted and that lock holds 4200 cycles.
 
-Since the fresh review's repairs (logic bench at 9376d7e), `k4_reference_stops_and_returns` clears locked 19 cycles after the stop (21 before), and `k5_leaving_manual_mode_keeps_trim` reaches code 39 by the slew, one code a cycle, where it took one code a window; both pass with the same checks.
+Since the fresh review's repairs (logic bench at 2b19f45), `k4_reference_stops_and_returns` clears locked 19 cycles after the stop (21 before), and `k5_leaving_manual_mode_keeps_trim` reaches code 39 by the slew, one code a cycle, where it took one code a window; both pass with the same checks.
 
 ### Fresh review cases
 
-A fresh review of the repaired controller plan (design review, section "Fresh review of the controller repair") gave findings R20-1 to R20-9, each with a case named k7. Before: `signoff sim` of the logic bench at tt at 5b73795 (the cases on the RTL of cc2c709). After: `signoff sim` of the logic bench at tt at 9376d7e, which builds the controller with RaisedGap = 1. Both are RTL with the behavioural loop. After the run at 5b73795 the case `k7_noband_transient` changed how it reads the lock time (the last rise of locked within 20 µs of the disturbance, where it had stopped at a lock already held before it), and `k7_track_noisy_short` narrowed its detector's uncertain band from 4 to 2 ps with the raised threshold added; the before figures below come from the run at 5b73795 and its cases.
+A fresh review of the repaired controller plan (design review, section "Fresh review of the controller repair") gave findings R20-1 to R20-9, each with a case named k7. Before: `signoff sim` of the logic bench at tt at 5b73795 (the cases on the RTL of cc2c709). After: `signoff sim` of the logic bench at tt at 2b19f45, which builds the controller with RaisedGap = 1. Both are RTL with the behavioural loop. After the run at 5b73795 the case `k7_noband_transient` changed how it reads the lock time (the last rise of locked within 20 µs of the disturbance, where it had stopped at a lock already held before it), and `k7_track_noisy_short` narrowed its detector's uncertain band from 4 to 2 ps with the raised threshold added; the before figures below come from the run at 5b73795 and its cases.
 
-| Case | Finding | What it runs | Before (5b73795) | After (9376d7e) |
+| Case | Finding | What it runs | Before (5b73795) | After (2b19f45) |
 |---|---|---|---|---|
 | k7_watchdog_locked_hold | R20-1 | Lock held 200 µs at N = 8, 10 and 13 with div_clk 3 ns before the rising reference edge, at it (each edge 0.1 ns either way) and 3 ns after; then 6000 cycles of search and helper at N = 10 with div_clk held at 50, 25, 16.7 and 12.5 MHz, each 0.5% either way, restarted whenever it parks | Lock held and no ref_lost in all nine; ref_lost at 25 and 12.5 MHz (30 and 25 times at the exact rates) | Lock held and no ref_lost anywhere |
 | k7_watchdog_ref_stop | R20-2 | Lock at N = 8 and 13, reference stopped 0.1, 0.3, 1, 5 and 50 µs | Locked, dz_en and sspd_en fell on the 20th divided edge after the stop (limit 16 and 2); search and lock 13.78 (N = 8) and 12.18 µs (N = 13) after the return; the 0.1 and 0.3 µs stops (5 and 14 divided edges) relock by the helper in 3.26 µs | Fell on the 18th divided edge, with preset high; search and lock after the return as before |
@@ -322,7 +322,7 @@ A fresh review of the repaired controller plan (design review, section "Fresh re
 | k7_tracking_raised_rule | R20-4 | The trim rule alone: searched to 20, then clean up to 22 and short at 23, 60 windows | (not in the run at 5b73795) | Raised windows 16, 33 and 50, up to 21 and 22 at their ends, 23 never applied, as `tracking_raised` in `benches/trim_rules.py` |
 | k7_manual_exit_trim | R20-5 | Locked in manual mode at N = 11 with trim 0 and 63, then manual mode off; gap model of k7_track_noisy_short at 27 C | Gap never within 10 to 50 ps in the 20 µs that followed (trim 15 and 48 at the end) | Within 10 to 50 ps 0.58 and 0.92 µs after manual mode ended, trim 22 |
 | k7_manual_new_n | R20-6 | Manual band 23 locked at N = 10, then N = 13 (out of reach), then the band nearest 650 MHz | no_band and the park in feedback mode; no lock after the band write | No search, no no_band, no park; locked 2.76 µs after the band write |
-| k7_manual_enter_mid_search | R20-6 | Manual mode set in the third search step, manual band in reach and 20% off | In reach: locked 2.76 µs later; 20% off: no_band and the park | In reach as before; 20% off: the helper retries at the manual band, no no_band, no park |
+| k7_manual_enter_mid_search | R20-6 | Manual mode set in the third search step, manual band in reach and 20% off; then manual mode set in the park after no_band (band 63 out of reach at N = 8) | In reach: locked 2.76 µs later; 20% off: no_band and the park (the park check was added after this run; on the sequencer of 5b73795 the park went on and no_band stayed) | In reach as before; 20% off: the helper retries at the manual band, no no_band, no park; in the park: park ended and no_band cleared within 50 cycles, neither again in 5000 |
 | k7_new_n_parked | R20-7 | Parked at N = 8 (slowest band at 440 MHz), then N = 13 | Locked 13.20 µs after the write, no later retry in 400 µs | The same |
 | k7_divide_write_same_or_bad | R20-8 | Locked at N = 10, then writes of 10, 14, 10, 7, 0, 255, 10, 1000 cycles apart | Lock held | The same |
 | k7_deadzone_walk | R20-9 | Lock at N = 8 and 13, the ring then at the harmonic above or below; pump pulses from 0.05, 0.3 and 1 ns wide, each T_ref / N wider than the one before | Every pulse a pump event one cycle later, locked cleared within 3 cycles of the first pulse | The same |
@@ -331,11 +331,11 @@ The k7 cases R20-7 to R20-9 passed before any change: a new N already ended the 
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed cases of the logic bench | 0 of 58, with 1 listed miss (divided_edge_at_sampling_instant) | `signoff sim` of the logic bench at tt at 9376d7e, RTL with the behavioural loop and recorded transistor sequences |
+| Failed cases of the logic bench | 0 of 58, with 1 listed miss (divided_edge_at_sampling_instant) | `signoff sim` of the logic bench at tt at 2b19f45, RTL with the behavioural loop and recorded transistor sequences |
 | Failed cases of the logic bench before the fresh review's repairs | 7 of 57 (the k7 cases of R20-1 to R20-6), with the same listed miss | `signoff sim` of the logic bench at tt at 5b73795 |
 | Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt at cc2c709, RTL with the behavioural loop |
-| Unknown outputs after reset | 0 | `signoff sim` of the reset bench at tt at 9376d7e, RTL in Icarus |
-| Cold start to locked, N = 8 to 13 | 564 to 687 cycles (11.3 to 13.7 µs) | logic bench at tt at cc2c709 and at 9376d7e, behavioural loop |
+| Unknown outputs after reset | 0 | `signoff sim` of the reset bench at tt at 2b19f45, RTL in Icarus |
+| Cold start to locked, N = 8 to 13 | 564 to 687 cycles (11.3 to 13.7 µs) | logic bench at tt at cc2c709 and at 2b19f45, behavioural loop |
 | Helper windows from a 5.2% band error to the handover | 2 | logic bench at tt, behavioural loop |
 | Start to locked after a search misled onto a band beyond the reach, with one helper move | 829 (N = 8) and 877 (N = 10) cycles, 16.6 and 17.5 µs | logic bench at tt, RTL of c2d658a and of cc2c709, behavioural loop |
-| Cases of the clock-domain test that fail | 0 of 7 (the two k7 cases added at the fresh review) | `tests/test_clock_domains.py`, RTL of 9376d7e in Icarus; 0 of 5 on the RTL of c2d658a |
+| Cases of the clock-domain test that fail | 0 of 7 (the two k7 cases added at the fresh review) | `tests/test_clock_domains.py`, RTL of 2b19f45 in Icarus; 0 of 5 on the RTL of c2d658a |
