@@ -70,8 +70,9 @@ def tracking_raised(code, short_at, raised_at, windows, ceiling=None):
     raised threshold (one code's step and a margin higher) did. A window at the threshold moves as tracking()
     does. After RAISE_AFTER clean windows held under the ceiling, one window reads the raised threshold: clean, the
     trim moves up one code and the ceiling to the code above that; short, nothing changes. The rule therefore
-    never applies a code above the ceiling that no window has cleared. Returns the code and one record a window,
-    with "raised" 1 for a window at the raised threshold.
+    never applies a code above the ceiling that no window has cleared. raised_at None is the controller built
+    without the raised threshold (RaisedGap = 0, the product): a held window then holds again. Returns the code and
+    one record a window, with "raised" 1 for a window at the raised threshold.
     """
     if not 0 <= code <= TOP or windows < 0:
         raise ValueError(f"code {code} outside 0 to {TOP} or a negative window count")
@@ -98,6 +99,8 @@ def tracking_raised(code, short_at, raised_at, windows, ceiling=None):
                 held = 0
             elif code + 1 < min(ceiling, TOP + 1):
                 code += 1
+                held = 0
+            elif raised_at is None:
                 held = 0
             elif held == RAISE_AFTER - 1:
                 held = 0

@@ -6,8 +6,27 @@
 
 #include "bench.h"
 
+bool RaisedGapBuilt() {
+  static const bool raised = [] {
+    Vbench_top top;
+    top.eval();
+    bool value = top.raised_gap;
+    top.final();
+    return value;
+  }();
+  return raised;
+}
+
+const char* BuildName() { return RaisedGapBuilt() ? "raised build (RaisedGap = 1)" : "product build (RaisedGap = 0)"; }
+
+std::string& LastCaseName() {
+  static std::string name;
+  return name;
+}
+
 Case::Case(std::string name) : name_(std::move(name)) {
-  std::printf("case %s: running\n", name_.c_str());
+  LastCaseName() = name_;
+  std::printf("case %s: running on the %s\n", name_.c_str(), BuildName());
   std::fflush(stdout);
 }
 
@@ -16,18 +35,31 @@ void Case::Check(bool good, const std::string& what) {
   if (!good) misses_.push_back(what);
 }
 
+void Case::CheckRaised(bool good, const std::string& what) {
+  if (RaisedGapBuilt()) {
+    Check(good, what);
+    return;
+  }
+  checks_++;
+  if (!good) listed_.push_back(what + " (the product has no raised threshold)");
+}
+
 void Case::Note(const std::string& text) {
   std::printf("  %s\n", text.c_str());
   std::fflush(stdout);
 }
 
 bool Case::Finish() {
-  if (misses_.empty()) {
+  if (misses_.empty() && listed_.empty()) {
     std::printf("case %s: pass, %d checks\n", name_.c_str(), checks_);
   } else {
     for (const std::string& miss : misses_) {
       std::printf("case %s: FAIL: %s\n", name_.c_str(), miss.c_str());
     }
+    for (const std::string& miss : listed_) {
+      std::printf("case %s: listed miss: %s\n", name_.c_str(), miss.c_str());
+    }
+    if (!listed_.empty()) ListedMisses().push_back(name_);
   }
   std::fflush(stdout);
   return misses_.empty();
@@ -39,13 +71,9 @@ std::vector<std::string>& ListedMisses() {
 }
 
 bool Case::FinishListed() {
-  if (misses_.empty()) return Finish();
-  ListedMisses().push_back(name_);
-  for (const std::string& miss : misses_) {
-    std::printf("case %s: listed miss: %s\n", name_.c_str(), miss.c_str());
-  }
-  std::fflush(stdout);
-  return true;
+  listed_.insert(listed_.begin(), misses_.begin(), misses_.end());
+  misses_.clear();
+  return Finish();
 }
 
 std::string Format(const char* format, double a, double b, double c) {

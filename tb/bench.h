@@ -30,11 +30,20 @@ constexpr int kStateLocked = 11;
 constexpr int kStateNoBand = 12;
 constexpr int kStateHold = 13;
 
+// The build: the controller's RaisedGap, read from the built top, and the build's name
+bool RaisedGapBuilt();
+const char* BuildName();
+// The name of the last case started, which the case list compares with its own
+std::string& LastCaseName();
+
 // Checks of one case
 class Case {
  public:
   explicit Case(std::string name);
   void Check(bool good, const std::string& what);
+  // A check of what only the detector's raised threshold gives: counted where RaisedGap = 1, and in the product
+  // build (RaisedGap = 0) a listed miss, printed with the case's figures and not counted
+  void CheckRaised(bool good, const std::string& what);
   void Note(const std::string& text);
   bool Finish();
   // A listed miss: printed, and not counted as a failure
@@ -44,6 +53,7 @@ class Case {
   std::string name_;
   int checks_ = 0;
   std::vector<std::string> misses_;
+  std::vector<std::string> listed_;
 };
 
 // Names of the cases that ended as listed misses

@@ -1,6 +1,9 @@
 // Logic bench top
 
-module bench_top (
+module bench_top #(
+  // the product's value; 1 only in the build of the raised-threshold cases
+  parameter bit RaisedGap = 1'b0
+) (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       div_clk,
@@ -30,6 +33,9 @@ module bench_top (
   // the controller's pump events, as the sequencer sees them
   output logic       pump_event_seen,
 
+  // the build's RaisedGap, read by the bench
+  output logic       raised_gap,
+
   // the trim rule alone, fed a recorded gap_short sequence
   input  logic       trim_start,
   input  logic       trim_track,
@@ -42,10 +48,10 @@ module bench_top (
   output logic       trim_decision_keep
 );
 
-  // the behavioural gap detector has the raised threshold
-  controller #(.RaisedGap(1'b1)) u_controller (.*);
+  controller #(.RaisedGap(RaisedGap)) u_controller (.*);
 
   assign pump_event_seen = u_controller.pump_event;
+  assign raised_gap      = RaisedGap;
 
   logic trim_gap_sync;
 
@@ -56,7 +62,7 @@ module bench_top (
     .data_sync (trim_gap_sync)
   );
 
-  trim_search #(.Raised(1'b1)) u_trim_rule (
+  trim_search #(.Raised(RaisedGap)) u_trim_rule (
     .clk          (ref_clk),
     .rst_n        (rst_n),
     .start        (trim_start),

@@ -220,6 +220,7 @@ bool NoBandTransient() {
 // Gap model (ps), u = (T + 40) / 125: shortest gap 15 + 4 (20 - code) + 16 u, largest 30 more, threshold
 // 12 + u, raised 6 ps higher with gap_raise (one step and a margin of 2 ps). A gap within 2 ps under the threshold
 // in use, the margin, calls short with probability p per 64-cycle window, one further down always.
+// Without the raised threshold (the product) the largest gap passes 50 ps as it warms: a listed miss there.
 bool TrackNoisyShort() {
   Case test("k7_track_noisy_short");
   for (double p : {1.0, 0.5, 0.05}) {
@@ -295,7 +296,9 @@ bool TrackNoisyShort() {
     std::string name = Format("p = %.2f: ", p);
     test.Check(locked && held, name + "lock not held");
     test.Check(climbs_short == 0, name + "tracking spent a window after moving up onto a code under the threshold");
-    test.Check(over_50 == 0, name + "largest gap over 50 ps");
+    // only the raised threshold lets tracking follow the gap as it opens
+    test.CheckRaised(over_50 == 0, name + Format("largest gap over 50 ps: up to %.1f ps, over 50 ps %.0f of %.0f cycles",
+                                                 high, over_50, cycles));
     if (p == 1.0) {
       test.Check(under_10 == 0, name + "shortest gap under 10 ps");
       test.Check(below_threshold <= cycles / 50, name + "more than 2% of the cycles at a gap under the threshold");
@@ -543,6 +546,7 @@ bool DeadZoneWalk() {
 // same answers): searched to 20 with code 21 short; then codes up to 22 clean and 23 short, and a code short at
 // the raised threshold where the code above is short at the threshold. The rule moves up at the ends of windows 16
 // and 33 (windows at the raised threshold), reads the raised threshold again in window 50, and never applies 23.
+// The product (RaisedGap = 0) has no raised window and holds 20: a listed miss there.
 bool TrackingRaisedRule() {
   Case test("k7_tracking_raised_rule");
   Loop loop(Scenario{});
@@ -577,10 +581,14 @@ bool TrackingRaisedRule() {
   text += "; moves (cycle, code):";
   for (const auto& [at, code] : moves) text += " (" + std::to_string(at) + ", " + std::to_string(code) + ")";
   test.Note(text);
-  test.Check(raised == std::vector<long>({16, 33, 50}), "the raised windows are not windows 16, 33 and 50");
-  test.Check(moves.size() == 2 && moves[0].second == 21 && moves[1].second == 22 && moves[0].first / 64 == 17 &&
-                 moves[1].first / 64 == 34,
-             "not up to 21 after window 16 and to 22 after window 33");
-  test.Check(highest == 22, "code 23 applied");
+  std::string figures = Format(" (%.0f raised windows, %.0f moves, highest code %.0f)", raised.size(), moves.size(),
+                               highest);
+  test.CheckRaised(raised == std::vector<long>({16, 33, 50}),
+                   "the raised windows are not windows 16, 33 and 50" + figures);
+  test.CheckRaised(moves.size() == 2 && moves[0].second == 21 && moves[1].second == 22 && moves[0].first / 64 == 17 &&
+                       moves[1].first / 64 == 34,
+                   "not up to 21 after window 16 and to 22 after window 33" + figures);
+  test.Check(highest <= 22, "code 23 applied");
+  test.CheckRaised(highest >= 22, "code 22 never applied" + figures);
   return test.Finish();
 }

@@ -78,21 +78,39 @@ def rows_of(path):
     return [line for line in path.read_text().splitlines() if not line.startswith("#")]
 
 
+@pytest.mark.parametrize("raised", [False, True])
 @pytest.mark.parametrize("rows, expected", [
-    # clean at the start code: held below the code above, which the search dropped
-    ("0 40 0 41\n1 41 1 40\n", ["0 40 0 40"]),
+    # clean at the start code: held below the code above, which the search dropped, for each recorded window
+    ("0 40 0 41\n1 41 1 40\n", ["0 40 0 40", "1 40 0 40"]),
     # short at the start code: down one, then held there
-    ("0 40 1 39\n1 39 0 40\n2 40 1 39\n", ["0 40 1 39", "1 39 0 39"]),
+    ("0 40 1 39\n1 39 0 40\n2 40 1 39\n", ["0 40 1 39", "1 39 0 39", "2 39 0 39"]),
 ])
-def test_present_rule_known_answer(tmp_path, rows, expected):
+def test_present_rule_known_answer(tmp_path, rows, expected, raised):
+    # under 17 windows the two builds' rules agree
     recorded = tmp_path / "tracking_bench_tracking_tt_400.txt"
     recorded.write_text(TRACKING.format(rows=rows))
     out = tmp_path / "out"
     out.mkdir()
-    derived = run_logic_module().present_rule(recorded, out)
+    derived = run_logic_module().present_rule(recorded, out, raised=raised)
     assert derived == out / recorded.name
     assert rows_of(derived) == expected
     assert "# Trim tracking at 85 C from code 40 (tracking bench)" in derived.read_text()
+    assert ("RaisedGap = 1" in derived.read_text()) == raised
+
+
+def test_present_rule_follows_the_build(tmp_path):
+    # 20 clean windows at 40: the product holds all 20; with RaisedGap = 1 the 17th window reads the raised
+    # threshold, which no recorded run answers, so that build gets the recording to fail
+    recorded = tmp_path / "tracking_bench_tracking_tt_400.txt"
+    recorded.write_text(TRACKING.format(rows="".join(f"{window} 40 0 40\n" for window in range(20))))
+    out = tmp_path / "out"
+    out.mkdir()
+    module = run_logic_module()
+    derived = module.present_rule(recorded, out, raised=False)
+    assert rows_of(derived) == [f"{window} 40 0 40" for window in range(20)]
+    derived.unlink()
+    assert module.present_rule(recorded, out, raised=True) == recorded
+    assert not list(out.iterdir())
 
 
 @pytest.mark.parametrize("rows", ["0 40 1 39\n1 38 1 37\n", "0 40 0 41\n1 41 1\n"])
@@ -106,10 +124,77 @@ def test_present_rule_unanswered_or_garbled_keeps_the_recording(tmp_path, rows):
     assert not list(out.iterdir())
 
 
-def test_logic_listed_miss_is_printed_and_not_counted(tmp_path):
-    result = run(copy_project(tmp_path), "run_logic.py")
+@pytest.fixture(scope="module")
+def clean_run(tmp_path_factory):
+    """One run of the logic runner on a clean copy, both builds."""
+    folder = copy_project(tmp_path_factory.mktemp("logic"))
+    return folder, run(folder, "run_logic.py")
+
+
+def test_logic_listed_miss_is_printed_and_not_counted(clean_run):
+    _, result = clean_run
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert "case divided_edge_at_sampling_instant: listed miss: lock lost with div_clk at the sampling instant" in lines
-    assert "listed misses, not counted: divided_edge_at_sampling_instant" in lines
-    assert "failures = 0" in lines
+    assert ("listed misses, not counted: divided_edge_at_sampling_instant k7_track_noisy_short "
+            "k7_tracking_raised_rule") in lines
+    assert "failures on the product build: 0" in lines
+    assert "failures on the raised build: 0" in lines
+    assert [line for line in lines if line.startswith("failures = ")] == ["failures = 0"]
+
+
+def test_logic_cases_name_their_build(clean_run):
+    # every case on the product build; the raised-threshold rule's cases on the raised build too, and pass there
+    _, result = clean_run
+    lines = result.stdout.splitlines()
+    product = [line for line in lines if line.endswith(": running on the product build (RaisedGap = 0)")]
+    raised = [line for line in lines if line.endswith(": running on the raised build (RaisedGap = 1)")]
+    assert len(product) == 59
+    assert raised == ["case k7_track_noisy_short: running on the raised build (RaisedGap = 1)",
+                      "case k7_tracking_raised_rule: running on the raised build (RaisedGap = 1)"]
+    assert "case k7_track_noisy_short: listed miss: p = 1.00: largest gap over 50 ps: up to 61.0 ps, over 50 ps " \
+           "64999 of 110000 cycles (the product has no raised threshold)" in lines
+    assert lines.count("case k7_track_noisy_short: pass, 11 checks") == 1
+    assert lines.count("case k7_tracking_raised_rule: pass, 5 checks") == 1
+
+
+@pytest.mark.parametrize("names", ["no_such_case", "k7_tracking_raised_rule,no_such_case", ""])
+def test_logic_unknown_case_name_fails(clean_run, names):
+    folder, _ = clean_run
+    result = subprocess.run([str(folder / "run" / "obj_raised" / "logic_bench"), "--cases", names,
+                             str(folder / "tests" / "cases" / "trim_gap_sequence.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "failures = " not in result.stdout
+    assert "running" not in result.stdout
+
+
+def test_logic_case_filter_runs_the_named_case_alone(clean_run):
+    folder, _ = clean_run
+    result = subprocess.run([str(folder / "run" / "obj_raised" / "logic_bench"), "--cases", "k7_tracking_raised_rule",
+                             str(folder / "tests" / "cases" / "trim_gap_sequence.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    running = [line for line in result.stdout.splitlines() if ": running on" in line]
+    assert running == ["case k7_tracking_raised_rule: running on the raised build (RaisedGap = 1)"]
+    assert "failures = 0" in result.stdout.splitlines()
+
+
+# the runner's reading of one build's output, with stand-in benches
+
+@pytest.mark.parametrize("script, raised, expected", [
+    ("echo 'logic bench built with RaisedGap = 1: the cases named'; echo 'failures = 3'", True, 3),
+    ("echo 'logic bench built with RaisedGap = 0: every case'; echo 'failures = 0'", False, 0),
+    # the build's RaisedGap other than the runner's
+    ("echo 'logic bench built with RaisedGap = 0: every case'; echo 'failures = 0'", True, None),
+    ("echo 'logic bench built with RaisedGap = 1: every case'; echo 'failures = 0'", False, None),
+    # no failures line, a garbled one, a bench that stops
+    ("echo 'logic bench built with RaisedGap = 0: every case'", False, None),
+    ("echo 'logic bench built with RaisedGap = 0: every case'; echo 'failures = x'", False, None),
+    ("echo 'logic bench built with RaisedGap = 0: every case'; echo 'failures = 0'; exit 2", False, None),
+])
+def test_run_bench_reads_one_build(tmp_path, script, raised, expected):
+    bench = tmp_path / "logic_bench"
+    bench.write_text("#!/bin/sh\n" + script + "\n")
+    bench.chmod(0o755)
+    assert run_logic_module().run_bench(bench, [], raised) == expected

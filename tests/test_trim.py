@@ -336,6 +336,17 @@ def test_tracking_raised_agrees_with_tracking_until_the_first_hold():
         assert [{key: step[key] for key in first[0]} for step in steps] == first
 
 
+
+def test_tracking_without_the_raised_threshold_holds_where_the_gap_opens():
+    # The product (RaisedGap = 0): the same answers as the climb above, but no raised window, so the trim stays at 20
+    # for all 60 windows; a gap that closes is still followed down.
+    code, steps = tracking_raised(20, lambda trial: trial > 22, None, windows=60)
+    assert code == 20 and len(steps) == 60
+    assert all(step["next"] == 20 and step["raised"] == 0 for step in steps)
+    code, steps = tracking_raised(30, lambda trial: trial > 28, None, windows=40, ceiling=31)
+    assert [step["next"] for step in steps[:3]] == [29, 28, 28] and code == 28
+    assert sum(step["raised"] for step in steps) == 0
+
 @pytest.mark.parametrize("code, windows", [(64, 5), (-1, 5), (10, -1)])
 def test_tracking_raised_refuses_garbled_input(code, windows):
     with pytest.raises(ValueError):
