@@ -48,7 +48,7 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.58, 1.65 dB | 1.21, 1.40, 1.70 dB | 1.89, 1.80, 1.69 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 12.25 µs | 12.15 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
 | Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 5.14 ps | 4.33 ps | 4.16 ps | blocks bench, model estimate from simulated sensitivities and device noise |
-| Logic bench failures | 0 | 0 of 58 cases, 1 listed miss (guide Controller, sections Review cases and Fresh review cases) | | | `signoff sim` of the logic bench at 2b19f45, RTL around a behavioural loop and recorded transistor trim sequences |
+| Logic bench failures | 0 | 0 of 59 cases on the product build (RaisedGap = 0) with 3 listed misses, and 0 of 2 raised-threshold cases on a build with RaisedGap = 1 (guide Controller, sections Benches and Fresh review cases) | | | `signoff sim` of the logic bench at 4e66fb8, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
 | Controller holds lock in the transistor cycles (own row) | 1 | 1 | 1 | 1 | loop bench, ten transistor cycles with the controller through d_cosim, schematic |

@@ -138,7 +138,7 @@ The trim rule sits in `trim_search` alone. The search starts at the handover fro
 
 While locked, the rule looks at gap_short over windows of 64 cycles (the first two samples again unread). It keeps a ceiling, the lowest code that has called short: the search sets it to the lowest code it dropped (the code above the result), and every tracking window with gap_short seen sets it to that window's code and moves the trim down one code. After a window without gap_short the trim moves up one code only where that code lies below the ceiling. Tracking therefore never applies a code that has called short since the last search, and follows a gap that closes one code a window. This keeps the trim off the code whose gap the detector found short, which under the detector's spread can lie under 10 ps (design review, finding V4).
 
-A gap that opens, as it does with temperature, is followed through the detector's raised threshold. After 16 clean windows held under the ceiling, one window sets gap_raise, which asks the detector for its threshold one trim step and a noise margin higher. A clean window there shows that the code above is clean with that margin, so the trim moves up one code and the ceiling moves to the code above the new one; the climb never applies a code that no window has cleared. A short window there changes nothing, and a short gap at the code in use shows in the next window. The first two samples of the raised window and of the one after it are not read. The parameter RaisedGap of `controller` (default 0) switches this window on. Set it only with a gap detector that has the raised threshold: without one, the window would read the usual threshold and the trim would climb onto the code that called short. The gap detector does not have it yet, so the controller is built with RaisedGap = 0, gap_raise stays low, and tracking holds its code when the gap opens, as before; the logic bench's behavioural detector has it and the bench builds the controller with RaisedGap = 1. The margin must cover the detector's noise: in the case `k7_track_noisy_short` the raised threshold lies 6 ps above the threshold, a 4 ps step and a 2 ps margin, and a gap within 2 ps under a threshold calls short only now and then.
+A gap that opens, as it does with temperature, is followed through the detector's raised threshold. After 16 clean windows held under the ceiling, one window sets gap_raise, which asks the detector for its threshold one trim step and a noise margin higher. A clean window there shows that the code above is clean with that margin, so the trim moves up one code and the ceiling moves to the code above the new one; the climb never applies a code that no window has cleared. A short window there changes nothing, and a short gap at the code in use shows in the next window. The first two samples of the raised window and of the one after it are not read. The parameter RaisedGap of `controller` (default 0) switches this window on. Set it only with a gap detector that has the raised threshold: without one, the window would read the usual threshold and the trim would climb onto the code that called short. The gap detector does not have it yet, so the controller is built with RaisedGap = 0, gap_raise stays low, and tracking holds its code when the gap opens, as before. The logic bench runs every case on the controller as built (RaisedGap = 0), and the cases of this rule again on a second build with RaisedGap = 1, whose behavioural detector has the raised threshold (section Benches). The margin must cover the detector's noise: in the case `k7_track_noisy_short` the raised threshold lies 6 ps above the threshold, a 4 ps step and a 2 ps margin, and a gap within 2 ps under a threshold calls short only now and then.
 
 | Tracking window | gap_short seen | Next code | Ceiling |
 |---|---|---|---|
@@ -233,7 +233,16 @@ The columns come from `make timing` (the script of bac0057) on the RTL named in 
 
 ## Benches
 
-`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and the bench's C++ files with Verilator into the run folder:
+`tb/run_reset.py` (bench `reset`) builds the controller with Icarus, checks every output and register read during and after reset and 40 cycles after enable, and prints `unknown_outputs`. `tb/run_logic.py` (bench `logic`) builds `tb/bench_top.sv` and the bench's C++ files with Verilator twice into the run folder. `bench_top` has a parameter RaisedGap, 0 by default as in the product, which it passes to the controller and to its own copy of `trim_search`:
+
+| Build | RaisedGap | Folder | Cases |
+|---|---|---|---|
+| Product | 0 (default) | `obj/` | Every case |
+| Raised | 1 (`-GRaisedGap=1`) | `obj_raised/` | The cases of the raised-threshold rule: `k7_track_noisy_short` and `k7_tracking_raised_rule` |
+
+The bench takes `--cases NAME,NAME` to run only the cases named, and stops with status 2 without a verdict on a name that is not a case. Each case prints the build it runs on, each build prints its listed misses and its failures, and the runner prints their sum as `failures`. The runner fails when a build fails, when a bench stops with a status other than 0, prints no failures line, or reports another RaisedGap than its build sets.
+
+The bench's files:
 
 | File | Contents |
 |---|---|
@@ -243,9 +252,9 @@ The columns come from `make timing` (the script of bac0057) on the RTL named in 
 | `tb/replay_cases.cpp` | The trim rule on written and recorded gap_short sequences |
 | `tb/fault_cases.cpp` | The review's controller faults (k1 to k5), tracking (v4) and the divided edge's place |
 | `tb/review_cases.cpp` | The fresh review of the controller repair (k7) |
-| `tb/logic_bench.cpp` | The list of cases and the verdict |
+| `tb/logic_bench.cpp` | The list of cases, the case filter and the verdict |
 
-The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case, the listed misses and `failures`. A case can hold div_clk at a fixed rate, scale the helper's gains, widen the pump pulses from one to the next, and give gap_short from its own gap model, at the threshold or at the raised one. A listed miss is a case that the RTL fails for a known reason; the bench prints its figures and does not count it in `failures`.
+The bench closes the loop around a behavioural ring (f = f0 / (1 + 0.0406 · code), fine reach ± 8%), divider, phase-frequency detector, dead-zone pump and sampler, and prints one line a case with its build, the listed misses and `failures`. A case can hold div_clk at a fixed rate, scale the helper's gains, widen the pump pulses from one to the next, and give gap_short from its own gap model, at the threshold or at the raised one. A listed miss is a case that the RTL fails for a known reason; the bench prints its figures and does not count it in `failures`. A check of what only the detector's raised threshold gives counts on the raised build and is a listed miss on the product build (section Fresh review cases).
 
 The detector slips whole cycles, so in lock div_clk rises where the helper and the sampler leave it: 0.5 ns (0.025 of a cycle) after the rising reference edge. The placement follows the transistor loop bench, which enables its helper so that the divider's first edge comes 0.5 ns after a rising reference edge (`DIVIDER_LEAD` in `benches/loop.py`), and its take-over layer (`benches/controller_run.py`), which gives the controller the reference itself as div_clk until that edge. The controller samples the divided count on the falling reference edge, half a cycle away. The model before this placement clamped its detector at one cycle, which lost the phase; at N = 8 to 13 it left div_clk at the rising reference edge itself (logic bench model at f26f45d, behavioural). The case `divided_edge_at_sampling_instant` sets div_clk at the falling edge instead, each edge moved up to 5 ps either way.
 
@@ -267,7 +276,7 @@ The first three cases failed as they should on three altered copies of the RTL: 
 
 The loop bench (`benches/loop.py`) runs the controller in its ten reference cycles on transistors and in the short closed runs that place their first sample, so that both see the same circuit and time steps. It builds `benches/controller_takeover.sv` around the controller with vlnggen, with the run's band, trim and N as parameters. Because that run starts in lock, a d_source file (`benches/controller_run.py`) first resets the controller, writes the manual band, the manual trim and enable with manual mode, and clocks it with a period of 180 ps up to 34 ns. In the CI rehearsal at 8ca8a7f it had declared lock before the take-over at every corner (loop bench, schematic). The loop bench has not been rerun on the RTL of c2d658a or cc2c709; with div_clk the reference itself, the RTL of c2d658a locks in manual mode in the same 150 reference cycles as the RTL of 7b431bb (case k6_lock_with_divided_equal_reference, Icarus). At 35 ns, between reference edges, the controller's clock switches to the loop's ref_clk and its LO, gap_short and pump_pulse inputs open. Until the loop divider's first edge, div_clk is the reference itself, as a locked helper gives. Every control line keeps the testbench's preset level until the sampler starts and follows the controller from then on, except that the helper's enable also keeps the testbench's start, which places the divider's first edge. Each line leaves the layer as its difference from its level at time zero, through an inverting bridge where that level is high, since d_cosim holds its outputs low through the operating point. The bench fails when the controller is not locked when it takes the lines over, or drives a line to another level than lock needs, and prints `controller_held_lock` (locked stayed high, no_band low and no line moved to the end of the run) and `controller_windows` (count windows that ended in that time).
 
-The replay cases run the gap_short sequences that the trim and tracking benches recorded on transistor runs through `trim_search`, one case for each file `tests/cases/*_bench_*.txt`. At every step the RTL gets the gap_short that the run saw at the code the RTL applies, and the case checks that the RTL tries the same codes and keeps or drops each of them as the benches' rule did, step for step in a search and window for window in tracking. The tracking files hold the windows of the rule that the benches used when they ran, which climbed to the code above the last clean one every other window. `tb/run_logic.py` therefore gives the bench, for each tracking file, the windows that the present rule (`benches/trim_rules.py`) takes on the file's recorded gap_short answers, under the file's own titles, in the run folder's `replays/`; a file that can't be read, or one where the present rule would ask for a code the run never tried, goes to the bench as recorded. A tracking replay first brings the RTL to the recorded start code with a search that sees gap_short above that code, which leaves the code above as the ceiling, as the search at the bench's start temperature did. After a difference the case runs on and notes when the RTL reaches the rule's last code. A code that the run never tried, a file that can't be read, or a missing kind of sequence fails a case. You record the sequences of a new trim or tracking run with `python3 scripts/record_sequences.py RUN_FOLDER`, which writes each file under a first line that names the bench, the corner and the run.
+The replay cases run the gap_short sequences that the trim and tracking benches recorded on transistor runs through `trim_search`, one case for each file `tests/cases/*_bench_*.txt`. At every step the RTL gets the gap_short that the run saw at the code the RTL applies, and the case checks that the RTL tries the same codes and keeps or drops each of them as the benches' rule did, step for step in a search and window for window in tracking. The tracking files hold the windows of the rule that the benches used when they ran, which climbed to the code above the last clean one every other window. `tb/run_logic.py` therefore gives the bench, for each tracking file, the windows that the present rule (`tracking_raised` in `benches/trim_rules.py`) takes on the file's recorded gap_short answers, as many as the file records, under the rule of the build that replays it, under the file's own titles, in the run folder's `replays/`; a file that can't be read, or one where the present rule would ask for a code the run never tried, goes to the bench as recorded. The replays run on the product build, whose rule holds a code under the ceiling for good; with RaisedGap = 1 the 17th held window would read the raised threshold, which no recorded run answers. A tracking replay first brings the RTL to the recorded start code with a search that sees gap_short above that code, which leaves the code above as the ceiling, as the search at the bench's start temperature did. After a difference the case runs on and notes when the RTL reaches the rule's last code. A code that the run never tried, a file that can't be read, or a missing kind of sequence fails a case. You record the sequences of a new trim or tracking run with `python3 scripts/record_sequences.py RUN_FOLDER`, which writes each file under a first line that names the bench, the corner and the run.
 
 | Case | Recorded by | Steps | Result |
 |---|---|---|---|
@@ -275,14 +284,14 @@ The replay cases run the gap_short sequences that the trim and tracking benches 
 | replay_trim_bench_search_tt_650 | trim bench at tt on the LO stage's trim, 650 MHz | 6 search steps | pass |
 | replay_tracking_bench_search_tt_400 | tracking bench at tt on the LO stage's trim, search at 27 C, 400 MHz | 6 search steps | pass |
 | replay_tracking_bench_search_tt_650 | tracking bench at tt on the LO stage's trim, search at 27 C, 650 MHz | 6 search steps | pass |
-| replay_tracking_bench_tracking_tt_400 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 400 MHz | 1 window of the present rule (2 recorded) | pass |
-| replay_tracking_bench_tracking_tt_650 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 650 MHz | 1 window of the present rule (4 recorded) | pass |
+| replay_tracking_bench_tracking_tt_400 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 400 MHz | 2 windows of the product's rule, held at 48 | pass |
+| replay_tracking_bench_tracking_tt_650 | tracking bench at tt on the LO stage's trim, tracking at 85 C from code 48, 650 MHz | 4 windows of the product's rule, held at 48 | pass |
 | replay_earlier_ring_trim_bench_search_tt_400 | trim bench at tt on the earlier ring, trim on the gate, 400 MHz | 6 search steps | pass |
 | replay_earlier_ring_trim_bench_search_tt_650 | trim bench at tt on the earlier ring, 650 MHz | 6 search steps | pass |
 | replay_earlier_ring_trim_bench_search_tt_mismatch3_400 | trim bench at tt on the earlier ring, mismatch sample 3, 400 MHz | 6 search steps | pass |
-| replay_earlier_ring_tracking_bench_tracking_tt_400 | tracking bench at tt on the earlier ring, tracking at 85 C from code 50, 400 MHz | 1 window of the present rule (10 recorded) | pass |
+| replay_earlier_ring_tracking_bench_tracking_tt_400 | tracking bench at tt on the earlier ring, tracking at 85 C from code 50, 400 MHz | 10 windows of the product's rule, held at 50 | pass |
 
-The first line of each file names the run that wrote it. The trim and tracking benches' files come from `signoff sim` runs of those benches at tt on the LO stage's trim, and the earlier ring's from runs whose folders are not kept. On the earlier ring the trim widened each gate's pulse, and on the LO stage it slows the edge that ends each phase, so in both a higher code gives a shorter gap, and the replays of both hold the RTL to the same rule. In all three tracking files the start code was clean at 85 C, so the present rule holds it for one window where the earlier rule climbed; the tracking bench has not been run again with the present rule, so its tracked gap rows still come from the earlier rule. The project-written sequence `tests/cases/trim_gap_sequence.txt` holds the present rule's tracking windows.
+The first line of each file names the run that wrote it. The trim and tracking benches' files come from `signoff sim` runs of those benches at tt on the LO stage's trim, and the earlier ring's from runs whose folders are not kept. On the earlier ring the trim widened each gate's pulse, and on the LO stage it slows the edge that ends each phase, so in both a higher code gives a shorter gap, and the replays of both hold the RTL to the same rule. In all three tracking files the start code was clean at 85 C, so the present rule holds it in every recorded window, where the earlier rule climbed (`signoff sim` of the logic bench at tt at 4e66fb8, product build; before, the replays stopped at the first held window); the tracking bench has not been run again with the present rule, so its tracked gap rows still come from the earlier rule. The project-written sequence `tests/cases/trim_gap_sequence.txt` holds the present rule's tracking windows.
 
 Since the clock-domain repair the sequencer sees the divided count one cycle later than before (section Clock domains), so each count window samples the counter one cycle earlier against the ring's restart and a window's count can move by one, the quantisation of the same rate. At N = 11 and N = 12 one window then no longer lay within 3 of 16, so those searches skipped one 64-cycle window and ended 48 cycles sooner on the same bands. The case `register_reads` reads the state 30 cycles after a restart, inside the first search window whether that window grows or not.
 
@@ -311,7 +320,7 @@ Since the fresh review's repairs (logic bench at 2b19f45), `k4_reference_stops_a
 
 ### Fresh review cases
 
-A fresh review of the repaired controller plan (design review, section "Fresh review of the controller repair") gave findings R20-1 to R20-9, each with a case named k7. Before: `signoff sim` of the logic bench at tt at 5b73795 (the cases on the RTL of cc2c709). After: `signoff sim` of the logic bench at tt at 2b19f45, which builds the controller with RaisedGap = 1. Both are RTL with the behavioural loop. After the run at 5b73795 the case `k7_noband_transient` changed how it reads the lock time (the last rise of locked within 20 µs of the disturbance, where it had stopped at a lock already held before it), and `k7_track_noisy_short` narrowed its detector's uncertain band from 4 to 2 ps with the raised threshold added; the before figures below come from the run at 5b73795 and its cases.
+A fresh review of the repaired controller plan (design review, section "Fresh review of the controller repair") gave findings R20-1 to R20-9, each with a case named k7. Before: `signoff sim` of the logic bench at tt at 5b73795 (the cases on the RTL of cc2c709). After: `signoff sim` of the logic bench at tt at 2b19f45, which built the controller with RaisedGap = 1 for every case. Both are RTL with the behavioural loop. Since 4e66fb8 the bench runs every case on the product build (RaisedGap = 0) and the raised-threshold cases again on the raised build; the table after this one gives that run. After the run at 5b73795 the case `k7_noband_transient` changed how it reads the lock time (the last rise of locked within 20 µs of the disturbance, where it had stopped at a lock already held before it), and `k7_track_noisy_short` narrowed its detector's uncertain band from 4 to 2 ps with the raised threshold added; the before figures below come from the run at 5b73795 and its cases.
 
 | Case | Finding | What it runs | Before (5b73795) | After (2b19f45) |
 |---|---|---|---|---|
@@ -327,11 +336,21 @@ A fresh review of the repaired controller plan (design review, section "Fresh re
 | k7_divide_write_same_or_bad | R20-8 | Locked at N = 10, then writes of 10, 14, 10, 7, 0, 255, 10, 1000 cycles apart | Lock held | The same |
 | k7_deadzone_walk | R20-9 | Lock at N = 8 and 13, the ring then at the harmonic above or below; pump pulses from 0.05, 0.3 and 1 ns wide, each T_ref / N wider than the one before | Every pulse a pump event one cycle later, locked cleared within 3 cycles of the first pulse | The same |
 
+Builds of the cases at 4e66fb8 (`signoff sim` of the logic bench at tt, RTL with the behavioural loop): every case below and above runs on the product build, and `k7_track_noisy_short` and `k7_tracking_raised_rule` run on the raised build too. Every other case, the replays included, printed the same figures on both builds when all 59 ran on each (the two binaries of that run, run by hand on the same inputs). The 59 cases are the 58 of 2b19f45 and `replay_recorded_sequences`, the check that both kinds of recorded sequence are given, which now prints as a case whether it passes or not. On the product build the two cases are listed misses, since the product has no raised threshold; their other checks count there and pass.
+
+| Case | Product build (RaisedGap = 0) | Raised build (RaisedGap = 1) |
+|---|---|---|
+| k7_track_noisy_short | Listed miss: largest gap up to 61.0 ps, over 50 ps for 64999 of 110000 cycles at p = 1, 0.5 and 0.05, since tracking cannot climb as the gap opens (trim 20 at the end); shortest gap at least 11.0 ps, 0, 65 and 385 cycles under the threshold, no window after a move onto a short code | Pass: largest gap at most 49.1, 48.3 and 47.0 ps at p = 1, 0.5 and 0.05, shortest at least 11.0 ps; 108, 557 and 8045 of 110000 cycles under the threshold, none under 10 ps |
+| k7_tracking_raised_rule | Listed miss: no window at the raised threshold and no move in 60 windows, held at 20; code 23 never applied | Pass: raised windows 16, 33 and 50, up to 21 and 22 at their ends, 23 never applied |
+| divided_edge_at_sampling_instant | Listed miss, as before: lock after 692 cycles, then 2 losses of lock and 1265 of 2000 cycles with a last count other than 32 | Not run |
+
 The k7 cases R20-7 to R20-9 passed before any change: a new N already ended the park, the divide register already signalled only an accepted N that differs from the present one, and every pump pulse was already counted. The case `c5_false_locks_beyond_last_band` now raises no_band after a second band search, 1194 cycles after the start with 6 handovers, where it took 607 cycles and 3.
 
 | Figure | Value | Run |
 |---|---|---|
-| Failed cases of the logic bench | 0 of 58, with 1 listed miss (divided_edge_at_sampling_instant) | `signoff sim` of the logic bench at tt at 2b19f45, RTL with the behavioural loop and recorded transistor sequences |
+| Failed cases of the logic bench, product build (RaisedGap = 0) | 0 of 59, with 3 listed misses (divided_edge_at_sampling_instant, k7_track_noisy_short, k7_tracking_raised_rule) | `signoff sim` of the logic bench at tt at 4e66fb8, RTL with the behavioural loop and recorded transistor sequences |
+| Failed cases of the logic bench, raised build (RaisedGap = 1) | 0 of 2 (k7_track_noisy_short, k7_tracking_raised_rule) | the same run |
+| Failed cases of the logic bench, all on RaisedGap = 1 | 0 of 58, with 1 listed miss (divided_edge_at_sampling_instant) | `signoff sim` of the logic bench at tt at 2b19f45 |
 | Failed cases of the logic bench before the fresh review's repairs | 7 of 57 (the k7 cases of R20-1 to R20-6), with the same listed miss | `signoff sim` of the logic bench at tt at 5b73795 |
 | Band changes outside the idle hold, case g6_band_change_under_idle_hold | 0 of 18 | logic bench at tt at cc2c709, RTL with the behavioural loop |
 | Unknown outputs after reset | 0 | `signoff sim` of the reset bench at tt at 2b19f45, RTL in Icarus |

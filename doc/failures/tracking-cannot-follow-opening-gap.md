@@ -9,4 +9,7 @@ After 16 clean windows held under the ceiling, the trim rule now reads one windo
 threshold (gap_raise: the threshold one trim step and a noise margin higher). A clean window there shows that the
 code above is clean with the margin, so the trim moves up one code without applying an untried code, and the ceiling
 moves up with it. The detector's raised threshold is not built yet, so the window sits behind the controller's
-parameter RaisedGap, 0 by default, and the logic bench builds the controller with it at 1.
+parameter RaisedGap, 0 by default. The logic bench runs every case on the controller built with it at 0, as the
+product is, where `k7_track_noisy_short` and `k7_tracking_raised_rule` are listed misses (largest gap up to 61.0 ps),
+and runs those two cases again on a second build with it at 1, where they pass (largest gap at most 49.1 ps; logic
+bench at tt at 4e66fb8).
