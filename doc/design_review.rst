@@ -276,8 +276,8 @@ After the controller, the fitted model and the corner benches landed, a review r
 missed LO rows to the way the LO phases were formed and to the ring's headroom (L1 to L4, L6, L9). The plan changed,
 and a fresh review of the change added P1 to P5. N1 was met while the change was built. The LO phases now come from ring edges through a non-overlap stage,
 each gate is reset from the gate three stages downstream, and the trim moved from the gate to the LO stage. The rows
-below cover the ring and LO part; the controller and model findings of the same review (K1 to K6, M1 to M6, L5, L7,
-L8, P3) are listed in the controller and model guides as they are built.
+below cover the ring and LO part; the model findings of the same review (M1 to M6, L5, L7, L8, P3) and its
+controller findings (K1 to K6) follow in the next section.
 
 The non-overlap stage is a third change from the source oscillator besides the two that the specification names
 (the stage delay in place of the transmission line, and the capacitor bank in place of supply tuning). In the
@@ -366,8 +366,8 @@ inverters on every stage.
        keep only the tap buffer paths from the taps that they drive.
      - ``.ci/run`` prints each bench's CPU time and the total. The rehearsal at e0d2d97 spent 228.2 CPU-minutes and
        the one at e60a85a 319.7, where the unchanged tuning and trim benches took 1.50 times as long, so about 213 at
-       the earlier speed; over the limit either way (pending row ``ci_cpu_budget``, failure note "CI past its CPU
-       budget").
+       the earlier speed; over the limit either way. The rehearsal at 7b431bb spent 58.6 CPU-minutes, within the
+       limit (V5 below; failure note "CI past its CPU budget").
    * - P1
      - A headroom target from an assumed layout factor cannot be trusted.
      - serious
@@ -396,3 +396,166 @@ inverters on every stage.
      - The tap buffers stay inverters on every stage. This document and the port note say what the LO stage
        changes and show its effect in simulation. No limit is eased.
      - ``trim`` and ``quadrature`` benches. The port note is not written yet (pending row ``port_note``).
+
+Review of the logic, model and corners, model part
+--------------------------------------------------
+
+The same review found that the fitted loop model missed the transistor loop (L5, M1 to M6, P3) and that the loop bench
+could run one N only and could not place 650 MHz at ss_hot (L7, L8). The rows below say where each stands. The
+controller findings K1 to K6 of that review are not built yet; their rows follow with the controller's repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The sampler's 30 fF hold shares charge with the held node, so each cycle moves only about 0.60 of the way to
+       the new sample, a pole that neither model carried (phase margin 56.2 against 61.9 degrees at 500 MHz tt).
+     - serious
+     - The blocks bench fits two shares from the sampler run at each corner and frequency: the hold's share of the
+       held node (``hold_share``, a) and the share of a new sample that the window sees (``window_share``, b). Both
+       go into the linear loop's G(z) and the behavioural sampler (loop model guide). On the schematic a lies within
+       0.70 to 0.76 and b within 0.42 to 0.82 (blocks bench by ``signoff sim`` at each corner, tree of 695cf91).
+     - ``blocks`` bench rows ``loop_margin_400``, ``loop_margin_500`` and ``loop_margin_650`` and the bandwidth and
+       peaking rows, which rest on the fitted loop; ``loop_fit`` bench (``model_peaking_typical``);
+       ``tests/test_loop_linear.py``.
+   * - M2
+     - The noise budget's linearity repeats sit on the keeper plateau, away from the phases that carry the noise.
+     - moderate
+     - Not built yet: it belongs to the noise at the LO outputs, after the drawn ring.
+     - Not built yet.
+   * - M3
+     - One sampler slope, fitted at 500 MHz, served 400 and 650 MHz, where sample_out rises in 98.7 and 85.3 ps
+       against 92.3 ps: about -6% and +8% on the bandwidth.
+     - moderate
+     - The blocks bench runs the sampler at 400, 500 and 650 MHz, tap 0's edges and width taken from the ring at
+       each, and the loop at each frequency takes its own S, a and b.
+     - ``blocks`` bench figures ``slope_400_v_per_ns``, ``slope_500_v_per_ns`` and ``slope_650_v_per_ns`` at every
+       corner, and the rows at M1.
+   * - M4
+     - The LO buffers lie outside the loop and outside the noise budget.
+     - moderate
+     - Not built yet: it belongs to the noise at the LO outputs, after the drawn ring.
+     - Not built yet.
+   * - M5
+     - Gm was read while the held node still moved (0.9094 to 0.9042 V in the window), and Gm·R_deg came to 1.052
+       where the half-scale mirror allows at most 0.979.
+     - minor
+     - The sweep samples each offset twice and fits the charge against the held voltage before the share, once the
+       held node has settled on a sample. Gm·R_deg then comes to 1.074, 1.065 and 0.997 at tt, ss_hot and ff_cold
+       (blocks bench by ``signoff sim``, schematic), still over the bound, so the settling was not the whole cause:
+       inside the window the current is mostly the steering switches' kicks. The loop takes only the product of Gm
+       and the on-time, which the fit carries (failure note "Sampler Gm above the mirror's bound after the settled
+       read"). Open.
+     - ``blocks`` bench figure ``gm_r_deg`` at every corner.
+   * - M6
+     - At N = 13 tt the transistors left 53% of the step at cycle 10 where the model left 11%, and at N = 8 ff_cold
+       the transistors overshot by 48%.
+     - serious
+     - The loop bench takes N and its number of transistor cycles from the environment (``LOOP_N``,
+       ``LOOP_TRANSISTOR_CYCLES``), and the model carries M1, M3, the ring's gain from whole-IP open runs, the
+       ring's vtune load and its start at the transistors' first cycle (V1, P3).
+     - Benches ``loop_400`` and ``loop_650`` of the sweeps at every corner, recorded cycle by cycle with the model
+       beside the transistors in the sweeps record; ``make loop-long`` (50 transistor cycles, 1 µs, at N = 8 and 13
+       at tt), recorded in the long loop record.
+   * - L5
+     - The ten-cycle comparison was taken against the model's own settled point, and the model's ring ran about
+       150 ppm off after the loop closed.
+     - serious
+     - The comparison takes each trajectory as a change from its own start against the model's step to its settled
+       error, and the model's ring is fitted to the whole-IP open runs and started at the transistors' first cycle
+       (V1, P3).
+     - ``loop`` bench, spec row ``model_agreement`` at every corner.
+   * - P3
+     - At ss_hot the transistor error first grew over three cycles, as if the ring ran 150 ppm slow; the ring's vtune
+       devices draw charge that the model's input did not.
+     - moderate
+     - The model's vtune node carries the ring's vtune line and tune gates as a capacitor measured from the charge
+       of a 20 mV step while the ring runs (86 to 124 fF), and the model's ring starts at the transistor ring's first
+       closed cycle, taken back to the start vtune with the fitted gain.
+     - ``loop`` bench at every corner (figures ``first_cycle_ppm`` and ``step_error_pct``).
+   * - L7
+     - The pre-roll never wrote the divide register, so the controller in the transistor cycles always held N = 10.
+     - minor
+     - The pre-roll writes N from the bench's one N (``controller_run.stimulus``).
+     - ``tests/test_controller_divide.py``; ``loop_400`` and ``loop_650`` of the sweeps, whose transistor cycles
+       count N ring cycles each (``counts_right``).
+   * - L8
+     - The presets searched 0.7 to 1.1 V only, so no band bracketed 650 MHz at ss_hot, and the bench stopped with a
+       Python error instead of its own message.
+     - minor
+     - The presets search the 0.5 to 1.3 V span of the blocks bench and stop with the bench's own message when no
+       band brackets the target.
+     - ``loop_650`` of the sweeps at ss_hot.
+
+Review of the ring and LO repair
+--------------------------------
+
+After the LO stage, the gate reset from three stages on and the start-up repairs landed, a review reran CI on a fresh
+clone, made whole-IP loop runs at ss_hot and ring runs at settings that no bench used, and read the ring, the LO stage
+and the drawn gate (V1 to V8). A fresh reviewer of the planned repair added Q1 to Q4. The rows below cover the loop
+and CI part. V3, V4 and Q4 (the gap's margin) and V6 to V8 and Q3 (the drawn ring) are not built yet; their rows
+follow with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The loop's preset check read its lowest level in the ring's second revolution after fire, 0.4% slow at
+       ss_hot, so its law gave 214 MHz/V where whole-IP points give 157 MHz/V. The ring closed 452 to 466 ppm fast,
+       the ten transistor cycles ran 35.8 to -72.6 ps and lock_corners failed at ss_hot; the ring model took the same
+       law and started 800 ppm from the transistors.
+     - serious
+     - Every preset level is read once two successive reference-cycle means of the period agree within 50 ppm
+       (``measure.settled_period``, 10 ps steps), and the bench prints the cycles it read and the drift left. vtune
+       is corrected by the secant (``measure.secant_next``) on whole-IP open runs of 105 ns until the ring lies
+       within 50 ppm of the target; the ring model's gain comes from two of those runs at least 2.5 mV apart, and its
+       vtune node carries the ring's load. In the bench's runs at 80a7ac5 (``signoff sim``, schematic) the secant
+       ended within 12 to 35 ppm after 2 to 4 open runs, and the transistor cycles ran 23.2 to -21.8 ps at tt and
+       19.7 to -2.9 ps at ss_hot, locked, with the controller holding lock. In the CI rehearsal at 7b431bb lock was
+       met at every corner; model agreement was met at ss_hot (9.1%) and ff_cold and missed at tt (32.7%).
+     - ``loop`` bench, spec rows ``lock_corners`` and ``model_agreement`` at every corner (``model_agreement`` at tt
+       pending, failure note "Model and transistors part after a few cycles"); ``tests/test_settled.py``.
+   * - V2
+     - The tuning bench skipped only the first revolution after each restart, and the blocks bench's Kv/f at the lock
+       point (0.49 per volt at 650 MHz ff_cold) disagreed with the tuning bench's 0.23 to 0.35.
+     - moderate
+     - Each ring bench reads its figure from revolutions that have settled to the accuracy that figure needs, and
+       prints the drift left (README, section Which cycles each bench reads). The blocks bench's gain runs skip
+       three cycles and take two 3-cycle means that agree within 50 ppm; its Kv/f at 650 MHz ff_cold became 0.458,
+       which the local slope of the curve there explains (failure note "Fine-tune gain falls outside the budget").
+     - ``tuning``, ``trim``, ``quadrature``, ``startup`` and ``blocks`` benches at every corner; pending row
+       ``ring_kv_spread``.
+   * - V5
+     - ``.ci/run`` on a fresh clone of e713373 spent 207.7 CPU-minutes against 150.
+     - serious
+     - The settling run stops once its own lock decision holds (60 reference cycles at most), and a fixed calibration
+       deck is timed first so that rehearsals on differently loaded machines compare (failure note "CI past its CPU
+       budget").
+     - ``.ci/run``'s CPU report (``scripts/cpu_report.py``, ``tests/test_cpu_report.py``). The rehearsal at 7b431bb
+       spent 58.6 CPU-minutes, 116.5 calibration units.
+   * - Q1
+     - Two single periods can agree while the ring still drifts 20 ppm a period, and a 50 ppm test on them reads the
+       ring about 300 ppm off.
+     - serious
+     - The presets and the model fit are judged on two successive reference-cycle means, and the drift left is
+       printed at each corner.
+     - ``loop`` bench at every corner; ``tests/test_settled.py`` (a ring that drifts 20 ppm a period is refused
+       where two single periods would pass).
+   * - Q2
+     - Reading every figure at 50 ppm would take the quadrature and tuning benches to about 39 and 60 CPU-minutes.
+     - serious
+     - 50 ppm only for the loop's presets and the model fit and the blocks bench's gain; about 0.1% for range and
+       overlap; the quadrature bench's phases within 0.05 degree between two pairs of LO0 cycles.
+     - ``.ci/run``'s CPU report: tuning 7.7, quadrature 9.2 and trim 2.4 CPU-minutes in the rehearsal at 7b431bb.

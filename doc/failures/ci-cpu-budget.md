@@ -106,3 +106,14 @@ close at 39 ns) it stopped after 22 cycles at tt in 41 CPU-seconds and after 20 
 side-by-side run of the same deck to 60 cycles was not made, so the saving is not measured; by simulated time the
 run is about a third of the full length. The settled preset reads cost more than before: band search 86 to 93 and
 check 43 to 46 CPU-seconds at 10 ps steps, and two to four whole-IP open runs of 105 ns at 32 to 65 CPU-seconds each.
+
+The rehearsal at 7b431bb (a fresh clone with an empty HOME, 8 cores) spent 58.6 CPU-minutes in the whole run, 116.5
+units of the calibration deck, which took 30.2 CPU-seconds at its start: loop 22.1, blocks 11.0, quadrature 9.2,
+tuning 7.7, start-up 3.6, trim 2.4, loop fit 1.6, logic and reset 0.2, fire 0.1 (benches 57.9). It took 14.4 minutes
+of wall time. Against the rehearsal at e713373 (207.7 CPU-minutes) most of the difference is the machine: the trim
+bench made the same runs in a third to a ninth of the CPU time of earlier rehearsals, and no deck ran side by side
+with both. The cuts of this change (the settling run stopping at its lock decision; the presets' settled reads and
+the open runs added) are therefore not measured one against the other. In units, the budget of 150 CPU-minutes is
+about 298 units at this machine's speed, and the rehearsal used 116.5. A 2-core machine whose calibration deck takes
+up to about 77 CPU-seconds would finish these benches within the 150, and its wall time would be about half the CPU
+time; the budget is met as measured, and the row left `signoff/pending`.

@@ -35,3 +35,8 @@ The frequency step at close is gone: the ss_hot transistor run's first cycle ran
 the model's start runs (a stop time short of the first whole cycle), so lock_corners has no verdict with the later
 close, and a third run with a model start that trimmed the model's frequency to the transistors' first cycle did
 not converge. The row stays pending until the bench runs through at every corner.
+
+The bench of 80a7ac5 starts the ring model from the transistors' first cycle and so runs through at every corner.
+Its runs with `signoff sim` (schematic) locked at tt (23.2 to -21.8 ps) and at ss_hot (19.7 to -2.9 ps), with the
+right sign, counts of 10 in every cycle and the controller holding lock; the CI rehearsal at 7b431bb met
+lock_corners at every corner, and the row left `signoff/pending`.

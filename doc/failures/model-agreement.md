@@ -41,3 +41,18 @@ the model ran on to its settled -10.7 ps. The model's first cycle still ran 127 
 the transistors', about the fire kick's tail that the model does not carry. Run 2 (close at 59 ns) stopped before
 the settling run at every corner, and run 3 with the model's frequency trimmed to the first cycle did not converge,
 so no figure at ff_cold or with the later close exists. The row stays pending.
+
+## Model started at the transistors' first cycle
+
+The bench of 80a7ac5 closes the loop at 59 ns and starts the ring model at the transistor ring's first closed cycle,
+taken back to the start vtune with the fitted gain, in one shot. Runs of the loop bench with `signoff sim`
+(schematic): at tt the transistor errors ran 23.2 to -21.8 ps and the model's 22.5 to -10.5 ps, a step error of
+32.7%; at ss_hot 19.7 to -2.9 ps against 19.4 to -1.3 ps, 9.1%. In the CI rehearsal at 7b431bb the row was met at
+ss_hot and ff_cold and missed at tt (32.7%). The two agree within about 1 ps for the first three cycles at tt; from
+the third cycle on the transistor errors fall about 1.5 times as fast as the model's. At N = 8 (`loop_400` of the
+sweeps at 7b431bb) the figure was 10.5%, 2.7% and 16.9% at tt, ss_hot and ff_cold, met at every corner.
+
+With the attempts above (53.1%, 34.2% and 30.4% at tt, then 26.7% in run 1 and 32.7% now) the row has three recorded
+attempts and stays in `signoff/pending` with its figures until the whole specification is built. Not yet tried: a
+loop gain fitted from the transistor cycles themselves, which would test whether the faster fall comes from the
+sampler's gain at the transistor ring's own tap edge (a steeper S) rather than from the ring.
