@@ -354,7 +354,8 @@ def chunked_run(env, name, title, lines, params, nodes, data, check_times, done)
     """
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # 15 digits: steps at a breakpoint print apart
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=15\n")
     text = spice.deck(title, "\n".join([*lines, ".save " + " ".join(nodes)]), params, kit_cells=True)
     (folder / "run.sp").write_text(text)
     log = []

@@ -67,7 +67,8 @@ def run(text, folder, name="run"):
     """Run one deck in its own folder, one thread; fail on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # 15 digits: steps at a breakpoint print apart
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=15\n")
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -239,7 +239,8 @@ quit
 def simulate(text, folder):
     """Run one deck in its own folder on one thread; return the waveforms and the CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # 15 digits: steps at a breakpoint print apart
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=15\n")
     (folder / "loop.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
