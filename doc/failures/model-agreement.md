@@ -56,3 +56,9 @@ With the attempts above (53.1%, 34.2% and 30.4% at tt, then 26.7% in run 1 and 3
 attempts and stays in `signoff/pending` with its figures until the whole specification is built. Not yet tried: a
 loop gain fitted from the transistor cycles themselves, which would test whether the faster fall comes from the
 sampler's gain at the transistor ring's own tap edge (a steeper S) rather than from the ring.
+
+At N = 13 (`loop_650` of the sweeps recorded at f04744c, schematic) the figure was 35.9% at tt and 14.5% at ss_hot;
+ff_cold has none (failure note "Loop bench at 650 MHz ff_cold stops in its open runs"). In the 1 µs run at 650 MHz
+at tt (`make loop-long`, long loop record) the transistor error settles near -7 ps from about cycle 25 on, while the
+model overshoots to -17.6 ps at cycle 21 and comes back to -7.5 ps only at cycle 50 (67.7% over 50 cycles): the model
+rings more than the transistors at 650 MHz, where at 400 MHz the two agree within 11.1% over 50 cycles.
