@@ -40,10 +40,10 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 17.4 ps | 13.9 ps | 19.4 ps | trim bench, schematic |
 | Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 19.9 ps | 14.6 ps | 23.4 ps | trim bench, schematic |
 | Untrimmed quadrature error, 20 mismatch samples | at most 2° | 1.722° | 1.953° | 1.955° | quadrature bench, schematic |
-| Closed loop locked at 500 MHz | 1 | 1 (settling spread 0.63 ps, -3.0 ppm) | 0 (missed: the transistor error falls from 35.8 to -72.6 ps) | 1 (0.41 ps, -1.8 ppm) | loop bench: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
+| Closed loop locked at 500 MHz | 1 | 1 | 1 | 1 | loop bench in the rehearsal at 7b431bb: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
 | Reference spur | at most -32 dBc | -62.1 dBc | -67.6 dBc | -55.7 dBc | loop bench, ten transistor cycles, schematic |
 | Power of the analog blocks | at most 14 mW at tt | 13.53 mW | | | loop bench, ten transistor cycles, schematic |
-| Model against transistors, phase step | at most 20% | 70.9% (missed) | 162.0% (missed) | 79.0% (missed) | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
+| Model against transistors, phase step | at most 20% | 32.7% (missed) | 9.1% | met | loop bench in the rehearsal at 7b431bb, ten transistor cycles (schematic) against the settling run on the ring model |
 | Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.27, 2.11 MHz | 2.72, 2.07, 1.50 MHz | 2.39, 2.59, 2.91 MHz | blocks bench, model |
 | Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.58, 1.65 dB | 1.21, 1.40, 1.70 dB | 1.89, 1.80, 1.69 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 12.25 µs | 12.15 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
@@ -64,28 +64,36 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
-The loop bench finds its band and vtune for 500 MHz in stepped ring runs, corrects vtune from an open-loop run of the
-whole IP, and moves the fire time in short closed runs until the first sample sees tap 0 15 to 45 ps late. Because the closed transistor
-loop would need well over 30 minutes a corner to settle, the bench uses the two runs that the check allows in its
-place. Ten reference cycles run on transistors alone, started at the lock vtune with that phase error and the trim at
-20, under the controller's RTL through Verilator and d_cosim, which drives every control line through 200 Ω. Because
-that run starts in lock, the controller first goes through its whole sequence in manual mode (band and trim written
-over the bus, feedback mode, release, fire, preset, two helper windows and two declare windows) on a fast clock of its
-own, and switches to the loop's ref_clk, div_clk, LO phases, gap_short and pump_pulse 5 ns before the first sample.
-The lines hold the testbench's preset levels until the sampler starts and the controller's levels from then on. The
-settling run starts from the same first error with the ring and the divider as models fitted at the corner (the ring's
-law and tap edge from the bench's own ring and open-loop runs) and every other block on transistors, for 60 reference
-cycles. The loop is declared locked when the settling run ends within 100 ppm of 500 MHz with its last ten sampled
-errors within 3 ps of each other, and the transistor cycles each count exactly N ring cycles and correct with the
-right sign (vtune moves the way the start error asks and the error ends nearer the settled error), and the controller
-holds lock through the transistor cycles, with no pump pulse inside the dead zone and an exact count in the window
-that ends there. Spur, power and the LO gaps come from the transistor cycles. At trim 20 of the LO stage the four
-LO gaps are 38.2 to 40.0 ps at tt, 46.5 to 47.6 ps at ss_hot and 32.3 to 34.7 ps at ff_cold, inside the window,
-though the controller's search would end on a higher code. `doc/plots/lock.png` shows both runs at tt from the
-rehearsal at e60a85a. At ss_hot the transistor error falls from 35.8 to -72.6 ps in the ten cycles, a frequency step
-of about 650 ppm when the loop closes, so the right-sign check fails there (failure note "Lock at ss_hot lost to a
-frequency step at loop close"). The settling run keeps the testbench's preset levels, and of the tap buffers and the
-LO stage's input load it keeps only the paths from taps 0 and 6, the two taps that it drives.
+The loop bench finds its band and vtune for 500 MHz from settled ring runs: a band search over 0.5 to 1.3 V (the
+blocks bench's span) and three levels 50 mV apart around the band's estimate, each read once two successive
+reference-cycle means of the period agree within 50 ppm (section Which cycles each bench reads). It then corrects
+vtune by the secant on open-loop runs of the whole IP (105 ns, every tap) until the ring lies within 50 ppm of the
+target, and moves the fire time in short closed runs until the first sample sees tap 0 15 to 45 ps late. Because the
+closed transistor loop would need well over 30 minutes a corner to settle, the bench uses the two runs that the check
+allows in its place. Ten reference cycles run on transistors alone, started at that vtune and phase error with the
+trim at 20, under the controller's RTL through Verilator and d_cosim, which drives every control line through 200 Ω.
+Because that run starts in lock, the controller first goes through its whole sequence in manual mode (band, trim and
+N written over the bus, feedback mode, release, fire, preset, two helper windows and two declare windows) on a fast
+clock of its own, and switches to the loop's ref_clk, div_clk, LO phases, gap_short and pump_pulse 5 ns before the
+first sample. The loop closes at 59 ns, past the tail of the fire's kick on vtune. The settling run starts from the
+same first error with the ring and the divider as models and every other block on transistors. The ring model takes
+its gain from two of the whole-IP open runs at least 2.5 mV apart, its vtune input carries the ring's vtune line and
+tune gates (86 to 124 fF, from the charge of a 20 mV step while the ring runs), and it starts at the transistor
+ring's first closed cycle taken back to the start vtune. The settling run stops once its own lock decision holds,
+checked every two reference cycles, with 60 cycles as its limit. The loop is declared locked when the settling run
+ends within 100 ppm of the target with its last ten sampled errors within 3 ps of each other, the transistor cycles
+each count exactly N ring cycles and correct with the right sign, and the controller holds lock through the
+transistor cycles, with no pump pulse inside the dead zone and an exact count in the window that ends there. Spur,
+power and the LO gaps come from the transistor cycles. N (8 to 13) and the number of transistor cycles come from the
+environment (`LOOP_N`, `LOOP_TRANSISTOR_CYCLES`); CI runs N = 10, and the sweeps run N = 8 and 13 at every corner.
+The settling run keeps the testbench's preset levels, and of the tap buffers and the LO stage's input load it keeps
+only the paths from taps 0 and 6, the two taps that it drives.
+
+`doc/plots/lock.png` shows both runs at tt from the rehearsal at e60a85a, before the settled presets; it has not
+been drawn again. In the bench's runs at 80a7ac5 (`signoff sim`, schematic) the transistor errors ran 23.2 to -21.8
+ps at tt and 19.7 to -2.9 ps at ss_hot, and the model's 22.5 to -10.5 ps and 19.4 to -1.3 ps. At N = 8 and 13 the
+sweeps record holds the same runs at every corner, and the long loop record holds 50 transistor cycles (1 µs) at 400
+and 650 MHz at tt (design review, finding M6).
 
 The blocks bench measures, at its corner, the ring's tuning near 400, 500 and 650 MHz, the sampler's slope, on-time
 and transconductance, the pump's charge against phase offset and the filter, and fits the loop model (the guide Loop
@@ -102,6 +110,27 @@ from a second AC run at the same bias and prints a note naming the points.
 
 The trim bench runs the controller's trim search at the bands nearest 400 and 650 MHz and measures the four LO gaps
 at the final code, and the quadrature bench measures the untrimmed phases (section LO stage).
+
+## Which cycles each bench reads
+
+A ring run after fire, a restart or a vtune step runs slow for a revolution or two (0.4% in the second revolution
+after fire at ss_hot), so each bench reads its figure where the ring has settled to the accuracy that the figure
+needs, and prints the drift that remains (design review, findings V1, V2, Q1 and Q2).
+
+| Bench | Cycles read | Settled when | Drift left |
+|---|---|---|---|
+| tuning | Mean period over the 3rd revolution after a restart, or the 2nd after a vtune step, checked against the next | within 0.1%; else rerun with means over 4 revolutions | at most 803, 604 and 971 ppm at tt, ss_hot and ff_cold |
+| quadrature | Mean LO phases over LO0 cycles 5 and 6 (counted from 0 after the 4th rise), checked against cycles 7 and 8, at 200 steps a cycle | within 0.05°; else rerun twice as long over twice the cycles | at most 0.032°, 0.021° and 0.041° |
+| trim | Gaps in the two LO0 cycles before the last rise of each window (cycles 3 and 4 after fire) | printed, not gated | 0.78 and 0.18 ps (400 and 650 MHz) at tt, 0.25 and 0.08 ps at ss_hot, 3.43 and 0.38 ps at ff_cold |
+| startup, fire | Pulses counted over every window after each launch | exactly one pulse in every window | |
+| loop, presets | Two successive reference-cycle means of the period (10 ps steps), after the 3rd revolution | within 50 ppm | printed with the cycles read (`measure.settled_period`) |
+| loop, vtune | Whole-IP open runs of 105 ns, all taps, frequency of the last whole reference cycles | secant to within 50 ppm of the target | 12 to 35 ppm after 2 to 4 runs |
+| blocks, gain runs | Three cycles skipped after each step, then two 3-cycle means (10 ps steps) | within 50 ppm | printed as `kv_drift_*_ppm` |
+
+The drift figures come from `signoff sim` of each bench at each corner at 3ec071d (tuning, quadrature, trim) and
+80a7ac5 (loop), schematic. The trim bench's gap at 400 MHz at ff_cold still moves 3.4 ps from cycle to cycle at its
+25 ps time step (failure note "Ring runs read slow and noisy at their time step"), which finding V4 of the design
+review takes up with the gap's margin.
 
 ## Pulse ring
 
@@ -220,13 +249,12 @@ each open item in `signoff/pending`.
 
 Each make target installs the Python packages it needs. `bash .ci/run` checks the tools, runs `make test`, and
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
-The last rehearsal, at e60a85a on a fresh clone with an empty HOME, ended in `SIGNOFF OPEN` (spec 38 of 43 items,
-faults 3 of 3, pytest 341 passed) after 79.1 minutes on 8 cores and spent 319.7 CPU-minutes, over the 150 that CI
-may spend (pending row `ci_cpu_budget`): loop 124.3, blocks 55.5, start-up 43.4, quadrature 33.0, tuning 29.9, trim
-22.0, loop fit 7.6 (with the filter fault's rerun), fire 1.5 (with the fire latch fault's rerun), logic and reset 0.9.
-The machine ran slower than in the rehearsal at e0d2d97 (228.2 CPU-minutes): the trim bench at tt made the same 15
-runs with the same time points in 456 against 246 CPU-seconds, and the unchanged tuning and trim benches together
-took 1.50 times as long. The failure note "CI past its CPU budget" says where the time went.
+`.ci/run` first times a fixed calibration deck (`make calibrate`) and prints every CPU figure also in units of that
+deck's CPU time, since CPU time on this machine moves by a factor of four or more with its load and its host. The
+rehearsal at 7b431bb on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 39 of 43 items, faults 3 of
+3, pytest 435 passed) after 14.4 minutes on 8 cores and spent 58.6 CPU-minutes, 116.5 units of a 30.2 CPU-second
+calibration run: loop 22.1, blocks 11.0, quadrature 9.2, tuning 7.7, start-up 3.6, trim 2.4, loop fit 1.6, logic and
+reset 0.2, fire 0.1. The failure note "CI past its CPU budget" says where the time went.
 
 ## Blocks
 
