@@ -117,3 +117,10 @@ the open runs added) are therefore not measured one against the other. In units,
 about 298 units at this machine's speed, and the rehearsal used 116.5. A 2-core machine whose calibration deck takes
 up to about 77 CPU-seconds would finish these benches within the 150, and its wall time would be about half the CPU
 time; the budget is met as measured, and the row left `signoff/pending`.
+
+The same calibration deck took 121.5 CPU-seconds at the start of the rehearsal at 60531a7 on this machine with a load
+average near 1, and 168.1 and 172.7 CPU-seconds at the start of two earlier attempts that shared the machine with the
+sweeps. At 121.5 CPU-seconds a unit, the 116.5 units of the rehearsal at 7b431bb come to about 236 CPU-minutes, so
+the budget of 150 CPU-minutes holds only while the host runs as fast as it did at 7b431bb, and the row is back in
+`signoff/pending`. The next cuts belong to the loop bench's presets (band search and check, 130 CPU-seconds a corner
+at the faster speed) and its whole-IP open runs.
