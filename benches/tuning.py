@@ -242,7 +242,7 @@ def run_groups(env, prefix, settings, periods, runs=None, workers=None, **option
 
     Runs and workers default to WORKERS; options (bypass, tail, timing, revolutions) go to run_settings. With
     revolutions, a window that drifted more than SETTLED_DRIFT is rerun too, and the rerun reads means over
-    RERUN_REVOLUTIONS revolutions, from twice the lead.
+    RERUN_REVOLUTIONS revolutions, from twice the step-ahead time.
     """
     runs, workers = runs or WORKERS, workers or WORKERS
     groups = [list(range(run, len(settings), runs)) for run in range(runs)]

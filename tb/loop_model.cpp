@@ -65,7 +65,7 @@ void Loop::Cycle() {
     pump_run_ = 0;
   }
   if (divided_per_ps > 0) {
-    // div_clk follows the divided phase by the lead
+    // div_clk follows the divided phase by the divider offset
     double delayed = divided_ - scenario_.divided_lead;
     double end = delayed + divided_per_ps * period;
     for (long half = static_cast<long>(std::floor(delayed * 2)) + 1; half <= end * 2; half++) {
