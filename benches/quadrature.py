@@ -24,6 +24,8 @@ ATTEMPTS = ((FROM, READ), (2 * FROM, 2 * READ))
 # 0.2 degree from those at 400 steps, while at 200 steps they came within 0.02 degree of 400 steps and settled
 # (tt, a mismatch sample at band 32, schematic).
 STEPS_PER_CYCLE = 200
+# whether the read runs let ngspice bypass devices whose inputs did not move
+READ_BYPASS = False
 
 
 def settled_errors(rises, first, count):
@@ -46,20 +48,29 @@ def settled_errors(rises, first, count):
     return {"read": read, "next": following, "drift": float(change[np.argmax(np.abs(change))])}
 
 
-def main():
-    env = spice.corner()
-    print(f"quadrature at {env['name']}, {trim.sample(env)}, trim {TRIM}", flush=True)
+def read_end(search, rises):
+    """A time just past LO1's rise number rises in a read run of the band of the search run: the read run's ring
+    runs a little faster with its finer steps, and the pause comes a twentieth of a period after the estimate."""
+    lo1 = search.rises[1]
+    if not lo1.size:
+        raise measure.MeasureError("LO1 did not rise in the band's search run")
+    period = search.period()
+    return float(lo1[0] + (rises - 1) * period + period / 20)
 
-    def log(text):
-        print(text, flush=True)
 
-    # The band search's short runs choose the band, and one longer run of that band gives the phases.
-    band, search = ring_runs.find_band(env, env["dir"], TARGET, TRIM, log)
+def read_phases(session, band, search, log):
+    """The LO and ring phase errors from a read run of the band, read again from a longer run while they drift.
+
+    search is the band's run from the band search. Returns the LO and ring readings, the run, and the first cycle
+    and the count of cycles read.
+    """
+    session.bypass(READ_BYPASS)
     for attempt, (first, count) in enumerate(ATTEMPTS):
         cycles = first + 2 * count
         # The run stops a quarter period after the LO0 rise that ends the last cycle read.
-        run = ring_runs.lo_run(env, env["dir"] / f"read{attempt}", band, TRIM, ring_runs.VTUNE_MID, search.period(),
-                               cycles, lo2_rises=cycles + 1, stop_phase=1, steps=STEPS_PER_CYCLE)
+        run = session.lo_run(f"read{attempt}", band, TRIM, ring_runs.VTUNE_MID, search.period(), cycles,
+                             lo2_rises=cycles + 1, stop_phase=1, steps=STEPS_PER_CYCLE,
+                             end=read_end(search, cycles + 1))
         lo0 = run.rises[0]
         if lo0.size < cycles + 1:
             raise measure.MeasureError(f"LO0 rose {lo0.size} times in band {band}, the phases need {cycles + 1}")
@@ -77,10 +88,24 @@ def main():
             + ", ".join(f"tap {3 * (k + 1)} {value:+.3f}" for k, value in enumerate(ring["read"]))
             + f" degrees, drift {ring['drift']:+.3f}")
         if max(abs(lo["drift"]), abs(ring["drift"])) <= SETTLED_DEGREES:
-            break
-    else:
-        raise measure.MeasureError(f"the phases drifted more than {SETTLED_DEGREES} degree into the next cycles in "
-                                   f"{len(ATTEMPTS)} runs")
+            return lo, ring, run, first, count
+    raise measure.MeasureError(f"the phases drifted more than {SETTLED_DEGREES} degree into the next cycles in "
+                               f"{len(ATTEMPTS)} runs")
+
+
+def main():
+    env = spice.corner()
+    print(f"quadrature at {env['name']}, {trim.sample(env)}, trim {TRIM}", flush=True)
+
+    def log(text):
+        print(text, flush=True)
+
+    # The band search's short runs choose the band, and one longer run of that band gives the phases, all in one
+    # ngspice session.
+    first_band = int(np.clip(round(ring_runs.guess_code(1 / TARGET, env["name"])), 0, 63))
+    with ring_runs.Session(env, env["dir"] / "runs", first_band, TRIM) as session:
+        band, search = ring_runs.find_band(env, env["dir"], TARGET, TRIM, log, session=session)
+        lo, ring, run, first, count = read_phases(session, band, search, log)
 
     period = run.period(skip=first)
     print(f"band = {band}")

@@ -1,5 +1,8 @@
 """Short ring runs for the trim and quadrature benches"""
 
+import re
+import subprocess
+
 import numpy as np
 
 import lo_timing
@@ -56,6 +59,23 @@ class Run:
         return int(counts.max())
 
 
+def ring_lines(env, band, trim, gap=False, temp=None):
+    """Deck lines of a ring run up to its analysis: the ring with its buffers, the band and trim bits and saves."""
+    nodes = LO_NODES + TAP_NODES + (["v(gap_short)"] if gap else [])
+    lines = [spice.body("ring.cir")]
+    if gap:
+        lines.append("Xgap lo0 lo1 lo2 lo3 gap_short vdd 0 gap_detector")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [spice.code_sources("b", "band", band), spice.code_sources("t", "trim", trim)]
+    return lines, nodes
+
+
+def run_stop(period, cycles):
+    """Stop time of a ring run: a slow guess must not cut the run short, so it allows twice the period."""
+    return T_FIRE + 1e-9 + 2 * (cycles + 1) * period
+
+
 def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None, lo2_rises=None, stop_phase=2,
            steps=STEPS_PER_CYCLE):
     """Run the ring with its buffers until LO2 has risen a given number of times.
@@ -69,17 +89,9 @@ def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None,
     step = period / steps
     lo2_rises = lo2_rises or cycles + 1
 
-    # a slow guess must not cut the run short, so the stop time allows twice the period
-    stop = T_FIRE + 1e-9 + 2 * (cycles + 1) * period
-    nodes = LO_NODES + TAP_NODES + (["v(gap_short)"] if gap else [])
-    lines = [spice.body("ring.cir")]
-    if gap:
-        lines.append("Xgap lo0 lo1 lo2 lo3 gap_short vdd 0 gap_detector")
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
+    stop = run_stop(period, cycles)
+    lines, nodes = ring_lines(env, band, trim, gap, temp)
     lines += [
-        spice.code_sources("b", "band", band),
-        spice.code_sources("t", "trim", trim),
         ".options method=trap autostop",
         f".meas tran lo{stop_phase}_last when v(lo{stop_phase})={env['vdd'] / 2:.4g} rise={lo2_rises}",
         f".tran {step:.4g} {stop:.4g}",
@@ -97,12 +109,167 @@ def lo_run(env, folder, band, trim, vtune, period, cycles, gap=False, temp=None,
     # The .temp line in the body must win over the header's.
     if temp is not None and f"TEMP = {temp:f}" not in (folder / "run.log").read_text():
         raise spice.SimulationError(f"{folder}: the run did not take the temperature {temp:g} C")
-    run = Run(measure.read_wrdata(folder / "lo.dat"), env["vdd"])
+    return checked(Run(measure.read_wrdata(folder / "lo.dat"), env["vdd"]), folder.name)
+
+
+def checked(run, name):
+    """The run, once it has carried one pulse."""
     try:
         run.pulses()
     except measure.MeasureError as error:
-        raise measure.MeasureError(f"{folder.name}: {error}") from None
+        raise measure.MeasureError(f"{name}: {error}") from None
     return run
+
+
+def cut_at_rise(wave, vdd, phase, count):
+    """The waveforms up to the first time point at or after LO phase's rise number count, where ngspice's autostop
+    on that rise would have ended the run; None while the phase has risen fewer times."""
+    if f"v(lo{phase})" not in wave:
+        raise measure.MeasureError(f"the waveforms hold no LO{phase}")
+    rises = measure.crossing_times(wave["time"], wave[f"v(lo{phase})"], vdd / 2, "rise")
+    if rises.size < count:
+        return None
+    last = int(np.searchsorted(wave["time"], rises[count - 1], side="left"))
+    return {name: values[:last + 1] for name, values in wave.items()}
+
+
+class Session:
+    """Ring runs of one chip in one interactive ngspice, which reads the models and cells once.
+
+    Each run sets the band, trim and vtune sources and starts a new transient with the time step and stop time that
+    lo_run would give it, so that it takes the same time points as lo_run's own deck. A run that stops at the rise
+    that the session's autostop measure names ends there as lo_run's does. Any other run pauses at a given time or
+    at times estimated from the rises so far, and its waveforms are cut at the rise that ends it; a pause that ngspice
+    resumes from moves the later time points a little, so that a run paused once past its last rise matches lo_run.
+    """
+
+    def __init__(self, env, folder, band, trim, gap=False, temp=None, vtune=VTUNE_MID, autostop=(2, 3), bypass=False):
+        self.env, self.folder, self.temp, self.autostop = env, folder, temp, autostop
+        self.runs = 0
+        folder.mkdir(parents=True, exist_ok=True)
+        lines, self.nodes = ring_lines(env, band, trim, gap, temp)
+        # KLU gave the same time points and figures to the last digit (quadrature read run at tt, schematic).
+        lines += [f".options method=trap klu autostop bypass={int(bypass)}", ".save " + " ".join(self.nodes)]
+        if autostop:
+            phase, count = autostop
+            lines.append(f".meas tran lo{phase}_stop when v(lo{phase})={env['vdd'] / 2:.4g} rise={count}")
+        text = spice.deck(f"Ring runs in one session, first band {band}, trim {trim}", "\n".join(lines),
+                          {"vtune_v": f"{vtune:.5f}", "t_release": f"{T_RELEASE:.3g}", "t_fire": f"{T_FIRE:.3g}"})
+        # 15 digits: steps at a breakpoint print apart
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=15\n")
+        (folder / "run.sp").write_text(text)
+        self.log = []
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send(["set wr_singlescale", "set wr_vecnames"])
+
+    def send(self, commands):
+        """Send commands and wait for them to finish; any error in the log fails."""
+        marker = f"ring_session_{len(self.log)}"
+        start = len(self.log)
+        self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        for line in self.process.stdout:
+            self.log.append(line)
+            if line.strip() == marker:
+                break
+        else:
+            self.close()
+            raise spice.SimulationError(f"ngspice in {self.folder} ended before {marker}:\n" + "".join(self.log[-10:]))
+        # the session's stop measure fails in a run that pauses before its rise, which the run checks itself
+        errors = [line for line in self.log[start:] if re.search(r"\berror\b", line, re.I)
+                  and not re.search(r"measure\s+lo\d_stop\b", line)]
+        if errors:
+            self.close()
+            raise spice.SimulationError(f"ngspice in {self.folder} reported:\n" + "".join(errors[:5]))
+
+    def close(self):
+        """End ngspice and leave its log; a process that did not end cleanly fails."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.log.append(self.process.stdout.read())
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        (self.folder / "run.log").write_text("".join(self.log))
+        if self.process.returncode != 0:
+            raise spice.SimulationError(f"ngspice in {self.folder} exited with {self.process.returncode}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        try:
+            self.close()
+        except spice.SimulationError:
+            if kind is None:
+                raise
+
+    def bypass(self, on):
+        """Let ngspice bypass devices whose inputs did not move, in the runs that follow, or stop it."""
+        self.send([f"option bypass={int(bool(on))}"])
+
+    def set_codes(self, band, trim, vtune):
+        """alter lines for the band and trim bits and vtune."""
+        vdd = self.env["vdd"]
+        lines = [f"alter vtune = {vtune:.5f}"]
+        for prefix, code in (("b", band), ("t", trim)):
+            lines += [f"alter v{prefix}{bit} = {vdd if (int(code) >> bit) & 1 else 0:g}" for bit in range(6)]
+        return lines
+
+    def wave(self, name):
+        data = self.folder / f"{name}.dat"
+        data.unlink(missing_ok=True)
+        self.send([f"wrdata {data.name} " + " ".join(self.nodes)])
+        return measure.read_wrdata(data)
+
+    def lo_run(self, name, band, trim, vtune, period, cycles, lo2_rises=None, stop_phase=2, steps=STEPS_PER_CYCLE,
+               end=None):
+        """A ring run as lo_run makes it, in this session; end is a time past the rise that ends it, where known.
+
+        Returns the run.
+        """
+        if stop_phase not in range(4):
+            raise measure.MeasureError(f"LO phase {stop_phase} does not exist")
+        count = lo2_rises or cycles + 1
+        stop = run_stop(period, cycles)
+        vdd = self.env["vdd"]
+        auto = self.autostop == (stop_phase, count)
+        commands = [*self.set_codes(band, trim, vtune), "delete all"]
+        if auto:
+            until = stop
+            commands += ["option autostop"]
+        else:
+            # without an end, first pause where the phase has surely not risen count times: it rises after the fire
+            until = min(end or T_FIRE + (count - 1) * period, stop)
+            commands += ["option autostop=0", f"stop when time > {until:.6e}"]
+        commands.append(f"tran {period / steps:.4g} {stop:.4g}")
+        self.runs += 1
+        for _ in range(8):
+            self.send(commands)
+            wave = self.wave(name)
+            reached = float(wave["time"][-1])
+            cut = cut_at_rise(wave, vdd, stop_phase, count)
+            if cut is not None:
+                break
+            if auto or reached >= stop * (1 - 1e-9) or reached < until:
+                raise measure.MeasureError(f"{name}: LO{stop_phase} rose fewer than {count} times by "
+                                           f"{reached * 1e9:.3f} ns")
+            # next pause just past the missing rises, from the rises seen so far
+            rises = measure.crossing_times(wave["time"], wave[f"v(lo{stop_phase})"], vdd / 2, "rise")
+            seen = measure.crossing_times(wave["time"], wave["v(lo0)"], vdd / 2, "rise")
+            cycle = float(np.mean(np.diff(seen[-3:]))) if seen.size >= 2 else period
+            last = max(rises[-1], reached - cycle) if rises.size else reached
+            until = min(last + (count - rises.size) * cycle + cycle / 20, stop)
+            commands = ["delete all", f"stop when time > {until:.6e}", "resume"]
+        else:
+            raise measure.MeasureError(f"{name}: LO{stop_phase} did not rise {count} times in eight pauses")
+        if self.temp is not None and f"TEMP = {self.temp:f}" not in "".join(self.log):
+            raise spice.SimulationError(f"{self.folder}: the run did not take the temperature {self.temp:g} C")
+        return checked(Run(cut, vdd), name)
 
 
 def guess_period(code, corner="tt"):
@@ -123,19 +290,23 @@ def guess_code(period, corner="tt"):
     return float(np.interp(period, periods, codes))
 
 
-def find_band(env, folder, target, trim, log, temp=None, cycles=2):
+def find_band(env, folder, target, trim, log, temp=None, cycles=2, session=None):
     """Band code whose period at mid vtune lies nearest the target frequency, by a secant on the period.
 
     The period of a binary-weighted bank grows about linearly with the code. Each run lasts cycles LO0 cycles after
-    the first rising edge. Returns the code and its run.
+    the first rising edge, in its own deck or in the given session (whose temperature is its own). Returns the code
+    and its run.
     """
     measured = {}
     runs = {}
 
     def period_at(code):
         if code not in measured:
-            run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code, env["name"]),
-                         cycles, temp=temp)
+            if session is None:
+                run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code, env["name"]),
+                             cycles, temp=temp)
+            else:
+                run = session.lo_run(f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code, env["name"]), cycles)
             runs[code] = run
             measured[code] = run.period()
             log(f"band {code} at {VTUNE_MID} V runs at {1e-6 / measured[code]:.1f} MHz")

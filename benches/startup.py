@@ -23,6 +23,10 @@ LONGEST_STEP = 1e-9
 # holds the steps that short for LAUNCH_TIME after each fire edge.
 LAUNCH_STEP = 20e-12
 LAUNCH_TIME = 3e-9
+# After each corner ngspice takes a tenth of the time to the next corner and then doubles its step up to that corner,
+# so corners every 50 ps give steps of 5, 10, 20 and 15 ps, all within LAUNCH_STEP. Corners every 20 ps gave steps
+# of 2 to 8 ps, about 700 of the 5,958 time points at tt for each launch (start-up bench at tt, schematic).
+MARK_SPACING = 2.5 * LAUNCH_STEP
 # The marks sit off the other sources' corners, since two corners closer than ngspice's least step gave two output
 # rows at one time.
 LAUNCH_OFFSET = 7.3e-12
@@ -112,13 +116,14 @@ def sources(starts, vdd="{vdd}"):
 
 
 def launch_marks(starts):
-    """Source whose corners fall every LAUNCH_STEP over LAUNCH_TIME after each fire edge, so ngspice steps there."""
+    """Source whose corners fall every MARK_SPACING over LAUNCH_TIME after each fire edge, so that ngspice's steps
+    there stay within LAUNCH_STEP."""
     points = ["0 0"]
     for start in starts:
-        count = int(round(LAUNCH_TIME / LAUNCH_STEP))
+        count = int(round(LAUNCH_TIME / MARK_SPACING))
         first = start["fire"] + LAUNCH_OFFSET
-        points += [f"{first + k * LAUNCH_STEP:.9g} {1e-3 * (k % 2):g}" for k in range(count + 1)]
-        points.append(f"{first + LAUNCH_TIME + LAUNCH_STEP:.9g} 0")
+        points += [f"{first + k * MARK_SPACING:.9g} {1e-3 * (k % 2):g}" for k in range(count + 1)]
+        points.append(f"{first + LAUNCH_TIME + MARK_SPACING:.9g} 0")
     return [f"Vlaunch launch_marks 0 pwl({' '.join(points)})", "Rlaunch launch_marks 0 1meg"]
 
 
@@ -129,6 +134,9 @@ def run_starts(env, name, starts, hold=True):
     stop = timed[-1]["end"]
     lines += [spice.code_sources("t", "trim", TRIM),
               f".save {' '.join(TAPS + ['v(fire)'])}",
+              # KLU, and bypassing devices whose inputs did not move (side by side, failure note "CI past its CPU
+              # budget")
+              ".options klu bypass=1",
               f".tran 20p {stop:.4g} 0 {LONGEST_STEP:.4g}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata taps.dat " + " ".join(TAPS + ["v(fire)"]), "quit", ".endc"]

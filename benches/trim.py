@@ -1,5 +1,6 @@
 """Trim bench: the controller's trim search at 400 and 650 MHz, then all four LO gaps"""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,7 +13,8 @@ import spice
 import trim_rules
 
 TARGETS = (400e6, 650e6)
-WORKERS = 2
+# two ngspice at a time; TRIM_WORKERS=1 runs one, for CPU comparisons beside another bench
+WORKERS = int(os.environ.get("TRIM_WORKERS") or 2)
 
 # LO0 rises before the gap_short window, and LO0 cycles in it. The gaps are read in the two LO0 cycles before the
 # last rise. In ring runs at 650 MHz at ss_hot (schematic) the gaps of the second cycle after fire still sat up to
@@ -22,6 +24,9 @@ OBSERVE_CYCLES = 1
 
 # largest frequency error of the final code's run; a run further off is repeated on the corrected vtune
 FINAL_TOLERANCE = 3e-3
+
+# whether the search's runs let ngspice bypass devices whose inputs did not move
+BYPASS = False
 
 
 def sample(env):
@@ -36,16 +41,21 @@ def logger(prefix):
     return log
 
 
-def window(env, folder, band, code, vtune, period, temp=None):
+def window(env, folder, band, code, vtune, period, temp=None, session=None):
     """One trim window: a short run at one code, gap_short seen or not, and the gaps of its last cycles.
 
     The gap_short window opens half a period after LO0's fourth rise, when every arbiter has decided on a cycle
     after the second, and closes at the run's end, LO2's rise a whole cycle later. The gaps are those of the
     cycles that these decisions judged, the third and fourth, and the drift is the largest change of a gap from
-    the first of them to the second.
+    the first of them to the second. A session (trim_session) runs it in place of a deck of its own, at the
+    session's temperature.
     """
-    run = ring_runs.lo_run(env, folder, band, code, vtune, period, SETTLE_RISES + OBSERVE_CYCLES, gap=True,
-                           temp=temp, lo2_rises=SETTLE_RISES + OBSERVE_CYCLES)
+    if session is None:
+        run = ring_runs.lo_run(env, folder, band, code, vtune, period, SETTLE_RISES + OBSERVE_CYCLES, gap=True,
+                               temp=temp, lo2_rises=SETTLE_RISES + OBSERVE_CYCLES)
+    else:
+        run = session.lo_run(folder.name, band, code, vtune, period, SETTLE_RISES + OBSERVE_CYCLES,
+                             lo2_rises=SETTLE_RISES + OBSERVE_CYCLES)
     lo0 = run.rises[0]
     if lo0.size < SETTLE_RISES + OBSERVE_CYCLES:
         raise measure.MeasureError(f"{folder.name}: LO0 rose {lo0.size} times, the window needs "
@@ -78,23 +88,24 @@ def gap_text(gaps):
     return ", ".join(f"LO{k}-LO{(k + 1) % 4} {worst[k]:.1f}" for k in range(4)) + " ps"
 
 
-def place(env, folder, target, log, temp=None):
+def place(env, folder, target, log, temp=None, session=None):
     """Band nearest the target at mid vtune and trim 0, as in the band search, and that band's tuning model.
 
     The model starts from the band's run and a typical fine-tune gain; every window's run corrects it, and the
     final window must lie within FINAL_TOLERANCE of the target.
     """
-    band, run = ring_runs.find_band(env, folder, target, 0, log, temp=temp)
+    band, run = ring_runs.find_band(env, folder, target, 0, log, temp=temp, session=session)
     return band, ring_runs.Tuning(-np.log(run.period()), ring_runs.GAIN_GUESS)
 
 
-def search(env, folder, band, tuning, target, log, temp=None):
+def search(env, folder, band, tuning, target, log, temp=None, session=None):
     """The controller's successive trim search, one short run a step, with vtune holding the target frequency."""
     windows = {}
 
     def short_at(code, name=""):
         vtune = tuning.vtune(target)
-        result = window(env, folder / f"trim{code:02d}{name}", band, code, vtune, 1 / target, temp=temp)
+        result = window(env, folder / f"trim{code:02d}{name}", band, code, vtune, 1 / target, temp=temp,
+                        session=session)
         tuning.correct(vtune, result["period"])
         windows[code] = result
         log(f"trim {code} at {1e-6 / result['period']:.2f} MHz (vtune {vtune:.3f} V): gap_short "
@@ -111,13 +122,21 @@ def search(env, folder, band, tuning, target, log, temp=None):
     return code, steps, windows
 
 
+def trim_session(env, folder, target, temp=None):
+    """One ngspice session for a frequency's band search and trim windows, whose runs end with its autostop."""
+    band = int(np.clip(round(ring_runs.guess_code(1 / target, env["name"])), 0, 63))
+    return ring_runs.Session(env, folder, band, 0, gap=True, temp=temp, autostop=(2, SETTLE_RISES + OBSERVE_CYCLES),
+                             bypass=BYPASS)
+
+
 def trim_at(env, target):
-    """Place the ring at one frequency and run the trim search there."""
+    """Place the ring at one frequency and run the trim search there, in one ngspice session."""
     name = f"{target / 1e6:.0f}"
     log = logger(f"{name} MHz")
     folder = env["dir"] / f"f{name}"
-    band, tuning = place(env, folder, target, log)
-    code, steps, windows = search(env, folder, band, tuning, target, log)
+    with trim_session(env, folder / "runs", target) as session:
+        band, tuning = place(env, folder, target, log, session=session)
+        code, steps, windows = search(env, folder, band, tuning, target, log, session=session)
     final = windows[code]
     title = (f"Trim search at {env['name']}, {sample(env)}, band {band}, {1e-6 / final['period']:.2f} MHz, "
              f"final code {code}, transistors (trim bench)")

@@ -16,8 +16,9 @@ def test_launch_marks_step_through_each_launch():
         first = start["fire"] + startup.LAUNCH_OFFSET
         inside = times[(times >= start["fire"]) & (times <= first + startup.LAUNCH_TIME)]
         assert inside[0] == pytest.approx(first)
-        assert np.allclose(np.diff(inside), startup.LAUNCH_STEP)
-        assert inside.size == round(startup.LAUNCH_TIME / startup.LAUNCH_STEP) + 1
+        assert np.allclose(np.diff(inside), startup.MARK_SPACING)
+        assert startup.MARK_SPACING * 0.4 <= startup.LAUNCH_STEP
+        assert inside.size == round(startup.LAUNCH_TIME / startup.MARK_SPACING) + 1
 
 
 def test_last_revolutions_compares_the_last_two_whole_revolutions():
