@@ -143,13 +143,14 @@ class Session:
     resumes from moves the later time points a little, so that a run paused once past its last rise matches lo_run.
     """
 
-    def __init__(self, env, folder, band, trim, gap=False, temp=None, vtune=VTUNE_MID, autostop=(2, 3), bypass=False):
+    def __init__(self, env, folder, band, trim, gap=False, temp=None, vtune=VTUNE_MID, autostop=(2, 3), klu=True,
+                 bypass=False):
         self.env, self.folder, self.temp, self.autostop = env, folder, temp, autostop
         self.runs = 0
         folder.mkdir(parents=True, exist_ok=True)
         lines, self.nodes = ring_lines(env, band, trim, gap, temp)
-        # KLU gave the same time points and figures to the last digit (quadrature read run at tt, schematic).
-        lines += [f".options method=trap klu autostop bypass={int(bypass)}", ".save " + " ".join(self.nodes)]
+        solver = "klu " if klu else ""
+        lines += [f".options method=trap {solver}autostop bypass={int(bypass)}", ".save " + " ".join(self.nodes)]
         if autostop:
             phase, count = autostop
             lines.append(f".meas tran lo{phase}_stop when v(lo{phase})={env['vdd'] / 2:.4g} rise={count}")
@@ -306,7 +307,11 @@ def find_band(env, folder, target, trim, log, temp=None, cycles=2, session=None)
                 run = lo_run(env, folder / f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code, env["name"]),
                              cycles, temp=temp)
             else:
-                run = session.lo_run(f"band{code:02d}", code, trim, VTUNE_MID, guess_period(code, env["name"]), cycles)
+                # The pause comes past LO2's last rise, (cycles + 1/2) periods after LO0's first rise, which follows
+                # the fire edge within a nanosecond, so that the run takes lo_run's time points.
+                guess = guess_period(code, env["name"])
+                run = session.lo_run(f"band{code:02d}", code, trim, VTUNE_MID, guess, cycles,
+                                     end=T_FIRE + 1e-9 + (cycles + 0.75) * guess)
             runs[code] = run
             measured[code] = run.period()
             log(f"band {code} at {VTUNE_MID} V runs at {1e-6 / measured[code]:.1f} MHz")

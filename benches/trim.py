@@ -25,7 +25,13 @@ OBSERVE_CYCLES = 1
 # largest frequency error of the final code's run; a run further off is repeated on the corrected vtune
 FINAL_TOLERANCE = 3e-3
 
-# whether the search's runs let ngspice bypass devices whose inputs did not move
+# Whether the windows use KLU and let ngspice bypass devices whose inputs did not move. In a session a window's vtune
+# comes from ngspice's alter, which can round the value one unit in the last place away from the deck's parameter;
+# at 400 MHz at ff_cold, where the gaps change by up to 3.4 ps from one cycle to the next, that moved the 400 MHz
+# gaps by up to 1.4 ps and the row's figures by at most 0.07 ps with KLU and 0.66 ps without it (trim bench at
+# ff_cold against the bench before, schematic). With bypass the trim 48 window at 400 MHz at tt saw no short where
+# it had one, and the final gaps moved by up to 1.6 ps (trim bench at tt, schematic), so bypass stays off.
+KLU = True
 BYPASS = False
 
 
@@ -122,20 +128,20 @@ def search(env, folder, band, tuning, target, log, temp=None, session=None):
     return code, steps, windows
 
 
-def trim_session(env, folder, target, temp=None):
-    """One ngspice session for a frequency's band search and trim windows, whose runs end with its autostop."""
-    band = int(np.clip(round(ring_runs.guess_code(1 / target, env["name"])), 0, 63))
+def trim_session(env, folder, band, temp=None):
+    """One ngspice session for a frequency's trim windows, whose runs end with its autostop."""
     return ring_runs.Session(env, folder, band, 0, gap=True, temp=temp, autostop=(2, SETTLE_RISES + OBSERVE_CYCLES),
-                             bypass=BYPASS)
+                             klu=KLU, bypass=BYPASS)
 
 
 def trim_at(env, target):
-    """Place the ring at one frequency and run the trim search there, in one ngspice session."""
+    """Place the ring at one frequency and run the trim search there, its windows in one ngspice session."""
     name = f"{target / 1e6:.0f}"
     log = logger(f"{name} MHz")
     folder = env["dir"] / f"f{name}"
-    with trim_session(env, folder / "runs", target) as session:
-        band, tuning = place(env, folder, target, log, session=session)
+    # The band search's runs carry no gap detector, so they keep decks of their own.
+    band, tuning = place(env, folder, target, log)
+    with trim_session(env, folder / "runs", band) as session:
         code, steps, windows = search(env, folder, band, tuning, target, log, session=session)
     final = windows[code]
     title = (f"Trim search at {env['name']}, {sample(env)}, band {band}, {1e-6 / final['period']:.2f} MHz, "
