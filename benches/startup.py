@@ -25,7 +25,8 @@ LAUNCH_STEP = 20e-12
 LAUNCH_TIME = 3e-9
 # After each corner ngspice takes a tenth of the time to the next corner and then doubles its step up to that corner,
 # so corners every 50 ps give steps of 5, 10, 20 and 15 ps, all within LAUNCH_STEP. Corners every 20 ps gave steps
-# of 2 to 8 ps, about 700 of the 5,958 time points at tt for each launch (start-up bench at tt, schematic).
+# of 2 to 8 ps, about 700 of the 5,958 time points at tt for each launch; with corners every 50 ps the run at tt took
+# 4,200 time points (start-up bench at tt, schematic).
 MARK_SPACING = 2.5 * LAUNCH_STEP
 # The marks sit off the other sources' corners, since two corners closer than ngspice's least step gave two output
 # rows at one time.
@@ -134,8 +135,8 @@ def run_starts(env, name, starts, hold=True):
     stop = timed[-1]["end"]
     lines += [spice.code_sources("t", "trim", TRIM),
               f".save {' '.join(TAPS + ['v(fire)'])}",
-              # KLU, and bypassing devices whose inputs did not move (side by side, failure note "CI past its CPU
-              # budget")
+              # KLU and bypassing devices whose inputs did not move took 36% off a run at tt with the same pulse
+              # counts and periods within 0.1% (a copy of the bench's deck at tt, side by side, schematic)
               ".options klu bypass=1",
               f".tran 20p {stop:.4g} 0 {LONGEST_STEP:.4g}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
