@@ -24,9 +24,9 @@ ATTEMPTS = ((FROM, READ), (2 * FROM, 2 * READ))
 # 0.2 degree from those at 400 steps, while at 200 steps they came within 0.02 degree of 400 steps and settled
 # (tt, a mismatch sample at band 32, schematic).
 STEPS_PER_CYCLE = 200
-# Whether the read runs let ngspice bypass devices whose inputs did not move. That took 10 to 30% off a read run (copies
-# of the read decks, side by side) but moved an LO phase by up to 0.028 degree (tt, sample 1, LO2) against the 0.02
-# degree that the step allows, so it stays off (quadrature bench at tt, samples 1 to 3, schematic).
+# Whether the read runs let ngspice bypass devices whose inputs did not move. That took 5% off samples 1 to 3 at tt
+# (113.2 against 118.8 CPU-seconds, side by side) but moved an LO phase by up to 0.028 degree (sample 1, LO2) against
+# the 0.02 degree that the step allows, so it stays off (quadrature bench at tt, schematic).
 READ_BYPASS = False
 
 
