@@ -61,6 +61,9 @@ RERUN_REVOLUTIONS = 4
 # The end bands' periods at 0.5 V ran at up to 1.14 times those at 0.9 V, which ring_runs' band guess gives (band 63
 # at ff_cold), so the probe stretches the guess by more than that; a short guess costs one rerun with twice the time.
 PROBE_STRETCH = {VTUNE_LOW: 1.25, VTUNE_MID: 1.1, VTUNE_HIGH: 1.05}
+# A band's fine tune reaches about 10% either way from 0.9 V, so an end band whose 0.9 V guess lies outside 0.7 x 400
+# to 1.3 x 650 MHz cannot serve the range; its 0.9 V figure, the costliest window of band 63, is not run.
+END_NEAR = (0.7, 1.3)
 # The straight line between the end bands overestimates the period by up to 18% in mid-bank. Every eighth chosen band
 # is measured on it first, and the others take their period from the measured bands around them.
 FIRST_ROUND_STEP = 8
@@ -69,6 +72,18 @@ GUESS_SPARE = 1.03
 # This bench's band runs bypass unchanged devices and read the period and gate timing from settled revolutions
 # (schedule_deck, run_settings).
 BAND_RUNS = {"bypass": True, "timing": True, "revolutions": READ_REVOLUTIONS}
+
+
+def end_levels(code, corner):
+    """vtune levels of an end band's probe: 0.9 V only where the band guess lies within END_NEAR of 400 to 650 MHz.
+
+    An end band far from the range needs no 0.9 V figure, and one that the guess misplaces still gets it in the
+    bench's run for bands that serve the range without one.
+    """
+    frequency = 1 / ring_runs.guess_period(code, corner)
+    if END_NEAR[0] * F_LOW <= frequency <= END_NEAR[1] * F_HIGH:
+        return [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
+    return [VTUNE_LOW, VTUNE_HIGH]
 
 
 def pwl(points):
@@ -120,13 +135,13 @@ def interpolated_period(code, measured):
     return period
 
 
-def plan(settings, periods, tail=False, lead=0.0, revolutions=0):
+def plan(settings, periods, tail=False, lead=0.0, revolutions=0, ahead=1.0):
     """Time plan of one run: settings are (code, trim, [vtune, ...]) with one predicted period per vtune.
 
     With lead, each vtune step is held that part of the level's predicted period longer before its window. With
-    revolutions, each vtune step is held STEP_LEAD predicted periods before its window, and each window holds
-    2 * revolutions + 1 predicted periods, for the revolutions read, the same number after them and the spread of
-    the taps' first rises.
+    revolutions, each vtune step is held STEP_LEAD predicted periods before its window (FIRE_LEAD after fire), both
+    times ahead, and each window holds 2 * revolutions + 1 predicted periods, for the revolutions read, the same
+    number after them and the spread of the taps' first rises.
     """
     if len(settings) != len(periods) or any(len(s[2]) != len(p) for s, p in zip(settings, periods)):
         raise measure.MeasureError("each vtune level of each setting needs one predicted period")
@@ -134,13 +149,13 @@ def plan(settings, periods, tail=False, lead=0.0, revolutions=0):
     for (code, trim, vtunes), predicted in zip(settings, periods):
         hold = time
         fire = hold + HOLD + FIRE_AFTER
-        time = fire + FIRST + (FIRE_LEAD if revolutions else 1.0) * predicted[0]
+        time = fire + FIRST + (FIRE_LEAD * ahead if revolutions else 1.0) * predicted[0]
         steps.append({"hold": hold, "release": hold + HOLD, "fire": fire, "code": code, "trim": trim,
                       "vtune": [(hold, vtunes[0])]})
         for index, (vtune, period) in enumerate(zip(vtunes, predicted)):
             if index:
                 steps[-1]["vtune"].append((time, vtune))
-                time += SETTLE + (STEP_LEAD if revolutions else lead) * period
+                time += SETTLE + (STEP_LEAD * ahead if revolutions else lead) * period
             length = MARGIN * (2 * revolutions + 1 if revolutions else 1) * period + 0.1e-9
             windows.append(((code, trim, vtune), time, time + length))
             time = windows[-1][2]
@@ -184,16 +199,16 @@ def schedule_deck(steps, stop, name, bypass=False, signals=SIGNALS):
     return spice.deck(f"Tuning, {name}", "\n".join(lines), {"vtune_v": 0.9, "t_release": "1n", "t_fire": "2n"})
 
 
-def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=False, revolutions=0):
+def run_settings(env, name, settings, periods, bypass=False, tail=False, timing=False, revolutions=0, ahead=1.0):
     """Run the settings in one deck; return the period, pulse count and gate timing of each window.
 
     The gate timing (ring_timing.gate_margins) is read only with timing, and is None otherwise or where it cannot be
     read. With revolutions, the period is the taps' mean over that many revolutions from the window's first tap rise
     (ring_timing.settled_period), the gate timing is read from the same first rise on, and each window also returns
-    the drift into the same number of revolutions after those read.
+    the drift into the same number of revolutions after those read; ahead scales the settled plan's lead times.
     """
     lead = TIMING_LEAD if timing and not revolutions else 0.0
-    steps, windows, stop = plan(settings, periods, tail, lead, revolutions)
+    steps, windows, stop = plan(settings, periods, tail, lead, revolutions, ahead)
     predicted = [period for group in periods for period in group]
     folder = env["dir"] / name
     spice.run(schedule_deck(steps, stop, name, bypass, SIGNALS + (RESETS if timing else [])), folder)
@@ -237,12 +252,47 @@ def unsettled(value, revolutions):
     return bool(revolutions) and value is not None and abs(value[3]) > SETTLED_DRIFT
 
 
+def rerun_settings(settings, periods, results, lacks):
+    """The windows to run again: each band with only its levels that lacks(key) picks, and their periods.
+
+    A level read with a period keeps it with GUESS_SPARE, since a drifting ring still runs within 0.2% of it; a
+    level that gave no figure takes twice its first guess, as its window may have been too short.
+    """
+    again_settings, again_periods = [], []
+    for (code, trim, vtunes), guesses in zip(settings, periods):
+        levels = [(vtune, guess) for vtune, guess in zip(vtunes, guesses) if lacks((code, trim, vtune))]
+        if not levels:
+            continue
+        again_settings.append((code, trim, [vtune for vtune, _ in levels]))
+        again_periods.append([GUESS_SPARE * results[(code, trim, vtune)][0] if results.get((code, trim, vtune))
+                              else 2 * guess for vtune, guess in levels])
+    return again_settings, again_periods
+
+
+def middle_period(code, results, trim=TRIM):
+    """0.9 V period of a band read at 0.5 and 1.3 V, by the ratio of the nearest band read at all three.
+
+    The ratio of the 0.9 V period to the geometric mean of the two ends changes little from band to band, where a
+    line through the 0.9 V figures of bands several codes away ran short of the period (ss_hot, bands 28 to 31).
+    Returns the period with GUESS_SPARE, or None where the band or no other band has the figures.
+    """
+    levels = (VTUNE_LOW, VTUNE_MID, VTUNE_HIGH)
+    full = [other for other in sorted({key[0] for key in results})
+            if all(results.get((other, trim, vtune)) for vtune in levels)]
+    ends = [results.get((code, trim, vtune)) for vtune in (VTUNE_LOW, VTUNE_HIGH)]
+    if not full or not all(ends):
+        return None
+    near = min(full, key=lambda other: (abs(other - code), other))
+    low, mid, high = (results[(near, trim, vtune)][0] for vtune in levels)
+    return GUESS_SPARE * mid / np.sqrt(low * high) * np.sqrt(ends[0][0] * ends[1][0])
+
+
 def run_groups(env, prefix, settings, periods, runs=None, workers=None, **options):
     """Split settings over a number of runs, some at a time, and rerun every missed window with twice the time.
 
     Runs and workers default to WORKERS; options (bypass, tail, timing, revolutions) go to run_settings. With
     revolutions, a window that drifted more than SETTLED_DRIFT is rerun too, and the rerun reads means over
-    RERUN_REVOLUTIONS revolutions, from twice the step-ahead time.
+    RERUN_REVOLUTIONS revolutions, from twice the step-ahead time (rerun_settings).
     """
     runs, workers = runs or WORKERS, workers or WORKERS
     groups = [list(range(run, len(settings), runs)) for run in range(runs)]
@@ -266,16 +316,17 @@ def run_groups(env, prefix, settings, periods, runs=None, workers=None, **option
                              [[2 * p for p in periods[i]] for i in missed], **options)
         results.update({key: value for key, value in again.items() if value is not None or key not in results})
     elif missed:
-        print(f"bands {[settings[i][0] for i in missed]} missed a window or drifted more than "
-              f"{SETTLED_DRIFT * 100:g}%, rerunning them with periods twice as long and means over "
-              f"{RERUN_REVOLUTIONS} revolutions",
-              flush=True)
-        rerun = dict(options, revolutions=max(RERUN_REVOLUTIONS, revolutions))
-        parts = [missed[run::runs] for run in range(runs)]
+        again_settings, again_periods = rerun_settings(settings, periods, results, lacks)
+        print(f"windows {[(s[0], v) for s in again_settings for v in s[2]]} (band, vtune) missed or drifted more "
+              f"than {SETTLED_DRIFT * 100:g}%, rerunning them alone with means over {RERUN_REVOLUTIONS} revolutions "
+              "from twice the step-ahead time", flush=True)
+        rerun = dict(options, revolutions=max(RERUN_REVOLUTIONS, revolutions), ahead=2.0)
+        parts = [list(range(run, len(again_settings), runs)) for run in range(runs)]
         parts = [part for part in parts if part]
         with ThreadPoolExecutor(min(workers, len(parts))) as pool:
-            again = pool.map(lambda pair: run_settings(env, f"{prefix}_rerun{pair[0]}", [settings[i] for i in pair[1]],
-                                                       [[2 * p for p in periods[i]] for i in pair[1]], **rerun),
+            again = pool.map(lambda pair: run_settings(env, f"{prefix}_rerun{pair[0]}",
+                                                       [again_settings[i] for i in pair[1]],
+                                                       [again_periods[i] for i in pair[1]], **rerun),
                              enumerate(parts))
             again = {key: value for part in again for key, value in part.items()}
         results.update({key: value for key, value in again.items() if value is not None or key not in results})
@@ -284,19 +335,25 @@ def run_groups(env, prefix, settings, periods, runs=None, workers=None, **option
 
 def main():
     env = spice.corner()
-    print(f"tuning at {env['name']}: probing bands 0 and {BANDS - 1} at vtune 0.5, 0.9 and 1.3 V", flush=True)
 
-    # probe both end bands at all three vtune levels
+    # probe both end bands at both ends of vtune, and at 0.9 V where the band guess puts them near the range
     levels = [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
-    probe_settings = [(code, TRIM, levels) for code in (0, BANDS - 1)]
-    guesses = [[PROBE_STRETCH[vtune] * ring_runs.guess_period(code, env["name"]) for vtune in levels]
-               for code in (0, BANDS - 1)]
+    probe_settings = [(code, TRIM, end_levels(code, env["name"])) for code in (0, BANDS - 1)]
+    print(f"tuning at {env['name']}: probing " + " and ".join(
+        f"band {code} at vtune " + ", ".join(f"{vtune:g}" for vtune in vtunes) + " V"
+        for code, _, vtunes in probe_settings), flush=True)
+    guesses = [[PROBE_STRETCH[vtune] * ring_runs.guess_period(code, env["name"]) for vtune in vtunes]
+               for code, _, vtunes in probe_settings]
     probe = run_groups(env, "probe", probe_settings, guesses, runs=1, **BAND_RUNS)
-    if any(probe.get((code, TRIM, vtune)) is None for code in (0, BANDS - 1) for vtune in levels):
+    if any(probe.get((code, TRIM, vtune)) is None for code, _, vtunes in probe_settings for vtune in vtunes):
         raise measure.MeasureError(f"the ring does not run at both ends of the bank: {probe}")
-    ends = {vtune: (probe[(0, TRIM, vtune)][0], probe[(BANDS - 1, TRIM, vtune)][0]) for vtune in levels}
-    print(f"band 0 runs at {1e-6 / ends[VTUNE_MID][0]:.1f} MHz, band {BANDS - 1} at {1e-6 / ends[VTUNE_MID][1]:.1f} MHz",
-          flush=True)
+    ends = {vtune: (probe[(0, TRIM, vtune)][0], probe[(BANDS - 1, TRIM, vtune)][0])
+            for vtune in (VTUNE_LOW, VTUNE_HIGH)}
+    ends[VTUNE_MID] = tuple(probe[(code, TRIM, VTUNE_MID)][0] if (code, TRIM, VTUNE_MID) in probe
+                            else np.sqrt(probe[(code, TRIM, VTUNE_LOW)][0] * probe[(code, TRIM, VTUNE_HIGH)][0])
+                            for code in (0, BANDS - 1))
+    print(f"band 0 runs at {1e-6 / ends[VTUNE_LOW][0]:.1f} to {1e-6 / ends[VTUNE_HIGH][0]:.1f} MHz, band {BANDS - 1} "
+          f"at {1e-6 / ends[VTUNE_LOW][1]:.1f} to {1e-6 / ends[VTUNE_HIGH][1]:.1f} MHz", flush=True)
 
     # Only the bands whose predicted range can meet 0.8 x 400 to 1.2 x 650 MHz are measured, with both end bands.
     # The prediction is a straight line in period at each vtune; the edges of the set are checked below.
@@ -318,14 +375,19 @@ def main():
         return GUESS_SPARE * interpolated_period(code, measured)
 
     def setting(code, period):
-        """Both ends, and 0.9 V where the straight line says the band may serve 400 to 650 MHz, stepped up.
+        """Both ends, and 0.9 V where the band's guessed periods say that it may serve 400 to 650 MHz, stepped up.
 
-        The first cycle after a vtune step still runs slow on the slower bands, up to 4% at band 49 at tt, and less
-        after the smaller step. A band moved between two and three levels moved its 1.3 V figure by up to 1.7%, so
-        the choice stays on the straight line however well the period is guessed.
+        The guess is the straight line in the first round and the measured bands around the band after it. Each
+        level is read from its own settled revolutions, so the 1.3 V figure no longer depends on the level before it.
         """
-        vtunes = levels if may_serve(code, F_LOW, F_HIGH) else [VTUNE_LOW, VTUNE_HIGH]
-        return (code, TRIM, vtunes), [period(code, vtune) for vtune in vtunes]
+        guess = {vtune: period(code, vtune) for vtune in levels}
+        may = 1 / guess[VTUNE_HIGH] >= 0.95 * F_LOW and 1 / guess[VTUNE_LOW] <= 1.05 * F_HIGH
+        vtunes = levels if may else [VTUNE_LOW, VTUNE_HIGH]
+        return (code, TRIM, vtunes), [guess[vtune] for vtune in vtunes]
+
+    def middle_guess(code):
+        period = middle_period(code, results)
+        return period if period is not None else guessed(code, VTUNE_MID)
 
     def measure_bands(prefix, codes, period):
         pairs = [setting(code, period) for code in codes]
@@ -367,7 +429,7 @@ def main():
     if lacking:
         print(f"bands {lacking} serve the range but were predicted not to, measuring them at 0.9 V", flush=True)
         results.update(run_groups(env, "middle", [(code, TRIM, [VTUNE_MID]) for code in lacking],
-                                  [[guessed(code, VTUNE_MID)] for code in lacking],
+                                  [[middle_guess(code)] for code in lacking],
                                   runs=BENCH_WORKERS, workers=BENCH_WORKERS, **BAND_RUNS))
 
     # every window must hold one whole cycle of exactly one pulse

@@ -134,3 +134,69 @@ def test_plan_settled_reads_after_two_revolutions_from_fire_and_one_from_each_st
 def test_unsettled_both_signs(drift, revolutions, expected):
     assert tuning.unsettled((1e-9, 1.0, None, drift), revolutions) is expected
     assert tuning.unsettled(None, revolutions) is False
+
+
+def test_plan_ahead_holds_the_settled_leads_longer():
+    settings = [(5, 32, [0.5, 0.9])]
+    periods = [[2.2e-9, 2.0e-9]]
+    steps, windows, _ = tuning.plan(settings, periods, revolutions=4, ahead=2.0)
+    # twice two revolutions after fire, twice one after the step
+    assert windows[0][1] == pytest.approx(steps[0]["fire"] + tuning.FIRST + 4 * 2.2e-9)
+    assert windows[1][1] - steps[0]["vtune"][1][0] == pytest.approx(tuning.SETTLE + 2 * 2.0e-9)
+    # windows keep their length: nine revolutions for four read
+    assert windows[1][2] - windows[1][1] == pytest.approx(9 * tuning.MARGIN * 2.0e-9 + 0.1e-9)
+
+
+def test_rerun_settings_take_only_the_windows_that_lack():
+    settings = [(5, 32, [0.5, 0.9, 1.3]), (9, 32, [0.5, 1.3]), (12, 32, [0.5, 1.3])]
+    periods = [[2.2e-9, 2.0e-9, 1.8e-9], [3.3e-9, 2.7e-9], [3.5e-9, 2.9e-9]]
+    results = {
+        (5, 32, 0.5): (2.1e-9, 1.0, None, 1e-4), (5, 32, 0.9): (1.9e-9, 1.0, None, -2e-3),
+        (5, 32, 1.3): (1.7e-9, 1.0, None, 5e-4), (9, 32, 0.5): (3.2e-9, 1.0, None, 0.0), (9, 32, 1.3): None,
+        (12, 32, 0.5): (3.4e-9, 1.0, None, 0.0), (12, 32, 1.3): (2.8e-9, 1.0, None, 2e-3)}
+
+    def lacks(key):
+        return results.get(key) is None or tuning.unsettled(results[key], 1)
+
+    again, guesses = tuning.rerun_settings(settings, periods, results, lacks)
+    assert again == [(5, 32, [0.9]), (9, 32, [1.3]), (12, 32, [1.3])]
+    # a drifted level keeps its read period with the spare, a missing one takes twice its guess
+    assert guesses[0] == [pytest.approx(tuning.GUESS_SPARE * 1.9e-9)]
+    assert guesses[1] == [pytest.approx(2 * 2.7e-9)]
+    assert guesses[2] == [pytest.approx(tuning.GUESS_SPARE * 2.8e-9)]
+    assert tuning.rerun_settings(settings, periods, results, lambda key: False) == ([], [])
+
+
+def test_middle_period_from_the_nearest_band_read_at_all_three_levels():
+    results = {
+        (10, 32, 0.5): (2.2e-9,), (10, 32, 0.9): (2.0e-9,), (10, 32, 1.3): (1.8e-9,),
+        (15, 32, 0.5): (3.0e-9,), (15, 32, 0.9): (2.0e-9,), (15, 32, 1.3): (1.5e-9,),
+        (12, 32, 0.5): (2.4e-9,), (12, 32, 1.3): (2.0e-9,),
+        (14, 32, 0.5): (2.8e-9,), (14, 32, 1.3): (1.6e-9,)}
+    # band 12 lies nearer band 10, band 14 nearer band 15, whichever side
+    expected_12 = tuning.GUESS_SPARE * 2.0e-9 / (2.2e-9 * 1.8e-9) ** 0.5 * (2.4e-9 * 2.0e-9) ** 0.5
+    expected_14 = tuning.GUESS_SPARE * 2.0e-9 / (3.0e-9 * 1.5e-9) ** 0.5 * (2.8e-9 * 1.6e-9) ** 0.5
+    assert tuning.middle_period(12, results) == pytest.approx(expected_12, rel=1e-9)
+    assert tuning.middle_period(14, results) == pytest.approx(expected_14, rel=1e-9)
+    assert tuning.middle_period(12, results) != pytest.approx(tuning.middle_period(14, results))
+    # a band without both ends, or a band set without one read at all three, gives none
+    assert tuning.middle_period(13, results) is None
+    results[(12, 32, 1.3)] = None
+    assert tuning.middle_period(12, results) is None
+    assert tuning.middle_period(14, {key: value for key, value in results.items() if key[2] != 0.9}) is None
+
+
+@pytest.mark.parametrize("megahertz, expected", [
+    (0.69 * 400, 2), (0.71 * 400, 3), (500, 3), (1.29 * 650, 3), (1.31 * 650, 2)])
+def test_end_levels_skip_0_9_volts_far_from_the_range(monkeypatch, megahertz, expected):
+    monkeypatch.setattr(tuning.ring_runs, "guess_period", lambda code, corner: 1 / (megahertz * 1e6))
+    levels = tuning.end_levels(63, "tt")
+    assert len(levels) == expected and levels[0] == 0.5 and levels[-1] == 1.3
+
+
+def test_end_levels_on_the_band_guesses():
+    assert tuning.end_levels(63, "tt") == [0.5, 1.3]
+    assert tuning.end_levels(0, "ss_hot") == [0.5, 1.3]
+    assert tuning.end_levels(63, "ff_cold") == [0.5, 0.9, 1.3]
+    # a corner without guesses takes tt's
+    assert tuning.end_levels(63, "no_such_corner") == [0.5, 1.3]
