@@ -61,8 +61,9 @@ RERUN_REVOLUTIONS = 4
 # The end bands' periods at 0.5 V ran at up to 1.14 times those at 0.9 V, which ring_runs' band guess gives (band 63
 # at ff_cold), so the probe stretches the guess by more than that; a short guess costs one rerun with twice the time.
 PROBE_STRETCH = {VTUNE_LOW: 1.25, VTUNE_MID: 1.1, VTUNE_HIGH: 1.05}
-# A band's fine tune reaches about 10% either way from 0.9 V, so an end band whose 0.9 V guess lies outside 0.7 x 400
-# to 1.3 x 650 MHz cannot serve the range; its 0.9 V figure, the costliest window of band 63, is not run.
+# A band's fine tune reaches about 10% either way from 0.9 V, so band 63 with a 0.9 V guess outside 0.7 x 400 to
+# 1.3 x 650 MHz cannot serve the range, and its 0.9 V window, the longest of the probe, is not run. At ff_cold (side
+# by side, schematic) band 0's 1.3 V figure read after a 0.8 V step came 0.09% above the one after 0.4 V.
 END_NEAR = (0.7, 1.3)
 # The straight line between the end bands overestimates the period by up to 18% in mid-bank. Every eighth chosen band
 # is measured on it first, and the others take their period from the measured bands around them.
@@ -75,13 +76,14 @@ BAND_RUNS = {"bypass": True, "timing": True, "revolutions": READ_REVOLUTIONS}
 
 
 def end_levels(code, corner):
-    """vtune levels of an end band's probe: 0.9 V only where the band guess lies within END_NEAR of 400 to 650 MHz.
+    """vtune levels of an end band's probe: 0.9 V on band 0, and on band 63 where its guess lies near the range.
 
-    An end band far from the range needs no 0.9 V figure, and one that the guess misplaces still gets it in the
+    Band 0 keeps its short 0.9 V window, so that the top of the range is read after the same 0.4 V step as before.
+    Band 63 far from the range needs no 0.9 V figure, and a band that the guess misplaces still gets it in the
     bench's run for bands that serve the range without one.
     """
     frequency = 1 / ring_runs.guess_period(code, corner)
-    if END_NEAR[0] * F_LOW <= frequency <= END_NEAR[1] * F_HIGH:
+    if code == 0 or END_NEAR[0] * F_LOW <= frequency <= END_NEAR[1] * F_HIGH:
         return [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
     return [VTUNE_LOW, VTUNE_HIGH]
 

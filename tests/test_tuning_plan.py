@@ -192,11 +192,13 @@ def test_end_levels_skip_0_9_volts_far_from_the_range(monkeypatch, megahertz, ex
     monkeypatch.setattr(tuning.ring_runs, "guess_period", lambda code, corner: 1 / (megahertz * 1e6))
     levels = tuning.end_levels(63, "tt")
     assert len(levels) == expected and levels[0] == 0.5 and levels[-1] == 1.3
+    # band 0 keeps all three, whatever its guess
+    assert tuning.end_levels(0, "tt") == [0.5, 0.9, 1.3]
 
 
 def test_end_levels_on_the_band_guesses():
     assert tuning.end_levels(63, "tt") == [0.5, 1.3]
-    assert tuning.end_levels(0, "ss_hot") == [0.5, 1.3]
+    assert tuning.end_levels(0, "ss_hot") == [0.5, 0.9, 1.3]
     assert tuning.end_levels(63, "ff_cold") == [0.5, 0.9, 1.3]
     # a corner without guesses takes tt's
     assert tuning.end_levels(63, "no_such_corner") == [0.5, 1.3]
