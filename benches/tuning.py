@@ -257,8 +257,8 @@ def unsettled(value, revolutions):
 def rerun_settings(settings, periods, results, lacks):
     """The windows to run again: each band with only its levels that lacks(key) picks, and their periods.
 
-    A level read with a period keeps it with GUESS_SPARE, since a drifting ring still runs within 0.2% of it; a
-    level that gave no figure takes twice its first guess, as its window may have been too short.
+    A level read with a period keeps that period with GUESS_SPARE, a closer guess than the band's first one even
+    where it drifted; a level that gave no figure takes twice its first guess, as its window may have been too short.
     """
     again_settings, again_periods = [], []
     for (code, trim, vtunes), guesses in zip(settings, periods):
@@ -379,8 +379,9 @@ def main():
     def setting(code, period):
         """Both ends, and 0.9 V where the band's guessed periods say that it may serve 400 to 650 MHz, stepped up.
 
-        The guess is the straight line in the first round and the measured bands around the band after it. Each
-        level is read from its own settled revolutions, so the 1.3 V figure no longer depends on the level before it.
+        The guess is the straight line in the first round and the measured bands around the band after it. A band
+        without 0.9 V steps 0.8 V to 1.3 V, and that window too is read where it has settled or is run again (band
+        17 at tt).
         """
         guess = {vtune: period(code, vtune) for vtune in levels}
         may = 1 / guess[VTUNE_HIGH] >= 0.95 * F_LOW and 1 / guess[VTUNE_LOW] <= 1.05 * F_HIGH
