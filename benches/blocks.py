@@ -49,6 +49,9 @@ FIRE_LINE = "Vfire fire_src 0 pwl(0 0 {t_fire} 0 {t_fire+0.1n} {vdd})"
 SURVEY_SCALE = 0.85
 SLOWEST_SCALE = 0.6
 SURVEY_CODES = (0, 21, 42, 63)
+SURVEY_STEPS = 20
+# A survey for some targets alone stops at the first band that the band guess puts this much below all of them.
+SURVEY_BRACKET = 1.2
 
 # gain runs: whole cycles left after each step, cycles in each of the two means read, the drift they may show
 # The first cycles after a vtune step or a fire run slow by up to a few percent (failure note on the tuning bench
@@ -59,15 +62,21 @@ GAIN_DRIFT = 50e-6
 # Ring runs at a time step of 40 ps read the period 0.6 to 1% long and scatter it by 2 ps from one cycle to the
 # next (ss_hot, band 22); at 10 ps the bias is a few hundred ppm, the same on every level, and the scatter 0.03 ps.
 GAIN_STEP = 10e-12
-# the next band is read for its step per code alone
-NEIGHBOUR_READ = (2, 1, 1e-3)
 # planning guess of Kv/f for the length of each vtune level
 PLAN_KV = 0.3
+# KLU read the same frequencies to 1 ppm in 21% less CPU time in a 500 MHz gain run at tt, but moved band 63 of the
+# survey, whose steps the edges set, by 280 ppm at no saving, so only the gain runs take it.
+GAIN_KLU = True
 
 # sampler sweep: reference cycles, offset step per pair of cycles, first offset
 # Each offset is sampled twice, so that the step from the held voltage to the sample varies and the charge
 # sharing can be fitted apart from Gm.
 SAMPLER_CYCLES = 40
+# A sweep that gives no large-signal row stops after SAMPLER_SMALL_CYCLES: it reads the samples within 30 ps of the
+# zero, which the start offset puts near cycle 18 (all within 60 ps of it by cycle 29 at every corner), and they run
+# as in the whole sweep. Fewer than SAMPLER_TAIL samples after the last one read rerun the whole sweep.
+SAMPLER_SMALL_CYCLES = 30
+SAMPLER_TAIL = 3
 SAMPLER_STEP = 10e-12
 SAMPLER_START = 90e-12
 
@@ -139,13 +148,14 @@ def ring_sources(settings, starts, restarts):
 
 # ring
 
-def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3, reads=None, step=None):
+def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3, reads=None, step=None, klu=False):
     """One ring run through (code, vtune) settings; tap 0 frequency of each from at least least edges.
 
     The LO stage is left out for its input load, and every window must carry one pulse in each revolution.
     reads, when given, holds a (skip, group, tolerance) for each setting: the setting then runs skip whole cycles
     and two means of group cycles, and its frequency is read from those means once they agree within tolerance.
-    step, when given, is the time step in seconds, else a period of the fastest setting over steps.
+    step, when given, is the time step in seconds, else a period of the fastest setting over steps. klu solves
+    with KLU.
     """
     t = T_FIRE + 3 / frequencies[0]
     starts, windows, restarts = [], [], []
@@ -174,6 +184,7 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3, r
             ring_sources(settings, starts, restarts),
             spice.code_sources("t", "trim", TRIM),
             f".save {' '.join(TAPS)}",
+            *([".options klu"] if klu else []),
             f".tran {step:.3g} {t:.5g} 0 {step:.3g}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
             f"wrdata ring.dat {' '.join(TAPS)}", "quit", ".endc",
@@ -206,14 +217,31 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3, r
     return found, wave, windows
 
 
-def survey(env):
-    """Frequency of a few bands at the centre vtune."""
-    settings = [(code, V_CENTER) for code in SURVEY_CODES]
-    plan = [guess(code, env["name"]) for code in SURVEY_CODES]
-    found, _, _ = ring_run(env, "survey", settings, plan, 1, 2.5, 20, least=2)
-    for code, f in zip(SURVEY_CODES, found):
+def survey(env, codes=SURVEY_CODES):
+    """Frequency of a few bands at the centre vtune, in the order of SURVEY_CODES."""
+    settings = [(code, V_CENTER) for code in codes]
+    # The time step stays that of the whole survey, so that a shorter survey runs its bands as the whole one does.
+    plan = [guess(code, env["name"]) for code in codes]
+    step = 1 / max(guess(code, env["name"]) for code in SURVEY_CODES) / SURVEY_STEPS
+    found, _, _ = ring_run(env, "survey", settings, plan, 1, 2.5, None, least=2, step=step)
+    for code, f in zip(codes, found):
         print(f"survey: band {code} at {V_CENTER} V runs at {f / 1e6:.1f} MHz", flush=True)
-    return dict(zip(SURVEY_CODES, found))
+    return dict(zip(codes, found))
+
+
+def bracketing_codes(targets, corner):
+    """The first survey codes whose last one the band guess puts below every target by SURVEY_BRACKET.
+
+    The bands run in a fixed order, so a survey cut short after that code runs its bands as the whole one does.
+    A corner without a band guess takes every code.
+    """
+    if corner not in ring_runs.GUESS:
+        return SURVEY_CODES
+    lowest = min(targets)
+    for k, code in enumerate(SURVEY_CODES):
+        if 1 / ring_runs.guess_period(code, corner) < lowest / SURVEY_BRACKET:
+            return SURVEY_CODES[:k + 1]
+    return SURVEY_CODES
 
 
 def tuning_gain(env, target, code, predicted, per_code):
@@ -224,21 +252,18 @@ def tuning_gain(env, target, code, predicted, per_code):
     centre = float(np.clip(V_CENTER + (target / predicted - 1) / 0.2, V_RANGE[0] + 1.5 * V_STEP,
                            V_RANGE[1] - 1.5 * V_STEP))
     for attempt in range(3):
-        # four vtune steps, then the next band towards the target at the centre vtune
+        # four vtune steps of one band
         volts = [centre + V_STEP * k for k in (-1.5, -0.5, 0.5, 1.5)]
-        neighbour = int(np.clip(code + (1 if predicted > target else -1), 0, 63))
-        settings = [(code, v) for v in volts] + [(neighbour, V_CENTER)]
+        settings = [(code, v) for v in volts]
         name = f"gain_{target / 1e6:.0f}_{code:02d}"
         plan = [predicted * (1 + PLAN_KV * (v - centre)) for v in volts]
-        plan.append(predicted * math.exp(-per_code * (neighbour - code)))
-        reads = [(GAIN_SKIP, GAIN_GROUP, GAIN_DRIFT)] * len(volts) + [NEIGHBOUR_READ]
-        readings, wave, windows = ring_run(env, name, settings, plan, 0, 0, None, reads=reads, step=GAIN_STEP)
-        drifts = [read["drift"] for read in readings[:len(volts)]]
+        reads = [(GAIN_SKIP, GAIN_GROUP, GAIN_DRIFT)] * len(volts)
+        readings, wave, windows = ring_run(env, name, settings, plan, 0, 0, None, reads=reads, step=GAIN_STEP,
+                                           klu=GAIN_KLU)
+        drifts = [read["drift"] for read in readings]
         found = [read["frequency"] for read in readings]
         print(f"{target / 1e6:.0f} MHz: band {code} gives "
-              + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for f, v in zip(found, volts))
-              + f"; band {neighbour} gives {found[-1] / 1e6:.2f} MHz at {V_CENTER} V", flush=True)
-        found, next_band = found[:len(volts)], found[-1]
+              + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for f, v in zip(found, volts)), flush=True)
         # A quadratic carried far past the measured levels is no reading, so the lock must lie within half a step
         # of them; at ss_hot band 13 once put 650 MHz at 0.574 V from levels 0.808 to 1.108 V.
         fit = fits.tuning_point(volts, found, target)
@@ -246,10 +271,8 @@ def tuning_gain(env, target, code, predicted, per_code):
                 and volts[0] - V_STEP / 2 <= fit["vtune"] <= volts[-1] + V_STEP / 2):
             break
 
-        # out of reach of this band: move by the codes that the local step per code suggests
+        # out of reach of this band: move by the codes that the survey's step per code suggests
         near_centre = float(np.interp(V_CENTER, volts, found))
-        if neighbour != code and next_band != near_centre:
-            per_code = abs(math.log(near_centre / next_band))
         codes = max(1, round(abs(math.log(near_centre / target)) / per_code))
         step = codes if near_centre > target else -codes
         previous, code = code, int(np.clip(code + step, 0, 63))
@@ -377,8 +400,11 @@ quit
     return spice.deck("Sampler sweep", text), sources, gm_vector
 
 
-def sampler(env, tap, label):
-    """Charge per sample against the edge offset; S, tau, Gm, the hold shares, the large-signal curve and 2/gm."""
+def sampler(env, tap, label, cycles=SAMPLER_CYCLES):
+    """Charge per sample against the edge offset; S, tau, Gm, the hold shares, the large-signal curve and 2/gm.
+
+    cycles below SAMPLER_CYCLES give the figures near the zero alone, with a large-signal curve cut short.
+    """
     devices, resistors = sspd_names(env["netlist"])
     vdd = env["vdd"]
 
@@ -394,11 +420,17 @@ def sampler(env, tap, label):
     wanted = -delay - SAMPLER_START
     shift = float((offset - wanted + tap["period"] / 2) % tap["period"] - tap["period"] / 2)
 
-    text, sources, gm_vector = sampler_deck(env, tap, shift, SAMPLER_CYCLES, devices, resistors)
+    text, sources, gm_vector = sampler_deck(env, tap, shift, cycles, devices, resistors)
     folder = env["dir"] / f"sampler_{label}"
     spice.run(text, folder)
     wave = measure.read_wrdata(folder / "sampler.dat")
     result = fits.sampler_sweep(wave, vdd, gm_vector, *sources)
+    if cycles < SAMPLER_CYCLES and result["samples_after_fit"] < SAMPLER_TAIL:
+        print(f"sampler at {label}: {result['samples_after_fit']} samples after the last one read in {cycles} "
+              f"cycles; running all {SAMPLER_CYCLES}", flush=True)
+        return sampler(env, tap, label)
+    print(f"sampler at {label}: {cycles} reference cycles, {result['samples_after_fit']} samples after the last one "
+          f"read", flush=True)
     result["r_deg"] = sum(float(np.median(wave[f"v(rcopy{k})"])) / 1e-6 for k in range(len(resistors)))
     result["two_over_gm_pct"] = 100 * 2 / result["gm_pair"] / result["r_deg"]
     print(f"sampler at {label}: S {result['slope'] / 1e9:.2f} V/ns, tau {result['tau'] * 1e9:.3f} ns, "
@@ -515,20 +547,28 @@ def loop_params(gain, sampled, filtered):
     }
 
 
-def loop_blocks(env, targets=TARGETS, with_pump=True):
+def loop_blocks(env, targets=TARGETS, with_pump=True, survey_codes=SURVEY_CODES, large_signal=500e6):
     """Band survey, filter, pump if asked, and the tuning gain and sampler at each target.
 
-    Returns the surveyed bands, the pump (None without it), the filter, and the gain and the sampler at each target
-    that a band reaches.
+    survey_codes are the first codes of SURVEY_CODES to survey; when the targets do not lie above the last of
+    them, the whole survey runs. The sampler sweeps the whole offset range at the large_signal target alone (None
+    for none). Returns the surveyed bands, the pump (None without it), the filter, and the gain and the sampler at
+    each target that a band reaches.
     """
+    if tuple(survey_codes) != SURVEY_CODES[:len(survey_codes)] or len(survey_codes) < 2:
+        raise BenchError(f"survey codes {survey_codes} are not the first two or more of {SURVEY_CODES}")
     with ThreadPoolExecutor(WORKERS) as pool:
         # bands, with the pump and filter beside them
-        started = [pool.submit(survey, env), pool.submit(loop_filter, env)]
+        started = [pool.submit(survey, env, tuple(survey_codes)), pool.submit(loop_filter, env)]
         if with_pump:
             started.append(pool.submit(pump, env))
         bands = started[0].result()
         filtered = started[1].result()
         pumped = started[2].result() if with_pump else None
+        if min(targets) <= min(bands.values()) and len(bands) < len(SURVEY_CODES):
+            print(f"survey: {min(targets) / 1e6:.0f} MHz lies below band {max(bands)}; surveying every band",
+                  flush=True)
+            bands = survey(env)
 
         # the band nearest each target at the centre vtune, by log interpolation of the survey
         codes = np.array(sorted(bands))
@@ -557,7 +597,8 @@ def loop_blocks(env, targets=TARGETS, with_pump=True):
                 print(f"no loop figures at {target / 1e6:.0f} MHz: {error}", file=sys.stderr, flush=True)
                 continue
             # the sampler on the ring's own tap edge at this frequency
-            samplers[target] = pool.submit(sampler, env, gains[target]["tap"], f"{target / 1e6:.0f}")
+            cycles = SAMPLER_CYCLES if target == large_signal else SAMPLER_SMALL_CYCLES
+            samplers[target] = pool.submit(sampler, env, gains[target]["tap"], f"{target / 1e6:.0f}", cycles)
         sampled = {}
         for target, future in samplers.items():
             try:

@@ -213,13 +213,29 @@ def sampler_sweep(wave, vdd, gm_vector, references, tap_first, tap_period, near=
     offsets, charge, tau, held, gm_pair, sampled, before, moves = (v[2:] for v in values)
     settled = hold_fit(offsets, sampled, before, charge, tau, settled_near)
     result = sampler_figures(offsets, charge, tau, held, gm_pair, near, settled)
-    close = np.abs(offsets - result["zero_offset"]) <= near
+    close = _within(offsets, result["zero_offset"], near)
     result["held_moves"] = float(moves[close][np.argmax(np.abs(moves[close]))])
+    # samples after the last one that the settled fit reads, counted in the whole sweep
+    result["samples_after_fit"] = int(offsets.size - 1 - max(settled["last_close"], int(np.flatnonzero(close)[-1])))
     return result
 
 
 SHARE_LEAD = 20e-12
 SPREAD_MIN = 10e-3
+# The sweep samples each offset twice, so two offsets that the sources make equal differ only by rounding. They are
+# taken as equal to this grain, in time order, and a sample at the edge of a window near the zero, where the zero
+# falls between such a pair, is taken inside it: otherwise the last bits of the tap period decided both.
+OFFSET_GRAIN = 1e-15
+
+
+def _offset_order(offsets):
+    """Order of the samples by offset, equal offsets to OFFSET_GRAIN in time order."""
+    return np.argsort(np.round(offsets / OFFSET_GRAIN), kind="stable")
+
+
+def _within(offsets, centre, near):
+    """Samples within near of centre, with OFFSET_GRAIN to spare."""
+    return np.abs(offsets - centre) <= near + OFFSET_GRAIN
 
 
 def hold_fit(offsets, sampled, before, charge, tau, near=30e-12):
@@ -240,14 +256,14 @@ def hold_fit(offsets, sampled, before, charge, tau, near=30e-12):
         raise FitError("per-sample arrays differ in length")
 
     # zero of the charge, for the samples near it
-    order = np.argsort(offsets, kind="stable")
+    order = _offset_order(offsets)
     positive = charge[order] > 0
     change = np.flatnonzero(positive[1:] != positive[:-1])
     if change.size != 1:
         raise FitError(f"the charge changes sign {change.size} times over the sweep, expected once")
     k = order[change[0]], order[change[0] + 1]
     guess = offsets[k[0]] - charge[k[0]] * (offsets[k[1]] - offsets[k[0]]) / (charge[k[1]] - charge[k[0]])
-    close = np.abs(offsets - guess) <= near
+    close = _within(offsets, guess, near)
     if np.count_nonzero(close) < 5 or np.unique(offsets[close]).size < 3:
         raise FitError(f"{np.count_nonzero(close)} samples at fewer than three offsets within {near * 1e12:.0f} ps "
                        "of the zero, need five at three")
@@ -289,6 +305,7 @@ def hold_fit(offsets, sampled, before, charge, tau, near=30e-12):
         "slope": float(slope), "gm": float(gm), "tau": window, "held_zero": float(held_zero),
         "zero_offset": float(centre + (held_zero - sample_mean) / sample_slope),
         "hold_share": float(hold_share), "window_share": float(window_share), "droop": float(droop),
+        "last_close": int(np.flatnonzero(close)[-1]),
     }
 
 
@@ -303,7 +320,7 @@ def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12, settled=No
                                    (gm_pair, "pair gm")))
     if len({offsets.size, charge.size, tau.size, held.size, gm_pair.size}) != 1:
         raise FitError("per-sample arrays differ in length")
-    order = np.argsort(offsets)
+    order = _offset_order(offsets)
     offsets, charge, tau, held, gm_pair = (a[order] for a in (offsets, charge, tau, held, gm_pair))
 
     # zero of the charge
@@ -315,7 +332,7 @@ def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12, settled=No
     zero = offsets[k] - charge[k] * (offsets[k + 1] - offsets[k]) / (charge[k + 1] - charge[k])
 
     # slopes near the zero: held voltage against offset, charge against held voltage
-    close = np.abs(offsets - zero) <= near
+    close = _within(offsets, zero, near)
     if np.count_nonzero(close) < 3:
         raise FitError(f"{np.count_nonzero(close)} samples within {near * 1e12:.0f} ps of the zero, need 3")
     held_slope, held_zero = np.polyfit(offsets[close] - zero, held[close], 1)
@@ -331,7 +348,7 @@ def sampler_figures(offsets, charge, tau, held, gm_pair, near=30e-12, settled=No
     if settled is not None:
         zero, slope, gm, held_zero = settled["zero_offset"], settled["slope"], settled["gm"], settled["held_zero"]
         window = settled["tau"]
-        close = np.abs(offsets - zero) <= near
+        close = _within(offsets, zero, near)
 
     # large-signal Gm over the held swing, and within 0.2 V of the zero
     swing = held_zero - held

@@ -287,3 +287,40 @@ def test_settled_frequency_needs_cycles_and_clean_edges():
         fits.settled_frequency(garbled, 3, 50e-6, 3)
     with pytest.raises(FitError):
         fits.settled_frequency(settling_edges(), 0, 50e-6, 3)
+
+
+def test_hold_fit_names_the_last_sample_it_reads():
+    # offsets k // 2 - 9 steps of 10 ps from the zero: samples 12 to 25 lie within 30 ps
+    assert fits.hold_fit(*shared_sweep())["last_close"] == 25
+    # four pairs fewer before the zero: the same span four pairs earlier
+    assert fits.hold_fit(*shared_sweep(pairs=11))["last_close"] == 17
+    # within 20 ps: samples 14 to 23
+    assert fits.hold_fit(*shared_sweep(), near=20e-12)["last_close"] == 23
+
+
+def tied_sweep(rounding):
+    """A sweep whose charge changes sign between the two samples of one offset, those offsets apart by rounding."""
+    offsets, sampled, before, _, tau = shared_sweep()
+    charge = -5.2e-6 * 0.52e-9 * ((1 - 0.62) * before + 0.62 * sampled - 0.905)
+    return offsets + rounding * (-1.0) ** np.arange(offsets.size), sampled, before, charge, tau
+
+
+def test_hold_fit_does_not_hang_on_rounding_of_equal_offsets():
+    # the zero falls on the offset of samples 18 and 19, so samples 12, 13, 24 and 25 lie exactly 30 ps away
+    exact = fits.hold_fit(*tied_sweep(0.0))
+    for rounding in (1e-22, -1e-22):
+        result = fits.hold_fit(*tied_sweep(rounding))
+        assert result["last_close"] == 25
+        for key in ("slope", "gm", "hold_share", "window_share", "zero_offset"):
+            assert result[key] == pytest.approx(exact[key], rel=1e-9, abs=1e-20)
+
+
+def test_sampler_figures_keep_time_order_within_equal_offsets():
+    offsets, sampled, before, charge, tau = tied_sweep(0.0)
+    settled = fits.hold_fit(offsets, sampled, before, charge, tau)
+    held = before
+    gm_pair = np.full(offsets.size, 4.5e-4)
+    figures = [fits.sampler_figures(offsets + r * (-1.0) ** np.arange(offsets.size), charge, tau, held, gm_pair,
+                                    settled=settled) for r in (1e-22, -1e-22)]
+    assert figures[0]["gm_low_pct"] == pytest.approx(figures[1]["gm_low_pct"], rel=1e-12)
+    assert figures[0]["gm_pair"] == figures[1]["gm_pair"]
