@@ -62,6 +62,8 @@ GAIN_DRIFT = 50e-6
 # Ring runs at a time step of 40 ps read the period 0.6 to 1% long and scatter it by 2 ps from one cycle to the
 # next (ss_hot, band 22); at 10 ps the bias is a few hundred ppm, the same on every level, and the scatter 0.03 ps.
 GAIN_STEP = 10e-12
+# the next band is read for its step per code alone
+NEIGHBOUR_READ = (2, 1, 1e-3)
 # planning guess of Kv/f for the length of each vtune level
 PLAN_KV = 0.3
 # KLU read the same frequencies to 1 ppm in 21% less CPU time in a 500 MHz gain run at tt, but moved band 63 of the
@@ -244,26 +246,34 @@ def bracketing_codes(targets, corner):
     return SURVEY_CODES
 
 
-def tuning_gain(env, target, code, predicted, per_code):
+def tuning_gain(env, target, code, predicted, per_code, next_band=True):
     """Band code, lock vtune and Kv/f near one target, from four vtune steps of one band.
 
-    per_code is the mean fall of log frequency per code over the survey, used to pick another band.
+    per_code is the mean fall of log frequency per code over the survey, used to pick another band. With next_band
+    the run reads the next band towards the target last, whose step per code then picks another band in place of
+    per_code; its read comes after the four levels, so it changes none of their readings.
     """
     centre = float(np.clip(V_CENTER + (target / predicted - 1) / 0.2, V_RANGE[0] + 1.5 * V_STEP,
                            V_RANGE[1] - 1.5 * V_STEP))
     for attempt in range(3):
-        # four vtune steps of one band
+        # four vtune steps, then the next band towards the target at the centre vtune if asked
         volts = [centre + V_STEP * k for k in (-1.5, -0.5, 0.5, 1.5)]
-        settings = [(code, v) for v in volts]
+        neighbour = int(np.clip(code + (1 if predicted > target else -1), 0, 63))
+        settings = [(code, v) for v in volts] + ([(neighbour, V_CENTER)] if next_band else [])
         name = f"gain_{target / 1e6:.0f}_{code:02d}"
         plan = [predicted * (1 + PLAN_KV * (v - centre)) for v in volts]
-        reads = [(GAIN_SKIP, GAIN_GROUP, GAIN_DRIFT)] * len(volts)
+        plan += [predicted * math.exp(-per_code * (neighbour - code))] * (len(settings) - len(volts))
+        reads = [(GAIN_SKIP, GAIN_GROUP, GAIN_DRIFT)] * len(volts) + [NEIGHBOUR_READ] * (len(settings) - len(volts))
         readings, wave, windows = ring_run(env, name, settings, plan, 0, 0, None, reads=reads, step=GAIN_STEP,
                                            klu=GAIN_KLU)
-        drifts = [read["drift"] for read in readings]
+        drifts = [read["drift"] for read in readings[:len(volts)]]
         found = [read["frequency"] for read in readings]
         print(f"{target / 1e6:.0f} MHz: band {code} gives "
-              + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for f, v in zip(found, volts)), flush=True)
+              + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for f, v in zip(found, volts))
+              + (f"; band {neighbour} gives {found[-1] / 1e6:.2f} MHz at {V_CENTER} V" if next_band else ""),
+              flush=True)
+        next_found = found[-1] if next_band else None
+        found = found[:len(volts)]
         # A quadratic carried far past the measured levels is no reading, so the lock must lie within half a step
         # of them; at ss_hot band 13 once put 650 MHz at 0.574 V from levels 0.808 to 1.108 V.
         fit = fits.tuning_point(volts, found, target)
@@ -271,8 +281,10 @@ def tuning_gain(env, target, code, predicted, per_code):
                 and volts[0] - V_STEP / 2 <= fit["vtune"] <= volts[-1] + V_STEP / 2):
             break
 
-        # out of reach of this band: move by the codes that the survey's step per code suggests
+        # out of reach of this band: move by the codes that the local step per code suggests
         near_centre = float(np.interp(V_CENTER, volts, found))
+        if next_band and neighbour != code and next_found != near_centre:
+            per_code = abs(math.log(near_centre / next_found))
         codes = max(1, round(abs(math.log(near_centre / target)) / per_code))
         step = codes if near_centre > target else -codes
         previous, code = code, int(np.clip(code + step, 0, 63))
@@ -547,13 +559,13 @@ def loop_params(gain, sampled, filtered):
     }
 
 
-def loop_blocks(env, targets=TARGETS, with_pump=True, survey_codes=SURVEY_CODES, large_signal=500e6):
+def loop_blocks(env, targets=TARGETS, with_pump=True, survey_codes=SURVEY_CODES, large_signal=500e6, next_band=True):
     """Band survey, filter, pump if asked, and the tuning gain and sampler at each target.
 
     survey_codes are the first codes of SURVEY_CODES to survey; when the targets do not lie above the last of
     them, the whole survey runs. The sampler sweeps the whole offset range at the large_signal target alone (None
-    for none). Returns the surveyed bands, the pump (None without it), the filter, and the gain and the sampler at
-    each target that a band reaches.
+    for none). next_band goes to tuning_gain. Returns the surveyed bands, the pump (None without it), the filter, and
+    the gain and the sampler at each target that a band reaches.
     """
     if tuple(survey_codes) != SURVEY_CODES[:len(survey_codes)] or len(survey_codes) < 2:
         raise BenchError(f"survey codes {survey_codes} are not the first two or more of {SURVEY_CODES}")
@@ -586,7 +598,7 @@ def loop_blocks(env, targets=TARGETS, with_pump=True, survey_codes=SURVEY_CODES,
         # tuning gain at each target, the 500 MHz run first for the sampler's tap edge
         order = [500e6] + [target for target in targets if target != 500e6]
         # A target that no band reaches leaves its rows unprinted, so they fail as unmeasured.
-        gains_future = {target: pool.submit(tuning_gain, env, target, *plans[target]) for target in order}
+        gains_future = {target: pool.submit(tuning_gain, env, target, *plans[target], next_band) for target in order}
         gains, samplers = {}, {}
         for target in order:
             try:

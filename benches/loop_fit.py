@@ -23,9 +23,10 @@ def main():
     # The survey stops at the first band well below the target: its bands run as in the whole survey, and the
     # slower ones served only the other targets and the cold start.
     codes = blocks.bracketing_codes((TARGET,), env["name"])
-    # This bench prints no large-signal row, so its sampler sweep stops once the figures near the zero are read.
+    # This bench prints no large-signal row, so its sampler sweep stops once the figures near the zero are read, and
+    # it reads no next band, which only a band that misses the target would use.
     _, _, filtered, gains, sampled = blocks.loop_blocks(env, targets=(TARGET,), with_pump=False, survey_codes=codes,
-                                                        large_signal=None)
+                                                        large_signal=None, next_band=False)
     params = blocks.loop_params(gains[TARGET], sampled[TARGET], filtered)
     figures = loop_linear.loop_figures(params)
 

@@ -23,7 +23,7 @@ Both columns are `signoff sim` runs of the blocks bench at each corner on the sa
 | Quantity | Block run | How it is fitted |
 |---|---|---|
 | Band frequencies | Ring with its buffers, four bands (0, 21, 42, 63) stepped inside one run at vtune 0.9 V | Frequency of LO0 in each step. The model's band table is 1/f = (1 + a·code + b·code²)/f_top through these points |
-| Band, lock vtune and Kv/f near 400, 500 and 650 MHz | Ring with its buffers at a 10 ps time step, solved with KLU, one band stepped through four vtune values 0.1 V apart | Each level is read from settled cycles (next section). A quadratic through the three points nearest the target gives the lock vtune and its slope. When the target lies outside 0.5 to 1.3 V, or more than half a step beyond the levels read, the bench moves by the codes that the survey's step per code suggests, three tries at most |
+| Band, lock vtune and Kv/f near 400, 500 and 650 MHz | Ring with its buffers at a 10 ps time step, solved with KLU, one band stepped through four vtune values 0.1 V apart, then the next band at 0.9 V | Each level is read from settled cycles (next section). A quadratic through the three points nearest the target gives the lock vtune and its slope. When the target lies outside 0.5 to 1.3 V, or more than half a step beyond the levels read, the bench moves by the codes that the measured band step suggests, three tries at most |
 | Sampled edge slope S, on-time τ, Gm, hold shares a and b at 400, 500 and 650 MHz | At each frequency, tap 0 (edges and width of the ring's tap there) through the tap buffers into the sampler, with the reference through its buffer, the sampling edge 10 ps later against the ring every other cycle: 40 reference cycles at 500 MHz, 30 at 400 and 650 MHz, which give no large-signal row (all 40 when fewer than three samples follow the last one read) | Per cycle the bench reads the hold capacitor and the held node as the share switch closes, the window and the charge. S is the slope of the hold capacitor's sample against the tap offset within 30 ps of the zero; the two samples of one offset count as one offset, in time order. The charge is fitted as -Gm·τ·((1 - b)·held + b·sample - zero), so Gm is the charge per volt once the held node has settled on a sample and b the share of a new sample that the window sees. The held node's step to the next cycle gives a |
 | Large-signal Gm | The 500 MHz run | Charge per cycle over τ and over the held voltage's distance from its zero, as a share of the settled Gm |
 | 2/gm against R_deg | The same run, with copies of the degeneration resistors at 1 µA | gm of the input device during the window, R_deg from the copies |
@@ -32,7 +32,7 @@ Both columns are `signoff sim` runs of the blocks bench at each corner on the sa
 
 ## Settled gain readings
 
-The first cycles after a vtune step or a fire from the idle hold run slow, by up to 0.4% on the first whole cycle and about 150 ppm on the second (ring runs at ss_hot, band 22, schematic). The gain runs therefore leave three whole cycles after each step and then read two means of three cycles each. The two means must agree within 50 ppm, which a local gain from levels 0.1 V apart needs, or the bench fails. The bench prints the cycles that it read at each level and the drift left, and the row `kv_drift_*_ppm` holds the largest drift of the four levels.
+The first cycles after a vtune step or a fire from the idle hold run slow, by up to 0.4% on the first whole cycle and about 150 ppm on the second (ring runs at ss_hot, band 22, schematic). The gain runs therefore leave three whole cycles after each step and then read two means of three cycles each. The two means must agree within 50 ppm, which a local gain from levels 0.1 V apart needs, or the bench fails. The next band is read for its step per code alone, from two single cycles after two left, within 0.1%. The bench prints the cycles that it read at each level and the drift left, and the row `kv_drift_*_ppm` holds the largest drift of the four levels.
 
 The time step matters as much as the cycles. At 40 ps, the step that the gain runs took before, single periods scatter by about 2 ps and their mean runs 0.6 to 1% long, by a different amount at each level. At 10 ps the scatter is 0.03 ps and the bias a few hundred ppm, nearly the same at every level. These figures come from one ring run at ss_hot, band 22, four levels of twelve cycles each at 10, 15, 20 and 40 ps steps (schematic).
 
@@ -122,7 +122,10 @@ A circuit fault shows that the fitted model answers to the circuit it is fitted 
 21.23 µm, a slip of the decimal point. The bench fits R from the filter's AC impedance, so the short resistor reaches
 the linear loop. The faults check applies the patch to a copy, reruns the project's row model_peaking_typical
 (peaking at 500 MHz, at most 3 dB, typical corner) and expects it to fail. That row holds the same figure as
-peaking_500 at the typical corner alone, so that the fault's rerun costs one blocks run.
+peaking_500 at the typical corner alone, so that the fault's rerun costs one blocks run. The loop fit bench runs
+the survey only as far as the first band that the corner's band guess puts well below 500 MHz (band 42 at tt),
+reads no next band after the four levels, and stops its sampler sweep after 30 reference cycles, since it prints
+no large-signal row. The bands and samples that it reads run as in the blocks bench, so its figures are the same.
 
 | Figure at tt | Product | With the fault |
 |---|---|---|
