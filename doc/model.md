@@ -18,6 +18,19 @@ The bench reads the corner's models from `$SIGNOFF_HEADER` and the blocks from `
 
 Both columns are `signoff sim` runs of the blocks bench at each corner on the same machine, before from the project at e713373 and after from the present bench. The noise budget takes 43 to 55 of these seconds in both. The rest of the rise comes from the gain runs at a 10 ps step with ten cycles a level, and from the sampler run at three frequencies instead of one.
 
+The gain runs are solved with KLU, and the sampler sweeps at 400 and 650 MHz stop after 30 reference cycles. Side by side
+with the bench at ddc5b56 on one machine (`signoff sim`, schematic, one ngspice process for each bench, load average
+about 7), the bench took these CPU seconds, and the loop fit bench, with the runs it makes now, took 183 against 269 at tt.
+
+| Corner | Bench at ddc5b56 | Present bench |
+|---|---|---|
+| tt | 1266 | 1195 |
+| ff_cold | 1187 | 1100 |
+
+Every figure came out the same except those of the sampler at 650 MHz at tt and at 500 and 650 MHz at ff_cold, and the
+loop, model and noise figures that follow from them, which the fix of the sampler fit moves (failure note on the
+sampler fit and equal offsets). The present bench did not run at ss_hot side by side.
+
 ## What is fitted
 
 | Quantity | Block run | How it is fitted |
