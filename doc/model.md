@@ -18,13 +18,26 @@ The bench reads the corner's models from `$SIGNOFF_HEADER` and the blocks from `
 
 Both columns are `signoff sim` runs of the blocks bench at each corner on the same machine, before from the project at e713373 and after from the present bench. The noise budget takes 43 to 55 of these seconds in both. The rest of the rise comes from the gain runs at a 10 ps step with ten cycles a level, and from the sampler run at three frequencies instead of one.
 
+The gain runs are solved with KLU, and the sampler sweeps at 400 and 650 MHz stop after 30 reference cycles. Side by side
+with the bench at ddc5b56 on one machine (`signoff sim`, schematic, one ngspice process for each bench, load average
+about 7), the bench took these CPU seconds, and the loop fit bench, with the runs it makes now, took 183 against 269 at tt.
+
+| Corner | Bench at ddc5b56 | Present bench |
+|---|---|---|
+| tt | 1266 | 1195 |
+| ff_cold | 1187 | 1100 |
+
+Every figure came out the same except those of the sampler at 650 MHz at tt and at 500 and 650 MHz at ff_cold, and the
+loop, model and noise figures that follow from them, which the fix of the sampler fit moves (failure note on the
+sampler fit and equal offsets). The present bench did not run at ss_hot side by side.
+
 ## What is fitted
 
 | Quantity | Block run | How it is fitted |
 |---|---|---|
 | Band frequencies | Ring with its buffers, four bands (0, 21, 42, 63) stepped inside one run at vtune 0.9 V | Frequency of LO0 in each step. The model's band table is 1/f = (1 + a·code + b·code²)/f_top through these points |
-| Band, lock vtune and Kv/f near 400, 500 and 650 MHz | Ring with its buffers at a 10 ps time step, one band stepped through four vtune values 0.1 V apart, then the next band at 0.9 V | Each level is read from settled cycles (next section). A quadratic through the three points nearest the target gives the lock vtune and its slope. When the target lies outside 0.5 to 1.3 V, or more than half a step beyond the levels read, the bench moves by the codes that the measured band step suggests, three tries at most |
-| Sampled edge slope S, on-time τ, Gm, hold shares a and b at 400, 500 and 650 MHz | At each frequency, tap 0 (edges and width of the ring's tap there) through the tap buffers into the sampler, with the reference through its buffer, 40 reference cycles, the sampling edge 10 ps later against the ring every other cycle | Per cycle the bench reads the hold capacitor and the held node as the share switch closes, the window and the charge. S is the slope of the hold capacitor's sample against the tap offset within 30 ps of the zero. The charge is fitted as -Gm·τ·((1 - b)·held + b·sample - zero), so Gm is the charge per volt once the held node has settled on a sample and b the share of a new sample that the window sees. The held node's step to the next cycle gives a |
+| Band, lock vtune and Kv/f near 400, 500 and 650 MHz | Ring with its buffers at a 10 ps time step, solved with KLU, one band stepped through four vtune values 0.1 V apart, then the next band at 0.9 V | Each level is read from settled cycles (next section). A quadratic through the three points nearest the target gives the lock vtune and its slope. When the target lies outside 0.5 to 1.3 V, or more than half a step beyond the levels read, the bench moves by the codes that the measured band step suggests, three tries at most |
+| Sampled edge slope S, on-time τ, Gm, hold shares a and b at 400, 500 and 650 MHz | At each frequency, tap 0 (edges and width of the ring's tap there) through the tap buffers into the sampler, with the reference through its buffer, the sampling edge 10 ps later against the ring every other cycle: 40 reference cycles at 500 MHz, 30 at 400 and 650 MHz, which give no large-signal row (all 40 when fewer than three samples follow the last one read) | Per cycle the bench reads the hold capacitor and the held node as the share switch closes, the window and the charge. S is the slope of the hold capacitor's sample against the tap offset within 30 ps of the zero; the two samples of one offset count as one offset, in time order. The charge is fitted as -Gm·τ·((1 - b)·held + b·sample - zero), so Gm is the charge per volt once the held node has settled on a sample and b the share of a new sample that the window sees. The held node's step to the next cycle gives a |
 | Large-signal Gm | The 500 MHz run | Charge per cycle over τ and over the held voltage's distance from its zero, as a share of the settled Gm |
 | 2/gm against R_deg | The same run, with copies of the degeneration resistors at 1 µA | gm of the input device during the window, R_deg from the copies |
 | Pump current and dead zone | Bias, PFD and pump, divider edge offset from -9 to 9 ns in 1 ns steps, one per reference cycle | A straight line through the charges above 10% of the largest on each side. Its intercept is t_dz |
@@ -122,7 +135,10 @@ A circuit fault shows that the fitted model answers to the circuit it is fitted 
 21.23 µm, a slip of the decimal point. The bench fits R from the filter's AC impedance, so the short resistor reaches
 the linear loop. The faults check applies the patch to a copy, reruns the project's row model_peaking_typical
 (peaking at 500 MHz, at most 3 dB, typical corner) and expects it to fail. That row holds the same figure as
-peaking_500 at the typical corner alone, so that the fault's rerun costs one blocks run.
+peaking_500 at the typical corner alone, so that the fault's rerun costs one blocks run. The loop fit bench runs
+the survey only as far as the first band that the corner's band guess puts well below 500 MHz (band 42 at tt),
+reads no next band after the four levels, and stops its sampler sweep after 30 reference cycles, since it prints
+no large-signal row. The bands and samples that it reads run as in the blocks bench, so its figures are the same.
 
 | Figure at tt | Product | With the fault |
 |---|---|---|
