@@ -47,21 +47,29 @@ START_ERROR = 25e-12
 STEP = 2e-11
 
 # settled ring reads
-# Each preset level is read over whole reference cycles, from the first two successive cycles whose mean periods
-# agree within SETTLED_TOLERANCE. The first revolutions after fire run up to 0.4% slow at ss_hot.
+# The presets read each level from the taps' mean period over short windows after fire, from the first two
+# successive windows that agree within READ_TOLERANCE. A band choice and a start for the open runs' secant need
+# about 0.1%; the open runs then correct vtune to within SETTLED_TOLERANCE. The first revolutions after fire run up
+# to 0.4% slow at ss_hot, so the reads start FIRE_LEAD after fire.
 SETTLED_TOLERANCE = 50e-6
+READ_TOLERANCE = 1e-3
 T_REF = 1 / F_REF
-READ_CYCLES = 3
+READ_WINDOW = 5e-9
+READ_WINDOWS = 3
 FIRE_LEAD = 4e-9
-STEP_LEAD = 1e-9
 PRESET_SPAN = blocks.V_RANGE
+# The band search reads each band at both ends and the middle of the span, so that a quadratic places the target
+# within the levels read; the straight line between the ends alone put it 77 to 91 mV low.
+BAND_LEVELS = (PRESET_SPAN[0], sum(PRESET_SPAN) / 2, PRESET_SPAN[1])
 LOCAL_STEP = 0.05
 LOAD_STEP = 0.02
-SEARCH_ATTEMPTS = 3
-PRESET_RUNS = 1
-# At 20 ps steps the ring's reference-cycle means wandered by 70 to 140 ppm from cycle to cycle at ff_cold (band 52
-# at 0.763 V, tap means over 300 ns), at 10 ps by 1 ppm, so the ring runs take 10 ps steps.
-RING_STEP = 10e-12
+SEARCH_ATTEMPTS = 4
+CHECK_ATTEMPTS = 3
+# The ring reads take the whole-IP runs' 20 ps step: the step alone moves the ring period by about 0.1% (2078.83
+# against 2081.15 ps at 10 and 20 ps, band 52 at ff_cold), which set the first open run 175 to 1,504 ppm from the
+# preset's point. Window means then wander by the solver's 70 to 140 ppm, well within READ_TOLERANCE.
+RING_STEP = 20e-12
+
 
 # whole-IP open runs
 # vtune follows the secant on the open runs' settled frequency until the ring lies within SETTLED_TOLERANCE of the
@@ -72,8 +80,11 @@ KV_PROBE = 0.005
 GAIN_SPAN = 0.05
 # The fire kicks vtune up by about 2.4 mV, which decays through the preset switch and the filter in about 12 ns, so
 # at tt the open run's reference-cycle means still moved 190 to 310 ppm from 20-40 to 40-60 ns and 46 to 96 ppm from
-# there to 60-80 ns. The run lasts five reference cycles, so that the last two can agree.
-OPEN_TIME = 5 * T_REF + 1e-9 + 2 / F_TARGET
+# there to 60-80 ns. Each open run pauses after every reference cycle from the one that holds the loop's first
+# sample on, and stops once two successive reference-cycle means agree, or after OPEN_CYCLES reference cycles (at
+# 650 MHz at ff_cold five cycles ended with drifts of -232, +139 and -71 ppm).
+OPEN_CYCLES = 9
+OPEN_MARGIN = 1e-9 + 2 / F_TARGET
 
 # settling run, checked every CHECK_CYCLES reference cycles once it holds the transistor run's samples
 CHECK_CYCLES = 2
@@ -109,59 +120,57 @@ NODES = ["v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(xpll.tap0)", "v(xpll.sample_
 OPEN_TAPS = [f"v(xpll.tap{k})" for k in range(1, 12)]
 
 
-def ring_levels(env, name, code, levels, trim=TRIM, load_step=None):
-    """One ring run of a band that restarts the ring under the idle hold at each vtune level and fires it again.
+def ring_reads(env, name, settings, trim=TRIM, load_step=None):
+    """One ring run that restarts the ring under the idle hold for each (band, vtune level) setting and fires it.
 
-    Each level is read from settled reference cycles of tap 0 (measure.settled_period), with the ring's pulse count.
-    A vtune step while the ring runs settled over tens of nanoseconds at tt (band 31 from 0.5 to 1.3 V, still 83 ppm
-    apart between its second and third reference cycles), where a fire settles within two revolutions, so every level
-    starts from a fire. With load_step, vtune then steps by that much while the ring runs, and the charge that the
-    step draws gives the ring's vtune load. Returns {level: reading or None}, the load in farads or None, and the
-    run's CPU seconds.
+    Each setting is read from the twelve taps' mean period over READ_WINDOWS windows of READ_WINDOW after
+    FIRE_LEAD (measure.settled_period, within READ_TOLERANCE), with the ring's pulse count. With load_step, vtune
+    then steps by that much while the ring runs at the last setting, and the charge that the step draws gives the
+    ring's vtune load. Returns {setting: reading or None}, the load in farads or None, and the run's CPU seconds.
     """
     steps, windows, time = [], [], 0.0
-    for level in levels:
+    for code, level in settings:
         fire = time + tuning.HOLD + tuning.FIRE_AFTER
         steps.append({"hold": time, "release": time + tuning.HOLD, "fire": fire, "code": code, "trim": trim,
                       "vtune": [(time, level)]})
-        windows.append((level, fire + FIRE_LEAD))
-        time = fire + FIRE_LEAD + READ_CYCLES * T_REF + 3 / F_TARGET
+        windows.append(((code, level), fire + FIRE_LEAD))
+        time = fire + FIRE_LEAD + READ_WINDOWS * READ_WINDOW + 2 / F_TARGET
     step_time = None
     if load_step is not None:
         step_time = time - 2 / F_TARGET
-        steps[-1]["vtune"].append((step_time, levels[-1] + load_step))
+        steps[-1]["vtune"].append((step_time, settings[-1][1] + load_step))
         time = step_time + 4 / F_TARGET
     folder = env["dir"] / name
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     text = tuning.schedule_deck(steps, time, name, signals=tuning.TAPS + ["i(vtune)"])
     if text.count("\n.tran 20p ") != 1:
-        raise measure.MeasureError("the tuning bench's ring deck no longer holds the one .tran 20p line to refine")
+        raise measure.MeasureError("the tuning bench's ring deck no longer holds the one .tran 20p line to set")
     spice.run(text.replace("\n.tran 20p ", f"\n.tran {RING_STEP * 1e12:.0f}p "), folder)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     wave = measure.read_wrdata(folder / "taps.dat")
     vdd = env["vdd"]
     taps = [edges(wave, tap, vdd) for tap in tuning.TAPS]
 
-    # settled period and pulse count at each level
+    # settled period and pulse count at each setting
     found = {}
-    for level, start in windows:
-        references = start + T_REF * np.arange(READ_CYCLES + 1)
+    for (code, level), start in windows:
+        references = start + READ_WINDOW * np.arange(READ_WINDOWS + 1)
         try:
-            reading = measure.settled_period(taps, references, SETTLED_TOLERANCE)
+            reading = measure.settled_period(taps, references, READ_TOLERANCE)
             first = taps[0][taps[0] >= references[reading["cycles"][0]]]
             pulses = measure.rises_between(taps, first[0], first[1]) / len(taps)
         except measure.MeasureError as error:
             print(f"{name}: band {code} at {level:.4f} V gave no settled figure: {error}", flush=True)
-            found[level] = None
+            found[(code, level)] = None
             continue
         if pulses != 1:
             print(f"{name}: band {code} at {level:.4f} V ran {pulses:g} pulses", flush=True)
-            found[level] = None
+            found[(code, level)] = None
             continue
-        found[level] = reading
-        print(f"{name}: band {code} at {level:.4f} V: {1e-6 / reading['period']:.3f} MHz from reference cycles "
-              f"{reading['cycles'][0]} and {reading['cycles'][1]} after {start * 1e9:.1f} ns, drift left "
-              f"{reading['drift'] * 1e6:+.1f} ppm", flush=True)
+        found[(code, level)] = reading
+        print(f"{name}: band {code} at {level:.4f} V: {1e-6 / reading['period']:.3f} MHz from windows "
+              f"{reading['cycles'][0]} and {reading['cycles'][1]} of {READ_WINDOW * 1e9:.0f} ns after "
+              f"{start * 1e9:.1f} ns, drift left {reading['drift'] * 1e6:+.1f} ppm", flush=True)
 
     # charge into the vtune line at the running step, over four ring periods around it
     load = None
@@ -172,81 +181,90 @@ def ring_levels(env, name, code, levels, trim=TRIM, load_step=None):
     return found, load, cpu
 
 
-def ring_runs_at_once(env, prefix, runs):
-    """ring_levels for several (code, levels) runs, at most PRESET_RUNS at a time; {code: (found, load, cpu)}."""
-    if not runs:
-        raise measure.MeasureError("no band left to run")
-    with ThreadPoolExecutor(min(PRESET_RUNS, len(runs))) as pool:
-        results = pool.map(lambda run: ring_levels(env, f"{prefix}{run[0]}", *run), runs)
-        return {code: result for (code, _), result in zip(runs, results)}
+def ring_levels(env, name, code, levels, trim=TRIM, load_step=None):
+    """ring_reads for one band at several vtune levels; returns {level: reading or None}, the load and the CPU."""
+    found, load, cpu = ring_reads(env, name, [(code, level) for level in levels], trim, load_step)
+    return {level: found[(code, level)] for level in levels}, load, cpu
+
+
+def band_search(env, target):
+    """The band whose vtune for the target lies nearest the middle of the span, from settled reads of each band at
+    BAND_LEVELS. It starts at the corner's band guess and moves one band at a time towards the middle until two bands
+    read lie on both sides of it, or a band no longer reaches the target. Returns the band, its vtune estimate
+    within the levels read and the CPU seconds."""
+    corner = env["name"]
+    middle = BAND_LEVELS[1]
+    code = int(np.clip(round(ring_runs.guess_code(1 / target, corner)), 0, BANDS - 1))
+    estimates, tried, cpu = {}, [], 0.0
+    for attempt in range(SEARCH_ATTEMPTS):
+        tried.append(code)
+        found, _, seconds = ring_levels(env, f"band{code:02d}", code, BAND_LEVELS)
+        cpu += seconds
+        if any(found[level] is None for level in BAND_LEVELS):
+            print(f"band search: band {code} gave no settled figure at some level", flush=True)
+            break
+        hertz = [1 / found[level]["period"] for level in BAND_LEVELS]
+        # higher codes run slower
+        if target > max(hertz):
+            step = -1
+        elif target < min(hertz):
+            step = 1
+        else:
+            estimates[code] = measure.bracketed_root(BAND_LEVELS, hertz, target)[0]
+            print(f"band search: band {code} reaches {target / 1e6:.0f} MHz near {estimates[code]:.4f} V", flush=True)
+            step = -1 if estimates[code] > middle else 1
+        if estimates and min(estimates.values()) <= middle <= max(estimates.values()):
+            break
+        if estimates and code + step in estimates or not 0 <= code + step < BANDS:
+            break
+        if estimates and code not in estimates:
+            # a band beyond the reach of the target after one that reached it
+            break
+        code += step
+    if not estimates:
+        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz between {PRESET_SPAN[0]} and "
+                                   f"{PRESET_SPAN[1]} V at {corner}: bands tried {tried}")
+    code = min(estimates, key=lambda c: abs(estimates[c] - middle))
+    print(f"band search: band {code} reaches {target / 1e6:.0f} MHz near {estimates[code]:.4f} V "
+          f"(bands {tried} read in {cpu:.0f} s CPU)", flush=True)
+    return code, estimates[code], cpu
 
 
 def presets(env, target=F_TARGET):
     """Band and a first vtune for the target from settled ring runs: the band search over the blocks bench's vtune
-    span, then three levels around the band's estimate. Returns the band, vtune, the local gain and the ring's vtune
-    load in farads."""
-    corner = env["name"]
-    span = list(PRESET_SPAN)
-    guess = int(np.clip(round(ring_runs.guess_code(1 / target, corner)), 0, BANDS - 1))
-    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < BANDS]
-    seen, tried, cpu = {}, set(), 0.0
-    for attempt in range(SEARCH_ATTEMPTS):
-        codes = [code for code in codes if 0 <= code < BANDS and code not in tried]
-        if not codes:
+    span, then three levels around the band's estimate, moved until they bracket the target. Returns the band,
+    vtune, the local gain and the ring's vtune load in farads."""
+    span = PRESET_SPAN
+    code, vtune, cpu = band_search(env, target)
+
+    # three settled levels that bracket the target, for the start vtune and the ring's vtune load
+    half = LOCAL_STEP
+    centre = float(np.clip(vtune, span[0] + half, span[1] - half))
+    levels = [centre - half, centre, centre + half]
+    load = None
+    for attempt in range(CHECK_ATTEMPTS):
+        found, step_load, seconds = ring_levels(env, f"preset_check{attempt}", code, levels,
+                                                load_step=LOAD_STEP if load is None else None)
+        cpu += seconds
+        load = step_load if load is None else load
+        if any(found[level] is None for level in levels):
+            raise measure.MeasureError(f"band {code} near {levels[1]:.4f} V gave no settled figure at some level")
+        hertz = [1 / found[level]["period"] for level in levels]
+        if min(hertz) <= target <= max(hertz):
             break
-        tried |= set(codes)
-        print(f"band search: bands {codes} at {span[0]} and {span[1]} V", flush=True)
-        results = ring_runs_at_once(env, f"preset{attempt}_", [(code, span) for code in codes])
-        for code, (found, _, seconds) in results.items():
-            cpu += seconds
-            if any(found[level] is None for level in span):
-                continue
-            seen[code] = [1 / found[level]["period"] for level in span]
-        if any(low <= target <= high for low, high in seen.values()) or not seen:
-            break
-
-        # every band measured is too slow (higher codes are slower) or too fast
-        if all(high < target for _, high in seen.values()):
-            codes = list(range(min(seen) - 3, min(seen)))
-        elif all(low > target for low, _ in seen.values()):
-            codes = list(range(max(seen) + 1, max(seen) + 4))
-        else:
-            break
-    fits = {code: (low, high) for code, (low, high) in seen.items() if low <= target <= high}
-    if not fits:
-        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz between {span[0]} and {span[1]} V at "
-                                   f"{corner}: bands tried {sorted(tried)}, of which {sorted(seen)} ran settled")
-
-    # the band whose straight-line vtune lands nearest the middle of the span
-    def estimate(code):
-        low, high = fits[code]
-        return span[0] + (target - low) / (high - low) * (span[1] - span[0])
-
-    middle = sum(span) / 2
-    code = min(fits, key=lambda c: abs(estimate(c) - middle))
-    vtune = float(np.clip(estimate(code), span[0] + LOCAL_STEP, span[1] - LOCAL_STEP))
-    print(f"band search: band {code} reaches {target / 1e6:.0f} MHz near {vtune:.4f} V "
-          f"(bands searched in {cpu:.0f} s CPU)", flush=True)
-
-    # three settled levels around the estimate, for the start vtune and the ring's vtune load
-    levels = [vtune - LOCAL_STEP, vtune, vtune + LOCAL_STEP]
-    found, load, seconds = ring_levels(env, "preset_check", code, levels, load_step=LOAD_STEP)
-    if any(found[level] is None for level in levels):
-        raise measure.MeasureError(f"band {code} near {vtune:.4f} V gave no settled figure at some level")
-    hertz = [1 / found[level]["period"] for level in levels]
-    local = np.polyfit(levels, hertz, 2)
-    roots = [r.real for r in np.roots(local - np.array([0, 0, target]))
-             if abs(r.imag) < 1e-9 and span[0] <= r.real <= span[1]]
-    if not roots:
-        raise measure.MeasureError(f"band {code}: the settled levels give no vtune for {target / 1e6:.0f} MHz in the span")
-    vtune = float(min(roots, key=lambda r: abs(r - levels[1])))
-    slope = float(np.polyval(np.polyder(local), vtune))
+        levels = measure.bracketing_levels(levels, hertz, target, *span)
+        print(f"preset check: {target / 1e6:.0f} MHz lies outside {hertz[0] / 1e6:.3f} to {hertz[-1] / 1e6:.3f} MHz, "
+              f"levels moved to {levels[0]:.4f} to {levels[-1]:.4f} V", flush=True)
+    else:
+        raise measure.MeasureError(f"band {code}: {CHECK_ATTEMPTS} preset checks did not bracket "
+                                   f"{target / 1e6:.0f} MHz")
+    vtune, slope = measure.bracketed_root(levels, hertz, target)
     if not 10e-15 < load < 2e-12:
         raise measure.MeasureError(f"the ring's vtune load from the running step, {load * 1e15:.1f} fF, lies outside "
                                    "10 fF to 2 pF")
-    print(f"band {code} at {vtune:.5f} V from settled ring levels, local gain {slope / 1e6:.1f} MHz/V; the ring's vtune "
-          f"line and tune gates take {load * 1e15:.1f} fF at a {LOAD_STEP * 1e3:.0f} mV step while it runs "
-          f"({seconds:.0f} s CPU)", flush=True)
+    print(f"band {code} at {vtune:.5f} V from settled ring levels {levels[0]:.4f} to {levels[-1]:.4f} V, local gain "
+          f"{slope / 1e6:.1f} MHz/V; the ring's vtune line and tune gates take {load * 1e15:.1f} fF at a "
+          f"{LOAD_STEP * 1e3:.0f} mV step while it runs (presets in {cpu:.0f} s CPU)", flush=True)
     return code, vtune, slope, load
 
 
@@ -282,9 +300,10 @@ def run_deck(env, name, title, lines, params, nodes, data, settings=()):
     return measure.read_wrdata(folder / data), cpu
 
 
-def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, nodes=NODES, lines=(),
-            controller=None):
-    """The whole IP, open (preset held, sampler and helper off) or closed, with the controller's library if given."""
+def top_deck(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, nodes=NODES, lines=(),
+             controller=None):
+    """The whole IP's deck lines, open (preset held, sampler and helper off) or closed, with the controller's library
+    if given; returns the lines, parameters, saved nodes and control settings."""
     nodes, settings = list(nodes), ()
     if controller is None:
         controls = [controller_run.links(controller_run.CONTROLS), spice.code_sources("b", "band", code),
@@ -299,14 +318,23 @@ def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, n
         # XSPICE lowers trtol from 7 to 1 for the whole circuit once a code model is in it, so the run with the
         # controller keeps the default of the runs without it.
         settings = ("set xtrtol=7",)
-    return run_deck(env, name, f"Loop, {name}", [
+    deck = [
         spice.body("loop.cir"),
         *controls,
         f".ic v(xpll.xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
         *lines,
         ".options klu",
         f".tran {step:.3g} {stop:.4g}",
-    ], control_params(vtune, times, closed), nodes, "loop.dat", settings)
+    ]
+    return deck, control_params(vtune, times, closed), nodes, settings
+
+
+def top_run(env, name, code, vtune, times, closed, stop, step, n=N, trim=TRIM, nodes=NODES, lines=(),
+            controller=None):
+    """The whole IP, open (preset held, sampler and helper off) or closed, with the controller's library if given."""
+    deck, params, nodes, settings = top_deck(env, name, code, vtune, times, closed, stop, step, n, trim, nodes, lines,
+                                             controller)
+    return run_deck(env, name, f"Loop, {name}", deck, params, nodes, "loop.dat", settings)
 
 
 def edges(wave, node, vdd, edge="rise"):
@@ -519,24 +547,48 @@ def gain_points(runs, vtune):
     return here, max(others, key=lambda run: abs(run["vtune"] - vtune))
 
 
+def open_checks(times):
+    """Pause times of an open run: one after each reference cycle from the first that holds the loop's first sample
+    after t_close, OPEN_MARGIN past its end, up to OPEN_CYCLES reference cycles."""
+    first = int(np.ceil((times["t_close"] - times["t_ref"]) / T_REF))
+    if first > OPEN_CYCLES:
+        raise measure.MeasureError(f"the loop closes after the open runs' {OPEN_CYCLES} reference cycles")
+    return [times["t_ref"] + k * T_REF + OPEN_MARGIN for k in range(first, OPEN_CYCLES + 1)]
+
+
+def open_reading(wave, vdd, times, strict=False):
+    """The open run's settled frequency from every tap over the reference cycles after fire (measure.settled_period
+    within SETTLED_TOLERANCE); None where no two cycles agree yet, or the error itself with strict."""
+    samples = edges(wave, "v(xpll.sample_clk)", vdd)
+    try:
+        return measure.settled_period([edges(wave, tap, vdd) for tap in ["v(xpll.tap0)", *OPEN_TAPS]],
+                                      samples[samples > times["t_fire"]], SETTLED_TOLERANCE)
+    except measure.MeasureError:
+        if strict:
+            raise
+        return None
+
+
 def open_runs(env, code, vtune, slope_guess, times):
     """Whole-IP open runs (preset held, sampler and helper off), vtune by the secant on each run's settled
     frequency until the ring lies within SETTLED_TOLERANCE of the target. Returns every run as a dict and the one
     nearest the target within it."""
     vdd = env["vdd"]
     runs = []
+    checks = open_checks(times)
     for attempt in range(OPEN_ATTEMPTS):
-        wave, cpu = top_run(env, f"open{attempt}", code, vtune, times, closed=False, stop=OPEN_TIME, step=STEP,
-                            nodes=NODES + OPEN_TAPS)
-        samples = edges(wave, "v(xpll.sample_clk)", vdd)
-        reading = measure.settled_period([edges(wave, tap, vdd) for tap in ["v(xpll.tap0)", *OPEN_TAPS]],
-                                         samples[samples > times["t_fire"]], SETTLED_TOLERANCE)
+        name = f"open{attempt}"
+        deck, params, nodes, _ = top_deck(env, name, code, vtune, times, closed=False, stop=checks[-1] + 0.1e-9,
+                                          step=STEP, nodes=NODES + OPEN_TAPS)
+        wave, reached, cpu = chunked_run(env, name, f"Loop, {name}", deck, params, nodes, "loop.dat", checks,
+                                         lambda wave: open_reading(wave, vdd, times) is not None)
+        reading = open_reading(wave, vdd, times, strict=True)
         hertz = 1 / reading["period"]
         offset = hertz / F_TARGET - 1
         runs.append({"vtune": vtune, "hertz": hertz, "offset": offset, "wave": wave, "reading": reading, "cpu": cpu})
         print(f"open run {attempt} at {vtune:.5f} V: {hertz / 1e6:.4f} MHz ({offset * 1e6:+.1f} ppm) from reference "
               f"cycles {reading['cycles'][0]} and {reading['cycles'][1]} after fire, drift left "
-              f"{reading['drift'] * 1e6:+.1f} ppm, {cpu:.0f} s CPU", flush=True)
+              f"{reading['drift'] * 1e6:+.1f} ppm, stopped at {reached * 1e9:.1f} ns, {cpu:.0f} s CPU", flush=True)
         near = [run for run in runs if abs(run["offset"]) <= SETTLED_TOLERANCE]
         if near:
             chosen = min(near, key=lambda run: abs(run["offset"]))

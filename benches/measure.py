@@ -702,3 +702,71 @@ def secant_next(points, target, slope_guess) -> float:
     if slope_guess and np.sign(slope) != np.sign(slope_guess):
         raise MeasureError(f"the secant's slope {slope:.4g} has the opposite sign to the guess {slope_guess:.4g}")
     return float(x + (target - y) / slope)
+
+
+def _levels_and_values(levels, values):
+    """Levels sorted upwards with their values; both finite, of equal length, at least two, no level twice."""
+    x = _finite_array(levels, "levels", 2)
+    y = _finite_array(values, "values", 2)
+    if x.size != y.size:
+        raise MeasureError(f"{x.size} levels but {y.size} values")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("a level was read twice")
+    steps = np.diff(y)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the values do not rise or fall steadily over the levels: "
+                           + ", ".join(f"{v:.6g}" for v in y))
+    return x, y
+
+
+def bracketed_root(levels, values, target) -> tuple[float, float]:
+    """Level at which the values reach the target, from levels whose values bracket it; never beyond the levels.
+
+    A quadratic (a straight line for two levels, least squares for more than three) through the points gives the
+    level and the slope there. A target outside the values read fails, as do values that do not rise or fall
+    steadily. Returns the level and the slope.
+    """
+    x, y = _levels_and_values(levels, values)
+    target = _number(target, "target")
+    if not y.min() <= target <= y.max():
+        side = "above" if target > y.max() else "below"
+        raise MeasureError(f"the target {target:.6g} lies {side} the values read ({y.min():.6g} to {y.max():.6g}), "
+                           "so the levels do not bracket it")
+    fit = np.polyfit(x, y, min(2, x.size - 1))
+    guess = float(np.interp(target, y, x) if y[-1] > y[0] else np.interp(target, y[::-1], x[::-1]))
+    span = x[-1] - x[0]
+    shifted = fit.copy()
+    shifted[-1] -= target
+    roots = [float(r.real) for r in np.roots(shifted)
+             if abs(r.imag) <= 1e-12 * max(1.0, abs(r.real)) and x[0] - 1e-9 * span <= r.real <= x[-1] + 1e-9 * span]
+    if not roots:
+        raise MeasureError(f"the fit through the levels does not reach {target:.6g} between them")
+    root = float(np.clip(min(roots, key=lambda r: abs(r - guess)), x[0], x[-1]))
+    return root, float(np.polyval(np.polyder(fit), root))
+
+
+def bracketing_levels(levels, values, target, low, high) -> list[float]:
+    """Levels at the same spacing, centred on the straight line's estimate from the two end points nearest the
+    target, for a target that the levels read do not bracket; kept within [low, high].
+
+    Fails where the levels already bracket the target, where the estimate lies beyond low or high, or where the
+    shifted levels would repeat the ones read.
+    """
+    x, y = _levels_and_values(levels, values)
+    target = _number(target, "target")
+    if y.min() <= target <= y.max():
+        raise MeasureError(f"the levels already bracket {target:.6g}")
+    upper = (target > y.max()) == (y[-1] > y[0])
+    (x0, y0), (x1, y1) = ((x[-2], y[-2]), (x[-1], y[-1])) if upper else ((x[1], y[1]), (x[0], y[0]))
+    estimate = float(x1 + (target - y1) * (x1 - x0) / (y1 - y0))
+    if not low <= estimate <= high:
+        raise MeasureError(f"the target {target:.6g} lies near {estimate:.4g}, beyond {low:.4g} to {high:.4g}")
+    step = float(np.mean(np.diff(x)))
+    half = step * (x.size - 1) / 2
+    centre = float(np.clip(estimate, low + half, high - half))
+    shifted = [centre - half + k * step for k in range(x.size)]
+    if np.allclose(shifted, x, rtol=0, atol=1e-6 * step):
+        raise MeasureError(f"the levels stand at the end of {low:.4g} to {high:.4g} and still miss {target:.6g}")
+    return shifted

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, secant_next, settled_period
+from measure import MeasureError, bracketed_root, bracketing_levels, secant_next, settled_period
 
 T_REF = 20e-9
 REFS = np.arange(6) * T_REF + 0.3e-9
@@ -121,3 +121,64 @@ def test_one_garbled_tap_among_several_fails():
     edges = ring(lambda t: 2e-9)
     with pytest.raises(MeasureError, match="missed or extra"):
         settled_period([edges, np.delete(edges, [5, 15, 25, 35, 45, 55])], REFS)
+
+
+def test_bracketed_root_known_answer_in_both_orders():
+    print("bracketing: 612, 625 and 639.9 MHz at 0.80, 0.85 and 0.90 V reach 630 MHz near 0.868 V, in either order")
+    levels, hertz = [0.80, 0.85, 0.90], [612e6, 625e6, 639.9e6]
+    root, slope = bracketed_root(levels, hertz, 630e6)
+    assert 0.865 < root < 0.870
+    assert 270e6 < slope < 310e6
+    assert bracketed_root(levels[::-1], hertz[::-1], 630e6) == pytest.approx((root, slope), rel=1e-12)
+    # a straight line: exact
+    assert bracketed_root([0.5, 1.3], [400e6, 560e6], 500e6) == pytest.approx((1.0, 200e6), rel=1e-9)
+    # falling values, as a period over vtune
+    assert bracketed_root([0.5, 1.3], [2.5e-9, 1.7e-9], 2e-9)[0] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_bracketed_root_never_extrapolates():
+    print("bracketing: 650 MHz above 639.9 MHz read at the top level fails rather than extrapolate to 0.930 V")
+    with pytest.raises(MeasureError, match="above"):
+        bracketed_root([0.80, 0.85, 0.90], [612e6, 625e6, 639.9e6], 650e6)
+    with pytest.raises(MeasureError, match="below"):
+        bracketed_root([0.80, 0.85, 0.90], [612e6, 625e6, 639.9e6], 600e6)
+    # the end points themselves count as bracketed
+    assert bracketed_root([0.80, 0.85, 0.90], [612e6, 625e6, 639.9e6], 639.9e6)[0] == pytest.approx(0.90)
+
+
+def test_bracketed_root_garbled_input_fails():
+    print("bracketing: unequal lengths, a level twice, NaN, one point or values that turn back fail")
+    with pytest.raises(MeasureError):
+        bracketed_root([0.8, 0.9], [612e6, 625e6, 639e6], 620e6)
+    with pytest.raises(MeasureError):
+        bracketed_root([0.8, 0.8, 0.9], [612e6, 613e6, 639e6], 620e6)
+    with pytest.raises(MeasureError):
+        bracketed_root([0.8, 0.85, 0.9], [612e6, float("nan"), 639e6], 620e6)
+    with pytest.raises(MeasureError):
+        bracketed_root([0.8], [612e6], 612e6)
+    with pytest.raises(MeasureError, match="steadily"):
+        bracketed_root([0.8, 0.85, 0.9], [612e6, 640e6, 630e6], 620e6)
+
+
+def test_bracketing_levels_move_towards_the_target():
+    print("bracketing: levels that miss the target move to centre on the end points' straight line, either side")
+    levels, hertz = [0.80, 0.85, 0.90], [612e6, 625e6, 639.9e6]
+    moved = bracketing_levels(levels, hertz, 650e6, 0.5, 1.3)
+    # 639.9 + 14.9 MHz per 50 mV: 650 MHz near 0.9339 V
+    assert moved == pytest.approx([0.8839, 0.9339, 0.9839], abs=2e-4)
+    assert bracketing_levels(levels[::-1], hertz[::-1], 650e6, 0.5, 1.3) == pytest.approx(moved)
+    down = bracketing_levels(levels, hertz, 600e6, 0.5, 1.3)
+    # 612 - 13 MHz per 50 mV: 600 MHz near 0.7538 V
+    assert down == pytest.approx([0.7038, 0.7538, 0.8038], abs=2e-4)
+    # kept within the span
+    assert bracketing_levels([1.1, 1.15, 1.2], [600e6, 610e6, 620e6], 638e6, 0.5, 1.3) == pytest.approx([1.2, 1.25, 1.3])
+
+
+def test_bracketing_levels_fail_where_nothing_is_left_to_move():
+    print("bracketing: a bracketed target, an estimate beyond the span or levels already at its end fail")
+    with pytest.raises(MeasureError, match="already"):
+        bracketing_levels([0.80, 0.85, 0.90], [612e6, 625e6, 639.9e6], 630e6, 0.5, 1.3)
+    with pytest.raises(MeasureError, match="beyond"):
+        bracketing_levels([1.2, 1.25, 1.3], [600e6, 610e6, 620e6], 700e6, 0.5, 1.3)
+    with pytest.raises(MeasureError):
+        bracketing_levels([0.8, 0.85, 0.9], [612e6, 625e6], 650e6, 0.5, 1.3)
