@@ -78,6 +78,10 @@ RING_STEP = 20e-12
 OPEN_ATTEMPTS = 5
 KV_PROBE = 0.005
 GAIN_SPAN = 0.05
+# The presets put the ring within a few hundred ppm of the target (+214 ppm at tt), so a first open run at the preset
+# left the run that landed within 0.5 mV of it, and a third run KV_PROBE below had to give the gain. The first run
+# starts FIRST_OFFSET below the preset, so that it and the run that lands give the gain together.
+FIRST_OFFSET = 0.003
 # The fire kicks vtune up by about 2.4 mV, which decays through the preset switch and the filter in about 12 ns, so
 # at tt the open run's reference-cycle means still moved 190 to 310 ppm from 20-40 to 40-60 ns and 46 to 96 ppm from
 # there to 60-80 ns. Each open run pauses after every reference cycle from the one that holds the loop's first
@@ -576,6 +580,7 @@ def open_runs(env, code, vtune, slope_guess, times):
     vdd = env["vdd"]
     runs = []
     checks = open_checks(times)
+    vtune -= FIRST_OFFSET
     for attempt in range(OPEN_ATTEMPTS):
         name = f"open{attempt}"
         deck, params, nodes, _ = top_deck(env, name, code, vtune, times, closed=False, stop=checks[-1] + 0.1e-9,
