@@ -517,16 +517,22 @@ follow with that work.
        the ten transistor cycles ran 35.8 to -72.6 ps and lock_corners failed at ss_hot; the ring model took the same
        law and started 800 ppm from the transistors.
      - serious
-     - Every preset level is read once two successive reference-cycle means of the period agree within 50 ppm
-       (``measure.settled_period``, 10 ps steps), and the bench prints the cycles it read and the drift left. vtune
-       is corrected by the secant (``measure.secant_next``) on whole-IP open runs of 105 ns until the ring lies
-       within 50 ppm of the target; the ring model's gain comes from two of those runs at least 2.5 mV apart, and its
-       vtune node carries the ring's load. In the bench's runs at 80a7ac5 (``signoff sim``, schematic) the secant
-       ended within 12 to 35 ppm after 2 to 4 open runs, and the transistor cycles ran 23.2 to -21.8 ps at tt and
-       19.7 to -2.9 ps at ss_hot, locked, with the controller holding lock. In the CI rehearsal at 7b431bb lock was
-       met at every corner; model agreement was met at ss_hot (9.1%) and ff_cold and missed at tt (32.7%).
+     - No preset level is read before the ring has settled, and the bench prints the windows it read and the drift
+       left (``measure.settled_period``). At 80a7ac5 each level was read once two successive reference-cycle means
+       agreed within 50 ppm at 10 ps steps; the ring runs about 0.1% slower at 10 ps than at the whole-IP runs' 20
+       ps step, which set the first open run up to 1,504 ppm from the preset's point, so the 50 ppm read bought no
+       accuracy at the close. Since 81cbe37 the levels are read at 20 ps as two successive 5 ns window means of the
+       twelve taps within 0.1% (at 20 ps the solver alone moves reference-cycle means by 70 to 140 ppm), the check's
+       levels bracket the target, and the 50 ppm hold sits on the whole-IP open runs: vtune is corrected by the
+       secant (``measure.secant_next``) on open runs, each stopped once two successive reference-cycle means agree
+       within 50 ppm, until the ring lies within 50 ppm of the target; the ring model's gain comes from two of those
+       runs at least 2.5 mV apart, and its vtune node carries the ring's load. In the bench's runs at 81cbe37
+       (``signoff sim``, schematic) the secant ended within 2 to 35 ppm after 3 to 4 open runs, lock and the
+       controller's hold were met at every corner, and model agreement was met at ss_hot (9.5%) and ff_cold (9.1%)
+       and missed at tt (56.9%; 32.7% at 80a7ac5).
      - ``loop`` bench, spec rows ``lock_corners`` and ``model_agreement`` at every corner (``model_agreement`` at tt
-       pending, failure note "Model and transistors part after a few cycles"); ``tests/test_settled.py``.
+       pending, failure note "Model and transistors part after a few cycles"); ``tests/test_settled.py``,
+       ``tests/test_loop_presets.py``.
    * - V2
      - The tuning bench skipped only the first revolution after each restart, and the blocks bench's Kv/f at the lock
        point (0.49 per volt at 650 MHz ff_cold) disagreed with the tuning bench's 0.23 to 0.35.
@@ -544,20 +550,24 @@ follow with that work.
        deck is timed first so that rehearsals on differently loaded machines compare (failure note "CI past its CPU
        budget").
      - ``.ci/run``'s CPU report (``scripts/cpu_report.py``, ``tests/test_cpu_report.py``). The rehearsal at 7b431bb
-       spent 58.6 CPU-minutes, 116.5 calibration units.
+       spent 58.6 CPU-minutes, 116.5 calibration units; the rehearsal at d10f86d, after the cuts listed in the failure
+       note, 250.3 CPU-minutes, 117.2 units, on a host four times slower: still over 150, pending
+       (``ci_cpu_budget``).
    * - Q1
      - Two single periods can agree while the ring still drifts 20 ppm a period, and a 50 ppm test on them reads the
        ring about 300 ppm off.
      - serious
-     - The presets and the model fit are judged on two successive reference-cycle means, and the drift left is
-       printed at each corner.
+     - vtune at the close and the model fit are judged on two successive reference-cycle means of the whole-IP open
+       runs within 50 ppm, and the drift left is printed at each corner. Since 81cbe37 the preset levels, which only
+       choose the band and start the secant, are judged on two successive 5 ns window means of the twelve taps
+       within 0.1% (finding V1).
      - ``loop`` bench at every corner; ``tests/test_settled.py`` (a ring that drifts 20 ppm a period is refused
        where two single periods would pass).
    * - Q2
      - Reading every figure at 50 ppm would take the quadrature and tuning benches to about 39 and 60 CPU-minutes.
      - serious
-     - 50 ppm only for the loop's presets and the model fit and the blocks bench's gain; about 0.1% for range and
-       overlap; the quadrature bench's phases within 0.05 degree between two pairs of LO0 cycles.
+     - 50 ppm only for the loop's open runs and model fit and the blocks bench's gain; about 0.1% for the loop's
+       preset levels, range and overlap; the quadrature bench's phases within 0.05 degree between two pairs of LO0 cycles.
      - ``.ci/run``'s CPU report: tuning 7.7, quadrature 9.2 and trim 2.4 CPU-minutes in the rehearsal at 7b431bb.
 
 Review of the logic, model and corners, controller part

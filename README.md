@@ -30,24 +30,24 @@ The table gives every row of the specification at each corner with the run that 
 schematic simulations (the kit's transistors, junction areas, estimated wire loads); one pulse gate is drawn and
 extracted (layout guide), and no extracted netlist is in these rows yet. Model rows come from the loop model that the
 blocks bench fits to its own schematic block runs at the same corner. Every figure below comes from the rehearsal of
-`.ci/run` on a fresh clone at commit e60a85a, unless the Run column names another run.
+`.ci/run` on a fresh clone at commit d10f86d, unless the Run column names another run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest band frequency | at most 400 MHz | 187.1 MHz | 123.7 MHz | 353.0 MHz | tuning bench, schematic |
-| Highest band frequency | at least 650 MHz | 1185.2 MHz | 919.3 MHz | 1617.3 MHz | tuning bench, schematic |
-| Least band overlap | at least 2% | 12.0% | 8.6% | 18.7% | tuning bench, schematic |
-| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 17.4 ps | 13.9 ps | 19.4 ps | trim bench, schematic |
-| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 19.9 ps | 14.6 ps | 23.4 ps | trim bench, schematic |
-| Untrimmed quadrature error, 20 mismatch samples | at most 2° | 1.722° | 1.953° | 1.955° | quadrature bench, schematic |
-| Closed loop locked at 500 MHz | 1 | 1 | 1 | 1 | loop bench in the rehearsal at 7b431bb: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
-| Reference spur | at most -32 dBc | -62.1 dBc | -67.6 dBc | -55.7 dBc | loop bench, ten transistor cycles, schematic |
-| Power of the analog blocks | at most 14 mW at tt | 13.53 mW | | | loop bench, ten transistor cycles, schematic |
-| Model against transistors, phase step | at most 20% | 32.7% (missed) | 9.1% | met | loop bench in the rehearsal at 7b431bb, ten transistor cycles (schematic) against the settling run on the ring model |
-| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.27, 2.11 MHz | 2.72, 2.07, 1.50 MHz | 2.39, 2.59, 2.91 MHz | blocks bench, model |
-| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.46, 1.58, 1.65 dB | 1.21, 1.40, 1.70 dB | 1.89, 1.80, 1.69 dB | blocks bench, model |
-| Cold-start lock with band search | at most 20 µs | 12.25 µs | 12.15 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 5.14 ps | 4.33 ps | 4.16 ps | blocks bench, model estimate from simulated sensitivities and device noise |
+| Highest band frequency | at least 650 MHz | 1185.2 MHz | 919.2 MHz | 1617.0 MHz | tuning bench, schematic |
+| Least band overlap | at least 2% | 12.1% | 8.5% | 18.6% | tuning bench, schematic |
+| Least LO gap after trim, 400 and 650 MHz | at least 10 ps | 17.3 ps | 13.0 ps | 19.0 ps | trim bench, schematic |
+| Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 20.0 ps | 13.5 ps | 24.7 ps | trim bench, schematic |
+| Untrimmed quadrature error, 20 mismatch samples | at most 2° | 1.714° | 1.997° | 1.547° | quadrature bench, schematic |
+| Closed loop locked at 500 MHz | 1 | 1 | 1 | 1 | loop bench: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
+| Reference spur | at most -32 dBc | -62.3 dBc | -66.2 dBc | -55.4 dBc | loop bench, ten transistor cycles, schematic |
+| Power of the analog blocks | at most 14 mW at tt | 13.56 mW | | | loop bench, ten transistor cycles, schematic |
+| Model against transistors, phase step | at most 20% | 56.9% (missed) | 9.5% | 9.1% | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
+| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.09, 2.09 MHz | 2.71, 1.91, 1.39 MHz | 2.56, 2.72, 2.84 MHz | blocks bench, model |
+| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.75, 1.90, 1.94 dB | 1.36, 1.56, 1.90 dB | 2.32, 2.23, 2.24 dB | blocks bench, model |
+| Cold-start lock with band search | at most 20 µs | 11.29 µs | 12.15 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 5.86 ps | 4.62 ps | 4.70 ps | blocks bench, model estimate from simulated sensitivities and device noise |
 | Logic bench failures | 0 | 0 of 59 cases on the product build (RaisedGap = 0) with 3 listed misses, and 0 of 2 raised-threshold cases on a build with RaisedGap = 1 (guide Controller, sections Benches and Fresh review cases) | | | `signoff sim` of the logic bench at 4e66fb8, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
@@ -55,20 +55,21 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | Helper pump dead zone, shorter and longer side (own rows) | 2.5 to 6 ns | 3.55 and 3.61 ns | 4.08 and 4.12 ns | 3.08 and 3.15 ns | blocks bench, schematic |
 | Bandwidth with 10% margin (own rows) | 1.1 to 3.6 MHz | met | met | met | blocks bench, model |
 | Gate width and re-arm margins, fine-tune reach (own rows) | at least 0 ps, at least 6% | met (section Pulse ring) | met | met | tuning bench, schematic |
-| Range ends that the drawn gate's ratio asks for (own rows) | at least 895 MHz at ss_hot, at most 547 MHz at ff_cold | | 919.3 MHz | 353.0 MHz | tuning bench, schematic |
+| Range ends that the drawn gate's ratio asks for (own rows) | at least 895 MHz at ss_hot, at most 547 MHz at ff_cold | | 919.2 MHz | 353.0 MHz | tuning bench, schematic |
 | Pulses after start-up and band changes (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, nominal and 3 mismatch samples |
-| LO trim step (own row) | at most 4 ps | 0.79 ps | 0.98 ps | 0.66 ps | trim bench, schematic |
+| LO trim step (own row) | at most 4 ps | 0.79 ps | 0.99 ps | 0.70 ps | trim bench, schematic |
 | LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | 17.83 to 28.34 ps | 13.19 to 26.22 ps | 19.61 to 28.11 ps | trim bench of the sweeps (`signoff run sweeps/padpulsering_sweeps.toml` at e60a85a), schematic |
 | LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | 13.23 to 15.74 ps | | | tracking bench of the same sweeps run, schematic, with the earlier tracking rule, which climbed to the code above every other window; not run again with the present rule |
 | Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0 (missed: no slip, -229 ps at cycle 60) | 0 (missed: no slip, -52.5 ps at cycle 60) | 0 (missed: one slipped cycle) | handover bench of the same sweeps run, schematic (sweeps record) |
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
-The loop bench finds its band and vtune for 500 MHz from settled ring runs: a band search over 0.5 to 1.3 V (the
-blocks bench's span) and three levels 50 mV apart around the band's estimate, each read once two successive
-reference-cycle means of the period agree within 50 ppm (section Which cycles each bench reads). It then corrects
-vtune by the secant on open-loop runs of the whole IP (105 ns, every tap) until the ring lies within 50 ppm of the
-target, and moves the fire time in short closed runs until the first sample sees tap 0 15 to 45 ps late. Because the
+The loop bench finds its band and vtune for the target from settled ring runs: a band search that reads each band at
+0.5, 0.9 and 1.3 V (the blocks bench's span), from the corner's band guess towards the target until two bands lie on
+either side of 0.9 V, and three levels 50 mV apart around the chosen band's estimate, moved until they bracket the
+target, so that the preset never lies beyond the levels read (section Which cycles each bench reads). It then
+corrects vtune by the secant on open-loop runs of the whole IP, each stopped once two successive reference-cycle
+means agree within 50 ppm, until the ring lies within 50 ppm of the target, and moves the fire time in short closed runs until the first sample sees tap 0 15 to 45 ps late. Because the
 closed transistor loop would need well over 30 minutes a corner to settle, the bench uses the two runs that the check
 allows in its place. Ten reference cycles run on transistors alone, started at that vtune and phase error with the
 trim at 20, under the controller's RTL through Verilator and d_cosim, which drives every control line through 200 Ω.
@@ -89,9 +90,10 @@ environment (`LOOP_N`, `LOOP_TRANSISTOR_CYCLES`); CI runs N = 10, and the sweeps
 The settling run keeps the testbench's preset levels, and of the tap buffers and the LO stage's input load it keeps
 only the paths from taps 0 and 6, the two taps that it drives.
 
-`doc/plots/lock.png` shows both runs at tt from the rehearsal at e60a85a, before the settled presets; it has not
-been drawn again. In the bench's runs at 80a7ac5 (`signoff sim`, schematic) the transistor errors ran 23.2 to -21.8
-ps at tt and 19.7 to -2.9 ps at ss_hot, and the model's 22.5 to -10.5 ps and 19.4 to -1.3 ps. At N = 8 and 13 the
+`doc/plots/lock.png` shows both runs at tt from the rehearsal at d10f86d (schematic and ring model). There the
+transistor errors ran 23.4 to -24.9 ps at tt, 19.8 to -4.3 ps at ss_hot and 24.5 to -9.4 ps at ff_cold over the ten
+cycles, and the model's settling runs locked after 20, 24 and 22 reference cycles near -11.2, -9.9 and -14.8 ps. At
+tt the transistor errors still fall at cycle 10 where the model has turned (failure note on model agreement). At N = 8 and 13 the
 sweeps record holds the same runs at every corner, and the long loop record holds 50 transistor cycles (1 µs) at 400
 and 650 MHz at tt (design review, finding M6).
 
@@ -119,16 +121,16 @@ needs, and prints the drift that remains (design review, findings V1, V2, Q1 and
 
 | Bench | Cycles read | Settled when | Drift left |
 |---|---|---|---|
-| tuning | Mean period over the 3rd revolution after a restart, or the 2nd after a vtune step, checked against the next | within 0.1%; else rerun with means over 4 revolutions | at most 803, 604 and 971 ppm at tt, ss_hot and ff_cold |
+| tuning | Mean period over the 3rd revolution after a restart, or the 2nd after a vtune step, checked against the next | within 0.1%; else that window alone is rerun over 4 revolutions | at most 740, 468 and 908 ppm at tt, ss_hot and ff_cold |
 | quadrature | Mean LO phases over LO0 cycles 5 and 6 (counted from 0 after the 4th rise), checked against cycles 7 and 8, at 200 steps a cycle | within 0.05°; else rerun twice as long over twice the cycles | at most 0.032°, 0.021° and 0.041° |
 | trim | Gaps in the two LO0 cycles before the last rise of each window (cycles 3 and 4 after fire) | printed, not gated | 0.78 and 0.18 ps (400 and 650 MHz) at tt, 0.25 and 0.08 ps at ss_hot, 3.43 and 0.38 ps at ff_cold |
 | startup, fire | Pulses counted over every window after each launch | exactly one pulse in every window | |
-| loop, presets | Two successive reference-cycle means of the period (10 ps steps), after the 3rd revolution | within 50 ppm | printed with the cycles read (`measure.settled_period`) |
-| loop, vtune | Whole-IP open runs of 105 ns, all taps, frequency of the last whole reference cycles | secant to within 50 ppm of the target | 12 to 35 ppm after 2 to 4 runs |
+| loop, presets | Mean period of the twelve taps over 5 ns windows from 4 ns after fire, at the whole-IP runs' 20 ps step; the check's three levels must bracket the target | two successive windows within 0.1% | printed with the windows read |
+| loop, vtune | Whole-IP open runs, paused after each reference cycle from about 65 ns, frequency of two successive reference cycles | the two within 50 ppm (at most 9 cycles); secant to within 50 ppm of the target | 2 to 35 ppm after 3 to 4 runs |
 | blocks, gain runs | Three cycles skipped after each step, then two 3-cycle means (10 ps steps) | within 50 ppm | printed as `kv_drift_*_ppm` |
 
-The drift figures come from `signoff sim` of each bench at each corner at 3ec071d (tuning, quadrature, trim) and
-80a7ac5 (loop), schematic. The trim bench's gap at 400 MHz at ff_cold still moves 3.4 ps from cycle to cycle at its
+The drift figures come from `signoff sim` of each bench at each corner at 3ec071d (quadrature, trim), d4b609b
+(tuning) and 81cbe37 (loop), schematic. The trim bench's gap at 400 MHz at ff_cold still moves 3.4 ps from cycle to cycle at its
 25 ps time step (failure note "Ring runs read slow and noisy at their time step"), which finding V4 of the design
 review takes up with the gap's margin.
 
@@ -145,8 +147,9 @@ opposes the evaluation, so vtune acts on both sides of 0.9 V), a 6 um precharge 
 per bit, in front of 2 by 5 um MIM units.
 
 The tuning bench restarts the ring for every band under the idle hold, skips the first revolution, and measures one
-period at vtune 0.5 V, 0.9 V and 1.3 V inside that restart. It measures both end bands and every band that reaches
-400 to 650 MHz at its corner, with a neighbour beyond each end of that set for the overlap. In the same windows it
+period at vtune 0.5 V and 1.3 V inside that restart, and at 0.9 V on the bands whose guessed range may serve 400 to
+650 MHz (band 0 always, band 63 only where the band guess puts it near the range). It measures both end bands and
+every band that reaches 400 to 650 MHz at its corner, with a neighbour beyond each end of that set for the overlap. In the same windows it
 reads every gate's width and the end of every gate's reset (its internal rst node), and every window must hold
 exactly one pulse. These runs read no LO phase, so the LO stage stands in them as its input load, the start inverter
 and the NAND inputs on each LO tap (`benches/decks/lo_load.cir`), as it does in the blocks bench's ring and sampler
@@ -154,18 +157,18 @@ runs, the noise budget's kick runs and the loop bench's settling run. In a copy 
 from the CI rehearsal at f8d4500 (schematic, earlier gate), the load moved the median period by 150 ppm and took 16%
 off the CPU time. The trim, quadrature, start-up and fire
 benches and the loop bench's transistor runs carry the whole stage. All figures below are schematic, from the tuning
-bench in the CI rehearsal at e60a85a.
+bench in the CI rehearsal at d10f86d.
 
 | Figure | Target | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Top of the range, band 0 at 1.3 V | at least 895 MHz at ss_hot (drawn gate's ratio) | 1185.2 MHz | 919.3 MHz | 1617.3 MHz |
+| Top of the range, band 0 at 1.3 V | at least 895 MHz at ss_hot (drawn gate's ratio) | 1185.2 MHz | 919.2 MHz | 1617.0 MHz |
 | Bottom of the range, band 63 at 0.5 V | at most 547 MHz at ff_cold (drawn gate's ratio) | 187.1 MHz | 123.7 MHz | 353.0 MHz |
-| Least overlap of adjacent measured bands | at least 2% | 12.0% | 8.6% | 18.7% |
-| Least fine-tune reach, bands that serve 400 to 650 MHz | at least 6% each way | 10.3% | 8.1% | 9.0% |
-| Kv/f over 0.5 to 1.3 V at the bands nearest 400, 500 and 650 MHz | 0.15 to 0.45 per volt (architecture) | 0.35, 0.35, 0.32 | 0.35, 0.32, 0.23 | 0.30, 0.33, 0.35 |
-| Least margin of the width above T/4 + 60 ps | at least 0 | 103.9 ps | 73.1 ps | 74.2 ps |
-| Least margin of the width below 3T/4 - 60 ps | at least 0 | 351.5 ps | 322.3 ps | 371.6 ps |
-| Least time beyond 60 ps from a reset's end to the next input | at least 0 | 162.7 ps | 108.2 ps | 204.3 ps |
+| Least overlap of adjacent measured bands | at least 2% | 12.1% | 8.5% | 18.6% |
+| Least fine-tune reach, bands that serve 400 to 650 MHz | at least 6% each way | 10.3% | 8.2% | 9.0% |
+| Kv/f over 0.5 to 1.3 V at the bands nearest 400, 500 and 650 MHz | 0.15 to 0.45 per volt (architecture) | 0.35, 0.35, 0.32 | 0.36, 0.32, 0.23 | 0.30, 0.33, 0.35 |
+| Least margin of the width above T/4 + 60 ps | at least 0 | 131.8 ps | 185.4 ps | 87.6 ps |
+| Least margin of the width below 3T/4 - 60 ps | at least 0 | 355.2 ps | 339.8 ps | 377.2 ps |
+| Least time beyond 60 ps from a reset's end to the next input | at least 0 | 162.5 ps | 121.4 ps | 204.1 ps |
 | Windows with other than one pulse | 0 | 0 | 0 | 0 |
 | Bands measured | | 39 | 33 | 41 |
 
@@ -251,10 +254,12 @@ Each make target installs the Python packages it needs. `bash .ci/run` checks th
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
 `.ci/run` first times a fixed calibration deck (`make calibrate`) and prints every CPU figure also in units of that
 deck's CPU time, since CPU time on this machine moves by a factor of four or more with its load and its host. The
-rehearsal at 7b431bb on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 39 of 43 items, faults 3 of
-3, pytest 435 passed) after 14.4 minutes on 8 cores and spent 58.6 CPU-minutes, 116.5 units of a 30.2 CPU-second
-calibration run: loop 22.1, blocks 11.0, quadrature 9.2, tuning 7.7, start-up 3.6, trim 2.4, loop fit 1.6, logic and
-reset 0.2, fire 0.1. The failure note "CI past its CPU budget" says where the time went.
+rehearsal at d10f86d on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 39 of 43 items, faults 3 of
+3, pytest 531 passed) after 60.0 minutes on 8 cores and spent 250.3 CPU-minutes, 117.2 units of a 128.1 CPU-second
+calibration run: loop 87.7, blocks 46.9, tuning 39.7, quadrature 39.1, start-up 12.1, trim 11.0, loop fit 5.9, logic
+and reset 2.6, fire 0.4. That is over the 150 CPU-minutes that CI may spend; the rehearsal at 7b431bb spent 58.6
+CPU-minutes (116.5 units) on the host when it ran four times faster. The failure note "CI past its CPU budget" says
+where the time went and what each cut saved.
 
 ## Blocks
 

@@ -124,3 +124,41 @@ sweeps. At 121.5 CPU-seconds a unit, the 116.5 units of the rehearsal at 7b431bb
 the budget of 150 CPU-minutes holds only while the host runs as fast as it did at 7b431bb, and the row is back in
 `signoff/pending`. The next cuts belong to the loop bench's presets (band search and check, 130 CPU-seconds a corner
 at the faster speed) and its whole-IP open runs.
+
+On this host the calibration deck took 119.2 CPU-seconds with the machine idle (21:18 UTC, load average 0), 144.0
+later at a load average near 1, and 158.3 to 194.1 beside other simulations (load average 3 to 6), so the host now
+runs about four times slower than at 7b431bb, whatever the load. Reading the kit's models and the cells costs about 8
+CPU-seconds a ngspice process here (a deck with the quadrature bench's header and cells and one resistor), and the
+rehearsal at 60531a7 started about 370 ngspice processes. The cuts of this round, each measured side by side with the
+bench at ddc5b56 on this host (`signoff sim`, schematic, one ngspice a side unless said):
+
+| Bench | Cut | CPU-seconds, new against old | Figures |
+|---|---|---|---|
+| quadrature | band search and read run of a sample in one interactive ngspice with KLU (`ring_runs.Session`), so the models are read once; every run keeps its deck's time points | 336.9 against 408.3 (six samples, two a corner) | the same phases to the last digit |
+| trim | the windows of each frequency in one session with KLU | 217.5 against 298.7 at tt, 284.8 against 393.2 at ff_cold | same at tt; at ff_cold gap_max 24.71 against 24.64 ps, the 400 MHz gaps by up to 1.4 ps, where they move 3.4 ps from cycle to cycle |
+| start-up, fire | launch marks every 50 ps (ngspice's steps stay within the 20 ps planned, where 20 ps marks gave 2 to 8 ps steps), KLU and bypass | 297.9 against 528.4 (four runs); fire 17.4 against 38.4 | one pulse in every start; periods within 0.3% |
+| tuning | 0.9 V only on bands that may serve the range, a drifting window rerun alone, a late 0.9 V period from the band's own ends | 892 against 951 at tt, 639 against 827 at ss_hot, 976 against 1,388 at ff_cold | least overlap 12.06, 8.54 and 18.64% against 12.02, 8.53 and 18.65%; top of the range at ff_cold 1617.02 against 1615.95 MHz |
+| blocks | KLU in the tuning gain runs, the 400 and 650 MHz sampler sweeps stopped after 30 of 40 cycles | 1,195 against 1,266 at tt, 1,100 against 1,187 at ff_cold | the same, but for the sampler rows that the fit's tie fix moves (failure note on the sampler fit and equal offsets) |
+| loop_fit | bands 0, 21 and 42 surveyed, no next band, the short sweep | 183 against 269 at tt | the same |
+| loop | band search at 0.5, 0.9 and 1.3 V in one run a band, presets from 5 ns window means within 0.1% at 20 ps steps, levels that bracket the target, open runs stopped once two reference-cycle means agree | 1,932 against 2,416 at tt (presets 148 against 813, open runs 560 against 497) | lock and the controller's hold met in both; model agreement 51.4 against 32.7% (failure note on model agreement) |
+
+Tried and rejected in this round: bypass in the quadrature read runs (5% off, an LO phase moved 0.028 degree against
+the 0.02 that the step allows), bypass in the trim windows (flipped one short decision), a 40 ps step limit, gear
+integration and trtol=14 in a tuning deck (no CPU saved, or periods moved 0.66 to 1.2%), two rings in one deck, bypass
+in the blocks bench's gain run (frequency moved 730 ppm), KLU in its survey, pump and sampler runs (no saving, or no
+operating point), a coarser step in the model cold start, and in the loop bench the start try run on as the closed
+run (a pause moved tap 0 edges by 0.5 to 1 ps). The closed transistor cycles and the settling run alone took 551 to
+976 CPU-seconds a loop corner, and the tuning bench's windows need 860 to 960 ns of simulation a corner (about one
+CPU-second a nanosecond here), so at this host's speed the benches cannot come near 150 CPU-minutes without reading
+fewer bands, cycles or samples than their figures need.
+
+The rehearsal at d10f86d, with these cuts, on a fresh clone with an empty HOME and 8 cores, ended green (`SIGNOFF
+OPEN`, spec 39 of 43, faults 3 of 3, pytest 531 passed) in 60.0 minutes and spent 250.3 CPU-minutes, 117.2 units of
+its 128.1 CPU-second calibration deck: loop 87.7, blocks 46.9, tuning 39.7, quadrature 39.1, start-up 12.1, trim 11.0,
+loop fit 5.9, logic and reset 2.6, fire 0.4. Against the rehearsal at 60531a7 (156.2 units, calibration deck 121.5
+CPU-seconds) the same work took a quarter fewer units: quadrature 18.3 against 27.8, tuning 18.6 against 24.4, loop
+41.1 against 55.8, start-up 5.7 against 9.0, blocks 22.0 against 25.5. At this host's speed the budget is still
+missed by about 100 CPU-minutes, and the row stays in `signoff/pending`. What is left a corner is mostly what the
+figures need: the loop bench's ten transistor cycles and settling run (406 to 655 and 237 to 274 CPU-seconds), the
+tuning bench's windows, the blocks bench's gain runs and noise budget, and one read run a quadrature sample.
+

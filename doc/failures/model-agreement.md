@@ -62,3 +62,14 @@ ff_cold has none (failure note "Loop bench at 650 MHz ff_cold stops in its open 
 at tt (`make loop-long`, long loop record) the transistor error settles near -7 ps from about cycle 25 on, while the
 model overshoots to -17.6 ps at cycle 21 and comes back to -7.5 ps only at cycle 50 (67.7% over 50 cycles): the model
 rings more than the transistors at 650 MHz, where at 400 MHz the two agree within 11.1% over 50 cycles.
+
+The loop bench's cheaper presets (settled 5 ns window means at 20 ps steps, levels that bracket the target, open runs
+stopped once two reference-cycle means agree) moved the figure at tt again. Side by side with the bench at ddc5b56
+(`signoff sim` at tt, schematic) the bench at a3b1682 gave 51.4% against 32.7%, and at 81cbe37, run alone, 56.9% at
+tt, 9.5% at ss_hot and 9.1% at ff_cold. Both versions end their open runs within 50 ppm of the target (-1.2 against
++12.0 ppm at tt), but the transistor ring's first closed cycle, from which the model starts, sat at -61.3 against
++0.5 ppm. So at tt the figure moves by about 20 points with a start that lies within the bench's own 50 ppm: the
+model's agreement there depends on where inside that window the loop closes, which a repair has to take up. At
+N = 13 at ff_cold (`loop_650` of the sweeps by `signoff sim` at 81cbe37) the figure is 20.29%, 0.3 points over the
+limit.
+
