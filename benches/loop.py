@@ -13,6 +13,7 @@ import numpy as np
 
 import blocks
 import controller_run
+import lo_timing
 import measure
 import ring_runs
 import spice
@@ -573,6 +574,15 @@ def open_reading(wave, vdd, times, strict=False):
         return None
 
 
+def open_pulses(wave, vdd, times, name):
+    """Pulses in an open run for each revolution from tap 0 after fire, which must all be 1 for a figure."""
+    taps = [edges(wave, tap, vdd) for tap in ["v(xpll.tap0)", *OPEN_TAPS]]
+    counts = lo_timing.ring_pulses(taps, times["t_fire"], wave["time"][-1])
+    if np.any(counts != 1):
+        raise measure.MeasureError(f"{name}: the ring ran {counts.max()} pulses, so the run gives no figure")
+    return int(counts.max())
+
+
 def open_runs(env, code, vtune, slope_guess, times):
     """Whole-IP open runs (preset held, sampler and helper off), vtune by the secant on each run's settled
     frequency until the ring lies within SETTLED_TOLERANCE of the target. Returns every run as a dict and the one
@@ -588,6 +598,7 @@ def open_runs(env, code, vtune, slope_guess, times):
         wave, reached, cpu = chunked_run(env, name, f"Loop, {name}", deck, params, nodes, "loop.dat", checks,
                                          lambda wave: open_reading(wave, vdd, times) is not None)
         reading = open_reading(wave, vdd, times, strict=True)
+        open_pulses(wave, vdd, times, name)
         hertz = 1 / reading["period"]
         offset = hertz / F_TARGET - 1
         runs.append({"vtune": vtune, "hertz": hertz, "offset": offset, "wave": wave, "reading": reading, "cpu": cpu})

@@ -461,8 +461,10 @@ controller findings K1 to K6 of that review follow in the controller part.
        ``LOOP_TRANSISTOR_CYCLES``), and the model carries M1, M3, the ring's gain from whole-IP open runs, the
        ring's vtune load and its start at the transistors' first cycle (V1, P3).
      - Benches ``loop_400`` and ``loop_650`` of the sweeps at every corner, recorded cycle by cycle with the model
-       beside the transistors in the sweeps record; ``make loop-long`` (50 transistor cycles, 1 µs, at N = 8 and 13
-       at tt), recorded in the long loop record.
+       beside the transistors in the sweeps record (at f04744c; ``loop_650`` at ff_cold stopped in its open runs
+       there and ran through by ``signoff sim`` at 81cbe37 on presets that bracket the target: locked, controller
+       held lock, spur -63.33 dBc, model agreement 20.29%, pending); ``make loop-long`` (50 transistor cycles, 1 µs,
+       at N = 8 and 13 at tt), recorded in the long loop record.
    * - L5
      - The ten-cycle comparison was taken against the model's own settled point, and the model's ring ran about
        150 ppm off after the loop closed.
@@ -532,7 +534,8 @@ follow with that work.
        and missed at tt (56.9%; 32.7% at 80a7ac5).
      - ``loop`` bench, spec rows ``lock_corners`` and ``model_agreement`` at every corner (``model_agreement`` at tt
        pending, failure note "Model and transistors part after a few cycles"); ``tests/test_settled.py``,
-       ``tests/test_loop_presets.py``.
+       ``tests/test_loop_presets.py`` (presets that bracket the target, the open runs' pulse count); failure note
+       "Loop presets read at a finer step than the whole-IP runs".
    * - V2
      - The tuning bench skipped only the first revolution after each restart, and the blocks bench's Kv/f at the lock
        point (0.49 per volt at 650 MHz ff_cold) disagreed with the tuning bench's 0.23 to 0.35.

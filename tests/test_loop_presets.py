@@ -89,3 +89,34 @@ def test_presets_fail_where_the_target_lies_beyond_the_span(fake_ring, monkeypat
     monkeypatch.setattr(loop, "band_search", lambda env, target: (40, 1.25, 0.0))
     with pytest.raises(MeasureError):
         loop.presets({"name": "tt", "dir": None}, TARGET)
+
+
+def ring_wave(pulses, period=2e-9, stop=60e-9, step=10e-12):
+    """Twelve taps, each high for a twelfth of the period after its pulse, with the given pulses spread around."""
+    time = np.arange(0, stop, step)
+    wave = {"time": time}
+    for tap in range(12):
+        high = np.zeros_like(time, dtype=bool)
+        for pulse in range(pulses):
+            phase = (time - tap * period / 12 - pulse * period / pulses) % period
+            high |= (time > 5e-9) & (phase < period / 24)
+        name = "v(xpll.tap0)" if tap == 0 else f"v(xpll.tap{tap})"
+        wave[name] = 1.8 * high
+    return wave
+
+
+def test_open_pulses_one():
+    assert loop.open_pulses(ring_wave(1), 1.8, {"t_fire": 5e-9}, "open0") == 1
+
+
+@pytest.mark.parametrize("pulses", [2, 3])
+def test_open_pulses_more_fail(pulses):
+    with pytest.raises(MeasureError, match=f"{pulses} pulses"):
+        loop.open_pulses(ring_wave(pulses), 1.8, {"t_fire": 5e-9}, "open0")
+
+
+def test_open_pulses_missing_tap_fails():
+    wave = ring_wave(1)
+    del wave["v(xpll.tap7)"]
+    with pytest.raises(KeyError):
+        loop.open_pulses(wave, 1.8, {"t_fire": 5e-9}, "open0")

@@ -58,9 +58,9 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | Range ends that the drawn gate's ratio asks for (own rows) | at least 895 MHz at ss_hot, at most 547 MHz at ff_cold | | 919.2 MHz | 353.0 MHz | tuning bench, schematic |
 | Pulses after start-up and band changes (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, nominal and 3 mismatch samples |
 | LO trim step (own row) | at most 4 ps | 0.79 ps | 0.99 ps | 0.70 ps | trim bench, schematic |
-| LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | 17.83 to 28.34 ps | 13.19 to 26.22 ps | 19.61 to 28.11 ps | trim bench of the sweeps (`signoff run sweeps/padpulsering_sweeps.toml` at e60a85a), schematic |
-| LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | 13.23 to 15.74 ps | | | tracking bench of the same sweeps run, schematic, with the earlier tracking rule, which climbed to the code above every other window; not run again with the present rule |
-| Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0 (missed: no slip, -229 ps at cycle 60) | 0 (missed: no slip, -52.5 ps at cycle 60) | 0 (missed: one slipped cycle) | handover bench of the same sweeps run, schematic (sweeps record) |
+| LO gaps with 3 mismatch samples (own rows) | 10 to 50 ps | 14.22 to 29.1 ps over the three corners (least at ss_hot sample 1, largest at tt sample 3) | | | trim bench of the sweeps (`signoff run sweeps/padpulsering_sweeps.toml` recorded at f04744c, sweeps record), schematic |
+| LO gaps at 85 °C after trim at 27 °C and tracking (own rows) | 10 to 50 ps | 13.27 to 15.71 ps | | | tracking bench of the same sweeps run, schematic |
+| Handover from a held 0 V at 400 MHz, captured without a slip (own row) | at least 1 | 0 (missed: no slip, -39.4 ps at cycle 60) | 1 | 0 (missed: no slip, -633.5 ps at cycle 60) | handover bench of the same sweeps run, schematic (sweeps record; failure note on the handover from a held 0 V) |
 
 Rows not met or not built stand in `signoff/pending` with their best figure, and CI prints that list.
 
@@ -104,7 +104,7 @@ the behavioural loop with the Verilog-A oscillator and filter. The cold start ru
 Verilator and d_cosim on the behavioural loop. The noise budget (the guide Noise budget) combines the ring's impulse
 sensitivity from charge kicks with .noise of the gate at the cycle's bias points and of the other blocks, shaped by the
 fitted loop. The ring's phase noise at 1 MHz is -100.0 dBc/Hz at tt, -102.9 dBc/Hz at ss_hot and -101.4 dBc/Hz at
-ff_cold (blocks bench in the rehearsal at e60a85a, model estimate), against the -100 dBc/Hz of the jitter budget.
+ff_cold (blocks bench in the rehearsal at d10f86d, model estimate), against the -100 dBc/Hz of the jitter budget.
 `doc/plots/phase_noise.png` shows it by source at tt from an earlier ring. At ff_cold some switches sit fully on with
 picovolts across them at a bias point (the gate's evaluate foot, and in the buffer noise the LO stage's output NMOS),
 where the kit's noise model gives their channel a negative density. The budget takes 4kT·gds for such a device there
@@ -126,7 +126,7 @@ needs, and prints the drift that remains (design review, findings V1, V2, Q1 and
 | trim | Gaps in the two LO0 cycles before the last rise of each window (cycles 3 and 4 after fire) | printed, not gated | 0.78 and 0.18 ps (400 and 650 MHz) at tt, 0.25 and 0.08 ps at ss_hot, 3.43 and 0.38 ps at ff_cold |
 | startup, fire | Pulses counted over every window after each launch | exactly one pulse in every window | |
 | loop, presets | Mean period of the twelve taps over 5 ns windows from 4 ns after fire, at the whole-IP runs' 20 ps step; the check's three levels must bracket the target | two successive windows within 0.1% | printed with the windows read |
-| loop, vtune | Whole-IP open runs, paused after each reference cycle from about 65 ns, frequency of two successive reference cycles | the two within 50 ppm (at most 9 cycles); secant to within 50 ppm of the target | 2 to 35 ppm after 3 to 4 runs |
+| loop, vtune | Whole-IP open runs, paused after each reference cycle from about 65 ns, frequency of two successive reference cycles | the two within 50 ppm (at most 9 cycles), one pulse in every revolution; secant to within 50 ppm of the target | 2 to 35 ppm after 3 to 4 runs |
 | blocks, gain runs | Three cycles skipped after each step, then two 3-cycle means (10 ps steps) | within 50 ppm | printed as `kv_drift_*_ppm` |
 
 The drift figures come from `signoff sim` of each bench at each corner at 3ec071d (quadrature, trim), d4b609b
@@ -184,8 +184,9 @@ The start-up bench starts the ring from feedback mode at band 0 and then changes
 under the controller's shortest hold (40 ns from the new band to the release) and its longest (a restart, 140 ns),
 each with a held fire from a flip-flop edge. Every start must hold exactly one pulse, nominal and with three mismatch
 samples at every corner (finding L6). Every start gave exactly one pulse at tt, ss_hot and ff_cold, nominal and
-in all three samples (start-up bench in the rehearsal at e60a85a, schematic). The launch at band 63 now lasts about a
-nanosecond, so ngspice takes steps of at most 20 ps for 3 ns after each fire edge, where steps of 0.25 ns lost a
+in all three samples (start-up bench in the rehearsal at d10f86d, schematic). The launch at band 63 now lasts about a
+nanosecond, so ngspice takes steps of at most 20 ps for 3 ns after each fire edge (marks every 50 ps, which give
+steps of 5 to 20 ps), where steps of 0.25 ns lost a
 launch in a mismatch sample at ff_cold (failure note "Start-up bench lost a slow launch to its long steps at
 ff_cold"), and up to 1 ns while the ring is held idle. Released from
 feedback mode without the idle hold, the earlier gate ran two pulses at every corner, which is the hazard the hold
@@ -194,7 +195,7 @@ removes (`make startup-hazard`, not run on the present gate). Feedback mode alon
 `tests/faults/fire_latch_wrong_tap.patch` sets the fire latch from tap 11 in place of tap 0, so the fire pulse stays
 open for most of a revolution. On a patched copy the fire bench (one start at band 63 from feedback mode) ran 2 pulses
 at tt (`signoff sim` on the gate of c92d657), and the faults check, which expects its row to fail, caught it in the
-rehearsal at e60a85a. The fire device is 2 um, since at 1.5 um the planted fault ran only one pulse on the larger
+rehearsal at d10f86d. The fire device is 2 um, since at 1.5 um the planted fault ran only one pulse on the larger
 bank (failure note "Fire launch slowed by the larger bank").
 
 ## LO stage
@@ -215,17 +216,18 @@ nearest 500 MHz, with 20 mismatch samples, and prints the ring's own share from 
 
 | LO stage figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gaps after the search, 400 MHz | 10 to 50 ps | 19.2 to 19.9 ps, code 47 | 14.0 to 14.6 ps, code 54 | 20.2 to 23.4 ps, code 42 |
-| Gaps after the search, 650 MHz | 10 to 50 ps | 17.4 to 17.5 ps, code 49 | 13.9 to 14.1 ps, code 58 | 19.4 to 20.4 ps, code 43 |
-| Mean trim step | at most 4 ps | 0.79 ps | 0.98 ps | 0.66 ps |
-| Untrimmed quadrature error, 20 samples | at most 2° | 1.722° | 1.953° | 1.955° |
-| The ring's own share, taps 0, 3, 6 and 9 | | 1.294° | 1.727° | 1.387° |
+| Gaps after the search, 400 MHz | 10 to 50 ps | 19.1 to 20.0 ps, code 47 | 13.0 to 13.5 ps, code 55 | 21.7 to 24.7 ps, code 42 |
+| Gaps after the search, 650 MHz | 10 to 50 ps | 17.3 to 17.5 ps, code 49 | 13.1 to 13.3 ps, code 59 | 19.0 to 19.8 ps, code 44 |
+| Mean trim step | at most 4 ps | 0.79 ps | 0.99 ps | 0.70 ps |
+| Untrimmed quadrature error, 20 samples | at most 2° | 1.714° | 1.997° | 1.547° |
+| The ring's own share, taps 0, 3, 6 and 9 | | 1.293° | 1.651° | 1.314° |
 
-The figures come from the trim and quadrature benches in the CI rehearsal at e60a85a (schematic). The ring's own
-taps set most of the quadrature error. The bench reads the phases in the third LO0 cycle after the fire: the second
-still ran 0.5% slow from the idle state and put up to 0.7° of start-up into them (failure note "Quadrature over 2
-degrees on the gate with every bank bit precharged"). At ss_hot the gap detector trips at about 13 ps, below the 15 to 25 ps
-that the plan gives its threshold, so the trimmed gaps there sit near 14 ps, inside the window. At code 0 the gap is
+The figures come from the trim and quadrature benches in the CI rehearsal at d10f86d (schematic). The ring's own
+taps set most of the quadrature error. The bench reads the phases over LO0 cycles 5 and 6 against 7 and 8 (section
+Which cycles each bench reads): the second cycle still ran 0.5% slow from the idle state and put up to 0.7° of
+start-up into them (failure note "Quadrature over 2 degrees on the gate with every bank bit precharged"). At ss_hot
+the gap detector trips at about 13 ps, below the 15 to 25 ps that the plan gives its threshold, so the trimmed gaps
+there sit near 13 ps, inside the window. At code 0 the gap is
 about 52 ps at tt, 64 ps at ss_hot and 43 ps at ff_cold, and at code 63 about 4 to 6 ps (`benches/buffers.sp` with
 ideal tap ramps at 500 MHz). In that deck the edge mismatch sigma at ss_hot is 1.44 ps on the rising and 1.08 ps on
 the falling edge of an LO phase, and the four gaps of one chip lay within 6.0 ps of each other over 20 samples.
