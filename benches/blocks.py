@@ -223,7 +223,8 @@ def survey(env, codes=SURVEY_CODES):
     """Frequency of a few bands at the centre vtune, in the order of SURVEY_CODES."""
     settings = [(code, V_CENTER) for code in codes]
     # The time step stays that of the whole survey, so that a shorter survey runs its bands as the whole one does.
-    plan = [guess(code, env["name"]) for code in codes]
+    # A ring view slower than the schematic's (env's "speed", below one) gets segments long enough for its edges.
+    plan = [guess(code, env["name"]) * env.get("speed", 1.0) for code in codes]
     step = 1 / max(guess(code, env["name"]) for code in SURVEY_CODES) / SURVEY_STEPS
     found, _, _ = ring_run(env, "survey", settings, plan, 1, 2.5, None, least=2, step=step)
     for code, f in zip(codes, found):
@@ -263,7 +264,8 @@ def tuning_gain(env, target, code, predicted, per_code, next_band=True):
         name = f"gain_{target / 1e6:.0f}_{code:02d}"
         plan = [predicted * (1 + PLAN_KV * (v - centre)) for v in volts]
         plan += [predicted * math.exp(-per_code * (neighbour - code))] * (len(settings) - len(volts))
-        reads = [(GAIN_SKIP, GAIN_GROUP, GAIN_DRIFT)] * len(volts) + [NEIGHBOUR_READ] * (len(settings) - len(volts))
+        read = (env.get("gain_skip", GAIN_SKIP), env.get("gain_group", GAIN_GROUP), GAIN_DRIFT)
+        reads = [read] * len(volts) + [NEIGHBOUR_READ] * (len(settings) - len(volts))
         readings, wave, windows = ring_run(env, name, settings, plan, 0, 0, None, reads=reads, step=GAIN_STEP,
                                            klu=GAIN_KLU)
         drifts = [read["drift"] for read in readings[:len(volts)]]
@@ -338,8 +340,8 @@ def sspd_names(netlist):
     return devices, path
 
 
-def sampler_deck(env, tap, offset_shift, cycles, devices, resistors, stop=None):
-    """Tap 0 train into the tap buffers, reference through its buffer, sampler into a held vtune."""
+def sampler_deck(env, tap, code, offset_shift, cycles, devices, resistors, stop=None):
+    """Tap 0 train into the tap buffers, reference through its buffer, sampler at band code into a held vtune."""
     period = tap["period"]
     multiple = round((1 / F_REF) / period)
     t_reference = multiple * period
@@ -386,9 +388,10 @@ Rref ref_source ref_in 50
 Xref ref_in ref_clk sample_clk vdd 0 ref_buffer
 Cref ref_clk 0 5f
 
-* sampler into vtune held at the centre
+* sampler at the target's band into vtune held at the centre
 Vsspd_en sspd_en 0 {{vdd}}
-Xsspd sample_out sample_clk sspd_en ib_gm icp vdd 0 sspd
+{spice.code_sources("b", "band", code)}
+Xsspd sample_out sample_clk sspd_en band3 band4 band5 ib_gm icp vdd 0 sspd
 Vsense icp vtune 0
 Vtune vtune 0 {V_CENTER}
 
@@ -412,8 +415,9 @@ quit
     return spice.deck("Sampler sweep", text), sources, gm_vector
 
 
-def sampler(env, tap, label, cycles=SAMPLER_CYCLES):
-    """Charge per sample against the edge offset; S, tau, Gm, the hold shares, the large-signal curve and 2/gm.
+def sampler(env, tap, code, label, cycles=SAMPLER_CYCLES):
+    """Charge per sample against the edge offset at band code; S, tau, Gm, the hold shares, the large-signal curve
+    and 2/gm.
 
     cycles below SAMPLER_CYCLES give the figures near the zero alone, with a large-signal curve cut short.
     """
@@ -421,7 +425,7 @@ def sampler(env, tap, label, cycles=SAMPLER_CYCLES):
     vdd = env["vdd"]
 
     # short run for the buffer delays, then the sweep placed around the zero offset
-    text, _, _ = sampler_deck(env, tap, 0.0, 1, devices, resistors, stop=12e-9 + 1e-9)
+    text, _, _ = sampler_deck(env, tap, code, 0.0, 1, devices, resistors, stop=12e-9 + 1e-9)
     spice.run(text, env["dir"] / f"sampler_{label}_delay")
     wave = measure.read_wrdata(env["dir"] / f"sampler_{label}_delay" / "sampler.dat")
     samples = measure.crossing_times(wave["time"], wave["v(sample_clk)"], vdd / 2, "rise")
@@ -432,7 +436,7 @@ def sampler(env, tap, label, cycles=SAMPLER_CYCLES):
     wanted = -delay - SAMPLER_START
     shift = float((offset - wanted + tap["period"] / 2) % tap["period"] - tap["period"] / 2)
 
-    text, sources, gm_vector = sampler_deck(env, tap, shift, cycles, devices, resistors)
+    text, sources, gm_vector = sampler_deck(env, tap, code, shift, cycles, devices, resistors)
     folder = env["dir"] / f"sampler_{label}"
     spice.run(text, folder)
     wave = measure.read_wrdata(folder / "sampler.dat")
@@ -440,7 +444,7 @@ def sampler(env, tap, label, cycles=SAMPLER_CYCLES):
     if cycles < SAMPLER_CYCLES and result["samples_after_fit"] < SAMPLER_TAIL:
         print(f"sampler at {label}: {result['samples_after_fit']} samples after the last one read in {cycles} "
               f"cycles; running all {SAMPLER_CYCLES}", flush=True)
-        return sampler(env, tap, label)
+        return sampler(env, tap, code, label)
     print(f"sampler at {label}: {cycles} reference cycles, {result['samples_after_fit']} samples after the last one "
           f"read", flush=True)
     result["r_deg"] = sum(float(np.median(wave[f"v(rcopy{k})"])) / 1e-6 for k in range(len(resistors)))
@@ -596,7 +600,7 @@ def loop_blocks(env, targets=TARGETS, with_pump=True, survey_codes=SURVEY_CODES,
             plans[target] = (code, predicted, per_code)
 
         # tuning gain at each target, the 500 MHz run first for the sampler's tap edge
-        order = [500e6] + [target for target in targets if target != 500e6]
+        order = sorted(targets, key=lambda target: target != 500e6)
         # A target that no band reaches leaves its rows unprinted, so they fail as unmeasured.
         gains_future = {target: pool.submit(tuning_gain, env, target, *plans[target], next_band) for target in order}
         gains, samplers = {}, {}
@@ -610,7 +614,8 @@ def loop_blocks(env, targets=TARGETS, with_pump=True, survey_codes=SURVEY_CODES,
                 continue
             # the sampler on the ring's own tap edge at this frequency
             cycles = SAMPLER_CYCLES if target == large_signal else SAMPLER_SMALL_CYCLES
-            samplers[target] = pool.submit(sampler, env, gains[target]["tap"], f"{target / 1e6:.0f}", cycles)
+            samplers[target] = pool.submit(sampler, env, gains[target]["tap"], gains[target]["code"],
+                                           f"{target / 1e6:.0f}", cycles)
         sampled = {}
         for target, future in samplers.items():
             try:

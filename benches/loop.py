@@ -360,6 +360,7 @@ def model_lines(env, osdi, law, vtune, stop):
         # by at most 0.4 ps (failure note on the CPU budget).
         spice.cut_taps(spice.body("settle.cir") + spice.body("lo_load.cir"), env["netlist"], SETTLE_TAPS),
         controller_run.links(SETTLE_CONTROLS),
+        spice.code_sources("b", "band", law["code"]),
         spice.code_sources("n", "n", N, bits=4),
         f".ic v(xfilter.n1)={vtune:.5f} v(vtune)={vtune:.5f}",
         # KLU took 14% off a 300 ns settling run at tt and moved its sampled errors by at most 0.3 ps.
@@ -643,7 +644,7 @@ def main():
     here, other = gain_points(runs, vtune)
     open_slope = (other["hertz"] - here["hertz"]) / (other["vtune"] - here["vtune"])
     open_cpu = sum(run["cpu"] for run in runs)
-    law = {"f": f_open, "vtune": vtune, "slope": open_slope, "curve": 0.0, "load": load,
+    law = {"f": f_open, "vtune": vtune, "slope": open_slope, "curve": 0.0, "load": load, "code": code,
            "rise": measure.rise_time(wave["time"], wave["v(xpll.tap0)"], 0.1 * vdd, 0.9 * vdd)}
     print(f"whole IP open loop runs at {f_open / 1e6:.4f} MHz at {vtune:.5f} V, gain {open_slope / 1e6:.1f} MHz/V "
           f"(Kv/f {open_slope / f_open:.3f} per volt), tap 0 rise {law['rise'] * 1e12:.1f} ps", flush=True)

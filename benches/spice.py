@@ -12,6 +12,8 @@ LO_STAGE = re.compile(r"^Xlo .* lo_buffers\n", re.M)
 MIXER_LOADS = re.compile(r"^(\* mixer switch gates.*\n)?(XCl\d lo\d .*\n)+", re.M)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PARENTS = ["cells/pulse_ring.spice", "cells/padpulsering.spice"]
+# netlist and parents that replace the corner's for the rest of a bench, as set by use_view
+VIEW = {}
 
 
 class SimulationError(RuntimeError):
@@ -30,11 +32,19 @@ def corner():
     return {
         "name": os.environ["SIGNOFF_CORNER"],
         "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "netlist": str(VIEW.get("netlist", os.environ["SIGNOFF_NETLIST"])),
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
     }
+
+
+def use_view(netlist, parents):
+    """Run every later deck of this bench on another netlist of the leaf blocks and other parent files."""
+    for path in [netlist, *parents]:
+        if not Path(path).is_file():
+            raise SimulationError(f"no view file at {path}")
+    VIEW.update(netlist=Path(netlist), parents=[Path(path) for path in parents])
 
 
 def code_sources(prefix, name, code, bits=6):
@@ -55,7 +65,8 @@ def deck(title, body, params=None, kit_cells=False):
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         lines.append(f".include {pdk}/{KIT_CELLS}")
     lines.append(f".include {env['netlist']}")
-    lines += [f".include {ROOT / parent}" for parent in PARENTS]
+    parents = VIEW.get("parents", [ROOT / parent for parent in PARENTS])
+    lines += [f".include {parent}" for parent in parents]
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
     lines.append(body)

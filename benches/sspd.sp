@@ -1,11 +1,15 @@
 * Sampling phase detector sweep
 
-.param vtune_v=0.9 offset=0 calibration=0 en_level=1
+.param vtune_v=0.9 offset=0 calibration=0 en_level=1 light=0
 .param tap_delay='2n + offset + calibration'
 
 * supply and controls
 Vdd vdd 0 {vdd}
 Ven en 0 {en_level*vdd}
+* band bits 3 to 5, all low on the light bands
+Vb3 band3 0 {(1-light)*vdd}
+Vb4 band4 0 {(1-light)*vdd}
+Vb5 band5 0 {(1-light)*vdd}
 Ibias vdd ibias 10u
 Vicp icp 0 {vtune_v}
 
@@ -26,7 +30,7 @@ XNB sample_out tap_b 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 p
 XPB sample_out tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 Cwire sample_out 0 15f
 
-Xsspd sample_out sample_clk en ibias icp vdd 0 sspd
+Xsspd sample_out sample_clk en band3 band4 band5 ibias icp vdd 0 sspd
 * the transconductor input keeps its charge between cycles; start it near the midpoint
 .ic v(xsspd.held)={vdd/2}
 

@@ -14,7 +14,7 @@ Xgap lo0 lo1 lo2 lo3 gap_short vdd vss gap_detector
 
 * reference and sampling loop
 Xref ref_in ref_clk sample_clk vdd vss ref_buffer
-Xsspd sample_out sample_clk sspd_en ib_gm vtune vdd vss sspd
+Xsspd sample_out sample_clk sspd_en band3 band4 band5 ib_gm vtune vdd vss sspd
 Xfilter vtune preset vpreset vdd vss loop_filter
 
 * frequency helper

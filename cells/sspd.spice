@@ -1,6 +1,6 @@
 * Sub-sampling phase detector
 
-.subckt sspd sample_out sample_clk en ibias icp vdd vss
+.subckt sspd sample_out sample_clk en band3 band4 band5 ibias icp vdd vss
 * bias diode, 10 uA; wide units so the tails need little headroom
 XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -45,7 +45,43 @@ XPT4 u4 u3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94
 XCT4 u4 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XNT5 stop_b u4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPT5 stop_b u4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XCT5 stop_b vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* smaller MIM, since stop_b also drives the longer chain and the window gate's wider inputs
+XCT5 stop_b vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+
+* longer tau on the light bands, six more such stages
+* The drawn gate's wire on crit and tap leaves bands 0 to 7 with Kv/f of 0.10 to 0.20 per volt at ss_hot and
+* bands 8 to 15 with 0.18 to 0.29, against 0.26 to 0.46 where the bank is heavier, so the window closes after
+* 11 stages on bands 0 to 7 and after 7 on bands 8 to 15, for about 2.4 and 1.5 times the loop gain.
+XNL1 v1 stop_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPL1 v1 stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XCL1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XNL2 stop_mid_b v1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPL2 stop_mid_b v1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XCL2 stop_mid_b vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XNL3 v3 stop_mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPL3 v3 stop_mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XCL3 v3 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XNL4 v4 v3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPL4 v4 v3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XCL4 v4 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XNL5 v5 v4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPL5 v5 v4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XCL5 v5 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XNL6 stop_long_b v5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPL6 stop_long_b v5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XCL6 stop_long_b vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+* band decode, light for bands 0 to 7, medium for bands 0 to 15
+XMG1 g1 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMG2 g2 band4 g1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMG3 light band3 g2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMG4 light band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG5 light band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG6 light band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH1 h1 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMH2 medium band4 h1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMH3 medium band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH4 medium band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * track clock, low from the sample edge until dly falls
 XMK1 trk0 sample_clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,13 +102,23 @@ XMS4 share_b dly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMS5 share share_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS6 share share_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* window, start and not stop, gated by en
-XMW1 win0 start wa vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMW2 wa stop_b wb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMW3 wb en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* window, start and not the long stop, not the middle stop off bands 0 to 7, not the short stop off bands 0 to 15,
+* gated by en
+* The 2 um stack and the 2.5 um pull-up pairs keep the short window within 1.5% of its length with one stop.
+XMW1 win0 start wa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW2 wa stop_b wb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW2M wa medium wb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW2L wb stop_mid_b wc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW2N wb light wc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW3 wc en wd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW3L wd stop_long_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW4 win0 start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW5 win0 stop_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW5 win0 stop_b wm vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMW5M wm medium vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMW5L win0 stop_mid_b wl vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMW5N wl light vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMW6 win0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW6L win0 stop_long_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW7 win win0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW8 win win0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched complement, so the steering gates switch together and their kicks on out cancel

@@ -864,6 +864,10 @@ def pump_noise(env):
     return frequency, density
 
 
+# The sampler's band bits set only its window's length, which these runs hold or do not read, so they are tied high.
+SAMPLER = "Xsspd sample_out sample_clk en vdd vdd vdd ib_gm icp vdd 0 sspd"
+
+
 def transconductor_noise(env):
     """Noise current of the sampler's transconductor into vtune while its window is open, held input at the midpoint.
 
@@ -873,7 +877,7 @@ def transconductor_noise(env):
     lines = ["Ven en 0 {vdd}", "Xbias en ib_cp ib_gm vdd 0 bias", "Rcp ib_cp 0 10k",
              "Vclk sample_clk 0 {vdd}", "Vsample sample_out 0 {vdd/2}",
              "Vwin xsspd.win 0 {vdd}", "Vwin_b xsspd.win_b 0 0", f"Vheld xsspd.held 0 {VTUNE_BIAS}",
-             *current_sensor("icp", VTUNE_BIAS), "Xsspd sample_out sample_clk en ib_gm icp vdd 0 sspd"]
+             *current_sensor("icp", VTUNE_BIAS), SAMPLER]
     before = ["op", "let midpoint = v(xsspd.mid)", "alter vheld dc = midpoint"]
     frequency, density, _ = run_block_noise(env, "transconductor_noise", "Transconductor noise into vtune", lines,
                                             "v(s_icp)", before=before)
@@ -884,7 +888,7 @@ def hold_ktc(env):
     """Rms noise voltage on the hold capacitor while the sampler tracks, integrated to 1 THz: its kT/C."""
     lines = ["Ven en 0 {vdd}", "Xbias en ib_cp ib_gm vdd 0 bias", "Rcp ib_cp 0 10k",
              "Vclk sample_clk 0 0", "Vsample sample_out 0 {vdd/2}", "Vicp icp 0 " + str(VTUNE_BIAS),
-             "Xsspd sample_out sample_clk en ib_gm icp vdd 0 sspd"]
+             SAMPLER]
     folder = env["dir"] / "hold_ktc"
     spice.run(block_deck("Hold capacitor kT/C while tracking", lines, "v(xsspd.hold)", points=(1e3, 1e12, 10)),
               folder)
@@ -938,7 +942,7 @@ def edge_circuit(tap_delay):
         "* sampler with its bias, transconductor on, icp held near the loop's vtune",
         "Ven en 0 {vdd}", "Xbias en ib_cp ib_gm vdd 0 bias", "Rcp ib_cp 0 10k",
         f"Vicp icp 0 {VTUNE_BIAS}",
-        "Xsspd sample_out sample_clk en ib_gm icp vdd 0 sspd",
+        SAMPLER,
     ]
 
 

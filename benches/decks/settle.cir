@@ -38,7 +38,7 @@ Xtaps tap0 0 0 0 0 0 tap6 0 0 0 0 0 lo_tap0 lo_tap1 lo_tap2 lo_tap3
 
 * reference, sampler and filter on transistors
 Xref ref_in ref_clk sample_clk vdd 0 ref_buffer
-Xsspd sample_out sample_clk sspd_en ib_gm vtune vdd 0 sspd
+Xsspd sample_out sample_clk sspd_en band3 band4 band5 ib_gm vtune vdd 0 sspd
 Xfilter vtune preset vpreset vdd 0 loop_filter
 
 * helper, divider model with PFD and pump on transistors

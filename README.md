@@ -276,7 +276,7 @@ instantiate the leaf blocks.
 | lo_buffers | lo_tap[3:0] trim[5:0] → lo[3:0] | Non-overlap stage: LO_i = tap(3i) and not tap(3i+3), with the trim on the skew between the edge that ends LO_i and the one that starts LO_i+1, output stages for 100 fF each |
 | gap_detector | lo[3:0] → gap_short | Four arbiters on the adjacent phase pairs, ORed |
 | ref_buffer | ref_in → ref_clk sample_clk | Squares the reference, separate output branches |
-| sspd | sample_out sample_clk en ibias → icp | Sampler with dummy, degenerated transconductor switched on for τ |
+| sspd | sample_out sample_clk en band[5:3] ibias → icp | Sampler with dummy, degenerated transconductor switched on for τ, which is 2.4 times longer on bands 0 to 7 and 1.5 times on bands 8 to 15 |
 | loop_filter | vtune preset vpreset | 22 kΩ (res_high_po) in series with 20 pF, 0.8 pF across (MIM), and the preset switch |
 | tspc_divider | div_out n[3:0] en → div_clk | TSPC divider, N from 8 to 13, held in reset while en is low |
 | pfd | ref_clk div_clk → up dn | Two sky130_fd_sc_hd flip-flops with a delayed reset |
@@ -303,7 +303,7 @@ phase from two ring edges (section LO stage), and the trim acts there.
 | cells | One SPICE subcircuit per block |
 | rtl | The controller in SystemVerilog, one module a file |
 | tb | The controller's Icarus reset test and Verilator logic bench, with their runners |
-| benches | Command benches (`tuning.py`, `startup.py`, `fire.py`, `trim.py`, `tracking.py`, `quadrature.py`, `loop.py`, `blocks.py`, `loop_fit.py`, `gate_ratio.py`), their decks in `benches/decks`, the measurement code (`measure.py`, `ring_timing.py`, `lo_timing.py`), and block decks used during design |
+| benches | Command benches (`tuning.py`, `startup.py`, `fire.py`, `trim.py`, `tracking.py`, `quadrature.py`, `loop.py`, `blocks.py`, `loop_fit.py`, `drawn_loads.py`, `gate_ratio.py`), their decks in `benches/decks`, the measurement code (`measure.py`, `ring_timing.py`, `lo_timing.py`), and block decks used during design |
 | model | Verilog-A oscillator and filter, the linear loop, the behavioural loop and cold start, the noise budget |
 | signoff | The configuration, the locked limits and the pending list |
 | sweeps | The configuration of the sweeps that run outside CI |

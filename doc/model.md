@@ -37,7 +37,7 @@ sampler fit and equal offsets). The present bench did not run at ss_hot side by 
 |---|---|---|
 | Band frequencies | Ring with its buffers, four bands (0, 21, 42, 63) stepped inside one run at vtune 0.9 V | Frequency of LO0 in each step. The model's band table is 1/f = (1 + a·code + b·code²)/f_top through these points |
 | Band, lock vtune and Kv/f near 400, 500 and 650 MHz | Ring with its buffers at a 10 ps time step, solved with KLU, one band stepped through four vtune values 0.1 V apart, then the next band at 0.9 V | Each level is read from settled cycles (next section). A quadratic through the three points nearest the target gives the lock vtune and its slope. When the target lies outside 0.5 to 1.3 V, or more than half a step beyond the levels read, the bench moves by the codes that the measured band step suggests, three tries at most |
-| Sampled edge slope S, on-time τ, Gm, hold shares a and b at 400, 500 and 650 MHz | At each frequency, tap 0 (edges and width of the ring's tap there) through the tap buffers into the sampler, with the reference through its buffer, the sampling edge 10 ps later against the ring every other cycle: 40 reference cycles at 500 MHz, 30 at 400 and 650 MHz, which give no large-signal row (all 40 when fewer than three samples follow the last one read) | Per cycle the bench reads the hold capacitor and the held node as the share switch closes, the window and the charge. S is the slope of the hold capacitor's sample against the tap offset within 30 ps of the zero; the two samples of one offset count as one offset, in time order. The charge is fitted as -Gm·τ·((1 - b)·held + b·sample - zero), so Gm is the charge per volt once the held node has settled on a sample and b the share of a new sample that the window sees. The held node's step to the next cycle gives a |
+| Sampled edge slope S, on-time τ, Gm, hold shares a and b at 400, 500 and 650 MHz | At each frequency, tap 0 (edges and width of the ring's tap there) through the tap buffers into the sampler with its band bits at that frequency's band, which set the window (longer on bands 0 to 15), with the reference through its buffer, the sampling edge 10 ps later against the ring every other cycle: 40 reference cycles at 500 MHz, 30 at 400 and 650 MHz, which give no large-signal row (all 40 when fewer than three samples follow the last one read) | Per cycle the bench reads the hold capacitor and the held node as the share switch closes, the window and the charge. S is the slope of the hold capacitor's sample against the tap offset within 30 ps of the zero; the two samples of one offset count as one offset, in time order. The charge is fitted as -Gm·τ·((1 - b)·held + b·sample - zero), so Gm is the charge per volt once the held node has settled on a sample and b the share of a new sample that the window sees. The held node's step to the next cycle gives a |
 | Large-signal Gm | The 500 MHz run | Charge per cycle over τ and over the held voltage's distance from its zero, as a share of the settled Gm |
 | 2/gm against R_deg | The same run, with copies of the degeneration resistors at 1 µA | gm of the input device during the window, R_deg from the copies |
 | Pump current and dead zone | Bias, PFD and pump, divider edge offset from -9 to 9 ns in 1 ns steps, one per reference cycle | A straight line through the charges above 10% of the largest on each side. Its intercept is t_dz |
