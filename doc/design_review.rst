@@ -731,3 +731,74 @@ rules and each case's figures (section Fresh review cases).
        pulse to the minimum width at the source, which is not built yet.
      - ``k7_deadzone_walk`` passed before and after: every pulse from 0.05 ns wide is one pump event, lock cleared 2
        cycles after the first; zero-delay simulation, so the minimum width itself is not tested.
+
+Review of the loop gain on the drawn gate's loads
+-------------------------------------------------
+
+L10 was found with the drawn gate's extraction in the ring. The sampler's window now follows the band, which changes
+the plan, so a fresh reviewer was given the specification and the changed plan alone and worked cases through it
+(B1 to B7). No simulation was run for the review; its figures come from the plan's tables and the reviewer's own
+linear loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L10
+     - Drawn gate's loads: 650 MHz at ss_hot locks on band 1, Kv/f 0.118 per volt, 0.70 MHz and 3.1 dB.
+     - serious
+     - Sampler window 2.4 times longer on bands 0 to 7, 1.5 times on bands 8 to 15.
+     - ``drawn_loads`` bench, rows ``l10_bw_*`` and ``l10_peaking_*``.
+   * - B1
+     - The model is fitted to the schematic ring, which runs 26% above the drawn ring's bandwidth at ss_hot and
+       500 MHz, and never locks 650 MHz at ss_hot on the longest window, so the model's agreement and jitter hold for
+       the schematic alone.
+     - serious
+     - None in this change. The ring's extracted netlist goes back into the loop, with the model fitted to it, when
+       the ring is drawn.
+     - Not built yet: the pending row ``layout``.
+   * - B2
+     - At ss_hot the drawn gate's band 0 runs 662.4 MHz at 0.9 V and 685.3 MHz at 1.15 V, 1.9% and 5.4% above
+       650 MHz, and the ring's own wiring is still an estimate.
+     - serious
+     - None in this change, which leaves the ring alone. ``ring_headroom_top`` holds the schematic to the drawn
+       gate's ratio, and the drawn loads bench prints the drawn ring's survey at each corner.
+     - ``tuning`` bench row ``ring_headroom_top``; the whole drawn ring is the pending row ``layout``.
+   * - B3
+     - With the longer window on bands 0 to 7 alone, band 8 at 550 MHz at ss_hot locks near 0.72 V with Kv/f 0.179
+       per volt and about 1.0 MHz.
+     - minor
+     - A middle window, 1.5 times longer, on bands 8 to 15.
+     - ``drawn_loads`` at ss_hot with ``DRAWN_TARGETS=450,550,600`` (a086390, run once outside CI): 1.772, 2.100
+       and 2.551 MHz on bands 17, 10 and 6.
+   * - B4
+     - The bench reads each target on one band, while the search can end on two to five; at ss_hot 500 MHz on band
+       12 would lock near 0.78 V with Kv/f 0.208.
+     - minor
+     - None yet.
+     - Not built yet: the pending row ``l10_search_bands``.
+   * - B5
+     - The spur is read at 500 MHz alone, on the short window; a longer window injects its edges' charge over more
+       of the cycle, about 6.8 dB more at 2.2 times.
+     - minor
+     - None yet; a dummy that cancels the injection if a reading lacks margin.
+     - Not built yet: the pending row ``spur_long_window``.
+   * - B6
+     - A deeper window gate lengthens the short window too, which moves every corner's loop at bands 16 to 63.
+     - minor
+     - The stack and its pull-up pairs are sized, and stop_b's MIM trimmed, so that the short window stays within
+       1.5% of its old length (0.528, 0.763 and 0.376 ns against 0.521, 0.757 and 0.381 ns at tt, ss_hot and
+       ff_cold, in a deck of the sampler alone).
+     - ``blocks`` bench, ``tau_ns`` and the loop rows at every corner: 0.530, 0.765 and 0.377 ns in the rehearsal
+       at a086390 against 0.525, 0.761 and 0.380 ns before (``signoff sim`` at b409e47).
+   * - B7
+     - The drawn loads bench adds 18 to 24 CPU-minutes to CI.
+     - minor
+     - None; the bench is what the rows need. Its CPU time is printed with every other bench's.
+     - CI's CPU report: 25.2 CPU-minutes, 28.0 units, in the rehearsal at a086390; the pending row
+       ``ci_cpu_budget``.

@@ -29,8 +29,9 @@ zone) brings the ring into range.
 The table gives every row of the specification at each corner with the run that made it. Transistor rows are
 schematic simulations (the kit's transistors, junction areas, estimated wire loads); one pulse gate is drawn and
 extracted (layout guide), and no extracted netlist is in these rows yet. Model rows come from the loop model that the
-blocks bench fits to its own schematic block runs at the same corner. Every figure below comes from the rehearsal of
-`.ci/run` on a fresh clone at commit d10f86d, unless the Run column names another run.
+blocks bench fits to its own schematic block runs at the same corner; the drawn loads rows come from the same model
+fitted to ring runs with the drawn gate's extraction in place of the schematic gate. Every figure below comes from the
+rehearsal of `.ci/run` on a fresh clone at commit a086390, unless the Run column names another run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -41,19 +42,20 @@ blocks bench fits to its own schematic block runs at the same corner. Every figu
 | Largest LO gap after trim, 400 and 650 MHz | at most 50 ps | 20.0 ps | 13.5 ps | 24.7 ps | trim bench, schematic |
 | Untrimmed quadrature error, 20 mismatch samples | at most 2° | 1.714° | 1.997° | 1.547° | quadrature bench, schematic |
 | Closed loop locked at 500 MHz | 1 | 1 | 1 | 1 | loop bench: ten transistor cycles with the controller through d_cosim (schematic) and the settling run on the ring model |
-| Reference spur | at most -32 dBc | -62.3 dBc | -66.2 dBc | -55.4 dBc | loop bench, ten transistor cycles, schematic |
-| Power of the analog blocks | at most 14 mW at tt | 13.56 mW | | | loop bench, ten transistor cycles, schematic |
-| Model against transistors, phase step | at most 20% | 56.9% (missed) | 9.5% | 9.1% | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
-| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.63, 2.09, 2.09 MHz | 2.71, 1.91, 1.39 MHz | 2.56, 2.72, 2.84 MHz | blocks bench, model |
-| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.75, 1.90, 1.94 dB | 1.36, 1.56, 1.90 dB | 2.32, 2.23, 2.24 dB | blocks bench, model |
+| Reference spur | at most -32 dBc | -63.2 dBc | -67.2 dBc | -54.7 dBc | loop bench, ten transistor cycles, schematic |
+| Power of the analog blocks | at most 14 mW at tt | 13.59 mW | | | loop bench, ten transistor cycles, schematic |
+| Model against transistors, phase step | at most 20% | 51.2% (missed) | 6.7% | 11.4% | loop bench, ten transistor cycles (schematic) against the settling run on the ring model |
+| Bandwidth at 400, 500 and 650 MHz | 1 to 4 MHz | 2.56, 2.10, 1.98 MHz | 2.70, 1.90, 2.08 MHz | 2.34, 2.48, 2.89 MHz | blocks bench, model |
+| Peaking at 400, 500 and 650 MHz | at most 3 dB | 1.76, 1.93, 1.96 dB | 1.37, 1.56, 1.46 dB | 2.44, 2.39, 2.11 dB | blocks bench, model |
 | Cold-start lock with band search | at most 20 µs | 11.29 µs | 12.15 µs | 12.25 µs | blocks bench, model with the controller through d_cosim |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 5.86 ps | 4.62 ps | 4.70 ps | blocks bench, model estimate from simulated sensitivities and device noise |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 5.91 ps | 4.64 ps | 5.02 ps | blocks bench, model estimate from simulated sensitivities and device noise |
 | Logic bench failures | 0 | 0 of 59 cases on the product build (RaisedGap = 0) with 3 listed misses, and 0 of 2 raised-threshold cases on a build with RaisedGap = 1 (guide Controller, sections Benches and Fresh review cases) | | | `signoff sim` of the logic bench at 4e66fb8, RTL around a behavioural loop and recorded transistor trim sequences |
 | Unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
 | Flow rows (route, setup, hold) | 0, at least 0 ns | not built | | | |
 | Controller holds lock in the transistor cycles (own row) | 1 | 1 | 1 | 1 | loop bench, ten transistor cycles with the controller through d_cosim, schematic |
 | Helper pump dead zone, shorter and longer side (own rows) | 2.5 to 6 ns | 3.55 and 3.61 ns | 4.08 and 4.12 ns | 3.08 and 3.15 ns | blocks bench, schematic |
 | Bandwidth with 10% margin (own rows) | 1.1 to 3.6 MHz | met | met | met | blocks bench, model |
+| Bandwidth and peaking at 400, 500 and 650 MHz on the drawn gate's loads (own rows) | 1 to 4 MHz, at most 3 dB | 2.06, 1.77, 2.43 MHz; 2.08, 2.09, 1.72 dB | 1.57, 2.24, 1.51 MHz; 1.78, 1.43, 1.74 dB | 2.51, 2.55, 1.95 MHz; 2.52, 2.27, 2.58 dB | drawn loads bench, model fitted to the extracted gate in the schematic ring |
 | Gate width and re-arm margins, fine-tune reach (own rows) | at least 0 ps, at least 6% | met (section Pulse ring) | met | met | tuning bench, schematic |
 | Range ends that the drawn gate's ratio asks for (own rows) | at least 895 MHz at ss_hot, at most 547 MHz at ff_cold | | 919.2 MHz | 353.0 MHz | tuning bench, schematic |
 | Pulses after start-up and band changes (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, nominal and 3 mismatch samples |
@@ -90,9 +92,9 @@ environment (`LOOP_N`, `LOOP_TRANSISTOR_CYCLES`); CI runs N = 10, and the sweeps
 The settling run keeps the testbench's preset levels, and of the tap buffers and the LO stage's input load it keeps
 only the paths from taps 0 and 6, the two taps that it drives.
 
-`doc/plots/lock.png` shows both runs at tt from the rehearsal at d10f86d (schematic and ring model). There the
-transistor errors ran 23.4 to -24.9 ps at tt, 19.8 to -4.3 ps at ss_hot and 24.5 to -9.4 ps at ff_cold over the ten
-cycles, and the model's settling runs locked after 20, 24 and 22 reference cycles near -11.2, -9.9 and -14.8 ps. At
+`doc/plots/lock.png` shows both runs at tt from the rehearsal at a086390 (schematic and ring model). There the
+transistor errors ran 23.1 to -22.8 ps at tt, 19.5 to -3.6 ps at ss_hot and 24.7 to -7.7 ps at ff_cold over the ten
+cycles, and the model's settling runs locked after 22, 24 and 22 reference cycles near -10.7, -9.4 and -13.9 ps. At
 tt the transistor errors still fall at cycle 10 where the model has turned (failure note on model agreement). At N = 8 and 13 the
 sweeps record holds the same runs at every corner, and the long loop record holds 50 transistor cycles (1 µs) at 400
 and 650 MHz at tt (design review, finding M6).
@@ -104,7 +106,7 @@ the behavioural loop with the Verilog-A oscillator and filter. The cold start ru
 Verilator and d_cosim on the behavioural loop. The noise budget (the guide Noise budget) combines the ring's impulse
 sensitivity from charge kicks with .noise of the gate at the cycle's bias points and of the other blocks, shaped by the
 fitted loop. The ring's phase noise at 1 MHz is -100.0 dBc/Hz at tt, -102.9 dBc/Hz at ss_hot and -101.4 dBc/Hz at
-ff_cold (blocks bench in the rehearsal at d10f86d, model estimate), against the -100 dBc/Hz of the jitter budget.
+ff_cold (blocks bench in the rehearsal at a086390, model estimate), against the -100 dBc/Hz of the jitter budget.
 `doc/plots/phase_noise.png` shows it by source at tt from an earlier ring. At ff_cold some switches sit fully on with
 picovolts across them at a bias point (the gate's evaluate foot, and in the buffer noise the LO stage's output NMOS),
 where the kit's noise model gives their channel a negative density. The budget takes 4kT·gds for such a device there
@@ -179,6 +181,13 @@ runs 1.33 to 1.43 times slower than the schematic at band 0 (`make gate-ratio` a
 MHz at the top of ss_hot and at most 547 MHz at the bottom of ff_cold. The gate now meets both, with an evaluate stack
 of 5.25 um, a 20 um output PMOS, a wider reset NOR and larger bank units (failure notes on the top at ss_hot and on
 the bank's low bits).
+
+The drawn wire also adds delay that vtune does not tune, so the light bands lose tuning gain: on the drawn loads at
+ss_hot, Kv/f runs 0.10 to 0.20 per volt on bands 0 to 6 and 650 MHz lands on band 1 or 2 (settled ring runs of
+the extracted gate, run once outside CI; failure note on the drawn gate's loads). The sampler therefore keeps
+its transconductor on 2.4 times longer on bands 0 to 7 and 1.5 times longer on bands 8 to 15, which it decodes from
+band bits 3 to 5. The drawn loads bench measures the loop with the extracted gate in the ring at 400, 500 and 650 MHz
+at every corner (layout guide, section Loop on the drawn loads).
 
 The start-up bench starts the ring from feedback mode at band 0 and then changes the band between 0 and 63 both ways
 under the controller's shortest hold (40 ns from the new band to the release) and its longest (a restart, 140 ns),
@@ -256,12 +265,13 @@ Each make target installs the Python packages it needs. `bash .ci/run` checks th
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
 `.ci/run` first times a fixed calibration deck (`make calibrate`) and prints every CPU figure also in units of that
 deck's CPU time, since CPU time on this machine moves by a factor of four or more with its load and its host. The
-rehearsal at d10f86d on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 39 of 43 items, faults 3 of
-3, pytest 531 passed) after 60.0 minutes on 8 cores and spent 250.3 CPU-minutes, 117.2 units of a 128.1 CPU-second
-calibration run: loop 87.7, blocks 46.9, tuning 39.7, quadrature 39.1, start-up 12.1, trim 11.0, loop fit 5.9, logic
-and reset 2.6, fire 0.4. That is over the 150 CPU-minutes that CI may spend; the rehearsal at 7b431bb spent 58.6
-CPU-minutes (116.5 units) on the host when it ran four times faster. The failure note "CI past its CPU budget" says
-where the time went and what each cut saved.
+rehearsal at a086390 on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 45 of 49 items, faults 3 of
+3, pytest 543 passed) after 26.9 minutes on 8 cores and spent 115.8 CPU-minutes, 128.2 units of a 54.2 CPU-second
+calibration run: loop 33.0, drawn loads 25.2, blocks 19.9, quadrature 13.8, tuning 11.2, start-up 3.6, trim 3.2,
+loop fit 2.3, logic and reset 1.1, fire 0.1. That is within the 150 CPU-minutes that CI may spend on this host, but
+the rehearsal at d10f86d spent 117.2 units as 250.3 CPU-minutes on a host that ran the calibration deck in 128.1 s,
+where this run would take about 274. The failure note "CI past its CPU budget" says where the time went and what each
+cut saved.
 
 ## Blocks
 

@@ -143,3 +143,30 @@ MHz x 1.336 = 895 MHz (894.3 rounded up), and its bottom at ff_cold (band 63 at 
 above the schematic's top at ss_hot is 924.4 MHz (1081.8 ps) and the extracted ring's 692.0 MHz (1445.0 ps), and the
 bottom at ff_cold is 353.2 MHz (schematic) and 250.1 MHz (extracted), so both targets are met here. The tuning bench
 at ss_hot on the gate of c92d657 (`signoff sim`, schematic) gives a top of 919.2 MHz.
+
+## Loop on the drawn loads
+
+The drawn gate's wire slows the light bands most, so its loads also move the loop's gain. The drawn loads bench
+(`signoff sim signoff/padpulsering.toml drawn_loads --corner X`) measures the loop with them at 400, 500 and 650 MHz
+at every corner. It draws, checks (Magic and KLayout DRC, netgen LVS) and extracts the gate of its own run's netlist
+in its run folder, so a change to the gate reaches it without `make gate-ratio`. It then puts the extraction in place
+of the schematic gate, takes the ring's 24 tap and reset wire estimates out as the ratio bench does, and runs the
+blocks bench's band survey, tuning gain, sampler and filter into the same linear loop (the guide Loop model). The
+sampler runs at each target's band, so bands 0 to 15 take their longer windows. Its rows `l10_bw_*` (1 to 4 MHz)
+and `l10_peaking_*` (at most 3 dB) hold every corner. Its gain runs skip eight cycles after each vtune step and read
+two means of four, because band 27 of the drawn ring at ff_cold and 1.0 V still drifted 53 ppm after four. To run
+other targets outside CI, set `DRAWN_TARGETS` to their frequencies in MHz, separated by commas.
+
+| Corner | Band 0 at 0.9 V | 400 MHz | 500 MHz | 650 MHz |
+|---|---|---|---|---|
+| tt | 859.2 MHz | band 30, Kv/f 0.343, 2.061 MHz, 2.08 dB | band 23, 0.306, 1.772 MHz, 2.09 dB | band 15, 0.280, 2.432 MHz, 1.72 dB |
+| ss_hot | 662.1 MHz | band 19, 0.264, 1.574 MHz, 1.78 dB | band 13, 0.265, 2.242 MHz, 1.43 dB | band 1, 0.118, 1.507 MHz, 1.74 dB |
+| ff_cold | 1111.0 MHz | band 46, 0.414, 2.513 MHz, 2.52 dB | band 37, 0.398, 2.549 MHz, 2.27 dB | band 27, 0.331, 1.951 MHz, 2.58 dB |
+
+Kv/f is per volt at the lock point. The figures come from the drawn loads bench in the CI rehearsal at a086390
+(extracted layout of the gate in the schematic ring, model), which took 519, 542 and 454 CPU seconds at tt, ss_hot
+and ff_cold. `signoff sim` of the same commit gave bandwidths up to 0.20 MHz away from these (2.713 MHz at 400 MHz at
+ff_cold), with its survey up to 600 ppm apart; the cause was not traced, and both runs met every row. Before the
+sampler's window followed the band, 650 MHz at ss_hot gave 0.698 MHz and 3.14 dB (failure note "Loop bandwidth under
+1 MHz at 650 MHz at ss_hot on the drawn gate's loads"). The ring as a whole is not drawn, so the wiring that only an
+assembled ring has (its corners, the vtune and band lines) is not in these figures.

@@ -162,3 +162,8 @@ missed by about 100 CPU-minutes, and the row stays in `signoff/pending`. What is
 figures need: the loop bench's ten transistor cycles and settling run (406 to 655 and 237 to 274 CPU-seconds), the
 tuning bench's windows, the blocks bench's gain runs and noise budget, and one read run a quadrature sample.
 
+
+The rehearsal at a086390 added the drawn loads bench (28.0 units) and ended green in 26.9 minutes with 115.8
+CPU-minutes, 128.2 units of a 54.2 CPU-second calibration deck, on a host more than twice as fast. That is within the
+150 CPU-minutes there, but at the speed of the rehearsal at d10f86d the same units would take about 274, so the row
+stays in `signoff/pending`.
