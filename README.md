@@ -185,8 +185,8 @@ the bank's low bits).
 The drawn wire also adds delay that vtune does not tune, so the light bands lose tuning gain: on the drawn loads at
 ss_hot, Kv/f runs 0.10 to 0.20 per volt on bands 0 to 6 and 650 MHz lands on band 1 or 2 (settled ring runs of
 the extracted gate, run once outside CI; failure note on the drawn gate's loads). The sampler therefore keeps
-its transconductor on 2.4 times longer on bands 0 to 7 and 1.5 times longer on bands 8 to 15, which it decodes from
-band bits 3 to 5. The drawn loads bench measures the loop with the extracted gate in the ring at 400, 500 and 650 MHz
+its transconductor on 2.4 times longer on bands 0 to 7 and 1.5 times longer on bands 8 to 15 (1.243 and 0.773 ns
+against 0.528 ns at tt, schematic, a deck of the sampler alone at a086390), which it decodes from band bits 3 to 5. The drawn loads bench measures the loop with the extracted gate in the ring at 400, 500 and 650 MHz
 at every corner (layout guide, section Loop on the drawn loads).
 
 The start-up bench starts the ring from feedback mode at band 0 and then changes the band between 0 and 63 both ways
