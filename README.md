@@ -287,7 +287,7 @@ instantiate the leaf blocks.
 | gap_detector | lo[3:0] → gap_short | Four arbiters on the adjacent phase pairs, ORed |
 | ref_buffer | ref_in → ref_clk sample_clk | Squares the reference, separate output branches |
 | sspd | sample_out sample_clk en band[5:3] ibias → icp | Sampler with dummy, degenerated transconductor switched on for τ, which is 2.4 times longer on bands 0 to 7 and 1.5 times on bands 8 to 15 |
-| loop_filter | vtune preset vpreset | 22 kΩ (res_high_po) in series with 20 pF, 0.8 pF across (MIM), and the preset switch |
+| loop_filter | vtune preset vpreset | 22 kΩ (res_high_po) in series with 20 pF, 0.8 pF across (MIM), and the preset switch. Drive vpreset at 0.9 V, the centre of the fine tune, from a low-impedance source; the band search judges each band at that level (the blocks bench drives it from an ideal 0.9 V source) |
 | tspc_divider | div_out n[3:0] en → div_clk | TSPC divider, N from 8 to 13, held in reset while en is low |
 | pfd | ref_clk div_clk → up dn | Two sky130_fd_sc_hd flip-flops with a delayed reset |
 | charge_pump | up dn en dz_en ibias → vtune pump_pulse | 20 µA pump, dead zone on the difference pulses, pump_pulse high while either switch is on |

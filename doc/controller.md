@@ -57,7 +57,7 @@ The state register (address 5) holds the state in bits 3 to 0.
 | 12 | no band | 1 | 1 | 0 | 1 | 0 | 0 | 16384, then a new start-up; or until restart, a new N, manual mode or disable |
 | 13 | hold | 0 | 0 | 0 | 1 | 0 | 0 | 3 |
 
-fb_b is always the inverse of fb, and bias_en is high in every state but off and no band. fire is a level held from the fire state on, because the ring's fire latch launches one pulse on each rising edge of fire. fll_en rises with fire because it also enables the divider that the search counts, and the preset switch holds vtune at v_preset until the helper state. The hold state and the arm and fire states after it restart the ring at a new band, as the next section describes.
+fb_b is always the inverse of fb, and bias_en is high in every state but off and no band. fire is a level held from the fire state on, because the ring's fire latch launches one pulse on each rising edge of fire. fll_en rises with fire because it also enables the divider that the search counts, and the preset switch holds vtune at v_preset until the helper state. Drive vpreset at 0.9 V, the centre of the fine tune, from a low-impedance source; the band search judges each band at that level. The hold state and the arm and fire states after it restart the ring at a new band, as the next section describes.
 
 ### Start-up
 
