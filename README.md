@@ -265,13 +265,13 @@ Each make target installs the Python packages it needs. `bash .ci/run` checks th
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
 `.ci/run` first times a fixed calibration deck (`make calibrate`) and prints every CPU figure also in units of that
 deck's CPU time, since CPU time on this machine moves by a factor of four or more with its load and its host. The
-rehearsal at a086390 on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 45 of 49 items, faults 3 of
-3, pytest 543 passed) after 26.9 minutes on 8 cores and spent 115.8 CPU-minutes, 128.2 units of a 54.2 CPU-second
-calibration run: loop 33.0, drawn loads 25.2, blocks 19.9, quadrature 13.8, tuning 11.2, start-up 3.6, trim 3.2,
-loop fit 2.3, logic and reset 1.1, fire 0.1. That is within the 150 CPU-minutes that CI may spend on this host, but
-the rehearsal at d10f86d spent 117.2 units as 250.3 CPU-minutes on a host that ran the calibration deck in 128.1 s,
-where this run would take about 274. The failure note "CI past its CPU budget" says where the time went and what each
-cut saved.
+rehearsal at ab2b420 on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 45 of 49 items, faults 3 of
+3, pytest 543 passed) after 42.3 minutes on 8 cores and spent 179.4 CPU-minutes, 115.5 units of a 93.2 CPU-second
+calibration run: loop 33.7, drawn loads 24.7, blocks 16.9, quadrature 14.7, tuning 12.4, trim 4.6, start-up 3.4,
+loop fit 1.7, logic and reset 0.8, fire 0.2. That is over the 150 CPU-minutes that CI may spend; the rehearsal at
+a086390 spent 128.2 units as 115.8 CPU-minutes on a host that ran the calibration deck in 54.2 s, so the budget holds
+only on the faster host (`signoff/pending`, row ci_cpu_budget). The failure note "CI past its CPU budget" says where
+the time went and what each cut saved.
 
 ## Blocks
 

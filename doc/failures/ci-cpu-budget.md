@@ -167,3 +167,9 @@ The rehearsal at a086390 added the drawn loads bench (28.0 units) and ended gree
 CPU-minutes, 128.2 units of a 54.2 CPU-second calibration deck, on a host more than twice as fast. That is within the
 150 CPU-minutes there, but at the speed of the rehearsal at d10f86d the same units would take about 274, so the row
 stays in `signoff/pending`.
+
+The rehearsal at ab2b420, with the same benches, ended green in 42.3 minutes and spent 179.4 CPU-minutes, 115.5 units
+of a 93.2 CPU-second calibration deck: loop 33.7, drawn loads 24.7, blocks 16.9, quadrature 14.7, tuning 12.4,
+trim 4.6, start-up 3.4, loop fit 1.7, logic and reset 0.8, fire 0.2. The units are within the spread of the earlier
+rehearsals, but the host ran the deck 1.7 times slower than at a086390, so the budget is missed there by about 30
+CPU-minutes and the row stays in `signoff/pending`.
