@@ -60,8 +60,13 @@ GAIN_SKIP = 3
 GAIN_GROUP = 3
 GAIN_DRIFT = 50e-6
 # Ring runs at a time step of 40 ps read the period 0.6 to 1% long and scatter it by 2 ps from one cycle to the
-# next (ss_hot, band 22); at 10 ps the bias is a few hundred ppm, the same on every level, and the scatter 0.03 ps.
+# next (ss_hot, band 22); at 10 ps the bias is a few hundred ppm, the same on every level.
 GAIN_STEP = 10e-12
+# At 10 ps a settled ring's periods can beat with the step by up to 0.16 ps peak to peak, which put two means of four
+# cycles 81 ppm apart (drawn ring, ff_cold, band 27, 1.0 V). A run whose means drift apart runs once more at this
+# step, where that level kept within 2 fs; a drift that the finer step repeats is the ring's (failure note on the
+# gain runs' step beat).
+GAIN_FINE_STEP = 5e-12
 # the next band is read for its step per code alone
 NEIGHBOUR_READ = (2, 1, 1e-3)
 # planning guess of Kv/f for the length of each vtune level
@@ -92,6 +97,10 @@ DEAD_ZONE_FLOOR = 2.0e-9
 
 class BenchError(RuntimeError):
     pass
+
+
+class DriftError(BenchError):
+    """A ring run whose settled means still drift apart."""
 
 
 def cpu_seconds():
@@ -211,6 +220,8 @@ def ring_run(env, name, settings, frequencies, settle, cycles, steps, least=3, r
         skip, group, tolerance = reads[len(found)]
         try:
             read = fits.settled_frequency(inside, group, tolerance, skip)
+        except fits.DriftError as error:
+            raise DriftError(f"{name}: band {code} at {vtune:.3f} V: {error}") from None
         except fits.FitError as error:
             raise BenchError(f"{name}: band {code} at {vtune:.3f} V: {error}") from None
         print(f"{name}: band {code} at {vtune:.3f} V read on cycles {read['first']} to {read['last']} after the "
@@ -266,8 +277,13 @@ def tuning_gain(env, target, code, predicted, per_code, next_band=True):
         plan += [predicted * math.exp(-per_code * (neighbour - code))] * (len(settings) - len(volts))
         read = (env.get("gain_skip", GAIN_SKIP), env.get("gain_group", GAIN_GROUP), GAIN_DRIFT)
         reads = [read] * len(volts) + [NEIGHBOUR_READ] * (len(settings) - len(volts))
-        readings, wave, windows = ring_run(env, name, settings, plan, 0, 0, None, reads=reads, step=GAIN_STEP,
-                                           klu=GAIN_KLU)
+        try:
+            readings, wave, windows = ring_run(env, name, settings, plan, 0, 0, None, reads=reads, step=GAIN_STEP,
+                                               klu=GAIN_KLU)
+        except DriftError as error:
+            print(f"{error}; running it again at {GAIN_FINE_STEP * 1e12:g} ps steps", flush=True)
+            readings, wave, windows = ring_run(env, name + "_fine", settings, plan, 0, 0, None, reads=reads,
+                                               step=GAIN_FINE_STEP, klu=GAIN_KLU)
         drifts = [read["drift"] for read in readings[:len(volts)]]
         found = [read["frequency"] for read in readings]
         print(f"{target / 1e6:.0f} MHz: band {code} gives "

@@ -21,10 +21,6 @@ TARGETS = tuple(float(mhz) * 1e6 for mhz in os.environ.get("DRAWN_TARGETS", "400
 # The drawn ring runs 1.18 to 1.43 times slower than the schematic's (layout guide, section Delay ratio), so the
 # survey plans its segments at this share of the schematic's band guess.
 DRAWN_SPEED = 0.65
-# At ff_cold band 27 of the drawn ring at 1.0 V still moved 53 ppm between two means of four cycles after four were
-# skipped, and its single periods settled only after about ten, so the gain runs skip eight.
-GAIN_SKIP = 8
-GAIN_GROUP = 4
 
 
 def gate_subckt(text, name="pulse_gate"):
@@ -84,7 +80,7 @@ def main():
     ring = env["dir"] / "pulse_ring_drawn.spice"
     ring.write_text(gate_ratio.ring_without_wires((ROOT / "cells" / "pulse_ring.spice").read_text()))
     spice.use_view(netlist, [ring, ROOT / "cells" / "padpulsering.spice"])
-    drawn = dict(spice.corner(), speed=DRAWN_SPEED, gain_skip=GAIN_SKIP, gain_group=GAIN_GROUP)
+    drawn = dict(spice.corner(), speed=DRAWN_SPEED)
 
     # the blocks bench's survey, filter, tuning gain and sampler at each target, on this view
     _, _, filtered, gains, sampled = blocks.loop_blocks(drawn, targets=TARGETS, with_pump=False, large_signal=None)

@@ -11,6 +11,10 @@ class FitError(ValueError):
     """Block data that cannot be fitted."""
 
 
+class DriftError(FitError):
+    """Two means of a settled read that still drift apart."""
+
+
 def _array(values, name, minimum=2):
     try:
         array = np.asarray(values, dtype=float)
@@ -471,7 +475,7 @@ def settled_frequency(edges, group, tolerance, skip):
     earlier, later = periods[-2 * group:-group].mean(), periods[-group:].mean()
     drift = float(earlier / later - 1)
     if abs(drift) > tolerance:
-        raise FitError(f"cycles {first} to {periods.size} still drift {drift * 1e6:.0f} ppm between two means of "
+        raise DriftError(f"cycles {first} to {periods.size} still drift {drift * 1e6:.0f} ppm between two means of "
                        f"{group} cycles, more than {tolerance * 1e6:.0f} ppm")
     return {"frequency": float(1 / periods[-2 * group:].mean()), "drift": drift, "first": first,
             "last": int(periods.size)}

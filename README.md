@@ -129,7 +129,7 @@ needs, and prints the drift that remains (design review, findings V1, V2, Q1 and
 | startup, fire | Pulses counted over every window after each launch | exactly one pulse in every window | |
 | loop, presets | Mean period of the twelve taps over 5 ns windows from 4 ns after fire, at the whole-IP runs' 20 ps step; the check's three levels must bracket the target | two successive windows within 0.1% | printed with the windows read |
 | loop, vtune | Whole-IP open runs, paused after each reference cycle from about 65 ns, frequency of two successive reference cycles | the two within 50 ppm (at most 9 cycles), one pulse in every revolution; secant to within 50 ppm of the target | 2 to 35 ppm after 3 to 4 runs |
-| blocks, gain runs | Three cycles skipped after each step, then two 3-cycle means (10 ps steps) | within 50 ppm | printed as `kv_drift_*_ppm` |
+| blocks, drawn loads, gain runs | Three cycles skipped after each step, then two 3-cycle means (10 ps steps) | within 50 ppm; else the run is rerun once at 5 ps steps, which must meet it | printed as `kv_drift_*_ppm` |
 
 The drift figures come from `signoff sim` of each bench at each corner at 3ec071d (quadrature, trim), d4b609b
 (tuning) and 81cbe37 (loop), schematic. The trim bench's gap at 400 MHz at ff_cold still moves 3.4 ps from cycle to cycle at its

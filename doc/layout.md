@@ -153,9 +153,9 @@ in its run folder, so a change to the gate reaches it without `make gate-ratio`.
 of the schematic gate, takes the ring's 24 tap and reset wire estimates out as the ratio bench does, and runs the
 blocks bench's band survey, tuning gain, sampler and filter into the same linear loop (the guide Loop model). The
 sampler runs at each target's band, so bands 0 to 15 take their longer windows. Its rows `l10_bw_*` (1 to 4 MHz)
-and `l10_peaking_*` (at most 3 dB) hold every corner. Its gain runs skip eight cycles after each vtune step and read
-two means of four, because band 27 of the drawn ring at ff_cold and 1.0 V still drifted 53 ppm after four. To run
-other targets outside CI, set `DRAWN_TARGETS` to their frequencies in MHz, separated by commas.
+and `l10_peaking_*` (at most 3 dB) hold every corner. Its gain runs read as the blocks bench's do (the guide Loop
+model, section Settled gain readings). To run other targets outside CI, set `DRAWN_TARGETS` to their frequencies in
+MHz, separated by commas.
 
 | Corner | Band 0 at 0.9 V | 400 MHz | 500 MHz | 650 MHz |
 |---|---|---|---|---|

@@ -17,5 +17,5 @@ sampler the drawn loads bench gives 1.536, 2.202 and 1.526 MHz at 400, 500 and 6
 2.551 MHz at 450, 550 and 600 MHz (`signoff sim` at a086390, the last with `DRAWN_TARGETS=450,550,600`).
 
 The bench's first runs also gave no figure at 650 MHz at ff_cold: band 27 of the drawn ring at 1.0 V still drifted 55
-and then 53 ppm between two means of three and of four cycles, since its single periods settled only about ten
-cycles after the vtune step. The drawn loads bench's gain runs now skip eight cycles and read two means of four.
+and then 53 ppm between two means of three and of four cycles. That drift was the solver's beat with the time step,
+not the ring's settling (failure note on the gain runs' step beat).
