@@ -55,7 +55,7 @@ rehearsal of `.ci/run` on a fresh clone at commit a086390, unless the Run column
 | Controller holds lock in the transistor cycles (own row) | 1 | 1 | 1 | 1 | loop bench, ten transistor cycles with the controller through d_cosim, schematic |
 | Helper pump dead zone, shorter and longer side (own rows) | 2.5 to 6 ns | 3.55 and 3.61 ns | 4.08 and 4.12 ns | 3.08 and 3.15 ns | blocks bench, schematic |
 | Bandwidth with 10% margin (own rows) | 1.1 to 3.6 MHz | met | met | met | blocks bench, model |
-| Bandwidth and peaking at 400, 500 and 650 MHz on the drawn gate's loads (own rows) | 1 to 4 MHz, at most 3 dB | 2.06, 1.77, 2.43 MHz; 2.08, 2.09, 1.72 dB | 1.57, 2.24, 1.51 MHz; 1.78, 1.43, 1.74 dB | 2.51, 2.55, 1.95 MHz; 2.52, 2.27, 2.58 dB | drawn loads bench, model fitted to the extracted gate in the schematic ring |
+| Bandwidth and peaking at 400, 500 and 650 MHz on the drawn gate's loads (own rows) | 1 to 4 MHz, at most 3 dB | 2.05, 1.81, 2.56 MHz; 2.09, 2.05, 1.64 dB | 1.54, 2.25, 1.53 MHz; 1.81, 1.40, 1.71 dB | 2.83, 2.43, 1.89 MHz; 2.28, 2.42, 2.58 dB | drawn loads bench in the CI rehearsal at 1452b42, model fitted to the extracted gate in the schematic ring |
 | Gate width and re-arm margins, fine-tune reach (own rows) | at least 0 ps, at least 6% | met (section Pulse ring) | met | met | tuning bench, schematic |
 | Range ends that the drawn gate's ratio asks for (own rows) | at least 895 MHz at ss_hot, at most 547 MHz at ff_cold | | 919.2 MHz | 353.0 MHz | tuning bench, schematic |
 | Pulses after start-up and band changes (own rows) | exactly 1 | 1 | 1 | 1 | startup bench, schematic, nominal and 3 mismatch samples |
@@ -265,10 +265,10 @@ Each make target installs the Python packages it needs. `bash .ci/run` checks th
 prints the CPU time of each bench and of the whole run. `make test` lets signoff run four benches at a time (`JOBS`).
 `.ci/run` first times a fixed calibration deck (`make calibrate`) and prints every CPU figure also in units of that
 deck's CPU time, since CPU time on this machine moves by a factor of four or more with its load and its host. The
-rehearsal at ab2b420 on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 45 of 49 items, faults 3 of
-3, pytest 543 passed) after 42.3 minutes on 8 cores and spent 179.4 CPU-minutes, 115.5 units of a 93.2 CPU-second
-calibration run: loop 33.7, drawn loads 24.7, blocks 16.9, quadrature 14.7, tuning 12.4, trim 4.6, start-up 3.4,
-loop fit 1.7, logic and reset 0.8, fire 0.2. That is over the 150 CPU-minutes that CI may spend; the rehearsal at
+rehearsal at 1452b42 on a fresh clone with an empty HOME ended in `SIGNOFF OPEN` (spec 45 of 49 items, faults 3 of
+3, pytest 548 passed) after 38.6 minutes on 8 cores and spent 161.1 CPU-minutes, 104.0 units of a 92.9 CPU-second
+calibration run: loop 36.2, blocks 17.7, drawn loads 15.5, quadrature 13.1, tuning 10.0, trim 3.3, start-up 3.1,
+loop fit 1.8, logic and reset 0.9, fire 0.1. That is over the 150 CPU-minutes that CI may spend; the rehearsal at
 a086390 spent 128.2 units as 115.8 CPU-minutes on a host that ran the calibration deck in 54.2 s, so the budget holds
 only on the faster host (`signoff/pending`, row ci_cpu_budget). The failure note "CI past its CPU budget" says where
 the time went and what each cut saved.

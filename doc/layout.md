@@ -159,14 +159,16 @@ MHz, separated by commas.
 
 | Corner | Band 0 at 0.9 V | 400 MHz | 500 MHz | 650 MHz |
 |---|---|---|---|---|
-| tt | 859.2 MHz | band 30, Kv/f 0.343, 2.061 MHz, 2.08 dB | band 23, 0.306, 1.772 MHz, 2.09 dB | band 15, 0.280, 2.432 MHz, 1.72 dB |
-| ss_hot | 662.1 MHz | band 19, 0.264, 1.574 MHz, 1.78 dB | band 13, 0.265, 2.242 MHz, 1.43 dB | band 1, 0.118, 1.507 MHz, 1.74 dB |
-| ff_cold | 1111.0 MHz | band 46, 0.414, 2.513 MHz, 2.52 dB | band 37, 0.398, 2.549 MHz, 2.27 dB | band 27, 0.331, 1.951 MHz, 2.58 dB |
+| tt | 859.7 MHz | band 30, Kv/f 0.343, 2.047 MHz, 2.09 dB | band 23, 0.306, 1.814 MHz, 2.05 dB | band 15, 0.280, 2.556 MHz, 1.64 dB |
+| ss_hot | 662.6 MHz | band 19, 0.266, 1.538 MHz, 1.81 dB | band 13, 0.265, 2.245 MHz, 1.40 dB | band 1, 0.119, 1.527 MHz, 1.71 dB |
+| ff_cold | 1111.0 MHz | band 46, 0.413, 2.825 MHz, 2.28 dB | band 37, 0.398, 2.427 MHz, 2.42 dB | band 27, 0.331, 1.886 MHz, 2.58 dB |
 
-Kv/f is per volt at the lock point. The figures come from the drawn loads bench in the CI rehearsal at a086390
-(extracted layout of the gate in the schematic ring, model), which took 519, 542 and 454 CPU seconds at tt, ss_hot
-and ff_cold. `signoff sim` of the same commit gave bandwidths up to 0.20 MHz away from these (2.713 MHz at 400 MHz at
-ff_cold), with its survey up to 600 ppm apart; the cause was not traced, and both runs met every row. Before the
-sampler's window followed the band, 650 MHz at ss_hot gave 0.698 MHz and 3.14 dB (failure note "Loop bandwidth under
+Kv/f is per volt at the lock point. The figures come from the drawn loads bench in the CI rehearsal at 1452b42
+(extracted layout of the gate in the schematic ring, model), which took 507, 507 and 426 CPU seconds at tt, ss_hot
+and ff_cold; none of its gain runs needed the second run at 5 ps. Against the rehearsal at a086390, whose gain runs
+read two means of four cycles after eight, the bandwidths moved by up to 0.31 MHz (2.825 against 2.513 MHz at 400 MHz
+at ff_cold), and both met every row. Runs of one commit already spread so: `signoff sim` of a086390 gave bandwidths
+up to 0.20 MHz away from that rehearsal's, with its survey up to 600 ppm apart, and the cause was not traced. Before
+the sampler's window followed the band, 650 MHz at ss_hot gave 0.698 MHz and 3.14 dB (failure note "Loop bandwidth under
 1 MHz at 650 MHz at ss_hot on the drawn gate's loads"). The ring as a whole is not drawn, so the wiring that only an
 assembled ring has (its corners, the vtune and band lines) is not in these figures.

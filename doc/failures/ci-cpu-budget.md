@@ -173,3 +173,10 @@ of a 93.2 CPU-second calibration deck: loop 33.7, drawn loads 24.7, blocks 16.9,
 trim 4.6, start-up 3.4, loop fit 1.7, logic and reset 0.8, fire 0.2. The units are within the spread of the earlier
 rehearsals, but the host ran the deck 1.7 times slower than at a086390, so the budget is missed there by about 30
 CPU-minutes and the row stays in `signoff/pending`.
+
+The rehearsal at 1452b42, with the drawn loads bench's gain runs read as the blocks bench's (two means of three cycles
+after three, in place of four after eight), ended green in 38.6 minutes and spent 161.1 CPU-minutes, 104.0 units of a
+92.9 CPU-second calibration deck: loop 36.2, blocks 17.7, drawn loads 15.5, quadrature 13.1, tuning 10.0, trim 3.3,
+start-up 3.1, loop fit 1.8, logic and reset 0.9, fire 0.1. The drawn loads bench took 15.5 against 24.7 units at
+ab2b420 on a host as fast (calibration deck 92.9 against 93.2 CPU-seconds); the loop bench took 36.2 against 33.7.
+The budget is still missed by about 11 CPU-minutes, and the row stays in `signoff/pending`.
