@@ -544,7 +544,11 @@ follow with that work.
        prints the drift left (README, section Which cycles each bench reads). The blocks bench's gain runs skip
        three cycles and take two 3-cycle means that agree within 50 ppm; its Kv/f at 650 MHz ff_cold became 0.458,
        which the local slope of the curve there explains (failure note "Fine-tune gain falls outside the budget").
-     - ``tuning``, ``trim``, ``quadrature``, ``startup`` and ``blocks`` benches at every corner; pending row
+       A gain run whose means drift further apart runs once more at 5 ps steps, which must meet the 50 ppm, since
+       a settled ring's periods can beat with the 10 ps step (failure note "Gain runs' means beat with the time
+       step"); the drawn loads bench reads its gain runs the same way.
+     - ``tuning``, ``trim``, ``quadrature``, ``startup``, ``blocks`` and ``drawn_loads`` benches at every corner;
+       ``tests/test_blocks_gain_step.py`` (the second run at 5 ps, the stop when both drift); pending row
        ``ring_kv_spread``.
    * - V5
      - ``.ci/run`` on a fresh clone of e713373 spent 207.7 CPU-minutes against 150.
