@@ -47,7 +47,7 @@ sampler fit and equal offsets). The present bench did not run at ss_hot side by 
 
 The first cycles after a vtune step or a fire from the idle hold run slow, by up to 0.4% on the first whole cycle and about 150 ppm on the second (ring runs at ss_hot, band 22, schematic). The gain runs therefore leave three whole cycles after each step and then read two means of three cycles each. The two means must agree within 50 ppm, which a local gain from levels 0.1 V apart needs. A run whose means drift further apart runs once more at 5 ps steps, and the bench fails only if they drift there too: at 10 ps a settled ring's periods can beat with the step by up to 0.16 ps peak to peak, which the finer step does not repeat, while a ring that is still settling drifts at any step (failure note on the gain runs' step beat). The next band is read for its step per code alone, from two single cycles after two left, within 0.1%. The bench prints the cycles that it read at each level and the drift left, and the row `kv_drift_*_ppm` holds the largest drift of the four levels.
 
-The time step matters as much as the cycles. At 40 ps, the step that the gain runs took before, single periods scatter by about 2 ps and their mean runs 0.6 to 1% long, by a different amount at each level. At 10 ps the scatter was 0.03 ps and the bias a few hundred ppm, nearly the same at every level. These figures come from one ring run at ss_hot, band 22, four levels of twelve cycles each at 10, 15, 20 and 40 ps steps (schematic). Other bands and corners beat with the 10 ps step by more, up to 0.16 ps peak to peak on the drawn ring at ff_cold (band 27, 1.005 V), hence the run at 5 ps above.
+The time step matters as much as the cycles. At 40 ps, the step that the gain runs took before, single periods scatter by about 2 ps and their mean runs 0.6 to 1% long, by a different amount at each level. At 10 ps the scatter was 0.03 ps and the bias a few hundred ppm, nearly the same at every level. These figures come from one ring run at ss_hot, band 22, four levels of twelve cycles each at 10, 15, 20 and 40 ps steps (schematic). Other bands and corners beat with the 10 ps step by more, up to 0.16 ps peak to peak on the drawn ring at ff_cold (band 27, 1.005 V; drawn loads bench by `signoff sim` at c21a462, extracted gate in the schematic ring), hence the run at 5 ps above.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
